@@ -98,6 +98,17 @@ def read_subcircuit(path, cell):
     return Subcircuit(cell, ports, devices, other)
 
 
+def check_shift_set(subcircuit, shifts):
+    """A shift set names every pMOS of the cell and nothing else."""
+    keys = set(subcircuit.device_keys().values())
+    unknown = sorted(set(shifts) - keys)
+    missing = sorted(keys - set(shifts))
+    if unknown:
+        raise NetlistError(f"{subcircuit.name}: shift set names devices that are not in the cell: {unknown[:3]}")
+    if missing:
+        raise NetlistError(f"{subcircuit.name}: shift set leaves out {len(missing)} pMOS, first {missing[0]}")
+
+
 def source_name(instance):
     return f"vshift_{instance.lower()}"
 
@@ -108,17 +119,16 @@ def gate_net(instance):
 
 def write_subcircuit(subcircuit, shifts=None, header=""):
     """Subcircuit text with gate sources; shifts maps device key to volts (default 0)."""
-    shifts = dict(shifts or {})
     keys = subcircuit.device_keys()
-    unknown = set(shifts) - set(keys.values())
-    if unknown:
-        raise NetlistError(f"{subcircuit.name}: shift set names devices that are not in the cell: {sorted(unknown)[:3]}")
+    if shifts is None:
+        shifts = {key: 0.0 for key in keys.values()}
+    check_shift_set(subcircuit, shifts)
     lines = [header] if header else []
     lines.append(f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}")
     for device in subcircuit.devices:
         if device.is_pmos:
             key = keys[device.instance]
-            shift = shifts.get(key, 0.0)
+            shift = shifts[key]
             gate = gate_net(device.instance)
             lines.append(f"* {key}")
             lines.append(f"{source_name(device.instance)} {gate} {device.gate} dc {shift:.9g}")
@@ -133,12 +143,9 @@ def write_subcircuit(subcircuit, shifts=None, header=""):
 def alter_lines(subcircuit, shifts, instance="xdut"):
     """ngspice control lines that set a shift set on the template's sources."""
     keys = subcircuit.device_keys()
-    by_key = {key: name for name, key in keys.items()}
-    unknown = set(shifts) - set(by_key)
-    if unknown:
-        raise NetlistError(f"{subcircuit.name}: shift set names devices that are not in the cell: {sorted(unknown)[:3]}")
+    check_shift_set(subcircuit, shifts)
     lines = []
     for name, key in keys.items():
-        value = shifts.get(key, 0.0)
+        value = shifts[key]
         lines.append(f"alter v.{instance}.{source_name(name)} dc = {value:.9g}")
     return lines

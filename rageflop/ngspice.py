@@ -1,5 +1,6 @@
 """Batch ngspice runs with a result cache keyed by everything a deck reads."""
 import hashlib
+import math
 import json
 import os
 import re
@@ -87,6 +88,8 @@ def reached_files(text, base_dir, seen=None):
         match = INCLUDE_LINE.match(line)
         if not match:
             continue
+        if match.group(1).lower() == "lib" and match.group(3) is None:
+            continue
         path = Path(_unquote(match.group(2)))
         if not path.is_absolute():
             path = Path(base_dir) / path
@@ -132,8 +135,8 @@ def parse_output(text, deck_name, expect=()):
             value = float(token)
         except ValueError:
             raise NgspiceError(f"{deck_name}: value of {name} is '{token}', not a number") from None
-        if value != value:
-            raise NgspiceError(f"{deck_name}: value of {name} is not a number")
+        if not math.isfinite(value):
+            raise NgspiceError(f"{deck_name}: value of {name} is '{token}', not a finite number")
         if name in values:
             raise NgspiceError(f"{deck_name}: {name} printed twice")
         values[name] = value
@@ -150,7 +153,10 @@ def run(deck, name, run_dir, cache_dir="build/cache", expect=()):
     key = cache_key(deck, run_dir)
     cache_file = Path(cache_dir) / f"{key}.json"
     if cache_file.is_file():
-        stored = json.loads(cache_file.read_text())
+        try:
+            stored = json.loads(cache_file.read_text())
+        except json.JSONDecodeError as error:
+            raise NgspiceError(f"cache entry {cache_file} of {name} is unreadable: {error}") from None
         missing = [item for item in expect if item not in stored["values"]]
         if not missing:
             return stored["values"]
@@ -158,7 +164,10 @@ def run(deck, name, run_dir, cache_dir="build/cache", expect=()):
     deck_file = run_dir / f"{name}.sp"
     log_file = run_dir / f"{name}.log"
     deck_file.write_text(deck)
-    result = subprocess.run(command() + ["-b", deck_file.name], cwd=run_dir, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command() + ["-b", deck_file.name], cwd=run_dir, capture_output=True, text=True)
+    except OSError as error:
+        raise NgspiceError(f"{deck_file}: cannot start '{' '.join(command())}': {error}") from None
     log_file.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise NgspiceError(f"{deck_file}: ngspice exited with {result.returncode}, see {log_file}")

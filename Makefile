@@ -1,0 +1,82 @@
+# rageflop: aged Liberty for sky130_fd_sc_hd sequential cells
+
+PYTHON ?= python3
+RAGEFLOP = $(PYTHON) -m rageflop.cli
+B = build
+PREFIX = sky130_fd_sc_hd__
+FRESH = tt_025C_1v80
+
+# whole library
+CELLS ?= dfxtp_1
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc
+CONFIG ?= signoff/rageflop.toml
+
+# CI sample
+CI_CELLS = dfxtp_1
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc
+CI_CONFIG = signoff/rageflop_ci.toml
+
+NETLIST_SOURCES = rageflop/netlist.py rageflop/corners.py rageflop/shift.py rageflop/kit.py
+TABLE_SOURCES = rageflop/characterize.py rageflop/refine.py rageflop/stimulus.py rageflop/ngspice.py \
+	rageflop/decks.py rageflop/cells.py $(wildcard decks/*.j2)
+LIBERTY_SOURCES = rageflop/assemble.py rageflop/liberty.py $(wildcard liberty/*.j2)
+
+groups = $(shell $(RAGEFLOP) groups $(1))
+
+.PHONY: all libs ci-sample check-offgrid signoff signoff-ci test clean
+.SECONDARY:
+.DELETE_ON_ERROR:
+
+all: libs
+
+libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
+
+ci-sample:
+	$(MAKE) CELLS="$(CI_CELLS)" CORNERS="$(CI_CORNERS)" libs
+
+# extraction of the kit layout, with capacitance
+$(B)/extracted/$(PREFIX)%.spice:
+	signoff extract $(CONFIG) $(PREFIX)$*
+
+# one cell at one corner
+define cell_corner
+$(B)/netlists/$(2)/$(PREFIX)$(1).sp: $(B)/extracted/$(PREFIX)$(1).spice $(NETLIST_SOURCES)
+	$(RAGEFLOP) netlist $(1) $(2)
+
+$(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/netlists/$(2)/$(PREFIX)$(1).sp $(TABLE_SOURCES) $(if $(filter-out $(FRESH),$(2)),$(B)/tables/$(FRESH)/$(PREFIX)$(1)/%.json)
+	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json)
+
+$(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)) ,$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) $(LIBERTY_SOURCES)
+	$(RAGEFLOP) liberty $(1) $(2)
+endef
+
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(foreach corner,$(sort $(CORNERS) $(CI_CORNERS)),$(eval $(call cell_corner,$(cell),$(corner)))))
+
+# one library per corner
+$(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib)
+	$(RAGEFLOP) merge $@ $^
+
+# own checks of the CI sample
+OFFGRID = $(foreach cell,$(CI_CELLS),$(foreach corner,$(CI_CORNERS),$(foreach group,$(filter-out delay leakage,$(call groups,$(cell))),$(B)/checks/offgrid.$(PREFIX)$(cell).$(corner).$(group).json)))
+
+check-offgrid: $(OFFGRID)
+
+$(B)/checks/offgrid.$(PREFIX)%.json: ci-sample
+	$(RAGEFLOP) check-offgrid $(subst ., ,$*)
+
+test:
+	rm -rf $(B)
+	$(PYTHON) -m rageflop.pending signoff/pending
+	$(MAKE) ci-sample
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) check-offgrid
+	signoff run $(CI_CONFIG)
+
+signoff: libs
+	signoff run $(CONFIG)
+
+signoff-ci: ci-sample
+	signoff run $(CI_CONFIG)
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed by readers who had no part in it and got only the specification and the plan. They worked concrete cases through it and reported faults that they could show. The table keeps each fault with its failing case, its severity, the fix (or the reason for none) and the test or run in this project that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A dfxtp_1 hold search for D falling over ±0.5 ns had three probes in which Q never moved, so a probe that required a delay measurement aborted the whole table.
+     - high
+     - Each probe samples the output at a fixed time and measures the delay only after a capture. The search still fails on an unverified bracket, on no result in 20 probes and on a missing relaxed delay.
+     - ``decks/search.sp.j2``; the CI characterisation of dfxtp_1, whose searches cross the failing region; ``tests/test_search.py`` (a bracket that does not verify must fail)
+   * - R2
+     - A 10% push-out is undefined where a passing cell makes no output edge (dfrtp_4 removal, dlclkp_2 GATE disable, dlxtn_2 hold).
+     - high
+     - One criterion per constraint kind in the cell catalogue. dfxtp_1 setup and hold use the push-out criterion. The still-output criterion, judged by peak excursion (second review, case 3), comes with dfrtp_4, dlxtn_2, dlclkp_2 and edfxtp_1.
+     - dfxtp_1: the CI characterisation. The other kinds are not built yet (pending rows of those cells).
+   * - R3
+     - dfxtp_1 setup, D rising, 0.01 ns clock slew: linear interpolation between 0.5 and 1.5 ns data slew missed the 1.0 ns value by 9.4 ps.
+     - high
+     - Every grid is refined. Midpoints of every interval and every cell centre are simulated, and a point is added where interpolation misses by more than 2% and 1 ps (delays and slews) or 2 ps (constraints), for up to two rounds. A group that still misses after that is not written. The points added are listed in the method document.
+     - ``rageflop/refine.py``, ``tests/test_refine.py``; the CI characterisation; ``make check-offgrid`` at unseen points
+   * - R4
+     - Searches of 15 probes and 0.58 s each put CI at about 90 minutes on 2 cores.
+     - high
+     - Searches close a guarded secant and bisection to 0.5 ps, seeded by the neighbouring point (first grid), by the current grid's interpolation (refinement) or by the fresh table (aged corners). One make target per table group. CI is timed under ``taskset -c 0,1``.
+     - ``doc/benchmark.rst``
+   * - R5
+     - Aged corners at the calibration anchor left n, beta and Ea without effect.
+     - medium
+     - The mission profile is 10 years at 125 C and 1.8 V.
+     - ``tests/test_shift.py`` (57.0, 57.7 and 69.3 mV, and the ratio between the two n)
+   * - R6
+     - No device of the CI sample qualified for the complemented-SP fault.
+     - medium
+     - The fault is planted on a device that the functional profile holds at SP 0 or 1, chosen by a run.
+     - not built yet: needs the stress probability step and dfrtp_4 (pending ``plan:fault:sp_complemented``)
+   * - R7
+     - The counter bench simulated fresh subcircuits against an aged library.
+     - medium
+     - Path benches include ``build/netlists/CORNER/*.sp``, the netlists that signoff simulates.
+     - the shift-register path check (``designs/shift4``); the counter is not built yet
+   * - R8
+     - The cache key missed the kit's model files, which the top model file only includes.
+     - medium
+     - The key hashes every file reached through ``.include`` and ``.lib``, recursively, the spinit and ``.spiceinit`` files and ngspice's version line.
+     - ``tests/test_ngspice.py``
+   * - R9
+     - The superposition study was unbudgeted, and summed search noise exceeded its reporting threshold.
+     - medium
+     - Delay grids in full, constraints at three points with a 0.02 ps search, as a target of its own outside CI.
+     - not built yet (pending ``plan:study:superposition``)
+   * - R10
+     - A single fitted power for f_AC was 7.6% too strong at SP = 0.5.
+     - low
+     - f_AC interpolates the three table pairs in log-log, with the end segments carried on.
+     - ``tests/test_shift.py``
+   * - R11
+     - The kit's plain netlist of dfxtp_1 was 33% below the shipped tt tables at the median.
+     - high
+     - We characterise the C-extracted netlist from ``signoff extract``, with the gate sources inserted into it.
+     - ``signoff run signoff/rageflop_ci.toml``, figure ``kit_median_error_tt_025C_1v80_extracted_pct``
+
+Second review
+-------------
+
+A second reading of the plan gave five cases, found without simulation. Each was checked by the shortest run that could show it, at tt, 25 C and 1.8 V, with the decks in ``tests/cases/review/`` (run on 2026-12-19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case and what the run showed
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - SP counted gate-low time even where the pMOS had no gate-source voltage. Holds: over 254 PRBS cycles of dfxtp_1 the four series pMOS of the transmission gates and feedback (``a_27_47:a_466_413:a_561_413``, ``a_193_47:a_381_47:a_466_413``, ``a_193_47:a_891_413:a_975_413``, ``a_27_47:a_634_159:a_891_413``) had their gate low 0.50 of the time but were stressed only 0.25 to 0.26 of it. Devices with a terminal on VPWR agree exactly (``dfxtp_1_stress_share.sp``).
+     - high
+     - A pMOS counts as stressed only while its gate is low and its source or drain is high, in the enumeration and in the transient check alike.
+     - not built yet: the stress step stands in ``signoff/pending`` with this rule, written in the method document
+   * - 2
+     - A counting sequence cannot exercise most reported counter paths, so the whole-counter bench times another path. Not simulated, because the counter is not built yet.
+     - high
+     - Simulate the reported path stage by stage with sensitising side inputs and real fan-out loads, and fail a stage that does not switch.
+     - not built yet: ``plan:design:counter8``; the rule is in the method document. The shift-register path check used meanwhile has one stage and no side inputs.
+   * - 3
+     - A fixed-time sample misses a GCLK glitch. Holds: on dlclkp_2 with 0.04 ns slews and 2 fF, GATE falling 144 to 154 ps before CLK gave a GCLK pulse above 10% of the swing (0.93 V at 144 ps) that was below 10% again 300 ps after the clock (``dlclkp_2_gclk_glitch.sp``).
+     - high
+     - Every still-output criterion reports the peak excursion from the edge to the end of the window.
+     - not built yet: the dlclkp_2, dlxtn_2 and dfrtp_4 pending rows carry the rule
+   * - 4
+     - edfxtp_1 DE-falling setup has no clock-to-Q delay to judge. Holds on the side where the flop keeps its 0: from 230.995 ps before the clock Q never crosses 50% (peak below 1.8 mV). The review's second point, a glitch that recovers, did not show: Q stayed below 1.8 mV at every offset on that side, down to a 5 fs step (``edfxtp_1_de_setup.sp``).
+     - medium
+     - DE-falling setup and DE-rising hold, with D unequal to Q, use the still-output criterion judged by peak excursion.
+     - not built yet: ``plan:cell:edfxtp_1``
+   * - 5
+     - The CI budget left out the stress transient and fault copies. Still open for those parts, which are not built. The CI of this sample is measured in ``doc/benchmark.rst``.
+     - medium
+     - Budget every CI step, fault copies included, reuse the cache in fault copies, and run the stress transient at a coarser step checked against the fine one.
+     - ``doc/benchmark.rst``; the stress transient is not built yet

@@ -1,0 +1,175 @@
+Method
+======
+
+rageflop characterises each cell from the kit's layout, extracted with capacitance by ``signoff extract``. A voltage source in series with every pMOS gate carries that device's NBTI threshold shift, so one netlist serves every corner and only the source values change. ngspice measures the cell on a grid of input slews and loads, the grid is refined until linear interpolation holds between its points, and the tables are written as Liberty from jinja2 templates.
+
+The threshold shifts come from a 32 nm anchor (see Shift model below). **Every aged table is a scenario, not a prediction for sky130.**
+
+Flow
+----
+
+One make target covers one cell at one corner and one table group, so ``make -j`` spreads the work over the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - code
+     - writes
+   * - extraction
+     - ``signoff extract signoff/rageflop.toml CELL``
+     - ``build/extracted/CELL.spice``
+   * - gate sources
+     - ``rageflop/netlist.py``
+     - ``build/netlists/template/CELL.sp`` (every source at 0 V), ``build/netlists/CORNER/CELL.sp`` (the corner's shifts as numbers)
+   * - tables
+     - ``rageflop/characterize.py``, ``decks/*.sp.j2``, ``rageflop/ngspice.py``
+     - ``build/tables/CORNER/CELL/GROUP.json`` for the groups ``delay``, ``setup_D``, ``hold_D`` and ``leakage``
+   * - Liberty
+     - ``rageflop/assemble.py``, ``rageflop/liberty.py``, ``liberty/*.lib.j2``
+     - ``build/lib/CORNER/CELL.lib``, merged into ``build/lib/CORNER.lib``
+   * - sign-off
+     - ``signoff run signoff/rageflop_ci.toml``
+     - ``build/signoff/rageflop_ci/report.json``
+
+Gate sources
+------------
+
+For each pMOS with gate net ``G`` the netlist step moves the device's gate to a new net and adds ``vshift_<instance> shifted_gate_<instance> G dc <shift>``. A positive shift raises the device's gate by the shift, so it needs a gate that much lower to turn on, which raises |Vth| by exactly the shift. nMOS devices and the wiring capacitors are not touched. Magic numbers the devices afresh on every extraction, so a device is named by its gate and its two channel nets in sorted order (``a_27_47:VPWR:a_193_47`` is the pMOS of dfxtp_1 gated by ``a_27_47`` between VPWR and ``a_193_47``).
+
+The characterisation decks include the template and set the shifts with ``alter`` inside ``.control``. signoff and the own checks include the corner netlist, where the shifts are numbers. A test runs one grid point both ways and requires the same delay within 0.1%.
+
+The source is proved on the bare device by ``python3 -m rageflop.vth``, a constant-current sweep at |Id| = 100 nA × W/L and |Vds| = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV (``tests/test_vth.py``, run on 2026-12-19):
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - |Vth| at 0 mV
+     - at 25 mV
+     - at 50 mV
+     - at 100 mV
+   * - ``sky130_fd_pr__pfet_01v8``
+     - 0.76627 V
+     - 0.79127 V
+     - 0.81627 V
+     - 0.86627 V
+   * - ``sky130_fd_pr__pfet_01v8_hvt``
+     - 0.89705 V
+     - 0.92205 V
+     - 0.94705 V
+     - 0.99705 V
+
+Shift model
+-----------
+
+The shift of one pMOS is
+
+.. code-block:: none
+
+   dVth = K_DC * f_AC(SP) * t^n * exp(beta * (V_G - V_ref)) * exp(-(Ea / k) * (1/T - 1/T_ref))
+
+with n = 1/4 (1/6 selectable), beta = 0.75 per volt, Ea = 0.145 eV and V_ref = 1.8 V. K_DC is calibrated for each n so that the shift is 50 mV at SP = 0.75 after 3.612e8 s at 110 C with V_G = V_ref. That anchor, and the three (SP, shift) pairs that f_AC passes through in log-log, come from a 32 nm process (Impact of NBTI on performance of domino logic circuits in nano-scale CMOS, Section 5, Table 3). The results are therefore scenarios for a sky130 cell under an assumed ageing law, not sky130 predictions.
+
+The aged corners use a mission profile away from the anchor, so that n, beta and Ea all move the result: 10 years at 125 C and V_G = 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SP
+     - n = 1/4
+     - n = 1/6
+   * - 0.75
+     - 57.0 mV
+     - 57.7 mV
+   * - 1
+     - 69.3 mV
+     - 70.1 mV
+
+Benches
+-------
+
+Every bench drives the inputs with straight ramps whose 20% to 80% time is the table's slew (the full ramp is the slew divided by 0.6), which is the driver that signoff assumes. The thresholds, the slew derate and the units are read from the header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with liberty-parser, and the benches refuse a header whose rise and fall thresholds differ. Each ngspice session loads ``libs.tech/combined/sky130.lib.spice`` once (about 10 s) and loops over the points of its table group inside ``.control``.
+
+Clock to output
+~~~~~~~~~~~~~~~
+
+One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the clock's own energy and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
+
+The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step made ngspice land a few ulps short of a PWL corner and stop with "timestep too small" at one point, so the step is deliberately off-round.
+
+Leakage
+~~~~~~~
+
+Internal nodes between two off devices float, so a transient settles them only over milliseconds. We therefore run a short transient per state to find the level of every internal node, and then one operating point of all states at once, each state a copy of the cell seeded with ``.nodeset`` from its transient. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - passes when
+   * - flop setup and hold (dfxtp_1)
+     - Q takes the new value and the clock-to-Q delay is at most 10% above the relaxed delay
+   * - latch hold, removal, clock-gate GATE disable (not built yet)
+     - the output that must stay still moves by less than 10% of the swing, judged by its peak excursion from the edge to the end of the window
+   * - edfxtp_1 DE-falling setup and DE-rising hold with D unequal to Q (not built yet)
+     - as the line above, because Q has no edge to time
+
+The relaxed delay is measured at the largest offset that the window allows. The search verifies both ends of its bracket, widening a side by doubling when it does not hold, and closes with a secant step where both ends captured, guarded to stay within the inner 80% of the bracket, and with bisection otherwise, down to 0.5 ps. The first grid of a table is searched in snake order: the first row extrapolates along the data slew, and later rows follow the row above, offset by the difference that the previous point showed. Refinement points are seeded by the current grid's interpolation, and aged corners by the fresh table. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+
+Grids
+-----
+
+The base grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads of 0.5, 2, 8, 30 and 120 fF, and for constraints the same slews on both axes. The midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where linear interpolation misses by more than both 2% and 1 ps (delays and slews) or by more than 2 ps (constraints). A missed cell centre adds a point on the axis along which interpolation alone misses it. After two rounds a group that still misses is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the difference between our runs and theirs.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - how
+     - bound
+   * - Liberty read by OpenSTA and Yosys, delays and slews against ngspice on and off the grid, fresh tables against the kit
+     - ``signoff run signoff/rageflop_ci.toml``
+     - the command's own; the kit median is at most 10% for extracted netlists
+   * - setup and hold at points that no run of the table saw (one in the last interval of both axes), fresh and aged
+     - ``make check-offgrid``: a direct search on the corner's netlist with the shifts as numbers, against the interpolated table
+     - 5 ps
+   * - a small design mapped by Yosys onto every written library, and its register-to-register path timed in OpenSTA
+     - ``make check-paths``: a 4-bit shift register of dfxtp_1 in ngspice, built from the same corner netlists
+     - 10% of the path
+   * - gate source on the bare device
+     - ``tests/test_vth.py``
+     - 1 mV
+   * - shift model
+     - ``tests/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
+     - 0.1 mV
+
+Results
+-------
+
+.. include:: results/dfxtp_1_dc.rst
+
+Parts not built yet
+-------------------
+
+The following rules come from the second review of the plan and hold for the parts that are still in ``signoff/pending``.
+
+Stress probability
+   A pMOS is stressed only while its gate is low and its source or drain is high. A transmission-gate pMOS that passes a 0 has both channel terminals near 0 V and sees no stress, although its gate is low. The ngspice transient check measures the same condition, not the gate alone.
+
+Counter path
+   A reported path is simulated stage by stage from the clock source, with the real fan-out loads and the side inputs held at values that sensitise the reported edges. A stage that does not switch fails the check. Simulating the whole counting sequence would time a different, earlier-switching path for most reported paths.
+
+Still outputs
+   Every criterion where an output must stay still reports the peak excursion from the clock or data edge to the end of the window, not a sample at a fixed time. A dlclkp_2 GATE falling just before CLK can give a full-swing GCLK pulse that is low again by the sample time.
+
+CI budget
+   Every CI step is budgeted, fault copies included. Fault copies reuse the run's cache and rebuild only what their check reads, and the stress transient runs at a coarser time step whose result is checked against the fine one.

@@ -1,0 +1,90 @@
+"""Cell catalogue: pins, state groups, arcs, constraint criteria and activity."""
+from dataclasses import dataclass, field
+
+from . import kit
+
+
+class CatalogueError(KeyError):
+    pass
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str = None
+
+
+@dataclass(frozen=True)
+class ConstraintArc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    criterion: str
+    when: str = None
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    clock: str
+    state: dict
+    functions: dict
+    delay_arcs: list
+    constraint_arcs: list
+    activity: dict
+    pending: list = field(default_factory=list)
+
+    @property
+    def full_name(self):
+        return kit.full_name(self.name)
+
+    @property
+    def ports(self):
+        return self.inputs + self.outputs
+
+    def arc_groups(self):
+        """Make targets of a cell: its delay tables and the constraint tables of each pin."""
+        groups = ["delay"] if self.delay_arcs else []
+        for arc in self.constraint_arcs:
+            name = f"{arc.timing_type.split('_')[0]}_{arc.pin}"
+            if name not in groups:
+                groups.append(name)
+        return groups
+
+
+# Pass criteria of the constraint searches
+PUSHOUT = "pushout"          # capture, with clock-to-output at most 10% above relaxed
+PUSHOUT_LIMIT = 0.10
+STILL = "still"              # output that must not move stays within 10% of the swing
+STILL_LIMIT = 0.10
+
+CATALOGUE = {
+    "dfxtp_1": Cell(
+        name="dfxtp_1",
+        inputs=["CLK", "D"],
+        outputs=["Q"],
+        clock="CLK",
+        state={"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D",
+               "clear": None, "preset": None},
+        functions={"Q": "IQ"},
+        delay_arcs=[DelayArc("Q", "CLK", "rising_edge", "non_unate")],
+        constraint_arcs=[
+            ConstraintArc("D", "CLK", "setup_rising", PUSHOUT),
+            ConstraintArc("D", "CLK", "hold_rising", PUSHOUT),
+        ],
+        activity={"clock_duty": 0.5, "D": (0.5, 0.5)},
+        pending=["CLK min_pulse_width"],
+    ),
+}
+
+
+def cell(name):
+    short = kit.short_name(name)
+    if short not in CATALOGUE:
+        raise CatalogueError(f"cell {name} is not in the catalogue (known: {', '.join(sorted(CATALOGUE))})")
+    return CATALOGUE[short]

@@ -1,0 +1,148 @@
+"""Grid refinement: add index points where linear interpolation misses between them."""
+from dataclasses import dataclass, field
+
+from . import tables
+
+
+class RefineError(RuntimeError):
+    pass
+
+
+@dataclass
+class Tolerance:
+    """A point is added when interpolation misses by more than both bounds."""
+    relative: float
+    absolute: float
+
+    def exceeded(self, measured, interpolated):
+        error = abs(interpolated - measured)
+        return error > self.absolute and error > self.relative * abs(measured)
+
+
+@dataclass
+class Refinement:
+    axis_1: list
+    axis_2: list
+    results: dict
+    added_1: list = field(default_factory=list)
+    added_2: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+    residual: list = field(default_factory=list)
+
+    def table(self, metric):
+        return [[self.results[(x1, x2)][metric] for x2 in self.axis_2] for x1 in self.axis_1]
+
+
+def grid(axis_1, axis_2):
+    return [(x1, x2) for x1 in axis_1 for x2 in axis_2]
+
+
+def midpoint(low, high):
+    return round((low + high) / 2, 6)
+
+
+def lines(axis, count):
+    """The first, last and evenly spread index values of an axis, count in all."""
+    if count is None or count >= len(axis):
+        return list(axis)
+    picks = sorted({round(position * (len(axis) - 1) / (count - 1)) for position in range(count)})
+    return [axis[index] for index in picks]
+
+
+def check_points(axis_1, axis_2, checked, line_count=None, centres=True):
+    """Midpoints of every interval against index values of the other axis (all of them, or line_count
+    spread over it), and optionally every cell centre."""
+    points = {}
+    for low, high in zip(axis_1, axis_1[1:]):
+        middle = midpoint(low, high)
+        for x2 in lines(axis_2, line_count):
+            points[(middle, x2)] = ("index_1", (low, high))
+        if centres:
+            for low_2, high_2 in zip(axis_2, axis_2[1:]):
+                points[(middle, midpoint(low_2, high_2))] = ("both", ((low, high), (low_2, high_2)))
+    for low, high in zip(axis_2, axis_2[1:]):
+        middle = midpoint(low, high)
+        for x1 in lines(axis_1, line_count):
+            points[(x1, middle)] = ("index_2", (low, high))
+    return {point: reason for point, reason in points.items() if point not in checked}
+
+
+def _centre_axes(results, point, interval, metric, tolerance):
+    """Which axis a missed cell centre needs: each is judged by interpolating along it alone,
+    between the measured midpoints of the cell's edges."""
+    (low_1, high_1), (low_2, high_2) = interval
+    measured = results[point][metric]
+    along_1 = (results[(low_1, point[1])][metric] + results[(high_1, point[1])][metric]) / 2
+    along_2 = (results[(point[0], low_2)][metric] + results[(point[0], high_2)][metric]) / 2
+    needs_1 = tolerance.exceeded(measured, along_1)
+    needs_2 = tolerance.exceeded(measured, along_2)
+    if not needs_1 and not needs_2:
+        return True, True
+    return needs_1, needs_2
+
+
+def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None, centres=True):
+    """measure(points, predict) returns {point: {metric: value}}; predict(point) gives the current grid's
+    interpolated metrics, as a seed, or is None for the first grid. Runs until every midpoint holds or
+    rounds run out."""
+    axis_1 = sorted(axis_1)
+    axis_2 = sorted(axis_2)
+    results = dict(measure(grid(axis_1, axis_2), None))
+    checked = set()
+    refinement = Refinement(axis_1, axis_2, results)
+
+    def predictor(axis_1, axis_2):
+        snapshot = {metric: [[results[(x1, x2)][metric] for x2 in axis_2] for x1 in axis_1] for metric in metrics}
+
+        def predict(point):
+            return {metric: tables.interpolate(axis_1, axis_2, snapshot[metric], *point) for metric in metrics}
+        return predict
+
+    for round_number in range(rounds + 1):
+        candidates = check_points(axis_1, axis_2, checked, line_count, centres)
+        if not candidates:
+            break
+        missing = [point for point in candidates if point not in results]
+        if missing:
+            results.update(measure(missing, predictor(axis_1, axis_2)))
+        flagged_1, flagged_2 = set(), set()
+        misses = []
+        for point, (axis, interval) in candidates.items():
+            checked.add(point)
+            for metric in metrics:
+                measured = results[point][metric]
+                interpolated = tables.interpolate(axis_1, axis_2, refinement.table(metric), *point)
+                if not tolerance.exceeded(measured, interpolated):
+                    continue
+                misses.append(dict(point=point, metric=metric, measured=measured, interpolated=interpolated))
+                if axis == "index_1":
+                    flagged_1.add(point[0])
+                elif axis == "index_2":
+                    flagged_2.add(point[1])
+                else:
+                    along_1, along_2 = _centre_axes(results, point, interval, metric, tolerance)
+                    if along_1:
+                        flagged_1.add(point[0])
+                    if along_2:
+                        flagged_2.add(point[1])
+        if not misses:
+            refinement.residual = []
+            break
+        if round_number == rounds:
+            refinement.residual = misses
+            break
+        refinement.misses.extend(misses)
+        refinement.added_1.extend(sorted(flagged_1))
+        refinement.added_2.extend(sorted(flagged_2))
+        predict = predictor(axis_1, axis_2)
+        axis_1 = sorted(set(axis_1) | flagged_1)
+        axis_2 = sorted(set(axis_2) | flagged_2)
+        refinement.axis_1, refinement.axis_2 = axis_1, axis_2
+        missing = [point for point in grid(axis_1, axis_2) if point not in results]
+        if missing:
+            results.update(measure(missing, predict))
+
+    for point in grid(refinement.axis_1, refinement.axis_2):
+        if point not in results:
+            raise RefineError(f"grid point {point} was never measured")
+    return refinement

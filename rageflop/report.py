@@ -1,0 +1,156 @@
+"""Result tables for the method document, from the built table groups."""
+import argparse
+import datetime
+import json
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cells, corners, tables
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    return json.loads(path.read_text())
+
+
+def changes(fresh, aged, table):
+    """Aged minus fresh at every point of the aged grid, with the fresh table interpolated there."""
+    rows = []
+    for row, slew in enumerate(aged["index_1"]):
+        for column, load in enumerate(aged["index_2"]):
+            before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], slew, load)
+            after = aged["tables"][table][row][column]
+            rows.append(dict(slew=slew, load=load, fresh=before, aged=after, change=after - before,
+                             percent=100 * (after - before) / before))
+    if not rows:
+        raise ReportError(f"{table}: no points to compare")
+    return rows
+
+
+def summary(rows):
+    ordered = sorted(rows, key=lambda row: row["percent"])
+    return dict(least=ordered[0], median=statistics.median(row["percent"] for row in rows),
+                greatest=ordered[-1], count=len(rows))
+
+
+def rst_table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + body:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return "\n".join(lines)
+
+
+def point_text(row):
+    return f"{row['slew']:g} ns, {row['load'] * 1000:g} fF"
+
+
+def ageing_section(cell, fresh_corner, aged_corner, build):
+    base = Path(build) / "tables"
+    fresh = load(base / fresh_corner / cell.full_name / "delay.json")
+    aged = load(base / aged_corner / cell.full_name / "delay.json")
+    body = []
+    for table in DELAY_TABLES:
+        result = summary(changes(fresh, aged, table))
+        least, greatest = result["least"], result["greatest"]
+        body.append([f"``{table}``", str(result["count"]),
+                     f"{least['percent']:+.2f}% ({least['change'] * 1000:+.1f} ps at {point_text(least)})",
+                     f"{result['median']:+.2f}%",
+                     f"{greatest['percent']:+.2f}% ({greatest['change'] * 1000:+.1f} ps at {point_text(greatest)})"])
+    return rst_table(["table", "points", "least", "median", "greatest"], body)
+
+
+def constraint_section(cell, fresh_corner, aged_corner, build):
+    base = Path(build) / "tables"
+    body = []
+    for group in cell.arc_groups():
+        if group == "delay":
+            continue
+        fresh = load(base / fresh_corner / cell.full_name / f"{group}.json")
+        aged = load(base / aged_corner / cell.full_name / f"{group}.json")
+        for edge in ("rise", "fall"):
+            deltas = []
+            for row, clock in enumerate(aged["index_1"]):
+                for column, data in enumerate(aged["index_2"]):
+                    before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][edge], clock, data)
+                    deltas.append(1000 * (aged["tables"][edge][row][column] - before))
+            body.append([f"{group} {edge}", str(len(deltas)), f"{min(deltas):+.1f} ps",
+                         f"{statistics.median(deltas):+.1f} ps", f"{max(deltas):+.1f} ps"])
+    return rst_table(["table", "points", "least", "median", "greatest"], body)
+
+
+def grid_section(cell, corner_names, build):
+    body = []
+    for corner in corner_names:
+        for group in cell.arc_groups():
+            data = load(Path(build) / "tables" / corner / cell.full_name / f"{group}.json")
+            added_1 = ", ".join(f"{value:g}" for value in data["added_1"]) or "none"
+            added_2 = ", ".join(f"{value:g}" for value in data["added_2"]) or "none"
+            body.append([corner, group, f"{len(data['index_1'])} x {len(data['index_2'])}", added_1, added_2])
+    return rst_table(["corner", "group", "grid", "added to index_1", "added to index_2"], body)
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"git did not give the commit: {error}") from None
+    return result.stdout.strip() + ("+changes" if dirty else "")
+
+
+def write(cell_name, aged_corner, build, output):
+    cell = cells.cell(cell_name)
+    fresh_corner = corners.FRESH
+    command = f"python3 -m rageflop.report {cell_name} {aged_corner} --output {output}"
+    text = [
+        f".. Generated by ``{command}`` from ``{build}/tables`` at commit {commit()} on "
+        f"{datetime.date.today().isoformat()}. Do not edit.",
+        "",
+        f"Change of {cell.full_name} from ``{fresh_corner}`` to ``{aged_corner}``, over every point of the aged "
+        f"delay grid (the fresh table is interpolated where its grid differs):",
+        "",
+        ageing_section(cell, fresh_corner, aged_corner, build),
+        "",
+        "Change of the constraint tables (aged minus fresh):",
+        "",
+        constraint_section(cell, fresh_corner, aged_corner, build),
+        "",
+        "Grids after refinement (index_1 is the input or clock slew in ns, index_2 the load in pF or the data "
+        "slew in ns):",
+        "",
+        grid_section(cell, [fresh_corner, aged_corner], build),
+        "",
+    ]
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="rageflop.report")
+    parser.add_argument("cell")
+    parser.add_argument("corner")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        write(arguments.cell, arguments.corner, arguments.build, arguments.output)
+    except ReportError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+from pathlib import Path
+
+import pytest
+
+from rageflop import pending
+
+CASES = Path(__file__).parent / "cases" / "pending"
+
+
+def test_project_file_parses_and_holds_no_accuracy_gate():
+    rows = pending.read(Path(__file__).parent.parent / "signoff" / "pending")
+    assert rows
+    assert pending.accuracy_rows(rows) == []
+
+
+def test_left_out_cell_may_stand():
+    rows = pending.read(CASES / "clean")
+    assert [row.key for row in rows][0] == "plan:cell:dfrtp_4"
+    assert pending.accuracy_rows(rows) == []
+    assert pending.main([str(CASES / "clean")]) == 0
+
+
+@pytest.mark.parametrize("name", ["kit_median", "arcs_delay", "offgrid", "timed_path"])
+def test_accuracy_gate_on_the_list_fails(name):
+    rows = pending.read(CASES / name)
+    assert len(pending.accuracy_rows(rows)) == 1
+    assert pending.main([str(CASES / name)]) == 1
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_reason", "needs a key and a reason"),
+    ("repeated", "listed twice"),
+    ("no_check", "no NAME:CHECK form"),
+])
+def test_garbled_list_fails(name, message):
+    with pytest.raises(pending.PendingError, match=message):
+        pending.read(CASES / name)
+    assert pending.main([str(CASES / name)]) == 1
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.read(tmp_path / "pending")

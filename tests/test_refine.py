@@ -1,0 +1,100 @@
+import pytest
+
+from rageflop.refine import Tolerance, grid, refine
+
+AXIS_1 = [1.0, 2.0, 4.0]
+AXIS_2 = [10.0, 20.0, 40.0]
+TIGHT = Tolerance(relative=1e-9, absolute=1e-12)
+
+
+class Bench:
+    """Analytic stand-in for ngspice that records every point it is asked for."""
+
+    def __init__(self, function):
+        self.function = function
+        self.asked = []
+
+    def __call__(self, points, predict):
+        self.predicted = None if predict is None else {point: predict(point) for point in points}
+        self.asked.extend(points)
+        return {point: {"delay": self.function(*point)} for point in points}
+
+
+def test_bilinear_function_needs_no_point():
+    bench = Bench(lambda x1, x2: 3 + 2 * x1 + 5 * x2 + 0.5 * x1 * x2)
+    result = refine(bench, AXIS_1, AXIS_2, ["delay"], TIGHT, 2)
+    assert (result.axis_1, result.axis_2) == (AXIS_1, AXIS_2)
+    assert result.added_1 == result.added_2 == result.misses == result.residual == []
+
+
+@pytest.mark.parametrize("function, added_1, added_2", [
+    (lambda x1, x2: x1 ** 2 + 5 * x2, [1.5, 3.0], []),
+    (lambda x1, x2: 2 * x1 + x2 ** 2, [], [15.0, 30.0]),
+])
+def test_curved_axis_alone_gets_points(function, added_1, added_2):
+    result = refine(Bench(function), AXIS_1, AXIS_2, ["delay"], TIGHT, 1)
+    assert (result.added_1, result.added_2) == (added_1, added_2)
+
+
+# A flat table with one bump at the check point (2, 10); the bump sets the interpolation error
+# and the measured value there is 100, so the relative bound is 100 * relative.
+@pytest.mark.parametrize("relative, absolute, error, added", [
+    (0.02, 0.5, 2.0 * 1.01, True),
+    (0.02, 0.5, 2.0 * 0.99, False),
+    (0.001, 1.0, 1.0 * 1.01, True),
+    (0.001, 1.0, 1.0 * 0.99, False),
+])
+def test_tolerance_bounds(relative, absolute, error, added):
+    bench = Bench(lambda x1, x2: 100.0 if (x1, x2) == (2.0, 10.0) else 100.0 - error)
+    result = refine(bench, [1.0, 3.0], [10.0, 30.0], ["delay"], Tolerance(relative, absolute), 1)
+    assert result.added_1 == ([2.0] if added else [])
+    assert result.added_2 == []
+
+
+def test_rounds_running_out_leave_residual_misses():
+    bench = Bench(lambda x1, x2: x1 ** 3 + x2)
+    once = refine(bench, AXIS_1, AXIS_2, ["delay"], TIGHT, 0)
+    assert (once.axis_1, once.added_1, once.misses) == (AXIS_1, [], [])
+    assert {miss["point"] for miss in once.residual} >= {(1.5, 10.0), (3.0, 40.0)}
+
+    twice = refine(Bench(lambda x1, x2: x1 ** 3 + x2), AXIS_1, AXIS_2, ["delay"], TIGHT, 1)
+    assert twice.residual
+    for miss in twice.residual:
+        assert abs(miss["measured"] - miss["interpolated"]) > 1e-6
+
+
+def test_final_grid_was_measured_once():
+    bench = Bench(lambda x1, x2: x1 ** 2 * x2 ** 0.5)
+    result = refine(bench, AXIS_1, AXIS_2, ["delay"], Tolerance(relative=0.01, absolute=1e-12), 2)
+    assert len(result.axis_1) > 3 and len(result.axis_2) > 3
+    assert len(bench.asked) == len(set(bench.asked))
+    for point in grid(result.axis_1, result.axis_2):
+        assert point in bench.asked
+        assert result.results[point]["delay"] == point[0] ** 2 * point[1] ** 0.5
+
+
+def test_prediction_is_the_grid_interpolation():
+    bench = Bench(lambda x1, x2: x1 ** 2 + x2)
+    refine(bench, AXIS_1, AXIS_2, ["delay"], TIGHT, 1)
+    # last call measured new grid points, predicted from the grid before the points were added
+    assert bench.predicted
+    point, value = next(iter(bench.predicted.items()))
+    assert value["delay"] != pytest.approx(point[0] ** 2 + point[1])
+
+
+def test_lines_spread_over_the_axis():
+    from rageflop.refine import lines
+    assert lines([1, 2, 3, 4, 5, 6, 7], 3) == [1, 4, 7]
+    assert lines([1, 2], 3) == [1, 2]
+    assert lines([1, 2, 3], None) == [1, 2, 3]
+
+
+def test_checks_on_three_lines_without_centres():
+    bench = Bench(lambda x1, x2: x1 ** 2 + 5 * x2)
+    axis_1 = [1.0, 2.0, 3.0, 4.0, 5.0]
+    refinement = refine(bench, axis_1, AXIS_2, ["delay"], TIGHT, 1, line_count=3, centres=False)
+    first_checks = [point for point in bench.asked[len(axis_1) * len(AXIS_2):]
+                    if point[0] not in axis_1 and point[1] not in AXIS_2]
+    assert first_checks == []
+    assert refinement.added_1 == [1.5, 2.5, 3.5, 4.5]
+    assert refinement.added_2 == []

@@ -1,0 +1,71 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rageflop import cells, characterize, decks, ngspice
+from rageflop.stimulus import Thresholds
+
+FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfxtp_1.spice"
+NS = 1e-9
+
+
+@pytest.fixture
+def job(tmp_path):
+    job = characterize.Job(cells.cell("dfxtp_1"), "tt_025C_1v80", tmp_path)
+    job.extracted.parent.mkdir(parents=True)
+    shutil.copy(FIXTURE, job.extracted)
+    characterize.write_netlists(job)
+    return job
+
+
+def setup_deck(job, change, max_probes=characterize.MAX_PROBES):
+    """One setup search for D rising at 0.04 ns slews, with a field of the probe layout changed."""
+    arc = job.cell.constraint_arcs[0]
+    point = characterize.flop_constraint_point(job, arc, "setup", "rise", 0, 0.04, 0.04, Thresholds(),
+                                               0.1 * NS, 20e-12)
+    point["store"] = "found_rise_0"
+    point.update(change)
+    subcircuit, shifts = characterize.load_netlists(job)
+    context = characterize.deck_context(job, "setup", subcircuit, shifts, [point])
+    context.update(time_names=["t_1", "t_2", "found_rise_0"], pushout=cells.PUSHOUT_LIMIT,
+                   resolution="5e-13", max_probes=max_probes)
+    return decks.render("search.sp.j2", **context)
+
+
+def run(job, deck, name):
+    return ngspice.run(deck, name, job.build / "runs", job.cache, ["setup_rise.p0.value"])
+
+
+def test_unverified_bracket_fails(job):
+    # no pass is possible when the data edge may come at most 50 ps before the clock
+    deck = setup_deck(job, {"x_max": "5.0e-11"})
+    with pytest.raises(ngspice.NgspiceError, match="bracket not verified, no pass"):
+        run(job, deck, "no_pass")
+
+
+def test_no_failure_down_to_the_lower_limit_fails(job):
+    deck = setup_deck(job, {"x_min": "2.0e-10", "center": "3.0e-10"})
+    with pytest.raises(ngspice.NgspiceError, match="bracket not verified, no failure"):
+        run(job, deck, "no_failure")
+
+
+def test_missing_relaxed_delay_fails(job):
+    # a data edge 0.5 ns after the clock is never captured
+    deck = setup_deck(job, {"relaxed_x": "-5.0e-10"})
+    with pytest.raises(ngspice.NgspiceError, match="no capture at the relaxed offset"):
+        run(job, deck, "no_relaxed")
+
+
+def test_probe_count_limit_fails(job):
+    deck = setup_deck(job, {}, max_probes=3)
+    with pytest.raises(ngspice.NgspiceError, match="no result in 3 probes"):
+        run(job, deck, "few_probes")
+
+
+def test_search_closes_and_passes_at_its_result(job):
+    deck = setup_deck(job, {})
+    values = ngspice.run(deck, "closes", job.build / "runs", job.cache,
+                         ["setup_rise.p0.value", "setup_rise.p0.relaxed", "setup_rise.p0.probes"])
+    assert 0 < values["setup_rise.p0.value"] < 0.5 * NS
+    assert values["setup_rise.p0.probes"] <= characterize.MAX_PROBES

@@ -1,0 +1,46 @@
+# rageflop
+
+rageflop writes NBTI-aged Liberty for sky130_fd_sc_hd sequential cells and shows where the ageing methods disagree. Each cell is taken from the kit's layout, extracted with capacitance by `signoff extract`, and every pMOS gate is fed through a series voltage source that carries the device's threshold shift. ngspice then measures the cell on a grid of input slews and loads, fresh and aged, and the tables are written as one Liberty file per cell and corner, merged per corner by make.
+
+The shift of each device follows a power law in time, scaled for gate voltage and temperature and calibrated to a 50 mV anchor from a 32 nm process. Every aged table is therefore a scenario, not a prediction for sky130. The method and its figures are in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine two commands do all set-up and work:
+
+    make                 # extract, characterise and write the default library in build/lib/
+    .ci/run              # install what the tests use, then run the test command (make test)
+
+`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `make -j2` shares the cores among the characterisation jobs.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off, installed on the machine; `signoff extract` also writes the extracted cell netlists. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
+| ngspice 45 | every measured number |
+| Yosys, OpenSTA | mapping and timing the small designs of the own checks |
+| Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, jinja2 and pytest, pinned in `requirements.txt`; every one is served by PyPI here |
+| the sky130A kit in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice`, the cell layouts and the shipped tt Liberty, whose header gives the thresholds, units and slew derate |
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `rageflop/` | the Python package: netlist, shift, decks, ngspice runner and cache, characterisation, refinement, Liberty writer, own checks, command line |
+| `decks/` | jinja2 SPICE deck templates, one per bench kind |
+| `liberty/` | jinja2 Liberty templates |
+| `signoff/` | `rageflop.toml` (the whole library), `rageflop_ci.toml` (the CI sample) and `pending`, the list of open items |
+| `tests/` | pytest files, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted-fault patches |
+| `doc/` | the method, the review table, benchmarks and Liberty samples |
+
+`build/` holds everything made: extracted and aged netlists, run folders, the deck cache, tables and libraries. It is never committed.
+
+## Corners
+
+| corner | shift set |
+|---|---|
+| `tt_025C_1v80` | fresh, every gate source at 0 V |
+| `tt_025C_1v80_dc` | uniform DC stress: every pMOS at SP = 1 for 10 years at 125 C and 1.8 V (69.3 mV with n = 1/4) |
+
+Every corner is the kit's tt process at 1.8 V and 25 C. The aged corners set `unlike_kit` in the signoff configuration, because they are slower than the shipped tt tables by design. The cells, corners and faults of the specification that are not built yet stand in `signoff/pending`, which CI prints.
