@@ -18,12 +18,12 @@ CI_CONFIG = signoff/rageflop_ci.toml
 
 NETLIST_SOURCES = rageflop/netlist.py rageflop/corners.py rageflop/shift.py rageflop/kit.py
 TABLE_SOURCES = rageflop/characterize.py rageflop/refine.py rageflop/stimulus.py rageflop/ngspice.py \
-	rageflop/decks.py rageflop/cells.py $(wildcard decks/*.j2)
+	rageflop/decks.py rageflop/cells.py rageflop/switch.py $(filter-out decks/path.sp.j2,$(wildcard decks/*.j2))
 LIBERTY_SOURCES = rageflop/assemble.py rageflop/liberty.py $(wildcard liberty/*.j2)
 
 groups = $(shell $(RAGEFLOP) groups $(1))
 
-.PHONY: all libs ci-sample check-offgrid signoff signoff-ci test clean
+.PHONY: all libs ci-sample check-offgrid samples signoff signoff-ci test clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -64,13 +64,21 @@ check-offgrid: $(OFFGRID)
 $(B)/checks/offgrid.$(PREFIX)%.json: ci-sample
 	$(RAGEFLOP) check-offgrid $(subst ., ,$*)
 
+include designs/shift4/rules.mk
+
 test:
 	rm -rf $(B)
 	$(PYTHON) -m rageflop.pending signoff/pending
 	$(MAKE) ci-sample
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) check-offgrid
+	$(MAKE) check-offgrid check-paths
 	signoff run $(CI_CONFIG)
+
+# committed samples and result tables, from the CI sample's build
+samples: ci-sample
+	mkdir -p doc/samples doc/results
+	for corner in $(CI_CORNERS); do cp $(B)/lib/$$corner.lib doc/samples/$$corner.lib; done
+	$(PYTHON) -m rageflop.report dfxtp_1 tt_025C_1v80_dc --output doc/results/dfxtp_1_dc.rst
 
 signoff: libs
 	signoff run $(CONFIG)

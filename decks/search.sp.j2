@@ -38,6 +38,7 @@ let g_low = 0
 let passed = 0
 let probes = 0
 let done = 0
+let secant = 0
 {% for point in points %}
 
 * {{ point.name }}: {{ point.label }}
@@ -63,6 +64,7 @@ let high_ok = 0
 let low_ok = 0
 let probes = 0
 let done = 0
+let secant = 0
 let x = center + step
 if x > {{ point.x_max }}
   let x = {{ point.x_max }}
@@ -120,7 +122,10 @@ while done = 0
         let done = 1
       else
         let x = (low + high) / 2
-        if low_ok = 2 & g_low > g_high
+        * secant and bisection steps alternate: delay against offset is convex, so secant
+        * steps alone can creep along one end of the bracket
+        let secant = 1 - secant
+        if secant = 1 & low_ok = 2 & g_low > g_high
           let x = high - g_high * (high - low) / (g_high - g_low)
           if x < low + 0.1 * (high - low)
             let x = low + 0.1 * (high - low)

@@ -110,3 +110,45 @@ A second reading of the plan gave five cases, found without simulation. Each was
      - medium
      - Budget every CI step, fault copies included, reuse the cache in fault copies, and run the stress transient at a coarser step checked against the fine one.
      - ``doc/benchmark.rst``; the stress transient is not built yet
+
+Review of the changed plan
+--------------------------
+
+The changes made while building the first slice (the shift-register path check, the off-grid check on the written library, the refinement and seeding rules, the time step, leakage by seeded operating point and the internal-power split) were reviewed in the same way, by a reader given only the specification, the plan and the list of changes. Its runs were its own, on the extracted dfxtp_1 and dlclkp_2 at tt, 25 C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The shift-register path is a single CLK-to-Q lookup. With a 0.1 ns clock and one D pin of load, the aged netlist timed with the fresh library was only 5.5% off on the reported fall edge (333.6 ps aged against 314.1 ps fresh, rise), inside the 10% bound, so a wrong-corner library passes.
+     - medium
+     - The path check is stated as a one-arc check. The aged-minus-fresh change of the path is compared as well: the STA change must match the ngspice change within 25% of the change or 2 ps.
+     - ``make check-paths`` (the change comparison is listed below as open where it is not built)
+   * - C2
+     - Refinement with cell centres on every 5 by 5 table, and a second round, puts the slice's constraint work at 69 core-minutes, which leaves too little of the 50 minutes.
+     - high
+     - Constraint midpoints are checked on the first and last lines of the other axis only, without cell centres. The catalogue holds the grids that refinement found at the fresh corner, so CI starts from them and the check round confirms them. Aged corners take the fresh grid without a check round and are judged by the off-grid check.
+     - ``doc/benchmark.rst``: ``.ci/run`` timed under ``taskset -c 0,1``
+   * - C3
+     - A counter path timed with an ideal clock leaves out the dlclkp_2 CLK-to-GCLK delay (197 ps into eight clock pins), about 19% of an estimated 0.85 ns path.
+     - medium
+     - The counter is timed with a propagated clock, and both STA and ngspice start at the clock source.
+     - not built yet: ``plan:design:counter8``; the rule is in the method document
+   * - C4
+     - Delay against offset is convex, so a secant step keeps landing on its 10% guard. A ±100 ps first bracket needed 21 and 22 probes on replayed dfxtp_1 setup curves (1 in 399 seed offsets), past the limit of 20.
+     - low
+     - Secant and bisection steps alternate, so the bracket at least halves every second probe.
+     - ``decks/search.sp.j2``; ``tests/test_search.py``
+   * - C5
+     - Leakage by inputs alone takes whichever Q the transient left: CLK = 0, D = 0 gives 9.18 pA with Q = 0 and 6.91 pA with Q = 1.
+     - low
+     - Already handled: the states enumerate the inputs together with the stored Q, and every ``when`` names Q.
+     - the eight leakage groups of dfxtp_1 in ``doc/samples/``; signoff's leakage items
+
+The reviewer's runs also supported several changes: swapping the fresh and aged hold tables moves the D-falling hold by 6.3 to 59.5 ps at the three off-grid points, so the 5 ps check sees it; hold searches at 4.87, 2.435 and 1.2175 ps agreed within 0.2 ps; all eight seeded operating points kept their state, where six of eight fell to Q = 1 without seeding. The reviewer could not reproduce the "timestep too small" stop at a round 5 ps step, so the off-round step rests on the one failing run recorded in the method document.

@@ -94,14 +94,14 @@ Every bench drives the inputs with straight ramps whose 20% to 80% time is the t
 Clock to output
 ~~~~~~~~~~~~~~~
 
-One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the clock's own energy and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
+One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the energy of the clock edge with Q still (the fourth edge, with D and Q low) and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
 
 The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step made ngspice land a few ulps short of a PWL corner and stop with "timestep too small" at one point, so the step is deliberately off-round.
 
 Leakage
 ~~~~~~~
 
-Internal nodes between two off devices float, so a transient settles them only over milliseconds. We therefore run a short transient per state to find the level of every internal node, and then one operating point of all states at once, each state a copy of the cell seeded with ``.nodeset`` from its transient. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S.
+Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW (fresh corner).
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -125,7 +125,14 @@ The relaxed delay is measured at the largest offset that the window allows. The 
 Grids
 -----
 
-The base grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads of 0.5, 2, 8, 30 and 120 fF, and for constraints the same slews on both axes. The midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where linear interpolation misses by more than both 2% and 1 ps (delays and slews) or by more than 2 ps (constraints). A missed cell centre adds a point on the axis along which interpolation alone misses it. After two rounds a group that still misses is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the difference between our runs and theirs.
+The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads of 0.5, 2, 8, 30 and 120 fF, and for constraints the same slews on both axes. It is refined where linear interpolation between points misses.
+
+* For delays and slews, the midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where interpolation misses by more than both 2% and 1 ps. A missed cell centre adds a point on the axis along which interpolation alone misses it.
+* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check.
+
+Refinement runs for up to three rounds. A group that still misses after that is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
+
+The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round. Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
 
 Checks
 ------
@@ -143,8 +150,11 @@ Checks
      - ``make check-offgrid``: a direct search on the corner's netlist with the shifts as numbers, against the interpolated table
      - 5 ps
    * - a small design mapped by Yosys onto every written library, and its register-to-register path timed in OpenSTA
-     - ``make check-paths``: a 4-bit shift register of dfxtp_1 in ngspice, built from the same corner netlists
+     - ``make check-paths``: a 4-bit shift register of dfxtp_1 in ngspice, built from the same corner netlists, with a propagated clock of 0.1 ns slew
      - 10% of the path
+   * - the path's change from the fresh to the aged corner, STA against ngspice
+     - ``make check-paths``
+     - 25% of the change or 2 ps, whichever is larger
    * - gate source on the bare device
      - ``tests/test_vth.py``
      - 1 mV
@@ -155,7 +165,13 @@ Checks
 Results
 -------
 
+The tables below are written by ``make samples`` from the CI sample's build, and the file names the commit and date of its run. signoff passed the fresh corner with a kit median of 4.9% over 168 entries, against the 10% allowed for extracted netlists (``signoff run``, 2026-12-19).
+
 .. include:: results/dfxtp_1_dc.rst
+
+Uniform DC ageing slows every CK-to-Q delay and slew of dfxtp_1. The rising output moves most, because its last stage pulls Q up through an aged pMOS: +6.5% at the median and +110.7 ps at 120 fF. No delay point gets faster.
+
+The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.6 ps at the far corner (1.5 ns clock and data slews, from -363.6 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.0 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
 
 Parts not built yet
 -------------------

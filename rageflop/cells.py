@@ -37,6 +37,7 @@ class Cell:
     delay_arcs: list
     constraint_arcs: list
     activity: dict
+    grids: dict = field(default_factory=dict)
     pending: list = field(default_factory=list)
 
     @property
@@ -78,6 +79,15 @@ CATALOGUE = {
             ConstraintArc("D", "CLK", "hold_rising", PUSHOUT),
         ],
         activity={"clock_duty": 0.5, "D": (0.5, 0.5)},
+        # Start grids: the 5 by 5 grid with the points that refinement at the fresh corner added
+        # (2026-12-19); the check round still runs on every fresh build.
+        grids={
+            "delay": ([0.01, 0.04, 0.15, 0.325, 0.5, 1.0, 1.5], [0.0005, 0.002, 0.005, 0.008, 0.03, 0.12]),
+            "setup_D": ([0.01, 0.04, 0.095, 0.15, 0.2375, 0.325, 0.5, 0.75, 1.0, 1.5],
+                        [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.25, 1.5]),
+            "hold_D": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5],
+                       [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5]),
+        },
         pending=["CLK min_pulse_width"],
     ),
 }

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, corners, decks, kit, netlist, ngspice, refine, tables
+from . import cells, corners, decks, kit, netlist, ngspice, refine, switch, tables
 from .stimulus import Thresholds, Waveform
 
 NS = 1e-9
@@ -196,20 +196,31 @@ DELAY_TOLERANCE = refine.Tolerance(relative=0.02, absolute=1e-12)
 CONSTRAINT_TOLERANCE = refine.Tolerance(relative=0.0, absolute=3e-12)
 REFINE_ROUNDS = 3
 # Constraint curvature along one axis barely changes across the other, so constraint midpoints are
-# checked on three lines of the other axis only, and cell centres are left to the off-grid check.
-CONSTRAINT_LINES = 3
+# checked on the first and last lines of the other axis only, and cell centres are left to the
+# off-grid check.
+CONSTRAINT_LINES = 2
 
 
-def delay_group(job, thresholds, fresh=None, slews_ns=SLEWS_NS, loads_pf=LOADS_PF):
+def start_grid(job, group, fresh, named):
+    """The fresh corner's grid for an aged corner, else the catalogue's, else the named grid."""
+    if fresh is not None:
+        return fresh["index_1"], fresh["index_2"]
+    return job.cell.grids.get(group, named)
+
+
+def added_points(axis, named):
+    return sorted(set(axis) - set(named))
+
+
+def delay_group(job, thresholds, fresh=None):
     """Clock-to-output tables on a grid refined until interpolation holds between points.
 
     fresh is the same group at the fresh corner; an aged corner starts from its grid."""
-    if fresh is not None:
-        slews_ns, loads_pf = fresh["index_1"], fresh["index_2"]
+    slews_ns, loads_pf = start_grid(job, "delay", fresh, (SLEWS_NS, LOADS_PF))
     subcircuit, shifts = load_netlists(job)
     decks_run = []
 
-    def measure(grid_points, predict):
+    def measure(grid_points, predict, neighbours):
         points = [flop_delay_point(job, index, slew, load, thresholds)
                   for index, (slew, load) in enumerate(grid_points)]
         deck = decks.render("delay.sp.j2", **deck_context(job, "delay", subcircuit, shifts, points))
@@ -223,11 +234,12 @@ def delay_group(job, thresholds, fresh=None, slews_ns=SLEWS_NS, loads_pf=LOADS_P
             results[grid_point] = {key[len(prefix):]: value for key, value in values.items() if key.startswith(prefix)}
         return results
 
-    refinement = refine.refine(measure, slews_ns, loads_pf, DELAY_METRICS, DELAY_TOLERANCE, REFINE_ROUNDS)
+    refinement = refine.refine(measure, slews_ns, loads_pf, DELAY_METRICS, DELAY_TOLERANCE, REFINE_ROUNDS,
+                               check=fresh is None)
     return dict(
         cell=job.cell.full_name, corner=job.corner, group="delay", decks=decks_run,
         index_1=refinement.axis_1, index_2=refinement.axis_2,
-        added_1=refinement.added_1, added_2=refinement.added_2,
+        added_1=added_points(refinement.axis_1, SLEWS_NS), added_2=added_points(refinement.axis_2, LOADS_PF),
         misses=_jsonable(refinement.misses), residual=_jsonable(refinement.residual),
         tables={metric: [[value / NS for value in row] for row in refinement.table(metric)] for metric in DELAY_METRICS},
         points=[dict(index_1=x1, index_2=x2, values=values) for (x1, x2), values in sorted(refinement.results.items())],
@@ -244,7 +256,7 @@ MAX_PROBES = 20
 FIRST_SEEDS_S = {"setup": 0.2e-9, "hold": -0.1e-9}
 FIRST_HALF_WIDTH_S = 100e-12
 ROW_HALF_WIDTH_S = 30e-12
-PREDICTED_HALF_WIDTH_S = 10e-12
+PREDICTED_HALF_WIDTH_S = 5e-12
 
 
 def snake(rows, columns):
@@ -263,9 +275,9 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
     rc = thresholds.ramp(clock_slew_ns * NS)
     rd = thresholds.ramp(data_slew_ns * NS)
     first = rc / 2 + 0.2 * NS
-    high_time = rc + 1.0 * NS
-    clock_time = first + high_time + rc + rd + 2.2 * NS
-    stop = clock_time + rc / 2 + max(1.6 * NS, rd + 0.8 * NS)
+    high_time = rc + 0.5 * NS
+    clock_time = first + high_time + rc + 2 * rd + 0.8 * NS
+    stop = clock_time + rc / 2 + max(1.0 * NS, rd + 0.5 * NS)
     after_init = first + rc / 2 + 0.4 * NS
 
     clock = Waveform(0, vdd, thresholds)
@@ -329,6 +341,29 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
 
 def store_name(edge, index):
     return f"found_{edge}_{index}"
+
+
+def snake_order(grid_points):
+    wanted = set(grid_points)
+    rows = sorted({point[0] for point in grid_points})
+    columns = sorted({point[1] for point in grid_points})
+    order = [(rows[row], columns[column]) for row, column in snake(len(rows), len(columns))]
+    return [point for point in order if point in wanted]
+
+
+def aged_seeds(order, fresh):
+    """Each aged point starts from its fresh value plus the ageing shift that the point before it showed."""
+    seeds = {}
+    for edge in ("rise", "fall"):
+        values = [tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][edge], *point) * NS
+                  for point in order]
+        for index, point in enumerate(order):
+            if index == 0:
+                seeds[(edge, point)] = (values[0], ROW_HALF_WIDTH_S)
+            else:
+                expression = f"{values[index]:.6e} + ({store_name(edge, index - 1)} - {values[index - 1]:.6e})"
+                seeds[(edge, point)] = (expression, PREDICTED_HALF_WIDTH_S)
+    return seeds
 
 
 def grid_seeds(order):
@@ -403,21 +438,31 @@ def search(job, arc, order, seeds, thresholds, name, direct=False):
     return results
 
 
-def constraint_group(job, arc, thresholds, fresh=None, clock_slews_ns=SLEWS_NS, data_slews_ns=SLEWS_NS):
+def constraint_group(job, arc, thresholds, fresh=None):
     """Setup or hold tables of one pin, both data edges, refined to the constraint bound.
 
-    fresh is the same group at the fresh corner; its tables seed the aged searches."""
+    fresh is the same group at the fresh corner: its grid is the aged grid and its tables seed the
+    aged searches, and the refinement check runs at the fresh corner only."""
     kind = arc.timing_type.split("_")[0]
     group = f"{kind}_{arc.pin}"
     decks_run = []
 
-    def measure(grid_points, predict):
-        wanted = set(grid_points)
+    def measure(grid_points, predict, neighbours):
         if fresh is not None:
-            order = list(grid_points)
-            seeds = {(edge, point): (tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][edge],
-                                                        *point) * NS, PREDICTED_HALF_WIDTH_S)
-                     for edge in ("rise", "fall") for point in order}
+            order = snake_order(grid_points)
+            seeds = aged_seeds(order, fresh)
+        elif neighbours:
+            checks = [point for point in grid_points if point in neighbours]
+            order = snake_order([point for point in grid_points if point not in neighbours])
+            seeds = grid_seeds(order)
+            position = {point: index for index, point in enumerate(order + checks)}
+            for point in checks:
+                first, second = neighbours[point]
+                for edge in ("rise", "fall"):
+                    expression = (f"({store_name(edge, position[first])} + "
+                                  f"{store_name(edge, position[second])}) / 2")
+                    seeds[(edge, point)] = (expression, PREDICTED_HALF_WIDTH_S)
+            order = order + checks
         elif predict is not None:
             order = list(grid_points)
             seeds = {}
@@ -426,24 +471,21 @@ def constraint_group(job, arc, thresholds, fresh=None, clock_slews_ns=SLEWS_NS, 
                 for edge in ("rise", "fall"):
                     seeds[(edge, point)] = (predicted[edge], PREDICTED_HALF_WIDTH_S)
         else:
-            rows = sorted({point[0] for point in grid_points})
-            columns = sorted({point[1] for point in grid_points})
-            order = [(rows[row], columns[column]) for row, column in snake(len(rows), len(columns))]
-            order = [point for point in order if point in wanted]
+            order = snake_order(grid_points)
             seeds = grid_seeds(order)
         name = f"{group}_{len(decks_run)}"
         decks_run.append(name)
         return search(job, arc, order, seeds, thresholds, name)
 
-    if fresh is not None:
-        clock_slews_ns, data_slews_ns = fresh["index_1"], fresh["index_2"]
+    clock_slews_ns, data_slews_ns = start_grid(job, group, fresh, (SLEWS_NS, SLEWS_NS))
     refinement = refine.refine(measure, clock_slews_ns, data_slews_ns, ("rise", "fall"),
-                               CONSTRAINT_TOLERANCE, REFINE_ROUNDS, CONSTRAINT_LINES, centres=False)
+                               CONSTRAINT_TOLERANCE, REFINE_ROUNDS, CONSTRAINT_LINES, centres=False,
+                               check=fresh is None)
     return dict(
         cell=job.cell.full_name, corner=job.corner, group=group, pin=arc.pin, related_pin=arc.related_pin,
         timing_type=arc.timing_type, criterion=arc.criterion, decks=decks_run,
         index_1=refinement.axis_1, index_2=refinement.axis_2,
-        added_1=refinement.added_1, added_2=refinement.added_2,
+        added_1=added_points(refinement.axis_1, SLEWS_NS), added_2=added_points(refinement.axis_2, SLEWS_NS),
         misses=_jsonable(refinement.misses), residual=_jsonable(refinement.residual),
         tables={edge: [[value / NS for value in row] for row in refinement.table(edge)] for edge in ("rise", "fall")},
         points=[dict(index_1=x1, index_2=x2, values=values) for (x1, x2), values in sorted(refinement.results.items())],
@@ -451,69 +493,53 @@ def constraint_group(job, arc, thresholds, fresh=None, clock_slews_ns=SLEWS_NS, 
 
 
 # Leakage bench
-def flop_state_point(job, index, state, thresholds):
-    """Load the stored state with a clock pulse, then set the inputs."""
-    vdd = corners.VDD
-    clock_pin = job.cell.clock.lower()
-    slew = 0.1 * NS
-    clock = Waveform(0, vdd, thresholds)
-    data = Waveform(state["Q"], vdd, thresholds)
-    clock.edge(1 * NS, 1, slew)
-    clock.edge(2 * NS, 0, slew)
-    if state[job.cell.clock]:
-        clock.edge(3 * NS, 1, slew)
-    if state["D"] != state["Q"]:
-        data.edge(4 * NS, state["D"], slew)
-    return dict(name=f"p{index}", when=when_string(state), pwl={clock_pin: clock.pwl(), "d": data.pwl()},
-                step="1e-11", stop=f"{8 * NS:.6e}", max_step=f"{MAX_STEP_S:.3e}")
+def flop_state_steps(cell, state):
+    """Input steps that load Q and then set the inputs of a leakage state."""
+    clock = cell.clock
+    steps = [{clock: 0, "D": state["Q"]}, {clock: 1, "D": state["Q"]}, {clock: 0, "D": state["Q"]}]
+    if state[clock]:
+        steps.append({clock: 1, "D": state["Q"]})
+    steps.append({clock: state[clock], "D": state["D"]})
+    return steps
 
 
 def when_string(state):
     return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
 
 
-def internal_nodes(subcircuit):
-    ports = set(subcircuit.ports)
-    nodes = []
-    for device in subcircuit.devices:
-        nets = [device.drain, device.gate, device.source]
-        if device.is_pmos:
-            nets.append(netlist.gate_net(device.instance))
-        for net in nets:
-            if net not in ports and net not in nodes:
-                nodes.append(net)
-    return nodes
-
-
 def leakage_group(job, thresholds):
-    """Supply power of every input and stored state, from an operating point seeded by a transient."""
+    """Supply power of every input and stored state, from one operating point of a cell copy per state.
+
+    Internal nodes between two off devices float, and a transient settles them only over milliseconds,
+    so each copy is seeded with .nodeset from the switch-level state instead."""
     subcircuit, shifts = load_netlists(job)
     vdd = corners.VDD
+    model = switch.SwitchLevel(subcircuit)
     outputs = [pin.lower() for pin in job.cell.outputs]
     pins = [job.cell.clock, "D", "Q"]
     states = [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
 
-    # internal node levels of each state
-    points = [flop_state_point(job, index, state, thresholds) for index, state in enumerate(states)]
-    nodes = internal_nodes(subcircuit)
-    context = deck_context(job, "state", subcircuit, shifts, points)
-    context["nodes"] = [f"xdut.{node}" for node in nodes] + outputs
-    deck = decks.render("state.sp.j2", **context)
-    expect = [f"{point['name']}_node{number}" for point in points for number in range(1, len(nodes) + 2)]
-    levels = ngspice.run(deck, "state", job.run_dir("leakage"), job.cache, expect)
-
-    # operating point of all states at once
     op_points = []
-    for point, state in zip(points, states):
-        name = point["name"]
+    for index, state in enumerate(states):
+        name = f"p{index}"
+        when = when_string(state)
+        levels = model.sequence(flop_state_steps(job.cell, state), label=when)
+        if levels.get("Q") != state["Q"]:
+            raise CharacterizationError(f"{job.cell.full_name}: the switch-level model does not reach {when}")
         inputs = [(pin.lower(), f"{state[pin] * vdd:g}") for pin in job.cell.inputs]
-        nodeset = [(f"x{name}.{node}", levels[f"{name}_node{number}"]) for number, node in enumerate(nodes, 1)]
-        nodeset += [(f"{name}_{pin}", levels[f"{name}_node{len(nodes) + number}"])
-                    for number, pin in enumerate(outputs, 1)]
+        nodeset = []
+        for device in subcircuit.pmos:
+            if levels.get(device.gate) is not None:
+                nodeset.append((f"x{name}.{netlist.gate_net(device.instance)}", levels[device.gate] * vdd))
+        for net, level in sorted(levels.items(), key=lambda item: item[0]):
+            if level is None or net in subcircuit.ports and net not in job.cell.outputs:
+                continue
+            node = f"{name}_{net.lower()}" if net in subcircuit.ports else f"x{name}.{net}"
+            nodeset.append((node, level * vdd))
         op_points.append(dict(
-            name=name, when=point["when"],
+            name=name, when=when,
             nodes=" ".join(f"{name}_{port.lower()}" for port in subcircuit.ports),
-            inputs=inputs, nodeset=[(node, f"{volts:.6g}") for node, volts in nodeset],
+            inputs=inputs, nodeset=[(node, f"{volts:g}") for node, volts in nodeset],
             sources=[("vpwr", f"{vdd:g}"), ("vpb", f"{vdd:g}")] + inputs,
             outputs=outputs,
         ))

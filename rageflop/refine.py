@@ -81,13 +81,27 @@ def _centre_axes(results, point, interval, metric, tolerance):
     return needs_1, needs_2
 
 
-def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None, centres=True):
-    """measure(points, predict) returns {point: {metric: value}}; predict(point) gives the current grid's
-    interpolated metrics, as a seed, or is None for the first grid. Runs until every midpoint holds or
-    rounds run out."""
+def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None, centres=True, check=True):
+    """measure(points, predict, neighbours) returns {point: {metric: value}}. predict(point) gives the
+    current grid's interpolated metrics, as a seed, and is None in the first call, which holds the grid
+    and its first check points; neighbours then maps each check point to the two grid points whose
+    mean predicts it (None for a cell centre). Runs until every midpoint holds or
+    rounds run out; with check False it measures the grid alone."""
     axis_1 = sorted(axis_1)
     axis_2 = sorted(axis_2)
-    results = dict(measure(grid(axis_1, axis_2), None))
+
+    # first grid and its first check points in one call, so that a grid that holds costs one session
+    first = grid(axis_1, axis_2)
+    neighbours = {}
+    if check:
+        for point, (axis, interval) in check_points(axis_1, axis_2, set(), line_count, centres).items():
+            if axis == "index_1":
+                neighbours[point] = ((interval[0], point[1]), (interval[1], point[1]))
+            elif axis == "index_2":
+                neighbours[point] = ((point[0], interval[0]), (point[0], interval[1]))
+            else:
+                neighbours[point] = None
+    results = dict(measure(first + list(neighbours), None, neighbours))
     checked = set()
     refinement = Refinement(axis_1, axis_2, results)
 
@@ -98,13 +112,13 @@ def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None,
             return {metric: tables.interpolate(axis_1, axis_2, snapshot[metric], *point) for metric in metrics}
         return predict
 
-    for round_number in range(rounds + 1):
+    for round_number in range(rounds + 1 if check else 0):
         candidates = check_points(axis_1, axis_2, checked, line_count, centres)
         if not candidates:
             break
         missing = [point for point in candidates if point not in results]
         if missing:
-            results.update(measure(missing, predictor(axis_1, axis_2)))
+            results.update(measure(missing, predictor(axis_1, axis_2), None))
         flagged_1, flagged_2 = set(), set()
         misses = []
         for point, (axis, interval) in candidates.items():
@@ -140,7 +154,7 @@ def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None,
         refinement.axis_1, refinement.axis_2 = axis_1, axis_2
         missing = [point for point in grid(axis_1, axis_2) if point not in results]
         if missing:
-            results.update(measure(missing, predict))
+            results.update(measure(missing, predict, None))
 
     for point in grid(refinement.axis_1, refinement.axis_2):
         if point not in results:

@@ -14,7 +14,7 @@ class Bench:
         self.function = function
         self.asked = []
 
-    def __call__(self, points, predict):
+    def __call__(self, points, predict, neighbours=None):
         self.predicted = None if predict is None else {point: predict(point) for point in points}
         self.asked.extend(points)
         return {point: {"delay": self.function(*point)} for point in points}

@@ -69,3 +69,15 @@ def test_search_closes_and_passes_at_its_result(job):
                          ["setup_rise.p0.value", "setup_rise.p0.relaxed", "setup_rise.p0.probes"])
     assert 0 < values["setup_rise.p0.value"] < 0.5 * NS
     assert values["setup_rise.p0.probes"] <= characterize.MAX_PROBES
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("clock_slew, data_slew", [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)])
+def test_offset_range_holds_every_table_value(job, kind, clock_slew, data_slew):
+    # dfxtp_1 tables span -0.45 ns (hold, D falling at 1.5 ns) to +0.7 ns (setup, D falling at 1.5 ns)
+    arc = [arc for arc in job.cell.constraint_arcs if arc.timing_type.startswith(kind)][0]
+    point = characterize.flop_constraint_point(job, arc, kind, "fall", 0, clock_slew, data_slew, Thresholds(),
+                                               0.0, 5e-12)
+    assert float(point["x_min"]) < -0.6 * NS
+    assert float(point["x_max"]) > 0.9 * NS
+    assert float(point["relaxed_x"]) == float(point["x_max"])

@@ -26,7 +26,7 @@ def log_log(sp, low, high):
     return math.exp(math.log(mv_low) + slope * (math.log(sp) - math.log(sp_low))) / 50.0
 
 
-# anchor and mission by hand
+# hand calculations at the anchor and the mission
 
 @pytest.mark.parametrize("n", [0.25, 1 / 6, "1/4", "1/6"])
 def test_anchor_gives_50_mv(n):

@@ -1,0 +1,14 @@
+# shift4 onto one corner's library
+yosys read_verilog $::env(VERILOG)
+yosys hierarchy -check -top $::env(TOP)
+yosys proc
+yosys flatten
+yosys opt
+yosys techmap
+yosys opt
+
+# There are only flip-flops in our library so far, so abc is not run.
+yosys dfflibmap -liberty $::env(LIBERTY)
+yosys opt_clean
+yosys stat -liberty $::env(LIBERTY)
+yosys write_verilog -noattr $::env(MAPPED)

@@ -1,0 +1,13 @@
+# worst register-to-register path of a mapped design
+set_cmd_units -time ns -capacitance pF
+
+read_liberty $env(LIBERTY)
+read_verilog $env(MAPPED)
+link_design $env(TOP)
+read_sdc $env(SDC)
+
+# Every register-to-register path is listed, and paths.py picks the latest arrival.
+report_checks -path_delay max \
+    -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+    -group_path_count 1000 -endpoint_path_count 1 \
+    -format full -fields {slew cap input_pins} -digits 6

@@ -11,7 +11,7 @@ On a fresh machine two commands do all set-up and work:
     make                 # extract, characterise and write the default library in build/lib/
     .ci/run              # install what the tests use, then run the test command (make test)
 
-`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `make -j2` shares the cores among the characterisation jobs.
+`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-paths`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `make -j2` shares the cores among the characterisation jobs.
 
 ## Tools
 
@@ -19,7 +19,7 @@ On a fresh machine two commands do all set-up and work:
 |---|---|
 | `signoff` | the project's sign-off, installed on the machine; `signoff extract` also writes the extracted cell netlists. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
 | ngspice 45 | every measured number |
-| Yosys, OpenSTA | mapping and timing the small designs of the own checks |
+| Yosys, OpenSTA | mapping a 4-bit shift register onto every written library and timing its register-to-register path (`designs/shift4`, `sta/path.tcl`) |
 | Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, jinja2 and pytest, pinned in `requirements.txt`; every one is served by PyPI here |
 | the sky130A kit in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice`, the cell layouts and the shipped tt Liberty, whose header gives the thresholds, units and slew derate |
 
@@ -29,6 +29,7 @@ On a fresh machine two commands do all set-up and work:
 |---|---|
 | `rageflop/` | the Python package: netlist, shift, decks, ngspice runner and cache, characterisation, refinement, Liberty writer, own checks, command line |
 | `decks/` | jinja2 SPICE deck templates, one per bench kind |
+| `designs/`, `sta/` | the shift register of the path check, its Yosys script and SDC, and the OpenSTA Tcl |
 | `liberty/` | jinja2 Liberty templates |
 | `signoff/` | `rageflop.toml` (the whole library), `rageflop_ci.toml` (the CI sample) and `pending`, the list of open items |
 | `tests/` | pytest files, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted-fault patches |

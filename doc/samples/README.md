@@ -1,0 +1,8 @@
+# Liberty samples
+
+The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, copied from `build/lib/` by `make samples`, which also writes `doc/results/dfxtp_1_dc.rst`. signoff's rebuilt check compares each file with the one that CI has just built.
+
+| file | corner |
+|---|---|
+| `tt_025C_1v80.lib` | fresh |
+| `tt_025C_1v80_dc.lib` | uniform DC ageing, every pMOS at SP = 1 for 10 years at 125 C and 1.8 V |
