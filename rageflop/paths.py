@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import cells, corners, decks, kit, liberty, ngspice
 from .characterize import MAX_STEP_S, OPTIONS
+from .cli import write_json
 from .stimulus import StimulusError, Thresholds, Waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -817,14 +818,6 @@ def compare(sta_ns, ngspice_ns, limit=LIMIT):
     if not limit > 0:
         raise PathError(f"limit {limit} must be positive")
     return Comparison(sta_ns, ngspice_ns, limit)
-
-
-def write_json(data, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    temporary.replace(path)
 
 
 def check(chosen, corner, build="build"):

@@ -11,7 +11,7 @@ On a fresh machine two commands do all set-up and work:
     make                 # extract, characterise and write the default library in build/lib/
     .ci/run              # install what the tests use, then run the test command (make test)
 
-`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-paths`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `make -j2` shares the cores among the characterisation jobs.
+`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-paths`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
 
 ## Tools
 
