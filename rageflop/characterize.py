@@ -1,12 +1,10 @@
 """Benches and tables of one cell at one corner."""
 import itertools
-import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, corners, decks, kit, netlist, ngspice, refine, switch, tables
-from .stimulus import Thresholds, Waveform
+from .stimulus import Waveform
 
 NS = 1e-9
 PF = 1e-12

@@ -1,5 +1,4 @@
 """Cell subcircuits with a series gate source on every pMOS."""
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
