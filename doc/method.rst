@@ -96,7 +96,7 @@ Clock to output
 
 One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the energy of the clock edge with Q still (the fourth edge, with D and Q low) and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
 
-The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step made ngspice land a few ulps short of a PWL corner and stop with "timestep too small" at one point, so the step is deliberately off-round.
+The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round.
 
 Leakage
 ~~~~~~~

@@ -13,8 +13,8 @@ SLEWS_NS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS_PF = [0.0005, 0.002, 0.008, 0.03, 0.12]
 
 OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-15"
-# A round 5 ps step with PWL corners on round times made ngspice land a few ulps short of a
-# corner and stop with "timestep too small"; an off-round step avoids that coincidence.
+# A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point,
+# where 4.87 ps and 10 ps ran through, so the step is kept off-round.
 MAX_STEP_S = 4.87e-12
 FAST_EDGE_LOAD_PF = 0.002
 
