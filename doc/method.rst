@@ -35,17 +35,17 @@ One make target covers one cell at one corner and one table group, so ``make -j`
 Gate sources
 ------------
 
-For each pMOS with gate net ``G`` the netlist step moves the device's gate to a new net and adds ``vshift_<instance> shifted_gate_<instance> G dc <shift>``. A positive shift raises the device's gate by the shift, so it needs a gate that much lower to turn on, which raises |Vth| by exactly the shift. nMOS devices and the wiring capacitors are not touched. Magic numbers the devices afresh on every extraction, so a device is named by its gate and its two channel nets in sorted order (``a_27_47:VPWR:a_193_47`` is the pMOS of dfxtp_1 gated by ``a_27_47`` between VPWR and ``a_193_47``).
+For each pMOS with gate net ``G`` the netlist step moves the device's gate to a new net and adds ``vshift_<instance> shifted_gate_<instance> G dc <shift>``. A positive shift raises the device's gate by the shift, so it needs a gate that much lower to turn on, which raises ``|Vth|`` by exactly the shift. nMOS devices and the wiring capacitors are not touched. Magic numbers the devices afresh on every extraction, so a device is named by its gate and its two channel nets in sorted order (``a_27_47:VPWR:a_193_47`` is the pMOS of dfxtp_1 gated by ``a_27_47`` between VPWR and ``a_193_47``).
 
 The characterisation decks include the template and set the shifts with ``alter`` inside ``.control``. signoff and the own checks include the corner netlist, where the shifts are numbers. A test runs one grid point both ways and requires the same delay within 0.1%.
 
-The source is proved on the bare device by ``python3 -m rageflop.vth``, a constant-current sweep at |Id| = 100 nA × W/L and |Vds| = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV (``tests/test_vth.py``, run on 2026-12-19):
+The source is proved on the bare device by ``python3 -m rageflop.vth``, a constant-current sweep at ``|Id|`` = 100 nA × W/L and ``|Vds|`` = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV (``tests/test_vth.py``, run on 2026-12-19):
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - |Vth| at 0 mV
+     - ``|Vth|`` at 0 mV
      - at 25 mV
      - at 50 mV
      - at 100 mV
@@ -65,7 +65,7 @@ Shift model
 
 The shift of one pMOS is
 
-.. code-block:: none
+.. code-block:: text
 
    dVth = K_DC * f_AC(SP) * t^n * exp(beta * (V_G - V_ref)) * exp(-(Ea / k) * (1/T - 1/T_ref))
 
@@ -120,7 +120,7 @@ A search moves the data edge against a fixed clock edge. Each probe first clocks
    * - edfxtp_1 DE-falling setup and DE-rising hold with D unequal to Q (not built yet)
      - as the line above, because Q has no edge to time
 
-The relaxed delay is measured at the largest offset that the window allows. The search verifies both ends of its bracket, widening a side by doubling when it does not hold, and closes with a secant step where both ends captured, guarded to stay within the inner 80% of the bracket, and with bisection otherwise, down to 0.5 ps. The first grid of a table is searched in snake order: the first row extrapolates along the data slew, and later rows follow the row above, offset by the difference that the previous point showed. Refinement points are seeded by the current grid's interpolation, and aged corners by the fresh table. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+The relaxed delay is measured at the largest offset that the window allows. The search first makes sure that one end of its bracket passes and the other fails, widening a side by doubling where it does not. It then closes the bracket to 0.5 ps with bisection and secant steps in turn. A secant step is taken only where both ends captured, and it is kept within the inner 80% of the bracket, because delay against offset is convex and secant steps alone creep along one end. The first grid of a table is searched in snake order: the first row extrapolates along the data slew, and later rows follow the row above, offset by the difference that the previous point showed. Check points start from the mean of their two grid neighbours, and an aged point from its fresh value plus the ageing shift that the point before it showed. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
 
 Grids
 -----
