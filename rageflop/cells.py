@@ -38,7 +38,6 @@ class Cell:
     constraint_arcs: list
     activity: dict
     grids: dict = field(default_factory=dict)
-    pending: list = field(default_factory=list)
 
     @property
     def full_name(self):
@@ -61,8 +60,8 @@ class Cell:
 # Pass criteria of the constraint searches
 PUSHOUT = "pushout"          # capture, with clock-to-output at most 10% above relaxed
 PUSHOUT_LIMIT = 0.10
-STILL = "still"              # output that must not move stays within 10% of the swing
-STILL_LIMIT = 0.10
+# an output within this share of the swing from a rail has settled there
+SETTLED_SHARE = 0.10
 
 CATALOGUE = {
     "dfxtp_1": Cell(
@@ -88,7 +87,6 @@ CATALOGUE = {
             "hold_D": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5],
                        [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5]),
         },
-        pending=["CLK min_pulse_width"],
     ),
 }
 

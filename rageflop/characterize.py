@@ -304,10 +304,10 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
 
     output = job.cell.outputs[0].lower()
     if captured == 1:
-        captured_test = f"> {(1 - cells.STILL_LIMIT) * vdd:g}"
+        captured_test = f"> {(1 - cells.SETTLED_SHARE) * vdd:g}"
         direction = "rise"
     else:
-        captured_test = f"< {cells.STILL_LIMIT * vdd:g}"
+        captured_test = f"< {cells.SETTLED_SHARE * vdd:g}"
         direction = "fall"
     label = (f"{job.cell.full_name} {arc.pin} {kind} {edge} at clock slew {clock_slew_ns} ns, "
              f"data slew {data_slew_ns} ns, corner {job.corner}")
@@ -551,7 +551,7 @@ def leakage_group(job, thresholds):
     entries = []
     for entry, state in zip(op_points, states):
         level = values[f"level_{entry['name']}_{outputs[0]}"]
-        if abs(level - state["Q"] * vdd) > cells.STILL_LIMIT * vdd:
+        if abs(level - state["Q"] * vdd) > cells.SETTLED_SHARE * vdd:
             raise CharacterizationError(f"{job.cell.full_name} at {job.corner}: leakage state {entry['when']} "
                                         f"settled with Q at {level:.3f} V")
         power = values[f"power_{entry['name']}"]

@@ -12,7 +12,6 @@ class CornerError(KeyError):
 class Corner:
     name: str
     method: str
-    unlike_kit: str = None
 
 
 VDD = 1.8
@@ -21,10 +20,7 @@ FRESH = "tt_025C_1v80"
 
 CORNERS = {
     FRESH: Corner(FRESH, "fresh"),
-    "tt_025C_1v80_dc": Corner(
-        "tt_025C_1v80_dc", "dc",
-        "every pMOS carries the NBTI shift of SP = 1 after 10 years at 125 C and 1.8 V, "
-        "so the tables are slower than the kit's fresh tt tables by design"),
+    "tt_025C_1v80_dc": Corner("tt_025C_1v80_dc", "dc"),
 }
 
 

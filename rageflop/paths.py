@@ -105,10 +105,7 @@ def tool_version(command):
     return lines[0].strip()
 
 
-# structural Verilog
-
-TOKEN = re.compile(r"\s*(?:(\\\S+)|(\d+'[bBhHdD][0-9a-fA-FxXzZ_]+)|([A-Za-z_][\w$]*)|(\d+)|([()\[\]:;,.=]))")
-
+# mapped netlist, as Yosys writes it in JSON
 
 @dataclass
 class Instance:
@@ -123,175 +120,64 @@ class Netlist:
     inputs: list
     outputs: list
     instances: list
-    aliases: list
 
 
-def tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    found = []
-    position = 0
-    while True:
-        match = TOKEN.match(text, position)
-        if not match:
-            rest = text[position:].strip()
-            if rest:
-                raise PathError(f"cannot read Verilog at '{rest[:40]}'")
-            return found
-        escaped, constant, word, number, mark = match.groups()
-        if escaped:
-            found.append(("name", escaped[1:]))
-        elif constant:
-            found.append(("constant", constant))
-        elif word:
-            found.append(("name", word))
-        elif number:
-            found.append(("number", int(number)))
-        else:
-            found.append(("mark", mark))
-        position = match.end()
+JSON_CONSTANTS = {"0": "1'b0", "1": "1'b1"}
 
 
-class _Reader:
-    def __init__(self, items):
-        self.items = items
-        self.position = 0
-
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else ("end", None)
-
-    def take(self, kind, value=None):
-        item = self.peek()
-        if item[0] != kind or (value is not None and item[1] != value):
-            wanted = repr(value) if value is not None else kind
-            raise PathError(f"Verilog: expected {wanted}, found {item[1]!r} (token {self.position + 1})")
-        self.position += 1
-        return item[1]
-
-    def next_is(self, kind, value=None):
-        item = self.peek()
-        return item[0] == kind and (value is None or item[1] == value)
+def _bit_name(name, net, index):
+    if len(net["bits"]) == 1:
+        return name
+    return f"{name}[{net.get('offset', 0) + index}]"
 
 
-def _range(reader):
-    reader.take("mark", "[")
-    msb = reader.take("number")
-    reader.take("mark", ":")
-    lsb = reader.take("number")
-    reader.take("mark", "]")
-    return msb, lsb
+def parse_json(text, top):
+    """Ports and cells of one flat module; a net is named by its port where it has one."""
+    try:
+        module = json.loads(text)["modules"][top]
+    except json.JSONDecodeError as error:
+        raise PathError(f"the mapped netlist is not JSON: {error}") from None
+    except (KeyError, TypeError):
+        raise PathError(f"the mapped netlist has no module {top}") from None
 
+    names, inputs, outputs = {}, [], []
+    for name, port in module.get("ports", {}).items():
+        if port.get("direction") not in ("input", "output"):
+            raise PathError(f"port {name} of {top} is {port.get('direction')}, not an input or output")
+        for index, bit in enumerate(port["bits"]):
+            if bit in JSON_CONSTANTS:
+                raise PathError(f"port {name} of {top} is tied to a constant")
+            if bit in names:
+                raise PathError(f"ports {names[bit]} and {name} of {top} are joined, which the bench cannot drive")
+            names[bit] = _bit_name(name, port, index)
+            (inputs if port["direction"] == "input" else outputs).append(names[bit])
+    for name, net in sorted(module.get("netnames", {}).items(), key=lambda item: (item[1].get("hide_name", 0), item[0])):
+        for index, bit in enumerate(net["bits"]):
+            names.setdefault(bit, _bit_name(name, net, index))
 
-def _bits(name, width):
-    if width is None:
-        return [name]
-    msb, lsb = width
-    step = -1 if msb >= lsb else 1
-    return [f"{name}[{index}]" for index in range(msb, lsb + step, step)]
-
-
-def _reference(reader, widths, allow_constant):
-    if reader.next_is("constant"):
-        value = reader.take("constant")
-        if not allow_constant or value not in CONSTANTS:
-            raise PathError(f"Verilog: constant {value} cannot be used here")
-        return value
-    name = reader.take("name")
-    if name not in widths:
-        raise PathError(f"Verilog: net {name} is not declared")
-    width = widths[name]
-    if reader.next_is("mark", "["):
-        reader.take("mark", "[")
-        index = reader.take("number")
-        reader.take("mark", "]")
-        if width is None or not min(width) <= index <= max(width):
-            raise PathError(f"Verilog: {name}[{index}] is outside the declared width of {name}")
-        return f"{name}[{index}]"
-    if width is not None and width[0] != width[1]:
-        raise PathError(f"Verilog: the whole bus {name} is connected where one bit is needed")
-    return _bits(name, width)[0]
-
-
-def parse_verilog(text):
-    """The one module of a flat netlist as written by Yosys write_verilog -noattr."""
-    reader = _Reader(tokens(text))
-    reader.take("name", "module")
-    top = reader.take("name")
-    ports = []
-    reader.take("mark", "(")
-    while not reader.next_is("mark", ")"):
-        ports.append(reader.take("name"))
-        if not reader.next_is("mark", ")"):
-            reader.take("mark", ",")
-    reader.take("mark", ")")
-    reader.take("mark", ";")
-
-    widths = {}
-    directions = {}
     instances = []
-    aliases = []
-    while not reader.next_is("name", "endmodule"):
-        if reader.peek()[0] == "end":
-            raise PathError(f"Verilog: module {top} has no endmodule")
-        keyword = reader.take("name")
-        if keyword in ("input", "output", "inout", "wire"):
-            width = _range(reader) if reader.next_is("mark", "[") else None
-            while True:
-                name = reader.take("name")
-                if name in widths and widths[name] != width:
-                    raise PathError(f"Verilog: {name} is declared with two widths")
-                widths[name] = width
-                if keyword != "wire":
-                    directions[name] = keyword
-                if reader.next_is("mark", ";"):
-                    break
-                reader.take("mark", ",")
-            reader.take("mark", ";")
-        elif keyword == "assign":
-            left = _reference(reader, widths, allow_constant=False)
-            reader.take("mark", "=")
-            right = _reference(reader, widths, allow_constant=True)
-            reader.take("mark", ";")
-            aliases.append((left, right))
-        else:
-            name = reader.take("name")
-            pins = {}
-            reader.take("mark", "(")
-            while not reader.next_is("mark", ")"):
-                reader.take("mark", ".")
-                pin = reader.take("name")
-                if pin in pins:
-                    raise PathError(f"Verilog: pin {pin} of {name} is connected twice")
-                reader.take("mark", "(")
-                pins[pin] = None if reader.next_is("mark", ")") else _reference(reader, widths, allow_constant=True)
-                reader.take("mark", ")")
-                if not reader.next_is("mark", ")"):
-                    reader.take("mark", ",")
-            reader.take("mark", ")")
-            reader.take("mark", ";")
-            if any(item.name == name for item in instances):
-                raise PathError(f"Verilog: instance {name} appears twice")
-            instances.append(Instance(name, keyword, pins))
-    reader.take("name", "endmodule")
-    if reader.peek()[0] != "end":
-        raise PathError(f"Verilog: text after endmodule of {top} (one flat module is expected)")
-
-    inputs, outputs = [], []
-    for port in ports:
-        if port not in directions:
-            raise PathError(f"Verilog: port {port} of {top} has no direction")
-        if directions[port] == "inout":
-            raise PathError(f"Verilog: inout port {port} is not supported")
-        (inputs if directions[port] == "input" else outputs).extend(_bits(port, widths[port]))
-    return Netlist(top, inputs, outputs, instances, aliases)
+    for name, cell in module.get("cells", {}).items():
+        pins = {}
+        for pin, bits in cell.get("connections", {}).items():
+            if len(bits) != 1:
+                raise PathError(f"pin {pin} of {name} carries {len(bits)} bits, one is needed")
+            bit = bits[0]
+            if bit in JSON_CONSTANTS:
+                pins[pin] = JSON_CONSTANTS[bit]
+            elif bit in names:
+                pins[pin] = names[bit]
+            else:
+                raise PathError(f"pin {pin} of {name} is on an undefined bit {bit!r}")
+        instances.append(Instance(name, cell["type"], pins))
+    return Netlist(top, inputs, outputs, instances)
 
 
-def read_netlist(path):
+def read_netlist(path, top):
     path = Path(path)
     if not path.is_file():
         raise PathError(f"mapped netlist {path} is missing")
     try:
-        return parse_verilog(path.read_text())
+        return parse_json(path.read_text(), top)
     except PathError as error:
         raise PathError(f"{path}: {error}") from None
 
@@ -312,16 +198,18 @@ def map_design(chosen, corner, build="build"):
     folder = chosen.build(build, corner)
     folder.mkdir(parents=True, exist_ok=True)
     temporary = folder / "mapped.tmp.v"
+    temporary_json = folder / "mapped.tmp.json"
     environment = dict(VERILOG=str(chosen.verilog), TOP=chosen.top, LIBERTY=str(lib.resolve()),
-                       MAPPED=str(temporary.resolve()), TMPDIR="/tmp")
+                       MAPPED=str(temporary.resolve()), MAPPED_JSON=str(temporary_json.resolve()), TMPDIR="/tmp")
     run_tool(["yosys", "-c", str(chosen.script)], environment, folder / "yosys.log")
 
-    netlist = read_netlist(temporary)
+    netlist = read_netlist(temporary_json, chosen.top)
     foreign = foreign_cells(netlist, library_cells(lib))
     if foreign:
         raise PathError(f"{temporary}: cells {', '.join(foreign)} are not in {lib}")
     if not netlist.instances:
         raise PathError(f"{temporary}: Yosys left no cell in {chosen.top}")
+    temporary_json.replace(folder / "mapped.json")
     temporary.replace(folder / "mapped.v")
     return netlist
 
@@ -570,40 +458,6 @@ def subcircuit_ports(path, cell):
     raise PathError(f"{path} has no .subckt {cell}")
 
 
-class _Nets:
-    """Nets joined by assign statements, each named by a port where it has one."""
-
-    def __init__(self, netlist):
-        self.parent = {}
-        for left, right in netlist.aliases:
-            self.join(left, right)
-        ports = set(netlist.inputs) | set(netlist.outputs)
-        groups = {}
-        for net in list(self.parent):
-            groups.setdefault(self.find(net), []).append(net)
-        self.names = {}
-        for members in groups.values():
-            named = sorted(member for member in members if member in ports)
-            constant = [member for member in members if member in CONSTANTS]
-            if len(named) > 1 and not constant:
-                raise PathError(f"ports {', '.join(named)} are joined, which the bench cannot drive")
-            name = constant[0] if constant else (named[0] if named else sorted(members)[0])
-            for member in members:
-                self.names[member] = name
-
-    def find(self, net):
-        self.parent.setdefault(net, net)
-        while self.parent[net] != net:
-            net = self.parent[net]
-        return net
-
-    def join(self, left, right):
-        self.parent[self.find(left)] = self.find(right)
-
-    def name(self, net):
-        return self.names.get(net, net)
-
-
 @dataclass(frozen=True)
 class Flop:
     clock: str
@@ -629,21 +483,20 @@ def flop_roles(cell_name):
     return Flop(state["clocked_on"], state["next_state"], outputs)
 
 
-def simulate(netlist, nets, clock, pattern):
+def simulate(netlist, clock, pattern):
     """Flop states after each clock edge, with every data input at pattern[edge]; None is unknown."""
     roles = {instance.name: flop_roles(instance.cell) for instance in netlist.instances}
     drivers = {}
     for instance in netlist.instances:
         role = roles[instance.name]
-        if nets.name(instance.pins.get(role.clock)) != clock:
+        if instance.pins.get(role.clock) != clock:
             raise PathError(f"clock pin of {instance.name} is not on the clock port {clock}")
         for pin, inverted in role.outputs.items():
             if instance.pins.get(pin) is not None:
-                drivers[nets.name(instance.pins[pin])] = (instance.name, inverted)
-    data_inputs = {nets.name(net) for net in netlist.inputs} - {clock}
+                drivers[instance.pins[pin]] = (instance.name, inverted)
+    data_inputs = set(netlist.inputs) - {clock}
 
     def value(net, edge, states):
-        net = nets.name(net)
         if net in CONSTANTS:
             return CONSTANTS[net]
         if net in data_inputs:
@@ -663,7 +516,7 @@ def simulate(netlist, nets, clock, pattern):
     return history
 
 
-def launch_pattern(netlist, nets, clock, instance_name, pin, edge):
+def launch_pattern(netlist, clock, instance_name, pin, edge):
     """Data input levels, one per clock edge, and the edge at which the launch output makes its transition."""
     instance = next(item for item in netlist.instances if item.name == instance_name)
     inverted = flop_roles(instance.cell).outputs[pin]
@@ -671,7 +524,7 @@ def launch_pattern(netlist, nets, clock, instance_name, pin, edge):
     wanted = (0, 1) if edge == "rise" else (1, 0)
     for first in (0, 1):
         pattern = [first] * count + [1 - first] * (count + 1)
-        history = simulate(netlist, nets, clock, pattern)
+        history = simulate(netlist, clock, pattern)
         levels = [None if states[instance_name] is None else states[instance_name] ^ inverted for states in history]
         for index in range(1, len(levels)):
             if (levels[index - 1], levels[index]) == wanted:
@@ -681,8 +534,7 @@ def launch_pattern(netlist, nets, clock, instance_name, pin, edge):
 
 def bench(netlist, path, constraints, corner, build, thresholds):
     """Deck context for the worst path: every cell as its corner netlist, ports driven as the SDC says."""
-    nets = _Nets(netlist)
-    clock = nets.name(constraints.clock_port)
+    clock = constraints.clock_port
     if clock not in netlist.inputs:
         raise PathError(f"clock port {constraints.clock_port} is not an input of {netlist.top}")
 
@@ -693,21 +545,20 @@ def bench(netlist, path, constraints, corner, build, thresholds):
         if name not in by_name:
             raise PathError(f"instance {name} of the timing report is not in the mapped netlist")
     launch_clock = path.launch_clock_pin.rsplit("/", 1)[1]
-    if nets.name(by_name[launch_name].pins.get(launch_clock)) != clock:
+    if by_name[launch_name].pins.get(launch_clock) != clock:
         raise PathError(f"{path.launch_clock_pin} is not on the clock port {constraints.clock_port}")
-    data_net = nets.name(by_name[capture_name].pins.get(capture_pin))
-    if data_net != nets.name(by_name[launch_name].pins.get(launch_pin)):
+    data_net = by_name[capture_name].pins.get(capture_pin)
+    if data_net != by_name[launch_name].pins.get(launch_pin):
         raise PathError(f"{path.capture_pin} is not on the net of {path.steps[1].pin}; "
                         f"the bench times only direct flop-to-flop paths")
     if path.steps[-1].edge != path.launch_edge:
         raise PathError(f"{path.capture_pin} is reported {path.steps[-1].edge} after a {path.launch_edge} output")
-    pattern, launch_edge = launch_pattern(netlist, nets, clock, launch_name, launch_pin, path.launch_edge)
+    pattern, launch_edge = launch_pattern(netlist, clock, launch_name, launch_pin, path.launch_edge)
 
     reserved = {"0", "gnd", *SUPPLIES.values()}
     nodes = {}
-    for net in sorted({nets.name(net) for net in [*netlist.inputs, *netlist.outputs]}
-                      | {nets.name(net) for instance in netlist.instances for net in instance.pins.values()
-                         if net is not None}):
+    for net in sorted(set(netlist.inputs) | set(netlist.outputs)
+                      | {net for instance in netlist.instances for net in instance.pins.values() if net is not None}):
         if net in CONSTANTS:
             nodes[net] = "vgnd" if CONSTANTS[net] == 0 else "vpwr"
             continue
@@ -728,7 +579,7 @@ def bench(netlist, path, constraints, corner, build, thresholds):
             if port in SUPPLIES:
                 connected.append(SUPPLIES[port])
             elif instance.pins.get(port) is not None:
-                connected.append(nodes[nets.name(instance.pins[port])])
+                connected.append(nodes[instance.pins[port]])
             elif port in role.outputs:
                 connected.append(f"open_{node_name(instance.name)}_{port}".lower())
             else:
@@ -756,7 +607,7 @@ def bench(netlist, path, constraints, corner, build, thresholds):
             data_wave.edge(rises[edge] - period / 4, pattern[edge], slew)
 
     sources = [dict(name=f"v{nodes[clock]}", node=nodes[clock], pwl=clock_wave.pwl())]
-    for net in sorted({nets.name(net) for net in netlist.inputs} - {clock}):
+    for net in sorted(set(netlist.inputs) - {clock}):
         if net not in CONSTANTS:
             sources.append(dict(name=f"v{nodes[net]}", node=nodes[net], pwl=data_wave.pwl()))
     loads = []
@@ -764,7 +615,7 @@ def bench(netlist, path, constraints, corner, build, thresholds):
         if port not in netlist.outputs:
             raise PathError(f"set_load names {port}, which is not an output of {netlist.top}")
         if load > 0:
-            loads.append(dict(name=f"cload_{node_name(port)}".lower(), node=nodes[nets.name(port)],
+            loads.append(dict(name=f"cload_{node_name(port)}".lower(), node=nodes[port],
                               value=f"{load * PF:.6e}"))
 
     start = rises[-1] - ramp / 2
@@ -782,7 +633,7 @@ def spice_arrival(chosen, corner, path, build="build"):
     """ngspice time from the launch clock's delay-threshold crossing to the capture D pin's."""
     corners.corner(corner)
     folder = chosen.build(build, corner)
-    netlist = read_netlist(folder / "mapped.v")
+    netlist = read_netlist(folder / "mapped.json", chosen.top)
     thresholds = Thresholds.from_header(liberty.read_header(library_path(build, corner)))
     context = bench(netlist, path, read_sdc(chosen.sdc), corner, build, thresholds)
     deck = decks.render("path.sp.j2", **context)

@@ -1,11 +1,12 @@
+import json
 import sys
 from pathlib import Path
 
 import pytest
 
 from rageflop import decks, paths
-from rageflop.paths import (PathError, compare, complaints, foreign_cells, launch_pattern, parse_report,
-                            parse_verilog, read_sdc, run_tool, worst_path)
+from rageflop.paths import (PathError, compare, complaints, foreign_cells, launch_pattern, parse_json,
+                            parse_report, read_sdc, run_tool, worst_path)
 from rageflop.stimulus import Thresholds
 
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -17,8 +18,15 @@ def report(name):
     return (CASES / name).read_text()
 
 
-def mapped():
-    return parse_verilog(report("shift4_mapped.v"))
+def mapped(text=None):
+    return parse_json(text or report("shift4_mapped.json"), "shift4")
+
+
+def edited(change):
+    """The mapped shift register's JSON with one change applied to its module."""
+    data = json.loads(report("shift4_mapped.json"))
+    change(data["modules"]["shift4"])
+    return json.dumps(data)
 
 
 # comparison
@@ -149,24 +157,28 @@ def test_mapped_netlist_is_read():
     assert netlist.inputs == ["clk", "d"] and netlist.outputs == ["q"]
     assert [instance.name for instance in netlist.instances] == ["_0_", "_1_", "_2_", "_3_"]
     assert netlist.instances[1].pins == {"CLK": "clk", "D": "stages[0]", "Q": "stages[1]"}
-    assert netlist.aliases == [("q", "stages[3]")]
+    assert netlist.instances[3].pins["Q"] == "q"
     assert foreign_cells(netlist, {CELL}) == []
 
 
 def test_foreign_cell_is_found():
-    netlist = parse_verilog(report("foreign_cell.v"))
+    netlist = parse_json(report("foreign_cell.json"), "shift4")
     assert foreign_cells(netlist, {CELL}) == ["sky130_fd_sc_hd__dfxtp_2"]
 
 
-def test_garbled_verilog_raises():
-    with pytest.raises(PathError, match="cannot read Verilog at '\\{stages"):
-        parse_verilog(report("concatenation.v"))
-    with pytest.raises(PathError, match="not declared"):
-        parse_verilog(report("shift4_mapped.v").replace("    .D(stages[2]),", "    .D(stage[2]),"))
-    with pytest.raises(PathError, match="outside the declared width"):
-        parse_verilog(report("shift4_mapped.v").replace("stages[2]),", "stages[4]),"))
-    with pytest.raises(PathError, match="module shift4 has no endmodule"):
-        parse_verilog(report("shift4_mapped.v").replace("endmodule", ""))
+def test_garbled_netlist_raises():
+    with pytest.raises(PathError, match="not JSON"):
+        mapped(report("shift4_mapped.json")[:200])
+    with pytest.raises(PathError, match="no module nokit_top"):
+        parse_json(report("shift4_mapped.json"), "nokit_top")
+    with pytest.raises(PathError, match="undefined bit 99"):
+        mapped(edited(lambda module: module["cells"]["_2_"]["connections"].update(D=[99])))
+    with pytest.raises(PathError, match="carries 2 bits"):
+        mapped(edited(lambda module: module["cells"]["_2_"]["connections"].update(D=[5, 6])))
+    with pytest.raises(PathError, match="ports clk and d of shift4 are joined"):
+        mapped(edited(lambda module: module["ports"]["d"].update(bits=[2])))
+    with pytest.raises(PathError, match="port d of shift4 is inout"):
+        mapped(edited(lambda module: module["ports"]["d"].update(direction="inout")))
 
 
 # constraints
@@ -205,16 +217,15 @@ def test_sdc_without_clock_transition_raises(tmp_path):
     ("_3_", "fall", [1, 1, 1, 1, 0, 0, 0, 0], 7),
 ])
 def test_launch_pattern(instance, edge, pattern, index):
-    netlist = mapped()
-    nets = paths._Nets(netlist)
-    assert launch_pattern(netlist, nets, "clk", instance, "Q", edge) == (pattern, index)
+    assert launch_pattern(mapped(), "clk", instance, "Q", edge) == (pattern, index)
 
 
 def test_undriven_data_pin_raises():
-    netlist = parse_verilog(report("shift4_mapped.v").replace("  wire [3:0] stages;", "  wire [3:0] stages;\n  wire loose;")
-                            .replace(".D(stages[1]),", ".D(loose),"))
+    def loosen(module):
+        module["netnames"]["loose"] = {"hide_name": 0, "bits": [40]}
+        module["cells"]["_2_"]["connections"]["D"] = [40]
     with pytest.raises(PathError, match="net loose has no driver"):
-        launch_pattern(netlist, paths._Nets(netlist), "clk", "_2_", "Q", "rise")
+        launch_pattern(mapped(edited(loosen)), "clk", "_2_", "Q", "rise")
 
 
 # bench

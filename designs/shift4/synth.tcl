@@ -11,4 +11,7 @@ yosys opt
 yosys dfflibmap -liberty $::env(LIBERTY)
 yosys opt_clean
 yosys stat -liberty $::env(LIBERTY)
+# write_verilog renames auto-named cells on output only, so name them first to match the JSON
+yosys rename -enumerate
 yosys write_verilog -noattr $::env(MAPPED)
+yosys write_json $::env(MAPPED_JSON)
