@@ -101,7 +101,7 @@ The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output
 Leakage
 ~~~~~~~
 
-Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW (fresh corner).
+Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda).
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -165,7 +165,7 @@ Checks
 Results
 -------
 
-The tables below are written by ``make samples`` from the CI sample's build, and the file names the commit and date of its run. signoff passed the fresh corner with a kit median of 4.9% over 168 entries, against the 10% allowed for extracted netlists (``signoff run``, 2026-12-19).
+The tables below are written by ``make samples`` from the CI sample's build, and the file names the commit and date of its run. signoff passed the fresh corner with a kit median of 4.9% over 168 entries, against the 10% allowed for extracted netlists (the CI run of commit addadda on 2026-12-19, described in ``doc/benchmark.rst``).
 
 .. include:: results/dfxtp_1_dc.rst
 
