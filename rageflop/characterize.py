@@ -266,10 +266,14 @@ def snake(rows, columns):
     return order
 
 
-def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width):
+# Q carries the smallest grid load during constraint searches
+CONSTRAINT_LOAD_PF = LOADS_PF[0]
+
+
+def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width,
+                          load_pf=CONSTRAINT_LOAD_PF):
     """Probe layout for one setup or hold search of a data pin against the rising clock."""
     vdd = corners.VDD
-    load_pf = LOADS_PF[0]
     rc = thresholds.ramp(clock_slew_ns * NS)
     rd = thresholds.ramp(data_slew_ns * NS)
     first = rc / 2 + 0.2 * NS
@@ -399,7 +403,8 @@ def grid_seeds(order):
     return seeds
 
 
-def search(job, arc, order, seeds, thresholds, name, direct=False):
+def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=SEARCH_RESOLUTION_S,
+           max_probes=MAX_PROBES, load_pf=CONSTRAINT_LOAD_PF):
     """Setup or hold searches at (clock slew, data slew) points, both data edges, in one session.
 
     seeds maps (edge, point) to (center, half width): a center in seconds, a nutmeg expression over
@@ -414,14 +419,14 @@ def search(job, arc, order, seeds, thresholds, name, direct=False):
             if center is None:
                 center = FIRST_SEEDS_S[kind]
             entry = flop_constraint_point(job, arc, kind, edge, len(points), point[0], point[1], thresholds,
-                                          center, half_width)
+                                          center, half_width, load_pf)
             entry["store"] = store_name(edge, index)
             stores.append(entry["store"])
             points.append(entry)
             names[(edge, point)] = entry["name"]
     context = deck_context(job, kind, subcircuit, shifts, points, direct)
     context.update(time_names=["t_1", "t_2"] + stores, pushout=cells.PUSHOUT_LIMIT,
-                   resolution=f"{SEARCH_RESOLUTION_S:.3e}", max_probes=MAX_PROBES)
+                   resolution=f"{resolution_s:.3e}", max_probes=max_probes)
     deck = decks.render("search.sp.j2", **context)
     expect = [f"{entry}.{item}" for entry in names.values() for item in ("value", "relaxed", "probes")]
     values = ngspice.run(deck, name, job.run_dir(group), job.cache, expect)
