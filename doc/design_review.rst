@@ -28,7 +28,7 @@ First review
    * - R3
      - dfxtp_1 setup, D rising, 0.01 ns clock slew: linear interpolation between 0.5 and 1.5 ns data slew missed the 1.0 ns value by 9.4 ps.
      - high
-     - Every grid is refined. Midpoints of every interval and every cell centre are simulated, and a point is added where interpolation misses by more than 2% and 1 ps (delays and slews) or 2 ps (constraints), for up to two rounds. A group that still misses after that is not written. The points added are listed in the method document.
+     - Every grid is refined, for up to three rounds. For delays and slews the midpoint of every interval is simulated against every index value of the other axis, and every cell centre too, and a point is added where interpolation misses by more than 2% and 1 ps. For constraints the midpoints are simulated on the first and last lines of the other axis only, with no cell centres, and a point is added where interpolation misses by more than 3 ps. A group that still misses after the third round is not written. The points added are listed in the method document.
      - ``rageflop/refine.py``, ``tests/test_refine.py``; the CI characterisation; ``make check-offgrid`` at unseen points
    * - R4
      - Searches of 15 probes and 0.58 s each put CI at about 90 minutes on 2 cores.
@@ -129,7 +129,7 @@ The changes made while building the first slice (the shift-register path check, 
      - The shift-register path is a single CLK-to-Q lookup. With a 0.1 ns clock and one D pin of load, the aged netlist timed with the fresh library was only 5.5% off on the reported fall edge (333.6 ps aged against 314.1 ps fresh, rise), inside the 10% bound, so a wrong-corner library passes.
      - medium
      - The path check is stated as a one-arc check. The aged-minus-fresh change of the path is compared as well: the STA change must match the ngspice change within 25% of the change or 2 ps.
-     - ``make check-paths`` (the change comparison is listed below as open where it is not built)
+     - ``make check-paths``, which runs the change comparison at the aged corner
    * - C2
      - Refinement with cell centres on every 5 by 5 table, and a second round, puts the slice's constraint work at 69 core-minutes, which leaves too little of the 50 minutes.
      - high

@@ -6,7 +6,8 @@ read_verilog $env(MAPPED)
 link_design $env(TOP)
 read_sdc $env(SDC)
 
-# Every register-to-register path is listed, and paths.py picks the latest arrival.
+# The worst path into each register data pin is listed, one per endpoint, and
+# paths.py picks the latest arrival among them.
 report_checks -path_delay max \
     -from [all_registers -clock_pins] -to [all_registers -data_pins] \
     -group_path_count 1000 -endpoint_path_count 1 \
