@@ -27,8 +27,8 @@ vvnb vnb 0 0
 .control
 set num_threads=1
 tran {{ step }} {{ stop }} 0 {{ max_step }}
-meas tran t_clock when v({{ clock }})={{ mid }} rise=1 from={{ start }}
-meas tran t_data when v({{ data }})={{ mid }} {{ edge }}=1 from={{ start }} to={{ stop }}
+meas tran t_clock when v({{ clock }})={{ clock_level }} rise=1 from={{ start }}
+meas tran t_data when v({{ data }})={{ data_level }} {{ edge }}=1 from={{ start }} to={{ stop }}
 let arrival = t_data - t_clock
 echo "path.arrival = $&arrival"
 quit

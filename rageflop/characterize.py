@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, corners, decks, kit, netlist, ngspice, refine, switch, tables
-from .stimulus import Waveform
+from .stimulus import EDGES, Waveform
 
 NS = 1e-9
 PF = 1e-12
@@ -106,21 +106,21 @@ def flop_delay_point(job, index, slew_ns, load_pf, thresholds):
     cell = job.cell
     vdd = corners.VDD
     slew = slew_ns * NS
-    ramp = thresholds.ramp(slew)
+    ramps = [thresholds.ramp(slew, edge) for edge in EDGES]
+    ramp = max(ramps)
     half = 2 * ramp + settle_time(load_pf) + 0.6 * NS
     first = ramp + 0.2 * NS
-    mid = thresholds.delay * vdd
-    low = thresholds.slew_lower * vdd
-    high = thresholds.slew_upper * vdd
 
     clock = Waveform(0, vdd, thresholds)
     data = Waveform(0, vdd, thresholds)
     rises = [first + 2 * k * half for k in range(4)]
+    clock_starts = {}
     for rise in rises:
-        clock.edge(rise, 1, slew)
-        clock.edge(rise + half, 0, slew)
-    data.edge(rises[0] + 1.5 * half, 1, slew)
-    data.edge(rises[1] + 1.5 * half, 0, slew)
+        clock_starts[rise], _ = clock.edge(rise, 1, slew)
+        clock_starts[rise + half], _ = clock.edge(rise + half, 0, slew)
+    data_starts = {}
+    for edge, time, value in (("rise", rises[0] + 1.5 * half, 1), ("fall", rises[1] + 1.5 * half, 0)):
+        data_starts[edge], _ = data.edge(time, value, slew)
     stop = rises[3] + 2 * half + 0.5 * half
 
     output = cell.outputs[0].lower()
@@ -129,19 +129,18 @@ def flop_delay_point(job, index, slew_ns, load_pf, thresholds):
     name = f"p{index}"
     lines = []
 
-    def edge_window(time):
-        start = time - ramp / 2 - 0.02 * NS
-        return start, start + half
-
     # delay and slew of both Q edges
-    for edge, rise, direction in (("rise", rises[1], "rise"), ("fall", rises[2], "fall")):
-        start = rise - ramp / 2
+    clock_level = thresholds.input("rise") * vdd
+    for edge, rise in (("rise", rises[1]), ("fall", rises[2])):
+        start = clock_starts[rise]
+        output_level = thresholds.output(edge) * vdd
+        low, high = (share * vdd for share in thresholds.slew_band(edge))
         lines += [
-            f"meas tran t_clock when v({clock_pin})={mid} rise=1 from={start:.6e}",
-            f"meas tran t_mid when v({output})={mid} {direction}=1 from={start:.6e}",
-            f"meas tran t_low when v({output})={low} {direction}=1 from={start:.6e}",
-            f"meas tran t_high when v({output})={high} {direction}=1 from={start:.6e}",
-            "let delay = t_mid - t_clock",
+            f"meas tran t_clock when v({clock_pin})={clock_level} rise=1 from={start:.6e}",
+            f"meas tran t_output when v({output})={output_level} {edge}=1 from={start:.6e}",
+            f"meas tran t_low when v({output})={low} {edge}=1 from={start:.6e}",
+            f"meas tran t_high when v({output})={high} {edge}=1 from={start:.6e}",
+            "let delay = t_output - t_clock",
             "let transition = abs(t_high - t_low)",
             f'echo "{name}.cell_{edge} = $&delay"',
             f'echo "{name}.{edge}_transition = $&transition"',
@@ -151,13 +150,15 @@ def flop_delay_point(job, index, slew_ns, load_pf, thresholds):
     events = [("q_rise", rises[1]), ("q_fall", rises[2]), ("clock_rise", rises[3]),
               ("clock_fall", rises[3] + half)]
     for label, time in events:
-        begin, end = edge_window(time)
+        begin = clock_starts[time] - 0.02 * NS
+        end = begin + half
         lines += energy_lines(name, label, begin, end, vdd)
         lines.append(f"meas tran charge_{label} integ i(v{clock_pin}) from={begin:.6e} to={end:.6e}")
         lines.append(f'echo "{name}.charge_{label} = $&charge_{label}"')
-    for label, time in (("data_rise", rises[0] + 1.5 * half), ("data_fall", rises[1] + 1.5 * half)):
-        begin = time - ramp / 2 - 0.02 * NS
-        end = begin + ramp + 0.4 * NS
+    for edge, start in data_starts.items():
+        label = f"data_{edge}"
+        begin = start - 0.02 * NS
+        end = begin + thresholds.ramp(slew, edge) + 0.4 * NS
         lines += energy_lines(name, label, begin, end, vdd)
         lines.append(f"meas tran charge_{label} integ i(v{data_pin}) from={begin:.6e} to={end:.6e}")
         lines.append(f'echo "{name}.charge_{label} = $&charge_{label}"')
@@ -168,7 +169,7 @@ def flop_delay_point(job, index, slew_ns, load_pf, thresholds):
         name=name,
         pwl={clock_pin: clock.pwl(), data_pin: data.pwl()},
         loads={output: f"{load_pf * PF:.6e}"},
-        step=f"{min(MAX_STEP_S, ramp / 10):.3e}",
+        step=f"{min(MAX_STEP_S, min(ramps) / 10):.3e}",
         stop=f"{stop:.6e}",
         max_step=f"{delay_max_step(load_pf):.3e}",
         lines=lines,
@@ -229,7 +230,10 @@ def delay_group(job, thresholds, fresh=None):
         results = {}
         for point, grid_point in zip(points, grid_points):
             prefix = point["name"] + "."
-            results[grid_point] = {key[len(prefix):]: value for key, value in values.items() if key.startswith(prefix)}
+            measured = {key[len(prefix):]: value for key, value in values.items() if key.startswith(prefix)}
+            for metric in ("rise_transition", "fall_transition"):
+                measured[metric] = thresholds.table_transition(measured[metric])
+            results[grid_point] = measured
         return results
 
     refinement = refine.refine(measure, slews_ns, loads_pf, DELAY_METRICS, DELAY_TOLERANCE, REFINE_ROUNDS,
@@ -272,39 +276,46 @@ CONSTRAINT_LOAD_PF = LOADS_PF[0]
 
 def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width,
                           load_pf=CONSTRAINT_LOAD_PF):
-    """Probe layout for one setup or hold search of a data pin against the rising clock."""
+    """Probe layout for one setup or hold search of a data pin against the rising clock.
+
+    x is the time from the data edge's input-threshold crossing to the clock's, positive for data first
+    in a setup search and for data last in a hold search."""
     vdd = corners.VDD
-    rc = thresholds.ramp(clock_slew_ns * NS)
-    rd = thresholds.ramp(data_slew_ns * NS)
-    first = rc / 2 + 0.2 * NS
-    high_time = rc + 0.5 * NS
-    clock_time = first + high_time + rc + 2 * rd + 0.8 * NS
-    stop = clock_time + rc / 2 + max(1.0 * NS, rd + 0.5 * NS)
-    after_init = first + rc / 2 + 0.4 * NS
+    clock_slew = clock_slew_ns * NS
+    rise_ramp, rise_lead = thresholds.placement(clock_slew, "rise")
+    fall_ramp, fall_lead = thresholds.placement(clock_slew, "fall")
+    rise_trail = rise_ramp - rise_lead
+    rd, lead = thresholds.placement(data_slew_ns * NS, edge)
+    trail = rd - lead
+    first = rise_lead + 0.2 * NS
+    high_time = rise_trail + fall_lead + 0.5 * NS
+    clock_time = first + high_time + (fall_ramp - fall_lead + rise_lead) + 2 * rd + 0.8 * NS
+    stop = clock_time + rise_trail + max(1.0 * NS, rd + 0.5 * NS)
+    after_init = first + rise_trail + 0.4 * NS
 
     clock = Waveform(0, vdd, thresholds)
-    clock.edge(first, 1, clock_slew_ns * NS)
-    clock.edge(first + high_time, 0, clock_slew_ns * NS)
-    clock.edge(clock_time, 1, clock_slew_ns * NS)
+    clock.edge(first, 1, clock_slew)
+    clock.edge(first + high_time, 0, clock_slew)
+    clock_start, _ = clock.edge(clock_time, 1, clock_slew)
 
     level = 1 if edge == "rise" else 0
     if kind == "setup":
         captured = level
         start_level = 1 - level
         fixed = f"0 {start_level * vdd:g}"
-        lets = [f"let t_1 = {clock_time:.6e} - x - {rd / 2:.6e}", f"let t_2 = {clock_time:.6e} - x + {rd / 2:.6e}"]
+        lets = [f"let t_1 = {clock_time:.6e} - x - {lead:.6e}", f"let t_2 = {clock_time:.6e} - x + {trail:.6e}"]
         pwl = f"{fixed} $&t_1 {start_level * vdd:g} $&t_2 {level * vdd:g}"
-        x_max = clock_time - rd / 2 - after_init
-        x_min = clock_time + rd / 2 + 0.05 * NS - stop
+        x_max = clock_time - lead - after_init
+        x_min = clock_time + trail + 0.05 * NS - stop
     else:
         captured = 1 - level
         settle_start = after_init
         settle_end = settle_start + rd
-        lets = [f"let t_1 = {clock_time:.6e} + x - {rd / 2:.6e}", f"let t_2 = {clock_time:.6e} + x + {rd / 2:.6e}"]
+        lets = [f"let t_1 = {clock_time:.6e} + x - {lead:.6e}", f"let t_2 = {clock_time:.6e} + x + {trail:.6e}"]
         pwl = (f"0 {level * vdd:g} {settle_start:.6e} {level * vdd:g} {settle_end:.6e} {captured * vdd:g} "
                f"$&t_1 {captured * vdd:g} $&t_2 {level * vdd:g}")
-        x_min = settle_end + 0.05 * NS - (clock_time - rd / 2)
-        x_max = stop - clock_time - rd / 2 - 0.05 * NS
+        x_min = settle_end + 0.05 * NS - (clock_time - lead)
+        x_max = stop - clock_time - trail - 0.05 * NS
 
     output = job.cell.outputs[0].lower()
     if captured == 1:
@@ -323,15 +334,15 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
         data_pin=arc.pin.lower(),
         data_lets=lets,
         data_pwl=pwl,
-        step=f"{min(MAX_STEP_S, rc / 10, rd / 10):.3e}",
+        step=f"{min(MAX_STEP_S, rise_ramp / 10, fall_ramp / 10, rd / 10):.3e}",
         stop=f"{stop:.6e}",
         end=f"{stop - 1e-12:.6e}",
         max_step=f"{MAX_STEP_S:.3e}",
         output=output,
         captured_test=captured_test,
-        mid=f"{thresholds.delay * vdd:g}",
+        mid=f"{thresholds.output(direction) * vdd:g}",
         direction=direction,
-        clock_start=f"{clock_time - rc / 2:.6e}",
+        clock_start=f"{clock_start:.6e}",
         clock_time=f"{clock_time:.6e}",
         relaxed_x=f"{x_max:.6e}",
         x_min=f"{x_min:.6e}",

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import cells, corners, decks, kit, liberty, ngspice
 from .characterize import MAX_STEP_S, OPTIONS
 from .cli import write_json
-from .stimulus import StimulusError, Thresholds, Waveform
+from .stimulus import StimulusError, Waveform, library_thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 TCL = ROOT / "sta" / "path.tcl"
@@ -594,11 +594,11 @@ def bench(netlist, path, constraints, corner, build, thresholds):
     vdd = corners.VDD
     period = constraints.period_ns * NS
     slew = constraints.clock_slew_ns * NS
-    ramp = thresholds.ramp(slew)
     rises = [(edge + 0.5) * period for edge in range(launch_edge + 1)]
     clock_wave = Waveform(0, vdd, thresholds)
+    rise_starts = []
     for rise in rises:
-        clock_wave.edge(rise, 1, slew)
+        rise_starts.append(clock_wave.edge(rise, 1, slew)[0])
         if rise != rises[-1]:
             clock_wave.edge(rise + period / 2, 0, slew)
     data_wave = Waveform(pattern[0], vdd, thresholds)
@@ -618,14 +618,16 @@ def bench(netlist, path, constraints, corner, build, thresholds):
             loads.append(dict(name=f"cload_{node_name(port)}".lower(), node=nodes[port],
                               value=f"{load * PF:.6e}"))
 
-    start = rises[-1] - ramp / 2
+    shortest = min(thresholds.ramp(slew, edge) for edge in ("rise", "fall"))
     return dict(
         design=netlist.top, corner=corner, launch=path.launch_clock_pin, capture=path.capture_pin,
         models=str(kit.model_library()), netlists=sorted(netlists.values()), temp=corners.TEMP,
         options=OPTIONS, vdd=vdd, instances=instances, sources=sources, loads=loads,
-        clock=nodes[clock], data=nodes[data_net], edge=path.launch_edge, mid=f"{thresholds.delay * vdd:g}",
-        start=f"{start:.6e}", stop=f"{rises[-1] + 0.45 * period:.6e}",
-        step=f"{min(MAX_STEP_S, ramp / 10):.3e}", max_step=f"{MAX_STEP_S:.3e}",
+        clock=nodes[clock], data=nodes[data_net], edge=path.launch_edge,
+        clock_level=f"{thresholds.input('rise') * vdd:g}",
+        data_level=f"{thresholds.output(path.launch_edge) * vdd:g}",
+        start=f"{rise_starts[-1]:.6e}", stop=f"{rises[-1] + 0.45 * period:.6e}",
+        step=f"{min(MAX_STEP_S, shortest / 10):.3e}", max_step=f"{MAX_STEP_S:.3e}",
     )
 
 
@@ -634,7 +636,7 @@ def spice_arrival(chosen, corner, path, build="build"):
     corners.corner(corner)
     folder = chosen.build(build, corner)
     netlist = read_netlist(folder / "mapped.json", chosen.top)
-    thresholds = Thresholds.from_header(liberty.read_header(library_path(build, corner)))
+    thresholds = library_thresholds(library_path(build, corner))
     context = bench(netlist, path, read_sdc(chosen.sdc), corner, build, thresholds)
     deck = decks.render("path.sp.j2", **context)
     run_dir = Path(build) / "runs" / corner / "designs" / chosen.name

@@ -258,6 +258,21 @@ def test_bench_of_the_worst_path(tmp_path):
     assert "set num_threads=1" in deck
 
 
+def test_bench_measures_at_the_thresholds_of_each_pin(tmp_path):
+    thresholds = Thresholds(input_rise=0.3, input_fall=0.6, output_rise=0.4, output_fall=0.65,
+                            slew_lower_rise=0.1, slew_upper_rise=0.9, slew_derate=0.5)
+    worst = worst_path(parse_report(report("two_paths.txt")))
+    context = paths.bench(mapped(), worst, read_sdc(SDC), "tt_025C_1v80", bench_build(tmp_path), thresholds)
+
+    # last clock rise at 45 ns: ramp 0.1 ns * 0.5 / 0.8, crossing 30% after 0.3 of it
+    start = 45e-9 - 0.3 * 0.1e-9 * 0.5 / 0.8
+    assert float(context["start"]) == pytest.approx(start, rel=1e-6)
+    deck = decks.render("path.sp.j2", **context)
+    assert f"meas tran t_clock when v(clk)=0.54 rise=1 from={context['start']}" in deck
+    # _0_/Q falls, so the capture D pin is timed at the output threshold for fall, 0.65 * 1.8 V
+    assert f"meas tran t_data when v(stages_0_)=1.17 fall=1 from={context['start']}" in deck
+
+
 def test_bench_of_a_path_through_other_nets_raises(tmp_path):
     text = report("two_paths.txt").split("\n\n\nStartpoint:")[0].replace("_1_/D", "_2_/D").replace(
         "Endpoint: _1_", "Endpoint: _2_")

@@ -1,9 +1,13 @@
+from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from rageflop.stimulus import StimulusError, Thresholds, Waveform
+from rageflop.liberty import LibertyError
+from rageflop.stimulus import StimulusError, Thresholds, Waveform, crossing_part, library_thresholds
 
+CASES = Path(__file__).parent / "cases" / "liberty"
 VDD = 1.8
 NS = 1e-9
 
@@ -15,8 +19,8 @@ HEADER_THRESHOLDS = {
 }
 
 
-def header(**changes):
-    return SimpleNamespace(thresholds=dict(HEADER_THRESHOLDS, **changes), slew_derate_from_library=1.0)
+def header(derate=1.0, **changes):
+    return SimpleNamespace(thresholds=dict(HEADER_THRESHOLDS, **changes), slew_derate_from_library=derate)
 
 
 def pwl_points(waveform):
@@ -32,14 +36,19 @@ def crossing(points, level):
 
 
 def test_ramp_of_20_80_slew():
-    assert Thresholds().ramp(0.06 * NS) == pytest.approx(0.1 * NS, rel=1e-12)
-    assert Thresholds.from_header(header()).ramp(0.3 * NS) == pytest.approx(0.5 * NS, rel=1e-12)
+    assert Thresholds().ramp(0.06 * NS, "rise") == pytest.approx(0.1 * NS, rel=1e-12)
+    assert Thresholds.from_header(header()).ramp(0.3 * NS, "fall") == pytest.approx(0.5 * NS, rel=1e-12)
 
 
 @pytest.mark.parametrize("slew", [0.0, -0.05 * NS])
 def test_slew_must_be_positive(slew):
     with pytest.raises(StimulusError, match="must be positive"):
-        Thresholds().ramp(slew)
+        Thresholds().ramp(slew, "rise")
+
+
+def test_unknown_edge_raises():
+    with pytest.raises(StimulusError, match="neither rise nor fall"):
+        Thresholds().ramp(0.06 * NS, "high")
 
 
 def test_edges_cross_half_swing_on_time():
@@ -67,14 +76,102 @@ def test_edge_must_change_level():
         data.edge(1.0 * NS, 1, 0.06 * NS)
 
 
-@pytest.mark.parametrize("name, rise, fall", [
-    ("slew_lower_threshold_pct", 20.0, 30.0),
-    ("slew_lower_threshold_pct", 30.0, 20.0),
-    ("slew_upper_threshold_pct", 80.0, 70.0),
-    ("slew_upper_threshold_pct", 70.0, 80.0),
-    ("input_threshold_pct", 50.0, 40.0),
-    ("input_threshold_pct", 40.0, 50.0),
+# headers whose rise and fall thresholds differ
+
+def test_split_header_is_read_per_edge():
+    thresholds = library_thresholds(CASES / "header_split_thresholds.lib")
+    assert thresholds == Thresholds(input_rise=0.3, input_fall=0.7, output_rise=0.3, output_fall=0.7,
+                                    slew_lower_rise=0.1, slew_upper_rise=0.9,
+                                    slew_lower_fall=0.2, slew_upper_fall=0.8, slew_derate=0.5)
+
+
+def test_split_header_edges_by_hand():
+    thresholds = library_thresholds(CASES / "header_split_thresholds.lib")
+    wave = Waveform(0, VDD, thresholds)
+
+    # rising at 1 ns, table slew 0.24 ns: 10% to 90% takes 0.24 * 0.5 = 0.12 ns, so the full ramp is
+    # 0.12 / 0.8 = 0.15 ns, and 30% is crossed 0.3 * 0.15 = 0.045 ns after the start
+    assert wave.edge(1.0 * NS, 1, 0.24 * NS) == pytest.approx((0.955 * NS, 1.105 * NS), rel=1e-12)
+
+    # falling at 3 ns, same table slew: 80% to 20% takes 0.12 ns, so the full ramp is 0.12 / 0.6 = 0.2 ns,
+    # and the ramp falls from 100% to 70% in 0.3 * 0.2 = 0.06 ns
+    assert wave.edge(3.0 * NS, 0, 0.24 * NS) == pytest.approx((2.94 * NS, 3.14 * NS), rel=1e-12)
+
+    points = pwl_points(wave)
+    rise, fall = points[:3], points[2:]
+    assert crossing(rise, 0.3 * VDD) == pytest.approx(1.0 * NS, rel=1e-6)
+    assert crossing(fall, 0.7 * VDD) == pytest.approx(3.0 * NS, rel=1e-6)
+    assert crossing(rise, 0.9 * VDD) - crossing(rise, 0.1 * VDD) == pytest.approx(0.12 * NS, rel=1e-5)
+    assert crossing(fall, 0.2 * VDD) - crossing(fall, 0.8 * VDD) == pytest.approx(0.12 * NS, rel=1e-5)
+
+
+def test_split_header_transition_by_hand():
+    thresholds = library_thresholds(CASES / "header_split_thresholds.lib")
+    # an output measured from 80% to 20% in 0.12 ns; the table value times the derate 0.5 is that time
+    assert thresholds.table_transition(0.12 * NS) == pytest.approx(0.24 * NS, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge, share, part", [("rise", 0.3, 0.3), ("fall", 0.3, 0.7), ("fall", 0.7, 0.3)])
+def test_crossing_part(edge, share, part):
+    assert crossing_part(edge, share) == pytest.approx(part, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, field", [
+    ("input_threshold_pct_rise", "input_rise"), ("input_threshold_pct_fall", "input_fall"),
+    ("output_threshold_pct_rise", "output_rise"), ("output_threshold_pct_fall", "output_fall"),
+    ("slew_lower_threshold_pct_rise", "slew_lower_rise"), ("slew_lower_threshold_pct_fall", "slew_lower_fall"),
+    ("slew_upper_threshold_pct_rise", "slew_upper_rise"), ("slew_upper_threshold_pct_fall", "slew_upper_fall"),
 ])
-def test_unequal_header_thresholds_raise(name, rise, fall):
-    with pytest.raises(StimulusError, match="differ"):
-        Thresholds.from_header(header(**{f"{name}_rise": rise, f"{name}_fall": fall}))
+def test_each_header_threshold_reaches_its_field(name, field):
+    changed = HEADER_THRESHOLDS[name] + 5
+    assert Thresholds.from_header(header(**{name: changed})) == replace(Thresholds(), **{field: changed / 100})
+
+
+# missing, garbled and out-of-range headers
+
+@pytest.mark.parametrize("case, error, message", [
+    ("header_no_output_threshold_fall.lib", LibertyError, "output_threshold_pct_fall is missing"),
+    ("header_garbled_input_threshold.lib", LibertyError, "input_threshold_pct_rise is not a number"),
+    ("header_output_threshold_at_rail.lib", StimulusError, "output threshold for rise is 1"),
+])
+def test_broken_header_threshold_cases(case, error, message):
+    with pytest.raises(error, match=message):
+        library_thresholds(CASES / case)
+
+
+def test_missing_threshold_raises():
+    values = header()
+    del values.thresholds["input_threshold_pct_fall"]
+    with pytest.raises(StimulusError, match="input_threshold_pct_fall is missing"):
+        Thresholds.from_header(values)
+
+
+@pytest.mark.parametrize("value", ["50", None, True, float("nan")])
+def test_garbled_threshold_raises(value):
+    with pytest.raises(StimulusError, match="not a number"):
+        Thresholds.from_header(header(output_threshold_pct_rise=value))
+
+
+@pytest.mark.parametrize("name, value, accepted", [
+    ("input_threshold_pct_fall", 0.0, False), ("input_threshold_pct_fall", 0.01, True),
+    ("output_threshold_pct_rise", 100.0, False), ("output_threshold_pct_rise", 99.99, True),
+    ("slew_lower_threshold_pct_rise", 0.0, False), ("slew_lower_threshold_pct_rise", 0.01, True),
+    ("slew_upper_threshold_pct_fall", 100.0, False), ("slew_upper_threshold_pct_fall", 99.99, True),
+    ("slew_lower_threshold_pct_fall", 80.0, False), ("slew_lower_threshold_pct_fall", 79.99, True),
+])
+def test_threshold_limits(name, value, accepted):
+    if accepted:
+        Thresholds.from_header(header(**{name: value}))
+    else:
+        with pytest.raises(StimulusError, match="strictly between the rails"):
+            Thresholds.from_header(header(**{name: value}))
+
+
+@pytest.mark.parametrize("derate, accepted", [(0.0, False), (1e-3, True), (1.0, True), (1.001, False),
+                                              (-0.5, False), ("1", False)])
+def test_derate_limits(derate, accepted):
+    if accepted:
+        assert Thresholds.from_header(header(derate)).slew_derate == derate
+    else:
+        with pytest.raises(StimulusError, match="derate|not a number"):
+            Thresholds.from_header(header(derate))

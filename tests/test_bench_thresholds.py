@@ -1,0 +1,108 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rageflop import cells, characterize, decks
+from rageflop.stimulus import Thresholds
+
+FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfxtp_1.spice"
+NS = 1e-9
+VDD = 1.8
+
+# every share differs from every other, so a swapped edge, pin or band shows
+SPLIT = Thresholds(input_rise=0.3, input_fall=0.6, output_rise=0.4, output_fall=0.65,
+                   slew_lower_rise=0.1, slew_upper_rise=0.9, slew_lower_fall=0.2, slew_upper_fall=0.75,
+                   slew_derate=0.5)
+
+
+@pytest.fixture
+def job(tmp_path):
+    job = characterize.Job(cells.cell("dfxtp_1"), "tt_025C_1v80", tmp_path)
+    job.extracted.parent.mkdir(parents=True)
+    shutil.copy(FIXTURE, job.extracted)
+    characterize.write_netlists(job)
+    return job
+
+
+def measurements(lines):
+    """(vector, node, volts, edge, from) of every level-crossing measurement."""
+    pattern = re.compile(r"meas tran (\w+) when v\((\w+)\)=([\d.e+-]+) (rise|fall)=1 from=([\d.e+-]+)")
+    return [(m[1], m[2], float(m[3]), m[4], float(m[5])) for m in map(pattern.fullmatch, lines) if m]
+
+
+def rising_starts(pwl):
+    numbers = [float(word) for word in pwl.split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 > v0]
+
+
+def test_delay_bench_measures_at_the_thresholds_of_each_edge(job):
+    point = characterize.flop_delay_point(job, 0, 0.15, 0.008, SPLIT)
+    found = measurements(point["lines"])
+    assert len(found) == 8
+    starts = rising_starts(point["pwl"]["clk"])
+    expected = []
+    for edge, output, lower, upper, start in (("rise", 0.4, 0.1, 0.9, starts[1]),
+                                              ("fall", 0.65, 0.2, 0.75, starts[2])):
+        expected += [("t_clock", "clk", 0.3 * VDD, "rise", start), ("t_output", "q", output * VDD, edge, start),
+                     ("t_low", "q", lower * VDD, edge, start), ("t_high", "q", upper * VDD, edge, start)]
+    for got, wanted in zip(found, expected):
+        assert got[:2] == wanted[:2] and got[3] == wanted[3]
+        assert got[2] == pytest.approx(wanted[2], rel=1e-9)
+        assert got[4] == pytest.approx(wanted[4], rel=1e-6)
+    assert point["lines"][4:8] == ["let delay = t_output - t_clock", "let transition = abs(t_high - t_low)",
+                                   'echo "p0.cell_rise = $&delay"', 'echo "p0.rise_transition = $&transition"']
+
+
+def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
+    measured = {"cell_rise": 0.3 * NS, "cell_fall": 0.35 * NS, "rise_transition": 0.1 * NS,
+                "fall_transition": 0.12 * NS}
+
+    def run(deck, name, run_dir, cache, expect):
+        return {key: measured[key.split(".", 1)[1]] for key in expect}
+
+    monkeypatch.setattr(characterize.ngspice, "run", run)
+    group = characterize.delay_group(job, SPLIT)
+    # a measured 0.1 ns between the slew thresholds is a table value of 0.1 / 0.5 = 0.2 ns
+    expected = {"cell_rise": 0.3, "cell_fall": 0.35, "rise_transition": 0.2, "fall_transition": 0.24}
+    for metric, value in expected.items():
+        assert [cell for row in group["tables"][metric] for cell in row] == pytest.approx(
+            [value] * len(group["index_1"]) * len(group["index_2"]), rel=1e-12)
+    assert group["points"][0]["values"]["fall_transition"] == pytest.approx(0.24 * NS, rel=1e-12)
+
+
+@pytest.mark.parametrize("kind, edge, direction", [
+    ("setup", "rise", "rise"), ("setup", "fall", "fall"), ("hold", "rise", "fall"), ("hold", "fall", "rise"),
+])
+def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, direction):
+    arc = [arc for arc in job.cell.constraint_arcs if arc.timing_type.startswith(kind)][0]
+    point = characterize.flop_constraint_point(job, arc, kind, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
+
+    # Q crosses the output threshold of its own edge
+    output = {"rise": 0.4, "fall": 0.65}[direction]
+    assert point["direction"] == direction
+    assert float(point["mid"]) == pytest.approx(output * VDD, rel=1e-9)
+    point["store"] = "found"
+    subcircuit, shifts = characterize.load_netlists(job)
+    context = characterize.deck_context(job, kind, subcircuit, shifts, [point])
+    context.update(time_names=["t_1", "t_2", "found"], pushout=cells.PUSHOUT_LIMIT, resolution="5e-13",
+                   max_probes=characterize.MAX_PROBES)
+    deck = decks.render("search.sp.j2", **context)
+    assert f"when v(q)={point['mid']} {direction}=1 from={point['clock_start']}" in deck
+
+    # clock: 0.24 ns * 0.5 / 0.8 = 0.15 ns ramp, 30% crossed 0.045 ns after its start
+    clock_time = float(point["clock_time"])
+    assert float(point["clock_start"]) == pytest.approx(clock_time - 0.045 * NS, rel=1e-6)
+    assert float(point["clock_start"]) == pytest.approx(rising_starts(point["fixed_pwl"]["clk"])[-1], rel=1e-6)
+
+    # data, 0.15 ns: rising ramp 0.15 * 0.5 / 0.8 = 0.09375 ns, 30% at 0.028125 ns;
+    # falling ramp 0.15 * 0.5 / 0.55 = 0.136364 ns, down to 60% after 0.4 of it, 0.054545 ns
+    lead, trail = {"rise": (0.028125, 0.065625), "fall": (0.0545455, 0.0818182)}[edge]
+    sign = "-" if kind == "setup" else "+"
+    numbers = [re.fullmatch(rf"let t_(\d) = ([\d.e+-]+) \{sign} x ([+-]) ([\d.e+-]+)", line)
+               for line in point["data_lets"]]
+    assert [(m[1], float(m[2]), m[3]) for m in numbers] == [("1", clock_time, "-"), ("2", clock_time, "+")]
+    assert float(numbers[0][4]) == pytest.approx(lead * NS, rel=1e-5)
+    assert float(numbers[1][4]) == pytest.approx(trail * NS, rel=1e-5)
