@@ -66,12 +66,22 @@ $(B)/checks/offgrid.$(PREFIX)%.json: ci-sample
 
 include designs/shift4/rules.mk
 
+# the kit's tt library and ours read together, each flop linked to ours and timed from it
+.PHONY: check-mix
+
+check-mix: $(foreach corner,$(CI_CORNERS),$(B)/checks/mix.shift4.$(corner).json)
+
+$(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v designs/shift4/shift4.sdc sta/mix.tcl \
+		rageflop/mixing.py signoff/pending
+	$(PYTHON) -m rageflop.mixing $* --build $(B)
+
 test:
 	rm -rf $(B)
 	$(PYTHON) -m rageflop.pending signoff/pending
 	$(MAKE) ci-sample
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check-offgrid check-paths
+	$(MAKE) check-mix
 	signoff run $(CI_CONFIG)
 
 # committed samples and result tables, from the CI sample's build

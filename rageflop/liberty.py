@@ -9,7 +9,7 @@ import jinja2
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, select_cell, select_pin, select_timing_group
 
-from . import kit
+from . import corners, kit
 from .tables import TableError, check_table
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "liberty"
@@ -520,7 +520,7 @@ def _render_library(header, templates, cells):
 
 
 def corner_header(header, corner):
-    """Header renamed to the corner; its temperature and supply must match the corner name."""
+    """Header of the corner's own library; its temperature and supply must match the corner name."""
     match = CORNER.match(corner)
     if match is None:
         raise LibertyError(f"corner {corner!r} is not of the form tt_025C_1v80[_suffix]")
@@ -530,7 +530,11 @@ def corner_header(header, corner):
     if not math.isclose(temperature, conditions["temperature"]) or not math.isclose(voltage, conditions["voltage"]):
         raise LibertyError(f"corner {corner} gives {temperature:g} C and {voltage:g} V, the header's operating "
                            f"conditions give {conditions['temperature']:g} C and {conditions['voltage']:g} V")
-    return replace(header, library=f"{kit.LIBRARY}__{corner}", operating_conditions={**conditions, "name": corner})
+    try:
+        library = corners.corner(corner).library
+    except corners.CornerError as error:
+        raise LibertyError(error.args[0]) from None
+    return replace(header, library=library, operating_conditions={**conditions, "name": corner})
 
 
 def write_cell_library(cell_data, corner, header, path):

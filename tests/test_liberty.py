@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from rageflop import kit
+from rageflop import corners, kit
 from rageflop.liberty import (
     LibertyError, cell_area, corner_header, kit_lef, merge, number_text, read_header, write_cell_library,
 )
@@ -214,7 +214,7 @@ def test_write_flop(tmp_path, kit_header, flop):
     path = write_cell_library(flop, CORNER, kit_header, tmp_path / "dfxtp_1.lib")
     library = parse(path)
 
-    assert library.args[0] == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert library.args[0] == "rageflop_sky130_fd_sc_hd__tt_025C_1v80_fresh"
     assert library["delay_model"] == "table_lookup"
     assert library["technology"] == ["cmos"]
     assert library["time_unit"] == "1ns"
@@ -285,7 +285,7 @@ def test_header_round_trip(tmp_path, kit_header, flop):
     path = write_cell_library(flop, CORNER + "_dc", kit_header, tmp_path / "dfxtp_1.lib")
     written = read_header(path)
     assert written == corner_header(kit_header, CORNER + "_dc")
-    assert written.library == "sky130_fd_sc_hd__tt_025C_1v80_dc"
+    assert written.library == "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"
     assert written.operating_conditions["name"] == "tt_025C_1v80_dc"
 
 
@@ -293,10 +293,27 @@ def test_header_round_trip(tmp_path, kit_header, flop):
     ("tt_100C_1v80", "100 C"),
     ("tt_025C_1v60", "1.6 V"),
     ("typical", "not of the form"),
+    ("tt_025C_1v80_nokit", "corner tt_025C_1v80_nokit is not defined"),
 ])
 def test_corner_must_match_header(tmp_path, kit_header, flop, corner, message):
     with pytest.raises(LibertyError, match=message):
         write_cell_library(flop, corner, kit_header, tmp_path / "out.lib")
+
+
+def test_every_corner_has_a_library_of_its_own(kit_header):
+    names = {corner: corner_header(kit_header, corner).library for corner in corners.CORNERS}
+    assert names == {"tt_025C_1v80": "rageflop_sky130_fd_sc_hd__tt_025C_1v80_fresh",
+                     "tt_025C_1v80_dc": "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"}
+    assert kit_header.library not in names.values()
+    assert [corner_header(kit_header, corner).operating_conditions["name"] for corner in names] == list(names)
+
+
+@pytest.mark.parametrize("name, method, library", [
+    ("tt_025C_1v80_sp", "sp", "rageflop_sky130_fd_sc_hd__tt_025C_1v80_sp"),
+    ("tt_025C_1v80_sp_d25", "duty", "rageflop_sky130_fd_sc_hd__tt_025C_1v80_sp_d25_duty"),
+])
+def test_library_name_of_later_corners(name, method, library):
+    assert corners.Corner(name, method).library == library
 
 
 def test_latch_and_absent_tables(tmp_path, kit_header, latch):

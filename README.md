@@ -11,7 +11,7 @@ On a fresh machine two commands do all set-up and work:
     make                 # extract, characterise and write the default library in build/lib/
     .ci/run              # install what the tests use, then run the test command (make test)
 
-`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-paths`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
+`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-paths`, then `make check-mix`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
 
 ## Tools
 
@@ -45,3 +45,23 @@ On a fresh machine two commands do all set-up and work:
 | `tt_025C_1v80_dc` | uniform DC stress: every pMOS at SP = 1 for 10 years at 125 C and 1.8 V (69.3 mV with n = 1/4) |
 
 Every corner is the kit's tt process at 1.8 V and 25 C. The aged corners set `unlike_kit` in the signoff configuration, because they are slower than the shipped tt tables by design. The cells, corners and faults of the specification that are not built yet stand in `signoff/pending`, which CI prints.
+
+## Timing a design with the kit's library and ours
+
+Every written library has a name of its own, `rageflop_sky130_fd_sc_hd__` followed by the corner and, where the corner name does not give it, the method (`rageflop_sky130_fd_sc_hd__tt_025C_1v80_fresh`, `rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc`). OpenSTA can therefore hold it beside the kit's `sky130_fd_sc_hd__tt_025C_1v80`, for example to time the logic with the kit's cells and the flops with ours. The cells keep the kit's names, and OpenSTA treats a cell name that two libraries hold in a way that is easy to get wrong. It links an instance to the cell of the first library read, but times it with the tables of the last library read that holds the name. `report_dcalc` then names the linked cell's library above the other library's tables. So the kit's library is read first, ours after it, and the instances are moved onto our cells:
+
+```tcl
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty build/lib/tt_025C_1v80_dc.lib
+read_verilog mapped.v
+link_design top
+foreach instance [get_cells -hierarchical *] {
+  set name [get_name [get_lib_cells -of_objects $instance]]
+  set own [get_lib_cells -quiet rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc/$name]
+  if {$own ne ""} { replace_cell $instance $own }
+}
+```
+
+On the shift register of the path check with `doc/samples/tt_025C_1v80_dc.lib` renamed (OpenSTA 3.1.0, 2026-12-20), the first flop's clock-to-Q fall delay is 0.305482 ns with the kit's tables and 0.345913 ns with ours. Read in the order above, OpenSTA gave 0.345913 ns but named the kit's cell until `replace_cell` moved the flop. Read with ours first, it named our cell and gave the kit's 0.305482 ns.
+
+`make check-mix` runs `sta/mix.tcl` this way on the shift register at every corner of the CI sample. `rageflop/mixing.py` fails the check when a flop is linked to any library but ours, when a flop's arcs differ in any digit from a run of ours alone, when ours and the kit's library give equal values (so the proof decides nothing), and on every warning except those that `PENDING_WARNINGS` maps to a row that stands in `signoff/pending`. The only such warning so far is the kit's CLK pulse-width arc of dfxtp_1, which ours does not have yet (`plan:arc:dfxtp_1/CLK/min_pulse_width`). The timing proof needs a design mapped wholly onto our library, because ours alone must be able to time it.
