@@ -1,7 +1,7 @@
 """Corners: each is the tt process at 1.8 V and 25 C with one shift set."""
 from dataclasses import dataclass
 
-from . import kit, shift
+from . import shift
 
 
 class CornerError(KeyError):
@@ -12,12 +12,6 @@ class CornerError(KeyError):
 class Corner:
     name: str
     method: str
-
-    @property
-    def library(self):
-        """Liberty library name, which differs from the kit's own and names the method."""
-        tag = self.name if self.name.endswith(f"_{self.method}") else f"{self.name}_{self.method}"
-        return f"rageflop_{kit.LIBRARY}__{tag}"
 
 
 VDD = 1.8

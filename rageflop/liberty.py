@@ -519,6 +519,12 @@ def _render_library(header, templates, cells):
         header=header, templates=ordered, cells=[cell.rstrip("\n") for cell in cells])
 
 
+def library_name(corner):
+    """Library name of a written corner, which differs from the kit's own and names the method."""
+    tag = corner.name if corner.name.endswith(f"_{corner.method}") else f"{corner.name}_{corner.method}"
+    return f"rageflop_{kit.LIBRARY}__{tag}"
+
+
 def corner_header(header, corner):
     """Header of the corner's own library; its temperature and supply must match the corner name."""
     match = CORNER.match(corner)
@@ -531,7 +537,7 @@ def corner_header(header, corner):
         raise LibertyError(f"corner {corner} gives {temperature:g} C and {voltage:g} V, the header's operating "
                            f"conditions give {conditions['temperature']:g} C and {conditions['voltage']:g} V")
     try:
-        library = corners.corner(corner).library
+        library = library_name(corners.corner(corner))
     except corners.CornerError as error:
         raise LibertyError(error.args[0]) from None
     return replace(header, library=library, operating_conditions={**conditions, "name": corner})

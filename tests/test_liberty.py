@@ -11,7 +11,8 @@ from liberty.parser import parse_liberty
 
 from rageflop import corners, kit
 from rageflop.liberty import (
-    LibertyError, cell_area, corner_header, kit_lef, merge, number_text, read_header, write_cell_library,
+    LibertyError, cell_area, corner_header, kit_lef, library_name, merge, number_text, read_header,
+    write_cell_library,
 )
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -313,7 +314,7 @@ def test_every_corner_has_a_library_of_its_own(kit_header):
     ("tt_025C_1v80_sp_d25", "duty", "rageflop_sky130_fd_sc_hd__tt_025C_1v80_sp_d25_duty"),
 ])
 def test_library_name_of_later_corners(name, method, library):
-    assert corners.Corner(name, method).library == library
+    assert library_name(corners.Corner(name, method)) == library
 
 
 def test_latch_and_absent_tables(tmp_path, kit_header, latch):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from rageflop import corners, kit, mixing, paths, pending
+from rageflop.liberty import library_name
 from rageflop.mixing import (MixError, link_problems, parse_report, pending_key, run_sta, timing_problems,
                              warning_problems)
 
@@ -29,7 +30,7 @@ def case(name):
 def sample(tmp_path, corner, library=None):
     """A copy of the committed sample doc/samples/CORNER.lib, its library named as the writer names it now."""
     text = (SAMPLES / f"{corner}.lib").read_text()
-    text, count = re.subn(r'^library \("[^"]+"\)', f'library ("{library or corners.corner(corner).library}")', text,
+    text, count = re.subn(r'^library \("[^"]+"\)', f'library ("{library or library_name(corners.corner(corner))}")', text,
                           count=1, flags=re.MULTILINE)
     assert count == 1
     path = tmp_path / "lib" / f"{corner}.lib"
@@ -195,7 +196,7 @@ def test_clean_run_passes(tmp_path, corner):
     library = sample(tmp_path, corner)
     data = check(library)
     assert data["problems"] == [] and data["verdict"] == "pass"
-    assert data["library"] == corners.corner(corner).library
+    assert data["library"] == library_name(corners.corner(corner))
     assert [flop["lib_cell"] for flop in data["flops"]] == [f"{data['library']}/sky130_fd_sc_hd__dfxtp_1"] * 4
     assert {flop["file"] for flop in data["flops"]} == {str(library.resolve())}
     assert data["timing"] == "ours"

@@ -48,7 +48,7 @@ Every corner is the kit's tt process at 1.8 V and 25 C. The aged corners set `un
 
 ## Timing a design with the kit's library and ours
 
-Every written library has a name of its own, `rageflop_sky130_fd_sc_hd__` followed by the corner and, where the corner name does not give it, the method (`rageflop_sky130_fd_sc_hd__tt_025C_1v80_fresh`, `rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc`). OpenSTA can therefore hold it beside the kit's `sky130_fd_sc_hd__tt_025C_1v80`, for example to time the logic with the kit's cells and the flops with ours. The cells keep the kit's names, and OpenSTA treats a cell name that two libraries hold in a way that is easy to get wrong. It links an instance to the cell of the first library read, but times it with the tables of the last library read that holds the name. `report_dcalc` then names the linked cell's library above the other library's tables. So the kit's library is read first, ours after it, and the instances are moved onto our cells:
+Every written library has a name of its own, `rageflop_sky130_fd_sc_hd__` followed by the corner and, where the corner name does not give it, the method (`rageflop_sky130_fd_sc_hd__tt_025C_1v80_fresh`, `rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc`). OpenSTA can therefore hold it beside the kit's `sky130_fd_sc_hd__tt_025C_1v80`, for example to time the logic with the kit's cells and the flops with ours. The cells keep the kit's names, and OpenSTA treats a cell name that two libraries hold in a way that is easy to get wrong. It links an instance to the cell of the first library read that holds the name, but times it with the tables of the last one read. `report_dcalc` then names the linked cell's library above the other library's tables. So the kit's library is read first, ours after it, and the instances are moved onto our cells:
 
 ```tcl
 read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
