@@ -23,7 +23,7 @@ LIBERTY_SOURCES = rageflop/assemble.py rageflop/liberty.py $(wildcard liberty/*.
 
 groups = $(shell $(RAGEFLOP) groups $(1))
 
-.PHONY: all libs ci-sample check-offgrid samples signoff signoff-ci test clean
+.PHONY: all libs ci-sample check-offgrid check-aged samples signoff signoff-ci test clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -64,6 +64,17 @@ check-offgrid: $(OFFGRID)
 $(B)/checks/offgrid.$(PREFIX)%.json: ci-sample
 	$(RAGEFLOP) check-offgrid $(subst ., ,$*)
 
+# aged minus fresh, from the off-grid results of both corners
+define aged_check
+AGED += $(B)/checks/aged.$(PREFIX)$(1).$(2).$(3).json
+$(B)/checks/aged.$(PREFIX)$(1).$(2).$(3).json: $(B)/checks/offgrid.$(PREFIX)$(1).$(FRESH).$(3).json $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json
+	$(RAGEFLOP) check-aged $(1) $(2) $(3)
+endef
+
+$(foreach cell,$(CI_CELLS),$(foreach corner,$(filter-out $(FRESH),$(CI_CORNERS)),$(foreach group,$(filter-out delay leakage,$(call groups,$(cell))),$(eval $(call aged_check,$(cell),$(corner),$(group))))))
+
+check-aged: $(AGED)
+
 include designs/shift4/rules.mk
 
 test:
@@ -71,7 +82,7 @@ test:
 	$(PYTHON) -m rageflop.pending signoff/pending
 	$(MAKE) ci-sample
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) check-offgrid check-paths
+	$(MAKE) check-offgrid check-aged check-paths
 	signoff run $(CI_CONFIG)
 
 # committed samples and result tables, from the CI sample's build

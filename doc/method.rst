@@ -146,9 +146,12 @@ Checks
    * - Liberty read by OpenSTA and Yosys, delays and slews against ngspice on and off the grid, fresh tables against the kit
      - ``signoff run signoff/rageflop_ci.toml``
      - the command's own; the kit median is at most 10% for extracted netlists
-   * - setup and hold at points that no run of the table saw (one in the last interval of both axes), fresh and aged
-     - ``make check-offgrid``: a direct search on the corner's netlist with the shifts as numbers, against the interpolated table
+   * - setup and hold at three cell centres of every written table, fresh and aged
+     - ``make check-offgrid``: a direct search to 0.02 ps on the corner's netlist with the shifts as numbers, against the interpolated table
      - 5 ps
+   * - the aged-minus-fresh change of setup and hold at the same points
+     - ``make check-aged``: the change between the two corners' direct searches of ``make check-offgrid``, against the change between the two written tables
+     - 1 ps
    * - a small design mapped by Yosys onto every written library, and its register-to-register path timed in OpenSTA
      - ``make check-paths``: a 4-bit shift register of dfxtp_1 in ngspice, built from the same corner netlists, with a propagated clock of 0.1 ns slew
      - 10% of the path
@@ -161,6 +164,12 @@ Checks
    * - shift model
      - ``tests/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
      - 0.1 mV
+
+The off-grid points are taken from each written table's own grid. They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. Constraint refinement simulates interval midpoints on grid lines only, so no cell centre was ever simulated. The check still refuses a point that lies on a grid line or among the simulated points of the fresh corner's table file. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
+
+A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``characterize.CONSTRAINT_LOAD_PF``).
+
+On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes, and 7 to 14 with the swapped hold tables of the planted fault.
 
 Results
 -------

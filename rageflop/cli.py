@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import assemble, cells, characterize, checks, kit, liberty
+from . import assemble, cells, characterize, checks, corners, files, kit, liberty
 from .stimulus import kit_thresholds as thresholds
 
 
@@ -53,15 +53,31 @@ def command_merge(arguments):
 def command_offgrid(arguments):
     rows = checks.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build)
     misses = checks.judge(rows, checks.CONSTRAINT_LIMIT_PS)
-    report = [dict(group=row.group, edge=row.edge, clock_slew_ns=row.point[0], data_slew_ns=row.point[1],
-                   table_ps=row.table_ps, direct_ps=row.direct_ps, error_ps=row.error_ps) for row in rows]
+    files.write_json(checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group),
+                     checks.results_data(rows))
     name = f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
-    write_json(dict(limit_ps=checks.CONSTRAINT_LIMIT_PS, rows=report), Path(arguments.build) / "checks" / f"offgrid.{name}.json")
     for row in rows:
         verdict = "miss" if row in misses else "pass"
         print(f"{verdict} offgrid {name} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
               f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps, error {row.error_ps:+.2f} ps "
-              f"(limit {checks.CONSTRAINT_LIMIT_PS:g} ps)")
+              f"(limit {checks.CONSTRAINT_LIMIT_PS:g} ps, {row.probes:.0f} probes)")
+    return 1 if misses else 0
+
+
+def command_aged(arguments):
+    if arguments.corner == corners.FRESH:
+        raise checks.CheckError(f"{arguments.corner} is the fresh corner; name an aged corner")
+    fresh = checks.read_results(checks.results_path(arguments.build, arguments.cell, corners.FRESH, arguments.group))
+    aged = checks.read_results(checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group))
+    rows = checks.aged_changes(fresh, aged)
+    misses = checks.judge(rows, checks.AGED_LIMIT_PS)
+    name = f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
+    files.write_json(Path(arguments.build) / "checks" / f"aged.{name}.json", checks.aged_data(rows))
+    for row in rows:
+        verdict = "miss" if row in misses else "pass"
+        print(f"{verdict} aged {name} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
+              f"table change {row.table_ps:+.2f} ps, direct change {row.direct_ps:+.2f} ps, "
+              f"error {row.error_ps:+.2f} ps (limit {checks.AGED_LIMIT_PS:g} ps)")
     return 1 if misses else 0
 
 
@@ -101,6 +117,12 @@ def main(argv=None):
     offgrid.add_argument("corner")
     offgrid.add_argument("group")
     offgrid.set_defaults(run=command_offgrid)
+
+    aged = commands.add_parser("check-aged", help="aged-minus-fresh constraint change, direct runs against the tables")
+    aged.add_argument("cell")
+    aged.add_argument("corner", help="the aged corner")
+    aged.add_argument("group")
+    aged.set_defaults(run=command_aged)
 
     groups = commands.add_parser("groups", help="print the table groups of a cell")
     groups.add_argument("cell")

@@ -1,6 +1,10 @@
+import json
+
 import pytest
 
-from rageflop.checks import CheckError, Row, judge, table_rows, worst
+from rageflop import cells, characterize, cli, refine
+from rageflop.checks import (CheckError, Row, aged_changes, judge, offgrid_points, read_results, refuse_seen_points,
+                             results_data, results_path, simulated_points, table_rows, worst)
 
 LIMIT_PS = 5.0
 
@@ -51,3 +55,163 @@ def test_table_rows_missing_direct_point_raises():
     direct = {(0.07, 0.3): {"rise": 110e-12, "fall": 210e-12}}
     with pytest.raises(CheckError, match=r"no direct run at \(1\.2, 0\.02\)"):
         table_rows(GROUP, direct, [(0.07, 0.3), (1.2, 0.02)])
+
+
+# check points: unequal axes, unequal spacing
+AXIS_4 = [0.01, 0.05, 0.2, 0.9]
+AXIS_6 = [0.02, 0.03, 0.11, 0.4, 0.75, 1.6]
+
+
+@pytest.mark.parametrize("index_1, index_2", [(AXIS_4, AXIS_6), (AXIS_6, AXIS_4)])
+def test_offgrid_points_first_interior_last(index_1, index_2):
+    first, interior, last = offgrid_points(index_1, index_2)
+    assert first == (pytest.approx((index_1[0] + index_1[1]) / 2), pytest.approx((index_2[0] + index_2[1]) / 2))
+    assert last == (pytest.approx((index_1[-2] + index_1[-1]) / 2), pytest.approx((index_2[-2] + index_2[-1]) / 2))
+    for axis, value in zip((index_1, index_2), interior):
+        low = max(grid for grid in axis if grid < value)
+        high = min(grid for grid in axis if grid > value)
+        assert axis.index(low) > 0 and axis.index(high) < len(axis) - 1
+        assert value == pytest.approx((low + high) / 2)
+
+
+@pytest.mark.parametrize("index_1, index_2", [(AXIS_4, AXIS_6), (AXIS_6, AXIS_4)])
+def test_offgrid_points_miss_grid_lines_and_refinement_points(index_1, index_2):
+    points = offgrid_points(index_1, index_2)
+    refuse_seen_points(points, index_1, index_2, [])
+    simulated = refine.check_points(index_1, index_2, set(), characterize.CONSTRAINT_LINES, centres=False)
+    assert not set(points) & set(simulated)
+
+
+def test_offgrid_points_on_the_catalogue_setup_grid():
+    index_1, index_2 = cells.cell("dfxtp_1").grids["setup_D"]
+    assert offgrid_points(index_1, index_2)[-1] == (1.25, 1.375)
+
+
+def test_axis_without_interior_cell_raises():
+    with pytest.raises(CheckError, match="no interior cell"):
+        offgrid_points(AXIS_6, [0.01, 0.5, 1.5])
+
+
+@pytest.mark.parametrize("point, message", [
+    ((0.05, 0.07), "on the index_1 grid"),
+    ((0.1, 0.4), "on the index_2 grid"),
+    ((0.1, 0.5), "simulated by the fresh corner's refinement"),
+])
+def test_seen_point_raises(point, message):
+    with pytest.raises(CheckError, match=message):
+        refuse_seen_points([(0.03, 0.07), point], AXIS_4, AXIS_6, [(0.1, 0.5)])
+
+
+def test_missing_fresh_table_raises(tmp_path):
+    with pytest.raises(CheckError, match="setup_D.json is missing"):
+        simulated_points(cells.cell("dfxtp_1"), "setup_D", tmp_path)
+
+
+# aged minus fresh
+AGED_LIMIT_PS = 1.0
+
+
+def corner_rows(direct_ps, table_ps=(100.0, 200.0), points=((0.025, 0.025), (1.25, 1.375))):
+    return [Row("hold_D", edge, point, table, direct)
+            for point in points for edge, table, direct in zip(("rise", "fall"), table_ps, direct_ps)]
+
+
+@pytest.mark.parametrize("error_ps, fails", [
+    (1.01, True), (0.99, False), (-1.01, True), (-0.99, False),
+])
+def test_aged_change_at_the_limit(error_ps, fails):
+    # tables move by -8.2 ps and -20 ps; the direct rise change is off by error_ps
+    fresh = corner_rows((101.0, 203.0))
+    aged = corner_rows((101.0 - 8.2 + error_ps, 203.0 - 20.0), table_ps=(100.0 - 8.2, 200.0 - 20.0))
+    rows = aged_changes(fresh, aged)
+    assert [row.error_ps for row in rows] == pytest.approx([error_ps, 0.0] * 2, abs=1e-9)
+    missed = judge(rows, AGED_LIMIT_PS)
+    assert [row.edge for row in missed] == (["rise", "rise"] if fails else [])
+
+
+@pytest.mark.parametrize("direct_ps, expected", [
+    ((100.3, 199.4), -0.6), ((99.4, 200.3), -0.6), ((100.6, 199.7), 0.6), ((99.7, 200.6), 0.6),
+])
+def test_aged_worst_change_in_both_orders(direct_ps, expected):
+    rows = aged_changes(corner_rows((100.0, 200.0)), corner_rows(direct_ps))
+    assert worst(rows).error_ps == pytest.approx(expected, abs=1e-9)
+
+
+def test_aged_change_of_swapped_tables_fails():
+    # each corner written with the other's table: the table change has the wrong sign
+    fresh = corner_rows((-100.0, -300.0), table_ps=(-108.0, -380.0))
+    aged = corner_rows((-108.0, -380.0), table_ps=(-100.0, -300.0))
+    assert len(judge(aged_changes(fresh, aged), AGED_LIMIT_PS)) == 4
+
+
+@pytest.mark.parametrize("fresh_points, aged_points", [
+    (((0.025, 0.025),), ((0.025, 0.025), (1.25, 1.375))),
+    (((0.025, 0.025), (1.25, 1.375)), ((0.025, 0.025),)),
+    (((0.025, 0.025), (1.25, 1.375)), ((0.025, 0.025), (1.25, 1.3))),
+])
+def test_aged_points_that_differ_raise(fresh_points, aged_points):
+    with pytest.raises(CheckError, match="differ in their points"):
+        aged_changes(corner_rows((100.0, 200.0), points=fresh_points), corner_rows((100.0, 200.0), points=aged_points))
+
+
+def test_aged_point_listed_twice_raises():
+    rows = corner_rows((100.0, 200.0))
+    with pytest.raises(CheckError, match="twice"):
+        aged_changes(rows + rows[:1], rows)
+
+
+# off-grid results files
+def write_results(build, corner, rows):
+    path = results_path(build, "dfxtp_1", corner, "hold_D")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(results_data(rows)))
+    return path
+
+
+def test_results_read_back(tmp_path):
+    rows = corner_rows((101.0, 203.0))
+    back = read_results(write_results(tmp_path, "tt_025C_1v80", rows))
+    assert [(row.edge, row.point, row.table_ps, row.direct_ps) for row in back] == \
+        [(row.edge, row.point, row.table_ps, row.direct_ps) for row in rows]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{\"rows\": [", "does not read"),
+    ("{\"resolution_ps\": 0.02}", "does not read"),
+    ("{\"resolution_ps\": 0.02, \"rows\": [{\"group\": \"hold_D\", \"edge\": \"rise\"}]}", "does not read"),
+    ("{\"resolution_ps\": 0.02, \"rows\": []}", "no rows"),
+    ("{\"resolution_ps\": 0.5, \"rows\": []}", "coarser"),
+])
+def test_garbled_results_raise(tmp_path, text, message):
+    path = tmp_path / "offgrid.json"
+    path.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        read_results(path)
+
+
+def test_missing_results_raise(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        read_results(tmp_path / "offgrid.json")
+
+
+@pytest.mark.parametrize("error_ps, status, misses", [(0.99, 0, 0), (1.01, 1, 2)])
+def test_check_aged_command(tmp_path, capsys, error_ps, status, misses):
+    write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
+    write_results(tmp_path, "tt_025C_1v80_dc", corner_rows((101.0 + error_ps, 203.0)))
+    assert cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80_dc", "hold_D"]) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 4
+    assert sum(line.startswith("miss aged") for line in lines) == misses
+    assert sum(line.startswith("pass aged") for line in lines) == 4 - misses
+
+
+def test_check_aged_command_without_fresh_results_fails(tmp_path):
+    write_results(tmp_path, "tt_025C_1v80_dc", corner_rows((101.0, 203.0)))
+    with pytest.raises(CheckError, match="missing"):
+        cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80_dc", "hold_D"])
+
+
+def test_check_aged_command_on_the_fresh_corner_fails(tmp_path):
+    write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
+    with pytest.raises(CheckError, match="is the fresh corner"):
+        cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80", "hold_D"])
