@@ -1,20 +1,20 @@
 """The list of unmet figures and unbuilt parts: print it, and refuse accuracy gates on it."""
+import fnmatch
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+WORD = re.compile(r"[a-z0-9]+")
 
-# Keys of accuracy gates: the kit median, delays and slews against ngspice, unseen points, timed paths
-ACCURACY_KEYS = [
-    re.compile(r"^[^:]+:reference(:|$)"),
-    re.compile(r"^[^:]+:arcs:.*/(delay|slew)/"),
-    re.compile(r"^[^:]+:arcs$"),
-    re.compile(r"(^|:)offgrid(:|$)"),
-    re.compile(r"(^|:)timed_path(:|$)"),
-    re.compile(r"kit_median"),
-]
+# Accuracy gates. signoff's are whole checks, named by the CHECK field of NAME:CHECK:ITEM: the kit
+# median (reference) and delays, slews and constraints against ngspice on and off the grid (arcs).
+SIGNOFF_GATES = ["reference", "arcs"]
+# Our own are found as words in any field after the first, because a row may name them as a part of
+# a longer item (plan:check:offgrid_setup) or as its kind (plan:timed_path:shift4).
+OWN_GATES = ["offgrid", "off_grid", "unseen", "aged_minus_fresh", "timed_path", "timed_paths", "paths",
+             "counter_path", "kit_median"]
 
 
 class PendingError(ValueError):
@@ -51,8 +51,34 @@ def read(path):
     return rows
 
 
+def words(field):
+    return WORD.findall(field.lower())
+
+
+def names_gate(field):
+    found = words(field)
+    for gate in map(words, OWN_GATES):
+        if any(found[start:start + len(gate)] == gate for start in range(len(found))):
+            return True
+    return False
+
+
+def matches(field, names):
+    return any(fnmatch.fnmatchcase(name, field.lower()) for name in names)
+
+
+def is_accuracy_gate(key):
+    """A wildcard in the field that names a check covers every gate that it matches."""
+    name, check, *items = key.split(":")
+    if name != "plan" and matches(check, SIGNOFF_GATES):
+        return True
+    if name == "plan" and check == "check" and items and matches(items[0], OWN_GATES):
+        return True
+    return any(names_gate(field) for field in [check] + items)
+
+
 def accuracy_rows(rows):
-    return [row for row in rows if any(pattern.search(row.key) for pattern in ACCURACY_KEYS)]
+    return [row for row in rows if is_accuracy_gate(row.key)]
 
 
 def main(argv=None):

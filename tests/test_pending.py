@@ -20,7 +20,18 @@ def test_left_out_cell_may_stand():
     assert pending.main([str(CASES / "clean")]) == 0
 
 
-@pytest.mark.parametrize("name", ["kit_median", "arcs_delay", "offgrid", "timed_path"])
+def test_parts_not_built_near_a_gate_name_may_stand():
+    rows = pending.read(CASES / "near_misses")
+    assert len(rows) == 5
+    assert pending.accuracy_rows(rows) == []
+    assert pending.main([str(CASES / "near_misses")]) == 0
+
+
+@pytest.mark.parametrize("name", [
+    "kit_median", "arcs_delay", "offgrid", "timed_path",
+    "arcs_wildcard", "arcs_cell", "arcs_whole", "reference_whole", "kit_median_goal",
+    "offgrid_item", "timed_path_kind", "aged_minus_fresh", "check_wildcard",
+])
 def test_accuracy_gate_on_the_list_fails(name):
     rows = pending.read(CASES / name)
     assert len(pending.accuracy_rows(rows)) == 1
