@@ -19,18 +19,32 @@ def job(tmp_path):
     return job
 
 
-def setup_deck(job, change, max_probes=characterize.MAX_PROBES):
-    """One setup search for D rising at 0.04 ns slews, with a field of the probe layout changed."""
+def setup_point(job, change=None):
+    """The setup search of D rising at 0.04 ns slews, with a field of the probe layout changed."""
     arc = job.cell.constraint_arcs[0]
     point = characterize.flop_constraint_point(job, arc, "setup", "rise", 0, 0.04, 0.04, Thresholds(),
                                                0.1 * NS, 20e-12)
     point["store"] = "found_rise_0"
-    point.update(change)
+    point.update(change or {})
+    return point
+
+
+def setup_deck(job, change, max_probes=characterize.MAX_PROBES):
+    point = setup_point(job, change)
     subcircuit, shifts = characterize.load_netlists(job)
     context = characterize.deck_context(job, "setup", subcircuit, shifts, [point])
     context.update(time_names=["t_1", "t_2", "found_rise_0"], pushout=cells.PUSHOUT_LIMIT,
-                   resolution="5e-13", max_probes=max_probes)
+                   resolution=f"{characterize.SEARCH_RESOLUTION_S:.3e}", max_probes=max_probes)
     return decks.render("search.sp.j2", **context)
+
+
+def probe_deck(job, offsets):
+    """Single probes of the setup search's point, one at each offset."""
+    point = setup_point(job, {"offsets": [f"{offset:.6e}" for offset in offsets]})
+    subcircuit, shifts = characterize.load_netlists(job)
+    context = characterize.deck_context(job, "setup", subcircuit, shifts, [point])
+    context.update(time_names=["t_1", "t_2"])
+    return decks.render("probes.sp.j2", **context)
 
 
 def run(job, deck, name):
@@ -64,11 +78,26 @@ def test_probe_count_limit_fails(job):
 
 
 def test_search_closes_and_passes_at_its_result(job):
-    deck = setup_deck(job, {})
-    values = ngspice.run(deck, "closes", job.build / "runs", job.cache,
-                         ["setup_rise.p0.value", "setup_rise.p0.relaxed", "setup_rise.p0.probes"])
-    assert 0 < values["setup_rise.p0.value"] < 0.5 * NS
-    assert values["setup_rise.p0.probes"] <= characterize.MAX_PROBES
+    names = ["setup_rise.p0.value", "setup_rise.p0.relaxed"]
+    values = ngspice.run(setup_deck(job, {}), "closes", job.build / "runs", job.cache, names)
+    found = values["setup_rise.p0.value"]
+    assert 0 < found < 0.5 * NS
+
+    relaxed_x = float(setup_point(job)["relaxed_x"])
+    offsets = [relaxed_x, found, found - characterize.SEARCH_RESOLUTION_S]
+    names = [f"setup_rise.p0.o{index}.{item}" for index in range(3) for item in ("captured", "delay")]
+    probes = ngspice.run(probe_deck(job, offsets), "probes", job.build / "runs", job.cache, names)
+    relaxed = probes["setup_rise.p0.o0.delay"]
+    limit = relaxed * (1 + cells.PUSHOUT_LIMIT)
+    assert probes["setup_rise.p0.o0.captured"] == 1
+    assert relaxed == pytest.approx(values["setup_rise.p0.relaxed"], rel=1e-6)
+
+    # at the result: captured within the pushout limit
+    assert probes["setup_rise.p0.o1.captured"] == 1
+    assert probes["setup_rise.p0.o1.delay"] <= limit
+
+    # one search resolution earlier: not captured, or captured late
+    assert probes["setup_rise.p0.o2.captured"] == 0 or probes["setup_rise.p0.o2.delay"] > limit
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
