@@ -6,9 +6,38 @@ These are measurements of run time and numerical settings, made on this project'
 Time step
 ---------
 
-An exploratory run on 2026-12-19, with a script that is not kept, compared the clock-to-output bench of dfxtp_1 at largest steps of 2.435, 4.87, 9.74 and 19.5 ps on five grid points. At 4.87 ps against 2.435 ps every delay moved by less than 0.1%, but the 26 ps rising output edge at 0.01 ns and 0.5 fF moved by 2.3% (26.32 ps against 25.73 ps) and the falling one by 3.3%. Larger steps moved the slews further (35.4 ps at 19.5 ps).
+The benches' largest time step is 4.87 ps, and the delay bench halves it at loads up to 2 fF, whose output edges take about 20 ps. ``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80 --factors 0.5 1 2 4`` runs the delay bench at five grid points with every step scaled by each factor, so the points at 0.5 and 2 fF run at 1.22 to 9.74 ps and the others at 2.435 to 19.5 ps. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.46% from the finest to the coarsest step, but the slews of the fast edges did. At 0.01 ns and 0.5 fF the rising output edge took 26.32 ps at a 4.87 ps step against 25.73 ps at 2.435 ps (2.3%), and the falling one 19.01 ps against 18.41 ps (3.2%), which is why those loads run at half the step.
 
-Loads up to 2 fF therefore run at 2.435 ps. ``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80`` then runs the same five points at the bench's steps and at half of them, and on 2026-12-19 it moved no delay by more than 0.05% (the bound is 0.2%) and no slew by more than 0.8%:
+.. list-table::
+   :header-rows: 1
+
+   * - slew, load, value
+     - step x0.5
+     - x1
+     - x2
+     - x4
+   * - 0.01 ns, 0.5 fF, rise_transition
+     - 25.580 ps
+     - 25.726 ps
+     - 26.317 ps
+     - 27.800 ps
+   * - 0.01 ns, 0.5 fF, fall_transition
+     - 18.271 ps
+     - 18.414 ps
+     - 19.008 ps
+     - 19.541 ps
+   * - 0.15 ns, 8 fF, cell_fall
+     - 371.689 ps
+     - 371.869 ps
+     - 372.379 ps
+     - 373.387 ps
+   * - 0.15 ns, 8 fF, fall_transition
+     - 48.653 ps
+     - 48.895 ps
+     - 50.099 ps
+     - 53.985 ps
+
+``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80`` runs the same five points at the bench's steps and at half of them. The plan's bound is 0.2% on every delay, and slews are shown but not judged. Each entry below is the value at the bench's step relative to the value at half of it. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.05% and no slew by more than 0.8%:
 
 .. list-table::
    :header-rows: 1
@@ -19,30 +48,197 @@ Loads up to 2 fF therefore run at 2.435 ps. ``python3 -m rageflop.convergence df
      - rise_transition
      - fall_transition
    * - 0.01 ns, 0.5 fF
-     - -0.04%
-     - -0.04%
-     - +0.57%
-     - +0.78%
+     - -0.037%
+     - -0.037%
+     - +0.571%
+     - +0.783%
    * - 0.04 ns, 2 fF
-     - +0.01%
-     - +0.01%
-     - +0.18%
-     - +0.51%
+     - +0.007%
+     - +0.005%
+     - +0.176%
+     - +0.510%
    * - 0.15 ns, 8 fF
-     - +0.03%
-     - +0.05%
-     - +0.06%
-     - +0.50%
+     - +0.026%
+     - +0.048%
+     - +0.064%
+     - +0.497%
    * - 0.5 ns, 30 fF
-     - +0.02%
-     - +0.03%
-     - 0.00%
-     - +0.05%
+     - +0.018%
+     - +0.033%
+     - +0.003%
+     - +0.051%
    * - 1.5 ns, 120 fF
-     - +0.01%
-     - +0.02%
-     - 0.00%
-     - 0.00%
+     - +0.007%
+     - +0.018%
+     - +0.001%
+     - +0.004%
+
+The same command at the aged corner (``tt_025C_1v80_dc``) moved no delay by more than 0.04% and no slew by more than 0.7%.
+
+Constraint time step
+--------------------
+
+The constraint bench runs at 4.87 ps at every load. The same command searches setup and hold of D at three points, both data edges, at that step and at half of it, and requires every value to move by at most 0.2 ps. The searches close to 0.02 ps, because the bench's 0.5 ps cannot resolve that bound. No search of these runs needed more than 21 probes (their limit is 60), and the fresh run took about 6 minutes beside one other ngspice run. A change below is the value at 4.87 ps less the value at 2.435 ps. On 2026-12-20 (commit ``b73553c``) the fresh corner passed and the aged corner failed, both at the D-falling hold at 1.5 ns clock and data slews:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - clock slew, data slew
+     - fresh at 4.87 ps
+     - change, fresh
+     - change, aged
+   * - setup, D rising
+     - 0.01 ns, 0.01 ns
+     - 73.179 ps
+     - -0.110 ps
+     - -0.127 ps
+   * - setup, D falling
+     - 0.01 ns, 0.01 ns
+     - 113.830 ps
+     - +0.069 ps
+     - +0.033 ps
+   * - hold, D rising
+     - 0.01 ns, 0.01 ns
+     - -31.298 ps
+     - +0.103 ps
+     - +0.101 ps
+   * - hold, D falling
+     - 0.01 ns, 0.01 ns
+     - -33.307 ps
+     - +0.079 ps
+     - +0.155 ps
+   * - setup, D rising
+     - 0.15 ns, 0.15 ns
+     - 74.628 ps
+     - +0.069 ps
+     - +0.040 ps
+   * - setup, D falling
+     - 0.15 ns, 0.15 ns
+     - 132.301 ps
+     - -0.044 ps
+     - -0.030 ps
+   * - hold, D rising
+     - 0.15 ns, 0.15 ns
+     - -43.501 ps
+     - -0.178 ps
+     - -0.179 ps
+   * - hold, D falling
+     - 0.15 ns, 0.15 ns
+     - -55.426 ps
+     - -0.142 ps
+     - -0.040 ps
+   * - setup, D rising
+     - 1.5 ns, 1.5 ns
+     - 135.452 ps
+     - -0.009 ps
+     - +0.007 ps
+   * - setup, D falling
+     - 1.5 ns, 1.5 ns
+     - 475.563 ps
+     - +0.103 ps
+     - +0.099 ps
+   * - hold, D rising
+     - 1.5 ns, 1.5 ns
+     - -99.148 ps
+     - -0.104 ps
+     - -0.096 ps
+   * - hold, D falling
+     - 1.5 ns, 1.5 ns
+     - -363.644 ps
+     - -0.194 ps
+     - -0.206 ps
+
+Both largest changes lie within the search resolution of the bound, so the verdict at 4.87 ps depends on where the searches stop. With ``--resolution 0.005`` both corners passed, at 0.197 ps (fresh) and 0.196 ps (aged). With ``--step-factor 0.5``, which compares 2.435 ps with 1.22 ps, the largest change was 0.115 ps fresh and 0.092 ps aged, again at the D-falling hold at 1.5 ns, and no delay moved by more than 0.015%.
+
+Load on Q during constraint searches
+------------------------------------
+
+The searches load Q with the smallest grid load, 0.5 fF. ``python3 -m rageflop.convergence dfxtp_1 CORNER --load 0.002`` searches setup and hold at three points with 0.5 fF and with 2 fF, both to 0.02 ps. The third point lies off the grid, with a fast clock edge and a slow data edge. A change below is the value at 2 fF less the value at 0.5 fF. On 2026-12-20 (commit ``b73553c``) 2 fF moved no value up by more than 0.01 ps and moved the D-falling hold at 0.0185 ns clock and 1.43 ns data slew down by 3.7 ps fresh and 4.5 ps aged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - clock slew, data slew
+     - fresh at 0.5 fF
+     - change at 2 fF, fresh
+     - aged at 0.5 fF
+     - change at 2 fF, aged
+   * - setup, D rising
+     - 0.01 ns, 0.01 ns
+     - 73.179 ps
+     - -1.270 ps
+     - 79.223 ps
+     - -1.433 ps
+   * - setup, D falling
+     - 0.01 ns, 0.01 ns
+     - 113.830 ps
+     - -0.359 ps
+     - 127.082 ps
+     - -0.343 ps
+   * - hold, D rising
+     - 0.01 ns, 0.01 ns
+     - -31.298 ps
+     - -0.055 ps
+     - -31.818 ps
+     - -0.043 ps
+   * - hold, D falling
+     - 0.01 ns, 0.01 ns
+     - -33.307 ps
+     - -1.140 ps
+     - -37.406 ps
+     - -1.348 ps
+   * - setup, D rising
+     - 1.5 ns, 1.5 ns
+     - 135.452 ps
+     - -0.895 ps
+     - 146.057 ps
+     - -0.998 ps
+   * - setup, D falling
+     - 1.5 ns, 1.5 ns
+     - 475.563 ps
+     - -0.304 ps
+     - 569.354 ps
+     - -0.292 ps
+   * - hold, D rising
+     - 1.5 ns, 1.5 ns
+     - -99.148 ps
+     - +0.004 ps
+     - -103.744 ps
+     - +0.006 ps
+   * - hold, D falling
+     - 1.5 ns, 1.5 ns
+     - -363.644 ps
+     - -1.404 ps
+     - -443.346 ps
+     - -1.804 ps
+   * - setup, D rising
+     - 0.0185 ns, 1.43 ns
+     - 249.031 ps
+     - -1.463 ps
+     - 253.446 ps
+     - -1.559 ps
+   * - setup, D falling
+     - 0.0185 ns, 1.43 ns
+     - 644.336 ps
+     - -0.290 ps
+     - 728.654 ps
+     - -0.321 ps
+   * - hold, D rising
+     - 0.0185 ns, 1.43 ns
+     - -161.796 ps
+     - -0.199 ps
+     - -158.335 ps
+     - -0.197 ps
+   * - hold, D falling
+     - 0.0185 ns, 1.43 ns
+     - -481.955 ps
+     - -3.749 ps
+     - -547.621 ps
+     - -4.529 ps
+
+The relaxed delay grows with the load (from 274.8 ps to 287.8 ps for the fresh D-falling hold at the third point), and with it the 10% pushout that a probe may add. At these points the values at 0.5 fF are the larger ones, but for two hold values that 2 fF raised by less than 0.01 ps, and the larger value is the pessimistic side for both setup and hold.
 
 CI run
 ------

@@ -106,7 +106,7 @@ Internal nodes between two off devices float, so a transient settles them only o
 Setup and hold
 ~~~~~~~~~~~~~~
 
-A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure.
+A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure. Q carries the smallest grid load (0.5 fF) during the searches, and with 2 fF setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
 
 .. list-table::
    :header-rows: 1
