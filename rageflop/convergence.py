@@ -108,10 +108,13 @@ def changes(first, second, relative):
     return result
 
 
-def past_bounds(delay_changes, constraint_changes):
-    """Keys of the delays and constraints whose change is past its bound; slews are shown, not judged."""
+def past_bounds(delay_changes, constraint_changes, resolution_s):
+    """Keys of the delays and constraints whose change is past its bound or may be; slews are shown, not judged.
+
+    Each search stops at a passing offset up to one resolution above its true boundary, so a change
+    between two searches is known only to within one resolution, and it must clear the bound by that much."""
     misses = [key for key, change in delay_changes.items() if key[-1] in JUDGED_METRICS and abs(change) > DELAY_LIMIT]
-    misses += [key for key, change in constraint_changes.items() if abs(change) > CONSTRAINT_LIMIT_S]
+    misses += [key for key, change in constraint_changes.items() if abs(change) + resolution_s > CONSTRAINT_LIMIT_S]
     return misses
 
 
@@ -169,11 +172,12 @@ def check(job, resolution_s=RESOLUTION_S, factor=1.0):
     print(f"largest delay change {100 * abs(delay_changes[worst_delay]):.3f}% at {worst_delay} "
           f"(bound {100 * DELAY_LIMIT:g}%)")
     print(f"largest slew change {100 * abs(delay_changes[worst_slew]):.3f}% at {worst_slew} (not judged)")
-    print(f"largest constraint change {abs(constraint_changes[worst_constraint]) / PS:.3f} ps at "
-          f"{worst_constraint} (bound {CONSTRAINT_LIMIT_S / PS:g} ps)")
-    misses = past_bounds(delay_changes, constraint_changes)
+    print(f"largest constraint change {abs(constraint_changes[worst_constraint]) / PS:.3f} ps, within "
+          f"{resolution_s / PS:g} ps, at {worst_constraint} (bound {CONSTRAINT_LIMIT_S / PS:g} ps)")
+    misses = past_bounds(delay_changes, constraint_changes, resolution_s)
     for key in misses:
-        print(f"past the bound: {key}")
+        print(f"past the bound or within the search resolution of it: {key}" if key in constraint_changes
+              else f"past the bound: {key}")
     print("FAIL" if misses else "PASS")
     return 1 if misses else 0
 

@@ -18,30 +18,40 @@ def constraint_change(bench, half):
     return convergence.changes({HOLD: bench}, {HOLD: half}, relative=False)
 
 
+RESOLUTION = convergence.RESOLUTION_S
+
+
 @pytest.mark.parametrize("bench", [100.2001 * PS, 99.7999 * PS])
 def test_delay_just_past_its_bound_in_either_order(bench):
-    assert convergence.past_bounds(delay_change(bench, 100 * PS), {}) == [DELAY]
+    assert convergence.past_bounds(delay_change(bench, 100 * PS), {}, RESOLUTION) == [DELAY]
 
 
 @pytest.mark.parametrize("bench", [100.1999 * PS, 99.8001 * PS])
 def test_delay_just_inside_its_bound_passes(bench):
-    assert convergence.past_bounds(delay_change(bench, 100 * PS), {}) == []
+    assert convergence.past_bounds(delay_change(bench, 100 * PS), {}, RESOLUTION) == []
 
 
 def test_slew_past_the_delay_bound_is_shown_not_judged():
     changes = convergence.changes({SLEW: 26.32 * PS}, {SLEW: 25.73 * PS}, relative=True)
     assert changes[SLEW] == pytest.approx(0.0229, abs=1e-4)
-    assert convergence.past_bounds(changes, {}) == []
+    assert convergence.past_bounds(changes, {}, RESOLUTION) == []
 
 
-@pytest.mark.parametrize("bench, half", [(-363.3999 * PS, -363.6 * PS), (-363.6 * PS, -363.3999 * PS)])
-def test_constraint_just_past_its_bound_in_either_order(bench, half):
-    assert convergence.past_bounds({}, constraint_change(bench, half)) == [HOLD]
+# with 0.02 ps searches a change must stay at or below 0.18 ps to prove the 0.2 ps bound
+@pytest.mark.parametrize("bench, half", [(-363.4199 * PS, -363.6 * PS), (-363.6 * PS, -363.4199 * PS)])
+def test_constraint_just_past_its_bound_less_the_resolution_in_either_order(bench, half):
+    assert convergence.past_bounds({}, constraint_change(bench, half), RESOLUTION) == [HOLD]
 
 
-@pytest.mark.parametrize("bench, half", [(-363.4001 * PS, -363.6 * PS), (-363.6 * PS, -363.4001 * PS)])
-def test_constraint_just_inside_its_bound_passes(bench, half):
-    assert convergence.past_bounds({}, constraint_change(bench, half)) == []
+@pytest.mark.parametrize("bench, half", [(-363.4201 * PS, -363.6 * PS), (-363.6 * PS, -363.4201 * PS)])
+def test_constraint_inside_its_bound_by_the_resolution_passes(bench, half):
+    assert convergence.past_bounds({}, constraint_change(bench, half), RESOLUTION) == []
+
+
+def test_constraint_bound_follows_the_resolution():
+    change = constraint_change(-363.4201 * PS, -363.6 * PS)
+    assert convergence.past_bounds({}, change, 0.0202 * PS) == [HOLD]
+    assert convergence.past_bounds({}, change, 0.0200 * PS) == []
 
 
 @pytest.mark.parametrize("first, second", [({DELAY: 1e-10, SLEW: 2e-11}, {DELAY: 1e-10}),
@@ -76,7 +86,7 @@ def test_largest_change_keeps_to_the_named_metrics():
         convergence.largest({SLEW: 0.02}, ("cell_fall",))
 
 
-@pytest.mark.parametrize("hold_half, code", [(-363.6 * PS, 0), (-363.3999 * PS, 1)])
+@pytest.mark.parametrize("hold_half, code", [(-363.6 * PS, 0), (-363.4199 * PS, 1)])
 def test_exit_code_follows_the_bounds(monkeypatch, capsys, hold_half, code):
     def delays(job, factor):
         return {DELAY: 1e-10, SLEW: 2e-11}
