@@ -78,7 +78,7 @@ The same command at the aged corner (``tt_025C_1v80_dc``) moved no delay by more
 Constraint time step
 --------------------
 
-The constraint bench runs at 4.87 ps at every load. The same command searches setup and hold of D at three points, both data edges, at that step and at half of it, and requires every value to move by at most 0.2 ps. The searches close to 0.02 ps, because the bench's 0.5 ps cannot resolve that bound. No search of these runs needed more than 21 probes (their limit is 60), and the fresh run took about 6 minutes beside one other ngspice run. A change below is the value at 4.87 ps less the value at 2.435 ps. On 2026-12-20 (commit ``b73553c``) the fresh corner passed and the aged corner failed, both at the D-falling hold at 1.5 ns clock and data slews:
+The constraint bench runs at 4.87 ps at every load. The same command searches setup and hold of D at three points, both data edges, at that step and at half of it, and requires every value to move by at most 0.2 ps. The searches close to 0.02 ps, because the bench's 0.5 ps cannot resolve that bound. A search stops at a passing offset up to one resolution above its boundary, so a change between two searches is known only to within one resolution, and the check passes it only when it clears the bound by that much (at most 0.18 ps at 0.02 ps). No search of these runs needed more than 21 probes (their limit is 60), and the fresh run took about 6 minutes beside one other ngspice run. A change below is the value at 4.87 ps less the value at 2.435 ps. On 2026-12-20 (commit ``7f63d76``, with the values of commit ``b73553c``) both corners failed at the D-falling hold at 1.5 ns clock and data slews, where the change was 0.194 ps fresh and 0.206 ps aged:
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ The constraint bench runs at 4.87 ps at every load. The same command searches se
      - -0.194 ps
      - -0.206 ps
 
-Both largest changes lie within the search resolution of the bound, so the verdict at 4.87 ps depends on where the searches stop. With ``--resolution 0.005`` both corners passed, at 0.197 ps (fresh) and 0.196 ps (aged). With ``--step-factor 0.5``, which compares 2.435 ps with 1.22 ps, the largest change was 0.115 ps fresh and 0.092 ps aged, again at the D-falling hold at 1.5 ns, and no delay moved by more than 0.015%.
+With ``--resolution 0.005`` the same change was 0.197 ps fresh and 0.196 ps aged, still within the resolution of the bound, so the 4.87 ps step of the constraint bench does not meet the plan's rule at that point. With ``--step-factor 0.5``, which compares 2.435 ps with 1.22 ps, both corners passed: the largest change was 0.115 ps fresh and 0.092 ps aged, again at the D-falling hold at 1.5 ns, and no delay moved by more than 0.015%.
 
 Load on Q during constraint searches
 ------------------------------------
