@@ -1,8 +1,8 @@
 # rageflop: aged Liberty for sky130_fd_sc_hd sequential cells
 
 PYTHON ?= python3
-RAGEFLOP = $(PYTHON) -m rageflop.cli
 B = build
+RAGEFLOP = $(PYTHON) -m rageflop.cli --build $(B)
 PREFIX = sky130_fd_sc_hd__
 FRESH = tt_025C_1v80
 
@@ -21,13 +21,32 @@ TABLE_SOURCES = rageflop/characterize.py rageflop/refine.py rageflop/stimulus.py
 	rageflop/decks.py rageflop/cells.py rageflop/switch.py $(filter-out decks/path.sp.j2,$(wildcard decks/*.j2))
 LIBERTY_SOURCES = rageflop/assemble.py rageflop/liberty.py $(wildcard liberty/*.j2)
 
-groups = $(shell $(RAGEFLOP) groups $(1))
-
 .PHONY: all libs ci-sample check-offgrid samples signoff signoff-ci test clean
-.SECONDARY:
+.NOTINTERMEDIATE:
 .DELETE_ON_ERROR:
 
 all: libs
+
+# $(call checked,$(shell ...)) is the command's output, and make stops with that output when it fails
+checked = $(if $(filter 0,$(.SHELLSTATUS)),$(1),$(error $(or $(1),a command of the Makefile failed)))
+
+# A value of this run kept in $(B)/make/NAME, rewritten only when it changes, so that rules can
+# depend on it.
+value_file = $(call checked,$(shell mkdir -p $(B)/make && f=$(B)/make/$(1) && \
+	if [ "$$(cat $$f 2>/dev/null)" != '$(2)' ]; then t=$$(mktemp $$f.XXXXXX) && echo '$(2)' > $$t && mv $$t $$f; fi 2>&1))
+
+$(call value_file,python,$(call checked,$(shell $(PYTHON) -c 'import sys; print(sys.executable)' 2>&1)))
+$(call value_file,cells,$(sort $(CELLS)))
+
+# Python packages, before any rule that runs our Python
+PACKAGES = $(B)/make/packages
+$(PACKAGES): requirements.txt $(B)/make/python
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# table groups of each cell, listed with the standard library alone
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(eval GROUPS.$(cell) := $(call checked,$(shell $(RAGEFLOP) groups $(cell) 2>&1))))
+groups = $(GROUPS.$(1))
 
 libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
 
@@ -35,33 +54,43 @@ ci-sample:
 	$(MAKE) CELLS="$(CI_CELLS)" CORNERS="$(CI_CORNERS)" libs
 
 # extraction of the kit layout, with capacitance
-$(B)/extracted/$(PREFIX)%.spice:
+$(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
 	signoff extract $(CONFIG) $(PREFIX)$*
 
-# one cell at one corner
+# one cell: the template that every corner's benches include
+define cell_template
+$(B)/netlists/template/$(PREFIX)$(1).sp: $(B)/extracted/$(PREFIX)$(1).spice $(NETLIST_SOURCES) | $(PACKAGES)
+	$(RAGEFLOP) template $(1)
+endef
+
+# one cell at one corner; an aged corner's searches are seeded from the fresh corner's tables
 define cell_corner
-$(B)/netlists/$(2)/$(PREFIX)$(1).sp: $(B)/extracted/$(PREFIX)$(1).spice $(NETLIST_SOURCES)
+$(B)/netlists/$(2)/$(PREFIX)$(1).sp: $(B)/extracted/$(PREFIX)$(1).spice $(NETLIST_SOURCES) | $(PACKAGES)
 	$(RAGEFLOP) netlist $(1) $(2)
 
-$(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/netlists/$(2)/$(PREFIX)$(1).sp $(TABLE_SOURCES) $(if $(filter-out $(FRESH),$(2)),$(B)/tables/$(FRESH)/$(PREFIX)$(1)/%.json)
+$(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/extracted/$(PREFIX)$(1).spice $(B)/netlists/template/$(PREFIX)$(1).sp \
+		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(TABLE_SOURCES) \
+		$(if $(filter-out $(FRESH),$(2)),$(B)/tables/$(FRESH)/$(PREFIX)$(1)/%.json) | $(PACKAGES)
 	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json)
 
-$(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)) ,$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) $(LIBERTY_SOURCES)
+$(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
+		$(LIBERTY_SOURCES) | $(PACKAGES)
 	$(RAGEFLOP) liberty $(1) $(2)
 endef
 
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(eval $(call cell_template,$(cell))))
 $(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(foreach corner,$(sort $(CORNERS) $(CI_CORNERS)),$(eval $(call cell_corner,$(cell),$(corner)))))
 
-# one library per corner
-$(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib)
-	$(RAGEFLOP) merge $@ $^
+# one library per corner, remade when the cell list changes
+$(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib) $(B)/make/cells $(LIBERTY_SOURCES) | $(PACKAGES)
+	$(RAGEFLOP) merge $@ $(filter $(B)/lib/$*/%,$^)
 
 # own checks of the CI sample
 OFFGRID = $(foreach cell,$(CI_CELLS),$(foreach corner,$(CI_CORNERS),$(foreach group,$(filter-out delay leakage,$(call groups,$(cell))),$(B)/checks/offgrid.$(PREFIX)$(cell).$(corner).$(group).json)))
 
 check-offgrid: $(OFFGRID)
 
-$(B)/checks/offgrid.$(PREFIX)%.json: ci-sample
+$(B)/checks/offgrid.$(PREFIX)%.json: ci-sample | $(PACKAGES)
 	$(RAGEFLOP) check-offgrid $(subst ., ,$*)
 
 include designs/shift4/rules.mk
@@ -75,7 +104,7 @@ test:
 	signoff run $(CI_CONFIG)
 
 # committed samples and result tables, from the CI sample's build
-samples: ci-sample
+samples: ci-sample | $(PACKAGES)
 	mkdir -p doc/samples doc/results
 	for corner in $(CI_CORNERS); do cp $(B)/lib/$$corner.lib doc/samples/$$corner.lib; done
 	$(PYTHON) -m rageflop.report dfxtp_1 tt_025C_1v80_dc --output doc/results/dfxtp_1_dc.rst

@@ -3,7 +3,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, corners, decks, kit, netlist, ngspice, refine, switch, tables
+from . import cells, corners, decks, files, kit, netlist, ngspice, refine, switch, tables
 from .stimulus import Waveform
 
 NS = 1e-9
@@ -53,16 +53,30 @@ class Job:
         return self.build / "cache"
 
 
-def write_netlists(job):
-    """The corner's netlist with shifts as numbers, and the template with zero sources."""
+def netlist_note(job):
+    return f"* {job.cell.full_name} with a series gate source on every pMOS, written by rageflop"
+
+
+def write_template(job):
+    """The netlist with zero sources, which the benches include and alter to the corner's shifts."""
+    subcircuit = netlist.read_subcircuit(job.extracted, job.cell.full_name)
+    text = netlist.write_subcircuit(subcircuit, None, netlist_note(job) + " (template, zero shifts)")
+    files.write_text(job.template, text)
+
+
+def write_netlist(job):
+    """The corner's netlist with its shifts as numbers."""
     subcircuit = netlist.read_subcircuit(job.extracted, job.cell.full_name)
     shifts = corners.shift_set(job.corner, subcircuit)
-    note = f"* {job.cell.full_name} with a series gate source on every pMOS, written by rageflop"
-    job.template.parent.mkdir(parents=True, exist_ok=True)
-    job.template.write_text(netlist.write_subcircuit(subcircuit, None, note + " (template, zero shifts)"))
-    job.netlist.parent.mkdir(parents=True, exist_ok=True)
-    job.netlist.write_text(netlist.write_subcircuit(subcircuit, shifts, note + f" (corner {job.corner})"))
+    text = netlist.write_subcircuit(subcircuit, shifts, netlist_note(job) + f" (corner {job.corner})")
+    files.write_text(job.netlist, text)
     return subcircuit, shifts
+
+
+def write_netlists(job):
+    """Both netlists of a job, for benches run outside make."""
+    write_template(job)
+    return write_netlist(job)
 
 
 def load_netlists(job):

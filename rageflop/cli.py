@@ -1,62 +1,81 @@
 """Command line for the make targets."""
 import argparse
 import json
+import logging
 import sys
 from pathlib import Path
 
-from . import assemble, cells, characterize, checks, kit, liberty
-from .stimulus import kit_thresholds as thresholds
+# The steps import numpy, jinja2 and liberty-parser when they run, so that make can list the
+# table groups with the standard library alone, before it installs requirements.txt.
+from . import cells, corners, files, kit
 
 
+class CommandError(RuntimeError):
+    pass
 
 
-def write_json(data, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    temporary.replace(path)
+def command_template(arguments):
+    from . import characterize
+    characterize.write_template(characterize.Job(cells.cell(arguments.cell), corners.FRESH, Path(arguments.build)))
 
 
 def command_netlist(arguments):
-    job = characterize.Job(cells.cell(arguments.cell), arguments.corner, Path(arguments.build))
-    characterize.write_netlists(job)
+    from . import characterize
+    corners.corner(arguments.corner)
+    characterize.write_netlist(characterize.Job(cells.cell(arguments.cell), arguments.corner, Path(arguments.build)))
+
+
+def read_seed(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CommandError(f"seed table {path} is missing; make the fresh corner's table first") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CommandError(f"seed table {path} is not JSON ({error}); delete it and make it again") from None
 
 
 def command_table(arguments):
+    from . import characterize
+    from .stimulus import kit_thresholds
+
     cell = cells.cell(arguments.cell)
+    corners.corner(arguments.corner)
+    groups = table_groups(cell)
+    if arguments.group not in groups:
+        raise CommandError(f"{cell.full_name} has no table group {arguments.group} (groups: {', '.join(groups)})")
     job = characterize.Job(cell, arguments.corner, Path(arguments.build))
-    limits = thresholds()
-    fresh = json.loads(Path(arguments.seed).read_text()) if arguments.seed else None
+    limits = kit_thresholds()
+    fresh = read_seed(arguments.seed) if arguments.seed else None
     if arguments.group == "delay":
         data = characterize.delay_group(job, limits, fresh)
     elif arguments.group == "leakage":
         data = characterize.leakage_group(job, limits)
     else:
-        arcs = [arc for arc in cell.constraint_arcs
-                if f"{arc.timing_type.split('_')[0]}_{arc.pin}" == arguments.group]
-        if not arcs:
-            raise SystemExit(f"{cell.full_name} has no table group {arguments.group} "
-                             f"(groups: {', '.join(cell.arc_groups() + ['leakage'])})")
-        data = characterize.constraint_group(job, arcs[0], limits, fresh)
-    write_json(data, job.tables / f"{arguments.group}.json")
+        arc = next(arc for arc in cell.constraint_arcs
+                   if f"{arc.timing_type.split('_')[0]}_{arc.pin}" == arguments.group)
+        data = characterize.constraint_group(job, arc, limits, fresh)
+    files.write_json(job.tables / f"{arguments.group}.json", data)
 
 
 def command_liberty(arguments):
+    from . import assemble
     assemble.write(arguments.cell, arguments.corner, arguments.build)
 
 
 def command_merge(arguments):
+    from . import liberty
     liberty.merge(arguments.files, arguments.output)
 
 
 def command_offgrid(arguments):
+    from . import checks
     rows = checks.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build)
     misses = checks.judge(rows, checks.CONSTRAINT_LIMIT_PS)
     report = [dict(group=row.group, edge=row.edge, clock_slew_ns=row.point[0], data_slew_ns=row.point[1],
                    table_ps=row.table_ps, direct_ps=row.direct_ps, error_ps=row.error_ps) for row in rows]
     name = f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
-    write_json(dict(limit_ps=checks.CONSTRAINT_LIMIT_PS, rows=report), Path(arguments.build) / "checks" / f"offgrid.{name}.json")
+    files.write_json(Path(arguments.build) / "checks" / f"offgrid.{name}.json",
+                     dict(limit_ps=checks.CONSTRAINT_LIMIT_PS, rows=report))
     for row in rows:
         verdict = "miss" if row in misses else "pass"
         print(f"{verdict} offgrid {name} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
@@ -65,16 +84,51 @@ def command_offgrid(arguments):
     return 1 if misses else 0
 
 
+def table_groups(cell):
+    return cell.arc_groups() + ["leakage"]
+
+
 def command_groups(arguments):
-    print(" ".join(cells.cell(arguments.cell).arc_groups() + ["leakage"]))
+    print(" ".join(table_groups(cells.cell(arguments.cell))))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rageflop")
-    parser.add_argument("--build", default="build")
-    commands = parser.add_subparsers(dest="command", required=True)
+def catalogue():
+    """Cells, corners and the order of the steps, for --help."""
+    width = max(len(name) for name in [*cells.CATALOGUE, *corners.CORNERS])
+    lines = ["cells and their table groups:"]
+    lines += [f"  {name:{width}}  {' '.join(table_groups(cell))}" for name, cell in cells.CATALOGUE.items()]
+    lines += ["", "corners and their shift sets:"]
+    lines += [f"  {name:{width}}  {corner.method}" for name, corner in corners.CORNERS.items()]
+    example = f"build/lib/{corners.FRESH}/{kit.full_name(next(iter(cells.CATALOGUE)))}.lib"
+    lines += [
+        "",
+        "make runs the steps of a cell in this order (commands in parentheses):",
+        "  1. extraction  build/extracted/CELL.spice from the kit's layout (signoff extract)",
+        "  2. netlists    the template and one netlist per corner (template, netlist)",
+        "  3. tables      one JSON file per table group and corner, the fresh corner first (table)",
+        "  4. liberty     one file per cell and corner in build/lib/CORNER/ (liberty)",
+        "  5. merge       build/lib/CORNER.lib from the cells of a corner (merge)",
+        "",
+        f"One cell at one corner, with every step before it: make {example}",
+    ]
+    return "\n".join(lines)
 
-    netlist = commands.add_parser("netlist", help="write the template and corner netlists of a cell")
+
+def parser():
+    parser = argparse.ArgumentParser(
+        prog="rageflop", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="NBTI-aged Liberty for sky130_fd_sc_hd sequential cells, from ngspice runs. "
+                    "make calls these commands, one target each.",
+        epilog=catalogue())
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--debug", action="store_true", help="print the traceback of an error")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
+
+    template = commands.add_parser("template", help="write a cell's template netlist, with zero gate sources")
+    template.add_argument("cell")
+    template.set_defaults(run=command_template)
+
+    netlist = commands.add_parser("netlist", help="write a cell's netlist at a corner, with its shifts")
     netlist.add_argument("cell")
     netlist.add_argument("corner")
     netlist.set_defaults(run=command_netlist)
@@ -93,7 +147,7 @@ def main(argv=None):
 
     merge = commands.add_parser("merge", help="merge per-cell Liberty files of one corner")
     merge.add_argument("output")
-    merge.add_argument("files", nargs="+")
+    merge.add_argument("files", nargs="*")
     merge.set_defaults(run=command_merge)
 
     offgrid = commands.add_parser("check-offgrid", help="direct constraint searches off the grid against the tables")
@@ -105,9 +159,31 @@ def main(argv=None):
     groups = commands.add_parser("groups", help="print the table groups of a cell")
     groups.add_argument("cell")
     groups.set_defaults(run=command_groups)
+    return parser
 
-    arguments = parser.parse_args(argv)
-    return arguments.run(arguments) or 0
+
+def known(error):
+    """Our own errors and missing or unreadable files; anything else keeps its traceback."""
+    return isinstance(error, (CommandError, OSError)) or type(error).__module__.startswith(f"{__package__}.")
+
+
+def one_line(error):
+    message = error.args[0] if isinstance(error, KeyError) and error.args else str(error)
+    return " ".join(str(message).split())
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    words = [arguments.command] + [getattr(arguments, name) for name in ("cell", "corner", "group")
+                                   if getattr(arguments, name, None)]
+    logging.basicConfig(level=logging.INFO, format=f"{' '.join(words[1:]) or arguments.command}: %(message)s")
+    try:
+        return arguments.run(arguments) or 0
+    except Exception as error:
+        if arguments.debug or not known(error):
+            raise
+        print(f"rageflop {' '.join(words)}: {one_line(error)}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import jinja2
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, select_cell, select_pin, select_timing_group
 
-from . import kit
+from . import files, kit
 from .tables import TableError, check_table
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "liberty"
@@ -537,11 +537,7 @@ def write_cell_library(cell_data, corner, header, path):
     header = corner_header(header, corner)
     builder = _CellBuilder(cell_data, header)
     cell = _environment().get_template("cell.lib.j2").render(cell=builder.context())
-    text = _render_library(header, builder.templates, [cell])
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return files.write_text(path, _render_library(header, builder.templates, [cell]))
 
 
 def _templates_from_library(library, path):
@@ -590,10 +586,7 @@ def merge(paths, out_path):
             owners[name] = path
         cells.append(block + "\n")
 
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(_render_library(first_header, templates, cells))
-    return out_path
+    return files.write_text(out_path, _render_library(first_header, templates, cells))
 
 
 # cell area

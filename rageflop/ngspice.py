@@ -1,14 +1,18 @@
 """Batch ngspice runs with a result cache keyed by everything a deck reads."""
 import hashlib
-import math
 import json
+import logging
+import math
 import os
 import re
 import shlex
 import shutil
 import subprocess
+import time
 from functools import lru_cache
 from pathlib import Path
+
+from . import files
 
 RESULT_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
 ERROR_PATTERNS = [
@@ -22,6 +26,10 @@ ERROR_PATTERNS = [
     re.compile(r"unknown (subckt|model)", re.IGNORECASE),
 ]
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.IGNORECASE)
+ROOT = Path(__file__).resolve().parent.parent
+ROOT_TOKEN = "<checkout>"
+
+log = logging.getLogger(__name__)
 
 
 class NgspiceError(RuntimeError):
@@ -45,17 +53,17 @@ def version():
 
 
 def init_files(run_dir):
+    """The files ngspice reads before a deck, by role."""
     program = shutil.which(command()[-1])
-    files = []
+    found = []
     if program:
-        spinit = Path(program).resolve().parent.parent / "share" / "ngspice" / "scripts" / "spinit"
-        files.append(spinit)
+        found.append(("spinit", Path(program).resolve().parent.parent / "share" / "ngspice" / "scripts" / "spinit"))
     if "SPICE_SCRIPTS" in os.environ:
-        files.append(Path(os.environ["SPICE_SCRIPTS"]) / "spinit")
-    files.append(Path(run_dir) / ".spiceinit")
+        found.append(("SPICE_SCRIPTS spinit", Path(os.environ["SPICE_SCRIPTS"]) / "spinit"))
+    found.append(("run folder .spiceinit", Path(run_dir) / ".spiceinit"))
     if "HOME" in os.environ:
-        files.append(Path(os.environ["HOME"]) / ".spiceinit")
-    return [path for path in files if path.is_file()]
+        found.append(("home .spiceinit", Path(os.environ["HOME"]) / ".spiceinit"))
+    return [(role, path) for role, path in found if path.is_file()]
 
 
 def _unquote(token):
@@ -107,14 +115,17 @@ def reached_files(text, base_dir, seen=None):
     return seen
 
 
-def cache_key(deck, run_dir):
+def cache_key(deck, run_dir, root=ROOT):
+    """Hash of everything a run reads, taken by content so that a moved or copied checkout keeps its keys.
+
+    Included files are hashed in the order the deck reaches them, each with its .lib section."""
     digest = hashlib.sha256()
-    digest.update(deck.encode())
-    for (path, section), content in sorted(reached_files(deck, run_dir).items(), key=lambda item: (item[0][0], item[0][1] or "")):
-        digest.update(f"\0{path}\0{section}\0".encode())
+    digest.update(deck.replace(f"{root}{os.sep}", f"{ROOT_TOKEN}{os.sep}").encode())
+    for (path, section), content in reached_files(deck, run_dir).items():
+        digest.update(f"\0include\0{section}\0".encode())
         digest.update(content.encode())
-    for path in init_files(run_dir):
-        digest.update(f"\0{path}\0".encode())
+    for role, path in init_files(run_dir):
+        digest.update(f"\0{role}\0".encode())
         digest.update(path.read_bytes())
     digest.update(version().encode())
     return digest.hexdigest()
@@ -146,38 +157,101 @@ def parse_output(text, deck_name, expect=()):
     return values
 
 
+def read_entry(cache_file, name, expect=()):
+    """Values of a cache entry; an entry that cannot serve the deck stops the run."""
+    def unusable(problem):
+        return NgspiceError(f"cache entry {cache_file} of {name} {problem}; delete that file to run the deck again")
+
+    try:
+        stored = json.loads(cache_file.read_bytes().decode("utf-8"))
+    except UnicodeDecodeError:
+        raise unusable("is not UTF-8 text") from None
+    except json.JSONDecodeError as error:
+        raise unusable(f"is not JSON ({error})") from None
+    values = stored.get("values") if isinstance(stored, dict) else None
+    if not isinstance(values, dict) or not values:
+        raise unusable("holds no values")
+    for item, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise unusable(f"gives {item} as {json.dumps(value)}, not a finite number")
+    missing = [item for item in expect if item not in values]
+    if missing:
+        raise unusable(f"has no value for {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
+    return {item: float(value) for item, value in values.items()}
+
+
+def elapsed(seconds):
+    minutes, seconds = divmod(round(seconds), 60)
+    return f"{minutes} min {seconds:02d} s" if minutes else f"{seconds} s"
+
+
+class Progress:
+    """A point is finished once every expected value whose name starts with it is printed.
+
+    The point of p3.cell_rise is p3, of setup_rise.p3.value setup_rise.p3, and a name without a dot
+    is a point of its own."""
+
+    def __init__(self, name, expect):
+        self.name = name
+        self.waiting = {}
+        for item in expect:
+            self.waiting.setdefault(item.rpartition(".")[0] or item, set()).add(item)
+        self.total = len(self.waiting)
+        self.done = 0
+        self.began = time.monotonic()
+
+    def result(self, item):
+        point = item.rpartition(".")[0] or item
+        if item not in self.waiting.get(point, ()):
+            return
+        self.waiting[point].discard(item)
+        if not self.waiting[point]:
+            del self.waiting[point]
+            self.done += 1
+            log.info(f"{self.name}: {self.done} of {self.total} points done, {elapsed(time.monotonic() - self.began)}")
+
+
+def stream(deck_file, progress):
+    """Run ngspice on one deck, reporting each finished point while it runs; returns exit status and log."""
+    lines = []
+    try:
+        process = subprocess.Popen(command() + ["-b", deck_file.name], cwd=deck_file.parent, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+    except OSError as error:
+        raise NgspiceError(f"{deck_file}: cannot start '{' '.join(command())}': {error}") from None
+    with process:
+        for line in process.stdout:
+            lines.append(line)
+            match = RESULT_LINE.match(line.strip())
+            if match:
+                progress.result(match.group(1))
+    return process.returncode, "".join(lines)
+
+
 def run(deck, name, run_dir, cache_dir="build/cache", expect=()):
     """Run one deck in its own folder and return its name = value results."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     key = cache_key(deck, run_dir)
     cache_file = Path(cache_dir) / f"{key}.json"
+    progress = Progress(name, expect)
     if cache_file.is_file():
-        try:
-            stored = json.loads(cache_file.read_text())
-        except json.JSONDecodeError as error:
-            raise NgspiceError(f"cache entry {cache_file} of {name} is unreadable: {error}") from None
-        missing = [item for item in expect if item not in stored["values"]]
-        if not missing:
-            return stored["values"]
+        values = read_entry(cache_file, name, expect)
+        log.info(f"{name}: {progress.total} points from the cache ({cache_file.name})")
+        return values
 
-    deck_file = run_dir / f"{name}.sp"
+    deck_file = files.write_text(run_dir / f"{name}.sp", deck)
     log_file = run_dir / f"{name}.log"
-    deck_file.write_text(deck)
+    status, output = stream(deck_file, progress)
+    files.write_text(log_file, output)
+    if status != 0:
+        raise NgspiceError(f"{deck_file}: ngspice exited with {status}, see {log_file}")
     try:
-        result = subprocess.run(command() + ["-b", deck_file.name], cwd=run_dir, capture_output=True, text=True)
-    except OSError as error:
-        raise NgspiceError(f"{deck_file}: cannot start '{' '.join(command())}': {error}") from None
-    log_file.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise NgspiceError(f"{deck_file}: ngspice exited with {result.returncode}, see {log_file}")
-    try:
-        values = parse_output(result.stdout + result.stderr, str(deck_file), expect)
+        values = parse_output(output, str(deck_file), expect)
     except NgspiceError as error:
         raise NgspiceError(f"{error} (log {log_file})") from None
     if not values:
         raise NgspiceError(f"{deck_file}: no results printed, see {log_file}")
 
-    Path(cache_dir).mkdir(parents=True, exist_ok=True)
-    cache_file.write_text(json.dumps({"deck": str(deck_file), "values": values}, indent=0))
+    files.write_json(cache_file, {"deck": str(deck_file), "values": values}, indent=0)
     return values

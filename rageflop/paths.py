@@ -6,13 +6,13 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, corners, decks, kit, liberty, ngspice
+from . import cells, corners, decks, files, kit, liberty, ngspice
 from .characterize import MAX_STEP_S, OPTIONS
-from .cli import write_json
 from .stimulus import StimulusError, Thresholds, Waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,7 +84,7 @@ def run_tool(command, environment, log):
         raise PathError(f"{command[0]} is not on PATH")
     result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, **environment})
     text = result.stdout + result.stderr
-    Path(log).write_text(text)
+    files.write_text(log, text)
     found = complaints(text)
     if result.returncode != 0:
         first = f": {found[0]}" if found else ""
@@ -197,20 +197,21 @@ def map_design(chosen, corner, build="build"):
     lib = library_path(build, corner)
     folder = chosen.build(build, corner)
     folder.mkdir(parents=True, exist_ok=True)
-    temporary = folder / "mapped.tmp.v"
-    temporary_json = folder / "mapped.tmp.json"
-    environment = dict(VERILOG=str(chosen.verilog), TOP=chosen.top, LIBERTY=str(lib.resolve()),
-                       MAPPED=str(temporary.resolve()), MAPPED_JSON=str(temporary_json.resolve()), TMPDIR="/tmp")
-    run_tool(["yosys", "-c", str(chosen.script)], environment, folder / "yosys.log")
+    with tempfile.TemporaryDirectory(prefix=".mapped.", dir=folder) as scratch:
+        temporary = Path(scratch) / "mapped.v"
+        temporary_json = Path(scratch) / "mapped.json"
+        environment = dict(VERILOG=str(chosen.verilog), TOP=chosen.top, LIBERTY=str(lib.resolve()),
+                           MAPPED=str(temporary.resolve()), MAPPED_JSON=str(temporary_json.resolve()), TMPDIR="/tmp")
+        run_tool(["yosys", "-c", str(chosen.script)], environment, folder / "yosys.log")
 
-    netlist = read_netlist(temporary_json, chosen.top)
-    foreign = foreign_cells(netlist, library_cells(lib))
-    if foreign:
-        raise PathError(f"{temporary}: cells {', '.join(foreign)} are not in {lib}")
-    if not netlist.instances:
-        raise PathError(f"{temporary}: Yosys left no cell in {chosen.top}")
-    temporary_json.replace(folder / "mapped.json")
-    temporary.replace(folder / "mapped.v")
+        netlist = read_netlist(temporary_json, chosen.top)
+        foreign = foreign_cells(netlist, library_cells(lib))
+        if foreign:
+            raise PathError(f"{folder / 'mapped.v'}: cells {', '.join(foreign)} are not in {lib}")
+        if not netlist.instances:
+            raise PathError(f"{folder / 'mapped.v'}: Yosys left no cell in {chosen.top}")
+        files.write_text(folder / "mapped.json", temporary_json.read_text())
+        files.write_text(folder / "mapped.v", temporary.read_text())
     return netlist
 
 
@@ -438,7 +439,7 @@ def time_paths(chosen, corner, build="build"):
                        SDC=str(chosen.sdc))
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], environment, folder / "sta.log")
     paths = parse_report(text, str(folder / "sta.log"))
-    (folder / "sta.txt").write_text(text)
+    files.write_text(folder / "sta.txt", text)
     return paths
 
 
@@ -695,7 +696,7 @@ def check(chosen, corner, build="build"):
         tools=dict(yosys=tool_version(["yosys", "-V"]), sta=tool_version(["sta", "-version"]),
                    ngspice=ngspice.version()),
     )
-    write_json(data, Path(build) / "checks" / f"path.{chosen.name}.{corner}.json")
+    files.write_json(Path(build) / "checks" / f"path.{chosen.name}.{corner}.json", data)
     return data, seconds
 
 
@@ -725,7 +726,7 @@ def check_change(chosen, fresh_corner, aged_corner, build="build"):
             raise PathError(f"path result {path} is missing")
         found.append(json.loads(path.read_text()))
     data = dict(design=chosen.name, fresh=fresh_corner, aged=aged_corner, **compare_change(*found))
-    write_json(data, Path(build) / "checks" / f"path_change.{chosen.name}.{aged_corner}.json")
+    files.write_json(Path(build) / "checks" / f"path_change.{chosen.name}.{aged_corner}.json", data)
     return data
 
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells, corners, tables
+from . import cells, corners, files, tables
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -133,8 +133,7 @@ def write(cell_name, aged_corner, build, output):
         grid_section(cell, [fresh_corner, aged_corner], build),
         "",
     ]
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text("\n".join(text))
+    files.write_text(output, "\n".join(text))
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import logging
 import math
 from pathlib import Path
 
@@ -174,3 +175,123 @@ def test_missing_program_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", "nokit_ngspice")
     with pytest.raises(NgspiceError, match="nokit_ngspice is not on PATH"):
         ngspice.run(RC_DECK, "rc", tmp_path / "run", tmp_path / "cache", ["rc.delay"])
+
+
+def test_cache_key_is_the_same_in_another_checkout(tmp_path):
+    decks = {}
+    for root in (tmp_path / "first", tmp_path / "second" / "copy"):
+        netlist = root / "build" / "netlists" / "template" / "cell.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text("r1 in out 1k\n")
+        run_dir = root / "build" / "runs" / "cell"
+        run_dir.mkdir(parents=True)
+        (run_dir / ".spiceinit").write_text("set ngbehavior=hs\n")
+        deck = f'* rc\n.include "{netlist}"\n.end\n'
+        decks[root] = (deck, run_dir, netlist)
+    (first, first_run, _), (second, second_run, second_netlist) = decks.values()
+    first_root, second_root = decks
+    key = cache_key(first, first_run, root=first_root)
+    assert cache_key(second, second_run, root=second_root) == key
+
+    second_netlist.write_text("r1 in out 2k\n")
+    assert cache_key(second, second_run, root=second_root) != key
+    second_netlist.write_text("r1 in out 1k\n")
+    (second_run / ".spiceinit").write_text("set ngbehavior=ps\n")
+    assert cache_key(second, second_run, root=second_root) != key
+
+
+def test_cache_key_keeps_a_path_outside_the_checkout(tmp_path):
+    deck = write_tree(tmp_path)
+    assert cache_key(deck, tmp_path, root=tmp_path / "checkout") != cache_key(deck.replace(
+        '"a.sp"', f'"{tmp_path}/a.sp"'), tmp_path, root=tmp_path / "checkout")
+
+
+def test_cache_key_keeps_the_section_name(tmp_path):
+    deck = write_tree(tmp_path)
+    (tmp_path / "ff.sp").write_text("r2 1 0 2k\n")
+    assert cache_key(deck, tmp_path) != cache_key(deck.replace(" tt\n", " ff\n"), tmp_path)
+
+
+# cache entries that cannot serve a deck
+
+def cached(tmp_path, content):
+    run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
+    cache_dir.mkdir()
+    entry = cache_dir / f"{cache_key(RC_DECK, run_dir)}.json"
+    if isinstance(content, bytes):
+        entry.write_bytes(content)
+    else:
+        entry.write_text(content)
+    return run_dir, cache_dir, entry
+
+
+@pytest.mark.parametrize("content, problem", [
+    ("{}", "holds no values"),
+    ('{"values": {}}', "holds no values"),
+    ('{"values": [1e-9]}', "holds no values"),
+    ("[]", "holds no values"),
+    ('{"values": {"rc.delay": 6.9e-10, "rc.resistance', "is not JSON"),
+    (b"\xff\xfe\x00garbled\x9c", "is not UTF-8 text"),
+    ('{"values": {"rc.delay": "fast", "rc.resistance": 1000}}', 'gives rc.delay as "fast", not a finite number'),
+    ('{"values": {"rc.delay": NaN, "rc.resistance": 1000}}', "gives rc.delay as NaN, not a finite number"),
+    ('{"values": {"rc.delay": Infinity, "rc.resistance": 1000}}', "gives rc.delay as Infinity"),
+    ('{"values": {"rc.delay": true, "rc.resistance": 1000}}', "gives rc.delay as true"),
+    ('{"values": {"rc.delay": null, "rc.resistance": 1000}}', "gives rc.delay as null"),
+    ('{"values": {"rc.delay": 6.9e-10}}', "has no value for rc.resistance"),
+])
+def test_unusable_cache_entry_names_the_file(tmp_path, monkeypatch, content, problem):
+    run_dir, cache_dir, entry = cached(tmp_path, content)
+    # a deck run would fail on the missing launcher, so only the entry can answer
+    monkeypatch.setenv("NGSPICE", "/nonexistent/launcher ngspice")
+    with pytest.raises(NgspiceError) as error:
+        ngspice.run(RC_DECK, "rc", run_dir, cache_dir, ["rc.delay", "rc.resistance"])
+    message = str(error.value)
+    assert f"cache entry {entry} of rc " in message
+    assert problem in message
+    assert message.endswith("delete that file to run the deck again")
+
+
+def test_whole_cache_entry_is_read(tmp_path, monkeypatch):
+    run_dir, cache_dir, _ = cached(tmp_path, '{"deck": "rc.sp", "values": {"rc.delay": 7e-10, "rc.resistance": 1000}}')
+    monkeypatch.setenv("NGSPICE", "/nonexistent/launcher ngspice")
+    assert ngspice.run(RC_DECK, "rc", run_dir, cache_dir, ["rc.delay"]) == {"rc.delay": 7e-10, "rc.resistance": 1000.0}
+
+
+# progress
+
+TWO_POINT_DECK = RC_DECK.replace('echo "rc.delay = $&delay"\necho "rc.resistance = 1000"\n',
+                                 'echo "p0.delay = $&delay"\ntran 10p 5n\necho "p1.delay = 2e-9"\n')
+
+
+def test_each_finished_point_is_reported(tmp_path, caplog):
+    caplog.set_level(logging.INFO, logger="rageflop.ngspice")
+    run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
+    ngspice.run(TWO_POINT_DECK, "rc", run_dir, cache_dir, ["p0.delay", "p1.delay"])
+    messages = [record.getMessage() for record in caplog.records]
+    assert [message.rsplit(",", 1)[0] for message in messages] == ["rc: 1 of 2 points done", "rc: 2 of 2 points done"]
+    assert (run_dir / "rc.log").read_text().count("delay = ") == 2
+
+    caplog.clear()
+    ngspice.run(TWO_POINT_DECK, "rc", run_dir, cache_dir, ["p0.delay", "p1.delay"])
+    assert [record.getMessage() for record in caplog.records] == [
+        f"rc: 2 points from the cache ({next(cache_dir.glob('*.json')).name})"]
+
+
+def test_point_is_done_when_all_its_values_are_printed():
+    progress = ngspice.Progress("search", ["setup_rise.p0.value", "setup_rise.p0.probes", "power_p1"])
+    assert progress.total == 2
+    progress.result("setup_rise.p0.value")
+    progress.result("setup_rise.p0.value")
+    progress.result("p0.unexpected")
+    assert progress.done == 0
+    progress.result("setup_rise.p0.probes")
+    assert progress.done == 1
+    progress.result("power_p1")
+    assert progress.done == 2
+
+
+def test_no_temporary_file_stays_in_the_cache(tmp_path):
+    run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
+    ngspice.run(RC_DECK, "rc", run_dir, cache_dir, ["rc.delay"])
+    assert [path.suffix for path in cache_dir.iterdir()] == [".json"]
+    assert sorted(path.name for path in run_dir.iterdir()) == ["rc.log", "rc.sp"]

@@ -1,0 +1,148 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+FRESH = "tt_025C_1v80"
+AGED = "tt_025C_1v80_dc"
+
+pytestmark = pytest.mark.skipif(shutil.which("make") is None, reason="make is not on PATH")
+
+
+def make(build, *arguments):
+    """make in the checkout with its build folder elsewhere; -t and -n run no recipe."""
+    return subprocess.run(["make", "--no-print-directory", f"B={build}", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture
+def built(tmp_path):
+    """A build folder whose every target make has touched, so that it is up to date."""
+    build = tmp_path / "build"
+    # touch makes no folder
+    folders = ["extracted", "netlists/template", "checks"]
+    for corner in (FRESH, AGED):
+        folders += [f"netlists/{corner}", f"tables/{corner}/{CELL}", f"lib/{corner}", f"designs/shift4/{corner}"]
+    for folder in folders:
+        (build / folder).mkdir(parents=True)
+    for goal in ("all", "check-paths"):
+        result = make(build, "-t", goal)
+        assert result.returncode == 0, result.stderr
+    assert make(build, "-q", "all", "check-paths").returncode == 0
+    return build
+
+
+def commands(build, *goals):
+    result = make(build, "-n", *goals)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def planned(build, *goals):
+    """The planned commands, each without the interpreter and build folder of a Python step."""
+    return [line.split(f"--build {build} ", 1)[-1].strip() for line in commands(build, *goals)]
+
+
+# parse-time failures
+
+def test_unknown_cell_stops_make_with_one_line(tmp_path):
+    result = make(tmp_path / "build", "-n", "CELLS=nokit_1")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert "nokit_1 is not in the catalogue" in lines[0] and "Traceback" not in lines[0]
+
+
+def test_failed_shell_stops_make(tmp_path):
+    result = make(tmp_path / "build", "-n", "PYTHON=nokit_python")
+    assert result.returncode != 0
+    assert "nokit_python" in result.stderr and result.stdout == ""
+
+
+# deleted files are remade, with what depends on them
+
+def test_deleted_table_is_remade(built):
+    (built / "tables" / FRESH / CELL / "setup_D.json").unlink()
+    steps = planned(built)
+    assert sorted(steps) == [f"liberty dfxtp_1 {FRESH}", f"liberty dfxtp_1 {AGED}",
+                             f"merge {built}/lib/{FRESH}.lib {built}/lib/{FRESH}/{CELL}.lib",
+                             f"merge {built}/lib/{AGED}.lib {built}/lib/{AGED}/{CELL}.lib",
+                             f"table dfxtp_1 {FRESH} setup_D",
+                             f"table dfxtp_1 {AGED} setup_D --seed {built}/tables/{FRESH}/{CELL}/setup_D.json"]
+    assert steps.index(f"table dfxtp_1 {FRESH} setup_D") < steps.index(f"table dfxtp_1 {AGED} setup_D --seed "
+                                                                         f"{built}/tables/{FRESH}/{CELL}/setup_D.json")
+
+
+def test_deleted_cell_library_is_remade(built):
+    (built / "lib" / AGED / f"{CELL}.lib").unlink()
+    assert planned(built) == [f"liberty dfxtp_1 {AGED}", f"merge {built}/lib/{AGED}.lib {built}/lib/{AGED}/{CELL}.lib"]
+
+
+def test_deleted_extraction_is_remade_with_everything_after_it(built):
+    shutil.rmtree(built / "extracted")
+    steps = planned(built)
+    assert steps[0] == f"signoff extract signoff/rageflop.toml {CELL}"
+    assert steps.count("template dfxtp_1") == 1
+    for corner in (FRESH, AGED):
+        assert f"netlist dfxtp_1 {corner}" in steps
+        assert f"liberty dfxtp_1 {corner}" in steps
+        for group in ("delay", "setup_D", "hold_D", "leakage"):
+            assert any(step.startswith(f"table dfxtp_1 {corner} {group}") for step in steps)
+
+
+def test_template_has_one_rule(built):
+    (built / "netlists" / "template" / f"{CELL}.sp").unlink()
+    steps = planned(built)
+    assert steps[0] == "template dfxtp_1"
+    assert not [step for step in steps if step.startswith("netlist ")]
+    assert len([step for step in steps if step.startswith("table ")]) == 8
+
+
+def path_steps(build):
+    return [step.split(f"--build {build} ")[-1] for step in commands(build, "check-paths") if "rageflop.paths" in step]
+
+
+def test_deleted_mapped_netlist_is_remade(built):
+    (built / "designs" / "shift4" / AGED / "mapped.v").unlink()
+    assert path_steps(built) == [f"--stage map {AGED}", f"--stage sta {AGED}", AGED, f"--stage change {AGED}"]
+
+
+def test_deleted_mapped_json_is_remade(built):
+    (built / "designs" / "shift4" / FRESH / "mapped.json").unlink()
+    assert path_steps(built)[0] == f"--stage map {FRESH}"
+
+
+# the cell list
+
+def test_changed_cell_list_remakes_the_merged_libraries(built):
+    cells = built / "make" / "cells"
+    before = cells.stat().st_mtime_ns
+    assert planned(built) == ["make: Nothing to be done for 'all'."]
+    assert cells.stat().st_mtime_ns == before
+
+    cells.write_text("nokit_1\n")
+    assert planned(built) == [f"merge {built}/lib/{FRESH}.lib {built}/lib/{FRESH}/{CELL}.lib",
+                              f"merge {built}/lib/{AGED}.lib {built}/lib/{AGED}/{CELL}.lib"]
+    assert cells.read_text() == "dfxtp_1\n"
+
+
+# packages
+
+def test_every_python_rule_installs_the_packages_first(tmp_path):
+    build = tmp_path / "build"
+    steps = commands(build, "all", "check-paths")
+    install = next(index for index, step in enumerate(steps) if "pip install" in step)
+    ours = [index for index, step in enumerate(steps) if "-m rageflop." in step]
+    assert ours and min(ours) > install
+
+
+def test_another_interpreter_installs_again(built):
+    python = built / "make" / "python"
+    python.write_text("/nokit/bin/python3\n")
+    steps = planned(built)
+    assert any("pip install" in step for step in steps)
+    assert python.read_text() != "/nokit/bin/python3\n"
