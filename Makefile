@@ -36,7 +36,6 @@ value_file = $(call checked,$(shell mkdir -p $(B)/make && f=$(B)/make/$(1) && \
 	if [ "$$(cat $$f 2>/dev/null)" != '$(2)' ]; then t=$$(mktemp $$f.XXXXXX) && echo '$(2)' > $$t && mv $$t $$f; fi 2>&1))
 
 $(call value_file,python,$(call checked,$(shell $(PYTHON) -c 'import sys; print(sys.executable)' 2>&1)))
-$(call value_file,cells,$(sort $(CELLS)))
 
 # Python packages, before any rule that runs our Python
 PACKAGES = $(B)/make/packages
@@ -47,6 +46,9 @@ $(PACKAGES): requirements.txt $(B)/make/python
 # table groups of each cell, listed with the standard library alone
 $(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(eval GROUPS.$(cell) := $(call checked,$(shell $(RAGEFLOP) groups $(cell) 2>&1))))
 groups = $(GROUPS.$(1))
+
+# written once every cell is known to the catalogue
+$(call value_file,cells,$(sort $(CELLS)))
 
 libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
 

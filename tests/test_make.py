@@ -48,13 +48,16 @@ def planned(build, *goals):
 
 # parse-time failures
 
-def test_unknown_cell_stops_make_with_one_line(tmp_path):
-    result = make(tmp_path / "build", "-n", "CELLS=nokit_1")
+def test_unknown_cell_stops_make_with_one_line(built):
+    cells = built / "make" / "cells"
+    before = cells.stat().st_mtime_ns
+    result = make(built, "CELLS=nokit_1")
     assert result.returncode != 0
     assert result.stdout == ""
     lines = result.stderr.splitlines()
     assert len(lines) == 1
     assert "nokit_1 is not in the catalogue" in lines[0] and "Traceback" not in lines[0]
+    assert cells.read_text() == "dfxtp_1\n" and cells.stat().st_mtime_ns == before
 
 
 def test_failed_shell_stops_make(tmp_path):
