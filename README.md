@@ -8,8 +8,16 @@ The shift of each device follows a power law in time, scaled for gate voltage an
 
 On a fresh machine two commands do all set-up and work:
 
-    make                 # extract, characterise and write the default library in build/lib/
+    make                 # install requirements.txt, extract, characterise and write build/lib/CORNER.lib
     .ci/run              # install what the tests use, then run the test command (make test)
+
+The default `make` builds dfxtp_1 at both corners, `tt_025C_1v80` and `tt_025C_1v80_dc`, and writes `build/lib/tt_025C_1v80.lib` and `build/lib/tt_025C_1v80_dc.lib`. Before the first rule that runs our Python, it installs `requirements.txt` with `python3 -m pip` (set `PYTHON` for another interpreter). On 2026-12-20, `nice make -j2` at commit fe445cb took 32 minutes on 2 cores of the shared 8-core machine, from an empty virtual environment and with every deck simulated, because no cache entry matched. The fresh and then the aged setup_D job took 29 of those minutes one after the other, so more cores save little.
+
+The steps of a cell run in this order: extraction, the template and corner netlists, one table job per group and corner (the fresh corner first, because its tables seed the aged searches), one Liberty file per cell and corner, and the merge of a corner's cells. `python3 -m rageflop.cli --help` lists the cells, corners and table groups. One cell at one corner is built by naming its Liberty file:
+
+    make -j2 build/lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib
+
+Each table job prints a line per finished point, with its cell, corner and group in front (`dfxtp_1 tt_025C_1v80 delay: delay_0: 12 of 143 points done, 25 s`), and one line when a deck's results come from the cache in `build/cache/`. The cache is keyed by the content of what a deck reads, so a moved or copied checkout keeps it. A deleted build file is remade by the next `make`, with everything that depends on it. A cache entry that can't be read stops the job with its file name, and deleting that file lets the deck run again. An error of the command line is printed as one line, and `--debug` keeps its traceback.
 
 `make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-paths`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
 
