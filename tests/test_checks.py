@@ -205,13 +205,15 @@ def test_check_aged_command(tmp_path, capsys, error_ps, status, misses):
     assert sum(line.startswith("pass aged") for line in lines) == 4 - misses
 
 
-def test_check_aged_command_without_fresh_results_fails(tmp_path):
+def test_check_aged_command_without_fresh_results_fails(tmp_path, capsys):
     write_results(tmp_path, "tt_025C_1v80_dc", corner_rows((101.0, 203.0)))
+    assert cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80_dc", "hold_D"]) == 1
+    assert "missing" in capsys.readouterr().err
     with pytest.raises(CheckError, match="missing"):
-        cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80_dc", "hold_D"])
+        cli.main(["--build", str(tmp_path), "--debug", "check-aged", "dfxtp_1", "tt_025C_1v80_dc", "hold_D"])
 
 
-def test_check_aged_command_on_the_fresh_corner_fails(tmp_path):
+def test_check_aged_command_on_the_fresh_corner_fails(tmp_path, capsys):
     write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
-    with pytest.raises(CheckError, match="is the fresh corner"):
-        cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80", "hold_D"])
+    assert cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80", "hold_D"]) == 1
+    assert "is the fresh corner" in capsys.readouterr().err
