@@ -21,7 +21,7 @@ TABLE_SOURCES = rageflop/characterize.py rageflop/refine.py rageflop/stimulus.py
 	rageflop/decks.py rageflop/cells.py rageflop/switch.py $(filter-out decks/path.sp.j2,$(wildcard decks/*.j2))
 LIBERTY_SOURCES = rageflop/assemble.py rageflop/liberty.py $(wildcard liberty/*.j2)
 
-.PHONY: all libs ci-sample check-offgrid check-aged samples signoff signoff-ci test clean
+.PHONY: all libs ci-sample ci-checks check-offgrid check-aged samples signoff signoff-ci test clean
 .NOTINTERMEDIATE:
 .DELETE_ON_ERROR:
 
@@ -52,8 +52,15 @@ $(call value_file,cells,$(sort $(CELLS)))
 
 libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
 
+# The CI sample's targets run with its own cell and corner lists, because the merged libraries
+# depend on the cell list.
+SAMPLE = CELLS="$(CI_CELLS)" CORNERS="$(CI_CORNERS)"
+
 ci-sample:
-	$(MAKE) CELLS="$(CI_CELLS)" CORNERS="$(CI_CORNERS)" libs
+	$(MAKE) $(SAMPLE) libs
+
+ci-checks:
+	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix
 
 # extraction of the kit layout, with capacitance
 $(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
@@ -87,24 +94,31 @@ $(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(foreach corner,$(sort $(CORNERS) $
 $(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib) $(B)/make/cells $(LIBERTY_SOURCES) | $(PACKAGES)
 	$(RAGEFLOP) merge $@ $(filter $(B)/lib/$*/%,$^)
 
-# own checks of the CI sample
-OFFGRID = $(foreach cell,$(CI_CELLS),$(foreach corner,$(CI_CORNERS),$(foreach group,$(filter-out delay leakage,$(call groups,$(cell))),$(B)/checks/offgrid.$(PREFIX)$(cell).$(corner).$(group).json)))
+# own checks of the CI sample: direct searches at cell centres of each constraint table, judged
+# apart from the measurement, so that a miss leaves the results for the aged-minus-fresh check
+CHECK_SOURCES = rageflop/checks.py $(TABLE_SOURCES) $(LIBERTY_SOURCES)
+constraint_groups = $(filter-out delay leakage,$(call groups,$(1)))
 
-check-offgrid: $(OFFGRID)
-
-$(B)/checks/offgrid.$(PREFIX)%.json: ci-sample | $(PACKAGES)
-	$(RAGEFLOP) check-offgrid $(subst ., ,$*)
-
-# aged minus fresh, from the off-grid results of both corners
-define aged_check
-AGED += $(B)/checks/aged.$(PREFIX)$(1).$(2).$(3).json
-$(B)/checks/aged.$(PREFIX)$(1).$(2).$(3).json: $(B)/checks/offgrid.$(PREFIX)$(1).$(FRESH).$(3).json $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json
-	$(RAGEFLOP) check-aged $(1) $(2) $(3)
+define offgrid_measure
+OFFGRID += $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json
+OFFGRID_JOBS += $(1)/$(2)/$(3)
+$(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json: $(B)/lib/$(2)/$(PREFIX)$(1).lib $(B)/extracted/$(PREFIX)$(1).spice \
+		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$(3).json $(CHECK_SOURCES) | $(PACKAGES)
+	$(RAGEFLOP) measure-offgrid $(1) $(2) $(3)
 endef
 
-$(foreach cell,$(CI_CELLS),$(foreach corner,$(filter-out $(FRESH),$(CI_CORNERS)),$(foreach group,$(filter-out delay leakage,$(call groups,$(cell))),$(eval $(call aged_check,$(cell),$(corner),$(group))))))
+$(foreach cell,$(CI_CELLS),$(foreach corner,$(CI_CORNERS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call offgrid_measure,$(cell),$(corner),$(group))))))
 
-check-aged: $(AGED)
+AGED_JOBS = $(foreach job,$(OFFGRID_JOBS),$(if $(filter $(FRESH),$(word 2,$(subst /, ,$(job)))),,$(job)))
+
+# every job is judged, and the target fails after the last one if any missed
+judge_all = status=0; for job in $(2); do $(RAGEFLOP) $(1) $$(echo $$job | tr / ' ') || status=1; done; exit $$status
+
+check-offgrid: $(OFFGRID) | $(PACKAGES)
+	@$(call judge_all,check-offgrid,$(OFFGRID_JOBS))
+
+check-aged: $(OFFGRID) | $(PACKAGES)
+	@$(call judge_all,check-aged,$(AGED_JOBS))
 
 include designs/shift4/rules.mk
 
@@ -114,7 +128,7 @@ include designs/shift4/rules.mk
 check-mix: $(foreach corner,$(CI_CORNERS),$(B)/checks/mix.shift4.$(corner).json)
 
 $(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v designs/shift4/shift4.sdc sta/mix.tcl \
-		rageflop/mixing.py signoff/pending
+		rageflop/mixing.py signoff/pending | $(PACKAGES)
 	$(PYTHON) -m rageflop.mixing $* --build $(B)
 
 test:
@@ -122,7 +136,7 @@ test:
 	$(PYTHON) -m rageflop.pending signoff/pending
 	$(MAKE) ci-sample
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) check-offgrid check-aged check-paths check-mix
+	$(MAKE) ci-checks
 	signoff run $(CI_CONFIG)
 
 # committed samples and result tables, from the CI sample's build

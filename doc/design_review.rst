@@ -152,3 +152,103 @@ The changes made while building the first slice (the shift-register path check, 
      - the eight leakage groups of dfxtp_1 in ``doc/samples/``; signoff's leakage items
 
 The reviewer's runs also supported several changes: swapping the fresh and aged hold tables moves the D-falling hold by 6.3 to 59.5 ps at the three off-grid points, so the 5 ps check sees it; hold searches at 4.87, 2.435 and 1.2175 ps agreed within 0.2 ps; all eight seeded operating points kept their state, where six of eight fell to Q = 1 without seeding. The reviewer could not reproduce the "timestep too small" stop at a round 5 ps step, so the off-round step rests on the one failing run recorded in the method document.
+
+First review of the built slice
+-------------------------------
+
+The first slice was then tried as a new user would try it, on a clean clone with an empty HOME, and its code was read. These are the faults that this showed, each fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - ``make`` on a fresh machine stopped with ``ModuleNotFoundError: jinja2``, because only ``.ci/run`` installed ``requirements.txt``, and then skipped extraction and every table, because the group listing of the Makefile returned nothing.
+     - high
+     - Every rule that runs our Python depends on a stamp that installs ``requirements.txt`` for the interpreter in use. The group listing needs the standard library alone, and a failed ``$(shell ...)`` stops make with its message.
+     - ``tests/test_make.py``, ``tests/test_cli.py`` (groups without third-party packages); a fresh virtual environment first on PATH ran ``make`` to the end on 2026-12-20
+   * - B2
+     - ``make CELLS=nokit_1`` printed two tracebacks and exited 0, leaving the old library in place.
+     - high
+     - An unknown cell stops make with one line. The merged library depends on a list of its cells that is rewritten only when it changes, and the list is written after every cell is known.
+     - ``tests/test_make.py``
+   * - B3
+     - A deleted table, per-cell library or ``build/extracted`` was not remade (``.SECONDARY:`` with no prerequisites, and the table rule did not list the extracted netlist that it reads).
+     - high
+     - ``.NOTINTERMEDIATE:``, and every rule lists what it reads, the path check's rules included.
+     - ``tests/test_make.py``
+   * - B4
+     - Both netlist targets rewrote the template, so under ``make -j`` a table job could include a template that the other target was truncating.
+     - high
+     - The template has one rule of its own. Every build output is written under a unique temporary name and renamed into place.
+     - ``tests/test_make.py``, ``tests/test_files.py``; two ``make -j2`` of one target at once ended with whole outputs
+   * - B5
+     - A cache entry of ``{}`` or random bytes raised ``KeyError`` or ``UnicodeDecodeError`` without a file name.
+     - medium
+     - An unreadable or incomplete entry raises an error that names the file and says to delete it.
+     - ``tests/test_ngspice.py``
+   * - B6
+     - The cache key hashed the absolute ``.include`` path, so a moved checkout simulated every deck again.
+     - medium
+     - The key hashes the deck with the checkout's root replaced by a token, and every reached file and init file by content.
+     - ``tests/test_ngspice.py``; a copied checkout took every deck from the cache
+   * - B7
+     - A table job printed nothing for up to 18 minutes, and a known error printed a traceback.
+     - medium
+     - Each job prints a line per finished point, with its cell, corner and group, or one line for a cache hit. Known errors print one line and exit 1, ``--debug`` keeps the traceback, and ``--help`` lists the cells, corners, groups and the order of the steps.
+     - ``tests/test_cli.py``, ``tests/test_ngspice.py``
+   * - B8
+     - Read after the kit's tt library, our fresh library gave OpenSTA "Warning 1140: library sky130_fd_sc_hd__tt_025C_1v80 already exists". OpenSTA also links a cell name to the first library that holds it but times it with the last one read.
+     - high
+     - Every written library has a name of its own that names its corner and method. ``make check-mix`` reads the kit's library and ours, moves every flop onto ours, and requires the flop arcs to equal those of ours alone, with no warning but those of parts in ``signoff/pending``.
+     - ``tests/test_mixing.py``, ``make check-mix``
+   * - B9
+     - ``rageflop/pending.py`` flagged an accuracy row only on an exact word, so ``rageflop_ci:arcs:*`` or ``plan:check:offgrid_setup`` could stand on the list.
+     - high
+     - A row is an accuracy gate when its check field matches signoff's ``reference`` or ``arcs``, or when a field names one of our own gates as whole words.
+     - ``tests/test_pending.py``
+   * - B10
+     - The off-grid points were fixed, and none lay in the last data-slew interval of ``setup_D`` as the method document claimed.
+     - high
+     - The points are the centres of the first, an interior and the last cell of each written table's own grid, for every constraint table, fresh and aged. A point on a grid line or among the points that refinement simulated is refused.
+     - ``tests/test_checks.py``, ``make check-offgrid``
+   * - B11
+     - The aged-minus-fresh check stood in ``signoff/pending`` with a wrong reason (search errors of 0.5 ps do not sum to 2 ps, because every table value is 0 to 0.5 ps high).
+     - medium
+     - The check is built: direct searches to 0.02 ps on both corners' netlists at the off-grid points, whose change must match the change between the written tables within 1 ps. The swapped-hold fault is now planted against it.
+     - ``tests/test_checks.py``, ``make check-aged``, the ``hold_tables_swapped`` fault
+   * - B12
+     - ``test_search_closes_and_passes_at_its_result`` checked neither side of the result, and its probe-count assertion could not fail.
+     - medium
+     - The test runs the search's own probe at the result, which must pass, and 0.5 ps to the failing side, which must fail.
+     - ``tests/test_search.py``
+   * - B13
+     - A falling edge was placed as if its threshold were 50%, the constraint bench took the data crossing as half the ramp, and output transitions were not divided by the slew derate.
+     - low (the sky130 header is 50%, 20% to 80% and derate 1)
+     - Thresholds are taken per edge and pin from the header, and a written transition is the measured one divided by the derate.
+     - ``tests/test_stimulus.py`` (a header of 30% and 70% with a derate of 0.5, worked from first principles), ``tests/test_bench_thresholds.py``
+   * - B14
+     - The time-step convergence covered delays only, although constraints run at the same 4.87 ps step.
+     - medium
+     - ``rageflop.convergence`` also searches setup and hold at three points to 0.02 ps at the step and at half of it. It showed a miss: the D-falling hold at 1.5 ns slews moves by 0.194 ps fresh and 0.206 ps aged, not clear of 0.2 ps by the search resolution.
+     - ``tests/test_convergence.py``; the miss stands in ``signoff/pending`` as ``plan:convergence:constraint_step``
+   * - B15
+     - The method did not say that constraints are searched with Q at the smallest grid load (0.5 fF). With 2 fF an independent search moved one aged hold by 4.3 ps.
+     - medium
+     - The load is stated, and ``python3 -m rageflop.convergence CELL CORNER --load 0.002`` reports the move at three points (at most 4.5 ps smaller, never more than 0.01 ps larger).
+     - ``tests/test_convergence.py``; Benchmarks, Load on Q during constraint searches
+   * - B16
+     - The documents named a time-step table from a script that was not kept, a benchmark time taken with other runs on the cores, a model load of 10 s, review rows with a 2 ps bound and two rounds where the code uses 3 ps and three and a path-change check called open where it was built, a Vth table from a test that prints nothing, samples without a commit, and a path Tcl comment that claimed every path was listed.
+     - low
+     - Each figure names the command and run that made it, the time-step table is remade by ``rageflop.convergence``, and the comment says one path per endpoint.
+     - Benchmarks; Method
+   * - B17
+     - Every corner runs as its own ngspice session, where the specification asks for one session that loops over shift sets.
+     - low
+     - Not built yet. It stands in ``signoff/pending`` as ``plan:session:shift_set_loop``.
+     - none yet

@@ -18,7 +18,10 @@ def load_group(tables_dir, group):
     path = Path(tables_dir) / f"{group}.json"
     if not path.is_file():
         raise AssemblyError(f"table group {path} is missing")
-    data = json.loads(path.read_text())
+    try:
+        data = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise AssemblyError(f"{path} is not a table group ({error}); delete it and make it again") from None
     if data.get("residual"):
         worst = max(data["residual"], key=lambda miss: abs(miss["measured"] - miss["interpolated"]))
         raise AssemblyError(f"{path}: interpolation still misses at {worst['point']} ({worst['metric']}) after "

@@ -108,7 +108,7 @@ def offgrid(cell_name, corner, group, build="build"):
     if not arcs:
         raise CheckError(f"{cell.full_name} has no constraint group {group}")
     arc = arcs[0]
-    library = Path(build) / "lib" / f"{corner}.lib"
+    library = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
     data = liberty.read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, arc.when)
     data["group"] = group
     points = offgrid_points(data["index_1"], data["index_2"])
@@ -141,7 +141,7 @@ def read_results(path):
         data = json.loads(path.read_text())
         resolution_ps = float(data["resolution_ps"])
         rows = [Row(item["group"], item["edge"], (float(item["clock_slew_ns"]), float(item["data_slew_ns"])),
-                    float(item["table_ps"]), float(item["direct_ps"])) for item in data["rows"]]
+                    float(item["table_ps"]), float(item["direct_ps"]), item.get("probes")) for item in data["rows"]]
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path} does not read: {error!r}") from None
     if resolution_ps > DIRECT_RESOLUTION_S / PS + 1e-9:

@@ -67,18 +67,25 @@ def command_merge(arguments):
     liberty.merge(arguments.files, arguments.output)
 
 
-def command_offgrid(arguments):
+def command_measure_offgrid(arguments):
     from . import checks
     rows = checks.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build)
+    path = checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group)
+    files.write_json(path, checks.results_data(rows))
+    print(f"measured offgrid {path.stem.removeprefix('offgrid.')}: {len(rows)} rows, "
+          f"{sum(row.probes for row in rows):.0f} probes")
+
+
+def command_offgrid(arguments):
+    from . import checks
+    rows = checks.read_results(checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group))
     misses = checks.judge(rows, checks.CONSTRAINT_LIMIT_PS)
-    files.write_json(checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group),
-                     checks.results_data(rows))
     name = f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
     for row in rows:
         verdict = "miss" if row in misses else "pass"
         print(f"{verdict} offgrid {name} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
               f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps, error {row.error_ps:+.2f} ps "
-              f"(limit {checks.CONSTRAINT_LIMIT_PS:g} ps, {row.probes:.0f} probes)")
+              f"(limit {checks.CONSTRAINT_LIMIT_PS:g} ps)")
     return 1 if misses else 0
 
 
@@ -166,7 +173,13 @@ def parser():
     merge.add_argument("files", nargs="*")
     merge.set_defaults(run=command_merge)
 
-    offgrid = commands.add_parser("check-offgrid", help="direct constraint searches off the grid against the tables")
+    measure = commands.add_parser("measure-offgrid", help="direct constraint searches off the grid, with the tables")
+    measure.add_argument("cell")
+    measure.add_argument("corner")
+    measure.add_argument("group")
+    measure.set_defaults(run=command_measure_offgrid)
+
+    offgrid = commands.add_parser("check-offgrid", help="judge the off-grid searches against the tables")
     offgrid.add_argument("cell")
     offgrid.add_argument("corner")
     offgrid.add_argument("group")

@@ -74,3 +74,10 @@ def test_group_with_residual_misses_raises(tmp_path):
 def test_case_loads_unchanged(tmp_path):
     shutil.copy(CASES / "delay.json", tmp_path / "delay.json")
     assert load_group(tmp_path, "delay") == json.loads((CASES / "delay.json").read_text())
+
+
+@pytest.mark.parametrize("content", [b"{\"group\": ", b"\xff\xfe\x00garbled"])
+def test_garbled_group_names_the_file(tmp_path, content):
+    (tmp_path / "delay.json").write_bytes(content)
+    with pytest.raises(AssemblyError, match=r"delay\.json is not a table group"):
+        load_group(tmp_path, "delay")

@@ -217,3 +217,19 @@ def test_check_aged_command_on_the_fresh_corner_fails(tmp_path, capsys):
     write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
     assert cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80", "hold_D"]) == 1
     assert "is the fresh corner" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("error_ps, status, misses", [(4.99, 0, 0), (5.01, 1, 1), (-5.01, 1, 1)])
+def test_check_offgrid_command_judges_stored_results(tmp_path, capsys, error_ps, status, misses):
+    rows = corner_rows((101.0, 203.0))
+    rows[0].direct_ps = rows[0].table_ps + error_ps
+    write_results(tmp_path, "tt_025C_1v80", rows)
+    assert cli.main(["--build", str(tmp_path), "check-offgrid", "dfxtp_1", "tt_025C_1v80", "hold_D"]) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(rows)
+    assert sum(line.startswith("miss offgrid") for line in lines) == misses
+
+
+def test_check_offgrid_command_without_results_fails(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "check-offgrid", "dfxtp_1", "tt_025C_1v80", "hold_D"]) == 1
+    assert "missing" in capsys.readouterr().err
