@@ -1,6 +1,6 @@
 # Liberty samples
 
-The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, copied from `build/lib/` by `make samples`, which also writes `doc/results/dfxtp_1_dc.rst`. signoff's rebuilt check compares each file with the one that CI has just built.
+The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, copied from `build/lib/` by `make samples`, which also writes `doc/results/dfxtp_1_dc.rst`. The files here were built at commit 4a8e94e on 2026-12-20, and differ from those of the first slice (commit cc1fa0b) only in the library name. signoff's rebuilt check compares each file with the one that CI has just built.
 
 | file | corner |
 |---|---|
