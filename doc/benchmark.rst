@@ -285,7 +285,20 @@ The table jobs ran two at a time. Their end times, read from the files that they
      - 8 states
      - 0.2 min
 
-Model loads
------------
+Model load
+----------
+
+Loading ``libs.tech/combined/sky130.lib.spice`` took 6.1 to 9.6 s of wall time (5.9 to 9.3 s of user CPU time) over nine runs of a deck that does nothing else, and 10.1 to 11.0 s with one operating point of dfxtp_1 added, on 2026-12-20 with each run on one otherwise idle core:
+
+.. code-block:: sh
+
+   printf '* model load only\n.lib "%s" tt\n.control\nquit\n.endc\n.end\n' \
+       $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice > /tmp/load_only.sp
+   /usr/bin/time -f "%e s wall, %U s user" taskset -c 7 ngspice -b /tmp/load_only.sp
+
+The spread between runs of the same deck was as large as the spread between decks, so the figure is a range, not a median.
+
+Sessions
+--------
 
 Every job of that run loaded the models exactly once: each of the eight table jobs wrote one ngspice log in its run folder (``build/runs/CORNER/CELL/GROUP/``), as did each off-grid check and each path bench. The fresh grids held at their first check round, so no second session was needed. A job whose check round adds points runs one more session for each further round.

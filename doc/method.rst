@@ -39,7 +39,7 @@ For each pMOS with gate net ``G`` the netlist step moves the device's gate to a 
 
 The characterisation decks include the template and set the shifts with ``alter`` inside ``.control``. signoff and the own checks include the corner netlist, where the shifts are numbers. A test runs one grid point both ways and requires the same delay within 0.1%.
 
-The source is proved on the bare device by ``python3 -m rageflop.vth``, a constant-current sweep at ``|Id|`` = 100 nA × W/L and ``|Vds|`` = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV (``tests/test_vth.py``, run on 2026-12-19):
+The source is proved on the bare device by ``python3 -m rageflop.vth``, a constant-current sweep at ``|Id|`` = 100 nA × W/L and ``|Vds|`` = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV. The command prints the table below (run on 2026-12-20 at commit 6615d7f), and ``tests/test_vth.py`` holds the same bound:
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ The aged corners use a mission profile away from the anchor, so that n, beta and
 Benches
 -------
 
-Every bench drives the inputs with straight ramps whose 20% to 80% time is the table's slew (the full ramp is the slew divided by 0.6), which is the driver that signoff assumes. The thresholds, the slew derate and the units are read from the header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with liberty-parser. The sky130 header gives 50% for every delay threshold, 20% and 80% for slews and a derate of 1, but the benches take each value per edge and pin, as a header may give them. An input edge is placed by its crossing of the input threshold of its direction, and its time between the slew thresholds of that direction is the table slew times the derate. Outputs are timed at the output threshold of their edge, and a transition measured between the slew thresholds is written divided by the derate. A header without a threshold, or with a delay or slew threshold at a rail or a derate outside 0 to 1, stops the bench. Each ngspice session loads ``libs.tech/combined/sky130.lib.spice`` once (about 10 s) and loops over the points of its table group inside ``.control``.
+Every bench drives the inputs with straight ramps whose 20% to 80% time is the table's slew (the full ramp is the slew divided by 0.6), which is the driver that signoff assumes. The thresholds, the slew derate and the units are read from the header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with liberty-parser. The sky130 header gives 50% for every delay threshold, 20% and 80% for slews and a derate of 1, but the benches take each value per edge and pin, as a header may give them. An input edge is placed by its crossing of the input threshold of its direction, and its time between the slew thresholds of that direction is the table slew times the derate. Outputs are timed at the output threshold of their edge, and a transition measured between the slew thresholds is written divided by the derate. A header without a threshold, or with a delay or slew threshold at a rail or a derate outside 0 to 1, stops the bench. Each ngspice session loads ``libs.tech/combined/sky130.lib.spice`` once, which took 6 to 10 s on an idle core of this machine (see Benchmarks, Model load), and loops over the points of its table group inside ``.control``.
 
 Clock to output
 ~~~~~~~~~~~~~~~
