@@ -16,10 +16,10 @@ CI_CELLS = dfxtp_1
 CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc
 CI_CONFIG = signoff/rageflop_ci.toml
 
-NETLIST_SOURCES = rageflop/netlist.py rageflop/corners.py rageflop/shift.py rageflop/kit.py
-TABLE_SOURCES = rageflop/characterize.py rageflop/refine.py rageflop/stimulus.py rageflop/ngspice.py \
-	rageflop/decks.py rageflop/cells.py rageflop/switch.py $(filter-out decks/path.sp.j2,$(wildcard decks/*.j2))
-LIBERTY_SOURCES = rageflop/assemble.py rageflop/liberty.py $(wildcard liberty/*.j2)
+NETLIST_SOURCES = rageflop/spice/netlist.py $(wildcard rageflop/ageing/*.py) rageflop/measure/bench.py rageflop/kit.py
+TABLE_SOURCES = $(wildcard rageflop/spice/*.py rageflop/measure/*.py) rageflop/liberty/header.py rageflop/cells.py \
+	$(filter-out decks/path.sp.j2,$(wildcard decks/*.j2))
+LIBERTY_SOURCES = $(wildcard rageflop/liberty/*.py liberty/*.j2)
 
 .PHONY: all libs ci-sample ci-checks check-offgrid check-aged samples signoff signoff-ci test clean
 .NOTINTERMEDIATE:
@@ -96,7 +96,7 @@ $(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib) $(B)/ma
 
 # own checks of the CI sample: direct searches at cell centres of each constraint table, judged
 # apart from the measurement, so that a miss leaves the results for the aged-minus-fresh check
-CHECK_SOURCES = rageflop/checks.py $(TABLE_SOURCES) $(LIBERTY_SOURCES)
+CHECK_SOURCES = rageflop/checks/offgrid.py rageflop/checks/aged.py $(TABLE_SOURCES) $(LIBERTY_SOURCES)
 constraint_groups = $(filter-out delay leakage,$(call groups,$(1)))
 
 define offgrid_measure
@@ -128,12 +128,12 @@ include designs/shift4/rules.mk
 check-mix: $(foreach corner,$(CI_CORNERS),$(B)/checks/mix.shift4.$(corner).json)
 
 $(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v designs/shift4/shift4.sdc sta/mix.tcl \
-		rageflop/mixing.py signoff/pending | $(PACKAGES)
-	$(PYTHON) -m rageflop.mixing $* --build $(B)
+		rageflop/checks/mixing.py signoff/pending | $(PACKAGES)
+	$(PYTHON) -m rageflop.checks.mixing $* --build $(B)
 
 test:
 	rm -rf $(B)
-	$(PYTHON) -m rageflop.pending signoff/pending
+	$(PYTHON) -m rageflop.checks.pending signoff/pending
 	$(MAKE) ci-sample
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) ci-checks

@@ -7,7 +7,8 @@ from pathlib import Path
 
 # The steps import numpy, jinja2 and liberty-parser when they run, so that make can list the
 # table groups with the standard library alone, before it installs requirements.txt.
-from . import cells, corners, files, kit
+from . import cells, files, kit
+from .ageing import corners
 
 
 class CommandError(RuntimeError):
@@ -15,14 +16,14 @@ class CommandError(RuntimeError):
 
 
 def command_template(arguments):
-    from . import characterize
-    characterize.write_template(characterize.Job(cells.cell(arguments.cell), corners.FRESH, Path(arguments.build)))
+    from .measure import bench
+    bench.write_template(bench.Job(cells.cell(arguments.cell), corners.FRESH, Path(arguments.build)))
 
 
 def command_netlist(arguments):
-    from . import characterize
+    from .measure import bench
     corners.corner(arguments.corner)
-    characterize.write_netlist(characterize.Job(cells.cell(arguments.cell), arguments.corner, Path(arguments.build)))
+    bench.write_netlist(bench.Job(cells.cell(arguments.cell), arguments.corner, Path(arguments.build)))
 
 
 def read_seed(path):
@@ -35,76 +36,83 @@ def read_seed(path):
 
 
 def command_table(arguments):
-    from . import characterize
-    from .stimulus import kit_thresholds
+    from .liberty.header import kit_thresholds
+    from .measure import bench, constraint, delay, leakage
 
     cell = cells.cell(arguments.cell)
     corners.corner(arguments.corner)
     groups = table_groups(cell)
     if arguments.group not in groups:
         raise CommandError(f"{cell.full_name} has no table group {arguments.group} (groups: {', '.join(groups)})")
-    job = characterize.Job(cell, arguments.corner, Path(arguments.build))
+    job = bench.Job(cell, arguments.corner, Path(arguments.build))
     limits = kit_thresholds()
     fresh = read_seed(arguments.seed) if arguments.seed else None
     if arguments.group == "delay":
-        data = characterize.delay_group(job, limits, fresh)
+        data = delay.delay_group(job, limits, fresh)
     elif arguments.group == "leakage":
-        data = characterize.leakage_group(job, limits)
+        data = leakage.leakage_group(job, limits)
     else:
         arc = next(arc for arc in cell.constraint_arcs
                    if f"{arc.timing_type.split('_')[0]}_{arc.pin}" == arguments.group)
-        data = characterize.constraint_group(job, arc, limits, fresh)
+        data = constraint.constraint_group(job, arc, limits, fresh)
     files.write_json(job.tables / f"{arguments.group}.json", data)
 
 
 def command_liberty(arguments):
-    from . import assemble
+    from .liberty import assemble
     assemble.write(arguments.cell, arguments.corner, arguments.build)
 
 
 def command_merge(arguments):
-    from . import liberty
-    liberty.merge(arguments.files, arguments.output)
+    from .liberty import merge
+    merge.merge(arguments.files, arguments.output)
 
 
 def command_measure_offgrid(arguments):
-    from . import checks
-    rows = checks.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build)
-    path = checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group)
-    files.write_json(path, checks.results_data(rows))
+    from .checks import offgrid
+    rows = offgrid.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build)
+    path = offgrid.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group)
+    files.write_json(path, offgrid.results_data(rows))
     print(f"measured offgrid {path.stem.removeprefix('offgrid.')}: {len(rows)} rows, "
           f"{sum(row.probes for row in rows):.0f} probes")
 
 
-def command_offgrid(arguments):
-    from . import checks
-    rows = checks.read_results(checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group))
-    misses = checks.judge(rows, checks.CONSTRAINT_LIMIT_PS)
-    name = f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
+def check_name(arguments):
+    return f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
+
+
+def stored_rows(arguments, corner):
+    from .checks import offgrid
+    return offgrid.read_results(offgrid.results_path(arguments.build, arguments.cell, corner, arguments.group))
+
+
+def print_verdicts(rows, misses, limit_ps, check, values):
+    """One pass or miss line per row; status 1 when any row misses."""
     for row in rows:
         verdict = "miss" if row in misses else "pass"
-        print(f"{verdict} offgrid {name} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
-              f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps, error {row.error_ps:+.2f} ps "
-              f"(limit {checks.CONSTRAINT_LIMIT_PS:g} ps)")
+        print(f"{verdict} {check} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
+              f"{values(row)}, error {row.error_ps:+.2f} ps (limit {limit_ps:g} ps)")
     return 1 if misses else 0
+
+
+def command_offgrid(arguments):
+    from .checks import offgrid
+    rows = stored_rows(arguments, arguments.corner)
+    misses = offgrid.judge(rows, offgrid.CONSTRAINT_LIMIT_PS)
+    return print_verdicts(rows, misses, offgrid.CONSTRAINT_LIMIT_PS, f"offgrid {check_name(arguments)}",
+                          lambda row: f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps")
 
 
 def command_aged(arguments):
-    from . import checks
+    from .checks import offgrid
+    from .checks.aged import AGED_LIMIT_PS, aged_changes, aged_data
     if arguments.corner == corners.FRESH:
-        raise checks.CheckError(f"{arguments.corner} is the fresh corner; name an aged corner")
-    fresh = checks.read_results(checks.results_path(arguments.build, arguments.cell, corners.FRESH, arguments.group))
-    aged = checks.read_results(checks.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group))
-    rows = checks.aged_changes(fresh, aged)
-    misses = checks.judge(rows, checks.AGED_LIMIT_PS)
-    name = f"{kit.full_name(arguments.cell)}.{arguments.corner}.{arguments.group}"
-    files.write_json(Path(arguments.build) / "checks" / f"aged.{name}.json", checks.aged_data(rows))
-    for row in rows:
-        verdict = "miss" if row in misses else "pass"
-        print(f"{verdict} aged {name} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
-              f"table change {row.table_ps:+.2f} ps, direct change {row.direct_ps:+.2f} ps, "
-              f"error {row.error_ps:+.2f} ps (limit {checks.AGED_LIMIT_PS:g} ps)")
-    return 1 if misses else 0
+        raise offgrid.CheckError(f"{arguments.corner} is the fresh corner; name an aged corner")
+    rows = aged_changes(stored_rows(arguments, corners.FRESH), stored_rows(arguments, arguments.corner))
+    misses = offgrid.judge(rows, AGED_LIMIT_PS)
+    files.write_json(Path(arguments.build) / "checks" / f"aged.{check_name(arguments)}.json", aged_data(rows))
+    return print_verdicts(rows, misses, AGED_LIMIT_PS, f"aged {check_name(arguments)}",
+                          lambda row: f"table change {row.table_ps:+.2f} ps, direct change {row.direct_ps:+.2f} ps")
 
 
 def table_groups(cell):

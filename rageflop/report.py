@@ -7,7 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells, corners, files, tables
+from . import cells, files
+from .ageing import corners
+from .measure import tables
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

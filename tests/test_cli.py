@@ -1,14 +1,13 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from rageflop import cells, characterize, cli, corners
+from rageflop import cells, cli
+from rageflop.ageing import corners
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfxtp_1.spice"
 
 
 def one_error_line(capsys, *words):
@@ -22,13 +21,9 @@ def one_error_line(capsys, *words):
 
 
 @pytest.fixture
-def build(tmp_path):
+def build(job):
     """A build folder with the netlists of dfxtp_1 at the fresh corner."""
-    job = characterize.Job(cells.cell("dfxtp_1"), corners.FRESH, tmp_path)
-    job.extracted.parent.mkdir(parents=True)
-    shutil.copy(FIXTURE, job.extracted)
-    characterize.write_netlists(job)
-    return tmp_path
+    return job.build
 
 
 # known errors: one line and exit status 1
@@ -130,6 +125,7 @@ def test_groups_need_no_third_party_package():
 
 # progress of a table job
 
+@pytest.mark.ngspice
 def test_table_job_reports_progress_with_its_prefix(build):
     command = [sys.executable, "-m", "rageflop.cli", "--build", str(build), "table", "dfxtp_1", corners.FRESH,
                "leakage"]

@@ -6,8 +6,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, characterize, decks, ngspice
-from .stimulus import kit_thresholds
+from .. import cells
+from ..liberty.header import kit_thresholds
+from ..measure import bench, constraint, delay
+from ..measure.seeds import FIRST_HALF_WIDTH_S
+from ..spice import decks, ngspice
 
 PS = 1e-12
 
@@ -31,7 +34,7 @@ class ConvergenceError(RuntimeError):
 
 
 @dataclass
-class Job(characterize.Job):
+class Job(bench.Job):
     """A characterisation job whose decks all go to one folder of its own."""
     folder: str = "convergence"
 
@@ -43,44 +46,44 @@ class Job(characterize.Job):
 def step_factor(factor):
     """Points laid out inside run at this multiple of the benches' largest time step.
 
-    The benches read characterize.MAX_STEP_S when they lay out a point, so the factor is applied there
+    The benches read bench.MAX_STEP_S when they lay out a point, so the factor is applied there
     and restored on the way out."""
-    saved = characterize.MAX_STEP_S
-    characterize.MAX_STEP_S = saved * factor
+    saved = bench.MAX_STEP_S
+    bench.MAX_STEP_S = saved * factor
     try:
         yield
     finally:
-        characterize.MAX_STEP_S = saved
+        bench.MAX_STEP_S = saved
 
 
 # Runs
 def delay_values(job, factor):
     """Delays and slews of the delay points, keyed (slew, load, metric)."""
-    subcircuit, shifts = characterize.load_netlists(job)
+    subcircuit, shifts = bench.load_netlists(job)
     thresholds = kit_thresholds()
     with step_factor(factor):
-        points = [characterize.flop_delay_point(job, index, slew, load, thresholds)
+        points = [delay.flop_delay_point(job, index, slew, load, thresholds)
                   for index, (slew, load) in enumerate(DELAY_POINTS)]
-    deck = decks.render("delay.sp.j2", **characterize.deck_context(job, "delay", subcircuit, shifts, points))
-    expect = [f"p{index}.{metric}" for index in range(len(DELAY_POINTS)) for metric in characterize.DELAY_METRICS]
+    deck = decks.render("delay.sp.j2", **bench.deck_context(job, "delay", subcircuit, shifts, points))
+    expect = [f"p{index}.{metric}" for index in range(len(DELAY_POINTS)) for metric in delay.DELAY_METRICS]
     values = ngspice.run(deck, f"delay_x{factor:g}", job.run_dir("delay"), job.cache, expect)
     return {(slew, load, metric): values[f"p{index}.{metric}"]
-            for index, (slew, load) in enumerate(DELAY_POINTS) for metric in characterize.DELAY_METRICS}
+            for index, (slew, load) in enumerate(DELAY_POINTS) for metric in delay.DELAY_METRICS}
 
 
-def constraint_values(job, points, factor=1.0, load_pf=characterize.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
+def constraint_values(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
     """Every constraint arc at (clock slew, data slew) points, both data edges, keyed
     (group, clock slew, data slew, edge). Every search starts from its kind's first seed."""
     thresholds = kit_thresholds()
     values = {}
     for arc in job.cell.constraint_arcs:
         group = f"{arc.timing_type.split('_')[0]}_{arc.pin}"
-        seeds = {(edge, point): (None, characterize.FIRST_HALF_WIDTH_S)
+        seeds = {(edge, point): (None, FIRST_HALF_WIDTH_S)
                  for edge in ("rise", "fall") for point in points}
         name = f"{group}_x{factor:g}_{load_pf * 1e3:g}fF"
         with step_factor(factor):
-            results = characterize.search(job, arc, points, seeds, thresholds, name, resolution_s=resolution_s,
-                                          max_probes=MAX_PROBES, load_pf=load_pf)
+            results = constraint.search(job, arc, points, seeds, thresholds, name, resolution_s=resolution_s,
+                                        max_probes=MAX_PROBES, load_pf=load_pf)
         for point in points:
             for edge in ("rise", "fall"):
                 values[(group, *point, edge)] = results[point][edge]
@@ -147,9 +150,9 @@ def print_constraints(first, second, constraint_changes, labels):
 # Modes
 def check(job, resolution_s=RESOLUTION_S, factor=1.0):
     """Both benches at a multiple of their largest step against half of it; 1 when a change is past its bound."""
-    step_ps = factor * characterize.MAX_STEP_S / PS
+    step_ps = factor * bench.MAX_STEP_S / PS
     print(f"{job.cell.full_name} at {job.corner}: largest step {step_ps:.4g} ps (bench) against {step_ps / 2:.4g} ps "
-          f"(half); delay points at up to {characterize.FAST_EDGE_LOAD_PF * 1e3:g} fF run at half of each")
+          f"(half); delay points at up to {delay.FAST_EDGE_LOAD_PF * 1e3:g} fF run at half of each")
     runs = (("bench", factor), ("half", factor / 2))
     delays = {label: delay_values(job, scale) for label, scale in runs}
     constraints = {label: constraint_values(job, CONSTRAINT_POINTS, scale, resolution_s=resolution_s)
@@ -161,13 +164,13 @@ def check(job, resolution_s=RESOLUTION_S, factor=1.0):
     print()
     print_delays(delays["bench"], delays["half"], delay_changes, labels)
     print()
-    print(f"constraints at Q load {characterize.CONSTRAINT_LOAD_PF * 1e3:g} fF, searches to "
+    print(f"constraints at Q load {constraint.CONSTRAINT_LOAD_PF * 1e3:g} fF, searches to "
           f"{resolution_s / PS:g} ps")
     print_constraints(constraints["bench"], constraints["half"], constraint_changes, labels)
     print()
 
     worst_delay = largest(delay_changes, JUDGED_METRICS)
-    worst_slew = largest(delay_changes, set(characterize.DELAY_METRICS) - set(JUDGED_METRICS))
+    worst_slew = largest(delay_changes, set(delay.DELAY_METRICS) - set(JUDGED_METRICS))
     worst_constraint = largest(constraint_changes)
     print(f"largest delay change {100 * abs(delay_changes[worst_delay]):.3f}% at {worst_delay} "
           f"(bound {100 * DELAY_LIMIT:g}%)")
@@ -195,7 +198,7 @@ def survey(job, factors):
         steps = []
         for factor in factors:
             with step_factor(factor):
-                steps.append(characterize.delay_max_step(load) / PS)
+                steps.append(delay.delay_max_step(load) / PS)
         print(f"{slew:8g} {load:8g} " + " ".join(f"{step:10.4g}" for step in steps))
     print()
     header = " ".join(f"{'x' + format(f, 'g') + '_ps':>10}" for f in factors)
@@ -212,7 +215,7 @@ def survey(job, factors):
 
 def load_table(job, load_pf, resolution_s=RESOLUTION_S):
     """Setup and hold with Q at the constraint bench's load against Q at load_pf."""
-    base_pf = characterize.CONSTRAINT_LOAD_PF
+    base_pf = constraint.CONSTRAINT_LOAD_PF
     base = constraint_values(job, LOAD_POINTS, load_pf=base_pf, resolution_s=resolution_s)
     loaded = constraint_values(job, LOAD_POINTS, load_pf=load_pf, resolution_s=resolution_s)
     moves = changes(loaded, base, relative=False)

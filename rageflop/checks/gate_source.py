@@ -5,9 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit, ngspice
-from .decks import render as render_deck
-from .netlist import Device, Subcircuit, source_name, write_subcircuit
+from .. import kit
+from ..spice import ngspice
+from ..spice.decks import render as render_deck
+from ..spice.netlist import Device, Subcircuit, source_name, write_subcircuit
 
 MODELS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 SHIFTS = (0, 0.025, 0.05, 0.1)
@@ -157,7 +158,7 @@ def table(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rageflop.vth", description="Threshold increase of bare pMOS devices behind series gate sources.")
+    parser = argparse.ArgumentParser(prog="python3 -m rageflop.checks.gate_source", description="Threshold increase of bare pMOS devices behind series gate sources.")
     parser.add_argument("--run-dir", default="build/vth")
     parser.add_argument("--cache-dir", default="build/cache")
     arguments = parser.parse_args(argv)

@@ -8,10 +8,15 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, kit, liberty, paths, pending
-from .files import write_json, write_text
+from .. import kit
+from ..ageing import corners
+from ..files import write_json, write_text
+from ..liberty.header import LibertyError, read_header
+from ..liberty.reader import library_cells
+from ..paths.design import PathError, design, library_path
+from . import pending
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 TCL = ROOT / "sta" / "mix.tcl"
 PENDING = ROOT / "signoff" / "pending"
 DELAYS = ("max_rise", "max_fall", "min_rise", "min_fall")
@@ -213,10 +218,10 @@ def check_mix(library, mapped, top, sdc, pending_path, folder):
     library = Path(library)
     if not library.is_file():
         raise MixError(f"Liberty file {library} is missing")
-    own_library = liberty.read_header(library).library
+    own_library = read_header(library).library
     kit_path = kit.tt_liberty()
-    kit_library = liberty.read_header(kit_path).library
-    own_cells = paths.library_cells(library)
+    kit_library = read_header(kit_path).library
+    own_cells = library_cells(library)
     pending_keys = {row.key for row in pending.read(pending_path)}
     folder = Path(folder)
     own_file, kit_file = str(library.resolve()), str(kit_path.resolve())
@@ -248,7 +253,7 @@ def check_mix(library, mapped, top, sdc, pending_path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rageflop.mixing")
+    parser = argparse.ArgumentParser(prog="rageflop.checks.mixing")
     parser.add_argument("corner")
     parser.add_argument("--design", default="shift4")
     parser.add_argument("--build", default="build")
@@ -258,11 +263,11 @@ def main(argv=None):
     name = f"{arguments.design} at {arguments.corner}"
     try:
         corners.corner(arguments.corner)
-        chosen = paths.design(arguments.design)
+        chosen = design(arguments.design)
         folder = chosen.build(arguments.build, arguments.corner)
-        data = check_mix(paths.library_path(arguments.build, arguments.corner), folder / "mapped.v", chosen.top,
+        data = check_mix(library_path(arguments.build, arguments.corner), folder / "mapped.v", chosen.top,
                          chosen.sdc, arguments.pending, folder)
-    except (MixError, paths.PathError, liberty.LibertyError, kit.KitError, pending.PendingError,
+    except (MixError, PathError, LibertyError, kit.KitError, pending.PendingError,
             corners.CornerError, OSError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error
         print(f"mix check {name} failed: {message}", file=sys.stderr)

@@ -1,23 +1,27 @@
-"""Own checks of the written tables against direct transistor-level runs."""
+"""Off-grid check: direct searches at cell centres of the written tables, on the corner's own netlist."""
 import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, characterize, corners, kit, liberty, refine, tables
-from .stimulus import kit_thresholds
+from .. import cells, kit
+from ..ageing import corners
+from ..liberty.header import kit_thresholds
+from ..liberty.reader import read_constraint
+from ..measure import constraint, refine, tables
+from ..measure.bench import Job
+from ..measure.seeds import PREDICTED_HALF_WIDTH_S
 
 NS = 1e-9
 PS = 1e-12
 
 CONSTRAINT_LIMIT_PS = 5.0
-AGED_LIMIT_PS = 1.0
 
 # Direct searches close their bracket to 0.02 ps, so that the difference of two of them is good to
 # 0.02 ps against the 1 ps bound of the aged-minus-fresh change. The probe limit is the tables' 20
 # and five halvings from 0.5 ps to 0.02 ps. The CI sample's searches took 7 to 14 probes, the most
 # where the swapped-hold fault put the seed 66 ps off.
 DIRECT_RESOLUTION_S = 0.02e-12
-DIRECT_MAX_PROBES = characterize.MAX_PROBES + 5
+DIRECT_MAX_PROBES = constraint.MAX_PROBES + 5
 
 
 class CheckError(RuntimeError):
@@ -91,7 +95,7 @@ def table_rows(group_data, direct, points):
 
 def simulated_points(cell, group, build):
     """Every point that the fresh corner's table run simulated, check points included."""
-    path = characterize.Job(cell, corners.FRESH, Path(build)).tables / f"{group}.json"
+    path = Job(cell, corners.FRESH, Path(build)).tables / f"{group}.json"
     if not path.is_file():
         raise CheckError(f"{path} is missing; the check points are chosen against its simulated points")
     try:
@@ -103,21 +107,21 @@ def simulated_points(cell, group, build):
 def offgrid(cell_name, corner, group, build="build"):
     """Direct searches on the corner's own netlist at cell centres of the written table."""
     cell = cells.cell(cell_name)
-    job = characterize.Job(cell, corner, Path(build))
+    job = Job(cell, corner, Path(build))
     arcs = [arc for arc in cell.constraint_arcs if f"{arc.timing_type.split('_')[0]}_{arc.pin}" == group]
     if not arcs:
         raise CheckError(f"{cell.full_name} has no constraint group {group}")
     arc = arcs[0]
     library = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
-    data = liberty.read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, arc.when)
+    data = read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, arc.when)
     data["group"] = group
     points = offgrid_points(data["index_1"], data["index_2"])
     refuse_seen_points(points, data["index_1"], data["index_2"], simulated_points(cell, group, build))
     seeds = {(edge, point): (tables.interpolate(data["index_1"], data["index_2"], data["tables"][edge], *point) * NS,
-                             characterize.PREDICTED_HALF_WIDTH_S)
+                             PREDICTED_HALF_WIDTH_S)
              for edge in ("rise", "fall") for point in points}
-    direct = characterize.search(job, arc, points, seeds, kit_thresholds(), f"offgrid_{group}", direct=True,
-                                 resolution_s=DIRECT_RESOLUTION_S, max_probes=DIRECT_MAX_PROBES)
+    direct = constraint.search(job, arc, points, seeds, kit_thresholds(), f"offgrid_{group}", direct=True,
+                               resolution_s=DIRECT_RESOLUTION_S, max_probes=DIRECT_MAX_PROBES)
     return table_rows(data, direct, points)
 
 
@@ -150,23 +154,3 @@ def read_results(path):
     if not rows:
         raise CheckError(f"{path} holds no rows")
     return rows
-
-
-def aged_changes(fresh_rows, aged_rows):
-    """Aged minus fresh of the tables and of the direct runs, at the points that both corners ran."""
-    fresh = {(row.group, row.edge, row.point): row for row in fresh_rows}
-    aged = {(row.group, row.edge, row.point): row for row in aged_rows}
-    if len(fresh) != len(fresh_rows) or len(aged) != len(aged_rows):
-        raise CheckError("off-grid results hold a point twice")
-    if fresh.keys() != aged.keys():
-        raise CheckError(f"the corners' off-grid results differ in their points: fresh only "
-                         f"{sorted(fresh.keys() - aged.keys())}, aged only {sorted(aged.keys() - fresh.keys())}")
-    return [Row(row.group, row.edge, row.point, aged[key].table_ps - row.table_ps,
-                aged[key].direct_ps - row.direct_ps) for key, row in fresh.items()]
-
-
-def aged_data(rows):
-    return dict(limit_ps=AGED_LIMIT_PS, fresh_corner=corners.FRESH,
-                rows=[dict(group=row.group, edge=row.edge, clock_slew_ns=row.point[0], data_slew_ns=row.point[1],
-                           table_change_ps=row.table_ps, direct_change_ps=row.direct_ps, error_ps=row.error_ps)
-                      for row in rows])

@@ -3,7 +3,11 @@ import json
 import statistics
 from pathlib import Path
 
-from . import cells, corners, liberty
+from .. import cells, kit
+from ..ageing import corners
+from .area import cell_area
+from .header import read_header
+from .writer import write_cell_library
 
 PJ = 1e12
 NW = 1e9
@@ -122,7 +126,7 @@ def cell_data(cell, corner, tables_dir):
 
     return dict(
         name=cell.full_name,
-        area=liberty.cell_area(cell.full_name),
+        area=cell_area(cell.full_name),
         state=cell.state,
         pg_pins={"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
         leakage=[dict(when=state["when"], value_nw=state["power_w"] * NW) for state in states],
@@ -141,6 +145,6 @@ def write(cell_name, corner, build="build"):
     cell = cells.cell(cell_name)
     cell_kind_supported(cell)
     tables_dir = Path(build) / "tables" / corner / cell.full_name
-    header = liberty.read_header(liberty.kit.tt_liberty())
+    header = read_header(kit.tt_liberty())
     path = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
-    return liberty.write_cell_library(cell_data(cell, corner, tables_dir), corner, header, path)
+    return write_cell_library(cell_data(cell, corner, tables_dir), corner, header, path)

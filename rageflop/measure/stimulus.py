@@ -127,12 +127,3 @@ class Waveform:
     def pwl(self):
         return " ".join(f"{time:.6e} {volts:g}" for time, volts in self.points)
 
-
-def library_thresholds(path):
-    from . import liberty
-    return Thresholds.from_header(liberty.read_header(path))
-
-
-def kit_thresholds():
-    from . import kit
-    return library_thresholds(kit.tt_liberty())

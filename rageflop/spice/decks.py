@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECK_DIR)),

@@ -12,7 +12,7 @@ import time
 from functools import lru_cache
 from pathlib import Path
 
-from . import files
+from .. import files
 
 RESULT_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
 ERROR_PATTERNS = [
@@ -26,7 +26,7 @@ ERROR_PATTERNS = [
     re.compile(r"unknown (subckt|model)", re.IGNORECASE),
 ]
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?", re.IGNORECASE)
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 ROOT_TOKEN = "<checkout>"
 
 log = logging.getLogger(__name__)

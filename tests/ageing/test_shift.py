@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rageflop.shift import (
+from rageflop.ageing.shift import (
     ANCHOR,
     MISSION,
     Mission,

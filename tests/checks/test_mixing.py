@@ -5,16 +5,20 @@ from pathlib import Path
 
 import pytest
 
-from rageflop import corners, kit, mixing, paths, pending
-from rageflop.liberty import library_name
-from rageflop.mixing import (MixError, link_problems, parse_report, pending_key, run_sta, timing_problems,
-                             warning_problems)
+from rageflop import kit
+from rageflop.ageing import corners
+from rageflop.checks import mixing, pending
+from rageflop.checks.mixing import (MixError, link_problems, parse_report, pending_key, run_sta, timing_problems,
+                                    warning_problems)
+from rageflop.liberty.writer import library_name
+from rageflop.paths.design import design
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases" / "mixing"
+TESTS = Path(__file__).resolve().parents[1]
+ROOT = TESTS.parent
+CASES = TESTS / "cases" / "mixing"
 SAMPLES = ROOT / "doc" / "samples"
-SHIFT4 = Path(__file__).parent / "cases" / "paths" / "shift4_mapped.v"
-SDC = paths.design("shift4").sdc
+SHIFT4 = TESTS / "cases" / "paths" / "shift4_mapped.v"
+SDC = design("shift4").sdc
 PENDING = ROOT / "signoff" / "pending"
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"
 DC = "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"
@@ -272,7 +276,7 @@ def test_command_line(tmp_path, capsys):
     build = tmp_path / "build"
     corner = "tt_025C_1v80_dc"
     sample(build, corner)
-    folder = paths.design("shift4").build(build, corner)
+    folder = design("shift4").build(build, corner)
     folder.mkdir(parents=True)
     shutil.copy(SHIFT4, folder / "mapped.v")
     assert mixing.main([corner, "--build", str(build)]) == 0

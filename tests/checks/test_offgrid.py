@@ -2,9 +2,11 @@ import json
 
 import pytest
 
-from rageflop import cells, characterize, cli, refine
-from rageflop.checks import (CheckError, Row, aged_changes, judge, offgrid_points, read_results, refuse_seen_points,
-                             results_data, results_path, simulated_points, table_rows, worst)
+from rageflop import cells, cli
+from rageflop.checks.aged import aged_changes
+from rageflop.checks.offgrid import (CheckError, Row, judge, offgrid_points, read_results, refuse_seen_points,
+                                     results_data, results_path, simulated_points, table_rows, worst)
+from rageflop.measure import constraint, refine
 
 LIMIT_PS = 5.0
 
@@ -78,7 +80,7 @@ def test_offgrid_points_first_interior_last(index_1, index_2):
 def test_offgrid_points_miss_grid_lines_and_refinement_points(index_1, index_2):
     points = offgrid_points(index_1, index_2)
     refuse_seen_points(points, index_1, index_2, [])
-    simulated = refine.check_points(index_1, index_2, set(), characterize.CONSTRAINT_LINES, centres=False)
+    simulated = refine.check_points(index_1, index_2, set(), constraint.CONSTRAINT_LINES, centres=False)
     assert not set(points) & set(simulated)
 
 

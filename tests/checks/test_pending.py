@@ -2,13 +2,14 @@ from pathlib import Path
 
 import pytest
 
-from rageflop import pending
+from rageflop.checks import pending
 
-CASES = Path(__file__).parent / "cases" / "pending"
+TESTS = Path(__file__).resolve().parents[1]
+CASES = TESTS / "cases" / "pending"
 
 
 def test_project_file_parses_and_holds_no_accuracy_gate():
-    rows = pending.read(Path(__file__).parent.parent / "signoff" / "pending")
+    rows = pending.read(TESTS.parent / "signoff" / "pending")
     assert rows
     assert pending.accuracy_rows(rows) == []
 

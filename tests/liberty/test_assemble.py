@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rageflop.assemble import AssemblyError, flop_capacitance, flop_power, load_group
+from rageflop.liberty.assemble import AssemblyError, flop_capacitance, flop_power, load_group
 
-CASES = Path(__file__).resolve().parent / "cases" / "assemble"
+CASES = Path(__file__).resolve().parents[1] / "cases" / "assemble"
 VDD2 = 1.8 ** 2
 LEAKAGE_W = 1e-6
 

@@ -1,13 +1,12 @@
 import re
-import shutil
-from pathlib import Path
 
 import pytest
 
-from rageflop import cells, characterize, decks
-from rageflop.stimulus import Thresholds
+from rageflop import cells
+from rageflop.measure import bench, constraint, delay
+from rageflop.measure.stimulus import Thresholds
+from rageflop.spice import decks
 
-FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfxtp_1.spice"
 NS = 1e-9
 VDD = 1.8
 
@@ -15,15 +14,6 @@ VDD = 1.8
 SPLIT = Thresholds(input_rise=0.3, input_fall=0.6, output_rise=0.4, output_fall=0.65,
                    slew_lower_rise=0.1, slew_upper_rise=0.9, slew_lower_fall=0.2, slew_upper_fall=0.75,
                    slew_derate=0.5)
-
-
-@pytest.fixture
-def job(tmp_path):
-    job = characterize.Job(cells.cell("dfxtp_1"), "tt_025C_1v80", tmp_path)
-    job.extracted.parent.mkdir(parents=True)
-    shutil.copy(FIXTURE, job.extracted)
-    characterize.write_netlists(job)
-    return job
 
 
 def measurements(lines):
@@ -39,7 +29,7 @@ def rising_starts(pwl):
 
 
 def test_delay_bench_measures_at_the_thresholds_of_each_edge(job):
-    point = characterize.flop_delay_point(job, 0, 0.15, 0.008, SPLIT)
+    point = delay.flop_delay_point(job, 0, 0.15, 0.008, SPLIT)
     found = measurements(point["lines"])
     assert len(found) == 8
     starts = rising_starts(point["pwl"]["clk"])
@@ -63,8 +53,8 @@ def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
     def run(deck, name, run_dir, cache, expect):
         return {key: measured[key.split(".", 1)[1]] for key in expect}
 
-    monkeypatch.setattr(characterize.ngspice, "run", run)
-    group = characterize.delay_group(job, SPLIT)
+    monkeypatch.setattr(delay.ngspice, "run", run)
+    group = delay.delay_group(job, SPLIT)
     # a measured 0.1 ns between the slew thresholds is a table value of 0.1 / 0.5 = 0.2 ns
     expected = {"cell_rise": 0.3, "cell_fall": 0.35, "rise_transition": 0.2, "fall_transition": 0.24}
     for metric, value in expected.items():
@@ -78,17 +68,17 @@ def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
 ])
 def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, direction):
     arc = [arc for arc in job.cell.constraint_arcs if arc.timing_type.startswith(kind)][0]
-    point = characterize.flop_constraint_point(job, arc, kind, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
+    point = constraint.flop_constraint_point(job, arc, kind, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
 
     # Q crosses the output threshold of its own edge
     output = {"rise": 0.4, "fall": 0.65}[direction]
     assert point["direction"] == direction
     assert float(point["mid"]) == pytest.approx(output * VDD, rel=1e-9)
     point["store"] = "found"
-    subcircuit, shifts = characterize.load_netlists(job)
-    context = characterize.deck_context(job, kind, subcircuit, shifts, [point])
+    subcircuit, shifts = bench.load_netlists(job)
+    context = bench.deck_context(job, kind, subcircuit, shifts, [point])
     context.update(time_names=["t_1", "t_2", "found"], pushout=cells.PUSHOUT_LIMIT, resolution="5e-13",
-                   max_probes=characterize.MAX_PROBES)
+                   max_probes=constraint.MAX_PROBES)
     deck = decks.render("search.sp.j2", **context)
     assert f"when v(q)={point['mid']} {direction}=1 from={point['clock_start']}" in deck
 

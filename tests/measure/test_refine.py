@@ -1,6 +1,6 @@
 import pytest
 
-from rageflop.refine import Tolerance, grid, refine
+from rageflop.measure.refine import Tolerance, grid, refine
 
 AXIS_1 = [1.0, 2.0, 4.0]
 AXIS_2 = [10.0, 20.0, 40.0]
@@ -83,7 +83,7 @@ def test_prediction_is_the_grid_interpolation():
 
 
 def test_lines_spread_over_the_axis():
-    from rageflop.refine import lines
+    from rageflop.measure.refine import lines
     assert lines([1, 2, 3, 4, 5, 6, 7], 3) == [1, 4, 7]
     assert lines([1, 2], 3) == [1, 2]
     assert lines([1, 2, 3], None) == [1, 2, 3]

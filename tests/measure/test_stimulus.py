@@ -4,10 +4,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from rageflop.liberty import LibertyError
-from rageflop.stimulus import StimulusError, Thresholds, Waveform, crossing_part, library_thresholds
+from rageflop.liberty.header import LibertyError, library_thresholds
+from rageflop.measure.stimulus import StimulusError, Thresholds, Waveform, crossing_part
 
-CASES = Path(__file__).parent / "cases" / "liberty"
+CASES = Path(__file__).resolve().parents[1] / "cases" / "liberty"
 VDD = 1.8
 NS = 1e-9
 

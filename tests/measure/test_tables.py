@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rageflop.tables import TableError, check_table, interpolate
+from rageflop.measure.tables import TableError, check_table, interpolate
 
 # Corners 1, 5, 6 and 15 all differ and 1 + 15 != 5 + 6, so the table is no plane.
 SLEWS = [0.1, 0.5, 1.5]

@@ -1,14 +1,11 @@
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
-from rageflop import cells, characterize, corners, decks, ngspice
-from rageflop.netlist import NetlistError, alter_lines, read_subcircuit, write_subcircuit
-from rageflop.stimulus import Thresholds
+from rageflop.spice.netlist import NetlistError, alter_lines, read_subcircuit, write_subcircuit
 
-TESTS = Path(__file__).resolve().parent
+TESTS = Path(__file__).resolve().parents[1]
 FIXTURE = TESTS / "fixtures" / "sky130_fd_sc_hd__dfxtp_1.spice"
 CASES = TESTS / "cases" / "netlists"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -101,26 +98,3 @@ def test_partial_shift_set_raises():
     with pytest.raises(NetlistError, match="leaves out 1 pMOS"):
         alter_lines(inverter, {"A:VPWR:Y": 0.05})
 
-
-# template with alter against the corner netlist with numbers
-
-def test_alter_matches_written_shifts(tmp_path, monkeypatch):
-    job = characterize.Job(cells.cell("dfxtp_1"), "tt_025C_1v80_dc", tmp_path)
-    job.extracted.parent.mkdir(parents=True)
-    shutil.copy(FIXTURE, job.extracted)
-    monkeypatch.setattr(corners, "shift_set",
-                        lambda corner, subcircuit: {key: AGED_V for key in subcircuit.device_keys().values()})
-    subcircuit, shifts = characterize.write_netlists(job)
-    assert job.netlist.read_text().count(" dc 0.0693\n") == 12
-    assert job.template.read_text().count(" dc 0\n") == 12
-
-    point = characterize.flop_delay_point(job, 0, 0.15, 0.008, Thresholds())
-    expect = ["p0.cell_rise", "p0.cell_fall"]
-    delays = {}
-    for direct in (False, True):
-        context = characterize.deck_context(job, "delay", subcircuit, shifts, [point], direct=direct)
-        deck = decks.render("delay.sp.j2", **context)
-        assert deck.count("alter v.xdut.vshift_") == (0 if direct else 12)
-        delays[direct] = ngspice.run(deck, f"delay_direct_{direct}", tmp_path / "runs", tmp_path / "cache", expect)
-    for name in expect:
-        assert delays[False][name] == pytest.approx(delays[True][name], rel=1e-3)

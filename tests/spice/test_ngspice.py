@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from rageflop import ngspice
-from rageflop.ngspice import NgspiceError, cache_key, parse_output, reached_files
+from rageflop.spice import ngspice
+from rageflop.spice.ngspice import NgspiceError, cache_key, parse_output, reached_files
 
 RC_DECK = """* rc step
 v1 in 0 pwl(0 0 1n 0 1.1n 1)
@@ -150,6 +150,7 @@ def test_cache_key_ignores_other_sections(tmp_path):
 
 # runs
 
+@pytest.mark.ngspice
 def test_run_and_cache(tmp_path, monkeypatch):
     run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
     values = ngspice.run(RC_DECK, "rc", run_dir, cache_dir, ["rc.delay", "rc.resistance"])
@@ -164,6 +165,7 @@ def test_run_and_cache(tmp_path, monkeypatch):
     assert ngspice.run(RC_DECK, "rc", run_dir, cache_dir, ["rc.delay", "rc.resistance"]) == values
 
 
+@pytest.mark.ngspice
 def test_failing_measure_names_the_deck(tmp_path):
     with pytest.raises(NgspiceError, match=r"rc_bad\.sp") as error:
         ngspice.run(FAILING_DECK, "rc_bad", tmp_path / "run", tmp_path / "cache", ["rc.delay"])
@@ -263,8 +265,9 @@ TWO_POINT_DECK = RC_DECK.replace('echo "rc.delay = $&delay"\necho "rc.resistance
                                  'echo "p0.delay = $&delay"\ntran 10p 5n\necho "p1.delay = 2e-9"\n')
 
 
+@pytest.mark.ngspice
 def test_each_finished_point_is_reported(tmp_path, caplog):
-    caplog.set_level(logging.INFO, logger="rageflop.ngspice")
+    caplog.set_level(logging.INFO, logger="rageflop.spice.ngspice")
     run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
     ngspice.run(TWO_POINT_DECK, "rc", run_dir, cache_dir, ["p0.delay", "p1.delay"])
     messages = [record.getMessage() for record in caplog.records]
@@ -290,6 +293,7 @@ def test_point_is_done_when_all_its_values_are_printed():
     assert progress.done == 2
 
 
+@pytest.mark.ngspice
 def test_no_temporary_file_stays_in_the_cache(tmp_path):
     run_dir, cache_dir = tmp_path / "run", tmp_path / "cache"
     ngspice.run(RC_DECK, "rc", run_dir, cache_dir, ["rc.delay"])

@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from rageflop.netlist import read_subcircuit
-from rageflop.switch import SwitchError, SwitchLevel
+from rageflop.spice.netlist import read_subcircuit
+from rageflop.spice.switch import SwitchError, SwitchLevel
 
-HERE = Path(__file__).parent
+HERE = Path(__file__).resolve().parents[1]
 FLOP = read_subcircuit(HERE / "fixtures" / "sky130_fd_sc_hd__dfxtp_1.spice", "sky130_fd_sc_hd__dfxtp_1")
 
 

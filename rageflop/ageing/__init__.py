@@ -1,0 +1,1 @@
+"""Threshold shifts of the pMOS devices and the corners that carry them."""

@@ -1,0 +1,1 @@
+"""Liberty of the written corners: header, cell writer, merge and reading back."""

@@ -1,0 +1,1 @@
+"""Benches and tables of one cell at one corner."""

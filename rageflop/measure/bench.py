@@ -1,0 +1,126 @@
+"""What the benches share: a job's files, its netlists and the deck context."""
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import cells, files, kit
+from ..ageing import corners
+from ..spice import netlist
+
+NS = 1e-9
+PF = 1e-12
+
+SLEWS_NS = [0.01, 0.04, 0.15, 0.5, 1.5]
+LOADS_PF = [0.0005, 0.002, 0.008, 0.03, 0.12]
+
+OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-15"
+# A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point,
+# where 4.87 ps and 10 ps ran through, so the step is kept off-round. The benches read it as
+# bench.MAX_STEP_S when they lay out a point, so that the convergence check can scale it.
+MAX_STEP_S = 4.87e-12
+REFINE_ROUNDS = 3
+
+
+class CharacterizationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    cell: cells.Cell
+    corner: str
+    build: Path = Path("build")
+
+    @property
+    def extracted(self):
+        return self.build / "extracted" / f"{self.cell.full_name}.spice"
+
+    @property
+    def template(self):
+        return self.build / "netlists" / "template" / f"{self.cell.full_name}.sp"
+
+    @property
+    def netlist(self):
+        return self.build / "netlists" / self.corner / f"{self.cell.full_name}.sp"
+
+    @property
+    def tables(self):
+        return self.build / "tables" / self.corner / self.cell.full_name
+
+    def run_dir(self, group):
+        return self.build / "runs" / self.corner / self.cell.full_name / group
+
+    @property
+    def cache(self):
+        return self.build / "cache"
+
+
+def netlist_note(job):
+    return f"* {job.cell.full_name} with a series gate source on every pMOS, written by rageflop"
+
+
+def write_template(job):
+    """The netlist with zero sources, which the benches include and alter to the corner's shifts."""
+    subcircuit = netlist.read_subcircuit(job.extracted, job.cell.full_name)
+    text = netlist.write_subcircuit(subcircuit, None, netlist_note(job) + " (template, zero shifts)")
+    files.write_text(job.template, text)
+
+
+def write_netlist(job):
+    """The corner's netlist with its shifts as numbers."""
+    subcircuit = netlist.read_subcircuit(job.extracted, job.cell.full_name)
+    shifts = corners.shift_set(job.corner, subcircuit)
+    text = netlist.write_subcircuit(subcircuit, shifts, netlist_note(job) + f" (corner {job.corner})")
+    files.write_text(job.netlist, text)
+    return subcircuit, shifts
+
+
+def write_netlists(job):
+    """Both netlists of a job, for benches run outside make."""
+    write_template(job)
+    return write_netlist(job)
+
+
+def load_netlists(job):
+    """Subcircuit and shift set of a job whose netlists the netlist step has written."""
+    subcircuit = netlist.read_subcircuit(job.extracted, job.cell.full_name)
+    shifts = corners.shift_set(job.corner, subcircuit)
+    for path in (job.template, job.netlist):
+        if not path.is_file():
+            raise CharacterizationError(f"{path} is missing; run the netlist step of {job.cell.full_name} "
+                                        f"at {job.corner} first")
+    return subcircuit, shifts
+
+
+def deck_context(job, bench, subcircuit, shifts, points, direct=False):
+    """direct includes the corner's netlist with its shifts as numbers, in place of the template and alter."""
+    return dict(
+        bench=bench,
+        cell=job.cell.full_name,
+        corner=job.corner,
+        models=str(kit.model_library()),
+        netlist=str((job.netlist if direct else job.template).resolve()),
+        temp=corners.TEMP,
+        vdd=corners.VDD,
+        options=OPTIONS,
+        dut_nodes=" ".join(port.lower() for port in subcircuit.ports),
+        inputs=[pin.lower() for pin in job.cell.inputs],
+        outputs=[pin.lower() for pin in job.cell.outputs],
+        alters=[] if direct else netlist.alter_lines(subcircuit, shifts),
+        points=points,
+    )
+
+
+def start_grid(job, group, fresh, named):
+    """The fresh corner's grid for an aged corner, else the catalogue's, else the named grid."""
+    if fresh is not None:
+        return fresh["index_1"], fresh["index_2"]
+    return job.cell.grids.get(group, named)
+
+
+def added_points(axis, named):
+    return sorted(set(axis) - set(named))
+
+
+def jsonable(misses):
+    return [dict(miss, point=list(miss["point"])) for miss in misses]
+

@@ -1,0 +1,1 @@
+"""Timed register-to-register paths of small designs against ngspice."""

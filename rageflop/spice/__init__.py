@@ -1,0 +1,1 @@
+"""Cell netlists with gate sources, deck templates and ngspice runs."""

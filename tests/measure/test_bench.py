@@ -1,0 +1,31 @@
+import pytest
+
+from rageflop.ageing import corners
+from rageflop.measure import bench, delay
+from rageflop.measure.stimulus import Thresholds
+from rageflop.spice import decks, ngspice
+
+AGED_V = 0.0693
+
+
+# template with alter against the corner netlist with numbers
+
+@pytest.mark.ngspice
+def test_alter_matches_written_shifts(extracted_job, monkeypatch, tmp_path):
+    job = extracted_job("tt_025C_1v80_dc")
+    monkeypatch.setattr(corners, "shift_set",
+                        lambda corner, subcircuit: {key: AGED_V for key in subcircuit.device_keys().values()})
+    subcircuit, shifts = bench.write_netlists(job)
+    assert job.netlist.read_text().count(" dc 0.0693\n") == 12
+    assert job.template.read_text().count(" dc 0\n") == 12
+
+    point = delay.flop_delay_point(job, 0, 0.15, 0.008, Thresholds())
+    expect = ["p0.cell_rise", "p0.cell_fall"]
+    delays = {}
+    for direct in (False, True):
+        context = bench.deck_context(job, "delay", subcircuit, shifts, [point], direct=direct)
+        deck = decks.render("delay.sp.j2", **context)
+        assert deck.count("alter v.xdut.vshift_") == (0 if direct else 12)
+        delays[direct] = ngspice.run(deck, f"delay_direct_{direct}", tmp_path / "runs", tmp_path / "cache", expect)
+    for name in expect:
+        assert delays[False][name] == pytest.approx(delays[True][name], rel=1e-3)
