@@ -6,7 +6,7 @@ These are measurements of run time and numerical settings, made on this project'
 Time step
 ---------
 
-The benches' largest time step is 4.87 ps, and the delay bench halves it at loads up to 2 fF, whose output edges take about 20 ps. ``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80 --factors 0.5 1 2 4`` runs the delay bench at five grid points with every step scaled by each factor, so the points at 0.5 and 2 fF run at 1.22 to 9.74 ps and the others at 2.435 to 19.5 ps. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.46% from the finest to the coarsest step, but the slews of the fast edges did. At 0.01 ns and 0.5 fF the rising output edge took 26.32 ps at a 4.87 ps step against 25.73 ps at 2.435 ps (2.3%), and the falling one 19.01 ps against 18.41 ps (3.2%), which is why those loads run at half the step.
+The benches' largest time step is 4.87 ps, and the delay bench halves it at loads up to 2 fF, whose output edges take about 20 ps. ``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80 --factors 0.5 1 2 4`` runs the delay bench at five grid points with every step scaled by each factor, so the points at 0.5 and 2 fF run at 1.22 to 9.74 ps and the others at 2.435 to 19.5 ps. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.46% from the finest to the coarsest step, but the slews of the fast edges did. At 0.01 ns and 0.5 fF the rising output edge took 26.32 ps at a 4.87 ps step against 25.73 ps at 2.435 ps (2.3%), and the falling one 19.01 ps against 18.41 ps (3.2%), which is why those loads run at half the step.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The benches' largest time step is 4.87 ps, and the delay bench halves it at load
      - 50.099 ps
      - 53.985 ps
 
-``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80`` runs the same five points at the bench's steps and at half of them. The plan's bound is 0.2% on every delay, and slews are shown but not judged. Each entry below is the value at the bench's step relative to the value at half of it. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.05% and no slew by more than 0.8%:
+``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80`` runs the same five points at the bench's steps and at half of them. The plan's bound is 0.2% on every delay, and slews are shown but not judged. Each entry below is the value at the bench's step relative to the value at half of it. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.05% and no slew by more than 0.8%:
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ With ``--resolution 0.005`` the same change was 0.197 ps fresh and 0.196 ps aged
 Load on Q during constraint searches
 ------------------------------------
 
-The searches load Q with the smallest grid load, 0.5 fF. ``python3 -m rageflop.convergence dfxtp_1 CORNER --load 0.002`` searches setup and hold at three points with 0.5 fF and with 2 fF, both to 0.02 ps. The third point lies off the grid, with a fast clock edge and a slow data edge. A change below is the value at 2 fF less the value at 0.5 fF. On 2026-12-20 (commit ``b73553c``) 2 fF moved no value up by more than 0.01 ps and moved the D-falling hold at 0.0185 ns clock and 1.43 ns data slew down by 3.7 ps fresh and 4.5 ps aged:
+The searches load Q with the smallest grid load, 0.5 fF. ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER --load 0.002`` searches setup and hold at three points with 0.5 fF and with 2 fF, both to 0.02 ps. The third point lies off the grid, with a fast clock edge and a slow data edge. A change below is the value at 2 fF less the value at 0.5 fF. On 2026-12-20 (commit ``b73553c``) 2 fF moved no value up by more than 0.01 ps and moved the D-falling hold at 0.0185 ns clock and 1.43 ns data slew down by 3.7 ps fresh and 4.5 ps aged:
 
 .. list-table::
    :header-rows: 1

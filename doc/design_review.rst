@@ -19,7 +19,7 @@ First review
      - A dfxtp_1 hold search for D falling over ±0.5 ns had three probes in which Q never moved, so a probe that required a delay measurement aborted the whole table.
      - high
      - Each probe samples the output at a fixed time and measures the delay only after a capture. The search still fails on an unverified bracket, on no result in 20 probes and on a missing relaxed delay.
-     - ``decks/search.sp.j2``; the CI characterisation of dfxtp_1, whose searches cross the failing region; ``tests/test_search.py`` (a bracket that does not verify must fail)
+     - ``decks/search.sp.j2``; the CI characterisation of dfxtp_1, whose searches cross the failing region; ``tests/measure/test_constraint.py`` (a bracket that does not verify must fail)
    * - R2
      - A 10% push-out is undefined where a passing cell makes no output edge (dfrtp_4 removal, dlclkp_2 GATE disable, dlxtn_2 hold).
      - high
@@ -29,7 +29,7 @@ First review
      - dfxtp_1 setup, D rising, 0.01 ns clock slew: linear interpolation between 0.5 and 1.5 ns data slew missed the 1.0 ns value by 9.4 ps.
      - high
      - Every grid is refined, for up to three rounds. For delays and slews the midpoint of every interval is simulated against every index value of the other axis, and every cell centre too, and a point is added where interpolation misses by more than 2% and 1 ps. For constraints the midpoints are simulated on the first and last lines of the other axis only, with no cell centres, and a point is added where interpolation misses by more than 3 ps. A group that still misses after the third round is not written. The points added are listed in the method document.
-     - ``rageflop/refine.py``, ``tests/test_refine.py``; the CI characterisation; ``make check-offgrid`` at unseen points
+     - ``rageflop/measure/refine.py``, ``tests/measure/test_refine.py``; the CI characterisation; ``make check-offgrid`` at unseen points
    * - R4
      - Searches of 15 probes and 0.58 s each put CI at about 90 minutes on 2 cores.
      - high
@@ -39,7 +39,7 @@ First review
      - Aged corners at the calibration anchor left n, beta and Ea without effect.
      - medium
      - The mission profile is 10 years at 125 C and 1.8 V.
-     - ``tests/test_shift.py`` (57.0, 57.7 and 69.3 mV, and the ratio between the two n)
+     - ``tests/ageing/test_shift.py`` (57.0, 57.7 and 69.3 mV, and the ratio between the two n)
    * - R6
      - No device of the CI sample qualified for the complemented-SP fault.
      - medium
@@ -54,7 +54,7 @@ First review
      - The cache key missed the kit's model files, which the top model file only includes.
      - medium
      - The key hashes every file reached through ``.include`` and ``.lib``, recursively, the spinit and ``.spiceinit`` files and ngspice's version line.
-     - ``tests/test_ngspice.py``
+     - ``tests/spice/test_ngspice.py``
    * - R9
      - The superposition study was unbudgeted, and summed search noise exceeded its reporting threshold.
      - medium
@@ -64,7 +64,7 @@ First review
      - A single fitted power for f_AC was 7.6% too strong at SP = 0.5.
      - low
      - f_AC interpolates the three table pairs in log-log, with the end segments carried on.
-     - ``tests/test_shift.py``
+     - ``tests/ageing/test_shift.py``
    * - R11
      - The kit's plain netlist of dfxtp_1 was 33% below the shipped tt tables at the median.
      - high
@@ -144,7 +144,7 @@ The changes made while building the first slice (the shift-register path check, 
      - Delay against offset is convex, so a secant step keeps landing on its 10% guard. A ±100 ps first bracket needed 21 and 22 probes on replayed dfxtp_1 setup curves (1 in 399 seed offsets), past the limit of 20.
      - low
      - Secant and bisection steps alternate, so the bracket at least halves every second probe.
-     - ``decks/search.sp.j2``; ``tests/test_search.py``
+     - ``decks/search.sp.j2``; ``tests/measure/test_constraint.py``
    * - C5
      - Leakage by inputs alone takes whichever Q the transient left: CLK = 0, D = 0 gives 9.18 pA with Q = 0 and 6.91 pA with Q = 1.
      - low
@@ -191,61 +191,61 @@ The first slice was then tried as a new user would try it, on a clean clone with
      - A cache entry of ``{}`` or random bytes raised ``KeyError`` or ``UnicodeDecodeError`` without a file name.
      - medium
      - An unreadable or incomplete entry raises an error that names the file and says to delete it.
-     - ``tests/test_ngspice.py``
+     - ``tests/spice/test_ngspice.py``
    * - B6
      - The cache key hashed the absolute ``.include`` path, so a moved checkout simulated every deck again.
      - medium
      - The key hashes the deck with the checkout's root replaced by a token, and every reached file and init file by content.
-     - ``tests/test_ngspice.py``; a copied checkout took every deck from the cache
+     - ``tests/spice/test_ngspice.py``; a copied checkout took every deck from the cache
    * - B7
      - A table job printed nothing for up to 18 minutes, and a known error printed a traceback.
      - medium
      - Each job prints a line per finished point, with its cell, corner and group, or one line for a cache hit. Known errors print one line and exit 1, ``--debug`` keeps the traceback, and ``--help`` lists the cells, corners, groups and the order of the steps.
-     - ``tests/test_cli.py``, ``tests/test_ngspice.py``
+     - ``tests/test_cli.py``, ``tests/spice/test_ngspice.py``
    * - B8
      - Read after the kit's tt library, our fresh library gave OpenSTA "Warning 1140: library sky130_fd_sc_hd__tt_025C_1v80 already exists". OpenSTA also links a cell name to the first library that holds it but times it with the last one read.
      - high
      - Every written library has a name of its own that names its corner and method. ``make check-mix`` reads the kit's library and ours, moves every flop onto ours, and requires the flop arcs to equal those of ours alone, with no warning but those of parts in ``signoff/pending``.
-     - ``tests/test_mixing.py``, ``make check-mix``
+     - ``tests/checks/test_mixing.py``, ``make check-mix``
    * - B9
-     - ``rageflop/pending.py`` flagged an accuracy row only on an exact word, so ``rageflop_ci:arcs:*`` or ``plan:check:offgrid_setup`` could stand on the list.
+     - ``rageflop/checks/pending.py`` flagged an accuracy row only on an exact word, so ``rageflop_ci:arcs:*`` or ``plan:check:offgrid_setup`` could stand on the list.
      - high
      - A row is an accuracy gate when its check field matches signoff's ``reference`` or ``arcs``, or when a field names one of our own gates as whole words.
-     - ``tests/test_pending.py``
+     - ``tests/checks/test_pending.py``
    * - B10
      - The off-grid points were fixed, and none lay in the last data-slew interval of ``setup_D`` as the method document claimed.
      - high
      - The points are the centres of the first, an interior and the last cell of each written table's own grid, for every constraint table, fresh and aged. A point on a grid line or among the points that refinement simulated is refused.
-     - ``tests/test_checks.py``, ``make check-offgrid``
+     - ``tests/checks/test_offgrid.py``, ``make check-offgrid``
    * - B11
      - The aged-minus-fresh check stood in ``signoff/pending`` with a wrong reason (search errors of 0.5 ps do not sum to 2 ps, because every table value is 0 to 0.5 ps high).
      - medium
      - The check is built: direct searches to 0.02 ps on both corners' netlists at the off-grid points, whose change must match the change between the written tables within 1 ps. The swapped-hold fault is now planted against it.
-     - ``tests/test_checks.py``, ``make check-aged``, the ``hold_tables_swapped`` fault
+     - ``tests/checks/test_offgrid.py``, ``make check-aged``, the ``hold_tables_swapped`` fault
    * - B12
      - ``test_search_closes_and_passes_at_its_result`` checked neither side of the result, and its probe-count assertion could not fail.
      - medium
      - The test runs the search's own probe at the result, which must pass, and 0.5 ps to the failing side, which must fail.
-     - ``tests/test_search.py``
+     - ``tests/measure/test_constraint.py``
    * - B13
      - A falling edge was placed as if its threshold were 50%, the constraint bench took the data crossing as half the ramp, and output transitions were not divided by the slew derate.
      - low (the sky130 header is 50%, 20% to 80% and derate 1)
      - Thresholds are taken per edge and pin from the header, and a written transition is the measured one divided by the derate.
-     - ``tests/test_stimulus.py`` (a header of 30% and 70% with a derate of 0.5, worked from first principles), ``tests/test_bench_thresholds.py``
+     - ``tests/measure/test_stimulus.py`` (a header of 30% and 70% with a derate of 0.5, worked from first principles), ``tests/measure/test_bench_thresholds.py``
    * - B14
      - The time-step convergence covered delays only, although constraints run at the same 4.87 ps step.
      - medium
-     - ``rageflop.convergence`` also searches setup and hold at three points to 0.02 ps at the step and at half of it. It showed a miss: the D-falling hold at 1.5 ns slews moves by 0.194 ps fresh and 0.206 ps aged, not clear of 0.2 ps by the search resolution.
-     - ``tests/test_convergence.py``; the miss stands in ``signoff/pending`` as ``plan:convergence:constraint_step``
+     - ``rageflop.checks.convergence`` also searches setup and hold at three points to 0.02 ps at the step and at half of it. It showed a miss: the D-falling hold at 1.5 ns slews moves by 0.194 ps fresh and 0.206 ps aged, not clear of 0.2 ps by the search resolution.
+     - ``tests/checks/test_convergence.py``; the miss stands in ``signoff/pending`` as ``plan:convergence:constraint_step``
    * - B15
      - The method did not say that constraints are searched with Q at the smallest grid load (0.5 fF). With 2 fF an independent search moved one aged hold by 4.3 ps.
      - medium
-     - The load is stated, and ``python3 -m rageflop.convergence CELL CORNER --load 0.002`` reports the move at three points (at most 4.5 ps smaller, never more than 0.01 ps larger).
-     - ``tests/test_convergence.py``; Benchmarks, Load on Q during constraint searches
+     - The load is stated, and ``python3 -m rageflop.checks.convergence CELL CORNER --load 0.002`` reports the move at three points (at most 4.5 ps smaller, never more than 0.01 ps larger).
+     - ``tests/checks/test_convergence.py``; Benchmarks, Load on Q during constraint searches
    * - B16
      - The documents named a time-step table from a script that was not kept, a benchmark time taken with other runs on the cores, a model load of 10 s, review rows with a 2 ps bound and two rounds where the code uses 3 ps and three and a path-change check called open where it was built, a Vth table from a test that prints nothing, samples without a commit, and a path Tcl comment that claimed every path was listed.
      - low
-     - Each figure names the command and run that made it, the time-step table is remade by ``rageflop.convergence``, and the comment says one path per endpoint.
+     - Each figure names the command and run that made it, the time-step table is remade by ``rageflop.checks.convergence``, and the comment says one path per endpoint.
      - Benchmarks; Method
    * - B17
      - Every corner runs as its own ngspice session, where the specification asks for one session that loops over shift sets.

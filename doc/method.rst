@@ -20,13 +20,13 @@ One make target covers one cell at one corner and one table group, so ``make -j`
      - ``signoff extract signoff/rageflop.toml CELL``
      - ``build/extracted/CELL.spice``
    * - gate sources
-     - ``rageflop/netlist.py``
+     - ``rageflop/spice/netlist.py``, ``rageflop/ageing/shift.py``, ``rageflop/ageing/corners.py``
      - ``build/netlists/template/CELL.sp`` (every source at 0 V), ``build/netlists/CORNER/CELL.sp`` (the corner's shifts as numbers)
    * - tables
-     - ``rageflop/characterize.py``, ``decks/*.sp.j2``, ``rageflop/ngspice.py``
+     - ``rageflop/measure/`` (``delay.py``, ``constraint.py``, ``leakage.py``, ``refine.py``), ``decks/*.sp.j2``, ``rageflop/spice/ngspice.py``
      - ``build/tables/CORNER/CELL/GROUP.json`` for the groups ``delay``, ``setup_D``, ``hold_D`` and ``leakage``
    * - Liberty
-     - ``rageflop/assemble.py``, ``rageflop/liberty.py``, ``liberty/*.lib.j2``
+     - ``rageflop/liberty/`` (``assemble.py``, ``writer.py``, ``merge.py``), ``liberty/*.lib.j2``
      - ``build/lib/CORNER/CELL.lib``, merged into ``build/lib/CORNER.lib``
    * - sign-off
      - ``signoff run signoff/rageflop_ci.toml``
@@ -39,7 +39,7 @@ For each pMOS with gate net ``G`` the netlist step moves the device's gate to a 
 
 The characterisation decks include the template and set the shifts with ``alter`` inside ``.control``. signoff and the own checks include the corner netlist, where the shifts are numbers. A test runs one grid point both ways and requires the same delay within 0.1%.
 
-The source is proved on the bare device by ``python3 -m rageflop.vth``, a constant-current sweep at ``|Id|`` = 100 nA × W/L and ``|Vds|`` = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV. The command prints the table below (run on 2026-12-20 at commit 6615d7f), and ``tests/test_vth.py`` holds the same bound:
+The source is proved on the bare device by ``python3 -m rageflop.checks.gate_source``, a constant-current sweep at ``|Id|`` = 100 nA × W/L and ``|Vds|`` = 0.05 V (W = 1 um, L = 0.15 um). Each increase equals its shift to better than 1 uV, against the bound of 1 mV. The command prints the table below (run on 2026-12-20 at commit 6615d7f), and ``tests/checks/test_gate_source.py`` holds the same bound:
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +96,12 @@ Clock to output
 
 One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the energy of the clock edge with Q still (the fourth edge, with D and Q low) and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
 
-The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round.
+The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round.
 
 Leakage
 ~~~~~~~
 
-Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda).
+Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/spice/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda).
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -159,15 +159,15 @@ Checks
      - ``make check-paths``
      - 25% of the change or 2 ps, whichever is larger
    * - gate source on the bare device
-     - ``tests/test_vth.py``
+     - ``tests/checks/test_gate_source.py``
      - 1 mV
    * - shift model
-     - ``tests/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
+     - ``tests/ageing/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
      - 0.1 mV
 
 The off-grid points are taken from each written table's own grid. They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. Constraint refinement simulates interval midpoints on grid lines only, so no cell centre was ever simulated. The check still refuses a point that lies on a grid line or among the simulated points of the fresh corner's table file. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
 
-A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``characterize.CONSTRAINT_LOAD_PF``).
+A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
 
 On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes, and 7 to 14 with the swapped hold tables of the planted fault.
 

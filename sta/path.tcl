@@ -7,7 +7,7 @@ link_design $env(TOP)
 read_sdc $env(SDC)
 
 # The worst path into each register data pin is listed, one per endpoint, and
-# paths.py picks the latest arrival among them.
+# rageflop/paths/sta.py picks the latest arrival among them.
 report_checks -path_delay max \
     -from [all_registers -clock_pins] -to [all_registers -data_pins] \
     -group_path_count 1000 -endpoint_path_count 1 \

@@ -229,7 +229,7 @@ def load_table(job, load_pf, resolution_s=RESOLUTION_S):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="rageflop.convergence",
+        prog="rageflop.checks.convergence",
         description="Delay and constraint benches at their largest time step against half of it.")
     parser.add_argument("cell")
     parser.add_argument("corner")

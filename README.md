@@ -35,13 +35,21 @@ Each table job prints a line per finished point, with its cell, corner and group
 
 | folder | holds |
 |---|---|
-| `rageflop/` | the Python package: netlist, shift, decks, ngspice runner and cache, characterisation, refinement, Liberty writer, own checks, command line |
+| `rageflop/` | the Python package: `kit.py` (the kit's paths), `cells.py` (the cell catalogue) and `files.py` (whole-file writes) at the bottom, one subpackage per step above them, and `report.py` (result tables) and `cli.py` (the command line that make calls) on top |
+| `rageflop/spice/` | `netlist.py` (cell subcircuits with a gate source on every pMOS), `switch.py` (the switch-level model), `decks.py` (deck rendering), `ngspice.py` (runs and the cache) |
+| `rageflop/ageing/` | `shift.py` (the NBTI shift model), `corners.py` (the corners and their shift sets) |
+| `rageflop/measure/` | `bench.py` (a job's files, its netlists and the deck context), the benches `delay.py`, `constraint.py` (with the search seeds in `seeds.py`) and `leakage.py`, `stimulus.py` (input ramps at the header's thresholds), `refine.py`, `tables.py` |
+| `rageflop/liberty/` | `header.py`, `builder.py` and `writer.py` (one file per cell and corner), `assemble.py` (the cell data from the tables), `area.py`, `merge.py`, `reader.py` (tables read back for the checks) |
+| `rageflop/checks/` | `offgrid.py`, `aged.py` (aged minus fresh), `pending.py`, `mixing.py` (the kit's library and ours in OpenSTA), `gate_source.py` (the bare-device threshold sweep), `convergence.py` |
+| `rageflop/paths/` | `design.py`, `tools.py`, `mapping.py` (Yosys), `sta.py` (OpenSTA and its report), `bench.py` (the ngspice path bench), `compare.py`, run as `python3 -m rageflop.paths` |
 | `decks/` | jinja2 SPICE deck templates, one per bench kind |
 | `designs/`, `sta/` | the shift register of the path check, its Yosys script and SDC, and the OpenSTA Tcl |
 | `liberty/` | jinja2 Liberty templates |
 | `signoff/` | `rageflop.toml` (the whole library), `rageflop_ci.toml` (the CI sample) and `pending`, the list of open items |
 | `tests/` | pytest files, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted-fault patches |
 | `doc/` | the method, the review table, benchmarks and Liberty samples |
+
+A module imports only from its own step and the steps below it, in the order kit, cells and files, then spice, ageing, measure, liberty, checks and paths, report and cli. `tests/test_imports.py` holds that order. The tests follow the package's folders, and those that run a deck in ngspice carry the `ngspice` marker, so `python3 -m pytest -m "not ngspice" tests` runs the others alone.
 
 `build/` holds everything made: extracted and aged netlists, run folders, the deck cache, tables and libraries. It is never committed.
 
@@ -72,4 +80,4 @@ foreach instance [get_cells -hierarchical *] {
 
 On the shift register of the path check with `doc/samples/tt_025C_1v80_dc.lib` renamed (OpenSTA 3.1.0, 2026-12-20), the first flop's clock-to-Q fall delay is 0.305482 ns with the kit's tables and 0.345913 ns with ours. Read in the order above, OpenSTA gave 0.345913 ns but named the kit's cell until `replace_cell` moved the flop. Read with ours first, it named our cell and gave the kit's 0.305482 ns.
 
-`make check-mix` runs `sta/mix.tcl` this way on the shift register at every corner of the CI sample. `rageflop/mixing.py` fails the check when a flop is linked to any library but ours, when a flop's arcs differ in any digit from a run of ours alone, when ours and the kit's library give equal values (so the proof decides nothing), and on every warning except those that `PENDING_WARNINGS` maps to a row that stands in `signoff/pending`. The only such warning so far is the kit's CLK pulse-width arc of dfxtp_1, which ours does not have yet (`plan:arc:dfxtp_1/CLK/min_pulse_width`). The timing proof needs a design mapped wholly onto our library, because ours alone must be able to time it.
+`make check-mix` runs `sta/mix.tcl` this way on the shift register at every corner of the CI sample. `rageflop/checks/mixing.py` fails the check when a flop is linked to any library but ours, when a flop's arcs differ in any digit from a run of ours alone, when ours and the kit's library give equal values (so the proof decides nothing), and on every warning except those that `PENDING_WARNINGS` maps to a row that stands in `signoff/pending`. The only such warning so far is the kit's CLK pulse-width arc of dfxtp_1, which ours does not have yet (`plan:arc:dfxtp_1/CLK/min_pulse_width`). The timing proof needs a design mapped wholly onto our library, because ours alone must be able to time it.
