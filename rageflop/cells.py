@@ -26,6 +26,20 @@ class ConstraintArc:
     when: str = None
 
 
+@dataclass(frozen=True)
+class Activity:
+    """Stress profile of a cell. The clock is high for the duty share of each period; every data input
+    takes its next value at the falling clock edge, with a probability of being 1 and a probability of
+    changing in a cycle (its activity); fixed inputs hold one level."""
+    clock: str
+    duty: float
+    data: dict
+    fixed: dict = field(default_factory=dict)
+
+    def with_duty(self, duty):
+        return Activity(self.clock, duty, dict(self.data), dict(self.fixed))
+
+
 @dataclass
 class Cell:
     name: str
@@ -36,7 +50,6 @@ class Cell:
     functions: dict
     delay_arcs: list
     constraint_arcs: list
-    activity: dict
     grids: dict = field(default_factory=dict)
 
     @property
@@ -77,7 +90,6 @@ CATALOGUE = {
             ConstraintArc("D", "CLK", "setup_rising", PUSHOUT),
             ConstraintArc("D", "CLK", "hold_rising", PUSHOUT),
         ],
-        activity={"clock_duty": 0.5, "D": (0.5, 0.5)},
         # Start grids: the 5 by 5 grid with the points that refinement at the fresh corner added
         # (2026-12-19); the check round still runs on every fresh build.
         grids={
@@ -96,3 +108,30 @@ def cell(name):
     if short not in CATALOGUE:
         raise CatalogueError(f"cell {name} is not in the catalogue (known: {', '.join(sorted(CATALOGUE))})")
     return CATALOGUE[short]
+
+
+# Stress profiles of every cell of the specification and of the path set. Data inputs are at
+# probability 0.5 and activity 0.5, and the functional mode holds reset off, scan off and the enable on.
+# A combinational cell has no clock, and its inputs change once a cycle.
+DATA = (0.5, 0.5)
+ACTIVITY = {
+    "dfxtp_1": Activity("CLK", 0.5, {"D": DATA}),
+    "dfrtp_4": Activity("CLK", 0.5, {"D": DATA}, {"RESET_B": 1}),
+    "sdfxtp_1": Activity("CLK", 0.5, {"D": DATA, "SCD": DATA}, {"SCE": 0}),
+    "edfxtp_1": Activity("CLK", 0.5, {"D": DATA}, {"DE": 1}),
+    "dlxtn_2": Activity("GATE_N", 0.5, {"D": DATA}),
+    "dlclkp_2": Activity("CLK", 0.5, {"GATE": DATA}),
+    "inv_1": Activity(None, 0.5, {"A": DATA}),
+    "buf_1": Activity(None, 0.5, {"A": DATA}),
+    "nand2_1": Activity(None, 0.5, {"A": DATA, "B": DATA}),
+    "nor2_1": Activity(None, 0.5, {"A": DATA, "B": DATA}),
+    "xor2_1": Activity(None, 0.5, {"A": DATA, "B": DATA}),
+    "xnor2_1": Activity(None, 0.5, {"A": DATA, "B": DATA}),
+}
+
+
+def activity(name):
+    short = kit.short_name(name)
+    if short not in ACTIVITY:
+        raise CatalogueError(f"cell {name} has no stress profile (known: {', '.join(sorted(ACTIVITY))})")
+    return ACTIVITY[short]

@@ -1,6 +1,7 @@
 """Corners: each is the tt process at 1.8 V and 25 C with one shift set."""
 from dataclasses import dataclass
 
+from .. import cells
 from . import shift
 
 
@@ -21,6 +22,7 @@ FRESH = "tt_025C_1v80"
 CORNERS = {
     FRESH: Corner(FRESH, "fresh"),
     "tt_025C_1v80_dc": Corner("tt_025C_1v80_dc", "dc"),
+    "tt_025C_1v80_sp": Corner("tt_025C_1v80_sp", "sp"),
 }
 
 
@@ -39,4 +41,8 @@ def shift_set(corner_name, subcircuit):
     if method == "dc":
         value = shift.threshold_shift(1.0)
         return {key: value for key in keys}
+    if method == "sp":
+        # numpy is loaded here, because make lists the corners before it installs the packages
+        from . import stress
+        return shift.shift_set(stress.stress_probabilities(subcircuit, cells.activity(subcircuit.name)))
     raise CornerError(f"corner {corner_name} has method {method}, which is not built")

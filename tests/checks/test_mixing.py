@@ -195,7 +195,7 @@ def test_ours_equal_to_the_kit_is_undecided():
 
 # whole runs on the committed samples and the mapped shift register of the path check cases
 
-@pytest.mark.parametrize("corner", sorted(corners.CORNERS))
+@pytest.mark.parametrize("corner", sorted(path.stem for path in SAMPLES.glob("*.lib")))
 def test_clean_run_passes(tmp_path, corner):
     library = sample(tmp_path, corner)
     data = check(library)

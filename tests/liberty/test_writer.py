@@ -118,7 +118,8 @@ def test_corner_must_match_header(tmp_path, kit_header, flop, corner, message):
 def test_every_corner_has_a_library_of_its_own(kit_header):
     names = {corner: corner_header(kit_header, corner).library for corner in corners.CORNERS}
     assert names == {"tt_025C_1v80": "rageflop_sky130_fd_sc_hd__tt_025C_1v80_fresh",
-                     "tt_025C_1v80_dc": "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"}
+                     "tt_025C_1v80_dc": "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc",
+                     "tt_025C_1v80_sp": "rageflop_sky130_fd_sc_hd__tt_025C_1v80_sp"}
     assert kit_header.library not in names.values()
     assert [corner_header(kit_header, corner).operating_conditions["name"] for corner in names] == list(names)
 
