@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,10 +13,15 @@ AGED = "tt_025C_1v80_dc"
 pytestmark = pytest.mark.skipif(shutil.which("make") is None, reason="make is not on PATH")
 
 
+# CI runs these tests under make, whose level, flags and job server a child make would take over
+PARENT_MAKE = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")
+
+
 def make(build, *arguments):
     """make in the checkout with its build folder elsewhere; -t and -n run no recipe."""
+    environment = {name: value for name, value in os.environ.items() if name not in PARENT_MAKE}
     return subprocess.run(["make", "--no-print-directory", f"B={build}", *arguments], cwd=ROOT,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=environment)
 
 
 @pytest.fixture
