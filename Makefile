@@ -60,7 +60,7 @@ ci-sample:
 	$(MAKE) $(SAMPLE) libs
 
 ci-checks:
-	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix
+	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix check-gate-sources
 
 # extraction of the kit layout, with capacitance
 $(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
@@ -119,6 +119,24 @@ check-offgrid: $(OFFGRID) | $(PACKAGES)
 
 check-aged: $(OFFGRID) | $(PACKAGES)
 	@$(call judge_all,check-aged,$(AGED_JOBS))
+
+# gate source of every pMOS of each aged netlist of the CI sample, swept on the device cut out of the file
+.PHONY: check-gate-sources
+GATE_SOURCE_SOURCES = rageflop/checks/netlist_sources.py rageflop/checks/gate_source.py decks/vth_netlist.sp.j2 \
+	rageflop/spice/netlist.py rageflop/spice/ngspice.py rageflop/spice/decks.py $(wildcard rageflop/ageing/*.py) \
+	rageflop/cells.py rageflop/kit.py rageflop/files.py
+
+define gate_source_measure
+GATE_SOURCES += $(B)/checks/gate_source.$(PREFIX)$(1).$(2).json
+$(B)/checks/gate_source.$(PREFIX)$(1).$(2).json: $(B)/netlists/$(2)/$(PREFIX)$(1).sp $(B)/extracted/$(PREFIX)$(1).spice \
+		$(GATE_SOURCE_SOURCES) | $(PACKAGES)
+	$(PYTHON) -m rageflop.checks.netlist_sources measure $(1) $(2) --build $(B)
+endef
+
+$(foreach cell,$(CI_CELLS),$(foreach corner,$(filter-out $(FRESH),$(CI_CORNERS)),$(eval $(call gate_source_measure,$(cell),$(corner)))))
+
+check-gate-sources: $(GATE_SOURCES) | $(PACKAGES)
+	@$(PYTHON) -m rageflop.checks.netlist_sources judge $(GATE_SOURCES)
 
 include designs/shift4/rules.mk
 

@@ -97,6 +97,20 @@ def _first_log_error(log_file):
     return None
 
 
+def run_logged(deck, name, run_dir, cache_dir, expect):
+    """ngspice.run, with the log's first error line added to a failure that does not quote it."""
+    # drop an old log first, so a failure before ngspice starts is not explained by a stale one
+    log_file = Path(run_dir) / f"{name}.log"
+    log_file.unlink(missing_ok=True)
+    try:
+        return ngspice.run(deck, name, run_dir, cache_dir, expect)
+    except ngspice.NgspiceError as error:
+        reason = _first_log_error(log_file)
+        if reason is None or reason in str(error):
+            raise
+        raise ngspice.NgspiceError(f"{error}: {reason}") from None
+
+
 def sweep(models=MODELS, shifts=SHIFTS, w=1.0, l=0.15, run_dir="build/vth", cache_dir="build/cache", stop=STOP, step=STEP):
     """|Vth| in volts per model and shift, all from one ngspice session."""
     deck = render(models, shifts, w, l, stop, step)
@@ -106,17 +120,7 @@ def sweep(models=MODELS, shifts=SHIFTS, w=1.0, l=0.15, run_dir="build/vth", cach
         for index, shift in enumerate(shifts)
     }
     expect = [f"{kind}_{name}" for name in names.values() for kind in ("vth", "shift")]
-
-    # drop an old log first, so a failure before ngspice starts is not explained by a stale one
-    log_file = Path(run_dir) / f"{DECK}.log"
-    log_file.unlink(missing_ok=True)
-    try:
-        values = ngspice.run(deck, DECK, run_dir, cache_dir, expect)
-    except ngspice.NgspiceError as error:
-        reason = _first_log_error(log_file)
-        if reason is None or reason in str(error):
-            raise
-        raise ngspice.NgspiceError(f"{error}: {reason}") from None
+    values = run_logged(deck, DECK, run_dir, cache_dir, expect)
 
     result = {model: {} for model in models}
     for (model, shift), name in names.items():
