@@ -60,6 +60,25 @@ The source is proved on the bare device by ``python3 -m rageflop.checks.gate_sou
      - 0.94705 V
      - 0.99705 V
 
+The same sweep runs on every pMOS of every aged netlist that the netlist step writes. ``python3 -m rageflop.checks.netlist_sources measure CELL CORNER`` reads ``build/netlists/CORNER/CELL.sp`` itself, not the writer's data, and cuts each pMOS out of it together with its own gate source line as written, so a wrong sign or value in the file reaches the bench. The device keeps its model, W, L and other parameters, its body is tied to its source, and its target current follows its own W/L. One deck per netlist holds all the devices, each with its own drain and gate source, and two sweeps inside ``.control`` find every threshold, first with the sources as written and then with every source altered to 0. The increase must equal the shift that the corner's shift set gives the device, recomputed from the extracted netlist, within 1 mV. A device missing on either side, a line that does not parse and a sweep that finds no threshold all fail the check. ``make check-gate-sources`` runs it on the aged corners of ``CI_CORNERS`` and prints one pass or miss line per device.
+
+On 2026-12-20 at commit 24a26fb, ``make CI_CORNERS="tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp" check-gate-sources`` passed all 12 pMOS of dfxtp_1 at both aged corners. tt_025C_1v80_sp is not in the CI sample yet, which is why the command names the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - shifts in the netlist
+     - worst error
+   * - tt_025C_1v80_dc
+     - 69.287 mV on every pMOS
+     - +0.72 uV (``a_27_47:a_466_413:a_561_413``)
+   * - tt_025C_1v80_sp
+     - 32.620 mV on 4 pMOS, 43.341 mV on 8
+     - -0.71 uV (``CLK:VPWR:a_27_47``)
+
+The planted fault ``gate_source_sign_reversed`` makes the writer negate the shift of the first pMOS of each subcircuit. In a copy of the same build with that patch applied, the check then misses ``a_27_47:a_466_413:a_561_413`` with an increase of -69.287 mV, an error of -138.575 mV, and passes the other 11 devices. The characterisation sets its shifts with ``alter`` on the template, which is written at zero and stays the same under that patch, so the written Liberty does not change either. Only the corner netlists change, which signoff, ``make check-offgrid`` and the path bench include.
+
 Shift model
 -----------
 
@@ -160,6 +179,9 @@ Checks
      - 25% of the change or 2 ps, whichever is larger
    * - gate source on the bare device
      - ``tests/checks/test_gate_source.py``
+     - 1 mV
+   * - gate source of every pMOS of each aged netlist, against the corner's shift set
+     - ``make check-gate-sources``: the bare-device sweep on each device cut out of the written netlist with its own source
      - 1 mV
    * - shift model
      - ``tests/ageing/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
