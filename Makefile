@@ -8,12 +8,12 @@ FRESH = tt_025C_1v80
 
 # whole library
 CELLS ?= dfxtp_1
-CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 
 # CI sample
 CI_CELLS = dfxtp_1
-CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
 NETLIST_SOURCES = rageflop/spice/netlist.py $(wildcard rageflop/ageing/*.py) rageflop/measure/bench.py rageflop/kit.py
@@ -143,7 +143,7 @@ test:
 samples: ci-sample | $(PACKAGES)
 	mkdir -p doc/samples doc/results
 	for corner in $(CI_CORNERS); do cp $(B)/lib/$$corner.lib doc/samples/$$corner.lib; done
-	$(PYTHON) -m rageflop.report dfxtp_1 tt_025C_1v80_dc --output doc/results/dfxtp_1_dc.rst
+	$(PYTHON) -m rageflop.report dfxtp_1 tt_025C_1v80_dc tt_025C_1v80_sp --output doc/results/dfxtp_1_ageing.rst
 
 signoff: libs
 	signoff run $(CONFIG)

@@ -8,10 +8,12 @@ import sys
 from pathlib import Path
 
 from . import cells, files
-from .ageing import corners
+from .ageing import corners, shift, stress
 from .measure import tables
+from .spice import netlist
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise", "fall")
 
 
 class ReportError(RuntimeError):
@@ -22,26 +24,45 @@ def load(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReportError(f"{path} is not JSON: {error}") from None
+
+
+def load_group(build, corner, cell, group):
+    return load(Path(build) / "tables" / corner / cell.full_name / f"{group}.json")
 
 
 def changes(fresh, aged, table):
     """Aged minus fresh at every point of the aged grid, with the fresh table interpolated there."""
+    for name, data in (("fresh", fresh), ("aged", aged)):
+        if table not in data.get("tables", {}):
+            raise ReportError(f"{table}: the {name} group has no such table")
     rows = []
-    for row, slew in enumerate(aged["index_1"]):
-        for column, load in enumerate(aged["index_2"]):
-            before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], slew, load)
+    for row, first in enumerate(aged["index_1"]):
+        for column, second in enumerate(aged["index_2"]):
+            try:
+                before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], first, second)
+            except tables.TableError as error:
+                raise ReportError(f"{table}: {error}") from None
             after = aged["tables"][table][row][column]
-            rows.append(dict(slew=slew, load=load, fresh=before, aged=after, change=after - before,
-                             percent=100 * (after - before) / before))
+            rows.append(dict(point=(first, second), fresh=before, aged=after, change=after - before))
     if not rows:
         raise ReportError(f"{table}: no points to compare")
     return rows
 
 
-def summary(rows):
-    ordered = sorted(rows, key=lambda row: row["percent"])
-    return dict(least=ordered[0], median=statistics.median(row["percent"] for row in rows),
+def with_percent(rows):
+    return [dict(row, percent=100 * row["change"] / row["fresh"]) for row in rows]
+
+
+def summary(rows, key):
+    """Least, median and greatest of one key over all points."""
+    if not rows:
+        raise ReportError("no points to summarise")
+    ordered = sorted(rows, key=lambda row: row[key])
+    return dict(least=ordered[0], median=statistics.median(row[key] for row in rows),
                 greatest=ordered[-1], count=len(rows))
 
 
@@ -53,49 +74,75 @@ def rst_table(header, body):
     return "\n".join(lines)
 
 
-def point_text(row):
-    return f"{row['slew']:g} ns, {row['load'] * 1000:g} fF"
+def delay_point(row):
+    slew, load = row["point"]
+    return f"{slew:g} ns, {load * 1000:g} fF"
 
 
-def ageing_section(cell, fresh_corner, aged_corner, build):
-    base = Path(build) / "tables"
-    fresh = load(base / fresh_corner / cell.full_name / "delay.json")
-    aged = load(base / aged_corner / cell.full_name / "delay.json")
+def constraint_point(row):
+    clock, data = row["point"]
+    return f"{clock:g} ns clock, {data:g} ns data"
+
+
+def delay_text(row):
+    return f"{row['percent']:+.2f}% ({row['change'] * 1000:+.1f} ps at {delay_point(row)})"
+
+
+def constraint_text(row):
+    return f"{row['change'] * 1000:+.1f} ps at {constraint_point(row)}"
+
+
+HEADER = ["table", "corner", "points", "least", "median", "greatest"]
+
+
+def delay_section(cell, fresh_corner, aged_corners, build):
+    fresh = load_group(build, fresh_corner, cell, "delay")
+    aged = {corner: load_group(build, corner, cell, "delay") for corner in aged_corners}
     body = []
     for table in DELAY_TABLES:
-        result = summary(changes(fresh, aged, table))
-        least, greatest = result["least"], result["greatest"]
-        body.append([f"``{table}``", str(result["count"]),
-                     f"{least['percent']:+.2f}% ({least['change'] * 1000:+.1f} ps at {point_text(least)})",
-                     f"{result['median']:+.2f}%",
-                     f"{greatest['percent']:+.2f}% ({greatest['change'] * 1000:+.1f} ps at {point_text(greatest)})"])
-    return rst_table(["table", "points", "least", "median", "greatest"], body)
+        for corner in aged_corners:
+            result = summary(with_percent(changes(fresh, aged[corner], table)), "percent")
+            body.append([f"``{table}``", corner, str(result["count"]), delay_text(result["least"]),
+                         f"{result['median']:+.2f}%", delay_text(result["greatest"])])
+    return rst_table(HEADER, body)
 
 
-def constraint_section(cell, fresh_corner, aged_corner, build):
-    base = Path(build) / "tables"
+def constraint_section(cell, fresh_corner, aged_corners, build):
     body = []
     for group in cell.arc_groups():
         if group == "delay":
             continue
-        fresh = load(base / fresh_corner / cell.full_name / f"{group}.json")
-        aged = load(base / aged_corner / cell.full_name / f"{group}.json")
-        for edge in ("rise", "fall"):
-            deltas = []
-            for row, clock in enumerate(aged["index_1"]):
-                for column, data in enumerate(aged["index_2"]):
-                    before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][edge], clock, data)
-                    deltas.append(1000 * (aged["tables"][edge][row][column] - before))
-            body.append([f"{group} {edge}", str(len(deltas)), f"{min(deltas):+.1f} ps",
-                         f"{statistics.median(deltas):+.1f} ps", f"{max(deltas):+.1f} ps"])
-    return rst_table(["table", "points", "least", "median", "greatest"], body)
+        fresh = load_group(build, fresh_corner, cell, group)
+        aged = {corner: load_group(build, corner, cell, group) for corner in aged_corners}
+        for table in CONSTRAINT_TABLES:
+            for corner in aged_corners:
+                result = summary(changes(fresh, aged[corner], table), "change")
+                body.append([f"{group} {table}", corner, str(result["count"]), constraint_text(result["least"]),
+                             f"{result['median'] * 1000:+.1f} ps", constraint_text(result["greatest"])])
+    return rst_table(HEADER, body)
+
+
+def shift_section(cell, aged_corners, build):
+    path = Path(build) / "extracted" / f"{cell.full_name}.spice"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    try:
+        subcircuit = netlist.read_subcircuit(path, cell.full_name)
+        probabilities = stress.stress_probabilities(subcircuit, cells.activity(cell.name))
+        shifts = {corner: corners.shift_set(corner, subcircuit) for corner in aged_corners}
+    except (netlist.NetlistError, stress.StressError, shift.ShiftError, cells.CatalogueError) as error:
+        raise ReportError(f"{cell.full_name}: {error}") from None
+    body = [[f"``{key}``", f"{probabilities[key]:.3f}",
+             *(f"{shifts[corner][key] * 1000:.1f} mV" for corner in aged_corners)]
+            for key in sorted(probabilities, key=lambda key: (probabilities[key], key))]
+    return rst_table(["pMOS (gate:channel:channel)", "SP", *aged_corners], body)
 
 
 def grid_section(cell, corner_names, build):
     body = []
     for corner in corner_names:
         for group in cell.arc_groups():
-            data = load(Path(build) / "tables" / corner / cell.full_name / f"{group}.json")
+            data = load_group(build, corner, cell, group)
             added_1 = ", ".join(f"{value:g}" for value in data["added_1"]) or "none"
             added_2 = ", ".join(f"{value:g}" for value in data["added_2"]) or "none"
             body.append([corner, group, f"{len(data['index_1'])} x {len(data['index_2'])}", added_1, added_2])
@@ -112,27 +159,40 @@ def commit():
     return result.stdout.strip() + ("+changes" if dirty else "")
 
 
-def write(cell_name, aged_corner, build, output):
+def write(cell_name, aged_corners, build, output):
     cell = cells.cell(cell_name)
     fresh_corner = corners.FRESH
-    command = f"python3 -m rageflop.report {cell_name} {aged_corner} --output {output}"
+    for corner in aged_corners:
+        try:
+            corners.corner(corner)
+        except corners.CornerError as error:
+            raise ReportError(error.args[0]) from None
+        if corner == fresh_corner:
+            raise ReportError(f"{corner} is the fresh corner; name aged corners")
+    named = ", ".join(f"``{corner}``" for corner in aged_corners)
+    command = f"python3 -m rageflop.report {cell_name} {' '.join(aged_corners)} --output {output}"
     text = [
         f".. Generated by ``{command}`` from ``{build}/tables`` at commit {commit()} on "
         f"{datetime.date.today().isoformat()}. Do not edit.",
         "",
-        f"Change of {cell.full_name} from ``{fresh_corner}`` to ``{aged_corner}``, over every point of the aged "
+        f"Threshold shift of each pMOS of {cell.full_name} at {named}. SP is the stress probability under the "
+        f"cell's activity profile:",
+        "",
+        shift_section(cell, aged_corners, build),
+        "",
+        f"Change of the CK-to-Q tables from ``{fresh_corner}`` to {named}, over every point of the aged "
         f"delay grid (the fresh table is interpolated where its grid differs):",
         "",
-        ageing_section(cell, fresh_corner, aged_corner, build),
+        delay_section(cell, fresh_corner, aged_corners, build),
         "",
-        "Change of the constraint tables (aged minus fresh):",
+        "Change of the constraint tables (aged minus fresh), by the edge of D:",
         "",
-        constraint_section(cell, fresh_corner, aged_corner, build),
+        constraint_section(cell, fresh_corner, aged_corners, build),
         "",
         "Grids after refinement (index_1 is the input or clock slew in ns, index_2 the load in pF or the data "
         "slew in ns):",
         "",
-        grid_section(cell, [fresh_corner, aged_corner], build),
+        grid_section(cell, [fresh_corner, *aged_corners], build),
         "",
     ]
     files.write_text(output, "\n".join(text))
@@ -141,13 +201,13 @@ def write(cell_name, aged_corner, build, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rageflop.report")
     parser.add_argument("cell")
-    parser.add_argument("corner")
+    parser.add_argument("corners", nargs="+", metavar="corner", help="aged corners, compared with the fresh one")
     parser.add_argument("--build", default="build")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.cell, arguments.corner, arguments.build, arguments.output)
-    except ReportError as error:
+        write(arguments.cell, arguments.corners, arguments.build, arguments.output)
+    except (ReportError, cells.CatalogueError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     return 0

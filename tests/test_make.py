@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 FRESH = "tt_025C_1v80"
 AGED = "tt_025C_1v80_dc"
+SP = "tt_025C_1v80_sp"
 
 pytestmark = pytest.mark.skipif(shutil.which("make") is None, reason="make is not on PATH")
 
@@ -30,7 +31,7 @@ def built(tmp_path):
     build = tmp_path / "build"
     # touch makes no folder
     folders = ["extracted", "netlists/template", "checks"]
-    for corner in (FRESH, AGED):
+    for corner in (FRESH, AGED, SP):
         folders += [f"netlists/{corner}", f"tables/{corner}/{CELL}", f"lib/{corner}", f"designs/shift4/{corner}"]
     for folder in folders:
         (build / folder).mkdir(parents=True)
@@ -77,13 +78,16 @@ def test_failed_shell_stops_make(tmp_path):
 def test_deleted_table_is_remade(built):
     (built / "tables" / FRESH / CELL / "setup_D.json").unlink()
     steps = planned(built)
-    assert sorted(steps) == [f"liberty dfxtp_1 {FRESH}", f"liberty dfxtp_1 {AGED}",
+    seed = f"--seed {built}/tables/{FRESH}/{CELL}/setup_D.json"
+    assert sorted(steps) == [f"liberty dfxtp_1 {FRESH}", f"liberty dfxtp_1 {AGED}", f"liberty dfxtp_1 {SP}",
                              f"merge {built}/lib/{FRESH}.lib {built}/lib/{FRESH}/{CELL}.lib",
                              f"merge {built}/lib/{AGED}.lib {built}/lib/{AGED}/{CELL}.lib",
+                             f"merge {built}/lib/{SP}.lib {built}/lib/{SP}/{CELL}.lib",
                              f"table dfxtp_1 {FRESH} setup_D",
-                             f"table dfxtp_1 {AGED} setup_D --seed {built}/tables/{FRESH}/{CELL}/setup_D.json"]
-    assert steps.index(f"table dfxtp_1 {FRESH} setup_D") < steps.index(f"table dfxtp_1 {AGED} setup_D --seed "
-                                                                         f"{built}/tables/{FRESH}/{CELL}/setup_D.json")
+                             f"table dfxtp_1 {AGED} setup_D {seed}",
+                             f"table dfxtp_1 {SP} setup_D {seed}"]
+    for corner in (AGED, SP):
+        assert steps.index(f"table dfxtp_1 {FRESH} setup_D") < steps.index(f"table dfxtp_1 {corner} setup_D {seed}")
 
 
 def test_deleted_cell_library_is_remade(built):
@@ -96,7 +100,7 @@ def test_deleted_extraction_is_remade_with_everything_after_it(built):
     steps = planned(built)
     assert steps[0] == f"signoff extract signoff/rageflop.toml {CELL}"
     assert steps.count("template dfxtp_1") == 1
-    for corner in (FRESH, AGED):
+    for corner in (FRESH, AGED, SP):
         assert f"netlist dfxtp_1 {corner}" in steps
         assert f"liberty dfxtp_1 {corner}" in steps
         for group in ("delay", "setup_D", "hold_D", "leakage"):
@@ -108,7 +112,7 @@ def test_template_has_one_rule(built):
     steps = planned(built)
     assert steps[0] == "template dfxtp_1"
     assert not [step for step in steps if step.startswith("netlist ")]
-    assert len([step for step in steps if step.startswith("table ")]) == 8
+    assert len([step for step in steps if step.startswith("table ")]) == 12
 
 
 def path_steps(build):
@@ -125,6 +129,21 @@ def test_deleted_mapped_json_is_remade(built):
     assert path_steps(built)[0] == f"--stage map {FRESH}"
 
 
+# the own checks
+
+def test_own_checks_take_every_corner_of_the_sample(tmp_path):
+    steps = commands(tmp_path / "build", "ci-checks")
+    aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
+    for corner in (FRESH, AGED, SP):
+        for group in ("setup_D", "hold_D"):
+            assert any(step.endswith(f"measure-offgrid dfxtp_1 {corner} {group}") for step in steps)
+            assert (f"dfxtp_1/{corner}/{group}" in aged_loop) == (corner != FRESH)
+        assert any(step.endswith(f"rageflop.paths --design shift4 --build {tmp_path}/build {corner}") for step in steps)
+        assert any(step.endswith(f"rageflop.checks.mixing {corner} --build {tmp_path}/build") for step in steps)
+    for corner in (AGED, SP):
+        assert any(step.endswith(f"--stage change {corner}") for step in steps)
+
+
 # the cell list
 
 def test_changed_cell_list_remakes_the_merged_libraries(built):
@@ -135,7 +154,8 @@ def test_changed_cell_list_remakes_the_merged_libraries(built):
 
     cells.write_text("nokit_1\n")
     assert planned(built) == [f"merge {built}/lib/{FRESH}.lib {built}/lib/{FRESH}/{CELL}.lib",
-                              f"merge {built}/lib/{AGED}.lib {built}/lib/{AGED}/{CELL}.lib"]
+                              f"merge {built}/lib/{AGED}.lib {built}/lib/{AGED}/{CELL}.lib",
+                              f"merge {built}/lib/{SP}.lib {built}/lib/{SP}/{CELL}.lib"]
     assert cells.read_text() == "dfxtp_1\n"
 
 

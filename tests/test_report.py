@@ -1,32 +1,142 @@
+import json
+
 import pytest
 
-from rageflop import report
+from rageflop import cells, report
+from rageflop.ageing import corners
+
+CELL = cells.cell("dfxtp_1")
+DC = "tt_025C_1v80_dc"
+SP = "tt_025C_1v80_sp"
 
 
-def group(values, index_1=(0.1, 0.5), index_2=(0.001, 0.01)):
-    return {"index_1": list(index_1), "index_2": list(index_2), "tables": {"cell_rise": values}}
+def group(values, index_1=(0.1, 0.5), index_2=(0.001, 0.01), table="cell_rise"):
+    return {"index_1": list(index_1), "index_2": list(index_2), "tables": {table: values},
+            "added_1": [], "added_2": []}
 
 
-def test_change_against_interpolated_fresh_table():
-    fresh = group([[0.20, 0.30], [0.40, 0.60]])
-    aged = group([[0.21, 0.33]], index_1=(0.3,), index_2=(0.001, 0.01))
-    rows = report.changes(fresh, aged, "cell_rise")
-    # fresh at 0.3 ns is halfway: 0.30 and 0.45
-    assert rows[0]["change"] == pytest.approx(0.21 - 0.30)
-    assert rows[1]["percent"] == pytest.approx(100 * (0.33 - 0.45) / 0.45)
+# a fresh table whose four corners all differ, on an uneven 3 by 3 grid
+FRESH = group([[0.20, 0.30, 0.50], [0.40, 0.60, 0.70], [1.00, 1.30, 1.90]],
+              index_1=(0.1, 0.5, 1.5), index_2=(0.001, 0.01, 0.1))
 
 
+def test_change_against_interpolated_fresh_table_off_the_grid():
+    # off the grid on both axes, in the first and the last interval
+    aged = group([[0.25, 0.70], [1.20, 1.80]], index_1=(0.3, 1.0), index_2=(0.0055, 0.055))
+    rows = report.changes(FRESH, aged, "cell_rise")
+    assert [row["point"] for row in rows] == [(0.3, 0.0055), (0.3, 0.055), (1.0, 0.0055), (1.0, 0.055)]
+    # halfway in each interval of both axes: the mean of the cell's four corners
+    expected = [(0.20 + 0.30 + 0.40 + 0.60) / 4, (0.30 + 0.50 + 0.60 + 0.70) / 4,
+                (0.40 + 0.60 + 1.00 + 1.30) / 4, (0.60 + 0.70 + 1.30 + 1.90) / 4]
+    assert [row["fresh"] for row in rows] == pytest.approx(expected)
+    assert [row["change"] for row in rows] == pytest.approx([0.25 - 0.375, 0.70 - 0.525, 1.20 - 0.825, 1.80 - 1.125])
+    percents = [row["percent"] for row in report.with_percent(rows)]
+    assert percents == pytest.approx([100 * (0.25 - 0.375) / 0.375, 100 * (0.70 - 0.525) / 0.525,
+                                      100 * (1.20 - 0.825) / 0.825, 100 * (1.80 - 1.125) / 1.125])
+
+
+@pytest.mark.parametrize("key", ["percent", "change"])
 @pytest.mark.parametrize("values", [[[0.22, 0.29], [0.40, 0.66]], [[0.18, 0.33], [0.44, 0.60]]])
-def test_summary_picks_least_and_greatest_in_either_order(values):
+def test_summary_picks_least_and_greatest_in_either_order(values, key):
     fresh = group([[0.20, 0.30], [0.40, 0.60]])
-    rows = report.changes(fresh, group(values), "cell_rise")
-    result = report.summary(rows)
-    percents = sorted(row["percent"] for row in rows)
-    assert result["least"]["percent"] == percents[0]
-    assert result["greatest"]["percent"] == percents[-1]
-    assert result["least"]["percent"] < 0 < result["greatest"]["percent"]
+    rows = report.with_percent(report.changes(fresh, group(values), "cell_rise"))
+    result = report.summary(rows, key)
+    ordered = sorted(row[key] for row in rows)
+    assert result["least"][key] == ordered[0]
+    assert result["greatest"][key] == ordered[-1]
+    assert result["least"][key] < 0 < result["greatest"][key]
+    assert result["median"] == pytest.approx((ordered[1] + ordered[2]) / 2)
+    assert result["count"] == 4
+
+
+def test_point_outside_the_fresh_grid_fails():
+    aged = group([[0.3, 0.4]], index_1=(2.0,), index_2=(0.001, 0.01))
+    with pytest.raises(report.ReportError, match="outside the index range"):
+        report.changes(FRESH, aged, "cell_rise")
+
+
+def test_missing_table_in_a_group_fails():
+    aged = group([[0.3, 0.4]], index_1=(0.2,), table="cell_fall")
+    with pytest.raises(report.ReportError, match="cell_rise: the aged group has no such table"):
+        report.changes(FRESH, aged, "cell_rise")
 
 
 def test_missing_group_fails(tmp_path):
     with pytest.raises(report.ReportError, match="missing"):
         report.load(tmp_path / "delay.json")
+
+
+def test_garbled_group_fails(tmp_path):
+    path = tmp_path / "delay.json"
+    path.write_text('{"index_1": [0.1,')
+    with pytest.raises(report.ReportError, match="not JSON"):
+        report.load(path)
+
+
+# whole reports on a build folder of made-up tables
+
+def delay_group(scale):
+    tables = {name: [[scale * value for value in row] for row in [[0.20, 0.30], [0.40, 0.60]]]
+              for name in report.DELAY_TABLES}
+    return {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.12], "tables": tables, "added_1": [], "added_2": [0.005]}
+
+
+def constraint_group(shift):
+    tables = {edge: [[value + shift for value in row] for row in [[0.05, 0.07], [0.09, 0.13]]]
+              for edge in report.CONSTRAINT_TABLES}
+    return {"index_1": [0.01, 1.5], "index_2": [0.01, 1.5], "tables": tables, "added_1": [0.325], "added_2": []}
+
+
+@pytest.fixture
+def build(tmp_path, extracted_job):
+    extracted_job()
+    for corner, scale, shift in ((corners.FRESH, 1.0, 0.0), (DC, 1.1, 0.004), (SP, 1.05, 0.002)):
+        folder = tmp_path / "tables" / corner / CELL.full_name
+        folder.mkdir(parents=True)
+        (folder / "delay.json").write_text(json.dumps(delay_group(scale)))
+        for name in ("setup_D", "hold_D"):
+            (folder / f"{name}.json").write_text(json.dumps(constraint_group(shift)))
+    return tmp_path
+
+
+def test_report_compares_both_aged_corners(build):
+    output = build / "ageing.rst"
+    assert report.main(["dfxtp_1", DC, SP, "--build", str(build), "--output", str(output)]) == 0
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith(f".. Generated by ``python3 -m rageflop.report dfxtp_1 {DC} {SP} --output {output}``")
+    text = "\n".join(lines)
+    # every delay point moves by the scale, every constraint point by the shift
+    for corner, percent, picoseconds in ((DC, "+10.00%", "+4.0 ps"), (SP, "+5.00%", "+2.0 ps")):
+        row = text.index(f"   * - ``cell_rise``\n     - {corner}\n")
+        assert text[row:].split("   * - ")[1].count(percent) == 3
+        row = text.index(f"   * - hold_D fall\n     - {corner}\n")
+        assert text[row:].split("   * - ")[1].count(picoseconds) == 3
+    assert "``a_27_47:VPWR:a_193_47``" in text and "69.3 mV" in text and "32.6 mV" in text
+
+
+def test_shift_table_gives_every_pmos(build):
+    table = report.shift_section(CELL, [DC, SP], build)
+    rows = table.split("   * - ")[2:]
+    assert len(rows) == 12
+    # the four transmission-gate and stacked pMOS first, at SP = 0.25
+    assert [row.split("\n")[1].strip("- ") for row in rows] == ["0.250"] * 4 + ["0.500"] * 8
+    assert all("69.3 mV" in row for row in rows)
+
+
+def test_missing_corner_group_fails(build, capsys):
+    (build / "tables" / SP / CELL.full_name / "hold_D.json").unlink()
+    assert report.main(["dfxtp_1", DC, SP, "--build", str(build), "--output", str(build / "ageing.rst")]) == 1
+    assert "hold_D.json is missing" in capsys.readouterr().err
+    assert not (build / "ageing.rst").exists()
+
+
+def test_missing_extraction_fails(build):
+    (build / "extracted" / f"{CELL.full_name}.spice").unlink()
+    with pytest.raises(report.ReportError, match="spice is missing"):
+        report.write("dfxtp_1", [DC, SP], build, build / "ageing.rst")
+
+
+@pytest.mark.parametrize("corner, message", [(corners.FRESH, "is the fresh corner"), ("tt_025C_1v80_nokit", "not defined")])
+def test_aged_corner_must_be_aged_and_known(build, corner, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.write("dfxtp_1", [DC, corner], build, build / "ageing.rst")
