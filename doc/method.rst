@@ -86,6 +86,29 @@ The aged corners use a mission profile away from the anchor, so that n, beta and
      - 69.3 mV
      - 70.1 mV
 
+Corners
+-------
+
+Every corner is the kit's tt process at 1.8 V and 25 C, so the corners differ only in their shift sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - method
+     - shift of each pMOS
+   * - ``tt_025C_1v80``
+     - fresh
+     - none, every gate source at 0 V
+   * - ``tt_025C_1v80_dc``
+     - uniform DC
+     - SP = 1 at the mission profile, 69.3 mV
+   * - ``tt_025C_1v80_sp``
+     - per-device SP
+     - the device's own stress probability at the mission profile
+
+The per-device corner takes each stress probability from a switch-level Markov chain over one clock cycle (``rageflop/ageing/stress.py``), under the cell's activity profile in the catalogue. A pMOS counts as stressed while its gate is 0 and the higher of its two channel terminals is 1, so a transmission-gate pMOS that passes a 0 is not stressed although its gate is low. dfxtp_1 has the default profile, with the clock high for half of each period and D at probability 0.5 and activity 0.5. Every pMOS gate of dfxtp_1 is then low half of the time. Eight devices are stressed for all of that time (SP = 0.5, 43.3 mV), and four for half of it (SP = 0.25, 32.6 mV): the pMOS of the master and slave transmission gates and the clock-gated pMOS of both feedback stacks. The shift of every device at both aged corners is listed in the results below. Because f_AC rises with SP, the uniform DC corner gives each device the largest shift that the model allows at the mission profile. The ngspice transient that checks the enumerated stress probabilities is not built yet and stands in ``signoff/pending``.
+
 Benches
 -------
 
@@ -171,16 +194,20 @@ A table search keeps the passing end of a 0.5 ps bracket, so each table value is
 
 On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes, and 7 to 14 with the swapped hold tables of the planted fault.
 
+With the per-device SP corner added (commit 3a3a9f6, 2026-12-20), ``make ci-checks`` printed 68 passes and no miss. At the SP corner the worst off-grid error was -1.48 ps (setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.25 ps, and the shift register's path changed by +11.34 ps in OpenSTA against +11.31 ps in ngspice.
+
 Results
 -------
 
-The tables below are written by ``make samples`` from the CI sample's build, and the file names the commit and date of its run. signoff passed the fresh corner with a kit median of 4.9% over 168 entries, against the 10% allowed for extracted netlists (the CI run of commit addadda on 2026-12-19, described in ``doc/benchmark.rst``).
+The tables below are written by ``make samples`` from the CI sample's build, and the file names the commit and date of its run. signoff passed the fresh corner with a kit median of 4.9% over 168 entries, against the 10% allowed for extracted netlists (the CI run of commit addadda on 2026-12-19, described in ``doc/benchmark.rst``). On the build of commit 3a3a9f6 (2026-12-20), ``signoff run signoff/rageflop_ci.toml --only liberty,reference,arcs`` passed all 58 arcs items, 19 of them at the per-device SP corner, whose delays and slews came within 0.6% of ngspice on and between grid points.
 
-.. include:: results/dfxtp_1_dc.rst
+.. include:: results/dfxtp_1_ageing.rst
 
 Uniform DC ageing slows every CK-to-Q delay and slew of dfxtp_1. The rising output moves most, because its last stage pulls Q up through an aged pMOS: +6.5% at the median and +110.7 ps at 120 fF. No delay point gets faster.
 
 The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.6 ps at the far corner (1.5 ns clock and data slews, from -363.6 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.0 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
+
+The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 59% and 56%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.2 ps against 79.6 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
 
 Parts not built yet
 -------------------
