@@ -23,7 +23,13 @@ let g_low = 0
 let passed = 0
 let probes = 0
 let done = 0
-let secant = 0
+let state = 0
+let last_state = 0
+let last_x = 0
+let last_g = 0
+let moved = 0
+let estimate = 0
+let x_next = 0
 {% for point in points %}
 
 * {{ point.name }}: {{ point.label }}
@@ -49,7 +55,8 @@ let high_ok = 0
 let low_ok = 0
 let probes = 0
 let done = 0
-let secant = 0
+let moved = 0
+let last_state = 0
 let x = center + step
 if x > {{ point.x_max }}
   let x = {{ point.x_max }}
@@ -69,6 +76,8 @@ while done = 0
       let passed = 1
     end
   end
+  * state: 1 passed, 2 captured late, 3 not captured
+  let state = 3 - captured - passed
   if passed = 1
     let high = x
     let g_high = g
@@ -85,9 +94,19 @@ while done = 0
       quit
     end
     let step = step * 2
-    let x = low + step
-    if x > {{ point.x_max }}
-      let x = {{ point.x_max }}
+    let x_next = low + step
+    * two late captures in a row: their secant, where it falls short of the doubled step
+    if state = 2 & last_state = 2 & g < last_g
+      let estimate = x - g * (x - last_x) / (g - last_g)
+      if estimate > low & estimate < x_next
+        let x_next = estimate + {{ margin }}
+        if x_next < low + {{ resolution }}
+          let x_next = low + {{ resolution }}
+        end
+      end
+    end
+    if x_next > {{ point.x_max }}
+      let x_next = {{ point.x_max }}
     end
   else
     if low_ok = 0
@@ -98,30 +117,57 @@ while done = 0
       if probes > 1
         let step = step * 2
       end
-      let x = high - 2 * step
-      if x < {{ point.x_min }}
-        let x = {{ point.x_min }}
+      let x_next = high - 2 * step
+      * two passes in a row: their secant, where it falls short of the doubled step
+      if state = 1 & last_state = 1 & g > last_g
+        let estimate = x - g * (x - last_x) / (g - last_g)
+        if estimate < high & estimate > x_next
+          let x_next = estimate - {{ margin }}
+          if x_next > high - {{ resolution }}
+            let x_next = high - {{ resolution }}
+          end
+        end
+      end
+      if x_next < {{ point.x_min }}
+        let x_next = {{ point.x_min }}
       end
     else
       if high - low <= {{ resolution }}
         let done = 1
       else
-        let x = (low + high) / 2
-        * secant and bisection steps alternate: delay against offset is convex, so secant
-        * steps alone can creep along one end of the bracket
-        let secant = 1 - secant
-        if secant = 1 & low_ok = 2 & g_low > g_high
-          let x = high - g_high * (high - low) / (g_high - g_low)
-          if x < low + 0.1 * (high - low)
-            let x = low + 0.1 * (high - low)
+        * An end kept for a second time running counts at half its g (the Illinois rule), so that
+        * secant steps on a convex curve do not creep along one end.
+        if moved = passed + 1 & low_ok = 2
+          if passed = 1
+            let g_low = g_low / 2
+          else
+            let g_high = g_high / 2
           end
-          if x > high - 0.1 * (high - low)
-            let x = high - 0.1 * (high - low)
-          end
+        end
+        let moved = passed + 1
+        let estimate = (low + high) / 2
+        if low_ok = 2
+          let estimate = high - g_high * (high - low) / (g_high - g_low)
+        end
+        * the next probe sits just beside the estimate, on the side that the last probe did not move
+        if passed = 1
+          let x_next = estimate - {{ margin }}
+        else
+          let x_next = estimate + {{ margin }}
+        end
+        if x_next < low + {{ resolution }} / 4
+          let x_next = low + {{ resolution }} / 4
+        end
+        if x_next > high - {{ resolution }} / 4
+          let x_next = high - {{ resolution }} / 4
         end
       end
     end
   end
+  let last_x = x
+  let last_g = g
+  let last_state = state
+  let x = x_next
 end
 let {{ point.store }} = high
 echo "{{ point.name }}.value = $&high"

@@ -17,9 +17,30 @@ CONSTRAINT_LINES = 2
 
 SEARCH_RESOLUTION_S = 0.5e-12
 MAX_PROBES = 20
+# Once bracketed, a probe lies this share of the resolution beside the secant estimate, so that an
+# estimate within it closes the bracket with the next probe.
+STRADDLE_SHARE = 0.3
 
 # Q carries the smallest grid load during constraint searches
 CONSTRAINT_LOAD_PF = LOADS_PF[0]
+
+# Probe layout. The preset pulse that loads Q with the opposite value rises at the smallest grid
+# slew, because a slow rise only lengthens every transient. Its fall keeps the table's clock slew:
+# at 1.5 ns a fast fall moved dfxtp_1's D-falling setup and hold by up to 0.5 ps, through nodes
+# that the fall leaves floating.
+PRESET_SLEW_NS = SLEWS_NS[0]
+PRESET_START_S = 0.1e-9
+# from the end of the preset's rise to the start of its fall
+PRESET_HIGH_S = 0.5e-9
+# D may move this long after the preset's rise has ended
+PRESET_HOLD_S = 0.4e-9
+# from the end of the preset's fall to the start of the measured clock edge, at least
+PRESET_REST_S = 0.8e-9
+DATA_GAP_S = 0.05e-9
+# the relaxed setup edge and the failing end of a hold search end this long before the clock ramp starts
+SETTLE_S = 0.9e-9
+# Q is sampled this long after the clock ramp has ended; a data ramp may run on past the end
+WINDOW_S = 1.0e-9
 
 
 def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width,
@@ -35,16 +56,23 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
     rise_trail = rise_ramp - rise_lead
     rd, lead = thresholds.placement(data_slew_ns * NS, edge)
     trail = rd - lead
-    first = rise_lead + 0.2 * NS
-    high_time = rise_trail + fall_lead + 0.5 * NS
-    clock_time = first + high_time + (fall_ramp - fall_lead + rise_lead) + 2 * rd + 0.8 * NS
-    stop = clock_time + rise_trail + max(1.0 * NS, rd + 0.5 * NS)
-    after_init = first + rise_trail + 0.4 * NS
+
+    # preset pulse, the hold bench's settling data edge, then the data edge's earliest start
+    preset = PRESET_SLEW_NS * NS
+    preset_rise, preset_lead = thresholds.placement(preset, "rise")
+    first = PRESET_START_S + preset_lead
+    fall_start = PRESET_START_S + preset_rise + PRESET_HIGH_S
+    after_init = PRESET_START_S + preset_rise + PRESET_HOLD_S
+    data_start = after_init + rd + DATA_GAP_S
+    clock_start = max(data_start + rd + SETTLE_S, fall_start + fall_ramp + PRESET_REST_S)
+    clock_time = clock_start + rise_lead
+    stop = clock_time + rise_trail + WINDOW_S
+    last_start = stop - DATA_GAP_S
 
     clock = Waveform(0, vdd, thresholds)
-    clock.edge(first, 1, clock_slew)
-    clock.edge(first + high_time, 0, clock_slew)
-    clock_start, _ = clock.edge(clock_time, 1, clock_slew)
+    clock.edge(first, 1, preset)
+    clock.edge(fall_start + fall_lead, 0, clock_slew)
+    clock.edge(clock_time, 1, clock_slew)
 
     level = 1 if edge == "rise" else 0
     if kind == "setup":
@@ -53,17 +81,15 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
         fixed = f"0 {start_level * vdd:g}"
         lets = [f"let t_1 = {clock_time:.6e} - x - {lead:.6e}", f"let t_2 = {clock_time:.6e} - x + {trail:.6e}"]
         pwl = f"{fixed} $&t_1 {start_level * vdd:g} $&t_2 {level * vdd:g}"
-        x_max = clock_time - lead - after_init
-        x_min = clock_time + trail + 0.05 * NS - stop
+        x_max = clock_time - lead - data_start
+        x_min = clock_time - lead - last_start
     else:
         captured = 1 - level
-        settle_start = after_init
-        settle_end = settle_start + rd
         lets = [f"let t_1 = {clock_time:.6e} + x - {lead:.6e}", f"let t_2 = {clock_time:.6e} + x + {trail:.6e}"]
-        pwl = (f"0 {level * vdd:g} {settle_start:.6e} {level * vdd:g} {settle_end:.6e} {captured * vdd:g} "
+        pwl = (f"0 {level * vdd:g} {after_init:.6e} {level * vdd:g} {after_init + rd:.6e} {captured * vdd:g} "
                f"$&t_1 {captured * vdd:g} $&t_2 {level * vdd:g}")
-        x_min = settle_end + 0.05 * NS - (clock_time - lead)
-        x_max = stop - clock_time - trail - 0.05 * NS
+        x_min = data_start + lead - clock_time
+        x_max = last_start + lead - clock_time
 
     output = job.cell.outputs[0].lower()
     if captured == 1:
@@ -100,6 +126,21 @@ def flop_constraint_point(job, arc, kind, edge, index, clock_slew_ns, data_slew_
     )
 
 
+def search_settings(points, resolution_s=SEARCH_RESOLUTION_S, max_probes=MAX_PROBES):
+    """What search.sp.j2 needs besides the bench and the points."""
+    return dict(time_names=["t_1", "t_2"] + [point["store"] for point in points], pushout=cells.PUSHOUT_LIMIT,
+                resolution=f"{resolution_s:.3e}", margin=f"{STRADDLE_SHARE * resolution_s:.3e}",
+                max_probes=max_probes)
+
+
+def search_deck(job, kind, points, direct=False, resolution_s=SEARCH_RESOLUTION_S, max_probes=MAX_PROBES):
+    """The search deck of laid-out points, each with the name of the vector that keeps its result."""
+    subcircuit, shifts = load_netlists(job)
+    context = deck_context(job, kind, subcircuit, shifts, points, direct)
+    context.update(search_settings(points, resolution_s, max_probes))
+    return decks.render("search.sp.j2", **context)
+
+
 def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=SEARCH_RESOLUTION_S,
            max_probes=MAX_PROBES, load_pf=CONSTRAINT_LOAD_PF):
     """Setup or hold searches at (clock slew, data slew) points, both data edges, in one session.
@@ -108,8 +149,7 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     earlier results of the same deck, or None for the kind's first seed."""
     kind = arc.timing_type.split("_")[0]
     group = f"{kind}_{arc.pin}"
-    subcircuit, shifts = load_netlists(job)
-    points, names, stores = [], {}, []
+    points, names = [], {}
     for edge in ("rise", "fall"):
         for index, point in enumerate(order):
             center, half_width = seeds[(edge, point)]
@@ -118,13 +158,9 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
             entry = flop_constraint_point(job, arc, kind, edge, len(points), point[0], point[1], thresholds,
                                           center, half_width, load_pf)
             entry["store"] = store_name(edge, index)
-            stores.append(entry["store"])
             points.append(entry)
             names[(edge, point)] = entry["name"]
-    context = deck_context(job, kind, subcircuit, shifts, points, direct)
-    context.update(time_names=["t_1", "t_2"] + stores, pushout=cells.PUSHOUT_LIMIT,
-                   resolution=f"{resolution_s:.3e}", max_probes=max_probes)
-    deck = decks.render("search.sp.j2", **context)
+    deck = search_deck(job, kind, points, direct, resolution_s, max_probes)
     expect = [f"{entry}.{item}" for entry in names.values() for item in ("value", "relaxed", "probes")]
     values = ngspice.run(deck, name, job.run_dir(group), job.cache, expect)
     results = {}

@@ -2,10 +2,8 @@ import re
 
 import pytest
 
-from rageflop import cells
-from rageflop.measure import bench, constraint, delay
+from rageflop.measure import constraint, delay
 from rageflop.measure.stimulus import Thresholds
-from rageflop.spice import decks
 
 NS = 1e-9
 VDD = 1.8
@@ -75,11 +73,7 @@ def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, directi
     assert point["direction"] == direction
     assert float(point["mid"]) == pytest.approx(output * VDD, rel=1e-9)
     point["store"] = "found"
-    subcircuit, shifts = bench.load_netlists(job)
-    context = bench.deck_context(job, kind, subcircuit, shifts, [point])
-    context.update(time_names=["t_1", "t_2", "found"], pushout=cells.PUSHOUT_LIMIT, resolution="5e-13",
-                   max_probes=constraint.MAX_PROBES)
-    deck = decks.render("search.sp.j2", **context)
+    deck = constraint.search_deck(job, kind, [point])
     assert f"when v(q)={point['mid']} {direction}=1 from={point['clock_start']}" in deck
 
     # clock: 0.24 ns * 0.5 / 0.8 = 0.15 ns ramp, 30% crossed 0.045 ns after its start
