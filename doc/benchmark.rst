@@ -240,6 +240,83 @@ The searches load Q with the smallest grid load, 0.5 fF. ``python3 -m rageflop.c
 
 The relaxed delay grows with the load (from 274.8 ps to 287.8 ps for the fresh D-falling hold at the third point), and with it the 10% pushout that a probe may add. At these points the values at 0.5 fF are the larger ones, but for two hold values that 2 fF raised by less than 0.01 ps, and the larger value is the pessimistic side for both setup and hold.
 
+Constraint searches
+-------------------
+
+ngspice runs a constraint probe at its largest step almost throughout, with no rejected steps, so a probe's CPU time follows the length of its transient, at about 0.24 ms a time point. We timed single probes of dfxtp_1 at five points and four offsets each (relaxed, at the table value, 0.5 ps and 30 ps below it), with ngspice's ``rusage`` after every transient, on 2026-12-20 at commit ``72c97e3`` (earlier layout) and ``5bbb543`` (this one). The decks were made with ``decks/probes.sp.j2`` by a script that is not committed. Fresh and aged probes ran the same number of time points, and so did probes near the boundary and far from it. The CPU times spread by up to 2 to 1 because other jobs shared the machine, so the time points are the figure to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock slew, data slew
+     - earlier layout
+     - this layout
+   * - 0.01 ns, 0.01 ns
+     - 2.58 ns, 562 to 570 points, 0.12 to 0.20 s
+     - 2.52 ns, 548 to 555 points
+   * - 0.15 ns, 0.15 ns
+     - 3.75 ns, 801 to 811 points, 0.16 to 0.26 s
+     - 3.22 ns, 692 to 702 points
+   * - 0.01 ns, 1.5 ns
+     - 9.55 ns, 1994 to 2004 points, 0.37 to 0.65 s
+     - 7.48 ns, 1566 to 1577 points
+   * - 1.5 ns, 0.01 ns
+     - 10.03 ns, 2092 to 2100 points, 0.44 to 0.68 s
+     - 7.42 ns, 1554 to 1560 points
+   * - 1.5 ns, 1.5 ns
+     - 17.00 ns, 3521 to 3532 points, 0.66 to 0.91 s
+     - 9.97 ns, 2077 to 2087 points
+
+In the earlier layout the preset pulse at the table's clock slew and a pre-roll of twice the data ramp plus 0.8 ns took 12.8 ns of the 17 ns at 1.5 ns slews. The searches took 6.4 to 7.9 probes on average besides the relaxed probe, because every seed had a half width of 5 ps or more and bisection and secant steps alternated. The model load took 9 to 11 s of wall time outside the analyses in each session. Method, Setup and hold, describes the new layout and schedule.
+
+Each table group of dfxtp_1 below was run with ``taskset -c 2-7 nice /usr/bin/time python3 -m rageflop.cli --build build table dfxtp_1 CORNER GROUP`` (the aged groups with ``--seed`` and the fresh table) on 2026-12-20 at commit ``5bbb543``, two at a time beside other jobs. The earlier figures are the spans from deck to log of the CI sample's build in the main checkout, made on the same day between 07:45 and 09:10 before this change, with one ngspice run per core. A search count is the sum of both data edges' probes over the group's points, without the relaxed probe that every point and edge adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - points
+     - probes, earlier
+     - probes, now
+     - earlier (wall)
+     - now (CPU)
+     - largest change, D rising
+     - largest change, D falling
+   * - fresh ``setup_D``
+     - 124
+     - 1792
+     - 1005
+     - 1091 s
+     - 477 s
+     - +0.284 ps
+     - +0.214 ps
+   * - fresh ``hold_D``
+     - 92
+     - 1281
+     - 795
+     - 789 s
+     - 370 s
+     - +0.431 ps
+     - +0.329 ps
+   * - aged ``setup_D``
+     - 90
+     - 1245
+     - 756
+     - 667 s
+     - 326 s
+     - +0.201 ps
+     - -0.235 ps
+   * - aged ``hold_D``
+     - 64
+     - 834
+     - 562
+     - 464 s
+     - 251 s
+     - +0.366 ps
+     - -0.234 ps
+
+Every value stayed within the search's 0.5 ps resolution of the earlier table, and the relaxed delays within 0.08 ps. The mean change was +0.05 to +0.17 ps. A table value may lie anywhere in the 0.5 ps above its boundary, and the passing probe of the new schedule sits 0.15 ps above its estimate of the boundary. The four groups took 3011 s of wall time before and 1424 s of CPU time now. A search took 3.9 to 4.6 probes on average and at most 11. At fixed offsets, without a search, the boundaries of 32 points (four arcs at four slew pairs, both corners) moved by at most 0.13 ps from the earlier layout. A first try with a fast preset fall and a fast settling edge in the hold bench moved the D-falling setup and hold by up to 0.49 ps at the same points, which is why both keep the table's slews.
+
 CI run
 ------
 

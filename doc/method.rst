@@ -106,7 +106,31 @@ Internal nodes between two off devices float, so a transient settles them only o
 Setup and hold
 ~~~~~~~~~~~~~~
 
-A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure. Q carries the smallest grid load (0.5 fF) during the searches, and with 2 fF setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
+A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value with a preset pulse, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure. Q carries the smallest grid load (0.5 fF) during the searches, and with 2 fF setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
+
+A probe is one transient at the bench's 4.87 ps step, and ngspice runs nearly all of it at that step, so its cost follows its length. The layout below (``flop_constraint_point`` in ``rageflop/measure/constraint.py``) keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - placed
+   * - preset rise, at 0.01 ns slew
+     - its ramp starts at 0.1 ns
+   * - D may move (the hold bench moves it to the value to capture, at the table's data slew)
+     - 0.4 ns after the preset rise
+   * - preset fall, at the table's clock slew
+     - starts 0.5 ns after the preset rise
+   * - earliest data edge: the relaxed setup probe, the failing end of a hold search
+     - starts 0.05 ns after the hold bench's settling ramp would end, and ends 0.9 ns before the measured clock edge starts
+   * - measured clock edge, at the table's clock slew
+     - as the row above allows, and at least 0.8 ns after the preset fall
+   * - latest data edge: the failing end of a setup search, the relaxed hold probe
+     - starts 0.05 ns before the end, and may run on past it
+   * - Q sampled, end of the transient
+     - 1.0 ns after the measured clock edge (Q is read 1 ps before the end)
+
+The preset rises fast because its slew is not measured, but it falls at the table's clock slew, and the hold bench settles D at the table's data slew. A first try with a fast preset fall and a fast settling edge moved the D-falling setup and hold of dfxtp_1 by up to 0.49 ps, so the cell remembers the shape of these edges for nanoseconds at that scale. With the fall at the table's slew the D-falling setup came back to within 0.02 ps. The layout above stays within 0.13 ps of the earlier one, in which every preset edge had the table's slews and the pre-roll was twice the data ramp plus 0.8 ns (see Benchmarks, Constraint searches). At 1.5 ns clock and data slews a probe now runs 10.0 ns instead of 17.0 ns, and at 0.01 ns slews 2.5 ns instead of 2.6 ns.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +144,9 @@ A search moves the data edge against a fixed clock edge. Each probe first clocks
    * - edfxtp_1 DE-falling setup and DE-rising hold with D unequal to Q (not built yet)
      - as the line above, because Q has no edge to time
 
-The relaxed delay is measured at the largest offset that the window allows. The search first makes sure that one end of its bracket passes and the other fails, widening a side by doubling where it does not. It then closes the bracket to 0.5 ps with bisection and secant steps in turn. A secant step is taken only where both ends captured, and it is kept within the inner 80% of the bracket, because delay against offset is convex and secant steps alone creep along one end. The first grid of a table is searched in snake order: the first row extrapolates along the data slew, and later rows follow the row above, offset by the difference that the previous point showed. Check points start from the mean of their two grid neighbours, and an aged point from its fresh value plus the ageing shift that the point before it showed. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+The relaxed delay is measured at the relaxed probe of each point. The search first makes sure that one end of its bracket passes and the other fails. It starts one half width above its seed and then one half width below, and it widens a side by doubling where that side does not yet hold. Where two probes on the same side both captured, their secant may take a shorter step than the doubling. Once bracketed, each probe is placed 0.3 of the resolution (0.15 ps) beside the secant estimate between the two ends, on the side that the last probe did not move, so that an estimate good to 0.15 ps closes the bracket to 0.5 ps with the next probe. Delay against offset is convex, so an end that stays put for a second probe in a row counts at half its distance from the limit (the Illinois rule), to keep the estimates from creeping along the other end. Without a capture at the failing end the estimate is the bracket's midpoint.
+
+The first grid of a table is searched in snake order. The first row extrapolates along the data slew, the first point of every later row along the clock slew, and the other points follow the row above, offset by the difference that the previous point of the row showed. Those points and the check points, which start from the mean of their two grid neighbours, take a half width of 1 ps, the extrapolations 5 ps and the first point 100 ps. An aged point starts from its fresh value plus the ageing shift that the same rules predict from the aged points searched before it, with a half width of at most 5 ps. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
 
 Grids
 -----

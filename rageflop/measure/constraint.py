@@ -25,9 +25,9 @@ STRADDLE_SHARE = 0.3
 CONSTRAINT_LOAD_PF = LOADS_PF[0]
 
 # Probe layout. The preset pulse that loads Q with the opposite value rises at the smallest grid
-# slew, because a slow rise only lengthens every transient. Its fall keeps the table's clock slew:
-# at 1.5 ns a fast fall moved dfxtp_1's D-falling setup and hold by up to 0.5 ps, through nodes
-# that the fall leaves floating.
+# slew, because a slow rise only lengthens every transient. Its fall keeps the table's clock slew,
+# and the hold bench settles D at the table's data slew: with both fast, dfxtp_1's D-falling setup
+# and hold moved by up to 0.49 ps.
 PRESET_SLEW_NS = SLEWS_NS[0]
 PRESET_START_S = 0.1e-9
 # from the end of the preset's rise to the start of its fall
