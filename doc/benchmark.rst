@@ -317,6 +317,8 @@ Each table group of dfxtp_1 below was run with ``taskset -c 2-7 nice /usr/bin/ti
 
 Every value stayed within the search's 0.5 ps resolution of the earlier table, and the relaxed delays within 0.08 ps. The mean change was +0.05 to +0.17 ps. A table value may lie anywhere in the 0.5 ps above its boundary, and the passing probe of the new schedule sits 0.15 ps above its estimate of the boundary. The four groups took 3011 s of wall time before and 1424 s of CPU time now. A search took 3.9 to 4.6 probes on average and at most 11. At fixed offsets, without a search, the boundaries of 32 points (four arcs at four slew pairs, both corners) moved by at most 0.13 ps from the earlier layout. A first try with a fast preset fall and a fast settling edge in the hold bench moved the D-falling setup and hold by up to 0.49 ps at the same points, which is why both keep the table's slews.
 
+The time-step check of Constraint time step above still fails with this layout. On 2026-12-20 (commit ``5bbb543``) ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER`` moved the D-falling hold at 1.5 ns clock and data slews by -0.235 ps fresh and -0.229 ps aged when the step was halved (-0.194 ps and -0.206 ps with the earlier layout), and the fresh D-rising hold at 0.15 ns slews by -0.184 ps, which is within the 0.02 ps search resolution of the bound (-0.178 ps before). No other constraint moved by more than 0.173 ps, and no delay by more than 0.05%. The check took 212 s at the fresh corner.
+
 CI run
 ------
 
