@@ -235,7 +235,7 @@ The first slice was then tried as a new user would try it, on a clean clone with
    * - B14
      - The time-step convergence covered delays only, although constraints run at the same 4.87 ps step.
      - medium
-     - ``rageflop.checks.convergence`` also searches setup and hold at three points to 0.02 ps at the step and at half of it. It showed a miss: the D-falling hold at 1.5 ns slews moves by 0.194 ps fresh and 0.206 ps aged, not clear of 0.2 ps by the search resolution.
+     - ``rageflop.checks.convergence`` also searches setup and hold at three points to 0.02 ps at the step and at half of it. It showed a miss: the D-falling hold at 1.5 ns slews moves by 0.194 ps fresh and 0.206 ps aged (0.235 ps and 0.229 ps with the faster probe layout of commit 5bbb543), not clear of 0.2 ps by the search resolution.
      - ``tests/checks/test_convergence.py``; the miss stands in ``signoff/pending`` as ``plan:convergence:constraint_step``
    * - B15
      - The method did not say that constraints are searched with Q at the smallest grid load (0.5 fF). With 2 fF an independent search moved one aged hold by 4.3 ps.

@@ -240,7 +240,7 @@ The off-grid points are taken from each written table's own grid. They are the c
 
 A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
 
-On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes, and 7 to 14 with the swapped hold tables of the planted fault.
+On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes with the search schedule of that day, and 7 to 14 with the swapped hold tables of the planted fault. With the schedule of commit 5bbb543 the same checks took 4 to 7 probes a search.
 
 With the per-device SP corner added (commit 3a3a9f6, 2026-12-20), ``make ci-checks`` printed 68 passes and no miss. At the SP corner the worst off-grid error was -1.48 ps (setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.25 ps, and the shift register's path changed by +11.34 ps in OpenSTA against +11.31 ps in ngspice.
 

@@ -18,8 +18,7 @@ CONSTRAINT_LIMIT_PS = 5.0
 
 # Direct searches close their bracket to 0.02 ps, so that the difference of two of them is good to
 # 0.02 ps against the 1 ps bound of the aged-minus-fresh change. The probe limit is the tables' 20
-# and five halvings from 0.5 ps to 0.02 ps. The CI sample's searches took 7 to 14 probes, the most
-# where the swapped-hold fault put the seed 66 ps off.
+# and five halvings from 0.5 ps to 0.02 ps.
 DIRECT_RESOLUTION_S = 0.02e-12
 DIRECT_MAX_PROBES = constraint.MAX_PROBES + 5
 
