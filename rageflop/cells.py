@@ -8,22 +8,46 @@ class CatalogueError(KeyError):
     pass
 
 
+# A side state holds the other inputs of an arc at fixed levels. In a delay arc TOGGLE marks the input
+# that carries the new value into a clocked output (a combinational arc toggles its related pin); in a
+# constraint it marks an input held unequal to the stored value, so that a capture changes the output.
+TOGGLE = "toggle"
+
+
 @dataclass(frozen=True)
 class DelayArc:
+    """One timing group of an output. Its tables keep, point by point, the slowest of its side states."""
     pin: str
     related_pin: str
     timing_type: str
     timing_sense: str
+    sides: tuple = ({},)
     when: str = None
+    edges: tuple = ("rise", "fall")
 
 
 @dataclass(frozen=True)
 class ConstraintArc:
+    """One constraint of an input against its related pin. criteria maps the constrained pin's edge (rise,
+    fall) to the pass criterion of its search; side holds the levels of the other inputs."""
     pin: str
     related_pin: str
     timing_type: str
-    criterion: str
+    criteria: dict
+    side: dict = field(default_factory=dict)
     when: str = None
+
+    @property
+    def kind(self):
+        return "width" if self.timing_type == "min_pulse_width" else self.timing_type.split("_")[0]
+
+    @property
+    def group(self):
+        return f"{self.kind}_{self.pin}"
+
+    @property
+    def edges(self):
+        return tuple(edge for edge in ("rise", "fall") if edge in self.criteria)
 
 
 @dataclass(frozen=True)
@@ -64,32 +88,61 @@ class Cell:
         """Make targets of a cell: its delay tables and the constraint tables of each pin."""
         groups = ["delay"] if self.delay_arcs else []
         for arc in self.constraint_arcs:
-            name = f"{arc.timing_type.split('_')[0]}_{arc.pin}"
-            if name not in groups:
-                groups.append(name)
+            if arc.group not in groups:
+                groups.append(arc.group)
         return groups
+
+    def constraint_arc(self, group):
+        arcs = [arc for arc in self.constraint_arcs if arc.group == group]
+        if not arcs:
+            raise CatalogueError(f"{self.full_name} has no constraint group {group} "
+                                 f"(groups: {', '.join(self.arc_groups())})")
+        return arcs[0]
 
 
 # Pass criteria of the constraint searches
-PUSHOUT = "pushout"          # capture, with clock-to-output at most 10% above relaxed
+CAPTURE = "capture"          # the output takes the new value, its delay at most 10% above the relaxed one
+STILL = "still"              # the output keeps its value: its peak excursion stays under 10% of the swing
+PUSHOUT = CAPTURE
 PUSHOUT_LIMIT = 0.10
 # an output within this share of the swing from a rail has settled there
 SETTLED_SHARE = 0.10
 
+BOTH_CAPTURE = {"rise": CAPTURE, "fall": CAPTURE}
+CLOCK_GATE_STATE = "L L : - : L, L H : - : H, H - : - : N"
+
+
+def flop(name, inputs, next_state, data_arcs, clock_side, clear=None, extra_arcs=(), extra_delays=(),
+         test_cell=None, grids=None):
+    state = {"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": next_state,
+             "clear": clear, "preset": None}
+    if test_cell:
+        state["test_cell"] = test_cell
+    return Cell(
+        name=name, inputs=inputs, outputs=["Q"], clock="CLK", state=state, functions={"Q": "IQ"},
+        delay_arcs=[DelayArc("Q", "CLK", "rising_edge", "non_unate", clock_side), *extra_delays],
+        constraint_arcs=[*data_arcs, *extra_arcs,
+                         ConstraintArc("CLK", "CLK", "min_pulse_width", BOTH_CAPTURE, clock_side[0])],
+        grids=grids or {})
+
+
+def setup_hold(pin, side, when=None, related="CLK", criteria=BOTH_CAPTURE, hold_criteria=None):
+    return [ConstraintArc(pin, related, "setup_rising", criteria, side, when),
+            ConstraintArc(pin, related, "hold_rising", hold_criteria or criteria, side, when)]
+
+
+def combinational(name, inputs, output, function, arcs):
+    """arcs: (related pin, sense, side levels) for every timing group of the output."""
+    return Cell(
+        name=name, inputs=inputs, outputs=[output], clock=None, state=None, functions={output: function},
+        delay_arcs=[DelayArc(output, related, "combinational", sense, (side,)) for related, sense, side in arcs],
+        constraint_arcs=[])
+
+
 CATALOGUE = {
-    "dfxtp_1": Cell(
-        name="dfxtp_1",
-        inputs=["CLK", "D"],
-        outputs=["Q"],
-        clock="CLK",
-        state={"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D",
-               "clear": None, "preset": None},
-        functions={"Q": "IQ"},
-        delay_arcs=[DelayArc("Q", "CLK", "rising_edge", "non_unate")],
-        constraint_arcs=[
-            ConstraintArc("D", "CLK", "setup_rising", PUSHOUT),
-            ConstraintArc("D", "CLK", "hold_rising", PUSHOUT),
-        ],
+    "dfxtp_1": flop(
+        "dfxtp_1", ["CLK", "D"], "D",
+        setup_hold("D", {}), ({"D": TOGGLE},),
         # Start grids: the 5 by 5 grid with the points that refinement at the fresh corner added
         # (2026-12-19); the check round still runs on every fresh build.
         grids={
@@ -98,9 +151,73 @@ CATALOGUE = {
                         [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.25, 1.5]),
             "hold_D": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5],
                        [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5]),
-        },
-    ),
+        }),
+    "dfrtp_4": flop(
+        "dfrtp_4", ["CLK", "D", "RESET_B"], "D",
+        setup_hold("D", {"RESET_B": 1}), ({"D": TOGGLE, "RESET_B": 1},), clear="!RESET_B",
+        extra_arcs=[
+            # recovery: D = 1 is captured as reset lets go; removal: Q, cleared, must stay at 0
+            ConstraintArc("RESET_B", "CLK", "recovery_rising", {"rise": CAPTURE}, {"D": 1}),
+            ConstraintArc("RESET_B", "CLK", "removal_rising", {"rise": STILL}, {"D": 1}),
+            ConstraintArc("RESET_B", "RESET_B", "min_pulse_width", {"fall": CAPTURE}, {"CLK": 0, "D": 1}),
+        ],
+        extra_delays=[DelayArc("Q", "RESET_B", "clear", "positive_unate",
+                               tuple({"CLK": clock, "D": data} for clock in (0, 1) for data in (0, 1)),
+                               edges=("fall",))]),
+    "sdfxtp_1": flop(
+        "sdfxtp_1", ["CLK", "D", "SCD", "SCE"], "(D&!SCE) | (SCD&SCE)",
+        [*setup_hold("D", {"SCE": 0, "SCD": 0}, "!SCE"),
+         *setup_hold("SCD", {"SCE": 1, "D": 0}, "SCE"),
+         # SCE selects between unequal D and SCD, so the selected input decides Q
+         *setup_hold("SCE", {"D": 0, "SCD": 1})],
+        tuple({**select, data: TOGGLE, other: level}
+              for select, data, other in (({"SCE": 0}, "D", "SCD"), ({"SCE": 1}, "SCD", "D"))
+              for level in (0, 1)),
+        test_cell={"next_state": "D", "signal_types": {"SCD": "test_scan_in", "SCE": "test_scan_enable",
+                                                        "Q": "test_scan_out"}}),
+    "edfxtp_1": flop(
+        "edfxtp_1", ["CLK", "D", "DE"], "(D&DE) | (IQ&!DE)",
+        # DE falling (setup) and rising (hold) with D unequal to Q leave Q as it was, so Q must keep still
+        [*setup_hold("D", {"DE": 1}, "DE"),
+         *setup_hold("DE", {"D": TOGGLE}, criteria={"rise": CAPTURE, "fall": STILL},
+                     hold_criteria={"rise": STILL, "fall": CAPTURE})],
+        ({"D": TOGGLE, "DE": 1},)),
+    "dlxtn_2": Cell(
+        name="dlxtn_2", inputs=["D", "GATE_N"], outputs=["Q"], clock="GATE_N",
+        state={"kind": "latch", "names": ["IQ", "IQ_N"], "enable": "!GATE_N", "data_in": "D",
+               "clear": None, "preset": None},
+        functions={"Q": "IQ"},
+        delay_arcs=[DelayArc("Q", "D", "combinational", "positive_unate", ({"GATE_N": 0},)),
+                    DelayArc("Q", "GATE_N", "falling_edge", "non_unate", ({"D": TOGGLE},))],
+        # the latch closes on GATE_N rising: a late D must still reach Q (setup), and Q must keep the old
+        # value when D changes after it (hold)
+        constraint_arcs=[*setup_hold("D", {}, related="GATE_N", hold_criteria={"rise": STILL, "fall": STILL}),
+                         ConstraintArc("GATE_N", "GATE_N", "min_pulse_width", {"fall": CAPTURE}, {"D": TOGGLE})]),
+    "dlclkp_2": Cell(
+        name="dlclkp_2", inputs=["CLK", "GATE"], outputs=["GCLK"], clock="CLK",
+        state={"kind": "clock_gate", "integrated": "latch_posedge", "internal": "M0",
+               "statetable": ("CLK GATE", "M0", CLOCK_GATE_STATE)},
+        functions={"GCLK": "CLK&M0"},
+        delay_arcs=[DelayArc("GCLK", "CLK", "combinational", "positive_unate", ({"GATE": 1},))],
+        # GATE enables GCLK when it rises before CLK or falls after it, and must leave GCLK low otherwise
+        constraint_arcs=[*setup_hold("GATE", {}, criteria={"rise": CAPTURE, "fall": STILL},
+                                     hold_criteria={"rise": STILL, "fall": CAPTURE}),
+                         ConstraintArc("CLK", "CLK", "min_pulse_width", {"fall": CAPTURE}, {"GATE": 1})]),
+    "inv_1": combinational("inv_1", ["A"], "Y", "(!A)", [("A", "negative_unate", {})]),
+    "buf_1": combinational("buf_1", ["A"], "X", "(A)", [("A", "positive_unate", {})]),
+    "nand2_1": combinational("nand2_1", ["A", "B"], "Y", "(!A) | (!B)",
+                             [("A", "negative_unate", {"B": 1}), ("B", "negative_unate", {"A": 1})]),
+    "nor2_1": combinational("nor2_1", ["A", "B"], "Y", "(!A&!B)",
+                            [("A", "negative_unate", {"B": 0}), ("B", "negative_unate", {"A": 0})]),
+    "xor2_1": combinational("xor2_1", ["A", "B"], "X", "(A&!B) | (!A&B)",
+                            [("A", "positive_unate", {"B": 0}), ("A", "negative_unate", {"B": 1}),
+                             ("B", "positive_unate", {"A": 0}), ("B", "negative_unate", {"A": 1})]),
+    "xnor2_1": combinational("xnor2_1", ["A", "B"], "Y", "(!A&!B) | (A&B)",
+                             [("A", "negative_unate", {"B": 0}), ("A", "positive_unate", {"B": 1}),
+                              ("B", "negative_unate", {"A": 0}), ("B", "positive_unate", {"A": 1})]),
 }
+
+PATH_SET = ["inv_1", "buf_1", "nand2_1", "nor2_1", "xor2_1", "xnor2_1"]
 
 
 def cell(name):
