@@ -11,26 +11,43 @@ vvpb vpb 0 {{ vdd }}
 vvgnd vgnd 0 0
 vvnb vnb 0 0
 
-* mapped cells
+* path stages, from the clock port to the capturing pin
 {% for instance in instances %}
 {{ instance.name }} {{ instance.nodes }} {{ instance.cell }}
 {% endfor %}
 
-* ports
+* fan-out of every path net, the other inputs held
+{% for instance in loads %}
+{{ instance.name }} {{ instance.nodes }} {{ instance.cell }}
+{% endfor %}
+
+* clock port, launching data and port loads
 {% for source in sources %}
 {{ source.name }} {{ source.node }} 0 pwl({{ source.pwl }})
 {% endfor %}
-{% for load in loads %}
-{{ load.name }} {{ load.node }} 0 {{ load.value }}
+{% for capacitor in capacitors %}
+{{ capacitor.name }} {{ capacitor.node }} 0 {{ capacitor.value }}
 {% endfor %}
 
 .control
 set num_threads=1
 tran {{ step }} {{ stop }} 0 {{ max_step }}
 meas tran t_clock when v({{ clock }})={{ clock_level }} rise=1 from={{ start }}
-meas tran t_data when v({{ data }})={{ data_level }} {{ edge }}=1 from={{ start }} to={{ stop }}
-let arrival = t_data - t_clock
-echo "path.arrival = $&arrival"
+echo "path.clock.time = $&t_clock"
+{% for stage in stages %}
+meas tran {{ stage.name }}_before find v({{ stage.node }}) at={{ start }}
+meas tran {{ stage.name }}_after find v({{ stage.node }}) at={{ stop }}
+echo "path.{{ stage.name }}.before = $&{{ stage.name }}_before"
+echo "path.{{ stage.name }}.after = $&{{ stage.name }}_after"
+{% if stage.edge == "rise" %}
+if {{ stage.name }}_before < {{ stage.level }} and {{ stage.name }}_after > {{ stage.level }}
+{% else %}
+if {{ stage.name }}_before > {{ stage.level }} and {{ stage.name }}_after < {{ stage.level }}
+{% endif %}
+  meas tran {{ stage.name }}_time when v({{ stage.node }})={{ stage.level }} {{ stage.edge }}=1 from={{ start }}
+  echo "path.{{ stage.name }}.time = $&{{ stage.name }}_time"
+end
+{% endfor %}
 quit
 .endc
 .end

@@ -7,8 +7,9 @@ link_design $env(TOP)
 read_sdc $env(SDC)
 
 # The worst path into each register data pin is listed, one per endpoint, and
-# rageflop/paths/sta.py picks the latest arrival among them.
+# rageflop/paths/sta.py picks the latest arrival among them. The launching clock
+# network is written out pin by pin, from the clock port through the clock gate.
 report_checks -path_delay max \
     -from [all_registers -clock_pins] -to [all_registers -data_pins] \
     -group_path_count 1000 -endpoint_path_count 1 \
-    -format full -fields {slew cap input_pins} -digits 6
+    -format full_clock_expanded -fields {slew cap input_pins} -digits 6

@@ -255,7 +255,7 @@ def check_mix(library, mapped, top, sdc, pending_path, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rageflop.checks.mixing")
     parser.add_argument("corner")
-    parser.add_argument("--design", default="shift4")
+    parser.add_argument("--design", default="counter8")
     parser.add_argument("--build", default="build")
     parser.add_argument("--pending", default=str(PENDING))
     arguments = parser.parse_args(argv)

@@ -12,7 +12,7 @@ WORD = re.compile(r"[a-z0-9]+")
 # median (reference) and delays, slews and constraints against ngspice on and off the grid (arcs).
 SIGNOFF_GATES = ["reference", "arcs"]
 # Our own are found as words in any field after the first, because a row may name them as a part of
-# a longer item (plan:check:offgrid_setup) or as its kind (plan:timed_path:shift4).
+# a longer item (plan:check:offgrid_setup) or as its kind (plan:timed_path:counter8).
 OWN_GATES = ["offgrid", "off_grid", "unseen", "aged_minus_fresh", "timed_path", "timed_paths", "paths",
              "counter_path", "kit_median"]
 

@@ -17,7 +17,7 @@ from .sta import time_paths, worst_path
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rageflop.paths")
     parser.add_argument("corner")
-    parser.add_argument("--design", default="shift4")
+    parser.add_argument("--design", default="counter8")
     parser.add_argument("--build", default="build")
     parser.add_argument("--stage", choices=("map", "sta", "compare", "change"), default="compare")
     parser.add_argument("--fresh", default=corners.FRESH, help="the fresh corner, for --stage change")

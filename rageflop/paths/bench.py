@@ -1,4 +1,4 @@
-"""ngspice path bench: the worst timed path at transistor level, every cell as its corner netlist."""
+"""ngspice path bench: the worst timed path stage by stage, every cell as its corner netlist."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,14 +11,20 @@ from ..measure.stimulus import Waveform
 from ..spice import decks, ngspice
 from .design import PathError, library_path
 from .mapping import read_netlist
+from .sensitise import LEVELS, load_levels, side_levels
 
 NS = 1e-9
 PF = 1e-12
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 CONSTANTS = {"1'b0": 0, "1'b1": 1}
+RAILS = {0: "vgnd", 1: "vpwr"}
+LAUNCH_DATA = "launch_data"
+ALL_OUTPUTS = "[all_outputs]"
 PORTS = re.compile(r"\[get_ports\s+\{?\s*([^\s\]\}]+)\s*\}?\]")
 CLOCKS = re.compile(r"\[get_clocks\s+\{?\s*([^\s\]\}]+)\s*\}?\]")
 
+
+# constraints
 
 @dataclass
 class Constraints:
@@ -26,8 +32,16 @@ class Constraints:
     clock_port: str
     period_ns: float
     clock_slew_ns: float
-    loads_pf: dict
+    loads_pf: list
     propagated: bool
+
+    def load_pf(self, port):
+        """Load on an output port: the last set_load that names it or all outputs, else none."""
+        value = 0.0
+        for target, load in self.loads_pf:
+            if target in (port, ALL_OUTPUTS):
+                value = load
+        return value
 
 
 def _number(word, line_number, path):
@@ -43,8 +57,7 @@ def read_sdc(path):
     if not path.is_file():
         raise PathError(f"constraints {path} are missing")
     clock = clock_port = period = None
-    slews = {}
-    loads = {}
+    slews, clock_slews, loads = {}, {}, []
     propagated = set()
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
@@ -52,30 +65,242 @@ def read_sdc(path):
             continue
         words = line.split()
         port = PORTS.search(line)
+        clock_name = CLOCKS.search(line)
         if words[0] == "create_clock":
             if "-name" not in words or "-period" not in words or not port:
                 raise PathError(f"{path} line {line_number}: create_clock needs -name, -period and a port")
             clock = words[words.index("-name") + 1]
             period = _number(words[words.index("-period") + 1], line_number, path)
             clock_port = port.group(1)
-        elif words[0] in ("set_input_transition", "set_load") and port and len(words) >= 2:
-            value = _number(words[1], line_number, path)
-            (slews if words[0] == "set_input_transition" else loads)[port.group(1)] = value
-        elif words[0] == "set_propagated_clock" and CLOCKS.search(line):
-            propagated.add(CLOCKS.search(line).group(1))
+        elif words[0] == "set_input_transition" and port and len(words) == 3:
+            slews[port.group(1)] = _number(words[1], line_number, path)
+        elif words[0] == "set_clock_transition" and clock_name and len(words) == 3:
+            clock_slews[clock_name.group(1)] = _number(words[1], line_number, path)
+        elif words[0] == "set_load" and len(words) == 3 and (port or words[2] == ALL_OUTPUTS):
+            loads.append((port.group(1) if port else ALL_OUTPUTS, _number(words[1], line_number, path)))
+        elif words[0] == "set_propagated_clock" and clock_name and len(words) == 2:
+            propagated.add(clock_name.group(1))
         else:
             raise PathError(f"{path} line {line_number}: the path bench cannot repeat '{line}'")
     if clock is None:
         raise PathError(f"{path}: no create_clock")
     if clock_port not in slews:
         raise PathError(f"{path}: no set_input_transition on clock port {clock_port}")
+    if clock not in clock_slews:
+        raise PathError(f"{path}: no set_clock_transition on clock {clock}")
+    # OpenSTA times a propagated clock from the port's input transition and an ideal one from the
+    # clock transition, so both must be the bench's ramp.
+    if clock_slews[clock] != slews[clock_port]:
+        raise PathError(f"{path}: set_clock_transition {clock_slews[clock]} differs from the input transition "
+                        f"{slews[clock_port]} of clock port {clock_port}")
     if period <= 0 or slews[clock_port] <= 0:
         raise PathError(f"{path}: clock period and transition must be positive")
+    if any(load < 0 for _, load in loads):
+        raise PathError(f"{path}: a set_load is negative")
     return Constraints(clock, clock_port, period, slews[clock_port], loads, clock in propagated)
 
 
+# stages of the reported path
+
+@dataclass(frozen=True)
+class Stage:
+    """One cell of the path: its arc, the nets it reads and drives, and the levels of its other inputs.
+
+    A flop's data input carries LAUNCH_DATA, the source that sets it up for the launching edge."""
+    instance: str
+    cell: str
+    input_pin: str
+    output_pin: str
+    input_edge: str
+    output_edge: str
+    input_net: str
+    output_net: str
+    levels: dict
+    sta_ns: float
+
+    @property
+    def name(self):
+        return f"{self.instance}/{self.input_pin}->{self.output_pin}"
+
+
+@dataclass(frozen=True)
+class Capture:
+    instance: str
+    cell: str
+    pin: str
+    net: str
+
+
+def _catalogue(cell_name):
+    try:
+        return cells.cell(cell_name)
+    except cells.CatalogueError as error:
+        raise PathError(f"the path bench cannot drive {cell_name}: {error.args[0]}") from None
+
+
+def _delay_arc(cell, pin, output):
+    for arc in cell.delay_arcs:
+        if arc.related_pin == pin and arc.pin == output:
+            return arc
+    raise PathError(f"{cell.full_name} has no delay arc from {pin} to {output}")
+
+
+def _held_levels(cell, pin, output, input_edge, output_edge, where):
+    """Levels of the other inputs of a clocked cell: the side state of its delay arc."""
+    arc = _delay_arc(cell, pin, output)
+    if arc.timing_type == "rising_edge" and input_edge != "rise":
+        raise PathError(f"{where}: {cell.full_name} launches on the rising clock edge, not on {input_edge}")
+    if arc.timing_sense in ("positive_unate", "negative_unate"):
+        if (input_edge == output_edge) != (arc.timing_sense == "positive_unate"):
+            raise PathError(f"{where}: {pin} {input_edge} cannot make {output} {output_edge} "
+                            f"on a {arc.timing_sense} arc of {cell.full_name}")
+    if len(arc.sides) != 1:
+        raise PathError(f"{where}: {cell.full_name} {pin} to {output} has {len(arc.sides)} side states")
+    return {name: LAUNCH_DATA if level == cells.TOGGLE else level for name, level in arc.sides[0].items()}
+
+
+def _stage(instances, first, second, net, launch):
+    where = f"{first.pin} to {second.pin}"
+    name, input_pin = first.pin.rsplit("/", 1)
+    output_pin = second.pin.rsplit("/", 1)[1]
+    if name not in instances:
+        raise PathError(f"instance {name} of the timing report is not in the mapped netlist")
+    instance = instances[name]
+    cell = _catalogue(instance.cell)
+    if first.cell != instance.cell or second.cell != instance.cell:
+        raise PathError(f"{where}: the report names {first.cell}, the mapped netlist {instance.cell}")
+    if input_pin not in cell.inputs or output_pin not in cell.outputs:
+        raise PathError(f"{where}: {cell.full_name} has no arc from input {input_pin} to output {output_pin}")
+    if instance.pins.get(input_pin) != net:
+        raise PathError(f"{where}: {first.pin} is on net {instance.pins.get(input_pin)}, "
+                        f"not on {net} that the path reaches it by")
+    output_net = instance.pins.get(output_pin)
+    if output_net is None or output_net in CONSTANTS:
+        raise PathError(f"{where}: output {second.pin} drives no net")
+
+    kind = cell.state["kind"] if cell.state else None
+    if launch and kind != "ff":
+        raise PathError(f"{where}: the path is launched from {name}, which is not a flop")
+    if not launch and kind == "ff":
+        raise PathError(f"{where}: the path passes through the flop {name}")
+    if kind is None:
+        fixed = {pin: CONSTANTS[instance.pins[pin]] for pin in cell.inputs
+                 if pin != input_pin and instance.pins.get(pin) in CONSTANTS}
+        levels = side_levels(instance.cell, input_pin, output_pin, first.edge, second.edge, fixed)
+    elif kind == "ff":
+        if input_pin != cell.state["clocked_on"]:
+            raise PathError(f"{where}: the launching flop is entered at {input_pin}, not at its clock")
+        levels = _held_levels(cell, input_pin, output_pin, first.edge, second.edge, where)
+    elif kind == "clock_gate":
+        if input_pin != cell.clock:
+            raise PathError(f"{where}: the clock gate is entered at {input_pin}, not at its clock")
+        levels = _held_levels(cell, input_pin, output_pin, first.edge, second.edge, where)
+        if LAUNCH_DATA in levels.values():
+            raise PathError(f"{where}: the clock gate's arc has an input without a fixed level")
+    else:
+        raise PathError(f"{where}: the path bench cannot pass an edge through the {kind} {cell.full_name}")
+
+    for pin, level in levels.items():
+        held = instance.pins.get(pin)
+        if held is None:
+            raise PathError(f"{where}: input {pin} of {name} is not connected")
+        if held == net:
+            raise PathError(f"{where}: input {pin} of {name} is on the path net {net}, so it cannot be held")
+        if held in CONSTANTS and level != CONSTANTS[held]:
+            raise PathError(f"{where}: input {pin} of {name} is tied to {CONSTANTS[held]}, "
+                            f"but the edge needs it at {level}")
+    return Stage(name, instance.cell, input_pin, output_pin, first.edge, second.edge, net, output_net,
+                 levels, second.time)
+
+
+def path_stages(netlist, path, constraints):
+    """The reported path as stages from the clock port to the capturing pin, checked against the netlist."""
+    steps = path.steps
+    if path.clock_edge != "rise":
+        raise PathError(f"the path is launched on the {path.clock_edge} edge of {path.clock}; "
+                        f"the bench times rising clock edges")
+    if path.launch_index == 0:
+        raise PathError(f"the path from {path.startpoint} has no clock network from the clock port, "
+                        f"so OpenSTA timed an ideal clock")
+    port = steps[0]
+    if port.pin != constraints.clock_port or port.pin not in netlist.inputs:
+        raise PathError(f"the path's clock network begins at {port.pin}, not at clock port {constraints.clock_port}")
+    if port.edge != "rise":
+        raise PathError(f"clock port {port.pin} is reported {port.edge}, the bench raises it")
+
+    instances = {instance.name: instance for instance in netlist.instances}
+    net = port.pin
+    stages = []
+    for index in range(1, len(steps) - 1, 2):
+        stage = _stage(instances, steps[index], steps[index + 1], net, index == path.launch_index)
+        stages.append(stage)
+        net = stage.output_net
+
+    name, pin = path.capture_pin.rsplit("/", 1)
+    if name not in instances:
+        raise PathError(f"instance {name} of the timing report is not in the mapped netlist")
+    cell = _catalogue(instances[name].cell)
+    if not cell.state or cell.state["kind"] != "ff" or pin != cell.state["next_state"]:
+        raise PathError(f"{path.capture_pin} is not the data input of a flop")
+    if instances[name].pins.get(pin) != net:
+        raise PathError(f"{path.capture_pin} is on net {instances[name].pins.get(pin)}, not on {net} "
+                        f"that the path reaches it by")
+    if steps[-1].edge != stages[-1].output_edge:
+        raise PathError(f"{path.capture_pin} is reported {steps[-1].edge} after a {stages[-1].output_edge} "
+                        f"at {stages[-1].instance}/{stages[-1].output_pin}")
+    return stages, Capture(name, instances[name].cell, pin, net)
+
+
+def launch_levels(stage):
+    """Data input level before and after the launching edge, so that the output makes its reported edge."""
+    cell = _catalogue(stage.cell)
+    function = cell.functions[stage.output_pin]
+    names = cell.state["names"]
+    if function not in names:
+        raise PathError(f"output {stage.output_pin} of {cell.full_name} is not the flop state")
+    before, after = LEVELS[stage.output_edge]
+    if names.index(function) == 1:
+        before, after = after, before
+    return before, after
+
+
+# loads
+
+@dataclass(frozen=True)
+class Load:
+    instance: str
+    cell: str
+    pin: str
+    net: str
+    levels: dict
+
+
+def fan_out(netlist, net, driven_pin=None):
+    """Every input pin on a net, as (instance, cell, pin), except the pin the path itself drives."""
+    sinks = []
+    for instance in netlist.instances:
+        cell = _catalogue(instance.cell)
+        for pin, connected in sorted(instance.pins.items()):
+            if connected == net and pin in cell.inputs and (instance.name, pin) != driven_pin:
+                sinks.append((instance.name, instance.cell, pin))
+    return sinks
+
+
+def path_loads(netlist, stages, capture):
+    """Copies of every fan-out cell of every path net, the net on one pin and the other inputs held."""
+    loads = []
+    nets = [stage.input_net for stage in stages] + [capture.net]
+    driven = [(stage.instance, stage.input_pin) for stage in stages] + [None]
+    for net, pin in zip(nets, driven):
+        for instance, cell, sink in fan_out(netlist, net, pin):
+            loads.append(Load(instance, cell, sink, net, load_levels(cell, sink)))
+    return loads
+
+
+# deck
+
 def node_name(net):
-    return re.sub(r"[^A-Za-z0-9_]", "_", net)
+    return "net_" + re.sub(r"[^A-Za-z0-9_]", "_", net).lower()
 
 
 def subcircuit_ports(path, cell):
@@ -88,189 +313,133 @@ def subcircuit_ports(path, cell):
     raise PathError(f"{path} has no .subckt {cell}")
 
 
-@dataclass(frozen=True)
-class Flop:
-    clock: str
-    data: str
-    outputs: dict
-
-
-def flop_roles(cell_name):
-    """Clock, data and output pins of a plain edge-triggered flop of the catalogue."""
-    try:
-        cell = cells.cell(cell_name)
-    except cells.CatalogueError as error:
-        raise PathError(f"the path bench cannot drive {cell_name}: {error}") from None
-    state = cell.state
-    if state["kind"] != "ff" or state["clear"] or state["preset"] or state["next_state"] not in cell.inputs:
-        raise PathError(f"the path bench drives only plain D flip-flops, not {cell.full_name}")
-    outputs = {}
-    for pin in cell.outputs:
-        function = cell.functions.get(pin)
-        if function not in state["names"]:
-            raise PathError(f"output {pin} of {cell.full_name} is not the flop state")
-        outputs[pin] = state["names"].index(function) == 1
-    return Flop(state["clocked_on"], state["next_state"], outputs)
-
-
-def simulate(netlist, clock, pattern):
-    """Flop states after each clock edge, with every data input at pattern[edge]; None is unknown."""
-    roles = {instance.name: flop_roles(instance.cell) for instance in netlist.instances}
-    drivers = {}
-    for instance in netlist.instances:
-        role = roles[instance.name]
-        if instance.pins.get(role.clock) != clock:
-            raise PathError(f"clock pin of {instance.name} is not on the clock port {clock}")
-        for pin, inverted in role.outputs.items():
-            if instance.pins.get(pin) is not None:
-                drivers[instance.pins[pin]] = (instance.name, inverted)
-    data_inputs = set(netlist.inputs) - {clock}
-
-    def value(net, edge, states):
-        if net in CONSTANTS:
-            return CONSTANTS[net]
-        if net in data_inputs:
-            return pattern[edge]
-        if net in drivers:
-            name, inverted = drivers[net]
-            state = states[name]
-            return None if state is None else state ^ inverted
-        raise PathError(f"net {net} has no driver the bench can set")
-
-    states = {instance.name: None for instance in netlist.instances}
-    history = []
-    for edge in range(len(pattern)):
-        states = {instance.name: value(instance.pins.get(roles[instance.name].data), edge, states)
-                  for instance in netlist.instances}
-        history.append(states)
-    return history
-
-
-def launch_pattern(netlist, clock, instance_name, pin, edge):
-    """Data input levels, one per clock edge, and the edge at which the launch output makes its transition."""
-    instance = next(item for item in netlist.instances if item.name == instance_name)
-    inverted = flop_roles(instance.cell).outputs[pin]
-    count = len(netlist.instances)
-    wanted = (0, 1) if edge == "rise" else (1, 0)
-    for first in (0, 1):
-        pattern = [first] * count + [1 - first] * (count + 1)
-        history = simulate(netlist, clock, pattern)
-        levels = [None if states[instance_name] is None else states[instance_name] ^ inverted for states in history]
-        for index in range(1, len(levels)):
-            if (levels[index - 1], levels[index]) == wanted:
-                return pattern[:index + 1], index
-    raise PathError(f"no data pattern makes {instance_name}/{pin} {edge}")
+def _instance(name, cell_name, connections, netlists, build, corner):
+    """One subcircuit call; connections maps the cell's pins to nodes, and other outputs stay open."""
+    file = Path(build) / "netlists" / corner / f"{cell_name}.sp"
+    ports = subcircuit_ports(file, cell_name)
+    netlists[cell_name] = str(file.resolve())
+    cell = _catalogue(cell_name)
+    unknown = set(connections) - set(ports)
+    if unknown:
+        raise PathError(f"{name} connects {', '.join(sorted(unknown))}, which {cell_name} does not have")
+    nodes = []
+    for port in ports:
+        if port in SUPPLIES:
+            nodes.append(SUPPLIES[port])
+        elif port in connections:
+            nodes.append(connections[port])
+        elif port in cell.outputs:
+            nodes.append(f"open_{name}_{port}".lower())
+        else:
+            raise PathError(f"input {port} of {name} ({cell_name}) has no level")
+    return dict(name=name, nodes=" ".join(nodes), cell=cell_name)
 
 
 def bench(netlist, path, constraints, corner, build, thresholds):
-    """Deck context for the worst path: every cell as its corner netlist, ports driven as the SDC says."""
-    clock = constraints.clock_port
-    if clock not in netlist.inputs:
-        raise PathError(f"clock port {constraints.clock_port} is not an input of {netlist.top}")
+    """Deck context of the worst path: its stages chained from the clock port, each net with its fan-out."""
+    stages, capture = path_stages(netlist, path, constraints)
+    loads = path_loads(netlist, stages, capture)
 
-    by_name = {instance.name: instance for instance in netlist.instances}
-    launch_name, launch_pin = path.steps[1].pin.rsplit("/", 1)
-    capture_name, capture_pin = path.capture_pin.rsplit("/", 1)
-    for name in (launch_name, capture_name):
-        if name not in by_name:
-            raise PathError(f"instance {name} of the timing report is not in the mapped netlist")
-    launch_clock = path.launch_clock_pin.rsplit("/", 1)[1]
-    if by_name[launch_name].pins.get(launch_clock) != clock:
-        raise PathError(f"{path.launch_clock_pin} is not on the clock port {constraints.clock_port}")
-    data_net = by_name[capture_name].pins.get(capture_pin)
-    if data_net != by_name[launch_name].pins.get(launch_pin):
-        raise PathError(f"{path.capture_pin} is not on the net of {path.steps[1].pin}; "
-                        f"the bench times only direct flop-to-flop paths")
-    if path.steps[-1].edge != path.launch_edge:
-        raise PathError(f"{path.capture_pin} is reported {path.steps[-1].edge} after a {path.launch_edge} output")
-    pattern, launch_edge = launch_pattern(netlist, clock, launch_name, launch_pin, path.launch_edge)
-
-    reserved = {"0", "gnd", *SUPPLIES.values()}
     nodes = {}
-    for net in sorted(set(netlist.inputs) | set(netlist.outputs)
-                      | {net for instance in netlist.instances for net in instance.pins.values() if net is not None}):
-        if net in CONSTANTS:
-            nodes[net] = "vgnd" if CONSTANTS[net] == 0 else "vpwr"
-            continue
-        node = node_name(net).lower()
-        if node in reserved or node in nodes.values():
+    for net in [stages[0].input_net] + [stage.output_net for stage in stages]:
+        node = node_name(net)
+        if node in nodes.values():
             raise PathError(f"net {net} would share the SPICE node {node}")
         nodes[net] = node
 
     netlists = {}
     instances = []
-    for instance in netlist.instances:
-        file = Path(build) / "netlists" / corner / f"{instance.cell}.sp"
-        ports = subcircuit_ports(file, instance.cell)
-        netlists[instance.cell] = str(file.resolve())
-        role = flop_roles(instance.cell)
-        connected = []
-        for port in ports:
-            if port in SUPPLIES:
-                connected.append(SUPPLIES[port])
-            elif instance.pins.get(port) is not None:
-                connected.append(nodes[instance.pins[port]])
-            elif port in role.outputs:
-                connected.append(f"open_{node_name(instance.name)}_{port}".lower())
-            else:
-                raise PathError(f"input {port} of {instance.name} is not connected")
-        unknown = set(instance.pins) - set(ports)
-        if unknown:
-            raise PathError(f"{instance.name} connects {', '.join(sorted(unknown))}, "
-                            f"which {instance.cell} does not have")
-        instances.append(dict(name=f"x{node_name(instance.name)}".lower(), nodes=" ".join(connected),
-                              cell=instance.cell))
+    launch = next(stage for stage in stages if LAUNCH_DATA in stage.levels.values())
+    for index, stage in enumerate(stages):
+        connections = {stage.input_pin: nodes[stage.input_net], stage.output_pin: nodes[stage.output_net]}
+        for pin, level in stage.levels.items():
+            connections[pin] = LAUNCH_DATA if level == LAUNCH_DATA else RAILS[level]
+        instances.append(_instance(f"xstage{index}", stage.cell, connections, netlists, build, corner))
+    load_instances = []
+    for index, load in enumerate(loads):
+        connections = {load.pin: nodes[load.net], **{pin: RAILS[level] for pin, level in load.levels.items()}}
+        load_instances.append(_instance(f"xload{index}", load.cell, connections, netlists, build, corner))
 
     vdd = corners.VDD
     period = constraints.period_ns * NS
     slew = constraints.clock_slew_ns * NS
-    rises = [(edge + 0.5) * period for edge in range(launch_edge + 1)]
     clock_wave = Waveform(0, vdd, thresholds)
-    rise_starts = []
-    for rise in rises:
-        rise_starts.append(clock_wave.edge(rise, 1, slew)[0])
-        if rise != rises[-1]:
-            clock_wave.edge(rise + period / 2, 0, slew)
-    data_wave = Waveform(pattern[0], vdd, thresholds)
-    for edge in range(1, len(pattern)):
-        if pattern[edge] != pattern[edge - 1]:
-            data_wave.edge(rises[edge] - period / 4, pattern[edge], slew)
+    clock_wave.edge(0.5 * period, 1, slew)
+    clock_wave.edge(period, 0, slew)
+    start = clock_wave.edge(1.5 * period, 1, slew)[0]
+    stop = 1.95 * period
+    before, after = launch_levels(launch)
+    data_wave = Waveform(before, vdd, thresholds)
+    data_wave.edge(1.25 * period, after, slew)
 
-    sources = [dict(name=f"v{nodes[clock]}", node=nodes[clock], pwl=clock_wave.pwl())]
-    for net in sorted(set(netlist.inputs) - {clock}):
-        if net not in CONSTANTS:
-            sources.append(dict(name=f"v{nodes[net]}", node=nodes[net], pwl=data_wave.pwl()))
-    loads = []
-    for port, load in sorted(constraints.loads_pf.items()):
-        if port not in netlist.outputs:
+    capacitors = []
+    for net in nodes:
+        if net in netlist.outputs and constraints.load_pf(net) > 0:
+            capacitors.append(dict(name=f"cload_{nodes[net]}", node=nodes[net],
+                                   value=f"{constraints.load_pf(net) * PF:.6e}"))
+    for port, _ in constraints.loads_pf:
+        if port != ALL_OUTPUTS and port not in netlist.outputs:
             raise PathError(f"set_load names {port}, which is not an output of {netlist.top}")
-        if load > 0:
-            loads.append(dict(name=f"cload_{node_name(port)}".lower(), node=nodes[port],
-                              value=f"{load * PF:.6e}"))
+
+    measured = []
+    for index, stage in enumerate(stages):
+        measured.append(dict(name=f"stage{index}", node=nodes[stage.output_net], edge=stage.output_edge,
+                             level=f"{thresholds.output(stage.output_edge) * vdd:g}"))
 
     shortest = min(thresholds.ramp(slew, edge) for edge in ("rise", "fall"))
     return dict(
         design=netlist.top, corner=corner, launch=path.launch_clock_pin, capture=path.capture_pin,
         models=str(kit.model_library()), netlists=sorted(netlists.values()), temp=corners.TEMP,
-        options=OPTIONS, vdd=vdd, instances=instances, sources=sources, loads=loads,
-        clock=nodes[clock], data=nodes[data_net], edge=path.launch_edge,
-        clock_level=f"{thresholds.input('rise') * vdd:g}",
-        data_level=f"{thresholds.output(path.launch_edge) * vdd:g}",
-        start=f"{rise_starts[-1]:.6e}", stop=f"{rises[-1] + 0.45 * period:.6e}",
+        options=OPTIONS, vdd=vdd, instances=instances, loads=load_instances, capacitors=capacitors,
+        sources=[dict(name="vclock", node=nodes[stages[0].input_net], pwl=clock_wave.pwl()),
+                 dict(name="vlaunch", node=LAUNCH_DATA, pwl=data_wave.pwl())],
+        clock=nodes[stages[0].input_net], clock_level=f"{thresholds.input('rise') * vdd:g}",
+        stages=measured, start=f"{start:.6e}", stop=f"{stop:.6e}",
         step=f"{min(MAX_STEP_S, shortest / 10):.3e}", max_step=f"{MAX_STEP_S:.3e}",
     )
 
 
-def spice_arrival(chosen, corner, path, build="build"):
-    """ngspice time from the launch clock's delay-threshold crossing to the capture D pin's."""
+# judgement of the run
+
+SETTLED = cells.SETTLED_SHARE
+
+
+def stage_times(values, stages, vdd=corners.VDD):
+    """Arrival of every stage's output after the clock port's crossing; a stage that does not switch fails."""
+    if "path.clock.time" not in values:
+        raise PathError("the bench printed no clock crossing")
+    times = []
+    for index, stage in enumerate(stages):
+        key = f"path.stage{index}"
+        old, new = LEVELS[stage.output_edge]
+        levels = {}
+        for moment in ("before", "after"):
+            if f"{key}.{moment}" not in values:
+                raise PathError(f"the bench printed no level of {stage.name}")
+            levels[moment] = values[f"{key}.{moment}"]
+        settled = (abs(levels["before"] - old * vdd) <= SETTLED * vdd
+                   and abs(levels["after"] - new * vdd) <= SETTLED * vdd)
+        if not settled or f"{key}.time" not in values:
+            raise PathError(f"stage {index} ({stage.name}, {stage.cell}) does not switch: "
+                            f"{stage.output_pin} is at {levels['before']:.3f} V at the launching edge and "
+                            f"{levels['after']:.3f} V at the end, where a {stage.output_edge} "
+                            f"goes from {old * vdd:g} V to {new * vdd:g} V")
+        times.append((values[f"{key}.time"] - values["path.clock.time"]) / NS)
+    return times
+
+
+def spice_stages(chosen, corner, path, build="build"):
+    """ngspice arrival at every stage's output after the clock port's delay-threshold crossing, in ns."""
     corners.corner(corner)
     folder = chosen.build(build, corner)
     netlist = read_netlist(folder / "mapped.json", chosen.top)
     thresholds = library_thresholds(library_path(build, corner))
-    context = bench(netlist, path, read_sdc(chosen.sdc), corner, build, thresholds)
+    constraints = read_sdc(chosen.sdc)
+    context = bench(netlist, path, constraints, corner, build, thresholds)
+    stages, _ = path_stages(netlist, path, constraints)
     deck = decks.render("path.sp.j2", **context)
     run_dir = Path(build) / "runs" / corner / "designs" / chosen.name
-    values = ngspice.run(deck, "path", run_dir, Path(build) / "cache", expect=["path.arrival"])
-    return values["path.arrival"] / NS
-
-
+    expect = ["path.clock.time"] + [f"path.stage{index}.{moment}" for index in range(len(stages))
+                                    for moment in ("before", "after")]
+    values = ngspice.run(deck, "path", run_dir, Path(build) / "cache", expect=expect)
+    return stages, stage_times(values, stages)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import files
 from ..spice import ngspice
-from .bench import read_sdc, spice_arrival
+from .bench import read_sdc, spice_stages
 from .design import PathError
 from .sta import parse_report, worst_path
 from .tools import tool_version
@@ -49,17 +49,21 @@ def check(chosen, corner, build="build"):
     paths = parse_report(report.read_text(), str(report))
     path = worst_path(paths)
     clock_slew = read_sdc(chosen.sdc).clock_slew_ns
-    if path.steps[0].slew is None or abs(path.steps[0].slew - clock_slew) > 1e-6:
-        raise PathError(f"{report}: slew at {path.launch_clock_pin} is {path.steps[0].slew} ns, "
-                        f"but the bench drives {clock_slew} ns")
+    port = path.steps[0]
+    if port.slew is None or abs(port.slew - clock_slew) > 1e-6:
+        raise PathError(f"{report}: slew at {port.pin} is {port.slew} ns, but the bench drives {clock_slew} ns")
 
     began = time.perf_counter()
-    spice_ns = spice_arrival(chosen, corner, path, build)
+    stages, times = spice_stages(chosen, corner, path, build)
     seconds = time.perf_counter() - began
-    result = compare(path.arrival, spice_ns)
+    result = compare(path.arrival, times[-1])
     data = dict(
         design=chosen.name, corner=corner, paths=len(paths),
         launch_clock_pin=path.launch_clock_pin, launch_edge=path.launch_edge, capture_pin=path.capture_pin,
+        route=[f"{step.pin} {step.edge} {step.cell}" for step in path.steps],
+        stages=[dict(instance=stage.instance, cell=stage.cell, arc=f"{stage.input_pin} {stage.input_edge} to "
+                     f"{stage.output_pin} {stage.output_edge}", held=stage.levels, sta_ns=stage.sta_ns,
+                     ngspice_ns=spice_ns) for stage, spice_ns in zip(stages, times)],
         sta_arrival_ns=result.sta_ns, ngspice_arrival_ns=result.ngspice_ns, error_ns=result.error_ns,
         error_share=result.error_share, limit_share=result.limit, verdict="pass" if result.passed else "miss",
         tools=dict(yosys=tool_version(["yosys", "-V"]), sta=tool_version(["sta", "-version"]),
@@ -77,7 +81,7 @@ CHANGE_FLOOR_NS = 0.002
 
 def compare_change(fresh, aged, limit=CHANGE_LIMIT, floor_ns=CHANGE_FLOOR_NS):
     """STA's aged-minus-fresh arrival against ngspice's, on the same path and edge."""
-    for key in ("launch_clock_pin", "launch_edge", "capture_pin"):
+    for key in ("launch_clock_pin", "launch_edge", "capture_pin", "route"):
         if fresh[key] != aged[key]:
             raise PathError(f"the corners time different paths ({key} {fresh[key]} against {aged[key]})")
     sta = aged["sta_arrival_ns"] - fresh["sta_arrival_ns"]

@@ -34,7 +34,7 @@ class Design:
         return Path(build) / "designs" / self.name / corner
 
 
-DESIGNS = {"shift4": Design("shift4", "shift4")}
+DESIGNS = {"counter8": Design("counter8", "counter8")}
 
 
 def design(name):

@@ -9,7 +9,7 @@ from .tools import run_tool
 TCL = ROOT / "sta" / "path.tcl"
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 CLOCK_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}clock (\S+) \((rise|fall) edge\)$")
-NETWORK_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}clock network delay \((?:ideal|propagated)\)$")
+NETWORK_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}clock (?:network delay \((?:ideal|propagated)\)|source latency)$")
 PIN_LINE = re.compile(rf"^\s*((?:{NUMBER}\s+){{2,4}})([\^v])\s+(\S+)\s+\(([^)]+)\)$")
 ARRIVAL_LINE = re.compile(rf"^\s*({NUMBER})\s+data arrival time$")
 REQUIRED_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+)+\S.*$|^\s*-+$")
@@ -41,12 +41,21 @@ class TimedPath:
     arrival: float
 
     @property
+    def launch_index(self):
+        """Index of the launching flop's clock pin; the pins before it are the clock network."""
+        return next(index for index, step in enumerate(self.steps) if step.instance == self.startpoint)
+
+    @property
+    def clock_steps(self):
+        return self.steps[:self.launch_index]
+
+    @property
     def launch_clock_pin(self):
-        return self.steps[0].pin
+        return self.steps[self.launch_index].pin
 
     @property
     def launch_edge(self):
-        return self.steps[1].edge
+        return self.steps[self.launch_index + 1].edge
 
     @property
     def capture_pin(self):
@@ -118,10 +127,21 @@ def _path(lines, start, where):
     if len(steps) < 3:
         raise PathError(f"{where}: the path from {startpoint} has {len(steps)} pins, "
                         f"fewer than clock pin, output and data pin")
-    if steps[0].instance != startpoint or steps[1].instance != startpoint:
-        raise PathError(f"{where}: the path from {startpoint} does not begin with two pins of {startpoint}")
+    launch = next((index for index, step in enumerate(steps) if step.instance == startpoint), None)
+    if launch is None or launch + 1 >= len(steps) or steps[launch + 1].instance != startpoint:
+        raise PathError(f"{where}: the path from {startpoint} has no two pins of {startpoint} in a row")
+    if launch and steps[0].instance is not None:
+        raise PathError(f"{where}: the clock network of the path from {startpoint} begins at {steps[0].pin}, "
+                        f"not at a port")
     if steps[-1].instance != endpoint:
         raise PathError(f"{where}: the path to {endpoint} ends at {steps[-1].pin}")
+    for first, last in ((1, launch), (launch + 2, len(steps) - 1)):
+        if (last - first) % 2:
+            raise PathError(f"{where}: the path from {startpoint} has a pin without its pair at {steps[last - 1].pin}")
+        for pair in range(first, last, 2):
+            if steps[pair].instance is None or steps[pair].instance != steps[pair + 1].instance:
+                raise PathError(f"{where}: {steps[pair].pin} and {steps[pair + 1].pin} of the path from "
+                                f"{startpoint} are not an input and an output of one cell")
     if abs(arrival - steps[-1].time) > 1e-9 * max(1.0, abs(arrival)):
         raise PathError(f"{where}: data arrival time {arrival} differs from the time {steps[-1].time} "
                         f"at {steps[-1].pin}")

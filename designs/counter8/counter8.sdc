@@ -1,0 +1,7 @@
+create_clock -name clk -period 5 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_clock_transition 0.1 [get_clocks clk]
+set_input_transition 0.1 [get_ports clk]
+set_input_transition 0.1 [get_ports reset_b]
+set_input_transition 0.1 [get_ports enable]
+set_load 0.005 [all_outputs]
