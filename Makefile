@@ -60,7 +60,7 @@ ci-sample:
 	$(MAKE) $(SAMPLE) libs
 
 ci-checks:
-	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix
+	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix check-stress
 
 # extraction of the kit layout, with capacitance
 $(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
@@ -130,6 +130,23 @@ check-mix: $(foreach corner,$(CI_CORNERS),$(B)/checks/mix.shift4.$(corner).json)
 $(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v designs/shift4/shift4.sdc sta/mix.tcl \
 		rageflop/checks/mixing.py signoff/pending | $(PACKAGES)
 	$(PYTHON) -m rageflop.checks.mixing $* --build $(B)
+
+# stress probability: the enumeration against a transient of each fresh extracted cell, at the coarse
+# step (python3 -m rageflop.checks.stress steps CELL compares it with the fine one)
+STRESS = $(PYTHON) -m rageflop.checks.stress --build $(B)
+STRESS_CELLS ?= $(CI_CELLS)
+STRESS_STEP ?= coarse
+STRESS_SOURCES = rageflop/checks/stress.py rageflop/ageing/stress.py rageflop/spice/switch.py rageflop/spice/netlist.py \
+	rageflop/spice/ngspice.py rageflop/spice/decks.py rageflop/cells.py decks/stress.sp.j2
+
+.PHONY: check-stress
+
+check-stress: $(foreach cell,$(STRESS_CELLS),$(B)/checks/stress.$(PREFIX)$(cell).$(STRESS_STEP).json) signoff/pending \
+		| $(PACKAGES)
+	$(STRESS) check $(STRESS_CELLS) --step $(STRESS_STEP)
+
+$(B)/checks/stress.$(PREFIX)%.$(STRESS_STEP).json: $(B)/extracted/$(PREFIX)%.spice $(STRESS_SOURCES) | $(PACKAGES)
+	$(STRESS) measure $* --step $(STRESS_STEP)
 
 test:
 	rm -rf $(B)
