@@ -26,7 +26,7 @@ POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 DECK = "stress"
 LIMIT = 0.05
 STEP_LIMIT = 0.01
-# rounding of the printed shares
+# rounding of the printed shares and of the stationary distribution
 SHARE_SLACK = 1e-6
 SEED = 1
 # the slew is the 20% to 80% time, as in the kit's header
@@ -286,7 +286,7 @@ def share(value, what):
         raise CheckError(f"{what} is {value!r}, not a number")
     if not -SHARE_SLACK <= value <= 1 + SHARE_SLACK:
         raise CheckError(f"{what} is {value!r}, outside 0 to 1")
-    return float(value)
+    return min(max(float(value), 0.0), 1.0)
 
 
 def compare(enumerated, transient):

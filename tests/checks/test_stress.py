@@ -66,6 +66,11 @@ def test_share_that_is_no_share_fails(value, message):
         compare({"CLK:VPWR:a_27_47": 0.5}, {"CLK:VPWR:a_27_47": value})
 
 
+def test_share_a_rounding_past_the_rails_is_clipped():
+    rows = compare({"a": 1.0000000000000002, "b": 0.0}, {"a": 1.0000004, "b": -0.0000004})
+    assert [(row.enumerated, row.transient) for row in rows] == [(1.0, 1.0), (0.0, 0.0)]
+
+
 # results files
 
 def test_results_file_reads():
