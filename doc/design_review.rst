@@ -89,7 +89,7 @@ A second reading of the plan gave five cases, found without simulation. Each was
      - SP counted gate-low time even where the pMOS had no gate-source voltage. Holds: over 254 PRBS cycles of dfxtp_1 the four series pMOS of the transmission gates and feedback (``a_27_47:a_466_413:a_561_413``, ``a_193_47:a_381_47:a_466_413``, ``a_193_47:a_891_413:a_975_413``, ``a_27_47:a_634_159:a_891_413``) had their gate low 0.50 of the time but were stressed only 0.25 to 0.26 of it. Devices with a terminal on VPWR agree exactly (``dfxtp_1_stress_share.sp``).
      - high
      - A pMOS counts as stressed only while its gate is low and its source or drain is high, in the enumeration and in the transient check alike.
-     - not built yet: the stress step stands in ``signoff/pending`` with this rule, written in the method document
+     - ``make check-stress``: every pMOS of the twelve cells within 0.05 of the enumeration in a 2,000-cycle transient, the dfxtp_1 series pMOS at 0.233 to 0.273 (method document, Stress probability)
    * - 2
      - A counting sequence cannot exercise most reported counter paths, so the whole-counter bench times another path. Not simulated, because the counter is not built yet.
      - high
@@ -109,7 +109,7 @@ A second reading of the plan gave five cases, found without simulation. Each was
      - The CI budget left out the stress transient and fault copies. Still open for those parts, which are not built. The CI of this sample is measured in ``doc/benchmark.rst``.
      - medium
      - Budget every CI step, fault copies included, reuse the cache in fault copies, and run the stress transient at a coarser step checked against the fine one.
-     - ``doc/benchmark.rst``; the stress transient is not built yet
+     - ``doc/benchmark.rst``; the stress transient runs at 48.7 ps in CI, and no share moved by more than 0.0047 from 4.87 ps on the twelve cells (method document, Stress probability)
 
 Review of the changed plan
 --------------------------

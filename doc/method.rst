@@ -86,6 +86,72 @@ The aged corners use a mission profile away from the anchor, so that n, beta and
      - 69.3 mV
      - 70.1 mV
 
+Stress probability
+------------------
+
+The per-device corner needs the stress probability (SP) of every pMOS, the share of time in which it is under NBTI stress. A pMOS is stressed while its gate is low and the higher of its two channel terminals is high. A transmission-gate pMOS that passes a 0 has its gate low but no gate-source voltage, and so has the lower pMOS of a stack whose upper device is off while the output is pulled low. Neither counts. SP is found by two methods, and every device must agree between them within 0.05.
+
+The first method enumerates states. ``rageflop/ageing/stress.py`` runs the switch-level model of the leakage bench over one clock cycle. A cycle starts at the falling clock edge, where every data input takes its next value, and it is split into the low phase (1 - D of the period) and the high phase (D). A Markov chain runs over the data inputs and the node values at the end of a cycle. Each data input with probability p of a 1 and activity a (the probability that it toggles in a cycle) is a two-state chain that turns a 0 into a 1 with probability a / (2 (1 - p)) and a 1 into a 0 with probability a / (2 p). numpy solves for the stationary distribution, and the SP of a pMOS is the probability-weighted share of the cycle in which it is stressed. A node that conducts to a 0 through an on pMOS takes the value 0, so the two cases above need no rule of their own. A cell without a clock has a single phase.
+
+The second method measures the share in ngspice. ``python3 -m rageflop.checks.stress measure CELL`` simulates the fresh extracted cell (``build/extracted/CELL.spice``, which has no gate sources) under the same profile with the deck ``decks/stress.sp.j2``:
+
+* The clock has a period of 10 ns and is high for D of it. A cell without a clock changes its inputs every 10 ns.
+* Every data input follows its own two-state chain with the profile's p and a, from Python's random generator seeded with 1 and the pin name, and changes at the falling clock edge. Fixed inputs are DC.
+* Inputs are straight ramps of 0.04 ns from 20% to 80% (0.067 ns in full), centred on the clock edge, and every output carries 2 fF.
+* For every pMOS the deck forms a vector that is 1 while the higher of its channel terminals is more than VDD/2 above its gate, and integrates it with ``meas`` over 2,000 measured cycles. The share is the stressed time over the measured time.
+
+The 2,000 cycles run as 25 segments of 80, each from t = 0 and each after 5 start-up cycles that replay the inputs of the 5 cycles before it and are not measured. A single 20 us transient stopped with "timestep too small" at a PWL corner, just past 2^-19 s (1.9 us) at a 4.87 ps step (edfxtp_1 and sdfxtp_1) and just past 2^-16 s (15.3 us) at 48.7 ps (edfxtp_1). ngspice's smallest step is 1e-11 of its largest, and at those powers of two the spacing of the time values doubles to 8.7 and 7 times that step. A segment ends at 851 ns, below 2^-20 s, where the spacing is at most 2.2 times the smallest step. The deck also prints the length of every PWL source that it alters and the check compares it with the deck, because ngspice cuts a control line longer than about 8,000 characters short without a message.
+
+0.05 is 4.5 standard errors at 2,000 cycles. ``make check-stress`` judges the cells of ``STRESS_CELLS`` (the CI sample by default) and fails on a device outside 0.05, on a missing or unreadable results file and on a device that either method leaves out. A device that misses stands in ``signoff/pending`` as ``plan:stress:CELL:DEVICE`` with its two values, and the check passes it while it stands there but fails once it agrees again, so that the row is removed.
+
+The fine step is the benches' largest step, 4.87 ps. A cell took from 2 min 21 s (inv_1) to 24 min 52 s (edfxtp_1) of one core at that step, so CI runs the check at 48.7 ps, where dfxtp_1 took 1 min 42 s. All twelve cells were run at both steps, and the coarse step moved no share by more than 0.0047, against a bound of 0.01 (``python3 -m rageflop.checks.stress steps CELL``). The largest moves were on the transmission-gate pMOS of the master latch, such as ``a_27_47:a_466_413:a_561_413`` of dfxtp_1.
+
+The profiles of the twelve cells are stated in the cell catalogue (``cells.activity``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clock, D
+     - data inputs (p, a)
+     - fixed inputs
+   * - dfxtp_1
+     - CLK, 0.5
+     - D (0.5, 0.5)
+     - none
+   * - dfrtp_4
+     - CLK, 0.5
+     - D (0.5, 0.5)
+     - RESET_B = 1
+   * - sdfxtp_1
+     - CLK, 0.5
+     - D, SCD (0.5, 0.5)
+     - SCE = 0
+   * - edfxtp_1
+     - CLK, 0.5
+     - D (0.5, 0.5)
+     - DE = 1
+   * - dlxtn_2
+     - GATE_N, 0.5
+     - D (0.5, 0.5)
+     - none
+   * - dlclkp_2
+     - CLK, 0.5
+     - GATE (0.5, 0.5)
+     - none
+   * - inv_1, buf_1
+     - none
+     - A (0.5, 0.5)
+     - none
+   * - nand2_1, nor2_1, xor2_1, xnor2_1
+     - none
+     - A, B (0.5, 0.5)
+     - none
+
+The results below were written by the command named in their first line, from the runs of 2026-12-20 with the deck of commit de0db71 (``python3 -m rageflop.checks.stress measure CELL --step fine``, and ``--step coarse``). The times include the model load and were taken on one core while other jobs ran on the rest of the machine. Every device of the twelve cells agrees within 0.05. The largest difference is 0.0351 at 4.87 ps (edfxtp_1, ``a_986_413:VPWR:a_1150_159``) and 0.0361 at 48.7 ps (edfxtp_1, ``a_791_264:a_299_47:a_729_369``), and it follows the input sequence rather than the method: over the 2,000 measured cycles the fixed-seed D was 1 for 0.531 of them, against the profile's 0.5, so every device whose stress follows D or Q moves by about 0.03 in one direction or the other. The two clock inverters of each sequential cell agree within 0.007, and the devices that a fixed input holds (the RESET_B pull-ups of dfrtp_4, the DE devices of edfxtp_1 and the SCE devices of sdfxtp_1) agree to five decimals at 0 or 1. The four transmission-gate and feedback pMOS of dfxtp_1 (``a_27_47:a_466_413:a_561_413``, ``a_193_47:a_381_47:a_466_413``, ``a_193_47:a_891_413:a_975_413`` and ``a_27_47:a_634_159:a_891_413``) came out at 0.233 to 0.273 in the transient, against 0.25 from the enumeration, although their gates are low half of the time.
+
+.. include:: results/stress_probability.rst
+
 Benches
 -------
 
@@ -161,6 +227,9 @@ Checks
    * - gate source on the bare device
      - ``tests/checks/test_gate_source.py``
      - 1 mV
+   * - stress probability of every pMOS, the enumeration against the transient
+     - ``make check-stress``: a 2,000-cycle transient of the fresh extracted cell (see Stress probability)
+     - 0.05
    * - shift model
      - ``tests/ageing/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
      - 0.1 mV
@@ -186,9 +255,6 @@ Parts not built yet
 -------------------
 
 The following rules come from the second review of the plan and hold for the parts that are still in ``signoff/pending``.
-
-Stress probability
-   A pMOS is stressed only while its gate is low and its source or drain is high. A transmission-gate pMOS that passes a 0 has both channel terminals near 0 V and sees no stress, although its gate is low. The ngspice transient check measures the same condition, not the gate alone.
 
 Counter path
    A reported path is simulated stage by stage from the clock source, with the real fan-out loads and the side inputs held at values that sensitise the reported edges. A stage that does not switch fails the check. Simulating the whole counting sequence would time a different, earlier-switching path for most reported paths.

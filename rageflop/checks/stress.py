@@ -32,9 +32,10 @@ SEED = 1
 # the slew is the 20% to 80% time, as in the kit's header
 SLEW_SHARE = 0.6
 PENDING_PREFIX = "plan:stress"
-# ngspice's smallest time step is 1e-11 of the largest, and past 2^-19 s (1.9 us) it lies below the
-# resolution of the time itself at a 4.87 ps step. Runs of 2,000 cycles stopped there with "timestep too
-# small" at a PWL corner, so the run is split into segments that each start at t = 0 and end before 2^-20 s.
+# ngspice's smallest time step is 1e-11 of the largest. Runs of 2,000 cycles stopped with "timestep too small"
+# at a PWL corner just past 2^-19 s at a 4.87 ps step and past 2^-16 s at 48.7 ps, where the spacing of the time
+# values grows to 7 smallest steps or more, so the run is split into segments that each start at t = 0 and end
+# before 2^-20 s.
 MAX_SEGMENT_NS = 2 ** -20 * 1e9
 # ngspice cuts a longer control line short without a word, so the deck reads back every altered source
 MAX_LINE = 8000
