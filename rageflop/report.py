@@ -3,11 +3,11 @@ import argparse
 import datetime
 import json
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
 from . import cells, files
+from .generated import GeneratedError, commit, rst_table
 from .ageing import corners, shift, stress
 from .measure import tables
 from .spice import netlist
@@ -64,14 +64,6 @@ def summary(rows, key):
     ordered = sorted(rows, key=lambda row: row[key])
     return dict(least=ordered[0], median=statistics.median(row[key] for row in rows),
                 greatest=ordered[-1], count=len(rows))
-
-
-def rst_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + body:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines)
 
 
 def delay_point(row):
@@ -149,16 +141,6 @@ def grid_section(cell, corner_names, build):
     return rst_table(["corner", "group", "grid", "added to index_1", "added to index_2"], body)
 
 
-def commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"git did not give the commit: {error}") from None
-    return result.stdout.strip() + ("+changes" if dirty else "")
-
-
 def write(cell_name, aged_corners, build, output):
     cell = cells.cell(cell_name)
     fresh_corner = corners.FRESH
@@ -208,7 +190,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         write(arguments.cell, arguments.corners, arguments.build, arguments.output)
-    except (ReportError, cells.CatalogueError) as error:
+    except (ReportError, GeneratedError, cells.CatalogueError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ PACKAGE = Path(__file__).resolve().parents[1] / "rageflop"
 
 # Steps of the package, lowest first. A module imports from its own level and the levels below it.
 LEVELS = [
-    ["rageflop", "rageflop.kit", "rageflop.cells", "rageflop.files"],
+    ["rageflop", "rageflop.kit", "rageflop.cells", "rageflop.files", "rageflop.generated"],
     ["rageflop.spice"],
     ["rageflop.ageing"],
     ["rageflop.measure"],

@@ -9,10 +9,11 @@ import pytest
 from rageflop import cells
 from rageflop.ageing.shift import threshold_shift
 from rageflop.cells import Activity
-from rageflop.checks import stress
-from rageflop.checks.stress import (CheckError, Row, Transient, clock_points, compare, data_points, input_sequence,
-                                    judge, largest_move, listed_keys, read_results, render, statistics, step_moves,
+from rageflop.checks import stress, stress_deck
+from rageflop.checks.stress import (Row, compare, judge, largest_move, listed_keys, read_results, step_moves,
                                     verdicts, worst)
+from rageflop.checks.stress_deck import (CheckError, Transient, clock_points, data_points, input_sequence, render,
+                                         statistics)
 from rageflop.checks.pending import Row as PendingRow
 from rageflop.spice import netlist
 from tests.test_make import make
@@ -75,7 +76,7 @@ def test_share_a_rounding_past_the_rails_is_clipped():
 
 def test_results_file_reads():
     data, rows = read_results(CASES / "results_dfxtp_1.json")
-    assert data["settings"] == stress.COARSE
+    assert data["settings"] == stress_deck.COARSE
     assert [item.key for item in judge(rows)] == []
     assert worst(rows).key == "D:VPWR:a_381_47"
 
@@ -194,18 +195,6 @@ def test_report_without_the_coarse_run_fails(tmp_path, capsys):
     assert stress.main(["--build", str(tmp_path), "report", "dfxtp_1", "--output", str(tmp_path / "out.rst")]) == 1
     assert "coarse.json is missing" in capsys.readouterr().err
     assert not (tmp_path / "out.rst").exists()
-
-
-def test_commit_is_the_checkout_hash():
-    assert re.fullmatch(r"[0-9a-f]{7,}(\+changes)?", stress.commit())
-
-
-def test_commit_without_git_fails(monkeypatch):
-    def missing(*arguments, **options):
-        raise FileNotFoundError("git")
-    monkeypatch.setattr(stress.subprocess, "run", missing)
-    with pytest.raises(CheckError, match="git did not give the commit"):
-        stress.commit()
 
 
 # input sequence
@@ -332,7 +321,7 @@ def test_sequence_of_the_wrong_length_fails():
 
 
 def test_control_line_too_long_for_ngspice_fails(monkeypatch):
-    monkeypatch.setattr(stress, "MAX_LINE", 60)
+    monkeypatch.setattr(stress_deck, "MAX_LINE", 60)
     with pytest.raises(CheckError, match="input A of segment 0 needs a control line of 128 characters, longer than 60"):
         render(subcircuit(), CASES / "nor2.sp", TWO_INPUTS, {"A": [0, 1, 0, 1, 0], "B": [0] * 5}, SETTINGS)
 
@@ -353,7 +342,7 @@ def test_shares_add_up_over_the_segments(monkeypatch, tmp_path):
     values = {"s0_points_a": 6, "s0_points_b": 6, "s1_points_a": 6, "s1_points_b": 2,
               "s0_x0": 12e-9, "s1_x0": 8e-9, "s0_x1": 1e-9, "s1_x1": 0.0}
     monkeypatch.setattr(stress.ngspice, "run", fake_run(values))
-    shares, _ = stress.simulate(subcircuit(), CASES / "nor2.sp", TWO_INPUTS, sequence, settings, tmp_path,
+    shares, _ = stress_deck.simulate(subcircuit(), CASES / "nor2.sp", TWO_INPUTS, sequence, settings, tmp_path,
                                 tmp_path / "cache")
     assert shares == {"A:VPWR:mid": pytest.approx(0.5), "B:Y:mid": pytest.approx(0.025)}
 
@@ -365,7 +354,7 @@ def test_source_cut_short_in_ngspice_fails(monkeypatch, tmp_path):
               "s0_x0": 12e-9, "s1_x0": 8e-9, "s0_x1": 1e-9, "s1_x1": 0.0}
     monkeypatch.setattr(stress.ngspice, "run", fake_run(values))
     with pytest.raises(CheckError, match="input a of segment s1 has 4 PWL values in ngspice, the deck gave 6"):
-        stress.simulate(subcircuit(), CASES / "nor2.sp", TWO_INPUTS, sequence, settings, tmp_path, tmp_path / "cache")
+        stress_deck.simulate(subcircuit(), CASES / "nor2.sp", TWO_INPUTS, sequence, settings, tmp_path, tmp_path / "cache")
 
 
 # measurement in ngspice
@@ -377,7 +366,7 @@ def test_transient_share_of_two_inverters(tmp_path):
     cell = subcircuit("inverters.sp", "nokit_inverters")
     settings = Transient(cycles=8, segment=4, startup=4, period=10.0, slew=0.04, step=0.00487)
     sequence = {"A": [0, 0, 0, 1] * 3, "B": [0, 1, 1, 1] * 3}
-    shares, seconds = stress.simulate(cell, CASES / "inverters.sp", TWO_INPUTS, sequence, settings, tmp_path / "run",
+    shares, seconds = stress_deck.simulate(cell, CASES / "inverters.sp", TWO_INPUTS, sequence, settings, tmp_path / "run",
                                       tmp_path / "cache")
     assert shares == {"A:VPWR:Y": pytest.approx(0.75, abs=0.001), "B:VPWR:Z": pytest.approx(0.25, abs=0.001)}
     assert seconds is not None
