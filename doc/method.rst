@@ -322,9 +322,9 @@ The tables below are written by ``make samples`` from the CI sample's build, and
 
 Uniform DC ageing slows every CK-to-Q delay and slew of dfxtp_1. The rising output moves most, because its last stage pulls Q up through an aged pMOS: +6.5% at the median and +110.7 ps at 120 fF. No delay point gets faster.
 
-The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.6 ps at the far corner (1.5 ns clock and data slews, from -363.6 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.0 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
+The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.8 ps at the far corner (1.5 ns clock and data slews, from -363.4 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.1 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
 
-The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 59% and 56%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.2 ps against 79.6 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
+The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 58% and 57%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.6 ps against 79.8 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
 
 Parts not built yet
 -------------------
