@@ -322,47 +322,49 @@ The time-step check of Constraint time step above still fails with this layout. 
 CI run
 ------
 
-``.ci/run`` was run on a fresh clone of commit ``addadda`` on 2026-12-19, with an empty HOME and under ``taskset -c 0,1``, so on two cores. It ended in SIGNOFF PASS and exit 0 after 32.9 minutes, against the 50 minutes that the plan allows and the specification's 60.
+``.ci/run`` was run on a fresh clone of commit ``9420a31`` on 2026-12-20, with an empty HOME and under ``taskset -c 0,1``, so on two cores. The other runs on the machine at that time were started on cores 2 to 7 with taskset. It ended in SIGNOFF PASS and exit 0 after 29.5 minutes of wall time and 50.7 minutes of user CPU time, against the 50 minutes that the plan allows and the specification's 60. The CI sample was dfxtp_1 at the fresh, uniform DC and per-device SP corners.
+
+The stages below are read from the times at which ``build/`` files were written, from the end of the installation:
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - wall time
-   * - installation and ``signoff extract`` of dfxtp_1
-     - 0.4 min
-   * - characterisation of the CI sample (``make -j2 ci-sample``, both corners)
-     - 26.1 min
-   * - pytest (341 tests)
-     - 1.6 min
-   * - ``make check-offgrid check-paths``
-     - 1.6 min
-   * - ``signoff run signoff/rageflop_ci.toml``, of which the planted fault took 2.9 min
-     - 3.2 min
+   * - ``signoff extract`` and the package stamp
+     - under 0.1 min
+   * - characterisation of the CI sample (``make -j2 ci-sample``, three corners)
+     - 22.1 min
+   * - pytest (745 tests)
+     - 2.4 min
+   * - ``make ci-checks`` (off-grid, aged minus fresh, paths, mixing, gate sources, stress transient)
+     - 3.0 min
+   * - ``signoff run signoff/rageflop_ci.toml``, of which the two planted faults took 89 s
+     - 1.9 min
 
-The table jobs ran two at a time. Their end times, read from the files that they wrote, give these spans (a job starts when its make slot frees):
+The table jobs ran two at a time, and each corner's jobs finished at these times after the start:
 
 .. list-table::
    :header-rows: 1
 
-   * - job
-     - grid points simulated
-     - about
-   * - fresh ``delay``
-     - 143 (42 on the grid, 101 checks)
-     - 5.0 min
-   * - fresh ``setup_D``
-     - 124 (90 on the grid, 34 checks), both data edges
-     - 14.4 min
-   * - fresh ``hold_D``
-     - 92 (64 on the grid, 28 checks), both data edges
-     - 10.5 min
-   * - aged ``delay``, ``hold_D``, ``setup_D``
-     - 42, 64 and 90
-     - 0.5, 7.2 and 11.5 min
-   * - ``leakage``, each corner
-     - 8 states
-     - 0.2 min
+   * - corner
+     - ``delay``
+     - ``setup_D``
+     - ``hold_D``
+   * - ``tt_025C_1v80``
+     - 4.8 min
+     - 6.9 min
+     - 11.1 min
+   * - ``tt_025C_1v80_dc``
+     - 9.1 min
+     - 14.7 min
+     - 22.0 min
+   * - ``tt_025C_1v80_sp``
+     - 13.1 min
+     - 18.2 min
+     - 18.4 min
+
+An earlier run on a fresh clone of commit ``72c97e3`` (the same day, the same conditions, two corners and the probe layout before commit ``5bbb543``) ended in SIGNOFF PASS after 33.0 minutes of wall time and 59.9 minutes of user CPU time. A run of commit ``2025c9b`` before it stopped in pytest after 27.6 minutes, because a test of the Makefile ran make under the test command's own make; ``tests/test_make.py`` now clears the parent make's variables.
 
 Model load
 ----------
@@ -380,4 +382,4 @@ The spread between runs of the same deck was as large as the spread between deck
 Sessions
 --------
 
-Every job of that run loaded the models exactly once: each of the eight table jobs wrote one ngspice log in its run folder (``build/runs/CORNER/CELL/GROUP/``), as did each off-grid check and each path bench. The fresh grids held at their first check round, so no second session was needed. A job whose check round adds points runs one more session for each further round.
+Every table job loads the models exactly once and writes one ngspice log in its run folder (``build/runs/CORNER/CELL/GROUP/``), as does each off-grid check and each path bench (seen in the CI run of commit ``addadda``). The fresh grids held at their first check round, so no second session was needed. A job whose check round adds points runs one more session for each further round.
