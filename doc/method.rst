@@ -24,7 +24,7 @@ One make target covers one cell at one corner and one table group, so ``make -j`
      - ``build/netlists/template/CELL.sp`` (every source at 0 V), ``build/netlists/CORNER/CELL.sp`` (the corner's shifts as numbers)
    * - tables
      - ``rageflop/measure/`` (``delay.py``, ``constraint.py``, ``leakage.py``, ``refine.py``), ``decks/*.sp.j2``, ``rageflop/spice/ngspice.py``
-     - ``build/tables/CORNER/CELL/GROUP.json`` for the groups ``delay``, ``setup_D``, ``hold_D`` and ``leakage``
+     - ``build/tables/CORNER/CELL/GROUP.json``, one group for every delay arc of the cell (``delay``), one for each constraint table group of the catalogue (``setup_D``, ``width_CLK``) and ``leakage``
    * - Liberty
      - ``rageflop/liberty/`` (``assemble.py``, ``writer.py``, ``merge.py``), ``liberty/*.lib.j2``
      - ``build/lib/CORNER/CELL.lib``, merged into ``build/lib/CORNER.lib``
@@ -133,17 +133,59 @@ Benches
 
 Every bench drives the inputs with straight ramps whose 20% to 80% time is the table's slew (the full ramp is the slew divided by 0.6), which is the driver that signoff assumes. The thresholds, the slew derate and the units are read from the header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with liberty-parser. The sky130 header gives 50% for every delay threshold, 20% and 80% for slews and a derate of 1, but the benches take each value per edge and pin, as a header may give them. An input edge is placed by its crossing of the input threshold of its direction, and its time between the slew thresholds of that direction is the table slew times the derate. Outputs are timed at the output threshold of their edge, and a transition measured between the slew thresholds is written divided by the derate. A header without a threshold, or with a delay or slew threshold at a rail or a derate outside 0 to 1, stops the bench. Each ngspice session loads ``libs.tech/combined/sky130.lib.spice`` once, which took 6 to 10 s on an idle core of this machine (see Benchmarks, Model load), and loops over the points of its table group inside ``.control``.
 
-Clock to output
-~~~~~~~~~~~~~~~
+Delay arcs
+~~~~~~~~~~
 
-One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the energy of the clock edge with Q still (the fourth edge, with D and Q low) and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
+The ``delay`` group of a cell holds every delay arc of the catalogue in one make target and one ngspice session a refinement round (``rageflop/measure/delay.py``). A side state of an arc holds the cell's other inputs at fixed levels, and each grid point runs one transient for every arc and every side state. The bench takes one of three forms, by the arc's timing type.
 
-The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round.
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - transient
+     - measured
+   * - clocked (``rising_edge``, ``falling_edge``)
+     - four clock pulses with the toggled input at 0, 1, 0 and 0, moved while the clock is idle; the clock's active edge is the fall for the ``falling_edge`` of dlxtn_2, which opens the latch
+     - the second and third pulses give both output edges; the fourth pulse and the toggled input's own edges leave the output still
+   * - clear (``clear``)
+     - the output is loaded with 1 through the cell's first clocked arc, the clock and D then move to the side state's levels, and the related pin falls, rises and falls again
+     - the first fall gives ``cell_fall`` and ``fall_transition``; the next two edges leave the output at 0
+   * - combinational
+     - the related pin rises and falls under the side levels, then once more under levels that leave the output still, where such levels exist (nand2_1 A with B = 0, dlclkp_2 CLK with GATE = 0)
+     - the first two edges give both output edges as the timing sense says
+
+The edges that only set a state (loading the clear bench's output, changing to the still levels) run at the smallest grid slew. The others run at the table's slew. At the smallest load each bench ends with a flip and return of every input that can move with the outputs still, and that is not already moved (SCE and SCD or D of sdfxtp_1, DE of edfxtp_1, RESET_B of dfrtp_4, GATE of dlclkp_2). The still levels and these pins are found with the switch-level model of the netlist, which also runs every bench's input sequence before any ngspice run. Each measured edge must move the output as the bench says, and each still edge must leave it where it was, or the job stops. In ngspice the output level is then read at the start of every measured edge and at the end of the transient, and it must lie within 10% of the swing from the rail that the switch-level model gives. A gate's output gets longer to settle than a flop's (0.8 ns + 70 ns/pF against 0.8 ns + 22 ns/pF), because xor2_1 drives 120 fF with a 20% to 80% time of about 2.4 ns.
+
+A table keeps, point by point, the largest delay of the arc's side states (the first state where two are equal), and its transition is the one measured in that same transient, not the largest transition of any state. This follows signoff, which takes a delay from the slowest side state that the arc's ``when`` allows, and it keeps each delay and slew pair from one state of the cell. The index of the slowest state of every point is kept in the group (``slowest``), as are every state's own values. For dfrtp_4 the clear arc has four side states (CLK and D at 0 or 1), sdfxtp_1 its clock arc four (SCE at 0 with D toggled and SCD at 0 or 1, SCE at 1 with SCD toggled and D at 0 or 1), and every other arc one.
+
+Supply energy is integrated over a window that opens 20 ps before each edge's ramp, and the charge drawn from the edge's own source over the same window. An output's internal power for a related pin is the supply energy of the edge that moves it, less the related pin's own energy for the same input edge with the output still, measured in the same transient over a window of the same length, and, for a rising output, less the load's C·VDD². Where no level leaves the output still (inv_1, buf_1, xor2_1, xnor2_1), leakage over the window is subtracted in place of the pin's own energy, and the input has no internal power of its own, as in the kit's library. An input's own internal power is the energy of its edges with every output still, less leakage over the window, at the smallest load. Every such figure is the mean over the side states and benches that hold it, so xor2_1's X against A is the mean of the B = 0 and B = 1 arcs. An input's capacitance is the charge drawn from its source over the swing, the mean over every edge of that direction in the benches at the fastest slew and smallest load.
+
+For dfxtp_1 this is the bench of the first slice, laid out with the same edges, windows and measurements, and only the names of its results and the added level reads changed in the deck. On 2026-12-20 its fresh ``delay`` group, run again with this bench (``python3 -m rageflop.cli table dfxtp_1 tt_025C_1v80 delay``, 259 s of CPU), gave the same grid and the same 2,717 values, to the last digit, as the CI sample's build that this work started from, and its Liberty, written with the same constraint groups, was identical byte for byte.
+
+The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round. The convergence check has been run on dfxtp_1 only.
 
 Leakage
 ~~~~~~~
 
-Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/spice/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda).
+Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/spice/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to). A state is an input vector with a stored value. The model opens and closes the cell's storage (the clock of a flop, the enable of a latch, the clock of the clock gate, whose latch is open while CLK is low) with data levels that store the value, moves the storage pin to the state's level and then sets the other inputs. The data levels are the first, in input order, that leave the output at the stored value. States that settle to the same inputs and outputs are kept once, so a stored value that the inputs overwrite (RESET_B low, a transparent latch) gives no state of its own. A combinational cell has one state per input vector. The ``when`` of a state names every input and, for a sequential cell, its outputs, as the kit's library does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states
+   * - dfxtp_1, edfxtp_1, sdfxtp_1
+     - 8, 16 and 32: every input vector with Q at 0 and at 1
+   * - dfrtp_4
+     - 12: RESET_B low holds Q at 0
+   * - dlxtn_2
+     - 6: with GATE_N low, Q equals D
+   * - dlclkp_2
+     - 6: with CLK low, GCLK is 0 and the latch holds GATE
+   * - the path set
+     - one per input vector
+
+One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: every output of every copy must settle within 10% of its rail. The eight dfxtp_1 states range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda). The dfxtp_1 leakage deck is unchanged by the general enumeration, and the run of 2026-12-20 read it from the cache.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -201,6 +243,27 @@ The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loa
 Refinement runs for up to three rounds. A group that still misses after that is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
 The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round. Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
+
+Liberty groups
+--------------
+
+``rageflop/liberty/assemble.py`` turns a cell's table groups into the writer's cell data, and ``liberty/cell.lib.j2`` writes it. Every delay arc becomes one timing group of its output with the catalogue's ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, and holds the tables of the output edges that it has. Every constraint group of the catalogue becomes one timing group of its pin, with a 2-D table of related and constrained pin transition, or a 1-D table of the pin's own transition for ``min_pulse_width``. A cell is written only when every group of the catalogue exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups written
+   * - dfxtp_1, dfrtp_4, sdfxtp_1, edfxtp_1
+     - ``ff ("IQ", "IQ_N")`` with ``clocked_on``, ``next_state`` and, for dfrtp_4, ``clear : "!RESET_B"``; a ``clear`` timing group from RESET_B with ``cell_fall`` and ``fall_transition`` alone; for sdfxtp_1 a ``test_cell`` whose ``ff`` takes D, with ``signal_type`` ``test_scan_in`` (SCD), ``test_scan_enable`` (SCE) and ``test_scan_out`` (Q)
+   * - dlxtn_2
+     - ``latch ("IQ", "IQ_N")`` with ``enable : "!GATE_N"`` and ``data_in : "D"``; a ``falling_edge`` group from GATE_N and a ``combinational`` one from D
+   * - dlclkp_2
+     - ``clock_gating_integrated_cell : "latch_posedge"``, ``clock_gate_clock_pin`` (CLK), ``clock_gate_enable_pin`` (GATE), ``clock_gate_out_pin`` (GCLK), GCLK's ``state_function``, the internal pin M0 and its ``statetable``
+   * - the path set
+     - no state group; xor2_1 and xnor2_1 have two timing groups for each related pin, one of each sense
+
+Every input has ``clock``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and ``max_transition``, and its own ``internal_power`` where one of its edges leaves the outputs still. Every output has one ``internal_power`` per related pin of its arcs, which holds only ``fall_power`` for the clear arc. A test writes every cell of the catalogue from made-up groups laid out by the real benches, reads it back with liberty-parser and compares it with the catalogue, and reads it beside the kit's library in OpenSTA. The kit's library writes the setup and hold of sdfxtp_1 and edfxtp_1 without ``when``, and ours carry the catalogue's (``!SCE``, ``SCE``, ``DE``), so OpenSTA finds the two cells' arcs apart and warns for each pair. That test stands as a listed miss (``tests/liberty/test_cells.py``). Every other cell reads with no warning.
 
 Checks
 ------

@@ -10,6 +10,9 @@
 {%- endmacro %}
     cell ("{{ cell.name }}") {
         area : {{ cell.area }};
+{% if cell.clock_gating %}
+        clock_gating_integrated_cell : "{{ cell.clock_gating }}";
+{% endif %}
         cell_leakage_power : {{ cell.cell_leakage }};
 {% for entry in cell.leakage %}
         leakage_power () {
@@ -31,11 +34,13 @@
 {% endif %}
         }
 {% endfor %}
+{% if cell.state %}
         {{ cell.state.kind }} ("{{ cell.state.names[0] }}", "{{ cell.state.names[1] }}") {
 {% for key, value in cell.state.attributes %}
             {{ key }} : "{{ value }}";
 {% endfor %}
         }
+{% endif %}
 {% for pin in cell.pins %}
         pin ("{{ pin.name }}") {
             direction : "{{ pin.direction }}";
@@ -80,4 +85,26 @@
 {% endfor %}
         }
 {% endfor %}
+{% if cell.statetable %}
+        statetable ("{{ cell.statetable.inputs }}", "{{ cell.statetable.internal }}") {
+            table : "{{ cell.statetable.table }}";
+        }
+{% endif %}
+{% if cell.test_cell %}
+        test_cell () {
+            {{ cell.test_cell.state.kind }} ("{{ cell.test_cell.state.names[0] }}", "{{ cell.test_cell.state.names[1] }}") {
+{% for key, value in cell.test_cell.state.attributes %}
+                {{ key }} : "{{ value }}";
+{% endfor %}
+            }
+{% for pin in cell.test_cell.pins %}
+            pin ("{{ pin.name }}") {
+                direction : "{{ pin.direction }}";
+{% for key, value in pin.attributes %}
+                {{ key }} : {{ value }};
+{% endfor %}
+            }
+{% endfor %}
+        }
+{% endif %}
     }

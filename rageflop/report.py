@@ -35,19 +35,27 @@ def load_group(build, corner, cell, group):
 
 
 def changes(fresh, aged, table):
-    """Aged minus fresh at every point of the aged grid, with the fresh table interpolated there."""
+    """Aged minus fresh at every point of the aged grid, with the fresh table interpolated there. A table
+    without index_2 (a pulse width) is compared along index_1 alone."""
     for name, data in (("fresh", fresh), ("aged", aged)):
         if table not in data.get("tables", {}):
             raise ReportError(f"{table}: the {name} group has no such table")
     rows = []
     for row, first in enumerate(aged["index_1"]):
-        for column, second in enumerate(aged["index_2"]):
+        if aged.get("index_2") is None:
+            entries = [((first,), aged["tables"][table][row])]
+        else:
+            entries = [((first, second), aged["tables"][table][row][column])
+                       for column, second in enumerate(aged["index_2"])]
+        for point, after in entries:
             try:
-                before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], first, second)
+                if len(point) == 1:
+                    before = tables.interpolate_1d(fresh["index_1"], fresh["tables"][table], first)
+                else:
+                    before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], *point)
             except tables.TableError as error:
                 raise ReportError(f"{table}: {error}") from None
-            after = aged["tables"][table][row][column]
-            rows.append(dict(point=(first, second), fresh=before, aged=after, change=after - before))
+            rows.append(dict(point=point, fresh=before, aged=after, change=after - before))
     if not rows:
         raise ReportError(f"{table}: no points to compare")
     return rows
@@ -80,6 +88,8 @@ def delay_point(row):
 
 
 def constraint_point(row):
+    if len(row["point"]) == 1:
+        return f"{row['point'][0]:g} ns"
     clock, data = row["point"]
     return f"{clock:g} ns clock, {data:g} ns data"
 
@@ -95,15 +105,29 @@ def constraint_text(row):
 HEADER = ["table", "corner", "points", "least", "median", "greatest"]
 
 
+def arc_groups(group, count):
+    """Each delay arc's tables with the group's grid, in the form that changes() takes."""
+    arcs = group.get("arcs")
+    if not isinstance(arcs, list) or len(arcs) != count:
+        raise ReportError(f"the delay group holds {len(arcs) if isinstance(arcs, list) else 'no'} arcs, "
+                          f"the catalogue {count}")
+    return [dict(index_1=group["index_1"], index_2=group["index_2"], tables=arc.get("tables", {})) for arc in arcs]
+
+
 def delay_section(cell, fresh_corner, aged_corners, build):
-    fresh = load_group(build, fresh_corner, cell, "delay")
-    aged = {corner: load_group(build, corner, cell, "delay") for corner in aged_corners}
+    count = len(cell.delay_arcs)
+    fresh = arc_groups(load_group(build, fresh_corner, cell, "delay"), count)
+    aged = {corner: arc_groups(load_group(build, corner, cell, "delay"), count) for corner in aged_corners}
     body = []
-    for table in DELAY_TABLES:
-        for corner in aged_corners:
-            result = summary(with_percent(changes(fresh, aged[corner], table)), "percent")
-            body.append([f"``{table}``", corner, str(result["count"]), delay_text(result["least"]),
-                         f"{result['median']:+.2f}%", delay_text(result["greatest"])])
+    for number, arc in enumerate(cell.delay_arcs):
+        prefix = "" if count == 1 else f"{arc.related_pin} to {arc.pin} {arc.timing_sense} "
+        for table in DELAY_TABLES:
+            if ("rise" if "rise" in table else "fall") not in arc.edges:
+                continue
+            for corner in aged_corners:
+                result = summary(with_percent(changes(fresh[number], aged[corner][number], table)), "percent")
+                body.append([f"{prefix}``{table}``", corner, str(result["count"]), delay_text(result["least"]),
+                             f"{result['median']:+.2f}%", delay_text(result["greatest"])])
     return rst_table(HEADER, body)
 
 
@@ -145,7 +169,9 @@ def grid_section(cell, corner_names, build):
             data = load_group(build, corner, cell, group)
             added_1 = ", ".join(f"{value:g}" for value in data["added_1"]) or "none"
             added_2 = ", ".join(f"{value:g}" for value in data["added_2"]) or "none"
-            body.append([corner, group, f"{len(data['index_1'])} x {len(data['index_2'])}", added_1, added_2])
+            size = f"{len(data['index_1'])}" if data.get("index_2") is None else \
+                f"{len(data['index_1'])} x {len(data['index_2'])}"
+            body.append([corner, group, size, added_1, added_2])
     return rst_table(["corner", "group", "grid", "added to index_1", "added to index_2"], body)
 
 

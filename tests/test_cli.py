@@ -120,7 +120,7 @@ def test_groups_need_no_third_party_package():
     result = subprocess.run([sys.executable, "-S", "-m", "rageflop.cli", "groups", "dfxtp_1"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["delay", "setup_D", "hold_D", "leakage"]
+    assert result.stdout.split() == ["delay", "setup_D", "hold_D", "width_CLK", "leakage"]
 
 
 # progress of a table job

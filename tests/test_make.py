@@ -112,7 +112,8 @@ def test_template_has_one_rule(built):
     steps = planned(built)
     assert steps[0] == "template dfxtp_1"
     assert not [step for step in steps if step.startswith("netlist ")]
-    assert len([step for step in steps if step.startswith("table ")]) == 12
+    # every group of dfxtp_1 (delay, setup_D, hold_D, width_CLK, leakage) at three corners
+    assert len([step for step in steps if step.startswith("table ")]) == 15
 
 
 def path_steps(build):

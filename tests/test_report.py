@@ -78,13 +78,19 @@ def test_garbled_group_fails(tmp_path):
 def delay_group(scale):
     tables = {name: [[scale * value for value in row] for row in [[0.20, 0.30], [0.40, 0.60]]]
               for name in report.DELAY_TABLES}
-    return {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.12], "tables": tables, "added_1": [], "added_2": [0.005]}
+    return {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.12], "arcs": [{"tables": tables}], "added_1": [],
+            "added_2": [0.005]}
 
 
 def constraint_group(shift):
     tables = {edge: [[value + shift for value in row] for row in [[0.05, 0.07], [0.09, 0.13]]]
               for edge in report.CONSTRAINT_TABLES}
     return {"index_1": [0.01, 1.5], "index_2": [0.01, 1.5], "tables": tables, "added_1": [0.325], "added_2": []}
+
+
+def width_group(shift):
+    tables = {edge: [value + shift for value in (0.21, 0.34)] for edge in report.CONSTRAINT_TABLES}
+    return {"index_1": [0.01, 1.5], "tables": tables, "added_1": [], "added_2": []}
 
 
 @pytest.fixture
@@ -96,6 +102,7 @@ def build(tmp_path, extracted_job):
         (folder / "delay.json").write_text(json.dumps(delay_group(scale)))
         for name in ("setup_D", "hold_D"):
             (folder / f"{name}.json").write_text(json.dumps(constraint_group(shift)))
+        (folder / "width_CLK.json").write_text(json.dumps(width_group(shift)))
     return tmp_path
 
 
@@ -111,7 +118,20 @@ def test_report_compares_both_aged_corners(build):
         assert text[row:].split("   * - ")[1].count(percent) == 3
         row = text.index(f"   * - hold_D fall\n     - {corner}\n")
         assert text[row:].split("   * - ")[1].count(picoseconds) == 3
+        row = text.index(f"   * - width_CLK rise\n     - {corner}\n")
+        assert text[row:].split("   * - ")[1].count(picoseconds) == 3
     assert "``a_27_47:VPWR:a_193_47``" in text and "69.3 mV" in text and "32.6 mV" in text
+
+
+def test_pulse_width_change_against_interpolated_fresh_table_off_the_grid():
+    fresh = {"index_1": [0.01, 0.5, 1.5], "tables": {"rise": [0.2, 0.3, 0.7]}}
+    # off the grid in the first and the last interval
+    aged = {"index_1": [0.255, 1.0], "tables": {"rise": [0.26, 0.55]}}
+    rows = report.changes(fresh, aged, "rise")
+    assert [row["point"] for row in rows] == [(0.255,), (1.0,)]
+    assert [row["fresh"] for row in rows] == pytest.approx([0.25, 0.5], rel=1e-12)
+    assert [row["change"] for row in rows] == pytest.approx([0.01, 0.05], rel=1e-9)
+    assert report.constraint_point(rows[0]) == "0.255 ns"
 
 
 def test_shift_table_gives_every_pmos(build):

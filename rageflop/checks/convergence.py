@@ -10,7 +10,6 @@ from .. import cells
 from ..liberty.header import kit_thresholds
 from ..measure import bench, constraint, delay
 from ..measure.seeds import FIRST_HALF_WIDTH_S
-from ..spice import decks, ngspice
 
 PS = 1e-12
 
@@ -58,17 +57,18 @@ def step_factor(factor):
 
 # Runs
 def delay_values(job, factor):
-    """Delays and slews of the delay points, keyed (slew, load, metric)."""
-    subcircuit, shifts = bench.load_netlists(job)
-    thresholds = kit_thresholds()
+    """Table delays and slews of every arc at the delay points, keyed (slew, load, metric), with the
+    metric named a0.cell_rise for the first arc."""
+    runs = delay.DelayBench(job, kit_thresholds(), min(load for _, load in DELAY_POINTS))
+    metrics = delay.table_metrics(job.cell)
     with step_factor(factor):
-        points = [delay.flop_delay_point(job, index, slew, load, thresholds)
-                  for index, (slew, load) in enumerate(DELAY_POINTS)]
-    deck = decks.render("delay.sp.j2", **bench.deck_context(job, "delay", subcircuit, shifts, points))
-    expect = [f"p{index}.{metric}" for index in range(len(DELAY_POINTS)) for metric in delay.DELAY_METRICS]
-    values = ngspice.run(deck, f"delay_x{factor:g}", job.run_dir("delay"), job.cache, expect)
-    return {(slew, load, metric): values[f"p{index}.{metric}"]
-            for index, (slew, load) in enumerate(DELAY_POINTS) for metric in delay.DELAY_METRICS}
+        results = runs.measure(DELAY_POINTS, f"delay_x{factor:g}")
+    return {(slew, load, metric): results[(slew, load)][metric] for slew, load in DELAY_POINTS for metric in metrics}
+
+
+def kind(key):
+    """cell_rise of the key (0.01, 0.0005, "a0.cell_rise")."""
+    return key[-1].rpartition(".")[2]
 
 
 def constraint_values(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
@@ -116,14 +116,14 @@ def past_bounds(delay_changes, constraint_changes, resolution_s):
 
     Each search stops at a passing offset up to one resolution above its true boundary, so a change
     between two searches is known only to within one resolution, and it must clear the bound by that much."""
-    misses = [key for key, change in delay_changes.items() if key[-1] in JUDGED_METRICS and abs(change) > DELAY_LIMIT]
+    misses = [key for key, change in delay_changes.items() if kind(key) in JUDGED_METRICS and abs(change) > DELAY_LIMIT]
     misses += [key for key, change in constraint_changes.items() if abs(change) + resolution_s > CONSTRAINT_LIMIT_S]
     return misses
 
 
 def largest(changes_by_key, metrics=None):
     """Key of the largest change in size, among the given metrics (the key's last field) if named."""
-    keys = [key for key in changes_by_key if metrics is None or key[-1] in metrics]
+    keys = [key for key in changes_by_key if metrics is None or kind(key) in metrics]
     if not keys:
         raise ConvergenceError("no change to rank")
     return max(keys, key=lambda key: abs(changes_by_key[key]))

@@ -7,7 +7,8 @@ from .header import LibertyError
 
 # cell_data keys, required and optional
 
-CELL_KEYS = ({"name", "area", "state", "pg_pins", "leakage", "cell_leakage_nw", "pins"}, set())
+CELL_KEYS = ({"name", "area", "pg_pins", "leakage", "cell_leakage_nw", "pins"},
+             {"state", "clock_gating_integrated_cell", "statetable", "test_cell"})
 STATE_KEYS = {
     "ff": ({"kind", "names", "clocked_on", "next_state"},
            {"clear", "preset", "clear_preset_var1", "clear_preset_var2"}),
@@ -17,10 +18,19 @@ STATE_KEYS = {
 LEAKAGE_KEYS = ({"value_nw"}, {"when"})
 PIN_KEYS = {
     "input": ({"name", "direction", "capacitance_pf"},
-              {"clock", "rise_capacitance_pf", "fall_capacitance_pf", "max_transition_ns", "internal_power", "timing"}),
-    "output": ({"name", "direction", "function"},
-               {"max_capacitance_pf", "max_transition_ns", "internal_power", "timing"}),
+              {"clock", "rise_capacitance_pf", "fall_capacitance_pf", "max_transition_ns", "internal_power", "timing",
+               "clock_gate_pin"}),
+    "output": ({"name", "direction"},
+               {"function", "state_function", "max_capacitance_pf", "max_transition_ns", "internal_power", "timing",
+                "clock_gate_pin"}),
+    "internal": ({"name", "direction", "internal_node"}, set()),
 }
+CLOCK_GATE_PINS = {"input": {"clock", "enable"}, "output": {"out"}}
+STATETABLE_KEYS = ({"inputs", "internal", "table"}, set())
+TEST_CELL_KEYS = ({"state", "pins"}, set())
+TEST_PIN_KEYS = ({"name", "direction"}, {"function", "signal_type"})
+SIGNAL_TYPES = {"test_scan_in", "test_scan_in_inverted", "test_scan_out", "test_scan_out_inverted",
+                "test_scan_enable", "test_scan_enable_inverted", "test_scan_clock", "test_clock"}
 POWER_KEYS = {
     "input": ({"index_1"}, {"related_pin", "when", "rise_power", "fall_power"}),
     "output": ({"related_pin", "index_1", "index_2"}, {"when", "rise_power", "fall_power"}),
@@ -158,9 +168,11 @@ class CellBuilder:
             "rows": [", ".join(number_text(value) for value in row) for row in rows],
         }
 
-    def state(self):
-        where = f"{self.cell}, state"
-        state = self.data["state"]
+    def state(self, state=None, where=None):
+        where = where or f"{self.cell}, state"
+        state = self.data.get("state") if state is None else state
+        if state is None:
+            return None
         kind = state.get("kind") if isinstance(state, dict) else None
         if kind not in STATE_KEYS:
             raise LibertyError(f"{where}: kind {kind!r} is not one of {', '.join(sorted(STATE_KEYS))}")
@@ -172,6 +184,53 @@ class CellBuilder:
         attributes = [(key, _text(state[key], where, key)) for key in sorted(required - {"kind", "names"})]
         attributes += [(key, _optional_text(state, key, where)) for key in sorted(optional) if state.get(key) is not None]
         return {"kind": kind, "names": [_text(name, where, "names") for name in names], "attributes": attributes}
+
+    def statetable(self, pin_names, internal_names):
+        where = f"{self.cell}, statetable"
+        table = self.data.get("statetable")
+        if table is None:
+            return None
+        _keys(table, STATETABLE_KEYS, where)
+        inputs = _text(table["inputs"], where, "inputs")
+        internal = _text(table["internal"], where, "internal")
+        unknown = [name for name in inputs.split() if name not in pin_names]
+        if unknown:
+            raise LibertyError(f"{where}: input {unknown[0]} is not a pin of the cell")
+        if internal not in internal_names:
+            raise LibertyError(f"{where}: {internal} is not an internal pin of the cell")
+        return {"inputs": inputs, "internal": internal, "table": _text(table["table"], where, "table")}
+
+    def test_cell(self, pins):
+        where = f"{self.cell}, test_cell"
+        test_cell = self.data.get("test_cell")
+        if test_cell is None:
+            return None
+        _keys(test_cell, TEST_CELL_KEYS, where)
+        state = self.state(test_cell["state"], f"{where}, state")
+        if state is None or state["kind"] != "ff":
+            raise LibertyError(f"{where}: the test cell needs an ff group")
+        entries = test_cell["pins"]
+        if not isinstance(entries, list) or not entries:
+            raise LibertyError(f"{where}: pins must be a non-empty list")
+        directions = {pin["name"]: pin["direction"] for pin in pins}
+        result = []
+        for entry in entries:
+            _keys(entry, TEST_PIN_KEYS, where)
+            name = _text(entry["name"], where, "name")
+            label = f"{where}, pin {name}"
+            if directions.get(name) != entry["direction"]:
+                raise LibertyError(f"{label}: not an {entry['direction']} pin of the cell")
+            attributes = []
+            if entry.get("function") is not None:
+                attributes.append(("function", f'"{_text(entry["function"], label, "function")}"'))
+            signal_type = entry.get("signal_type")
+            if signal_type is not None:
+                if signal_type not in SIGNAL_TYPES:
+                    raise LibertyError(f"{label}: signal_type {signal_type!r} is not one of "
+                                       f"{', '.join(sorted(SIGNAL_TYPES))}")
+                attributes.append(("signal_type", f'"{signal_type}"'))
+            result.append({"name": name, "direction": entry["direction"], "attributes": attributes})
+        return {"state": state, "pins": result}
 
     def pg_pins(self):
         where = f"{self.cell}, pg_pins"
@@ -267,6 +326,15 @@ class CellBuilder:
         _text(name, where, "name")
 
         attributes = []
+        if direction == "internal":
+            attributes.append(("internal_node", f'"{_text(pin["internal_node"], where, "internal_node")}"'))
+            return {"name": name, "direction": direction, "attributes": attributes, "internal_power": [],
+                    "timing": []}
+        role = pin.get("clock_gate_pin")
+        if role is not None:
+            if role not in CLOCK_GATE_PINS[direction]:
+                raise LibertyError(f"{where}: clock_gate_pin {role!r} does not suit an {direction} pin")
+            attributes.append((f"clock_gate_{role}_pin", '"true"'))
         if direction == "input":
             for key in ("capacitance_pf", "rise_capacitance_pf", "fall_capacitance_pf"):
                 if pin.get(key) is not None:
@@ -276,7 +344,10 @@ class CellBuilder:
                     raise LibertyError(f"{where}: clock must be true or false, got {pin['clock']!r}")
                 attributes.append(("clock", '"true"' if pin["clock"] else '"false"'))
         else:
-            attributes.append(("function", f'"{_text(pin["function"], where, "function")}"'))
+            functions = [key for key in ("function", "state_function") if pin.get(key) is not None]
+            if len(functions) != 1:
+                raise LibertyError(f"{where}: an output needs a function or a state_function, and not both")
+            attributes.append((functions[0], f'"{_text(pin[functions[0]], where, functions[0])}"'))
             if pin.get("max_capacitance_pf") is not None:
                 value = _value(pin, "max_capacitance_pf", where, positive=True) * self.scales.cap
                 attributes.append(("max_capacitance", number_text(value)))
@@ -307,13 +378,19 @@ class CellBuilder:
         if duplicates:
             raise LibertyError(f"{self.cell}: pin {', '.join(map(str, duplicates))} is listed twice")
         leakage, cell_leakage = self.leakage()
+        built = [self.pin(pin, set(pin_names)) for pin in pins]
+        internal = {pin["name"] for pin in built if pin["direction"] == "internal"}
+        gating = self.data.get("clock_gating_integrated_cell")
         return {
             "name": self.cell,
             "area": number_text(_value(self.data, "area", self.cell, positive=True)),
             "cell_leakage": cell_leakage,
             "leakage": leakage,
+            "clock_gating": None if gating is None else _text(gating, self.cell, "clock_gating_integrated_cell"),
             "pg_pins": self.pg_pins(),
             "state": self.state(),
-            "pins": [self.pin(pin, set(pin_names)) for pin in pins],
+            "statetable": self.statetable(set(pin_names), internal),
+            "pins": built,
+            "test_cell": self.test_cell(built),
         }
 

@@ -1,94 +1,38 @@
-"""Clocked delay bench: clock-to-output delay and slew, supply energy and input charge."""
+"""Delay bench: every delay arc of a cell in each of its side states, with supply energy and input charge."""
+import itertools
+from dataclasses import dataclass, field, replace
+
+from .. import cells
 from ..ageing import corners
-from ..spice import decks, ngspice
+from ..spice import decks, ngspice, switch
 from . import bench, refine
-from .bench import (LOADS_PF, NS, PF, REFINE_ROUNDS, SLEWS_NS, added_points, deck_context, jsonable, load_netlists,
-                    start_grid)
-from .stimulus import EDGES, Waveform
+from .bench import (LOADS_PF, NS, PF, REFINE_ROUNDS, SLEWS_NS, CharacterizationError, added_points, deck_context,
+                    jsonable, load_netlists, start_grid)
+from .stimulus import EDGES, Thresholds, Waveform
 
 FAST_EDGE_LOAD_PF = 0.002
 DELAY_METRICS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_TOLERANCE = refine.Tolerance(relative=0.02, absolute=1e-12)
+CLOCKED = ("rising_edge", "falling_edge")
+ASYNCHRONOUS = ("clear", "preset")
+
+# Edges that only set a bench's state are not measured, so they run at the smallest grid slew.
+SET_SLEW_NS = SLEWS_NS[0]
+SET_GAP_S = 0.5e-9
+# A still event's window runs this long past its input ramp.
+STILL_TAIL_S = 0.4e-9
+LEVEL_SHARE = cells.SETTLED_SHARE
 
 
 def settle_time(load_pf):
-    """Room for the output to settle after a clock edge at the given load."""
+    """Room for a flop's output to settle after a clock edge at the given load."""
     return 0.8 * NS + 22 * NS * load_pf
 
 
-def flop_delay_point(job, index, slew_ns, load_pf, thresholds):
-    """One transient: Q rises, Q falls, then a clock pulse and a D pulse with Q still."""
-    cell = job.cell
-    vdd = corners.VDD
-    slew = slew_ns * NS
-    ramps = [thresholds.ramp(slew, edge) for edge in EDGES]
-    ramp = max(ramps)
-    half = 2 * ramp + settle_time(load_pf) + 0.6 * NS
-    first = ramp + 0.2 * NS
-
-    clock = Waveform(0, vdd, thresholds)
-    data = Waveform(0, vdd, thresholds)
-    rises = [first + 2 * k * half for k in range(4)]
-    clock_starts = {}
-    for rise in rises:
-        clock_starts[rise], _ = clock.edge(rise, 1, slew)
-        clock_starts[rise + half], _ = clock.edge(rise + half, 0, slew)
-    data_starts = {}
-    for edge, time, value in (("rise", rises[0] + 1.5 * half, 1), ("fall", rises[1] + 1.5 * half, 0)):
-        data_starts[edge], _ = data.edge(time, value, slew)
-    stop = rises[3] + 2 * half + 0.5 * half
-
-    output = cell.outputs[0].lower()
-    clock_pin = cell.clock.lower()
-    data_pin = "d"
-    name = f"p{index}"
-    lines = []
-
-    # delay and slew of both Q edges
-    clock_level = thresholds.input("rise") * vdd
-    for edge, rise in (("rise", rises[1]), ("fall", rises[2])):
-        start = clock_starts[rise]
-        output_level = thresholds.output(edge) * vdd
-        low, high = (share * vdd for share in thresholds.slew_band(edge))
-        lines += [
-            f"meas tran t_clock when v({clock_pin})={clock_level} rise=1 from={start:.6e}",
-            f"meas tran t_output when v({output})={output_level} {edge}=1 from={start:.6e}",
-            f"meas tran t_low when v({output})={low} {edge}=1 from={start:.6e}",
-            f"meas tran t_high when v({output})={high} {edge}=1 from={start:.6e}",
-            "let delay = t_output - t_clock",
-            "let transition = abs(t_high - t_low)",
-            f'echo "{name}.cell_{edge} = $&delay"',
-            f'echo "{name}.{edge}_transition = $&transition"',
-        ]
-
-    # supply energy and input charge per event
-    events = [("q_rise", rises[1]), ("q_fall", rises[2]), ("clock_rise", rises[3]),
-              ("clock_fall", rises[3] + half)]
-    for label, time in events:
-        begin = clock_starts[time] - 0.02 * NS
-        end = begin + half
-        lines += energy_lines(name, label, begin, end, vdd)
-        lines.append(f"meas tran charge_{label} integ i(v{clock_pin}) from={begin:.6e} to={end:.6e}")
-        lines.append(f'echo "{name}.charge_{label} = $&charge_{label}"')
-    for edge, start in data_starts.items():
-        label = f"data_{edge}"
-        begin = start - 0.02 * NS
-        end = begin + thresholds.ramp(slew, edge) + 0.4 * NS
-        lines += energy_lines(name, label, begin, end, vdd)
-        lines.append(f"meas tran charge_{label} integ i(v{data_pin}) from={begin:.6e} to={end:.6e}")
-        lines.append(f'echo "{name}.charge_{label} = $&charge_{label}"')
-        lines.append(f'echo "{name}.window_{label} = {end - begin:.6e}"')
-    lines.append(f'echo "{name}.window_clock = {half:.6e}"')
-
-    return dict(
-        name=name,
-        pwl={clock_pin: clock.pwl(), data_pin: data.pwl()},
-        loads={output: f"{load_pf * PF:.6e}"},
-        step=f"{min(bench.MAX_STEP_S, min(ramps) / 10):.3e}",
-        stop=f"{stop:.6e}",
-        max_step=f"{delay_max_step(load_pf):.3e}",
-        lines=lines,
-    )
+def gate_settle_time(load_pf):
+    """Room for a gate's output to settle. The path set's xor2_1 drives 120 fF with a 20% to 80% time
+    of about 2.4 ns, so its output takes several times longer to reach the rail than a flop's."""
+    return 0.8 * NS + 70 * NS * load_pf
 
 
 def delay_max_step(load_pf):
@@ -96,49 +40,575 @@ def delay_max_step(load_pf):
     return bench.MAX_STEP_S / 2 if load_pf <= FAST_EDGE_LOAD_PF else bench.MAX_STEP_S
 
 
-def energy_lines(name, label, begin, end, vdd):
+def edge_of(value):
+    return "rise" if value else "fall"
+
+
+def label(pin, edge):
+    return f"{pin.lower()}_{edge}"
+
+
+# bench plan
+
+@dataclass(frozen=True)
+class Plan:
+    """One transient per grid point: arc number arc of the cell in one of its side states."""
+    name: str
+    arc: int
+    side: int
+    kind: str
+    levels: tuple
+    still: tuple = ()
+    extras: tuple = ()
+
+
+def toggled_pin(cell, arc, side):
+    pins = [pin for pin, level in side.items() if level == cells.TOGGLE]
+    if len(pins) != 1:
+        raise CharacterizationError(f"{cell.full_name}: the {arc.timing_type} arc from {arc.related_pin} holds "
+                                    f"{len(pins)} toggled pins in side state {side}, not one")
+    return pins[0]
+
+
+def side_levels(cell, arc, side):
+    """Every input's level in a side state, with the toggled pin at 0 and the related pin left out."""
+    unknown = sorted(set(side) - set(cell.inputs))
+    if unknown:
+        raise CharacterizationError(f"{cell.full_name}: side state {side} names {unknown[0]}, not an input")
+    levels = {}
+    for pin in cell.inputs:
+        if pin == arc.related_pin:
+            continue
+        level = side.get(pin, 0)
+        if level == cells.TOGGLE:
+            level = 0
+        elif level not in (0, 1):
+            raise CharacterizationError(f"{cell.full_name}: side level {pin} = {level!r} is neither 0 nor 1")
+        levels[pin] = level
+    return levels
+
+
+def still_levels(model, cell, arc, levels):
+    """Side levels under which the related pin's edges leave every output still, reached one pin at a
+    time from the sensitised state with the related pin low; () when no such levels exist."""
+    related = arc.related_pin
+    others = [pin for pin in cell.inputs if pin != related]
+    start = dict(levels, **{related: 0})
+    for candidate in itertools.product((0, 1), repeat=len(others)):
+        target = dict(zip(others, candidate))
+        if target == {pin: start[pin] for pin in others}:
+            continue
+        try:
+            values = model.settle(start)
+            current = dict(start)
+            for pin in others:
+                if current[pin] != target[pin]:
+                    current[pin] = target[pin]
+                    values = model.settle(current, values)
+            outputs = [values[pin] for pin in cell.outputs]
+            still = None not in outputs
+            for level in (1, 0):
+                current[related] = level
+                values = model.settle(current, values)
+                still = still and [values[pin] for pin in cell.outputs] == outputs
+        except switch.SwitchError:
+            continue
+        if still:
+            return tuple((pin, target[pin]) for pin in others)
+    return ()
+
+
+def still_pins(model, cell, arc, plan):
+    """Inputs other than the arc's own whose flip and return at the end of the bench leave every output
+    still, each tried in input order from the state that the ones before it leave."""
+    layout = lay_out(cell, plan, SET_SLEW_NS, LOADS_PF[0], Thresholds())
+    current = dict(layout.levels)
+    values = model.settle(current, label=plan.name)
+    for _, pin, value in sorted(layout.steps):
+        current[pin] = value
+        values = model.settle(current, values, plan.name)
+    moved = {arc.related_pin}
+    if plan.kind == "clocked":
+        moved.add(toggled_pin(cell, arc, arc.sides[plan.side]))
+    pins = []
+    for pin in cell.inputs:
+        if pin in moved:
+            continue
+        outputs = [values[output] for output in cell.outputs]
+        trial = dict(current)
+        trial_values = values
+        still = None not in outputs
+        for level in (1 - current[pin], current[pin]):
+            trial[pin] = level
+            try:
+                trial_values = model.settle(trial, trial_values, plan.name)
+            except switch.SwitchError:
+                still = False
+                break
+            still = still and [trial_values[output] for output in cell.outputs] == outputs
+        if still:
+            pins.append(pin)
+            values = trial_values
+    return tuple(pins)
+
+
+def plan_benches(cell, model):
+    plans = []
+    for number, arc in enumerate(cell.delay_arcs):
+        for index, side in enumerate(arc.sides):
+            levels = side_levels(cell, arc, side)
+            if arc.timing_type in CLOCKED:
+                kind = "clocked"
+                toggled_pin(cell, arc, side)
+            elif arc.timing_type in ASYNCHRONOUS:
+                kind = "clear"
+                if len(arc.edges) != 1:
+                    raise CharacterizationError(f"{cell.full_name}: the {arc.timing_type} arc from "
+                                                f"{arc.related_pin} must have one output edge")
+            elif arc.timing_type == "combinational":
+                kind = "combinational"
+            else:
+                raise CharacterizationError(f"{cell.full_name}: no delay bench for timing_type {arc.timing_type}")
+            still = still_levels(model, cell, arc, levels) if kind == "combinational" else ()
+            plan = Plan(f"a{number}s{index}", number, index, kind, tuple(levels.items()), still)
+            if kind != "clear":
+                plan = replace(plan, extras=still_pins(model, cell, arc, plan))
+            plans.append(plan)
+    if not plans:
+        raise CharacterizationError(f"{cell.full_name} has no delay arc")
+    return plans
+
+
+# layout
+
+@dataclass
+class Event:
+    """An input edge whose supply energy and input charge are measured. With output set, the arc's
+    output makes that edge and its delay and slew are measured too; with output None it stays still."""
+    label: str
+    pin: str
+    edge: str
+    time: float
+    start: float
+    window: float
+    ramp: float
+    output: str = None
+
+
+@dataclass
+class Layout:
+    cell: cells.Cell
+    output: str
+    levels: dict
+    thresholds: object
+    waves: dict = field(default_factory=dict)
+    steps: list = field(default_factory=list)
+    events: list = field(default_factory=list)
+    stop: float = 0.0
+
+    def __post_init__(self):
+        self.waves = {pin: Waveform(self.levels[pin], corners.VDD, self.thresholds) for pin in self.cell.inputs}
+
+    def edge(self, pin, time, value, slew):
+        start, _ = self.waves[pin].edge(time, value, slew)
+        self.steps.append((time, pin, value))
+        return start
+
+    def event(self, pin, time, value, slew, window, output=None):
+        start = self.edge(pin, time, value, slew)
+        name = label(self.output, output) if output else label(pin, edge_of(value))
+        ramp = self.thresholds.ramp(slew, edge_of(value))
+        self.events.append(Event(name, pin, edge_of(value), time, start, window, ramp, output))
+        return start
+
+    def still(self, pin, time, value, slew):
+        window = self.thresholds.ramp(slew, edge_of(value)) + STILL_TAIL_S
+        return self.event(pin, time, value, slew, window)
+
+    def window_end(self):
+        return max(event.start - 0.02 * NS + event.window for event in self.events)
+
+    def pwl(self):
+        """Every input's waveform; a pin without edges holds its level to the end."""
+        result = {}
+        for pin, wave in self.waves.items():
+            text = wave.pwl()
+            if not wave.edges:
+                text += f" {self.stop:.6e} {wave.level * corners.VDD:g}"
+            result[pin.lower()] = text
+        return result
+
+
+def output_sense(arc, input_edge):
+    if arc.timing_sense == "negative_unate":
+        return "fall" if input_edge == "rise" else "rise"
+    return input_edge
+
+
+def clocked_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras):
+    """Four clock pulses with the toggled pin at 0, 1, 0 and 0: the second and third move the output up
+    and down, the fourth leaves it still. The toggled pin moves between pulses, with the clock idle, and
+    with extras the plan's extra pins flip and return after the last pulse."""
+    side = arc.sides[plan.side]
+    toggled = toggled_pin(cell, arc, side)
+    clock = arc.related_pin
+    active = 1 if arc.timing_type == "rising_edge" else 0
+    levels = dict(plan.levels, **{clock: 1 - active})
+    layout = Layout(cell, arc.pin, levels, thresholds)
+
+    slew = slew_ns * NS
+    ramp = max(thresholds.ramp(slew, edge) for edge in EDGES)
+    half = 2 * ramp + settle_time(load_pf) + 0.6 * NS
+    first = ramp + 0.2 * NS
+    pulses = [first + 2 * k * half for k in range(4)]
+
+    layout.edge(clock, pulses[0], active, slew)
+    layout.edge(clock, pulses[0] + half, 1 - active, slew)
+    for pulse, output in ((pulses[1], "rise"), (pulses[2], "fall")):
+        layout.event(clock, pulse, active, slew, half, output)
+        layout.edge(clock, pulse + half, 1 - active, slew)
+    layout.event(clock, pulses[3], active, slew, half)
+    layout.event(clock, pulses[3] + half, 1 - active, slew, half)
+    layout.still(toggled, pulses[0] + 1.5 * half, 1, slew)
+    layout.still(toggled, pulses[1] + 1.5 * half, 0, slew)
+    layout.stop = pulses[3] + 2 * half + 0.5 * half
+
+    if extras:
+        add_extras(layout, plan, pulses[3] + 2 * half, slew)
+    return layout
+
+
+def add_extras(layout, plan, time, slew):
+    """Each of the plan's extra pins flips and returns with the output still."""
+    ramp = max(layout.thresholds.ramp(slew, edge) for edge in EDGES)
+    gap = 2 * ramp + 0.6 * NS
+    for pin in plan.extras:
+        level = layout.waves[pin].level
+        layout.still(pin, time, 1 - level, slew)
+        layout.still(pin, time + gap, level, slew)
+        time += 2 * gap
+    layout.stop = max(layout.stop, time)
+
+
+def loading_arc(cell):
+    """The first clocked arc and its first side state, which load a stored value."""
+    for arc in cell.delay_arcs:
+        if arc.timing_type in CLOCKED:
+            return arc, arc.sides[0]
+    raise CharacterizationError(f"{cell.full_name} has an asynchronous arc but no clocked arc to load its output")
+
+
+def clear_layout(cell, arc, plan, slew_ns, load_pf, thresholds):
+    """The output is loaded through the first clocked arc, the clock and data move to the side levels, and
+    the related pin then makes the output's edge. It returns and makes the same edge again with the
+    output still, so its own energy comes from the same transient."""
+    output_edge = arc.edges[0]
+    input_edge = output_sense(arc, output_edge)
+    inactive = 0 if input_edge == "rise" else 1
+    loader, load_side = loading_arc(cell)
+    clock = loader.related_pin
+    active = 1 if loader.timing_type == "rising_edge" else 0
+    toggled = toggled_pin(cell, loader, load_side)
+    stored = 1 if output_edge == "fall" else 0
+
+    levels = side_levels(cell, loader, load_side)
+    levels.update({toggled: stored, clock: 1 - active, arc.related_pin: inactive})
+    layout = Layout(cell, arc.pin, levels, thresholds)
+
+    set_slew = SET_SLEW_NS * NS
+    set_ramp = max(thresholds.ramp(set_slew, edge) for edge in EDGES)
+    slew = slew_ns * NS
+    ramp = max(thresholds.ramp(slew, edge) for edge in EDGES)
+    half = 2 * ramp + settle_time(load_pf) + 0.6 * NS
+
+    time = set_ramp + 0.2 * NS
+    layout.edge(clock, time, active, set_slew)
+    time += 2 * set_ramp + settle_time(load_pf)
+    targets = dict(plan.levels)
+    current = dict(levels, **{clock: active})
+    for pin in [clock] + [pin for pin in cell.inputs if pin not in (clock, arc.related_pin)]:
+        if current[pin] != targets[pin]:
+            layout.edge(pin, time, targets[pin], set_slew)
+            current[pin] = targets[pin]
+            time += SET_GAP_S
+
+    time += ramp
+    layout.event(arc.related_pin, time, 1 - inactive, slew, half, output_edge)
+    layout.event(arc.related_pin, time + half, inactive, slew, half)
+    layout.event(arc.related_pin, time + 2 * half, 1 - inactive, slew, half)
+    layout.stop = layout.window_end() + 0.1 * NS
+    return layout
+
+
+def combinational_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras):
+    """The related pin rises and falls with the side levels that sensitise the arc, then, where side
+    levels exist that leave the output still, once more under those. With extras the plan's extra pins
+    flip and return at the end."""
+    related = arc.related_pin
+    levels = dict(plan.levels, **{related: 0})
+    layout = Layout(cell, arc.pin, levels, thresholds)
+
+    set_slew = SET_SLEW_NS * NS
+    slew = slew_ns * NS
+    ramp = max(thresholds.ramp(slew, edge) for edge in EDGES)
+    half = 2 * ramp + gate_settle_time(load_pf) + 0.6 * NS
+
+    time = ramp + 0.2 * NS
+    layout.event(related, time, 1, slew, half, output_sense(arc, "rise"))
+    layout.event(related, time + half, 0, slew, half, output_sense(arc, "fall"))
+    if plan.still:
+        time += 2 * half
+        for pin, level in plan.still:
+            if levels[pin] != level:
+                layout.edge(pin, time, level, set_slew)
+                time += SET_GAP_S
+        time += ramp
+        layout.event(related, time, 1, slew, half)
+        layout.event(related, time + half, 0, slew, half)
+    layout.stop = layout.window_end() + 0.1 * NS
+    if extras:
+        add_extras(layout, plan, layout.stop + ramp, slew)
+    return layout
+
+
+def lay_out(cell, plan, slew_ns, load_pf, thresholds, extras=False):
+    arc = cell.delay_arcs[plan.arc]
+    if plan.kind == "clocked":
+        return clocked_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras)
+    if plan.kind == "clear":
+        return clear_layout(cell, arc, plan, slew_ns, load_pf, thresholds)
+    return combinational_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras)
+
+
+# switch-level check of a layout
+
+def expected_levels(model, cell, layout, label_text):
+    """The output level before every event and at the end, from the switch-level model. Each event must
+    move the output as it says: its own edge, or none at all."""
+    output = layout.output
+    current = dict(layout.levels)
+    values = model.settle(current, label=label_text)
+    events = {(event.time, event.pin): event for event in layout.events}
+    before = {}
+    for time, pin, value in sorted(layout.steps):
+        level = values.get(output)
+        current[pin] = value
+        values = model.settle(current, values, label_text)
+        event = events.get((time, pin))
+        if event is None:
+            continue
+        after = values.get(output)
+        wanted = (level, level) if event.output is None else ((0, 1) if event.output == "rise" else (1, 0))
+        if level is None or (level, after) != wanted:
+            moved = "stays still" if event.output is None else f"makes a {event.output}"
+            raise CharacterizationError(f"{cell.full_name} {label_text}: the switch-level model has {output} at "
+                                        f"{level} and then {after} across {event.label}, which the bench says "
+                                        f"{moved}")
+        before[event.label] = level
+    if values.get(output) is None:
+        raise CharacterizationError(f"{cell.full_name} {label_text}: {output} is unknown at the end of the bench")
+    return before, values[output]
+
+
+# deck lines
+
+def energy_lines(name, label_text, begin, end, vdd):
     return [
-        f"meas tran supply_{label} integ i(vvpwr) from={begin:.6e} to={end:.6e}",
-        f"meas tran well_{label} integ i(vvpb) from={begin:.6e} to={end:.6e}",
-        f"let energy_{label} = -{vdd} * (supply_{label} + well_{label})",
-        f'echo "{name}.energy_{label} = $&energy_{label}"',
+        f"meas tran supply_{label_text} integ i(vvpwr) from={begin:.6e} to={end:.6e}",
+        f"meas tran well_{label_text} integ i(vvpb) from={begin:.6e} to={end:.6e}",
+        f"let energy_{label_text} = -{vdd} * (supply_{label_text} + well_{label_text})",
+        f'echo "{name}.energy_{label_text} = $&energy_{label_text}"',
     ]
 
 
-def delay_group(job, thresholds, fresh=None):
-    """Clock-to-output tables on a grid refined until interpolation holds between points.
+def deck_point(name, layout, load_pf, thresholds):
+    vdd = corners.VDD
+    output = layout.output.lower()
+    lines = []
 
-    fresh is the same group at the fresh corner; an aged corner starts from its grid."""
-    slews_ns, loads_pf = start_grid(job, "delay", fresh, (SLEWS_NS, LOADS_PF))
-    subcircuit, shifts = load_netlists(job)
-    decks_run = []
+    # delay and slew of each output edge
+    for event in layout.events:
+        if event.output is None:
+            continue
+        input_level = thresholds.input(event.edge) * vdd
+        output_level = thresholds.output(event.output) * vdd
+        low, high = (share * vdd for share in thresholds.slew_band(event.output))
+        lines += [
+            f"meas tran t_input when v({event.pin.lower()})={input_level} {event.edge}=1 from={event.start:.6e}",
+            f"meas tran t_output when v({output})={output_level} {event.output}=1 from={event.start:.6e}",
+            f"meas tran t_low when v({output})={low} {event.output}=1 from={event.start:.6e}",
+            f"meas tran t_high when v({output})={high} {event.output}=1 from={event.start:.6e}",
+            "let delay = t_output - t_input",
+            "let transition = abs(t_high - t_low)",
+            f'echo "{name}.cell_{event.output} = $&delay"',
+            f'echo "{name}.{event.output}_transition = $&transition"',
+        ]
 
-    def measure(grid_points, predict, neighbours):
-        points = [flop_delay_point(job, index, slew, load, thresholds)
-                  for index, (slew, load) in enumerate(grid_points)]
-        deck = decks.render("delay.sp.j2", **deck_context(job, "delay", subcircuit, shifts, points))
-        name = f"delay_{len(decks_run)}"
-        decks_run.append(name)
-        expect = [f"{point['name']}.{metric}" for point in points for metric in DELAY_METRICS]
-        values = ngspice.run(deck, name, job.run_dir("delay"), job.cache, expect)
-        results = {}
-        for point, grid_point in zip(points, grid_points):
-            prefix = point["name"] + "."
-            measured = {key[len(prefix):]: value for key, value in values.items() if key.startswith(prefix)}
-            for metric in ("rise_transition", "fall_transition"):
-                measured[metric] = thresholds.table_transition(measured[metric])
-            results[grid_point] = measured
-        return results
+    # supply energy, input charge and output level of every event
+    for event in layout.events:
+        begin = event.start - 0.02 * NS
+        end = begin + event.window
+        lines += energy_lines(name, event.label, begin, end, vdd)
+        lines += [
+            f"meas tran charge_{event.label} integ i(v{event.pin.lower()}) from={begin:.6e} to={end:.6e}",
+            f'echo "{name}.charge_{event.label} = $&charge_{event.label}"',
+            f'echo "{name}.window_{event.label} = {end - begin:.6e}"',
+            f"meas tran level_{event.label} find v({output}) at={event.start:.6e}",
+            f'echo "{name}.level_{event.label} = $&level_{event.label}"',
+        ]
+    lines += [f"meas tran level_end find v({output}) at={layout.stop - 1e-12:.6e}",
+              f'echo "{name}.level_end = $&level_end"']
 
-    refinement = refine.refine(measure, slews_ns, loads_pf, DELAY_METRICS, DELAY_TOLERANCE, REFINE_ROUNDS,
-                               check=fresh is None)
+    shortest = min(event.ramp for event in layout.events)
     return dict(
-        cell=job.cell.full_name, corner=job.corner, group="delay", decks=decks_run,
-        index_1=refinement.axis_1, index_2=refinement.axis_2,
-        added_1=added_points(refinement.axis_1, SLEWS_NS), added_2=added_points(refinement.axis_2, LOADS_PF),
-        misses=jsonable(refinement.misses), residual=jsonable(refinement.residual),
-        tables={metric: [[value / NS for value in row] for row in refinement.table(metric)] for metric in DELAY_METRICS},
-        points=[dict(index_1=x1, index_2=x2, values=values) for (x1, x2), values in sorted(refinement.results.items())],
+        name=name,
+        pwl=layout.pwl(),
+        loads={output: f"{load_pf * PF:.6e}"},
+        step=f"{min(bench.MAX_STEP_S, shortest / 10):.3e}",
+        stop=f"{layout.stop:.6e}",
+        max_step=f"{delay_max_step(load_pf):.3e}",
+        lines=lines,
     )
 
 
+def event_keys(layout):
+    keys = []
+    for event in layout.events:
+        if event.output:
+            keys += [f"cell_{event.output}", f"{event.output}_transition"]
+        keys += [f"energy_{event.label}", f"charge_{event.label}", f"window_{event.label}", f"level_{event.label}"]
+    return keys + ["level_end"]
+
+
+# slowest side state
+
+def table_metrics(cell):
+    return [f"a{number}.{metric}" for number, arc in enumerate(cell.delay_arcs)
+            for edge in arc.edges for metric in (f"cell_{edge}", f"{edge}_transition")]
+
+
+def slowest(sides, edge):
+    """Index of the side state with the largest delay of this output edge; the first one on a tie."""
+    delays = [values[f"cell_{edge}"] for values in sides]
+    return delays.index(max(delays))
+
+
+def combine(cell, plans, measured, thresholds):
+    """Each arc's table values at one point: the delay of the slowest side state and the transition
+    measured with it."""
+    result = {}
+    for number, arc in enumerate(cell.delay_arcs):
+        sides = [measured[plan.name] for plan in plans if plan.arc == number]
+        for edge in arc.edges:
+            index = slowest(sides, edge)
+            result[f"a{number}.cell_{edge}"] = sides[index][f"cell_{edge}"]
+            result[f"a{number}.{edge}_transition"] = thresholds.table_transition(sides[index][f"{edge}_transition"])
+            result[f"a{number}.slowest_{edge}"] = index
+    return result
+
+
+# runs
+
+def check_levels(cell, plan, point, values, expected, corner):
+    vdd = corners.VDD
+    before, end = expected
+    checks = [(f"level_{name}", level) for name, level in before.items()] + [("level_end", end)]
+    for key, level in checks:
+        volts = values[key]
+        if abs(volts - level * vdd) > LEVEL_SHARE * vdd:
+            raise CharacterizationError(f"{cell.full_name} at {corner}, {plan.name} at {point[0]} ns and "
+                                        f"{point[1]} pF: {key.removeprefix('level_')} finds the output at "
+                                        f"{volts:.3f} V, not settled at {level}")
+
+
+class DelayBench:
+    """Every bench of a cell, laid out, checked at switch level and run in one ngspice session a call."""
+
+    def __init__(self, job, thresholds, smallest_load):
+        self.job = job
+        self.thresholds = thresholds
+        self.smallest_load = smallest_load
+        self.subcircuit, self.shifts = load_netlists(job)
+        self.model = switch.SwitchLevel(self.subcircuit)
+        self.plans = plan_benches(job.cell, self.model)
+        self.expected = {}
+        self.decks = []
+
+    def layout(self, plan, slew, load):
+        layout = lay_out(self.job.cell, plan, slew, load, self.thresholds, extras=load == self.smallest_load)
+        key = (plan.name, tuple((pin, value) for _, pin, value in sorted(layout.steps)))
+        if key not in self.expected:
+            self.expected[key] = expected_levels(self.model, self.job.cell, layout, plan.name)
+        return layout, self.expected[key]
+
+    def measure(self, grid_points, name=None):
+        cell = self.job.cell
+        points, keys, expected = [], [], {}
+        for index, (slew, load) in enumerate(grid_points):
+            for plan in self.plans:
+                layout, levels = self.layout(plan, slew, load)
+                point_name = f"p{index}.{plan.name}"
+                points.append(deck_point(point_name, layout, load, self.thresholds))
+                keys += [f"{point_name}.{key}" for key in event_keys(layout)]
+                expected[point_name] = levels
+        deck = decks.render("delay.sp.j2", **deck_context(self.job, "delay", self.subcircuit, self.shifts, points))
+        name = name or f"delay_{len(self.decks)}"
+        self.decks.append(name)
+        values = ngspice.run(deck, name, self.job.run_dir("delay"), self.job.cache, keys)
+
+        results = {}
+        for index, grid_point in enumerate(grid_points):
+            measured = {}
+            for plan in self.plans:
+                prefix = f"p{index}.{plan.name}."
+                own = {key[len(prefix):]: value for key, value in values.items() if key.startswith(prefix)}
+                check_levels(cell, plan, grid_point, own, expected[prefix[:-1]], self.job.corner)
+                measured[plan.name] = own
+            raw = {f"{bench_name}.{key}": value for bench_name, own in measured.items() for key, value in own.items()}
+            results[grid_point] = {**raw, **combine(cell, self.plans, measured, self.thresholds)}
+        return results
+
+    def benches(self, slew):
+        """Each bench with the events of its layout at the smallest load, for the assembly."""
+        result = []
+        for plan in self.plans:
+            layout, _ = self.layout(plan, slew, self.smallest_load)
+            arc = self.job.cell.delay_arcs[plan.arc]
+            result.append(dict(
+                name=plan.name, arc=plan.arc, kind=plan.kind, side=dict(arc.sides[plan.side]),
+                levels=dict(plan.levels), still=dict(plan.still),
+                events=[dict(label=event.label, pin=event.pin, edge=event.edge, output=event.output)
+                        for event in layout.events]))
+        return result
+
+
+def delay_group(job, thresholds, fresh=None):
+    """Tables of every delay arc on a grid refined until interpolation holds between points.
+
+    fresh is the same group at the fresh corner; an aged corner starts from its grid."""
+    slews_ns, loads_pf = start_grid(job, "delay", fresh, (SLEWS_NS, LOADS_PF))
+    runs = DelayBench(job, thresholds, min(loads_pf))
+    metrics = table_metrics(job.cell)
+
+    def measure(grid_points, predict, neighbours):
+        return runs.measure(grid_points)
+
+    refinement = refine.refine(measure, slews_ns, loads_pf, metrics, DELAY_TOLERANCE, REFINE_ROUNDS,
+                               check=fresh is None)
+    arcs = []
+    for number, arc in enumerate(job.cell.delay_arcs):
+        names = [metric for edge in arc.edges for metric in (f"cell_{edge}", f"{edge}_transition")]
+        arcs.append(dict(
+            pin=arc.pin, related_pin=arc.related_pin, timing_type=arc.timing_type, timing_sense=arc.timing_sense,
+            when=arc.when, edges=list(arc.edges), sides=[dict(side) for side in arc.sides],
+            tables={metric: [[value / NS for value in row] for row in refinement.table(f"a{number}.{metric}")]
+                    for metric in names},
+            slowest={edge: refinement.table(f"a{number}.slowest_{edge}") for edge in arc.edges}))
+    return dict(
+        cell=job.cell.full_name, corner=job.corner, group="delay", decks=runs.decks,
+        index_1=refinement.axis_1, index_2=refinement.axis_2,
+        added_1=added_points(refinement.axis_1, SLEWS_NS), added_2=added_points(refinement.axis_2, LOADS_PF),
+        misses=jsonable(refinement.misses), residual=jsonable(refinement.residual),
+        arcs=arcs, benches=runs.benches(refinement.axis_1[0]),
+        points=[dict(index_1=x1, index_2=x2, values=values) for (x1, x2), values in sorted(refinement.results.items())],
+    )

@@ -69,3 +69,10 @@ def interpolate(index_1, index_2, values, x1, x2):
                  + dx1 * (1 - dx2) * y10
                  + dx1 * dx2 * y11
                  + (1 - dx1) * dx2 * y01)
+
+
+def interpolate_1d(index_1, values, x1):
+    """Linear value at x1 of a table with one index."""
+    axis, _, table = check_table(index_1, None, values)
+    row, dx = _interval(axis, float(x1), "index_1")
+    return float((1 - dx) * table[row] + dx * table[row + 1])

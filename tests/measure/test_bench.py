@@ -19,8 +19,9 @@ def test_alter_matches_written_shifts(extracted_job, monkeypatch, tmp_path):
     assert job.netlist.read_text().count(" dc 0.0693\n") == 12
     assert job.template.read_text().count(" dc 0\n") == 12
 
-    point = delay.flop_delay_point(job, 0, 0.15, 0.008, Thresholds())
-    expect = ["p0.cell_rise", "p0.cell_fall"]
+    plan = delay.plan_benches(job.cell, delay.switch.SwitchLevel(subcircuit))[0]
+    point = delay.deck_point("p0.a0s0", delay.lay_out(job.cell, plan, 0.15, 0.008, Thresholds()), 0.008, Thresholds())
+    expect = ["p0.a0s0.cell_rise", "p0.a0s0.cell_fall"]
     delays = {}
     for direct in (False, True):
         context = bench.deck_context(job, "delay", subcircuit, shifts, [point], direct=direct)

@@ -26,22 +26,28 @@ def rising_starts(pwl):
     return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 > v0]
 
 
+def delay_point(job, thresholds):
+    plan = delay.plan_benches(job.cell, delay.switch.SwitchLevel(delay.load_netlists(job)[0]))[0]
+    layout = delay.lay_out(job.cell, plan, 0.15, 0.008, thresholds)
+    return delay.deck_point("p0.a0s0", layout, 0.008, thresholds)
+
+
 def test_delay_bench_measures_at_the_thresholds_of_each_edge(job):
-    point = delay.flop_delay_point(job, 0, 0.15, 0.008, SPLIT)
+    point = delay_point(job, SPLIT)
     found = measurements(point["lines"])
     assert len(found) == 8
     starts = rising_starts(point["pwl"]["clk"])
     expected = []
     for edge, output, lower, upper, start in (("rise", 0.4, 0.1, 0.9, starts[1]),
                                               ("fall", 0.65, 0.2, 0.75, starts[2])):
-        expected += [("t_clock", "clk", 0.3 * VDD, "rise", start), ("t_output", "q", output * VDD, edge, start),
+        expected += [("t_input", "clk", 0.3 * VDD, "rise", start), ("t_output", "q", output * VDD, edge, start),
                      ("t_low", "q", lower * VDD, edge, start), ("t_high", "q", upper * VDD, edge, start)]
     for got, wanted in zip(found, expected):
         assert got[:2] == wanted[:2] and got[3] == wanted[3]
         assert got[2] == pytest.approx(wanted[2], rel=1e-9)
         assert got[4] == pytest.approx(wanted[4], rel=1e-6)
-    assert point["lines"][4:8] == ["let delay = t_output - t_clock", "let transition = abs(t_high - t_low)",
-                                   'echo "p0.cell_rise = $&delay"', 'echo "p0.rise_transition = $&transition"']
+    assert point["lines"][4:8] == ["let delay = t_output - t_input", "let transition = abs(t_high - t_low)",
+                                   'echo "p0.a0s0.cell_rise = $&delay"', 'echo "p0.a0s0.rise_transition = $&transition"']
 
 
 def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
@@ -49,16 +55,18 @@ def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
                 "fall_transition": 0.12 * NS}
 
     def run(deck, name, run_dir, cache, expect):
-        return {key: measured[key.split(".", 1)[1]] for key in expect}
+        return {key: measured.get(key.rpartition(".")[2], 1e-15) for key in expect}
 
     monkeypatch.setattr(delay.ngspice, "run", run)
+    monkeypatch.setattr(delay, "check_levels", lambda *arguments: None)
     group = delay.delay_group(job, SPLIT)
     # a measured 0.1 ns between the slew thresholds is a table value of 0.1 / 0.5 = 0.2 ns
     expected = {"cell_rise": 0.3, "cell_fall": 0.35, "rise_transition": 0.2, "fall_transition": 0.24}
     for metric, value in expected.items():
-        assert [cell for row in group["tables"][metric] for cell in row] == pytest.approx(
+        assert [cell for row in group["arcs"][0]["tables"][metric] for cell in row] == pytest.approx(
             [value] * len(group["index_1"]) * len(group["index_2"]), rel=1e-12)
-    assert group["points"][0]["values"]["fall_transition"] == pytest.approx(0.24 * NS, rel=1e-12)
+    assert group["points"][0]["values"]["a0.fall_transition"] == pytest.approx(0.24 * NS, rel=1e-12)
+    assert group["points"][0]["values"]["a0s0.fall_transition"] == pytest.approx(0.12 * NS, rel=1e-12)
 
 
 @pytest.mark.parametrize("kind, edge, direction", [

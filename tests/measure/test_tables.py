@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rageflop.measure.tables import TableError, check_table, interpolate
+from rageflop.measure.tables import TableError, check_table, interpolate, interpolate_1d
 
 # Corners 1, 5, 6 and 15 all differ and 1 + 15 != 5 + 6, so the table is no plane.
 SLEWS = [0.1, 0.5, 1.5]
@@ -89,3 +89,29 @@ def test_missing_second_index():
 def test_one_dimensional_check():
     axis_1, axis_2, table = check_table(SLEWS, None, [1.0, 2.0, 3.0])
     assert axis_2 is None and table.shape == (3,)
+
+
+# a pulse-width table: one index, ends that differ and a bend in the middle
+WIDTHS = [0.2, 0.3, 0.7]
+
+
+@pytest.mark.parametrize("x1, expected", [
+    # first interval, 0.25 of the way: 0.2 + 0.25 * 0.1
+    (0.2, 0.225),
+    # last interval, 0.7 of the way: 0.3 + 0.7 * 0.4
+    (1.2, 0.58),
+    (0.1, 0.2), (0.5, 0.3), (1.5, 0.7),
+])
+def test_one_index_off_and_on_the_grid(x1, expected):
+    assert interpolate_1d(SLEWS, WIDTHS, x1) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("index_1, values, x1, message", [
+    (SLEWS, WIDTHS, 1.6, "outside the index range"),
+    (SLEWS, WIDTHS, 0.05, "outside the index range"),
+    (SLEWS, WIDTHS[:2], 0.2, "shape"),
+    (SLEWS, [0.2, "x", 0.7], 0.2, "not a rectangular table"),
+])
+def test_one_index_garbled_or_outside_fails(index_1, values, x1, message):
+    with pytest.raises(TableError, match=message):
+        interpolate_1d(index_1, values, x1)
