@@ -154,9 +154,9 @@ The ``delay`` group of a cell holds every delay arc of the catalogue in one make
      - the related pin rises and falls under the side levels, then once more under levels that leave the output still, where such levels exist (nand2_1 A with B = 0, dlclkp_2 CLK with GATE = 0)
      - the first two edges give both output edges as the timing sense says
 
-The edges that only set a state (loading the clear bench's output, changing to the still levels) run at the smallest grid slew. The others run at the table's slew. At the smallest load each bench ends with a flip and return of every input that can move with the outputs still, and that is not already moved (SCE and SCD or D of sdfxtp_1, DE of edfxtp_1, RESET_B of dfrtp_4, GATE of dlclkp_2). The still levels and these pins are found with the switch-level model of the netlist, which also runs every bench's input sequence before any ngspice run. Each measured edge must move the output as the bench says, and each still edge must leave it where it was, or the job stops. In ngspice the output level is then read at the start of every measured edge and at the end of the transient, and it must lie within 10% of the swing from the rail that the switch-level model gives. A gate's output gets longer to settle than a flop's (0.8 ns + 70 ns/pF against 0.8 ns + 22 ns/pF), because xor2_1 drives 120 fF with a 20% to 80% time of about 2.4 ns.
+The edges that only set a state (loading the clear bench's output, changing to the still levels) run at the smallest grid slew, and the output gets its full settling time after them, because a still level may move it (B rising to its still level pulls the Y of nor2_1 down). The others run at the table's slew. At the smallest load each bench ends with a flip and return of every input that can move with the outputs still, and that is not already moved (SCE and SCD or D of sdfxtp_1, DE of edfxtp_1, RESET_B of dfrtp_4, GATE of dlclkp_2). The still levels and these pins are found with the switch-level model of the netlist, which also runs every bench's input sequence before any ngspice run. Each measured edge must move the output as the bench says, and each still edge must leave it where it was, or the job stops. In ngspice the output level is then read at the start of every measured edge and at the end of the transient, and it must lie within 10% of the swing from the rail that the switch-level model gives. A gate's output gets longer to settle than a flop's (0.8 ns + 70 ns/pF against 0.8 ns + 22 ns/pF), because xor2_1 drives 120 fF with a 20% to 80% time of about 2.4 ns.
 
-A table keeps, point by point, the largest delay of the arc's side states (the first state where two are equal), and its transition is the one measured in that same transient, not the largest transition of any state. This follows signoff, which takes a delay from the slowest side state that the arc's ``when`` allows, and it keeps each delay and slew pair from one state of the cell. The index of the slowest state of every point is kept in the group (``slowest``), as are every state's own values. For dfrtp_4 the clear arc has four side states (CLK and D at 0 or 1), sdfxtp_1 its clock arc four (SCE at 0 with D toggled and SCD at 0 or 1, SCE at 1 with SCD toggled and D at 0 or 1), and every other arc one.
+A table keeps, point by point, the largest delay of the arc's side states, which is the delay of the slowest state that signoff requires, and the largest transition of any side state. The slowest state's own transition would jump where two states' delays cross, and refinement cannot interpolate a jump. The clear arc of dfrtp_4 shows it: with a 0.01 ns slew and 0.5 fF the states with CLK high are slower by 0.5 ps and their transition is 56.3 ps against 55.4 ps, while at 1.5 ns and 120 fF the states with CLK low are slower by 50 ps and their transition is 183.8 ps against 160.2 ps. A first run that kept the slowest state's transition was still adding points in its fourth session after 47 minutes of CPU on 2026-12-20, and was stopped. The index of the slowest state of every point is kept in the group (``slowest``), as are every state's own values. For dfrtp_4 the clear arc has four side states (CLK and D at 0 or 1), sdfxtp_1 its clock arc four (SCE at 0 with D toggled and SCD at 0 or 1, SCE at 1 with SCD toggled and D at 0 or 1), and every other arc one.
 
 Supply energy is integrated over a window that opens 20 ps before each edge's ramp, and the charge drawn from the edge's own source over the same window. An output's internal power for a related pin is the supply energy of the edge that moves it, less the related pin's own energy for the same input edge with the output still, measured in the same transient over a window of the same length, and, for a rising output, less the load's C·VDD². Where no level leaves the output still (inv_1, buf_1, xor2_1, xnor2_1), leakage over the window is subtracted in place of the pin's own energy, and the input has no internal power of its own, as in the kit's library. An input's own internal power is the energy of its edges with every output still, less leakage over the window, at the smallest load. Every such figure is the mean over the side states and benches that hold it, so xor2_1's X against A is the mean of the B = 0 and B = 1 arcs. An input's capacitance is the charge drawn from its source over the swing, the mean over every edge of that direction in the benches at the fastest slew and smallest load.
 

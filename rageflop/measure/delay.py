@@ -362,7 +362,8 @@ def combinational_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras):
             if levels[pin] != level:
                 layout.edge(pin, time, level, set_slew)
                 time += SET_GAP_S
-        time += ramp
+        # a still level may move the output (nor2_1: B rising pulls Y down), so it settles first
+        time += gate_settle_time(load_pf) + ramp
         layout.event(related, time, 1, slew, half)
         layout.event(related, time + half, 0, slew, half)
     layout.stop = layout.window_end() + 0.1 * NS
@@ -494,15 +495,20 @@ def slowest(sides, edge):
 
 
 def combine(cell, plans, measured, thresholds):
-    """Each arc's table values at one point: the delay of the slowest side state and the transition
-    measured with it."""
+    """Each arc's table values at one point: the delay of the slowest side state and the largest
+    transition of any side state.
+
+    The slowest state's own transition would jump where two states' delays cross, and no refinement
+    can interpolate a jump: the clear arc of dfrtp_4 is slowest with CLK high at small slews (56.3 ps
+    of transition against 55.4 ps) and with CLK low at 1.5 ns and 120 fF (183.8 ps against 160.2 ps)."""
     result = {}
     for number, arc in enumerate(cell.delay_arcs):
         sides = [measured[plan.name] for plan in plans if plan.arc == number]
         for edge in arc.edges:
             index = slowest(sides, edge)
             result[f"a{number}.cell_{edge}"] = sides[index][f"cell_{edge}"]
-            result[f"a{number}.{edge}_transition"] = thresholds.table_transition(sides[index][f"{edge}_transition"])
+            result[f"a{number}.{edge}_transition"] = thresholds.table_transition(
+                max(values[f"{edge}_transition"] for values in sides))
             result[f"a{number}.slowest_{edge}"] = index
     return result
 

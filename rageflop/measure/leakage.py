@@ -113,13 +113,16 @@ def leakage_group(job, thresholds):
                          for line in netlist.alter_lines(subcircuit, shifts, instance=f"x{entry['name']}")]
     deck = decks.render("leakage.sp.j2", **context)
     expect = [f"power_{entry['name']}" for entry in op_points]
-    expect += [f"level_{entry['name']}_{pin}" for entry in op_points for pin in outputs]
     values = ngspice.run(deck, "leakage", job.run_dir("leakage"), job.cache, expect)
 
     entries = []
     for entry, (when, levels, _) in zip(op_points, states):
         for pin in job.cell.outputs:
-            level = values[f"level_{entry['name']}_{pin.lower()}"]
+            key = f"level_{entry['name']}_{pin.lower()}"
+            if key not in values:
+                raise CharacterizationError(f"{job.cell.full_name} at {job.corner}: the leakage deck printed no "
+                                            f"{key} for state {when}")
+            level = values[key]
             if abs(level - levels[pin] * vdd) > cells.SETTLED_SHARE * vdd:
                 raise CharacterizationError(f"{job.cell.full_name} at {job.corner}: leakage state {when} "
                                             f"settled with {pin} at {level:.3f} V")

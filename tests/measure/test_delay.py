@@ -57,8 +57,8 @@ def test_slowest_side_state_in_either_order(delays, index):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_table_keeps_the_slowest_delay_and_its_own_transition(order):
-    # the slower side has the smaller transition, so a table of the largest values would differ
+def test_table_keeps_the_slowest_delay_and_the_largest_transition(order):
+    # the slower side has the smaller transition, so its own transition would not be the largest
     measured = [{"cell_fall": 5e-10, "fall_transition": 1e-10}, {"cell_fall": 4e-10, "fall_transition": 3e-10}]
     sides = [measured[index] for index in order]
     cell = cells.cell("dfrtp_4")
@@ -68,7 +68,7 @@ def test_table_keeps_the_slowest_delay_and_its_own_transition(order):
     result = delay.combine(cell, bench_plans, {f"a0s{index}": values for index, values in enumerate(sides)},
                            Thresholds(slew_derate=0.5))
     assert result["a0.cell_fall"] == 5e-10
-    assert result["a0.fall_transition"] == pytest.approx(2e-10)
+    assert result["a0.fall_transition"] == pytest.approx(6e-10)
     assert result["a0.slowest_fall"] == order.index(0)
     assert "a0.cell_rise" not in result
 
@@ -136,6 +136,15 @@ def test_combinational_layout_with_a_still_state():
     assert end == 1
     # the output events and the still events of A have equal windows, so their leakage cancels
     assert len({event.window for event in layout.events[:4]}) == 1
+
+
+def test_still_level_that_moves_the_output_leaves_it_time_to_settle():
+    # nor2_1: B rising to its still level pulls Y down, which at 120 fF takes nanoseconds
+    cell, layout, (before, _) = lay_out("nor2_1", "a0s0", slew=0.01, load=0.12)
+    b_edge = [time for time, pin, value in layout.steps if pin == "B"][0]
+    still = layout.events[2]
+    assert (still.label, before["a_rise"]) == ("a_rise", 0)
+    assert still.start - b_edge >= delay.gate_settle_time(0.12)
 
 
 def test_combinational_layout_without_a_still_state():
@@ -273,7 +282,7 @@ def test_delay_group_keeps_the_slowest_clear_state(reset_job, monkeypatch):
     clear = group["arcs"][1]
     size = len(group["index_1"]) * len(group["index_2"])
     assert [value for row in clear["tables"]["cell_fall"] for value in row] == pytest.approx([0.43] * size)
-    assert [value for row in clear["tables"]["fall_transition"] for value in row] == pytest.approx([0.051] * size)
+    assert [value for row in clear["tables"]["fall_transition"] for value in row] == pytest.approx([0.053] * size)
     assert {value for row in clear["slowest"]["fall"] for value in row} == {1}
     assert [bench["name"] for bench in group["benches"]] == ["a0s0", "a1s0", "a1s1", "a1s2", "a1s3"]
     assert group["benches"][0]["events"][-1]["label"] == "reset_b_rise"

@@ -115,3 +115,14 @@ def test_power_that_is_not_positive_fails(job, monkeypatch):
                         lambda deck, name, run_dir, cache, expect: results(job, expect, power=-1e-12))
     with pytest.raises(CharacterizationError, match="is -1.000e-12 W, not positive"):
         leakage.leakage_group(job, None)
+
+
+def test_missing_output_level_fails(job, monkeypatch):
+    def run(deck, name, run_dir, cache, expect):
+        values = results(job, expect)
+        del values["level_p3_q"]
+        return values
+
+    monkeypatch.setattr(leakage.ngspice, "run", run)
+    with pytest.raises(CharacterizationError, match="printed no level_p3_q for state !CLK&D&Q"):
+        leakage.leakage_group(job, None)
