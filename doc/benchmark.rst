@@ -319,6 +319,77 @@ Every value stayed within the search's 0.5 ps resolution of the earlier table, a
 
 The time-step check of Constraint time step above still fails with this layout. On 2026-12-20 (commit ``5bbb543``) ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER`` moved the D-falling hold at 1.5 ns clock and data slews by -0.235 ps fresh and -0.229 ps aged when the step was halved (-0.194 ps and -0.206 ps with the earlier layout), and the fresh D-rising hold at 0.15 ns slews by -0.184 ps, which is within the 0.02 ps search resolution of the bound (-0.178 ps before). No other constraint moved by more than 0.173 ps, and no delay by more than 0.05%. The check took 212 s at the fresh corner.
 
+Delay jobs of every cell
+------------------------
+
+Each cell's fresh ``delay`` job was run on 2026-12-20 with ``taskset -c 2-7 nice /usr/bin/time python3 -m rageflop.cli table CELL tt_025C_1v80 delay``, one or two jobs at a time beside other users of the machine, from the catalogue's grids (dfxtp_1) or the named 5 by 5 grid (every other cell). The CPU time is the user time of the job and its ngspice runs. A transient is one bench (an arc in one side state) at one grid or check point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - benches a point
+     - grid after refinement
+     - transients
+     - sessions
+     - CPU
+   * - dfxtp_1
+     - 1
+     - 7 x 6
+     - 143
+     - 1
+     - 259 s
+   * - dfrtp_4
+     - 5 (clock arc, clear arc in four side states)
+     - 10 x 7
+     - 1,235
+     - 4
+     - 1,179 s
+   * - dlclkp_2
+     - 1
+     - 9 x 8
+     - 255
+     - 3
+     - 283 s
+   * - inv_1
+     - 1
+     - 16 x 18
+     - 1,085
+     - 4
+     - 132 s
+   * - buf_1
+     - 1
+     - 9 x 7
+     - 221
+     - 3
+     - 39 s
+   * - nand2_1
+     - 2
+     - 14 x 15
+     - 1,566
+     - 3
+     - 396 s
+   * - nor2_1
+     - 2
+     - 15 x 17
+     - 1,914
+     - 3
+     - 496 s
+   * - xor2_1
+     - 4
+     - 13 x 13
+     - 2,500
+     - 3
+     - 602 s
+   * - xnor2_1
+     - 4
+     - 11 x 13
+     - 2,100
+     - 3
+     - 618 s
+
+The fresh delay jobs of dfrtp_4, dlclkp_2 and the path set took 3,747 s of CPU together, 62 core-minutes, before any constraint job. The gates' grids grow far past the named one, because their delays at small loads are 20 to 100 ps, where the 1 ps floor of the refinement is 1% to 5%. A grid that the catalogue carries from this run would still be checked at every midpoint and cell centre on each fresh build, which is most of these transients, so the start grids alone would save only the extra model loads. An aged corner runs its grid alone: 70 points of dfrtp_4 are 350 transients, about a quarter of the fresh job. The first run of dfrtp_4, whose tables kept the transition of the slowest side state, was stopped in its fourth session after 2,802 s of CPU (see the method, Delay arcs).
+
 CI run
 ------
 

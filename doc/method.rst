@@ -320,6 +320,38 @@ The constraints are where ageing helps. The hold time for D falling drops at eve
 
 The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 59% and 56%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.2 ps against 79.6 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
 
+The path set at the fresh corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The path set's groups were built at the fresh corner on 2026-12-20 and merged into one library with ``python3 -m rageflop.cli merge``. A configuration of its own, with the fresh corner of ``signoff/rageflop.toml``, that library and the six cells, was judged with ``signoff run CONFIG --only liberty,reference,arcs``. All 22 liberty items, the reference item and all 154 arcs items passed. The kit median over the corner was 6.4% of 9,316 entries. The medians of each cell below are taken from the command's ``models/reference.tt_025C_1v80.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - entries
+     - kit median
+   * - inv_1
+     - 1,152
+     - 9.6%
+   * - buf_1
+     - 252
+     - 10.6%
+   * - nand2_1
+     - 1,680
+     - 8.7%
+   * - nor2_1
+     - 1,800
+     - 10.0%
+   * - xor2_1
+     - 2,496
+     - 9.1%
+   * - xnor2_1
+     - 1,936
+     - 1.8%
+
+The bound of 10% applies to the median over the corner, which signoff judges. buf_1 lies past it on its own and nor2_1 at it. Most of the error is in the rising outputs, which pull up through an hvt pMOS: the cell_rise of inv_1 lies 25.7% above the kit's table at the median, its cell_fall 3.6% below, while signoff's own ngspice runs on the same netlists agree with our tables within 2.2% at every one of its 112 delay and slew items. The refined grids weight the median towards small loads, where inv_1's cell_rise is 36% above the kit at 0.5 fF and 25% at 19 fF. dfrtp_4 and dlclkp_2 were built at the fresh corner too (delay and leakage), but their Liberty waits for their constraint groups, so signoff has not judged them.
+
 Parts not built yet
 -------------------
 

@@ -21,22 +21,21 @@ def storage_pin(cell):
     raise CharacterizationError(f"{cell.full_name}: no leakage states for state kind {kind!r}")
 
 
-def load_steps(cell, stored, data):
-    """Input steps that open and close the storage with data held, and then move the storage pin to
-    the level of the state to come before any data input changes."""
+def load_steps(cell, data):
+    """Input steps that open and close the storage with the data levels held."""
     pin, open_level = storage_pin(cell)
     closed = 1 - open_level
-    held = dict(data)
-    return [{**held, pin: closed}, {**held, pin: open_level}, {**held, pin: closed}]
+    return [{**data, pin: closed}, {**data, pin: open_level}, {**data, pin: closed}]
 
 
 def state_steps(model, cell, stored, inputs):
     """Steps that store a value and then set the inputs of a state. The data levels are the first, in
-    input order, with which the closing storage pin leaves every output at the stored value."""
+    input order, with which the closing storage pin leaves every output at the stored value. The
+    storage pin moves to the state's level before any data input changes."""
     pin, open_level = storage_pin(cell)
     others = [name for name in cell.inputs if name != pin]
     for levels in itertools.product((0, 1), repeat=len(others)):
-        steps = load_steps(cell, stored, dict(zip(others, levels)))
+        steps = load_steps(cell, dict(zip(others, levels)))
         try:
             values = model.sequence(steps, label=f"loading {stored}")
         except switch.SwitchError:
