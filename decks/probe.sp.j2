@@ -1,17 +1,31 @@
-{# One probe of a constraint search at data offset x: sets captured and, after a capture, delay #}
-{% macro probe(point) %}
+{# One probe of a constraint search at offset x for one stored value: a capture sets captured and, after
+   a capture, delay; a still output sets excursion, and back where it is at its stored level at the end #}
+{% macro probe(point, variant) %}
 {% for line in point.data_lets %}
 {{ line }}
 {% endfor %}
-alter @v{{ point.data_pin }}[pwl] = [ {{ point.data_pwl }} ]
+{% for pin, pwl in variant.fixed_pwl.items() %}
+alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
+{% endfor %}
+alter @v{{ point.data_pin }}[pwl] = [ {{ variant.data_pwl }} ]
 tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
+{% if point.criterion == "capture" %}
 meas tran output_end find v({{ point.output }}) at={{ point.end }}
 let captured = 0
 let delay = 0
-if output_end {{ point.captured_test }}
+if output_end {{ variant.captured_test }}
   let captured = 1
-  meas tran output_mid when v({{ point.output }})={{ point.mid }} {{ point.direction }}=1 from={{ point.clock_start }}
-  let delay = output_mid - {{ point.clock_time }}
+  meas tran output_mid when v({{ point.output }})={{ variant.mid }} {{ variant.direction }}=1 from={{ point.delay_from }}
+  let delay = output_mid - {{ point.reference }}
 end
+{% else %}
+meas tran output_end find v({{ point.output }}) at={{ point.end }}
+meas tran output_peak {{ variant.peak }} v({{ point.output }}) from={{ point.window_start }} to={{ point.end }}
+let excursion = {{ variant.excursion }}
+let back = 0
+if output_end {{ variant.back_test }}
+  let back = 1
+end
+{% endif %}
 destroy all
 {% endmacro %}

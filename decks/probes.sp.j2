@@ -9,20 +9,26 @@ let {{ name }} = 0
 let x = 0
 let captured = 0
 let delay = 0
+let excursion = 0
+let back = 0
 {% for point in points %}
 
 * {{ point.name }}: {{ point.label }}
-{% for pin, pwl in point.fixed_pwl.items() %}
-alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
-{% endfor %}
 {% for pin, load in point.loads.items() %}
 alter cload_{{ pin }} c = {{ load }}
 {% endfor %}
 {% for offset in point.offsets %}
+{% set index = loop.index0 %}
 let x = {{ offset }}
-{{ probe(point) }}
-echo "{{ point.name }}.o{{ loop.index0 }}.captured = $&captured"
-echo "{{ point.name }}.o{{ loop.index0 }}.delay = $&delay"
+{% for variant in point.variants %}
+{{ probe(point, variant) }}
+{% if point.criterion == "capture" %}
+echo "{{ point.name }}.o{{ index }}.q{{ variant.stored }}.captured = $&captured"
+echo "{{ point.name }}.o{{ index }}.q{{ variant.stored }}.delay = $&delay"
+{% else %}
+echo "{{ point.name }}.o{{ index }}.q{{ variant.stored }}.excursion = $&excursion"
+{% endif %}
+{% endfor %}
 {% endfor %}
 {% endfor %}
 {% endblock %}

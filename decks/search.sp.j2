@@ -1,5 +1,6 @@
 {% extends "bench.sp.j2" %}
 {% from "probe.sp.j2" import probe %}
+{% from "judge.sp.j2" import judge %}
 {% block control %}
 
 * search state; every vector is made here, before the first analysis, so that destroy all keeps it
@@ -9,8 +10,14 @@ let {{ name }} = 0
 let x = 0
 let captured = 0
 let delay = 0
-let relaxed = 0
-let limit = 0
+let excursion = 0
+let back = 0
+{% for index in range(variant_count) %}
+let relaxed_{{ index }} = 0
+let limit_{{ index }} = 0
+{% endfor %}
+let vstate = 0
+let vg = 0
 let center = 0
 let step = 0
 let high = 0
@@ -33,21 +40,22 @@ let x_next = 0
 {% for point in points %}
 
 * {{ point.name }}: {{ point.label }}
-{% for pin, pwl in point.fixed_pwl.items() %}
-alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
-{% endfor %}
 {% for pin, load in point.loads.items() %}
 alter cload_{{ pin }} c = {{ load }}
 {% endfor %}
+{% if point.criterion == "capture" %}
 let x = {{ point.relaxed_x }}
-{{ probe(point) }}
+{% for variant in point.variants %}
+{{ probe(point, variant) }}
 if captured = 0
-  echo "search error: {{ point.label }}: no capture at the relaxed offset {{ point.relaxed_x }} s"
+  echo "search error: {{ point.label }}{{ variant.label }}: no capture at the relaxed offset {{ point.relaxed_x }} s"
   quit
 end
-let relaxed = delay
-let limit = relaxed * {{ 1 + pushout }}
-echo "{{ point.name }}.relaxed = $&relaxed"
+let relaxed_{{ loop.index0 }} = delay
+let limit_{{ loop.index0 }} = delay * {{ 1 + pushout }}
+echo "{{ point.name }}.relaxed_q{{ variant.stored }} = $&relaxed_{{ loop.index0 }}"
+{% endfor %}
+{% endif %}
 
 let center = {{ point.center }}
 let step = {{ point.half_width }}
@@ -61,23 +69,32 @@ let x = center + step
 if x > {{ point.x_max }}
   let x = {{ point.x_max }}
 end
+if x < {{ point.x_min }}
+  let x = {{ point.x_min }}
+end
 while done = 0
-  {{ probe(point) | indent(2) }}
+  * every stored value is probed, and the worst of them counts
+  let state = 0
+  let g = -1e30
+{% for variant in point.variants %}
+  {{ probe(point, variant) | indent(2) }}
+  {{ judge(point, loop.index0) | indent(2) }}
+  if vstate > state
+    let state = vstate
+  end
+  if vstate < 3 & vg > g
+    let g = vg
+  end
+{% endfor %}
   let probes = probes + 1
   if probes > {{ max_probes }}
     echo "search error: {{ point.label }}: no result in {{ max_probes }} probes"
     quit
   end
   let passed = 0
-  let g = 0
-  if captured = 1
-    let g = delay - limit
-    if g <= 0
-      let passed = 1
-    end
+  if state = 1
+    let passed = 1
   end
-  * state: 1 passed, 2 captured late, 3 not captured
-  let state = 3 - captured - passed
   if passed = 1
     let high = x
     let g_high = g
@@ -85,7 +102,10 @@ while done = 0
   else
     let low = x
     let g_low = g
-    let low_ok = captured + 1
+    let low_ok = 1
+    if state = 2
+      let low_ok = 2
+    end
   end
 
   if high_ok = 0
@@ -111,8 +131,13 @@ while done = 0
   else
     if low_ok = 0
       if high <= {{ point.x_min }}
+{% if point.floor %}
+        * the shortest full-swing pulse passes, and it is the result
+        let done = 1
+{% else %}
         echo "search error: {{ point.label }}: bracket not verified, no failure down to {{ point.x_min }} s"
         quit
+{% endif %}
       end
       if probes > 1
         let step = step * 2

@@ -145,12 +145,26 @@ Leakage
 
 Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/spice/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda).
 
-Setup and hold
-~~~~~~~~~~~~~~
+Constraints
+~~~~~~~~~~~
 
-A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value with a preset pulse, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure. Q carries the smallest grid load (0.5 fF) during the searches, and with 2 fF setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
+Every constraint arc of the catalogue is found by a search on one offset x. For setup and recovery x is the time from the pin's edge to the related edge, for hold and removal the time from the related edge to the pin's edge, and for a pulse width the time between the pulse's two edges, each taken between input-threshold crossings. A larger x always passes, so each search looks for the smallest x that passes. Each probe reports the output level at the end of its window, and the delay is measured only after a capture, so a probe never fails to measure. The output carries the smallest grid load (0.5 fF) during the searches. With 2 fF the dfxtp_1 setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
 
-A probe is one transient at the bench's 4.87 ps step, and ngspice runs nearly all of it at that step, so its cost follows its length. The layout below (``flop_constraint_point`` in ``rageflop/measure/constraint.py``) keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - passes when
+   * - flop setup and hold, recovery, clock-gate GATE enable (GATE rising before CLK, falling after it), pulse widths
+     - the output takes the new value, with its delay from the edge that moves it at most 10% above the relaxed delay
+   * - latch setup (dlxtn_2 D against GATE_N rising)
+     - Q takes the new D, with a D-to-Q delay at most 10% above relaxed
+   * - latch hold, removal, clock-gate GATE disable (GATE falling before CLK, rising after it)
+     - the output that must stay still moves by less than 10% of the swing, judged by its peak excursion from the first measured edge that can move it to the end of the window
+   * - edfxtp_1 DE-falling setup and DE-rising hold, with D unequal to Q
+     - as the row above, because Q has no edge to time
+
+Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -159,36 +173,35 @@ A probe is one transient at the bench's 4.87 ps step, and ngspice runs nearly al
      - placed
    * - preset rise, at 0.01 ns slew
      - its ramp starts at 0.1 ns
-   * - D may move (the hold bench moves it to the value to capture, at the table's data slew)
+   * - pins changed for the preset move back (the pin under test at the table's data slew)
      - 0.4 ns after the preset rise
    * - preset fall, at the table's clock slew
      - starts 0.5 ns after the preset rise
-   * - earliest data edge: the relaxed setup probe, the failing end of a hold search
-     - starts 0.05 ns after the hold bench's settling ramp would end, and ends 0.9 ns before the measured clock edge starts
+   * - earliest edge of the pin: the relaxed setup or recovery probe, the failing end of a hold or removal search
+     - starts 0.05 ns after the settling ramp would end, and ends 0.9 ns before the measured clock edge starts
    * - measured clock edge, at the table's clock slew
      - as the row above allows, and at least 0.8 ns after the preset fall
-   * - latest data edge: the failing end of a setup search, the relaxed hold probe
+   * - latest edge of the pin: the failing end of a setup search, the relaxed hold probe
      - starts 0.05 ns before the end, and may run on past it
-   * - Q sampled, end of the transient
-     - 1.0 ns after the measured clock edge (Q is read 1 ps before the end)
+   * - output sampled, end of the transient
+     - 1.0 ns after the measured clock edge (read 1 ps before the end)
 
-The preset rises fast because its slew is not measured, but it falls at the table's clock slew, and the hold bench settles D at the table's data slew. A first try with a fast preset fall and a fast settling edge moved the D-falling setup and hold of dfxtp_1 by up to 0.49 ps, so the cell remembers the shape of these edges for nanoseconds at that scale. With the fall at the table's slew the D-falling setup came back to within 0.02 ps. The layout above stays within 0.13 ps of the earlier one, in which every preset edge had the table's slews and the pre-roll was twice the data ramp plus 0.8 ns (see Benchmarks, Constraint searches). At 1.5 ns clock and data slews a probe now runs 10.0 ns instead of 17.0 ns, and at 0.01 ns slews 2.5 ns instead of 2.6 ns.
+A latch or the clock gate has no preset. The earliest edge of the pin starts at 0.1 ns, and the closing edge starts 0.9 ns after that edge would end. The rest is as above.
 
-.. list-table::
-   :header-rows: 1
+The preset rises fast because its slew is not measured, but it falls at the table's clock slew, and the hold bench settles the pin at the table's data slew. A first try with a fast preset fall and a fast settling edge moved the D-falling setup and hold of dfxtp_1 by up to 0.49 ps, so the cell remembers the shape of these edges for nanoseconds at that scale. With the fall at the table's slew the D-falling setup came back to within 0.02 ps. This layout stays within 0.13 ps of the earlier one, in which every preset edge had the table's slews and the pre-roll was twice the data ramp plus 0.8 ns (see Benchmarks, Constraint searches). At 1.5 ns clock and data slews a probe now runs 10.0 ns instead of 17.0 ns, and at 0.01 ns slews 2.5 ns instead of 2.6 ns.
 
-   * - constraint
-     - passes when
-   * - flop setup and hold (dfxtp_1)
-     - Q takes the new value and the clock-to-Q delay is at most 10% above the relaxed delay
-   * - latch hold, removal, clock-gate GATE disable (not built yet)
-     - the output that must stay still moves by less than 10% of the swing, judged by its peak excursion from the edge to the end of the window
-   * - edfxtp_1 DE-falling setup and DE-rising hold with D unequal to Q (not built yet)
-     - as the line above, because Q has no edge to time
+A still output is judged by its peak, not by a sample, because a dlclkp_2 GATE falling just before CLK gives a GCLK pulse that is low again by any fixed sample time (second review, case 3). The window starts at the measured clock edge of a flop or clock gate, whose output cannot move before it, and at the pin's earliest edge in a latch, whose output follows D while it is open. The dlclkp_2 GATE-falling setup at 0.04 ns slews with the case's 2 fF on GCLK shows the difference. The case's own deck gives a GCLK peak of 0.186 V with GATE 154 ps ahead of CLK and 0.146 V at 155 ps, and a sample 300 ps after the clock stays below 0.18 V from 144 ps on. The search found 154.57 ps from its first seed and 154.41 to 154.44 ps from seeds of 146 and 149 ps, and 154.37 to 154.38 ps at a 0.02 ps resolution, so it never settled inside the 144 to 154 ps band (run of 2026-12-20 on this branch, with a script that is not committed).
 
-The relaxed delay is measured at the relaxed probe of each point. The search first makes sure that one end of its bracket passes and the other fails. It starts one half width above its seed and then one half width below, and it widens a side by doubling where that side does not yet hold. Where two probes on the same side both captured, their secant may take a shorter step than the doubling. Once bracketed, each probe is placed 0.3 of the resolution (0.15 ps) beside the secant estimate between the two ends, on the side that the last probe did not move, so that an estimate good to 0.15 ps closes the bracket to 0.5 ps with the next probe. Delay against offset is convex, so an end that stays put for a second probe in a row counts at half its distance from the limit (the Illinois rule), to keep the estimates from creeping along the other end. Without a capture at the failing end the estimate is the bracket's midpoint.
+The relaxed delay of a capture is measured at the relaxed probe of each point and stored value. The search first makes sure that one end of its bracket passes and the other fails. It starts one half width above its seed and then one half width below, and it widens a side by doubling where that side does not yet hold. Where two probes on the same side both captured late, or both left a still output pulsing and back at its level by the end, their secant may take a shorter step than the doubling, and the same goes for two passes. Once bracketed, each probe is placed 0.3 of the resolution (0.15 ps) beside the secant estimate between the two ends, on the side that the last probe did not move, so that an estimate good to 0.15 ps closes the bracket to 0.5 ps with the next probe. Delay against offset is convex, so an end that stays put for a second probe in a row counts at half its distance from the limit (the Illinois rule), to keep the estimates from creeping along the other end. Without a late capture or a pulse at the failing end (the output never moved, or a still output flipped) the estimate is the bracket's midpoint.
 
-The first grid of a table is searched in snake order. The first row extrapolates along the data slew, the first point of every later row along the clock slew, and the other points follow the row above, offset by the difference that the previous point of the row showed. Those points and the check points, which start from the mean of their two grid neighbours, take a half width of 1 ps, the extrapolations 5 ps and the first point 100 ps. An aged point starts from its fresh value plus the ageing shift that the same rules predict from the aged points searched before it, with a half width of at most 5 ps. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+The first grid of a table is searched in snake order. The first row extrapolates along the data slew, the first point of every later row along the clock slew, and the other points follow the row above, offset by the difference that the previous point of the row showed. Those points and the check points, which start from their grid neighbours interpolated to them, take a half width of 1 ps, the extrapolations 5 ps and the first point 100 ps. A pulse-width table is seeded like a grid's first row. An aged point starts from its fresh value plus the ageing shift that the same rules predict from the aged points searched before it, with a half width of at most 5 ps. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+
+Pulse widths
+~~~~~~~~~~~~
+
+A pulse width is searched like the other constraints, by the criterion of a capture: after the pulse the output has the new value, with its delay from the edge that moves it at most 10% above its value after a wide pulse. That edge is the rise of a flop's clock (the first edge of a high pulse, the second of a low one), the asserting edge of a clear pin, the opening edge of a latch enable, and the rise of the clock gate's CLK after a low pulse. The table is written as the kit writes it: ``timing_type : min_pulse_width`` on the pin against itself, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low pulse, over the pin's own transition alone.
+
+Both edges of a pulse have the table's slew, and a pulse is always full swing, so the shortest pulse that the bench can make is the width at which the second ramp starts as the first one ends (one full ramp, the slew divided by 0.6 at the kit's 20% and 80% slew thresholds and 50% input thresholds). Where that pulse still passes, it is the table value, as in the kit's own tables, whose widths at 0.5 and 1.5 ns are exactly those ramps. The table therefore bends where the cell's own width meets the ramp, and linear interpolation across the bend misses by more than the bound. A pulse-width table is checked a third of the way along each interval, so that the interval centres stay unseen for the off-grid check, and it takes up to six rounds of refinement.
 
 Grids
 -----
@@ -196,7 +209,7 @@ Grids
 The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads of 0.5, 2, 8, 30 and 120 fF, and for constraints the same slews on both axes. It is refined where linear interpolation between points misses.
 
 * For delays and slews, the midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where interpolation misses by more than both 2% and 1 ps. A missed cell centre adds a point on the axis along which interpolation alone misses it.
-* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check.
+* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check. A pulse-width table (one axis) is checked a third of the way along each interval instead.
 
 Refinement runs for up to three rounds. A group that still misses after that is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
@@ -214,10 +227,10 @@ Checks
    * - Liberty read by OpenSTA and Yosys, delays and slews against ngspice on and off the grid, fresh tables against the kit
      - ``signoff run signoff/rageflop_ci.toml``
      - the command's own; the kit median is at most 10% for extracted netlists
-   * - setup and hold at three cell centres of every written table, fresh and aged
+   * - every constraint table at three cell centres (three interval centres for a pulse width), fresh and aged
      - ``make check-offgrid``: a direct search to 0.02 ps on the corner's netlist with the shifts as numbers, against the interpolated table
      - 5 ps
-   * - the aged-minus-fresh change of setup and hold at the same points
+   * - the aged-minus-fresh change of every constraint table at the same points
      - ``make check-aged``: the change between the two corners' direct searches of ``make check-offgrid``, against the change between the two written tables
      - 1 ps
    * - a small design mapped by Yosys onto every written library, and its register-to-register path timed in OpenSTA
@@ -236,7 +249,9 @@ Checks
      - ``tests/ageing/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
      - 0.1 mV
 
-The off-grid points are taken from each written table's own grid. They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. Constraint refinement simulates interval midpoints on grid lines only, so no cell centre was ever simulated. The check still refuses a point that lies on a grid line or among the simulated points of the fresh corner's table file. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
+The off-grid points are taken from each written table's own grid. They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. A pulse-width table has one axis, and its points are the centres of its first, middle and last intervals. Constraint refinement simulates interval midpoints on grid lines only, and a third of the way along each interval of a pulse-width table, so no such centre was ever simulated. The check still refuses a point that lies on a grid line or among the simulated points of the fresh corner's table file. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
+
+``measure-offgrid`` reads the tables from the written Liberty file. With ``--tables`` it reads the table step's own file instead, for a cell whose Liberty is not written, and its results file names the source.
 
 A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
 

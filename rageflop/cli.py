@@ -52,9 +52,7 @@ def command_table(arguments):
     elif arguments.group == "leakage":
         data = leakage.leakage_group(job, limits)
     else:
-        arc = next(arc for arc in cell.constraint_arcs
-                   if f"{arc.timing_type.split('_')[0]}_{arc.pin}" == arguments.group)
-        data = constraint.constraint_group(job, arc, limits, fresh)
+        data = constraint.constraint_group(job, cell.constraint_arc(arguments.group), limits, fresh)
     files.write_json(job.tables / f"{arguments.group}.json", data)
 
 
@@ -70,10 +68,11 @@ def command_merge(arguments):
 
 def command_measure_offgrid(arguments):
     from .checks import offgrid
-    rows = offgrid.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build)
+    source = "tables" if arguments.tables else "liberty"
+    rows = offgrid.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build, source)
     path = offgrid.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group)
-    files.write_json(path, offgrid.results_data(rows))
-    print(f"measured offgrid {path.stem.removeprefix('offgrid.')}: {len(rows)} rows, "
+    files.write_json(path, offgrid.results_data(rows, source))
+    print(f"measured offgrid {path.stem.removeprefix('offgrid.')} against the {source} tables: {len(rows)} rows, "
           f"{sum(row.probes for row in rows):.0f} probes")
 
 
@@ -88,9 +87,10 @@ def stored_rows(arguments, corner):
 
 def print_verdicts(rows, misses, limit_ps, check, values):
     """One pass or miss line per row; status 1 when any row misses."""
+    from .checks.offgrid import point_text
     for row in rows:
         verdict = "miss" if row in misses else "pass"
-        print(f"{verdict} {check} {row.edge} at clock {row.point[0]} ns, data {row.point[1]} ns: "
+        print(f"{verdict} {check} {row.edge} at {point_text(row.point)}: "
               f"{values(row)}, error {row.error_ps:+.2f} ps (limit {limit_ps:g} ps)")
     return 1 if misses else 0
 
@@ -185,6 +185,9 @@ def parser():
     measure.add_argument("cell")
     measure.add_argument("corner")
     measure.add_argument("group")
+    measure.add_argument("--tables", action="store_true",
+                         help="read the table step's own file instead of the written Liberty, for a cell whose "
+                              "Liberty is not written")
     measure.set_defaults(run=command_measure_offgrid)
 
     offgrid = commands.add_parser("check-offgrid", help="judge the off-grid searches against the tables")

@@ -13,7 +13,6 @@ from .measure import tables
 from .spice import netlist
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise", "fall")
 
 
 class ReportError(RuntimeError):
@@ -40,14 +39,22 @@ def changes(fresh, aged, table):
         if table not in data.get("tables", {}):
             raise ReportError(f"{table}: the {name} group has no such table")
     rows = []
-    for row, first in enumerate(aged["index_1"]):
-        for column, second in enumerate(aged["index_2"]):
-            try:
-                before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], first, second)
-            except tables.TableError as error:
-                raise ReportError(f"{table}: {error}") from None
-            after = aged["tables"][table][row][column]
-            rows.append(dict(point=(first, second), fresh=before, aged=after, change=after - before))
+    line = aged.get("index_2") is None
+    points = [((first,), (row,)) for row, first in enumerate(aged["index_1"])] if line else [
+        ((first, second), (row, column)) for row, first in enumerate(aged["index_1"])
+        for column, second in enumerate(aged["index_2"])]
+    for point, place in points:
+        try:
+            if line:
+                before = tables.interpolate_line(fresh["index_1"], fresh["tables"][table], *point)
+            else:
+                before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], *point)
+            after = aged["tables"][table]
+            for index in place:
+                after = after[index]
+        except (tables.TableError, IndexError, TypeError) as error:
+            raise ReportError(f"{table}: {error}") from None
+        rows.append(dict(point=point, fresh=before, aged=after, change=after - before))
     if not rows:
         raise ReportError(f"{table}: no points to compare")
     return rows
@@ -80,6 +87,8 @@ def delay_point(row):
 
 
 def constraint_point(row):
+    if len(row["point"]) == 1:
+        return f"{row['point'][0]:g} ns slew"
     clock, data = row["point"]
     return f"{clock:g} ns clock, {data:g} ns data"
 
@@ -114,7 +123,7 @@ def constraint_section(cell, fresh_corner, aged_corners, build):
             continue
         fresh = load_group(build, fresh_corner, cell, group)
         aged = {corner: load_group(build, corner, cell, group) for corner in aged_corners}
-        for table in CONSTRAINT_TABLES:
+        for table in cell.constraint_arc(group).edges:
             for corner in aged_corners:
                 result = summary(changes(fresh, aged[corner], table), "change")
                 body.append([f"{group} {table}", corner, str(result["count"]), constraint_text(result["least"]),
@@ -144,6 +153,9 @@ def grid_section(cell, corner_names, build):
         for group in cell.arc_groups():
             data = load_group(build, corner, cell, group)
             added_1 = ", ".join(f"{value:g}" for value in data["added_1"]) or "none"
+            if data.get("index_2") is None:
+                body.append([corner, group, str(len(data["index_1"])), added_1, "(one axis)"])
+                continue
             added_2 = ", ".join(f"{value:g}" for value in data["added_2"]) or "none"
             body.append([corner, group, f"{len(data['index_1'])} x {len(data['index_2'])}", added_1, added_2])
     return rst_table(["corner", "group", "grid", "added to index_1", "added to index_2"], body)
@@ -186,12 +198,13 @@ def write(cell_name, aged_corners, build, output):
         "",
         delay_section(cell, fresh_corner, aged_corners, build),
         "",
-        "Change of the constraint tables (aged minus fresh), by the edge of D:",
+        "Change of the constraint tables (aged minus fresh), by the edge of the constrained pin (for a pulse "
+        "width, rise is the high pulse and fall the low one):",
         "",
         constraint_section(cell, fresh_corner, aged_corners, build),
         "",
         "Grids after refinement (index_1 is the input or clock slew in ns, index_2 the load in pF or the data "
-        "slew in ns):",
+        "slew in ns; a pulse width has the pin's own slew alone):",
         "",
         grid_section(cell, [fresh_corner, *aged_corners], build),
         "",

@@ -105,7 +105,8 @@ def test_help_lists_cells_corners_groups_and_steps(capsys):
         cli.main(["--help"])
     assert exit.value.code == 0
     text = capsys.readouterr().out
-    for name in [*cells.CATALOGUE, *corners.CORNERS, "delay", "setup_D", "hold_D", "leakage"]:
+    for name in [*cells.CATALOGUE, *corners.CORNERS, "delay", "setup_D", "hold_D", "width_CLK", "recovery_RESET_B",
+                 "leakage"]:
         assert name in text
     steps = [text.index(f"{number}. {step}") for number, step in
              enumerate(["extraction", "netlists", "tables", "liberty", "merge"], 1)]
@@ -120,7 +121,7 @@ def test_groups_need_no_third_party_package():
     result = subprocess.run([sys.executable, "-S", "-m", "rageflop.cli", "groups", "dfxtp_1"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["delay", "setup_D", "hold_D", "leakage"]
+    assert result.stdout.split() == ["delay", "setup_D", "hold_D", "width_CLK", "leakage"]
 
 
 # progress of a table job

@@ -103,7 +103,7 @@ def test_deleted_extraction_is_remade_with_everything_after_it(built):
     for corner in (FRESH, AGED, SP):
         assert f"netlist dfxtp_1 {corner}" in steps
         assert f"liberty dfxtp_1 {corner}" in steps
-        for group in ("delay", "setup_D", "hold_D", "leakage"):
+        for group in ("delay", "setup_D", "hold_D", "width_CLK", "leakage"):
             assert any(step.startswith(f"table dfxtp_1 {corner} {group}") for step in steps)
 
 
@@ -112,7 +112,8 @@ def test_template_has_one_rule(built):
     steps = planned(built)
     assert steps[0] == "template dfxtp_1"
     assert not [step for step in steps if step.startswith("netlist ")]
-    assert len([step for step in steps if step.startswith("table ")]) == 12
+    # five table groups at three corners
+    assert len([step for step in steps if step.startswith("table ")]) == 15
 
 
 def path_steps(build):
@@ -135,7 +136,7 @@ def test_own_checks_take_every_corner_of_the_sample(tmp_path):
     steps = commands(tmp_path / "build", "ci-checks")
     aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
     for corner in (FRESH, AGED, SP):
-        for group in ("setup_D", "hold_D"):
+        for group in ("setup_D", "hold_D", "width_CLK"):
             assert any(step.endswith(f"measure-offgrid dfxtp_1 {corner} {group}") for step in steps)
             assert (f"dfxtp_1/{corner}/{group}" in aged_loop) == (corner != FRESH)
         assert any(step.endswith(f"rageflop.paths --design shift4 --build {tmp_path}/build {corner}") for step in steps)

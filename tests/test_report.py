@@ -83,8 +83,13 @@ def delay_group(scale):
 
 def constraint_group(shift):
     tables = {edge: [[value + shift for value in row] for row in [[0.05, 0.07], [0.09, 0.13]]]
-              for edge in report.CONSTRAINT_TABLES}
+              for edge in ("rise", "fall")}
     return {"index_1": [0.01, 1.5], "index_2": [0.01, 1.5], "tables": tables, "added_1": [0.325], "added_2": []}
+
+
+def width_group(shift):
+    tables = {"rise": [0.16 + shift, 0.25, 2.5], "fall": [0.23 + 2 * shift, 0.28 + 3 * shift, 2.5]}
+    return {"index_1": [0.01, 0.15, 1.5], "tables": tables, "added_1": [0.0767]}
 
 
 @pytest.fixture
@@ -96,6 +101,7 @@ def build(tmp_path, extracted_job):
         (folder / "delay.json").write_text(json.dumps(delay_group(scale)))
         for name in ("setup_D", "hold_D"):
             (folder / f"{name}.json").write_text(json.dumps(constraint_group(shift)))
+        (folder / "width_CLK.json").write_text(json.dumps(width_group(shift)))
     return tmp_path
 
 
@@ -112,6 +118,12 @@ def test_report_compares_both_aged_corners(build):
         row = text.index(f"   * - hold_D fall\n     - {corner}\n")
         assert text[row:].split("   * - ")[1].count(picoseconds) == 3
     assert "``a_27_47:VPWR:a_193_47``" in text and "69.3 mV" in text and "32.6 mV" in text
+    # a pulse width: the low pulse moves by two and three times the shift at its first two slews, and
+    # not at the floor
+    row = text.index(f"   * - width_CLK fall\n     - {DC}\n")
+    assert text[row:].split("   * - ")[1].split("\n")[2:6] == ["     - 3", "     - +0.0 ps at 1.5 ns slew",
+                                                               "     - +8.0 ps", "     - +12.0 ps at 0.15 ns slew"]
+    assert "   * - tt_025C_1v80\n     - width_CLK\n     - 3\n     - 0.0767\n     - (one axis)" in text
 
 
 def test_shift_table_gives_every_pmos(build):

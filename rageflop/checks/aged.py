@@ -20,6 +20,6 @@ def aged_changes(fresh_rows, aged_rows):
 
 def aged_data(rows):
     return dict(limit_ps=AGED_LIMIT_PS, fresh_corner=corners.FRESH,
-                rows=[dict(group=row.group, edge=row.edge, clock_slew_ns=row.point[0], data_slew_ns=row.point[1],
-                           table_change_ps=row.table_ps, direct_change_ps=row.direct_ps, error_ps=row.error_ps)
+                rows=[dict(group=row.group, edge=row.edge, point_ns=list(row.point), table_change_ps=row.table_ps,
+                           direct_change_ps=row.direct_ps, error_ps=row.error_ps)
                       for row in rows])

@@ -71,22 +71,28 @@ def delay_values(job, factor):
             for index, (slew, load) in enumerate(DELAY_POINTS) for metric in delay.DELAY_METRICS}
 
 
+def arc_points(arc, points):
+    """(clock slew, data slew) points, or their first slews for a pulse width."""
+    if arc.kind != "width":
+        return list(points)
+    return list(dict.fromkeys((point[0],) for point in points))
+
+
 def constraint_values(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
-    """Every constraint arc at (clock slew, data slew) points, both data edges, keyed
-    (group, clock slew, data slew, edge). Every search starts from its kind's first seed."""
+    """Every constraint arc at (clock slew, data slew) points, or at their first slews for a pulse width,
+    every edge, keyed (group, slews..., edge). Every search starts from its kind's first seed."""
     thresholds = kit_thresholds()
     values = {}
     for arc in job.cell.constraint_arcs:
-        group = f"{arc.timing_type.split('_')[0]}_{arc.pin}"
-        seeds = {(edge, point): (None, FIRST_HALF_WIDTH_S)
-                 for edge in ("rise", "fall") for point in points}
-        name = f"{group}_x{factor:g}_{load_pf * 1e3:g}fF"
+        own = arc_points(arc, points)
+        seeds = {(edge, point): (None, FIRST_HALF_WIDTH_S) for edge in arc.edges for point in own}
+        name = f"{arc.group}_x{factor:g}_{load_pf * 1e3:g}fF"
         with step_factor(factor):
-            results = constraint.search(job, arc, points, seeds, thresholds, name, resolution_s=resolution_s,
+            results = constraint.search(job, arc, own, seeds, thresholds, name, resolution_s=resolution_s,
                                         max_probes=MAX_PROBES, load_pf=load_pf)
-        for point in points:
-            for edge in ("rise", "fall"):
-                values[(group, *point, edge)] = results[point][edge]
+        for point in own:
+            for edge in arc.edges:
+                values[(arc.group, *point, edge)] = results[point][edge]
     return values
 
 
@@ -139,11 +145,13 @@ def print_delays(first, second, delay_changes, labels):
 
 
 def print_constraints(first, second, constraint_changes, labels):
-    print(f"{'group':<8} {'clock_ns':>8} {'data_ns':>8} {'edge':<5} {labels[0]:>10} {labels[1]:>10} "
+    print(f"{'group':<16} {'clock_ns':>8} {'data_ns':>8} {'edge':<5} {labels[0]:>10} {labels[1]:>10} "
           f"{'change_ps':>10}")
-    for key in sorted(first):
-        group, clock_slew, data_slew, edge = key
-        print(f"{group:<8} {clock_slew:8g} {data_slew:8g} {edge:<5} {first[key] / PS:10.3f} "
+    for key in sorted(first, key=str):
+        group, *slews, edge = key
+        clock_text = f"{slews[0]:8g}"
+        data_text = f"{slews[1]:8g}" if len(slews) == 2 else f"{'-':>8}"
+        print(f"{group:<16} {clock_text} {data_text} {edge:<5} {first[key] / PS:10.3f} "
               f"{second[key] / PS:10.3f} {constraint_changes[key] / PS:+10.3f}")
 
 

@@ -55,41 +55,67 @@ def judge(rows, limit_ps):
     return [row for row in rows if abs(row.error_ps) > limit_ps]
 
 
-def offgrid_points(index_1, index_2):
-    """Centres of the first cell, of an interior cell and of the last cell of a grid.
+def axes(index_1, index_2):
+    return (("index_1", index_1),) if index_2 is None else (("index_1", index_1), ("index_2", index_2))
 
-    Constraint refinement simulates interval midpoints on grid lines only, so no cell centre of the
-    final grid was ever simulated."""
+
+def offgrid_points(index_1, index_2=None):
+    """Centres of the first cell, of an interior cell and of the last cell of a grid, or of the first,
+    an interior and the last interval of a table with one axis.
+
+    Constraint refinement simulates interval midpoints on grid lines only, and a one-axis table is
+    checked a third of the way along each interval, so no such centre of the final grid was ever
+    simulated."""
     picks = []
-    for label, axis in (("index_1", index_1), ("index_2", index_2)):
+    for label, axis in axes(index_1, index_2):
         intervals = len(axis) - 1
         if intervals < 3:
             raise CheckError(f"{label} {list(axis)} has {intervals} intervals, and no interior cell")
         picks.append([0, intervals // 2, intervals - 1])
-    return [(float(refine.midpoint(index_1[i], index_1[i + 1])), float(refine.midpoint(index_2[j], index_2[j + 1])))
-            for i, j in zip(*picks)]
+    centres = [[float(refine.midpoint(axis[i], axis[i + 1])) for i in pick]
+               for (_, axis), pick in zip(axes(index_1, index_2), picks)]
+    return list(zip(*centres))
 
 
 def refuse_seen_points(points, index_1, index_2, simulated):
     """A check point on a grid line, or one that the refinement simulated, tests nothing."""
     for point in points:
-        for label, axis, value in (("index_1", index_1, point[0]), ("index_2", index_2, point[1])):
+        for (label, axis), value in zip(axes(index_1, index_2), point):
             if any(abs(value - grid) < 1e-9 for grid in axis):
                 raise CheckError(f"check point {point} lies on the {label} grid {list(axis)}")
-        if any(abs(point[0] - seen[0]) < 1e-9 and abs(point[1] - seen[1]) < 1e-9 for seen in simulated):
-            raise CheckError(f"check point {point} was simulated by the fresh corner's refinement")
+        for seen in simulated:
+            if len(seen) == len(point) and all(abs(value - other) < 1e-9 for value, other in zip(point, seen)):
+                raise CheckError(f"check point {point} was simulated by the fresh corner's refinement")
 
 
-def table_rows(group_data, direct, points):
+def table_value(group_data, edge, point):
+    if group_data.get("index_2") is None:
+        return tables.interpolate_line(group_data["index_1"], group_data["tables"][edge], *point)
+    return tables.interpolate(group_data["index_1"], group_data["index_2"], group_data["tables"][edge], *point)
+
+
+def table_rows(group_data, direct, points, edges=("rise", "fall")):
     rows = []
     for point in points:
         if point not in direct:
             raise CheckError(f"{group_data['group']}: no direct run at {point}")
-        for edge in ("rise", "fall"):
-            table = tables.interpolate(group_data["index_1"], group_data["index_2"], group_data["tables"][edge], *point)
-            rows.append(Row(group_data["group"], edge, point, table * 1e3, direct[point][edge] / PS,
-                            direct[point].get(f"{edge}_probes")))
+        for edge in edges:
+            if edge not in group_data["tables"]:
+                raise CheckError(f"{group_data['group']}: the table of the {edge} edge is missing")
+            rows.append(Row(group_data["group"], edge, point, table_value(group_data, edge, point) * 1e3,
+                            direct[point][edge] / PS, direct[point].get(f"{edge}_probes")))
     return rows
+
+
+def read_group(path):
+    """A table group as the table step wrote it."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CheckError(f"{path} is not JSON: {error}") from None
 
 
 def simulated_points(cell, group, build):
@@ -98,30 +124,52 @@ def simulated_points(cell, group, build):
     if not path.is_file():
         raise CheckError(f"{path} is missing; the check points are chosen against its simulated points")
     try:
-        return [(float(point["index_1"]), float(point["index_2"])) for point in json.loads(path.read_text())["points"]]
+        return [tuple(float(point[name]) for name in ("index_1", "index_2") if name in point)
+                for point in read_group(path)["points"]]
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path} does not read: {error!r}") from None
 
 
-def offgrid(cell_name, corner, group, build="build"):
+def written_group(cell, arc, corner, build, source):
+    """The arc's tables from the written library, or with source "tables" from the table step's own file."""
+    if source == "tables":
+        path = Job(cell, corner, Path(build)).tables / f"{arc.group}.json"
+        data = read_group(path)
+        try:
+            return dict(index_1=data["index_1"], index_2=data.get("index_2"),
+                        tables={edge: data["tables"][edge] for edge in arc.edges})
+        except (KeyError, TypeError) as error:
+            raise CheckError(f"{path} does not read: {error!r}") from None
+    if source != "liberty":
+        raise CheckError(f"table source {source!r} is neither liberty nor tables")
+    library = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
+    return read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, arc.when)
+
+
+def offgrid(cell_name, corner, group, build="build", source="liberty"):
     """Direct searches on the corner's own netlist at cell centres of the written table."""
     cell = cells.cell(cell_name)
     job = Job(cell, corner, Path(build))
-    arcs = [arc for arc in cell.constraint_arcs if f"{arc.timing_type.split('_')[0]}_{arc.pin}" == group]
-    if not arcs:
-        raise CheckError(f"{cell.full_name} has no constraint group {group}")
-    arc = arcs[0]
-    library = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
-    data = read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, arc.when)
+    try:
+        arc = cell.constraint_arc(group)
+    except cells.CatalogueError as error:
+        raise CheckError(error.args[0]) from None
+    data = written_group(cell, arc, corner, build, source)
     data["group"] = group
-    points = offgrid_points(data["index_1"], data["index_2"])
-    refuse_seen_points(points, data["index_1"], data["index_2"], simulated_points(cell, group, build))
-    seeds = {(edge, point): (tables.interpolate(data["index_1"], data["index_2"], data["tables"][edge], *point) * NS,
-                             PREDICTED_HALF_WIDTH_S)
-             for edge in ("rise", "fall") for point in points}
+    index_2 = data.get("index_2")
+    points = offgrid_points(data["index_1"], index_2)
+    refuse_seen_points(points, data["index_1"], index_2, simulated_points(cell, group, build))
+    seeds = {(edge, point): (table_value(data, edge, point) * NS, PREDICTED_HALF_WIDTH_S)
+             for edge in arc.edges for point in points}
     direct = constraint.search(job, arc, points, seeds, kit_thresholds(), f"offgrid_{group}", direct=True,
                                resolution_s=DIRECT_RESOLUTION_S, max_probes=DIRECT_MAX_PROBES)
-    return table_rows(data, direct, points)
+    return table_rows(data, direct, points, arc.edges)
+
+
+def point_text(point):
+    if len(point) == 1:
+        return f"{point[0]} ns slew"
+    return f"clock {point[0]} ns, data {point[1]} ns"
 
 
 # Off-grid results, as the aged-minus-fresh check reads them
@@ -129,10 +177,10 @@ def results_path(build, cell_name, corner, group):
     return Path(build) / "checks" / f"offgrid.{kit.full_name(cell_name)}.{corner}.{group}.json"
 
 
-def results_data(rows):
-    return dict(limit_ps=CONSTRAINT_LIMIT_PS, resolution_ps=DIRECT_RESOLUTION_S / PS,
-                rows=[dict(group=row.group, edge=row.edge, clock_slew_ns=row.point[0], data_slew_ns=row.point[1],
-                           table_ps=row.table_ps, direct_ps=row.direct_ps, error_ps=row.error_ps, probes=row.probes)
+def results_data(rows, source="liberty"):
+    return dict(limit_ps=CONSTRAINT_LIMIT_PS, resolution_ps=DIRECT_RESOLUTION_S / PS, source=source,
+                rows=[dict(group=row.group, edge=row.edge, point_ns=list(row.point), table_ps=row.table_ps,
+                           direct_ps=row.direct_ps, error_ps=row.error_ps, probes=row.probes)
                       for row in rows])
 
 
@@ -143,7 +191,9 @@ def read_results(path):
     try:
         data = json.loads(path.read_text())
         resolution_ps = float(data["resolution_ps"])
-        rows = [Row(item["group"], item["edge"], (float(item["clock_slew_ns"]), float(item["data_slew_ns"])),
+        if not all(isinstance(item["point_ns"], list) and len(item["point_ns"]) in (1, 2) for item in data["rows"]):
+            raise ValueError("a row's point_ns is not a list of one or two slews")
+        rows = [Row(item["group"], item["edge"], tuple(float(value) for value in item["point_ns"]),
                     float(item["table_ps"]), float(item["direct_ps"]), item.get("probes")) for item in data["rows"]]
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path} does not read: {error!r}") from None

@@ -30,6 +30,8 @@ class Refinement:
     residual: list = field(default_factory=list)
 
     def table(self, metric):
+        if self.axis_2 is None:
+            return [self.results[(x1,)][metric] for x1 in self.axis_1]
         return [[self.results[(x1, x2)][metric] for x2 in self.axis_2] for x1 in self.axis_1]
 
 
@@ -159,4 +161,61 @@ def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None,
     for point in grid(refinement.axis_1, refinement.axis_2):
         if point not in results:
             raise RefineError(f"grid point {point} was never measured")
+    return refinement
+
+
+def third(low, high):
+    return round(low + (high - low) / 3, 6)
+
+
+def refine_line(measure, axis, metrics, tolerance, rounds, check=True):
+    """refine for a table of one axis, whose points are 1-tuples. Each interval is checked a third of
+    the way along, so that its centre stays unseen for the off-grid check, and a check point that
+    interpolation misses joins the grid. neighbours maps each first check point to its interval's ends."""
+    axis = sorted(axis)
+    neighbours = {}
+    if check:
+        neighbours = {(third(low, high),): ((low,), (high,)) for low, high in zip(axis, axis[1:])}
+    results = dict(measure([(x,) for x in axis] + list(neighbours), None, neighbours))
+    refinement = Refinement(axis, None, results)
+    checked = set()
+
+    def predictor(axis):
+        snapshot = {metric: [results[(x,)][metric] for x in axis] for metric in metrics}
+
+        def predict(point):
+            return {metric: tables.interpolate_line(axis, snapshot[metric], point[0]) for metric in metrics}
+        return predict
+
+    for round_number in range(rounds + 1 if check else 0):
+        candidates = [(third(low, high),) for low, high in zip(axis, axis[1:])]
+        candidates = [point for point in candidates if point not in checked]
+        if not candidates:
+            break
+        missing = [point for point in candidates if point not in results]
+        if missing:
+            results.update(measure(missing, predictor(axis), None))
+        flagged, misses = set(), []
+        for point in candidates:
+            checked.add(point)
+            for metric in metrics:
+                measured = results[point][metric]
+                interpolated = tables.interpolate_line(axis, refinement.table(metric), point[0])
+                if tolerance.exceeded(measured, interpolated):
+                    misses.append(dict(point=point, metric=metric, measured=measured, interpolated=interpolated))
+                    flagged.add(point[0])
+        if not misses:
+            refinement.residual = []
+            break
+        if round_number == rounds:
+            refinement.residual = misses
+            break
+        refinement.misses.extend(misses)
+        refinement.added_1.extend(sorted(flagged))
+        axis = sorted(set(axis) | flagged)
+        refinement.axis_1 = axis
+
+    for x in refinement.axis_1:
+        if (x,) not in results:
+            raise RefineError(f"grid point {x} was never measured")
     return refinement

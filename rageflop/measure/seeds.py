@@ -2,7 +2,10 @@
 from . import tables
 from .bench import NS
 
-FIRST_SEEDS_S = {"setup": 0.2e-9, "hold": -0.1e-9}
+EDGES = ("rise", "fall")
+# dfrtp_4 recovers with RESET_B released after the clock and removes with it released well after,
+# at 0.04 ns slews (fresh, 2026-12-20)
+FIRST_SEEDS_S = {"setup": 0.2e-9, "hold": -0.1e-9, "recovery": -0.2e-9, "removal": 0.2e-9, "width": 0.3e-9}
 FIRST_HALF_WIDTH_S = 100e-12
 # On dfxtp_1's fresh tables, extrapolations along one axis missed by a median of 7 to 10 ps and at
 # most 21 ps, and predictions from both axes by a median of 0.3 to 0.4 ps and at most 6 ps.
@@ -35,7 +38,7 @@ def _extrapolated(term, first, second, scale):
     return f"{term(second)} + ({term(second)} - {term(first)}) * {scale:.6g}"
 
 
-def grid_seeds(order, base=None):
+def grid_seeds(order, base=None, edges=EDGES):
     """Seeds for a grid searched in snake order, as nutmeg expressions over earlier results.
 
     Row 0 extrapolates along the data slew, and the first point of a later row along the clock slew.
@@ -44,7 +47,7 @@ def grid_seeds(order, base=None):
     from its base value."""
     seeds = {}
     position = {point: index for index, point in enumerate(order)}
-    for edge in ("rise", "fall"):
+    for edge in edges:
         def term(point):
             name = store_name(edge, position[point])
             return f"({name} - {base[edge][point]:.6e})" if base else name
@@ -80,10 +83,36 @@ def grid_seeds(order, base=None):
     return seeds
 
 
-def aged_seeds(order, fresh):
+def line_seeds(order, base=None, edges=EDGES):
+    """Seeds for a one-axis table searched in rising order, by the rules of a grid's first row."""
+    row = [(0.0, point[0]) for point in order]
+    row_base = None if base is None else {edge: {(0.0, point[0]): value for point, value in base[edge].items()}
+                                          for edge in edges}
+    seeds = grid_seeds(row, row_base, edges)
+    return {(edge, (point[1],)): seed for (edge, point), seed in seeds.items()}
+
+
+def search_order(points):
+    """Snake order on a grid, rising order on one axis."""
+    if all(len(point) == 1 for point in points):
+        return sorted(points)
+    return snake_order(points)
+
+
+def first_seeds(order, edges=EDGES):
+    return line_seeds(order, None, edges) if len(order[0]) == 1 else grid_seeds(order, None, edges)
+
+
+def fresh_value(fresh, edge, point):
+    if len(point) == 1:
+        return tables.interpolate_line(fresh["index_1"], fresh["tables"][edge], point[0])
+    return tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][edge], *point)
+
+
+def aged_seeds(order, fresh, edges=EDGES):
     """Each aged point starts from its fresh value plus the ageing shift that its searched
     neighbours predict, by the rules of the fresh grid's seeds."""
-    base = {edge: {point: tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][edge], *point) * NS
-                   for point in order}
-            for edge in ("rise", "fall")}
-    return grid_seeds(order, base)
+    base = {edge: {point: fresh_value(fresh, edge, point) * NS for point in order} for edge in edges}
+    if len(order[0]) == 1:
+        return line_seeds(order, base, edges)
+    return grid_seeds(order, base, edges)

@@ -69,3 +69,10 @@ def interpolate(index_1, index_2, values, x1, x2):
                  + dx1 * (1 - dx2) * y10
                  + dx1 * dx2 * y11
                  + (1 - dx1) * dx2 * y01)
+
+
+def interpolate_line(index_1, values, x1):
+    """Linear value at x1 of a one-axis table."""
+    axis_1, _, table = check_table(index_1, None, values)
+    row, dx1 = _interval(axis_1, float(x1), "index_1")
+    return float((1 - dx1) * table[row] + dx1 * table[row + 1])

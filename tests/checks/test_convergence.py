@@ -155,3 +155,28 @@ def test_step_factor_checks_that_step_against_half_of_it(monkeypatch, capsys):
     assert convergence.main(["dfxtp_1", "tt_025C_1v80", "--step-factor", "0.5"]) == 0
     assert sorted(asked) == [("constraint", 0.25), ("constraint", 0.5), ("delay", 0.25), ("delay", 0.5)]
     assert "largest step 2.435 ps (bench) against 1.218 ps (half)" in capsys.readouterr().out
+
+
+def test_every_arc_is_searched_at_its_own_points(monkeypatch):
+    # a pulse width takes the first slew of each point, once
+    asked = {}
+
+    def search(job, arc, order, seeds, thresholds, name, **options):
+        asked[arc.group] = (list(order), sorted({edge for edge, _ in seeds}))
+        return {point: {edge: 1e-10 for edge in arc.edges} for point in order}
+
+    monkeypatch.setattr(convergence.constraint, "search", search)
+    monkeypatch.setattr(convergence, "kit_thresholds", lambda: None)
+    job = convergence.Job(convergence.cells.cell("dfrtp_4"), "tt_025C_1v80")
+    values = convergence.constraint_values(job, convergence.LOAD_POINTS)
+    assert asked["setup_D"] == (convergence.LOAD_POINTS, ["fall", "rise"])
+    assert asked["width_CLK"] == ([(0.01,), (1.5,), (0.0185,)], ["fall", "rise"])
+    assert asked["recovery_RESET_B"][1] == ["rise"] and asked["width_RESET_B"][1] == ["fall"]
+    assert ("width_RESET_B", 0.0185, "fall") in values and ("removal_RESET_B", 0.0185, 1.43, "rise") in values
+
+
+def test_width_rows_print_one_slew(capsys):
+    key = ("width_CLK", 0.01, "rise")
+    convergence.print_constraints({key: 161.688 * PS}, {key: 161.9 * PS}, {key: -0.212 * PS}, ("bench", "half"))
+    assert capsys.readouterr().out.splitlines()[1].split() == ["width_CLK", "0.01", "-", "rise", "161.688", "161.900",
+                                                               "-0.212"]

@@ -4,8 +4,9 @@ import pytest
 
 from rageflop import cells, cli
 from rageflop.checks.aged import aged_changes
-from rageflop.checks.offgrid import (CheckError, Row, judge, offgrid_points, read_results, refuse_seen_points,
-                                     results_data, results_path, simulated_points, table_rows, worst)
+from rageflop.checks.offgrid import (CheckError, Row, judge, offgrid, offgrid_points, point_text, read_results,
+                                     refuse_seen_points, results_data, results_path, simulated_points, table_rows,
+                                     worst, written_group)
 from rageflop.measure import constraint, refine
 
 LIMIT_PS = 5.0
@@ -104,6 +105,87 @@ def test_seen_point_raises(point, message):
         refuse_seen_points([(0.03, 0.07), point], AXIS_4, AXIS_6, [(0.1, 0.5)])
 
 
+# tables of one axis: pulse widths
+
+WIDTH = dict(group="width_CLK", index_1=[0.01, 0.04, 0.15, 0.5, 1.5],
+             tables={"rise": [0.16, 0.165, 0.25, 0.833333, 2.5], "fall": [0.235, 0.238, 0.283, 0.833333, 2.5]})
+
+
+def test_offgrid_points_of_one_axis_are_centres_of_the_first_an_interior_and_the_last_interval():
+    assert offgrid_points(WIDTH["index_1"]) == [(0.025,), (0.325,), (1.0,)]
+    assert offgrid_points([0.01, 0.5, 1.5, 2.0]) == [(0.255,), (1.0,), (1.75,)]
+
+
+def test_offgrid_points_of_one_axis_miss_the_refinement_points():
+    points = offgrid_points(WIDTH["index_1"])
+    thirds = [(refine.third(low, high),) for low, high in zip(WIDTH["index_1"], WIDTH["index_1"][1:])]
+    refuse_seen_points(points, WIDTH["index_1"], None, thirds)
+    with pytest.raises(CheckError, match="simulated"):
+        refuse_seen_points(points, WIDTH["index_1"], None, thirds + [(0.325,)])
+    with pytest.raises(CheckError, match="on the index_1 grid"):
+        refuse_seen_points([(0.5,)], WIDTH["index_1"], None, [])
+
+
+def test_axis_of_two_intervals_has_no_interior_interval():
+    with pytest.raises(CheckError, match="no interior cell"):
+        offgrid_points([0.01, 0.5, 1.5])
+
+
+def test_table_rows_of_one_axis_interpolate_in_the_last_interval():
+    # 1.0 ns lies halfway into the last interval
+    rows = table_rows(WIDTH, {(1.0,): {"rise": 1.7e-9, "fall": 1.6e-9}, (0.1,): {"rise": 0.2e-9, "fall": 0.3e-9}},
+                      [(1.0,), (0.1,)])
+    assert [(row.point, row.edge) for row in rows] == [((1.0,), "rise"), ((1.0,), "fall"), ((0.1,), "rise"),
+                                                        ((0.1,), "fall")]
+    assert rows[0].table_ps == pytest.approx((0.833333 + 2.5) / 2 * 1e3, rel=1e-12)
+    assert rows[1].error_ps == pytest.approx(1600 - (0.833333 + 2.5) / 2 * 1e3, rel=1e-12)
+    # 0.1 ns: 0.06 / 0.11 into the second interval, whose ends differ between the edges
+    share = 0.06 / 0.11
+    assert rows[2].table_ps == pytest.approx((0.165 + share * (0.25 - 0.165)) * 1e3, rel=1e-12)
+    assert rows[3].table_ps == pytest.approx((0.238 + share * (0.283 - 0.238)) * 1e3, rel=1e-12)
+
+
+def test_table_rows_of_a_one_edge_arc_ask_for_that_edge_alone():
+    group = dict(WIDTH, tables={"fall": WIDTH["tables"]["fall"]})
+    rows = table_rows(group, {(0.1,): {"fall": 0.3e-9}}, [(0.1,)], ("fall",))
+    assert [row.edge for row in rows] == ["fall"]
+    with pytest.raises(CheckError, match="rise edge is missing"):
+        table_rows(group, {(0.1,): {"rise": 0.3e-9, "fall": 0.3e-9}}, [(0.1,)], ("rise", "fall"))
+
+
+def test_point_text_names_one_or_two_slews():
+    assert point_text((0.325,)) == "0.325 ns slew"
+    assert point_text((0.025, 1.375)) == "clock 0.025 ns, data 1.375 ns"
+
+
+def test_table_step_source_reads_the_group_file(tmp_path):
+    cell = cells.cell("dfxtp_1")
+    folder = tmp_path / "tables" / "tt_025C_1v80" / cell.full_name
+    folder.mkdir(parents=True)
+    (folder / "width_CLK.json").write_text(json.dumps(dict(WIDTH, points=[])))
+    data = written_group(cell, cell.constraint_arc("width_CLK"), "tt_025C_1v80", tmp_path, "tables")
+    assert data == dict(index_1=WIDTH["index_1"], index_2=None, tables=WIDTH["tables"])
+    with pytest.raises(CheckError, match="neither liberty nor tables"):
+        written_group(cell, cell.constraint_arc("width_CLK"), "tt_025C_1v80", tmp_path, "nokit")
+    (folder / "width_CLK.json").write_text("{\"index_1\": [0.01, 1.5]}")
+    with pytest.raises(CheckError, match="does not read"):
+        written_group(cell, cell.constraint_arc("width_CLK"), "tt_025C_1v80", tmp_path, "tables")
+
+
+def test_simulated_points_of_one_axis(tmp_path):
+    cell = cells.cell("dfxtp_1")
+    folder = tmp_path / "tables" / "tt_025C_1v80" / cell.full_name
+    folder.mkdir(parents=True)
+    (folder / "width_CLK.json").write_text(json.dumps(dict(WIDTH, points=[{"index_1": 0.01, "values": {}},
+                                                                           {"index_1": 0.02, "values": {}}])))
+    assert simulated_points(cell, "width_CLK", tmp_path) == [(0.01,), (0.02,)]
+
+
+def test_unknown_group_raises(tmp_path):
+    with pytest.raises(CheckError, match="has no constraint group recovery_D"):
+        offgrid("dfxtp_1", "tt_025C_1v80", "recovery_D", tmp_path)
+
+
 def test_missing_fresh_table_raises(tmp_path):
     with pytest.raises(CheckError, match="setup_D.json is missing"):
         simulated_points(cells.cell("dfxtp_1"), "setup_D", tmp_path)
@@ -170,8 +252,9 @@ def write_results(build, corner, rows):
     return path
 
 
-def test_results_read_back(tmp_path):
-    rows = corner_rows((101.0, 203.0))
+@pytest.mark.parametrize("points", [((0.025, 0.025), (1.25, 1.375)), ((0.025,), (1.0,))], ids=["grid", "one_axis"])
+def test_results_read_back(tmp_path, points):
+    rows = corner_rows((101.0, 203.0), points=points)
     back = read_results(write_results(tmp_path, "tt_025C_1v80", rows))
     assert [(row.edge, row.point, row.table_ps, row.direct_ps) for row in back] == \
         [(row.edge, row.point, row.table_ps, row.direct_ps) for row in rows]
@@ -181,6 +264,10 @@ def test_results_read_back(tmp_path):
     ("{\"rows\": [", "does not read"),
     ("{\"resolution_ps\": 0.02}", "does not read"),
     ("{\"resolution_ps\": 0.02, \"rows\": [{\"group\": \"hold_D\", \"edge\": \"rise\"}]}", "does not read"),
+    ("{\"resolution_ps\": 0.02, \"rows\": [{\"group\": \"hold_D\", \"edge\": \"rise\", \"point_ns\": [0.1, 0.2, 0.3], "
+     "\"table_ps\": 1, \"direct_ps\": 1}]}", "does not read"),
+    ("{\"resolution_ps\": 0.02, \"rows\": [{\"group\": \"hold_D\", \"edge\": \"rise\", \"point_ns\": 0.1, "
+     "\"table_ps\": 1, \"direct_ps\": 1}]}", "does not read"),
     ("{\"resolution_ps\": 0.02, \"rows\": []}", "no rows"),
     ("{\"resolution_ps\": 0.5, \"rows\": []}", "coarser"),
 ])

@@ -65,21 +65,22 @@ def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
     ("setup", "rise", "rise"), ("setup", "fall", "fall"), ("hold", "rise", "fall"), ("hold", "fall", "rise"),
 ])
 def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, direction):
-    arc = [arc for arc in job.cell.constraint_arcs if arc.timing_type.startswith(kind)][0]
-    point = constraint.flop_constraint_point(job, arc, kind, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
+    arc = job.cell.constraint_arc(f"{kind}_D")
+    point = constraint.clocked_point(job, arc, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
+    variant, = point["variants"]
 
     # Q crosses the output threshold of its own edge
     output = {"rise": 0.4, "fall": 0.65}[direction]
-    assert point["direction"] == direction
-    assert float(point["mid"]) == pytest.approx(output * VDD, rel=1e-9)
+    assert variant["direction"] == direction
+    assert float(variant["mid"]) == pytest.approx(output * VDD, rel=1e-9)
     point["store"] = "found"
     deck = constraint.search_deck(job, kind, [point])
-    assert f"when v(q)={point['mid']} {direction}=1 from={point['clock_start']}" in deck
+    assert f"when v(q)={variant['mid']} {direction}=1 from={point['clock_start']}" in deck
 
     # clock: 0.24 ns * 0.5 / 0.8 = 0.15 ns ramp, 30% crossed 0.045 ns after its start
     clock_time = float(point["clock_time"])
     assert float(point["clock_start"]) == pytest.approx(clock_time - 0.045 * NS, rel=1e-6)
-    assert float(point["clock_start"]) == pytest.approx(rising_starts(point["fixed_pwl"]["clk"])[-1], rel=1e-6)
+    assert float(point["clock_start"]) == pytest.approx(rising_starts(variant["fixed_pwl"]["clk"])[-1], rel=1e-6)
 
     # data, 0.15 ns: rising ramp 0.15 * 0.5 / 0.8 = 0.09375 ns, 30% at 0.028125 ns;
     # falling ramp 0.15 * 0.5 / 0.55 = 0.136364 ns, down to 60% after 0.4 of it, 0.054545 ns
@@ -90,3 +91,20 @@ def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, directi
     assert [(m[1], float(m[2]), m[3]) for m in numbers] == [("1", clock_time, "-"), ("2", clock_time, "+")]
     assert float(numbers[0][4]) == pytest.approx(lead * NS, rel=1e-5)
     assert float(numbers[1][4]) == pytest.approx(trail * NS, rel=1e-5)
+
+
+@pytest.mark.parametrize("edge, first, second", [("rise", (0.09375, 0.028125), (0.136364, 0.0545455)),
+                                                 ("fall", (0.136364, 0.0545455), (0.09375, 0.028125))])
+def test_pulse_width_is_taken_between_the_input_thresholds_of_its_edges(job, edge, first, second):
+    # the same 0.15 ns ramps as above: a rise crosses 30% 0.028125 ns after its start, a fall 60%
+    # 0.054545 ns after its start
+    point = constraint.width_point(job, job.cell.constraint_arc("width_CLK"), edge, 0, 0.15, SPLIT, 0.0, 5e-12)
+    first_time = float(point["clock_time"])
+    assert float(point["clock_start"]) == pytest.approx(first_time - first[1] * NS, rel=1e-6)
+    numbers = [re.fullmatch(r"let t_(\d) = ([\d.e+-]+) \+ x ([+-]) ([\d.e+-]+)", line) for line in point["data_lets"]]
+    assert [(m[1], float(m[2]), m[3]) for m in numbers] == [("1", first_time, "-"), ("2", first_time, "+")]
+    assert float(numbers[0][4]) == pytest.approx(second[1] * NS, rel=1e-5)
+    assert float(numbers[1][4]) == pytest.approx((second[0] - second[1]) * NS, rel=1e-5)
+
+    # the shortest full-swing pulse: the rest of the first ramp and the lead of the second
+    assert float(point["x_min"]) == pytest.approx((first[0] - first[1] + second[1]) * NS, rel=1e-5)

@@ -1,18 +1,20 @@
 import pytest
 
 from rageflop import cells
-from rageflop.measure import bench, constraint
+from rageflop.measure import bench, constraint, logic
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice import decks, ngspice
 
 NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+SIX_CELLS = ["dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "dlclkp_2"]
 
 
 def setup_point(job, change=None):
     """The setup search of D rising at 0.04 ns slews, with a field of the probe layout changed."""
-    arc = job.cell.constraint_arcs[0]
-    point = constraint.flop_constraint_point(job, arc, "setup", "rise", 0, 0.04, 0.04, Thresholds(),
-                                             0.1 * NS, 20e-12)
+    point = constraint.clocked_point(job, job.cell.constraint_arc("setup_D"), "rise", 0, 0.04, 0.04, Thresholds(),
+                                     0.1 * NS, 20e-12)
     point["store"] = "found_rise_0"
     point.update(change or {})
     return point
@@ -22,11 +24,11 @@ def setup_deck(job, change, max_probes=constraint.MAX_PROBES):
     return constraint.search_deck(job, "setup", [setup_point(job, change)], max_probes=max_probes)
 
 
-def probe_deck(job, offsets):
-    """Single probes of the setup search's point, one at each offset."""
-    point = setup_point(job, {"offsets": [f"{offset:.6e}" for offset in offsets]})
+def probe_deck(job, point, offsets):
+    """Single probes of a laid-out point, one at each offset and stored value."""
+    point = dict(point, offsets=[f"{offset:.6e}" for offset in offsets])
     subcircuit, shifts = bench.load_netlists(job)
-    context = bench.deck_context(job, "setup", subcircuit, shifts, [point])
+    context = bench.deck_context(job, "probes", subcircuit, shifts, [point])
     context.update(time_names=["t_1", "t_2"])
     return decks.render("probes.sp.j2", **context)
 
@@ -52,45 +54,80 @@ def test_search_that_cannot_close_fails(job, change, max_probes, message):
 
 @pytest.mark.ngspice
 def test_search_closes_and_passes_at_its_result(job):
-    names = ["setup_rise.p0.value", "setup_rise.p0.relaxed"]
+    names = ["setup_rise.p0.value", "setup_rise.p0.relaxed_q0"]
     values = ngspice.run(setup_deck(job, {}), "closes", job.build / "runs", job.cache, names)
     found = values["setup_rise.p0.value"]
     assert 0 < found < 0.5 * NS
 
-    relaxed_x = float(setup_point(job)["relaxed_x"])
-    offsets = [relaxed_x, found, found - constraint.SEARCH_RESOLUTION_S]
-    names = [f"setup_rise.p0.o{index}.{item}" for index in range(3) for item in ("captured", "delay")]
-    probes = ngspice.run(probe_deck(job, offsets), "probes", job.build / "runs", job.cache, names)
-    relaxed = probes["setup_rise.p0.o0.delay"]
+    point = setup_point(job)
+    offsets = [float(point["relaxed_x"]), found, found - constraint.SEARCH_RESOLUTION_S]
+    names = [f"setup_rise.p0.o{index}.q0.{item}" for index in range(3) for item in ("captured", "delay")]
+    probes = ngspice.run(probe_deck(job, point, offsets), "probes", job.build / "runs", job.cache, names)
+    relaxed = probes["setup_rise.p0.o0.q0.delay"]
     limit = relaxed * (1 + cells.PUSHOUT_LIMIT)
-    assert probes["setup_rise.p0.o0.captured"] == 1
-    assert relaxed == pytest.approx(values["setup_rise.p0.relaxed"], rel=1e-6)
+    assert probes["setup_rise.p0.o0.q0.captured"] == 1
+    assert relaxed == pytest.approx(values["setup_rise.p0.relaxed_q0"], rel=1e-6)
 
     # at the result: captured within the pushout limit
-    assert probes["setup_rise.p0.o1.captured"] == 1
-    assert probes["setup_rise.p0.o1.delay"] <= limit
+    assert probes["setup_rise.p0.o1.q0.captured"] == 1
+    assert probes["setup_rise.p0.o1.q0.delay"] <= limit
 
     # one search resolution earlier: not captured, or captured late
-    assert probes["setup_rise.p0.o2.captured"] == 0 or probes["setup_rise.p0.o2.delay"] > limit
+    assert probes["setup_rise.p0.o2.q0.captured"] == 0 or probes["setup_rise.p0.o2.q0.delay"] > limit
+
+
+# A high clock pulse of dfxtp_1 at 0.01 ns slew: the searched width captures both stored values within
+# the pushout limit, and a pulse one search resolution shorter fails for at least one of them.
+@pytest.mark.ngspice
+def test_pulse_width_search_passes_at_its_result_and_fails_just_short_of_it(job):
+    arc = job.cell.constraint_arc("width_CLK")
+    point = constraint.width_point(job, arc, "rise", 0, 0.01, Thresholds(), 0.16 * NS, 5 * PS)
+    point["store"] = "found_rise_0"
+    expect = ["width_rise.p0.value", "width_rise.p0.relaxed_q0", "width_rise.p0.relaxed_q1"]
+    values = ngspice.run(constraint.search_deck(job, "width", [point]), "width", job.build / "runs", job.cache,
+                         expect)
+    found = values["width_rise.p0.value"]
+    assert float(point["x_min"]) < found < 0.3 * NS
+
+    offsets = [found, found - constraint.SEARCH_RESOLUTION_S]
+    names = [f"width_rise.p0.o{index}.q{stored}.{item}" for index in range(2) for stored in (0, 1)
+             for item in ("captured", "delay")]
+    probes = ngspice.run(probe_deck(job, point, offsets), "width_probes", job.build / "runs", job.cache, names)
+    limits = {stored: values[f"width_rise.p0.relaxed_q{stored}"] * (1 + cells.PUSHOUT_LIMIT) for stored in (0, 1)}
+    for stored in (0, 1):
+        assert probes[f"width_rise.p0.o0.q{stored}.captured"] == 1
+        assert probes[f"width_rise.p0.o0.q{stored}.delay"] <= limits[stored]
+    assert any(probes[f"width_rise.p0.o1.q{stored}.captured"] == 0
+               or probes[f"width_rise.p0.o1.q{stored}.delay"] > limits[stored] for stored in (0, 1))
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("clock_slew, data_slew", [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)])
 def test_offset_range_holds_every_table_value(job, kind, clock_slew, data_slew):
     # dfxtp_1 tables span -0.57 ns (aged hold, D falling at 1.5 ns) to +0.76 ns (aged setup, D falling)
-    arc = [arc for arc in job.cell.constraint_arcs if arc.timing_type.startswith(kind)][0]
-    point = constraint.flop_constraint_point(job, arc, kind, "fall", 0, clock_slew, data_slew, Thresholds(),
-                                             0.0, 5e-12)
+    point = constraint.clocked_point(job, job.cell.constraint_arc(f"{kind}_D"), "fall", 0, clock_slew, data_slew,
+                                     Thresholds(), 0.0, 5e-12)
     assert float(point["x_min"]) < -0.6 * NS
     assert float(point["x_max"]) > 0.9 * NS
     assert float(point["relaxed_x"]) == float(point["x_max"])
 
 
-def clock_edges(pwl):
-    """(start, end, rising) of every ramp of a PWL source."""
-    numbers = [float(word) for word in pwl.split()]
+def ramps(pwl):
+    """(start, end, rising) of every ramp of a PWL source, up to the points that the search moves."""
+    numbers = [float(word) for word in pwl.split(" $&")[0].split()]
     points = list(zip(numbers[0::2], numbers[1::2]))
     return [(t0, t1, v1 > v0) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+
+
+def level_at(pwl, time):
+    """The level of a fixed PWL source at a time after its last ramp, or at the time of a flat stretch."""
+    numbers = [float(word) for word in pwl.split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    value = points[0][1]
+    for t, v in points:
+        if t <= time:
+            value = v
+    return round(value / VDD)
 
 
 def data_ramp(point, x):
@@ -106,9 +143,10 @@ def data_ramp(point, x):
 @pytest.mark.parametrize("clock_slew, data_slew", [(0.01, 0.01), (0.04, 1.5), (1.5, 0.04), (1.5, 1.5)])
 def test_probe_layout(job, kind, clock_slew, data_slew):
     thresholds = Thresholds()
-    arc = [arc for arc in job.cell.constraint_arcs if arc.timing_type.startswith(kind)][0]
-    point = constraint.flop_constraint_point(job, arc, kind, "rise", 0, clock_slew, data_slew, thresholds, 0.0, 1e-12)
-    preset_rise, preset_fall, measured = clock_edges(point["fixed_pwl"]["clk"])
+    point = constraint.clocked_point(job, job.cell.constraint_arc(f"{kind}_D"), "rise", 0, clock_slew, data_slew,
+                                     thresholds, 0.0, 1e-12)
+    variant, = point["variants"]
+    preset_rise, preset_fall, measured = ramps(variant["fixed_pwl"]["clk"])
     clock_ramp = clock_slew * NS / 0.6
     stop = float(point["stop"])
 
@@ -136,7 +174,7 @@ def test_probe_layout(job, kind, clock_slew, data_slew):
 
     # the hold bench settles D at the table's slew before its data edge may start
     if kind == "hold":
-        settle = [float(word) for word in point["data_pwl"].split()[:6]]
+        settle = [float(word) for word in variant["data_pwl"].split()[:6]]
         assert settle[2] == pytest.approx(preset_rise[1] + constraint.PRESET_HOLD_S, rel=1e-6)
         assert settle[4] - settle[2] == pytest.approx(data_slew * NS / 0.6, rel=1e-6)
         assert start >= settle[4]
@@ -148,6 +186,151 @@ def test_probe_layout(job, kind, clock_slew, data_slew):
 
 def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
     # the layout that this figure came from ran 17 ns; see Benchmarks, Constraint searches
-    arc = job.cell.constraint_arcs[0]
-    point = constraint.flop_constraint_point(job, arc, "setup", "fall", 0, 1.5, 1.5, Thresholds(), 0.0, 1e-12)
+    point = constraint.clocked_point(job, job.cell.constraint_arc("setup_D"), "fall", 0, 1.5, 1.5, Thresholds(),
+                                     0.0, 1e-12)
     assert float(point["stop"]) == pytest.approx(9.967 * NS, abs=0.001 * NS)
+
+
+# Probe layouts of every arc of the six cells: the stored state first, the side levels held through
+# the measured edges, and the edges in their order. Pins are checked against the cell's own function.
+
+def arcs_of_every_cell():
+    return [(name, arc.group, edge) for name in SIX_CELLS for arc in cells.cell(name).constraint_arcs
+            for edge in arc.edges]
+
+
+def layout(tmp_path, name, group, edge, slews):
+    job = bench.Job(cells.cell(name), "tt_025C_1v80", tmp_path)
+    arc = job.cell.constraint_arc(group)
+    point = constraint.constraint_point(job, arc, edge, 0, slews, Thresholds(), 0.0, 1e-12)
+    return job.cell, arc, point
+
+
+def measured_edges(cell, arc, point, x):
+    """(threshold time, pin, rising) of the measured edges at offset x, earliest first."""
+    first_time = float(point["clock_time"])
+    if arc.kind == "width":
+        second_time = first_time + x
+        base = 0 if "rise" in point["name"] else 1
+        return [(first_time, arc.pin, base == 0), (second_time, arc.pin, base == 1)]
+    rising = point["name"].startswith(f"{arc.kind}_rise")
+    pin_time = first_time - x if arc.kind in logic.BEFORE else first_time + x
+    return sorted([(first_time, cell.clock, True), (pin_time, arc.pin, rising)])
+
+
+@pytest.mark.parametrize("name, group, edge", arcs_of_every_cell())
+@pytest.mark.parametrize("slews", ["fast", "slow"])
+def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, group, edge, slews):
+    values = (0.01,) if slews == "fast" else (1.5,)
+    cell, arc, point = layout(tmp_path, name, group, edge, values if group.startswith("width") else values * 2)
+    window = float(point["clock_start"])
+    stop = float(point["stop"])
+    assert float(point["x_min"]) < float(point["x_max"]) == float(point["relaxed_x"])
+    assert len(point["variants"]) == (2 if cells.TOGGLE in arc.side.values() else 1)
+
+    for variant in point["variants"]:
+        stored = variant["stored"]
+        fixed = variant["fixed_pwl"]
+        side = logic.resolved(arc.side, stored)
+
+        # every other input holds its side level from the window's start to the end
+        for pin in cell.inputs:
+            if pin in (arc.pin, cell.clock) or pin not in side:
+                continue
+            source = fixed[pin.lower()]
+            assert level_at(source, window) == side[pin], pin
+            assert all(end <= window - constraint.SETTLE_S * (1 - 1e-6) for _, end, _ in ramps(source)), pin
+
+        # the state element stores its value before the window: a flop's preset pulse captures it
+        # from the levels that it sees, and a latch holds what it passes while open
+        clock = fixed.get(cell.clock.lower()) or variant["data_pwl"]
+        loading = [ramp for ramp in ramps(clock) if ramp[1] < window]
+        levels = {pin.upper(): level_at(source, loading[0][1] if loading else 0.0)
+                  for pin, source in fixed.items() if pin != cell.clock.lower()}
+        levels[arc.pin] = level_at(variant["data_pwl"].split(" $&")[0], loading[0][1] if loading else 0.0)
+        if cell.state["kind"] == "ff":
+            assert loading and loading[0][2], "a flop stores its value with a rising preset edge"
+            assert logic.flop_capture(cell, levels, None) == stored
+        else:
+            assert logic.transparent_output(cell, levels) == (stored if cell.state["kind"] == "latch" else 0)
+
+        # the pass leaves the final level: the other one for a capture, the stored one for a still output
+        criterion = arc.criteria[edge]
+        assert variant["excursion"] == ("output_peak" if stored == 0 else f"{VDD:g} - output_peak")
+        if criterion == cells.CAPTURE:
+            assert variant["direction"] == ("rise" if stored == 0 else "fall")
+        else:
+            assert point["window_start"] in (point["clock_start"], f"{constraint.PRESET_START_S:.6e}")
+
+    # the side pins have moved before the measured pin may move, and the pulse's edges keep their order
+    side_ends = [end for variant in point["variants"] for pin, source in variant["fixed_pwl"].items()
+                 if pin != cell.clock.lower() for _, end, _ in ramps(source)]
+    for x in (float(point["x_min"]), float(point["x_max"])):
+        start, end = data_ramp(point, x)
+        assert start > max(side_ends, default=0.0)
+        assert start < stop
+        if arc.kind == "width":
+            first, second = measured_edges(cell, arc, point, x)
+            assert first[0] < second[0] and first[2] != second[2]
+            # the shortest pulse is full swing: its second ramp starts as the first one ends
+            first_end = ramps(point["variants"][0]["data_pwl"])[-1][1]
+            assert start >= first_end * (1 - 1e-6)
+            if x == float(point["x_min"]):
+                assert start == pytest.approx(first_end, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, group, edge, pin, times", [
+    # dfxtp_1 high pulse: preset rise, preset fall, then the pulse; the capture is timed from its rise
+    ("dfxtp_1", "width_CLK", "rise", "clk", "first"),
+    # a low pulse of the flop's clock captures at its second edge, the rise
+    ("dfxtp_1", "width_CLK", "fall", "clk", "second"),
+    # RESET_B clears Q at its fall, the first edge, with CLK low
+    ("dfrtp_4", "width_RESET_B", "fall", "reset_b", "first"),
+    # GATE_N opens the latch at its fall; GCLK follows the rise of CLK after a low pulse
+    ("dlxtn_2", "width_GATE_N", "fall", "gate_n", "first"),
+    ("dlclkp_2", "width_CLK", "fall", "clk", "second"),
+])
+def test_pulse_capture_is_timed_from_the_edge_that_moves_the_output(tmp_path, name, group, edge, pin, times):
+    cell, arc, point = layout(tmp_path, name, group, edge, (0.04,))
+    assert point["data_pin"] == pin
+    first_time = point["clock_time"]
+    assert point["reference"] == (first_time if times == "first" else f"({first_time} + x)")
+    assert point["floor"]
+
+
+def test_removal_keeps_q_cleared_and_recovery_captures_d(tmp_path):
+    cell, arc, removal = layout(tmp_path, "dfrtp_4", "removal_RESET_B", "rise", (0.04, 0.04))
+    variant, = removal["variants"]
+    assert (removal["criterion"], variant["stored"], variant["peak"]) == (cells.STILL, 0, "max")
+    assert variant["data_pwl"].startswith("0 0 $&t_1 0 $&t_2 1.8")
+    cell, arc, recovery = layout(tmp_path, "dfrtp_4", "recovery_RESET_B", "rise", (0.04, 0.04))
+    variant, = recovery["variants"]
+    assert (recovery["criterion"], variant["stored"], variant["direction"]) == (cells.CAPTURE, 0, "rise")
+    assert variant["fixed_pwl"]["d"] == "0 1.8"
+
+
+def test_clock_gate_enable_setup_is_still_when_gate_falls(tmp_path):
+    cell, arc, point = layout(tmp_path, "dlclkp_2", "setup_GATE", "fall", (0.04, 0.04))
+    variant, = point["variants"]
+    # GCLK is low while CLK is low, and GATE falls from 1 before CLK rises once
+    assert (point["criterion"], variant["stored"], point["output"]) == (cells.STILL, 0, "gclk")
+    assert variant["data_pwl"].startswith("0 1.8 $&t_1 1.8 $&t_2 0")
+    assert len(ramps(variant["fixed_pwl"]["clk"])) == 1
+    assert point["window_start"] == point["clock_start"]
+
+
+def test_latch_setup_is_timed_from_d_and_its_hold_window_opens_with_d(tmp_path):
+    cell, arc, setup = layout(tmp_path, "dlxtn_2", "setup_D", "rise", (0.04, 0.04))
+    assert setup["reference"] == f"({setup['clock_time']} - x)"
+    cell, arc, hold = layout(tmp_path, "dlxtn_2", "hold_D", "rise", (0.04, 0.04))
+    assert hold["criterion"] == cells.STILL
+    assert hold["window_start"] == f"{constraint.PRESET_START_S:.6e}"
+
+
+def test_enable_flop_with_d_unequal_to_q_has_both_stored_values(tmp_path):
+    cell, arc, point = layout(tmp_path, "edfxtp_1", "setup_DE", "fall", (0.04, 0.04))
+    stored = {variant["stored"]: variant for variant in point["variants"]}
+    # D is held at the other level in each, after the preset stores Q with DE and D at Q's level
+    assert level_at(stored[0]["fixed_pwl"]["d"], 0.0) == 0 and level_at(stored[0]["fixed_pwl"]["d"], 1e-6) == 1
+    assert level_at(stored[1]["fixed_pwl"]["d"], 0.0) == 1 and level_at(stored[1]["fixed_pwl"]["d"], 1e-6) == 0
+    assert [variant["peak"] for variant in point["variants"]] == ["max", "min"]

@@ -1,6 +1,6 @@
 import pytest
 
-from rageflop.measure.refine import Tolerance, grid, refine
+from rageflop.measure.refine import Tolerance, grid, refine, refine_line
 
 AXIS_1 = [1.0, 2.0, 4.0]
 AXIS_2 = [10.0, 20.0, 40.0]
@@ -98,3 +98,45 @@ def test_checks_on_three_lines_without_centres():
     assert first_checks == []
     assert refinement.added_1 == [1.5, 2.5, 3.5, 4.5]
     assert refinement.added_2 == []
+
+
+# one axis
+
+class Line(Bench):
+    def __call__(self, points, predict, neighbours=None):
+        self.calls = getattr(self, "calls", []) + [(list(points), predict, neighbours)]
+        self.asked.extend(points)
+        return {point: {"width": self.function(point[0])} for point in points}
+
+
+def test_straight_line_needs_no_point_and_checks_a_third_along_each_interval():
+    bench = Line(lambda x: 3 + 2 * x)
+    result = refine_line(bench, [1.0, 2.0, 4.0], ["width"], TIGHT, 2)
+    assert (result.axis_1, result.added_1, result.residual) == ([1.0, 2.0, 4.0], [], [])
+    points, predict, neighbours = bench.calls[0]
+    assert points == [(1.0,), (2.0,), (4.0,), (1.333333,), (2.666667,)]
+    assert predict is None and neighbours == {(1.333333,): ((1.0,), (2.0,)), (2.666667,): ((2.0,), (4.0,))}
+    assert result.table("width") == [5.0, 7.0, 11.0]
+
+
+def test_bend_between_points_gets_points_until_it_holds():
+    # a floor that takes over at x = 2.2: the bend needs points close to it
+    bench = Line(lambda x: max(1.0 + 0.1 * x, 1.5 * x - 2.08))
+    result = refine_line(bench, [1.0, 2.0, 4.0], ["width"], Tolerance(relative=0.0, absolute=0.003), 8)
+    assert result.residual == []
+    assert result.added_1 and all(2.0 < x < 4.0 for x in result.added_1)
+    assert len(bench.asked) == len(set(bench.asked))
+    for x in result.axis_1:
+        assert (x,) in bench.asked
+
+
+def test_one_axis_rounds_running_out_leave_residual_misses():
+    result = refine_line(Line(lambda x: x ** 3), [1.0, 2.0, 4.0], ["width"], TIGHT, 0)
+    assert result.residual and result.added_1 == []
+
+
+def test_one_axis_without_check_measures_the_grid_alone():
+    bench = Line(lambda x: x ** 3)
+    result = refine_line(bench, [4.0, 1.0, 2.0], ["width"], TIGHT, 3, check=False)
+    assert bench.asked == [(1.0,), (2.0,), (4.0,)]
+    assert result.axis_1 == [1.0, 2.0, 4.0]

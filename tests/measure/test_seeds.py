@@ -98,3 +98,44 @@ def test_aged_seeds_refuse_a_fresh_table_without_an_edge():
     del fresh["tables"]["fall"]
     with pytest.raises(KeyError):
         seeds.aged_seeds(ORDER, fresh)
+
+
+# one axis: a pulse width, searched in rising order
+LINE_ORDER = [(0.01,), (0.04,), (0.15,), (0.5,), (1.5,)]
+
+
+def line(a, b):
+    return lambda point: a + b * point[0] * NS
+
+
+def test_line_seeds_follow_the_first_row_of_a_grid():
+    values = {"rise": line(160e-12, 0.3), "fall": line(230e-12, 0.7)}
+    seed_map = seeds.first_seeds(LINE_ORDER, ("rise", "fall"))
+    assert seeds.search_order(list(reversed(LINE_ORDER))) == LINE_ORDER
+    assert seed_map[("fall", (0.01,))] == (None, seeds.FIRST_HALF_WIDTH_S)
+    assert seed_map[("fall", (0.04,))][1] == seeds.FIRST_HALF_WIDTH_S / 2
+    found = {(edge, index): values[edge](point) for edge in values for index, point in enumerate(LINE_ORDER)}
+    # two points on: straight extrapolation, exact on a line
+    for point in LINE_ORDER[2:]:
+        for edge in values:
+            center, half_width = seed_map[(edge, point)]
+            assert half_width == seeds.ROW_HALF_WIDTH_S
+            assert abs(evaluate(center, found) - values[edge](point)) < EXACT
+
+
+def test_line_seeds_of_one_edge():
+    seed_map = seeds.first_seeds(LINE_ORDER, ("fall",))
+    assert {edge for edge, _ in seed_map} == {"fall"}
+
+
+def test_aged_line_seeds_add_the_shift_of_the_neighbours():
+    fresh = {"index_1": [point[0] for point in LINE_ORDER],
+             "tables": {"fall": [line(230e-12, 0.7)(point) / NS for point in LINE_ORDER]}}
+    aged = line(236e-12, 0.75)
+    seed_map = seeds.aged_seeds(LINE_ORDER, fresh, ("fall",))
+    found = {("fall", index): aged(point) for index, point in enumerate(LINE_ORDER)}
+    center, half_width = seed_map[("fall", (0.01,))]
+    assert center == pytest.approx(line(230e-12, 0.7)((0.01,)), rel=1e-9)
+    for point in LINE_ORDER[2:]:
+        assert abs(evaluate(seed_map[("fall", point)][0], found) - aged(point)) < EXACT
+    assert max(width for _, width in seed_map.values()) == seeds.ROW_HALF_WIDTH_S

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from rageflop.measure.tables import TableError, check_table, interpolate
+from rageflop.measure.tables import TableError, check_table, interpolate, interpolate_line
 
 # Corners 1, 5, 6 and 15 all differ and 1 + 15 != 5 + 6, so the table is no plane.
 SLEWS = [0.1, 0.5, 1.5]
@@ -89,3 +89,33 @@ def test_missing_second_index():
 def test_one_dimensional_check():
     axis_1, axis_2, table = check_table(SLEWS, None, [1.0, 2.0, 3.0])
     assert axis_2 is None and table.shape == (3,)
+
+
+# one axis: every interval of unequal width and slope
+LINE = [0.01, 0.15, 0.5, 1.5]
+LINE_VALUES = [0.16, 0.25, 0.83, 2.5]
+
+
+@pytest.mark.parametrize("x, expected", [
+    # first interval, 0.04 / 0.14 of the way
+    (0.05, 0.16 + 0.04 / 0.14 * 0.09),
+    # interior interval, halfway
+    (0.325, (0.25 + 0.83) / 2),
+    # last interval, 0.8 of the way
+    (1.3, 0.83 + 0.8 * 1.67),
+    (0.01, 0.16), (1.5, 2.5), (0.5, 0.83),
+])
+def test_one_axis_off_and_on_the_grid(x, expected):
+    assert interpolate_line(LINE, LINE_VALUES, x) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("x", [0.0099999, 1.5000001, math.nan])
+def test_one_axis_outside_its_range_raises(x):
+    with pytest.raises(TableError):
+        interpolate_line(LINE, LINE_VALUES, x)
+
+
+@pytest.mark.parametrize("values", [[0.16, 0.25, 0.83], [[0.16], [0.25], [0.83], [2.5]], [0.16, None, 0.83, 2.5]])
+def test_one_axis_of_the_wrong_shape_or_garbled_raises(values):
+    with pytest.raises(TableError):
+        interpolate_line(LINE, values, 0.3)

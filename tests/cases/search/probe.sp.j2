@@ -1,9 +1,20 @@
-{# Stands in for the transient probe: Q is captured above the cliff, with a delay that grows as 1/(x - cliff) #}
-{% macro probe(point) %}
+{# Stands in for the transient probe. A capture: Q is captured above the cliff, with a delay that grows as
+   1/(x - cliff). A still output: it flips below the flip offset, and above it makes a pulse whose peak
+   decays exponentially with x and is back at its stored level at the end #}
+{% macro probe(point, variant) %}
+{% if point.criterion == "capture" %}
 let captured = 0
 let delay = 0
-if x > {{ point.cliff }}
+if x > {{ variant.cliff }}
   let captured = 1
-  let delay = {{ point.relaxed_delay }} + {{ point.scale }} / (x - {{ point.cliff }})
+  let delay = {{ variant.relaxed_delay }} + {{ variant.scale }} / (x - {{ variant.cliff }})
 end
+{% else %}
+let excursion = 1.8
+let back = 0
+if x >= {{ variant.flip }}
+  let excursion = {{ variant.peak }} * exp(-(x - {{ variant.flip }}) / {{ variant.decay }})
+  let back = 1
+end
+{% endif %}
 {% endmacro %}
