@@ -23,8 +23,8 @@ First review
    * - R2
      - A 10% push-out is undefined where a passing cell makes no output edge (dfrtp_4 removal, dlclkp_2 GATE disable, dlxtn_2 hold).
      - high
-     - One criterion per constraint kind in the cell catalogue. dfxtp_1 setup and hold use the push-out criterion. The still-output criterion, judged by peak excursion (second review, case 3), comes with dfrtp_4, dlxtn_2, dlclkp_2 and edfxtp_1.
-     - dfxtp_1: the CI characterisation. The other kinds are not built yet (pending rows of those cells).
+     - One criterion per edge of each constraint arc in the cell catalogue: a capture judged by its push-out, or a still output judged by its peak excursion (second review, case 3). Removal, latch hold, the clock gate's GATE disable and the edfxtp_1 DE edges that leave Q as it was use the still criterion.
+     - ``decks/judge.sp.j2``, ``tests/measure/test_search.py`` (a probe just inside and just outside each limit), ``tests/measure/test_constraint.py`` (the probe layout of every arc); the tables of all six cells at the fresh corner (Benchmarks, Constraint groups of the six cells). The cells other than dfxtp_1 have no written Liberty yet (pending rows of those cells).
    * - R3
      - dfxtp_1 setup, D rising, 0.01 ns clock slew: linear interpolation between 0.5 and 1.5 ns data slew missed the 1.0 ns value by 9.4 ps.
      - high
@@ -99,12 +99,12 @@ A second reading of the plan gave five cases, found without simulation. Each was
      - A fixed-time sample misses a GCLK glitch. Holds: on dlclkp_2 with 0.04 ns slews and 2 fF, GATE falling 144 to 154 ps before CLK gave a GCLK pulse above 10% of the swing (0.93 V at 144 ps) that was below 10% again 300 ps after the clock (``dlclkp_2_gclk_glitch.sp``).
      - high
      - Every still-output criterion reports the peak excursion from the edge to the end of the window.
-     - not built yet: the dlclkp_2, dlxtn_2 and dfrtp_4 pending rows carry the rule
+     - ``tests/measure/test_constraint.py`` (the GATE-falling setup of the extracted dlclkp_2 at the case's slews and load ends above 154 ps, from seeds inside the band too) and ``tests/measure/test_search.py`` (a pulse just under and just over 10% of the swing, a pulse before the window, a flip)
    * - 4
      - edfxtp_1 DE-falling setup has no clock-to-Q delay to judge. Holds on the side where the flop keeps its 0: from 230.995 ps before the clock Q never crosses 50% (peak below 1.8 mV). The review's second point, a glitch that recovers, did not show: Q stayed below 1.8 mV at every offset on that side, down to a 5 fs step (``edfxtp_1_de_setup.sp``).
      - medium
-     - DE-falling setup and DE-rising hold, with D unequal to Q, use the still-output criterion judged by peak excursion.
-     - not built yet: ``plan:cell:edfxtp_1``
+     - DE-falling setup and DE-rising hold, with D unequal to Q, use the still-output criterion judged by peak excursion. Both stored values of Q are probed, and the worse counts.
+     - ``tests/measure/test_logic.py`` and ``tests/measure/test_constraint.py`` (stored values and side levels of the DE arcs); the edfxtp_1 tables at the fresh corner. The cell has no written Liberty yet (``plan:cell:edfxtp_1``).
    * - 5
      - The CI budget left out the stress transient and fault copies. Still open for those parts, which are not built. The CI of this sample is measured in ``doc/benchmark.rst``.
      - medium

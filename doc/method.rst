@@ -201,7 +201,7 @@ Pulse widths
 
 A pulse width is searched like the other constraints, by the criterion of a capture: after the pulse the output has the new value, with its delay from the edge that moves it at most 10% above its value after a wide pulse. That edge is the rise of a flop's clock (the first edge of a high pulse, the second of a low one), the asserting edge of a clear pin, the opening edge of a latch enable, and the rise of the clock gate's CLK after a low pulse. The table is written as the kit writes it: ``timing_type : min_pulse_width`` on the pin against itself, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low pulse, over the pin's own transition alone.
 
-Both edges of a pulse have the table's slew, and a pulse is always full swing, so the shortest pulse that the bench can make is the width at which the second ramp starts as the first one ends (one full ramp, the slew divided by 0.6 at the kit's 20% and 80% slew thresholds and 50% input thresholds). Where that pulse still passes, it is the table value, as in the kit's own tables, whose widths at 0.5 and 1.5 ns are exactly those ramps. The table therefore bends where the cell's own width meets the ramp, and linear interpolation across the bend misses by more than the bound. A pulse-width table is checked a third of the way along each interval, so that the interval centres stay unseen for the off-grid check, and it takes up to six rounds of refinement.
+Both edges of a pulse have the table's slew, and a pulse is always full swing, so the shortest pulse that the bench can make is the width at which the second ramp starts as the first one ends (one full ramp, the slew divided by 0.6 at the kit's 20% and 80% slew thresholds and 50% input thresholds). Where that pulse still passes, it is the table value, as in the kit's own tables, whose widths at 0.5 and 1.5 ns are exactly those ramps. The table therefore bends where the cell's own width meets the ramp. A pulse-width table is checked a third and two thirds of the way along each interval, and where either misses, both join the grid, so that the interval centres stay unseen for the off-grid check. An interval with the shortest full-swing pulse at one end alone holds a bend, and there interpolation must hold to 0.3 ps, elsewhere to the 3 ps of the other constraint grids, for up to eight rounds. Ageing widens the cell's own pulse and moves the bend, so an aged pulse-width table starts from the fresh grid and refines the intervals that hold its own bend in the same way. With the 3 ps bound everywhere and the fresh grid kept at the aged corner, the aged-minus-fresh check of dlclkp_2 missed by 3.1 ps at the bend (a first run on 2026-12-20), because the fresh table cut across the bend where the aged one did not. To resolve 0.3 ps, pulse widths are searched to 0.1 ps.
 
 Grids
 -----
@@ -209,11 +209,11 @@ Grids
 The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads of 0.5, 2, 8, 30 and 120 fF, and for constraints the same slews on both axes. It is refined where linear interpolation between points misses.
 
 * For delays and slews, the midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where interpolation misses by more than both 2% and 1 ps. A missed cell centre adds a point on the axis along which interpolation alone misses it.
-* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check. A pulse-width table (one axis) is checked a third of the way along each interval instead.
+* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check. A pulse-width table (one axis) is checked a third and two thirds of the way along each interval instead, and a point is added where interpolation misses by more than 0.3 ps (see Pulse widths).
 
 Refinement runs for up to three rounds. A group that still misses after that is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
-The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round. Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
+The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round, except for the bends of a pulse-width table (see Pulse widths). Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
 
 Checks
 ------
@@ -249,7 +249,7 @@ Checks
      - ``tests/ageing/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
      - 0.1 mV
 
-The off-grid points are taken from each written table's own grid. They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. A pulse-width table has one axis, and its points are the centres of its first, middle and last intervals. Constraint refinement simulates interval midpoints on grid lines only, and a third of the way along each interval of a pulse-width table, so no such centre was ever simulated. The check still refuses a point that lies on a grid line or among the simulated points of the fresh corner's table file. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
+The off-grid points are taken from the grid of the fresh table, which an aged corner keeps (a pulse-width table only adds points to it). They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. A pulse-width table has one axis, and its points are the centres of its first, middle and last intervals. Constraint refinement simulates interval midpoints on grid lines only, and the thirds of each interval of a pulse-width table, so no such centre was ever simulated. The check still refuses a point that lies on a grid line of the written table or among the simulated points of the fresh corner's table file and of its own corner's. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
 
 ``measure-offgrid`` reads the tables from the written Liberty file. With ``--tables`` it reads the table step's own file instead, for a cell whose Liberty is not written, and its results file names the source.
 

@@ -72,7 +72,8 @@ def command_measure_offgrid(arguments):
     rows = offgrid.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build, source)
     path = offgrid.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group)
     files.write_json(path, offgrid.results_data(rows, source))
-    print(f"measured offgrid {path.stem.removeprefix('offgrid.')} against the {source} tables: {len(rows)} rows, "
+    where = "the written Liberty" if source == "liberty" else "the table step's file"
+    print(f"measured offgrid {path.stem.removeprefix('offgrid.')} against {where}: {len(rows)} rows, "
           f"{sum(row.probes for row in rows):.0f} probes")
 
 

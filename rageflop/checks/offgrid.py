@@ -64,7 +64,7 @@ def offgrid_points(index_1, index_2=None):
     an interior and the last interval of a table with one axis.
 
     Constraint refinement simulates interval midpoints on grid lines only, and a one-axis table is
-    checked a third of the way along each interval, so no such centre of the final grid was ever
+    checked at the thirds of each interval, so no such centre of the final grid was ever
     simulated."""
     picks = []
     for label, axis in axes(index_1, index_2):
@@ -118,14 +118,36 @@ def read_group(path):
         raise CheckError(f"{path} is not JSON: {error}") from None
 
 
-def simulated_points(cell, group, build):
-    """Every point that the fresh corner's table run simulated, check points included."""
+def fresh_group(cell, group, build):
     path = Job(cell, corners.FRESH, Path(build)).tables / f"{group}.json"
     if not path.is_file():
-        raise CheckError(f"{path} is missing; the check points are chosen against its simulated points")
+        raise CheckError(f"{path} is missing; the check points are chosen from its grid and simulated points")
+    return path, read_group(path)
+
+
+def simulated_points(cell, group, build, corner=corners.FRESH):
+    """Every point that the table run of the fresh corner, and of the given one, simulated, check points
+    included."""
+    paths = [fresh_group(cell, group, build)[0]]
+    if corner != corners.FRESH:
+        paths.append(Job(cell, corner, Path(build)).tables / f"{group}.json")
+    points = []
+    for path in paths:
+        try:
+            points += [tuple(float(point[name]) for name in ("index_1", "index_2") if name in point)
+                       for point in read_group(path)["points"]]
+        except (ValueError, KeyError, TypeError) as error:
+            raise CheckError(f"{path} does not read: {error!r}") from None
+    return points
+
+
+def fresh_grid(cell, group, build):
+    """The fresh table's indexes, from which every corner's check points are taken: an aged corner keeps
+    that grid, and a pulse-width table only adds points to it."""
+    path, data = fresh_group(cell, group, build)
     try:
-        return [tuple(float(point[name]) for name in ("index_1", "index_2") if name in point)
-                for point in read_group(path)["points"]]
+        return [float(value) for value in data["index_1"]], (
+            None if data.get("index_2") is None else [float(value) for value in data["index_2"]])
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path} does not read: {error!r}") from None
 
@@ -147,7 +169,8 @@ def written_group(cell, arc, corner, build, source):
 
 
 def offgrid(cell_name, corner, group, build="build", source="liberty"):
-    """Direct searches on the corner's own netlist at cell centres of the written table."""
+    """Direct searches on the corner's own netlist at cell centres of the fresh table's grid, against the
+    written table."""
     cell = cells.cell(cell_name)
     job = Job(cell, corner, Path(build))
     try:
@@ -156,9 +179,8 @@ def offgrid(cell_name, corner, group, build="build", source="liberty"):
         raise CheckError(error.args[0]) from None
     data = written_group(cell, arc, corner, build, source)
     data["group"] = group
-    index_2 = data.get("index_2")
-    points = offgrid_points(data["index_1"], index_2)
-    refuse_seen_points(points, data["index_1"], index_2, simulated_points(cell, group, build))
+    points = offgrid_points(*fresh_grid(cell, group, build))
+    refuse_seen_points(points, data["index_1"], data.get("index_2"), simulated_points(cell, group, build, corner))
     seeds = {(edge, point): (table_value(data, edge, point) * NS, PREDICTED_HALF_WIDTH_S)
              for edge in arc.edges for point in points}
     direct = constraint.search(job, arc, points, seeds, kit_thresholds(), f"offgrid_{group}", direct=True,

@@ -14,9 +14,14 @@ CONSTRAINT_TOLERANCE = refine.Tolerance(relative=0.0, absolute=3e-12)
 # off-grid check.
 CONSTRAINT_LINES = 2
 
-# A pulse-width table has one axis, and the floor of the shortest full-swing pulse bends it sharply,
-# so it may take more rounds than a two-axis table at little cost.
-WIDTH_ROUNDS = 6
+# A pulse-width table has one axis, and the floor of the shortest full-swing pulse bends it sharply
+# where the cell's own width meets it. Ageing moves the bend, so every corner refines the intervals
+# that hold its own bend, the aged ones starting from the fresh grid, and interpolation across a bend
+# must hold to 0.3 ps: the aged-minus-fresh change is judged to 1 ps, and a bend cut at one corner
+# and not at the other does not cancel. Pulse widths are searched to 0.1 ps for that.
+BEND_TOLERANCE = refine.Tolerance(relative=0.0, absolute=0.3e-12)
+WIDTH_RESOLUTION_S = 0.1e-12
+WIDTH_ROUNDS = 8
 
 # a still output passes while its peak excursion stays under this share of the swing
 STILL_SHARE = 0.10
@@ -316,6 +321,8 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     for (edge, point), entry in entries.items():
         results[point][edge] = values[f"{entry['name']}.value"]
         results[point][f"{edge}_probes"] = values[f"{entry['name']}.probes"]
+        if entry["floor"]:
+            results[point][f"{edge}_floor"] = float(entry["x_min"])
         if entry["criterion"] == cells.CAPTURE:
             for variant in entry["variants"]:
                 key = f"relaxed_q{variant['stored']}"
@@ -362,12 +369,13 @@ def constraint_group(job, arc, thresholds, fresh=None):
             seeds = first_seeds(order, edges)
         name = f"{group}_{len(decks_run)}"
         decks_run.append(name)
-        return search(job, arc, order, seeds, thresholds, name)
+        return search(job, arc, order, seeds, thresholds, name,
+                      resolution_s=WIDTH_RESOLUTION_S if line else SEARCH_RESOLUTION_S)
 
     if line:
         slews_ns = fresh["index_1"] if fresh is not None else job.cell.grids.get(group, SLEWS_NS)
         refinement = refine.refine_line(measure, slews_ns, edges, CONSTRAINT_TOLERANCE, WIDTH_ROUNDS,
-                                        check=fresh is None)
+                                        bend=(BEND_TOLERANCE, crosses_floor), bends_only=fresh is not None)
     else:
         clock_slews_ns, data_slews_ns = start_grid(job, group, fresh, (SLEWS_NS, SLEWS_NS))
         refinement = refine.refine(measure, clock_slews_ns, data_slews_ns, edges, CONSTRAINT_TOLERANCE,
@@ -386,6 +394,15 @@ def constraint_group(job, arc, thresholds, fresh=None):
         data["points"] = [dict(index_1=x1, index_2=x2, values=values)
                           for (x1, x2), values in sorted(refinement.results.items())]
     return data
+
+
+def floored(values, edge):
+    return values[edge] - values[f"{edge}_floor"] < 1e-15
+
+
+def crosses_floor(low, high, edge):
+    """An interval of a pulse-width table with the shortest full-swing pulse at one end alone."""
+    return floored(low, edge) != floored(high, edge)
 
 
 def scaled(table):

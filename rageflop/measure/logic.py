@@ -71,7 +71,7 @@ def evaluate(expression, levels):
             value = either()
             take(")")
             return value
-        if word in "&|)":
+        if word in ("&", "|", ")"):
             raise LogicError(f"expression {expression!r}: {word!r} at word {position}")
         if word not in levels:
             raise LogicError(f"expression {expression!r} names {word}, which has no level")

@@ -164,18 +164,22 @@ def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None,
     return refinement
 
 
-def third(low, high):
-    return round(low + (high - low) / 3, 6)
+def thirds(low, high):
+    return [round(low + (high - low) * share, 6) for share in (1 / 3, 2 / 3)]
 
 
-def refine_line(measure, axis, metrics, tolerance, rounds, check=True):
-    """refine for a table of one axis, whose points are 1-tuples. Each interval is checked a third of
-    the way along, so that its centre stays unseen for the off-grid check, and a check point that
-    interpolation misses joins the grid. neighbours maps each first check point to its interval's ends."""
+def refine_line(measure, axis, metrics, tolerance, rounds, check=True, bend=None, bends_only=False):
+    """refine for a table of one axis, whose points are 1-tuples.
+
+    Each interval is checked a third and two thirds of the way along. Where interpolation misses at
+    either, both join the grid, so that every interval centre stays unseen for the off-grid check.
+    bend is (tolerance, crosses) with crosses(results_low, results_high, metric) true for an interval
+    that needs that tolerance instead, and with bends_only no other interval is checked.
+    neighbours maps each first check point to its interval's ends."""
     axis = sorted(axis)
     neighbours = {}
-    if check:
-        neighbours = {(third(low, high),): ((low,), (high,)) for low, high in zip(axis, axis[1:])}
+    if check and not bends_only:
+        neighbours = {(x,): ((low,), (high,)) for low, high in zip(axis, axis[1:]) for x in thirds(low, high)}
     results = dict(measure([(x,) for x in axis] + list(neighbours), None, neighbours))
     refinement = Refinement(axis, None, results)
     checked = set()
@@ -187,23 +191,31 @@ def refine_line(measure, axis, metrics, tolerance, rounds, check=True):
             return {metric: tables.interpolate_line(axis, snapshot[metric], point[0]) for metric in metrics}
         return predict
 
+    def crosses(low, high, metric):
+        return bool(bend) and bend[1](results[(low,)], results[(high,)], metric)
+
+    def bound(low, high, metric):
+        return bend[0] if crosses(low, high, metric) else tolerance
+
     for round_number in range(rounds + 1 if check else 0):
-        candidates = [(third(low, high),) for low, high in zip(axis, axis[1:])]
-        candidates = [point for point in candidates if point not in checked]
-        if not candidates:
+        intervals = [(low, high) for low, high in zip(axis, axis[1:])
+                     if any((x,) not in checked for x in thirds(low, high))
+                     and (not bends_only or any(crosses(low, high, metric) for metric in metrics))]
+        if not intervals:
             break
-        missing = [point for point in candidates if point not in results]
+        missing = [(x,) for low, high in intervals for x in thirds(low, high) if (x,) not in results]
         if missing:
             results.update(measure(missing, predictor(axis), None))
         flagged, misses = set(), []
-        for point in candidates:
-            checked.add(point)
-            for metric in metrics:
-                measured = results[point][metric]
-                interpolated = tables.interpolate_line(axis, refinement.table(metric), point[0])
-                if tolerance.exceeded(measured, interpolated):
-                    misses.append(dict(point=point, metric=metric, measured=measured, interpolated=interpolated))
-                    flagged.add(point[0])
+        for low, high in intervals:
+            for x in thirds(low, high):
+                checked.add((x,))
+                for metric in metrics:
+                    measured = results[(x,)][metric]
+                    interpolated = tables.interpolate_line(axis, refinement.table(metric), x)
+                    if bound(low, high, metric).exceeded(measured, interpolated):
+                        misses.append(dict(point=(x,), metric=metric, measured=measured, interpolated=interpolated))
+                        flagged.update(thirds(low, high))
         if not misses:
             refinement.residual = []
             break

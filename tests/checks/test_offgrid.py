@@ -6,7 +6,7 @@ from rageflop import cells, cli
 from rageflop.checks.aged import aged_changes
 from rageflop.checks.offgrid import (CheckError, Row, judge, offgrid, offgrid_points, point_text, read_results,
                                      refuse_seen_points, results_data, results_path, simulated_points, table_rows,
-                                     worst, written_group)
+                                     worst, written_group, fresh_grid)
 from rageflop.measure import constraint, refine
 
 LIMIT_PS = 5.0
@@ -118,7 +118,7 @@ def test_offgrid_points_of_one_axis_are_centres_of_the_first_an_interior_and_the
 
 def test_offgrid_points_of_one_axis_miss_the_refinement_points():
     points = offgrid_points(WIDTH["index_1"])
-    thirds = [(refine.third(low, high),) for low, high in zip(WIDTH["index_1"], WIDTH["index_1"][1:])]
+    thirds = [(x,) for low, high in zip(WIDTH["index_1"], WIDTH["index_1"][1:]) for x in refine.thirds(low, high)]
     refuse_seen_points(points, WIDTH["index_1"], None, thirds)
     with pytest.raises(CheckError, match="simulated"):
         refuse_seen_points(points, WIDTH["index_1"], None, thirds + [(0.325,)])
@@ -322,3 +322,17 @@ def test_check_offgrid_command_judges_stored_results(tmp_path, capsys, error_ps,
 def test_check_offgrid_command_without_results_fails(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "check-offgrid", "dfxtp_1", "tt_025C_1v80", "hold_D"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_check_points_of_an_aged_width_table_come_from_the_fresh_grid(tmp_path):
+    # the aged table added a bend's thirds to the fresh grid; its own simulated points are refused too
+    cell = cells.cell("dfxtp_1")
+    for corner, index_1, seen in (("tt_025C_1v80", [0.01, 0.04, 0.15, 0.5, 1.5], [0.02]),
+                                  ("tt_025C_1v80_sp", [0.01, 0.04, 0.15, 0.266667, 0.383333, 0.5, 1.5], [0.2])):
+        folder = tmp_path / "tables" / corner / cell.full_name
+        folder.mkdir(parents=True)
+        points = [{"index_1": value, "values": {}} for value in index_1 + seen]
+        (folder / "width_CLK.json").write_text(json.dumps(dict(WIDTH, index_1=index_1, points=points)))
+    assert offgrid_points(*fresh_grid(cell, "width_CLK", tmp_path)) == [(0.025,), (0.325,), (1.0,)]
+    assert simulated_points(cell, "width_CLK", tmp_path, "tt_025C_1v80_sp")[-1] == (0.2,)
+    assert (0.02,) in simulated_points(cell, "width_CLK", tmp_path, "tt_025C_1v80_sp")

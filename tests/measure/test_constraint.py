@@ -1,9 +1,12 @@
+import shutil
+
 import pytest
 
 from rageflop import cells
 from rageflop.measure import bench, constraint, logic
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice import decks, ngspice
+from tests.conftest import FIXTURES
 
 NS = 1e-9
 PS = 1e-12
@@ -334,3 +337,49 @@ def test_enable_flop_with_d_unequal_to_q_has_both_stored_values(tmp_path):
     assert level_at(stored[0]["fixed_pwl"]["d"], 0.0) == 0 and level_at(stored[0]["fixed_pwl"]["d"], 1e-6) == 1
     assert level_at(stored[1]["fixed_pwl"]["d"], 0.0) == 1 and level_at(stored[1]["fixed_pwl"]["d"], 1e-6) == 0
     assert [variant["peak"] for variant in point["variants"]] == ["max", "min"]
+
+
+# The second review's glitch case on the extracted dlclkp_2: GATE falling before CLK at 0.04 ns slews
+# with 2 fF on GCLK. The case's own deck puts the GCLK peak above 10% of the swing up to 154 ps, and a
+# sample 300 ps after the clock below it from 144 ps on.
+
+@pytest.fixture
+def gate_job(tmp_path):
+    job = bench.Job(cells.cell("dlclkp_2"), "tt_025C_1v80", tmp_path)
+    job.extracted.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(FIXTURES / "sky130_fd_sc_hd__dlclkp_2.spice", job.extracted)
+    bench.write_netlists(job)
+    return job
+
+
+@pytest.mark.ngspice
+def test_gate_setup_does_not_settle_where_gclk_pulses(gate_job):
+    arc = gate_job.cell.constraint_arc("setup_GATE")
+    points = []
+    for index, center in enumerate((None, 146 * PS, 150 * PS)):
+        point = constraint.clocked_point(gate_job, arc, "fall", index, 0.04, 0.04, Thresholds(),
+                                         constraint.FIRST_SEEDS_S["setup"] if center is None else center,
+                                         100 * PS if center is None else 1 * PS, load_pf=0.002)
+        point["store"] = f"found_fall_{index}"
+        points.append(point)
+    names = [f"setup_fall.p{index}.value" for index in range(3)]
+    values = ngspice.run(constraint.search_deck(gate_job, "setup", points), "glitch", gate_job.build / "runs",
+                         gate_job.cache, names)
+    found = [values[name] for name in names]
+    assert all(154 * PS < value < 156 * PS for value in found), found
+
+    # inside the band GCLK pulses past the limit and is low again at the end; at the result it stays down
+    offsets = [150 * PS, found[0], found[0] - constraint.SEARCH_RESOLUTION_S]
+    names = [f"setup_fall.p0.o{index}.q0.excursion" for index in range(3)]
+    excursions = ngspice.run(probe_deck(gate_job, points[0], offsets), "glitch_probes", gate_job.build / "runs",
+                             gate_job.cache, names)
+    limit = constraint.STILL_SHARE * VDD
+    assert excursions[names[0]] > 2 * limit
+    assert excursions[names[1]] < limit < excursions[names[2]]
+
+
+def test_floor_bend_is_an_interval_with_the_shortest_pulse_at_one_end_alone():
+    floor = {"fall": 0.25e-9, "fall_floor": 0.25e-9}
+    above = {"fall": 0.2601e-9, "fall_floor": 0.2535e-9}
+    assert constraint.crosses_floor(above, floor, "fall") and constraint.crosses_floor(floor, above, "fall")
+    assert not constraint.crosses_floor(above, above, "fall") and not constraint.crosses_floor(floor, floor, "fall")

@@ -1,6 +1,7 @@
 import pytest
 
 from rageflop.measure.refine import Tolerance, grid, refine, refine_line
+from rageflop.measure.tables import interpolate_line
 
 AXIS_1 = [1.0, 2.0, 4.0]
 AXIS_2 = [10.0, 20.0, 40.0]
@@ -109,13 +110,14 @@ class Line(Bench):
         return {point: {"width": self.function(point[0])} for point in points}
 
 
-def test_straight_line_needs_no_point_and_checks_a_third_along_each_interval():
+def test_straight_line_needs_no_point_and_checks_the_thirds_of_each_interval():
     bench = Line(lambda x: 3 + 2 * x)
     result = refine_line(bench, [1.0, 2.0, 4.0], ["width"], TIGHT, 2)
     assert (result.axis_1, result.added_1, result.residual) == ([1.0, 2.0, 4.0], [], [])
     points, predict, neighbours = bench.calls[0]
-    assert points == [(1.0,), (2.0,), (4.0,), (1.333333,), (2.666667,)]
-    assert predict is None and neighbours == {(1.333333,): ((1.0,), (2.0,)), (2.666667,): ((2.0,), (4.0,))}
+    assert points == [(1.0,), (2.0,), (4.0,), (1.333333,), (1.666667,), (2.666667,), (3.333333,)]
+    assert predict is None and neighbours == {(1.333333,): ((1.0,), (2.0,)), (1.666667,): ((1.0,), (2.0,)),
+                                              (2.666667,): ((2.0,), (4.0,)), (3.333333,): ((2.0,), (4.0,))}
     assert result.table("width") == [5.0, 7.0, 11.0]
 
 
@@ -125,6 +127,11 @@ def test_bend_between_points_gets_points_until_it_holds():
     result = refine_line(bench, [1.0, 2.0, 4.0], ["width"], Tolerance(relative=0.0, absolute=0.003), 8)
     assert result.residual == []
     assert result.added_1 and all(2.0 < x < 4.0 for x in result.added_1)
+    # between the check points too, the table stays within twice the tolerance of the line, the bend
+    # included
+    errors = [abs(interpolate_line(result.axis_1, result.table("width"), x) - bench.function(x))
+              for x in (1.0 + step / 1000 for step in range(3001))]
+    assert max(errors) < 2 * 0.003
     assert len(bench.asked) == len(set(bench.asked))
     for x in result.axis_1:
         assert (x,) in bench.asked
@@ -140,3 +147,54 @@ def test_one_axis_without_check_measures_the_grid_alone():
     result = refine_line(bench, [4.0, 1.0, 2.0], ["width"], TIGHT, 3, check=False)
     assert bench.asked == [(1.0,), (2.0,), (4.0,)]
     assert result.axis_1 == [1.0, 2.0, 4.0]
+
+
+class Floored(Line):
+    """A curve under a floor line that takes over at x = 3: the floor of a pulse width."""
+
+    def __init__(self, curve):
+        super().__init__(lambda x: max(curve(x), self.floor(x)))
+
+    @staticmethod
+    def floor(x):
+        return 1.5 * x - 3.11
+
+    def __call__(self, points, predict, neighbours=None):
+        results = super().__call__(points, predict, neighbours)
+        for point in points:
+            results[point]["width_floor"] = self.floor(point[0])
+        return results
+
+
+def floor_bend(tolerance):
+    """The bend tolerance for intervals with the floor at one end alone."""
+    def crosses(low, high, metric):
+        return (low[metric] - low[f"{metric}_floor"] < 1e-12) != (high[metric] - high[f"{metric}_floor"] < 1e-12)
+    return Tolerance(relative=0.0, absolute=tolerance), crosses
+
+
+def test_bend_alone_takes_its_own_tolerance():
+    # a gentle curve that the loose tolerance lets pass, and a bend that it does not
+    curve = lambda x: 1.0 + 0.1 * x + 0.01 * x * x
+    loose = Tolerance(relative=0.0, absolute=0.5)
+    plain = refine_line(Floored(curve), [1.0, 2.0, 4.0, 6.0], ["width"], loose, 8)
+    assert plain.added_1 == []
+    bent = refine_line(Floored(curve), [1.0, 2.0, 4.0, 6.0], ["width"], loose, 8, bend=floor_bend(0.003))
+    assert bent.added_1 and all(2.0 < x < 4.0 for x in bent.added_1) and bent.residual == []
+
+
+def test_bends_only_checks_no_other_interval():
+    bench = Floored(lambda x: 1.0 + 0.1 * x + 0.1 * x * x)
+    result = refine_line(bench, [1.0, 2.0, 4.0, 6.0], ["width"], TIGHT, 8, bend=floor_bend(0.003), bends_only=True)
+    points, _, neighbours = bench.calls[0]
+    assert points == [(1.0,), (2.0,), (4.0,), (6.0,)] and neighbours == {}
+    # a curve this bent would gain points everywhere with the tight tolerance, but only the interval
+    # that holds the bend (x = 4.19) is checked
+    assert result.added_1 and all(4.0 < x < 6.0 for x in result.added_1)
+
+
+def test_both_thirds_join_the_grid_so_that_no_interval_centre_was_simulated():
+    bench = Line(lambda x: x ** 3)
+    result = refine_line(bench, [1.0, 4.0], ["width"], Tolerance(relative=0.0, absolute=0.05), 3)
+    centres = {round((low + high) / 2, 6) for low, high in zip(result.axis_1, result.axis_1[1:])}
+    assert not centres & {point[0] for point in bench.asked}
