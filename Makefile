@@ -7,13 +7,14 @@ PREFIX = sky130_fd_sc_hd__
 FRESH = tt_025C_1v80
 
 # whole library
-CELLS ?= dfxtp_1
+PATH_SET = inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1
+CELLS ?= dfxtp_1 dfrtp_4 dlclkp_2 $(PATH_SET)
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 
 # CI sample
-CI_CELLS = dfxtp_1
-CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
+CI_CELLS = dfrtp_4 dlclkp_2 $(PATH_SET)
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
 NETLIST_SOURCES = rageflop/spice/netlist.py rageflop/spice/switch.py $(wildcard rageflop/ageing/*.py) \
