@@ -7,13 +7,14 @@ PREFIX = sky130_fd_sc_hd__
 FRESH = tt_025C_1v80
 
 # whole library
-CELLS ?= dfxtp_1
+PATH_SET = inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1
+CELLS ?= dfxtp_1 dfrtp_4 dlclkp_2 $(PATH_SET)
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 
 # CI sample
-CI_CELLS = dfxtp_1
-CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
+CI_CELLS = dfrtp_4 dlclkp_2 $(PATH_SET)
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
 NETLIST_SOURCES = rageflop/spice/netlist.py rageflop/spice/switch.py $(wildcard rageflop/ageing/*.py) \
@@ -61,7 +62,7 @@ ci-sample:
 	$(MAKE) $(SAMPLE) libs
 
 ci-checks:
-	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix check-gate-sources
+	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix check-gate-sources check-stress
 
 # extraction of the kit layout, with capacitance
 $(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
@@ -149,6 +150,23 @@ check-mix: $(foreach corner,$(CI_CORNERS),$(B)/checks/mix.shift4.$(corner).json)
 $(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v designs/shift4/shift4.sdc sta/mix.tcl \
 		rageflop/checks/mixing.py signoff/pending | $(PACKAGES)
 	$(PYTHON) -m rageflop.checks.mixing $* --build $(B)
+
+# stress probability: the enumeration against a transient of each fresh extracted cell, at the coarse
+# step (python3 -m rageflop.checks.stress steps CELL compares it with the fine one)
+STRESS = $(PYTHON) -m rageflop.checks.stress --build $(B)
+STRESS_CELLS ?= $(CI_CELLS)
+STRESS_STEP ?= coarse
+STRESS_SOURCES = rageflop/checks/stress.py rageflop/ageing/stress.py rageflop/spice/switch.py rageflop/spice/netlist.py \
+	rageflop/spice/ngspice.py rageflop/spice/decks.py rageflop/cells.py decks/stress.sp.j2
+
+.PHONY: check-stress
+
+check-stress: $(foreach cell,$(STRESS_CELLS),$(B)/checks/stress.$(PREFIX)$(cell).$(STRESS_STEP).json) signoff/pending \
+		| $(PACKAGES)
+	$(STRESS) check $(STRESS_CELLS) --step $(STRESS_STEP)
+
+$(B)/checks/stress.$(PREFIX)%.$(STRESS_STEP).json: $(B)/extracted/$(PREFIX)%.spice $(STRESS_SOURCES) | $(PACKAGES)
+	$(STRESS) measure $* --step $(STRESS_STEP)
 
 test:
 	rm -rf $(B)

@@ -24,7 +24,7 @@ One make target covers one cell at one corner and one table group, so ``make -j`
      - ``build/netlists/template/CELL.sp`` (every source at 0 V), ``build/netlists/CORNER/CELL.sp`` (the corner's shifts as numbers)
    * - tables
      - ``rageflop/measure/`` (``delay.py``, ``constraint.py``, ``leakage.py``, ``refine.py``), ``decks/*.sp.j2``, ``rageflop/spice/ngspice.py``
-     - ``build/tables/CORNER/CELL/GROUP.json`` for the groups ``delay``, ``setup_D``, ``hold_D`` and ``leakage``
+     - ``build/tables/CORNER/CELL/GROUP.json``, one group for every delay arc of the cell (``delay``), one for each constraint table group of the catalogue (``setup_D``, ``width_CLK``) and ``leakage``
    * - Liberty
      - ``rageflop/liberty/`` (``assemble.py``, ``writer.py``, ``merge.py``), ``liberty/*.lib.j2``
      - ``build/lib/CORNER/CELL.lib``, merged into ``build/lib/CORNER.lib``
@@ -126,31 +126,153 @@ Every corner is the kit's tt process at 1.8 V and 25 C, so the corners differ on
      - per-device SP
      - the device's own stress probability at the mission profile
 
-The per-device corner takes each stress probability from a switch-level Markov chain over one clock cycle (``rageflop/ageing/stress.py``), under the cell's activity profile in the catalogue. A pMOS counts as stressed while its gate is 0 and the higher of its two channel terminals is 1, so a transmission-gate pMOS that passes a 0 is not stressed although its gate is low. dfxtp_1 has the default profile, with the clock high for half of each period and D at probability 0.5 and activity 0.5. Every pMOS gate of dfxtp_1 is then low half of the time. Eight devices are stressed for all of that time (SP = 0.5, 43.3 mV), and four for half of it (SP = 0.25, 32.6 mV): the pMOS of the master and slave transmission gates and the clock-gated pMOS of both feedback stacks. The shift of every device at both aged corners is listed in the results below. Because f_AC rises with SP, the uniform DC corner gives each device the largest shift that the model allows at the mission profile. The ngspice transient that checks the enumerated stress probabilities is not built yet and stands in ``signoff/pending``.
+The per-device corner takes each stress probability from a switch-level Markov chain over one clock cycle (``rageflop/ageing/stress.py``), under the cell's activity profile in the catalogue. A pMOS counts as stressed while its gate is 0 and the higher of its two channel terminals is 1, so a transmission-gate pMOS that passes a 0 is not stressed although its gate is low. dfxtp_1 has the default profile, with the clock high for half of each period and D at probability 0.5 and activity 0.5. Every pMOS gate of dfxtp_1 is then low half of the time. Eight devices are stressed for all of that time (SP = 0.5, 43.3 mV), and four for half of it (SP = 0.25, 32.6 mV): the pMOS of the master and slave transmission gates and the clock-gated pMOS of both feedback stacks. The shift of every device at both aged corners is listed in the results below. Because f_AC rises with SP, the uniform DC corner gives each device the largest shift that the model allows at the mission profile. The ngspice transient of the next section checks every enumerated stress probability.
+
+Stress probability
+------------------
+
+The per-device corner needs the stress probability (SP) of every pMOS, the share of time in which it is under NBTI stress. A pMOS is stressed while its gate is low and the higher of its two channel terminals is high. A transmission-gate pMOS that passes a 0 has its gate low but no gate-source voltage, and so has the lower pMOS of a stack whose upper device is off while the output is pulled low. Neither counts. SP is found by two methods, and every device must agree between them within 0.05.
+
+The first method enumerates states. ``rageflop/ageing/stress.py`` runs the switch-level model of the leakage bench over one clock cycle. A cycle starts at the falling clock edge, where every data input takes its next value, and it is split into the low phase (1 - D of the period) and the high phase (D). A Markov chain runs over the data inputs and the node values at the end of a cycle. Each data input with probability p of a 1 and activity a (the probability that it toggles in a cycle) is a two-state chain that turns a 0 into a 1 with probability a / (2 (1 - p)) and a 1 into a 0 with probability a / (2 p). numpy solves for the stationary distribution, and the SP of a pMOS is the probability-weighted share of the cycle in which it is stressed. A node that conducts to a 0 through an on pMOS takes the value 0, so the two cases above need no rule of their own. A cell without a clock has a single phase.
+
+The second method measures the share in ngspice. ``python3 -m rageflop.checks.stress measure CELL`` simulates the fresh extracted cell (``build/extracted/CELL.spice``, which has no gate sources) under the same profile with the deck ``decks/stress.sp.j2``:
+
+* The clock has a period of 10 ns and is high for D of it. A cell without a clock changes its inputs every 10 ns.
+* Every data input follows its own two-state chain with the profile's p and a, from Python's random generator seeded with 1 and the pin name, and changes at the falling clock edge. Fixed inputs are DC.
+* Inputs are straight ramps of 0.04 ns from 20% to 80% (0.067 ns in full), centred on the clock edge, and every output carries 2 fF.
+* For every pMOS the deck forms a vector that is 1 while the higher of its channel terminals is more than VDD/2 above its gate, and integrates it with ``meas`` over 2,000 measured cycles. The share is the stressed time over the measured time.
+
+The 2,000 cycles run as 25 segments of 80, each from t = 0 and each after 5 start-up cycles that replay the inputs of the 5 cycles before it and are not measured. A single 20 us transient stopped with "timestep too small" at a PWL corner, just past 2^-19 s (1.9 us) at a 4.87 ps step (edfxtp_1 and sdfxtp_1) and just past 2^-16 s (15.3 us) at 48.7 ps (edfxtp_1). ngspice's smallest step is 1e-11 of its largest, and at those powers of two the spacing of the time values doubles to 8.7 and 7 times that step. A segment ends at 851 ns, below 2^-20 s, where the spacing is at most 2.2 times the smallest step. The deck also prints the length of every PWL source that it alters and the check compares it with the deck, because ngspice cuts a control line longer than about 8,000 characters short without a message.
+
+0.05 is 4.5 standard errors at 2,000 cycles. ``make check-stress`` judges the cells of ``STRESS_CELLS`` (the CI sample by default) and fails on a device outside 0.05, on a missing or unreadable results file and on a device that either method leaves out. A device that misses stands in ``signoff/pending`` as ``plan:stress:CELL:DEVICE`` with its two values, and the check passes it while it stands there but fails once it agrees again, so that the row is removed.
+
+The fine step is the benches' largest step, 4.87 ps. A cell took from 2 min 21 s (inv_1) to 24 min 52 s (edfxtp_1) of one core at that step, so CI runs the check at 48.7 ps, where dfxtp_1 took 1 min 42 s. All twelve cells were run at both steps, and the coarse step moved no share by more than 0.0047, against a bound of 0.01 (``python3 -m rageflop.checks.stress steps CELL``). The largest moves were on the transmission-gate pMOS of the master latch, such as ``a_27_47:a_466_413:a_561_413`` of dfxtp_1.
+
+The profiles of the twelve cells are stated in the cell catalogue (``cells.activity``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clock, D
+     - data inputs (p, a)
+     - fixed inputs
+   * - dfxtp_1
+     - CLK, 0.5
+     - D (0.5, 0.5)
+     - none
+   * - dfrtp_4
+     - CLK, 0.5
+     - D (0.5, 0.5)
+     - RESET_B = 1
+   * - sdfxtp_1
+     - CLK, 0.5
+     - D, SCD (0.5, 0.5)
+     - SCE = 0
+   * - edfxtp_1
+     - CLK, 0.5
+     - D (0.5, 0.5)
+     - DE = 1
+   * - dlxtn_2
+     - GATE_N, 0.5
+     - D (0.5, 0.5)
+     - none
+   * - dlclkp_2
+     - CLK, 0.5
+     - GATE (0.5, 0.5)
+     - none
+   * - inv_1, buf_1
+     - none
+     - A (0.5, 0.5)
+     - none
+   * - nand2_1, nor2_1, xor2_1, xnor2_1
+     - none
+     - A, B (0.5, 0.5)
+     - none
+
+The results below were written by the command named in their first line, from the runs of 2026-12-20 with the deck of commit de0db71 (``python3 -m rageflop.checks.stress measure CELL --step fine``, and ``--step coarse``). The times include the model load and were taken on one core while other jobs ran on the rest of the machine. Every device of the twelve cells agrees within 0.05. The largest difference is 0.0351 at 4.87 ps (edfxtp_1, ``a_986_413:VPWR:a_1150_159``) and 0.0361 at 48.7 ps (edfxtp_1, ``a_791_264:a_299_47:a_729_369``), and it follows the input sequence rather than the method: over the 2,000 measured cycles the fixed-seed D was 1 for 0.531 of them, against the profile's 0.5, so every device whose stress follows D or Q moves by about 0.03 in one direction or the other. The two clock inverters of each sequential cell agree within 0.007, and the devices that a fixed input holds (the RESET_B pull-ups of dfrtp_4, the DE devices of edfxtp_1 and the SCE devices of sdfxtp_1) agree to five decimals at 0 or 1. The four transmission-gate and feedback pMOS of dfxtp_1 (``a_27_47:a_466_413:a_561_413``, ``a_193_47:a_381_47:a_466_413``, ``a_193_47:a_891_413:a_975_413`` and ``a_27_47:a_634_159:a_891_413``) came out at 0.233 to 0.273 in the transient, against 0.25 from the enumeration, although their gates are low half of the time.
+
+.. include:: results/stress_probability.rst
 
 Benches
 -------
 
 Every bench drives the inputs with straight ramps whose 20% to 80% time is the table's slew (the full ramp is the slew divided by 0.6), which is the driver that signoff assumes. The thresholds, the slew derate and the units are read from the header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with liberty-parser. The sky130 header gives 50% for every delay threshold, 20% and 80% for slews and a derate of 1, but the benches take each value per edge and pin, as a header may give them. An input edge is placed by its crossing of the input threshold of its direction, and its time between the slew thresholds of that direction is the table slew times the derate. Outputs are timed at the output threshold of their edge, and a transition measured between the slew thresholds is written divided by the derate. A header without a threshold, or with a delay or slew threshold at a rail or a derate outside 0 to 1, stops the bench. Each ngspice session loads ``libs.tech/combined/sky130.lib.spice`` once, which took 6 to 10 s on an idle core of this machine (see Benchmarks, Model load), and loops over the points of its table group inside ``.control``.
 
-Clock to output
-~~~~~~~~~~~~~~~
+Delay arcs
+~~~~~~~~~~
 
-One transient per grid point clocks D = 0, D = 1, D = 0 and D = 0 through the flop. The second and third clock edges give the rising and falling CK-to-Q delay and output slew. The fourth edge, where Q does not move, gives the clock's own supply energy, and the D edges while the clock is low give the data pin's. The internal power of Q is the supply energy of its event less the energy of the clock edge with Q still (the fourth edge, with D and Q low) and, for a rising Q, less the load's C·VDD². Input capacitance is the charge drawn from the input's source over the swing, at the fastest slew and smallest load.
+The ``delay`` group of a cell holds every delay arc of the catalogue in one make target and one ngspice session a refinement round (``rageflop/measure/delay.py``). A side state of an arc holds the cell's other inputs at fixed levels, and each grid point runs one transient for every arc and every side state. The bench takes one of three forms, by the arc's timing type.
 
-The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round.
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - transient
+     - measured
+   * - clocked (``rising_edge``, ``falling_edge``)
+     - four clock pulses with the toggled input at 0, 1, 0 and 0, moved while the clock is idle; the clock's active edge is the fall for the ``falling_edge`` of dlxtn_2, which opens the latch
+     - the second and third pulses give both output edges; the fourth pulse and the toggled input's own edges leave the output still
+   * - clear (``clear``)
+     - the output is loaded with 1 through the cell's first clocked arc, the clock and D then move to the side state's levels, and the related pin falls, rises and falls again
+     - the first fall gives ``cell_fall`` and ``fall_transition``; the next two edges leave the output at 0
+   * - combinational
+     - the related pin rises and falls under the side levels, then once more under levels that leave the output still, where such levels exist (nand2_1 A with B = 0, dlclkp_2 CLK with GATE = 0)
+     - the first two edges give both output edges as the timing sense says
+
+The edges that only set a state (loading the clear bench's output, changing to the still levels) run at the smallest grid slew, and the output gets its full settling time after them, because a still level may move it (B rising to its still level pulls the Y of nor2_1 down). The others run at the table's slew. At the smallest load each bench ends with a flip and return of every input that can move with the outputs still, and that is not already moved (SCE and SCD or D of sdfxtp_1, DE of edfxtp_1, RESET_B of dfrtp_4, GATE of dlclkp_2). The still levels and these pins are found with the switch-level model of the netlist, which also runs every bench's input sequence before any ngspice run. Each measured edge must move the output as the bench says, and each still edge must leave it where it was, or the job stops. In ngspice the output level is then read at the start of every measured edge and at the end of the transient, and it must lie within 10% of the swing from the rail that the switch-level model gives. A gate's output gets longer to settle than a flop's (0.8 ns + 70 ns/pF against 0.8 ns + 22 ns/pF), because xor2_1 drives 120 fF with a 20% to 80% time of about 2.4 ns.
+
+A table keeps, point by point, the largest delay of the arc's side states, which is the delay of the slowest state that signoff requires, and the largest transition of any side state. The slowest state's own transition would jump where two states' delays cross, and refinement cannot interpolate a jump. The clear arc of dfrtp_4 shows it: with a 0.01 ns slew and 0.5 fF the states with CLK high are slower by 0.5 ps and their transition is 56.3 ps against 55.4 ps, while at 1.5 ns and 120 fF the states with CLK low are slower by 50 ps and their transition is 183.8 ps against 160.2 ps. A first run that kept the slowest state's transition was still adding points in its fourth session after 47 minutes of CPU on 2026-12-20, and was stopped. The index of the slowest state of every point is kept in the group (``slowest``), as are every state's own values. For dfrtp_4 the clear arc has four side states (CLK and D at 0 or 1), sdfxtp_1 its clock arc four (SCE at 0 with D toggled and SCD at 0 or 1, SCE at 1 with SCD toggled and D at 0 or 1), and every other arc one.
+
+Supply energy is integrated over a window that opens 20 ps before each edge's ramp, and the charge drawn from the edge's own source over the same window. An output's internal power for a related pin is the supply energy of the edge that moves it, less the related pin's own energy for the same input edge with the output still, measured in the same transient over a window of the same length, and, for a rising output, less the load's C·VDD². Where no level leaves the output still (inv_1, buf_1, xor2_1, xnor2_1), leakage over the window is subtracted in place of the pin's own energy, and the input has no internal power of its own, as in the kit's library. An input's own internal power is the energy of its edges with every output still, less leakage over the window, at the smallest load. Every such figure is the mean over the side states and benches that hold it, so xor2_1's X against A is the mean of the B = 0 and B = 1 arcs. An input's capacitance is the charge drawn from its source over the swing, the mean over every edge of that direction in the benches at the fastest slew and smallest load.
+
+For dfxtp_1 this is the bench of the first slice, laid out with the same edges, windows and measurements, and only the names of its results and the added level reads changed in the deck. On 2026-12-20 its fresh ``delay`` group, run again with this bench (``python3 -m rageflop.cli table dfxtp_1 tt_025C_1v80 delay``, 259 s of CPU), gave the same grid and the same 2,717 values, to the last digit, as the CI sample's build that this work started from, and its Liberty, written with the same constraint groups, was identical byte for byte.
+
+The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round. The convergence check has been run on dfxtp_1 only.
 
 Leakage
 ~~~~~~~
 
-Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/spice/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to), driven through the same clocking that loads Q. One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: Q of every copy must settle within 10% of its rail. The eight dfxtp_1 states enumerate CLK and D together with the stored Q, and they range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda).
+Internal nodes between two off devices float, so a transient settles them only over milliseconds. Each state is therefore found by a switch-level model of the netlist (``rageflop/spice/switch.py``: a pMOS conducts with its gate at 0, an nMOS with its gate at 1, a node takes the value of the rails and inputs that it conducts to). A state is an input vector with a stored value. The model opens and closes the cell's storage (the clock of a flop, the enable of a latch, the clock of the clock gate, whose latch is open while CLK is low) with data levels that store the value, moves the storage pin to the state's level and then sets the other inputs. The data levels are the first, in input order, that leave the output at the stored value. States that settle to the same inputs and outputs are kept once, so a stored value that the inputs overwrite (RESET_B low, a transparent latch) gives no state of its own. A combinational cell has one state per input vector. The ``when`` of a state names every input and, for a sequential cell, its outputs, as the kit's library does.
 
-Setup and hold
-~~~~~~~~~~~~~~
+.. list-table::
+   :header-rows: 1
 
-A search moves the data edge against a fixed clock edge. Each probe first clocks in the opposite value with a preset pulse, then makes the data edge, and samples Q at the end of the window. The delay is measured only after a capture, so a probe never fails to measure. Q carries the smallest grid load (0.5 fF) during the searches, and with 2 fF setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
+   * - cell
+     - states
+   * - dfxtp_1, edfxtp_1, sdfxtp_1
+     - 8, 16 and 32: every input vector with Q at 0 and at 1
+   * - dfrtp_4
+     - 12: RESET_B low holds Q at 0
+   * - dlxtn_2
+     - 6: with GATE_N low, Q equals D
+   * - dlclkp_2
+     - 6: with CLK low, GCLK is 0 and the latch holds GATE
+   * - the path set
+     - one per input vector
 
-A probe is one transient at the bench's 4.87 ps step, and ngspice runs nearly all of it at that step, so its cost follows its length. The layout below (``flop_constraint_point`` in ``rageflop/measure/constraint.py``) keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
+One operating point then solves every state at once, each state a copy of the cell seeded with ``.nodeset`` from its switch-level values. The leakage of a state is the power drawn from every source, at gmin = 1e-15 S. The state must hold: every output of every copy must settle within 10% of its rail. The eight dfxtp_1 states range from 10.1 to 20.5 pW at the fresh corner and from 13.8 to 28.3 pW at the aged one (signoff's leakage items in the CI run of commit addadda). The dfxtp_1 leakage deck is unchanged by the general enumeration, and the run of 2026-12-20 read it from the cache.
+
+Constraints
+~~~~~~~~~~~
+
+Every constraint arc of the catalogue is found by a search on one offset x. For setup and recovery x is the time from the pin's edge to the related edge, for hold and removal the time from the related edge to the pin's edge, and for a pulse width the time between the pulse's two edges, each taken between input-threshold crossings. A larger x always passes, so each search looks for the smallest x that passes. Each probe reports the output level at the end of its window, and the delay is measured only after a capture, so a probe never fails to measure. The output carries the smallest grid load (0.5 fF) during the searches. With 2 fF the dfxtp_1 setup and hold came out at most 4.5 ps smaller (the aged D-falling hold at 0.0185 ns clock and 1.43 ns data slew) and never more than 0.01 ps larger (see Benchmarks, Load on Q during constraint searches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - passes when
+   * - flop setup and hold, recovery, clock-gate GATE enable (GATE rising before CLK, falling after it), pulse widths
+     - the output takes the new value, with its delay from the edge that moves it at most 10% above the relaxed delay
+   * - latch setup (dlxtn_2 D against GATE_N rising)
+     - Q takes the new D, with a D-to-Q delay at most 10% above relaxed
+   * - latch hold, removal, clock-gate GATE disable (GATE falling before CLK, rising after it)
+     - the output that must stay still moves by less than 10% of the swing, judged by its peak excursion from the first measured edge that can move it to the end of the window
+   * - edfxtp_1 DE-falling setup and DE-rising hold, with D unequal to Q
+     - as the row above, because Q has no edge to time
+
+Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -159,36 +281,35 @@ A probe is one transient at the bench's 4.87 ps step, and ngspice runs nearly al
      - placed
    * - preset rise, at 0.01 ns slew
      - its ramp starts at 0.1 ns
-   * - D may move (the hold bench moves it to the value to capture, at the table's data slew)
+   * - pins changed for the preset move back (the pin under test at the table's data slew)
      - 0.4 ns after the preset rise
    * - preset fall, at the table's clock slew
      - starts 0.5 ns after the preset rise
-   * - earliest data edge: the relaxed setup probe, the failing end of a hold search
-     - starts 0.05 ns after the hold bench's settling ramp would end, and ends 0.9 ns before the measured clock edge starts
+   * - earliest edge of the pin: the relaxed setup or recovery probe, the failing end of a hold or removal search
+     - starts 0.05 ns after the settling ramp would end, and ends 0.9 ns before the measured clock edge starts
    * - measured clock edge, at the table's clock slew
      - as the row above allows, and at least 0.8 ns after the preset fall
-   * - latest data edge: the failing end of a setup search, the relaxed hold probe
+   * - latest edge of the pin: the failing end of a setup search, the relaxed hold probe
      - starts 0.05 ns before the end, and may run on past it
-   * - Q sampled, end of the transient
-     - 1.0 ns after the measured clock edge (Q is read 1 ps before the end)
+   * - output sampled, end of the transient
+     - 1.0 ns after the measured clock edge (read 1 ps before the end)
 
-The preset rises fast because its slew is not measured, but it falls at the table's clock slew, and the hold bench settles D at the table's data slew. A first try with a fast preset fall and a fast settling edge moved the D-falling setup and hold of dfxtp_1 by up to 0.49 ps, so the cell remembers the shape of these edges for nanoseconds at that scale. With the fall at the table's slew the D-falling setup came back to within 0.02 ps. The layout above stays within 0.13 ps of the earlier one, in which every preset edge had the table's slews and the pre-roll was twice the data ramp plus 0.8 ns (see Benchmarks, Constraint searches). At 1.5 ns clock and data slews a probe now runs 10.0 ns instead of 17.0 ns, and at 0.01 ns slews 2.5 ns instead of 2.6 ns.
+A latch or the clock gate has no preset. The earliest edge of the pin starts at 0.1 ns, and the closing edge starts 0.9 ns after that edge would end. The rest is as above.
 
-.. list-table::
-   :header-rows: 1
+The preset rises fast because its slew is not measured, but it falls at the table's clock slew, and the hold bench settles the pin at the table's data slew. A first try with a fast preset fall and a fast settling edge moved the D-falling setup and hold of dfxtp_1 by up to 0.49 ps, so the cell remembers the shape of these edges for nanoseconds at that scale. With the fall at the table's slew the D-falling setup came back to within 0.02 ps. This layout stays within 0.13 ps of the earlier one, in which every preset edge had the table's slews and the pre-roll was twice the data ramp plus 0.8 ns (see Benchmarks, Constraint searches). At 1.5 ns clock and data slews a probe now runs 10.0 ns instead of 17.0 ns, and at 0.01 ns slews 2.5 ns instead of 2.6 ns.
 
-   * - constraint
-     - passes when
-   * - flop setup and hold (dfxtp_1)
-     - Q takes the new value and the clock-to-Q delay is at most 10% above the relaxed delay
-   * - latch hold, removal, clock-gate GATE disable (not built yet)
-     - the output that must stay still moves by less than 10% of the swing, judged by its peak excursion from the edge to the end of the window
-   * - edfxtp_1 DE-falling setup and DE-rising hold with D unequal to Q (not built yet)
-     - as the line above, because Q has no edge to time
+A still output is judged by its peak, not by a sample, because a dlclkp_2 GATE falling just before CLK gives a GCLK pulse that is low again by any fixed sample time (second review, case 3). The window starts at the measured clock edge of a flop or clock gate, whose output cannot move before it, and at the pin's earliest edge in a latch, whose output follows D while it is open. The dlclkp_2 GATE-falling setup at 0.04 ns slews with the case's 2 fF on GCLK shows the difference. The case's own deck gives a GCLK peak of 0.186 V with GATE 154 ps ahead of CLK and 0.146 V at 155 ps, and a sample 300 ps after the clock stays below 0.18 V from 144 ps on. The search found 154.57 ps from its first seed and 154.41 to 154.44 ps from seeds of 146 and 149 ps, and 154.37 to 154.38 ps at a 0.02 ps resolution, so it never settled inside the 144 to 154 ps band (run of 2026-12-20 on this branch, with a script that is not committed).
 
-The relaxed delay is measured at the relaxed probe of each point. The search first makes sure that one end of its bracket passes and the other fails. It starts one half width above its seed and then one half width below, and it widens a side by doubling where that side does not yet hold. Where two probes on the same side both captured, their secant may take a shorter step than the doubling. Once bracketed, each probe is placed 0.3 of the resolution (0.15 ps) beside the secant estimate between the two ends, on the side that the last probe did not move, so that an estimate good to 0.15 ps closes the bracket to 0.5 ps with the next probe. Delay against offset is convex, so an end that stays put for a second probe in a row counts at half its distance from the limit (the Illinois rule), to keep the estimates from creeping along the other end. Without a capture at the failing end the estimate is the bracket's midpoint.
+The relaxed delay of a capture is measured at the relaxed probe of each point and stored value. The search first makes sure that one end of its bracket passes and the other fails. It starts one half width above its seed and then one half width below, and it widens a side by doubling where that side does not yet hold. Where two probes on the same side both captured late, or both left a still output pulsing and back at its level by the end, their secant may take a shorter step than the doubling, and the same goes for two passes. Once bracketed, each probe is placed 0.3 of the resolution (0.15 ps) beside the secant estimate between the two ends, on the side that the last probe did not move, so that an estimate good to 0.15 ps closes the bracket to 0.5 ps with the next probe. Delay against offset is convex, so an end that stays put for a second probe in a row counts at half its distance from the limit (the Illinois rule), to keep the estimates from creeping along the other end. Without a late capture or a pulse at the failing end (the output never moved, or a still output flipped) the estimate is the bracket's midpoint.
 
-The first grid of a table is searched in snake order. The first row extrapolates along the data slew, the first point of every later row along the clock slew, and the other points follow the row above, offset by the difference that the previous point of the row showed. Those points and the check points, which start from the mean of their two grid neighbours, take a half width of 1 ps, the extrapolations 5 ps and the first point 100 ps. An aged point starts from its fresh value plus the ageing shift that the same rules predict from the aged points searched before it, with a half width of at most 5 ps. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+The first grid of a table is searched in snake order. The first row extrapolates along the data slew, the first point of every later row along the clock slew, and the other points follow the row above, offset by the difference that the previous point of the row showed. Those points and the check points, which start from their grid neighbours interpolated to them, take a half width of 1 ps, the extrapolations 5 ps and the first point 100 ps. A pulse-width table is seeded like a grid's first row. An aged point starts from its fresh value plus the ageing shift that the same rules predict from the aged points searched before it, with a half width of at most 5 ps. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+
+Pulse widths
+~~~~~~~~~~~~
+
+A pulse width is searched like the other constraints, by the criterion of a capture: after the pulse the output has the new value, with its delay from the edge that moves it at most 10% above its value after a wide pulse. That edge is the rise of a flop's clock (the first edge of a high pulse, the second of a low one), the asserting edge of a clear pin, the opening edge of a latch enable, and the rise of the clock gate's CLK after a low pulse. The table is written as the kit writes it: ``timing_type : min_pulse_width`` on the pin against itself, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low pulse, over the pin's own transition alone.
+
+Both edges of a pulse have the table's slew, and a pulse is always full swing, so the shortest pulse that the bench can make is the width at which the second ramp starts as the first one ends (one full ramp, the slew divided by 0.6 at the kit's 20% and 80% slew thresholds and 50% input thresholds). Where that pulse still passes, it is the table value, as in the kit's own tables, whose widths at 0.5 and 1.5 ns are exactly those ramps. The table therefore bends where the cell's own width meets the ramp. A pulse-width table is checked a third and two thirds of the way along each interval, and where either misses, both join the grid, so that the interval centres stay unseen for the off-grid check. An interval with the shortest full-swing pulse at one end alone holds a bend, and there interpolation must hold to 0.3 ps, elsewhere to the 3 ps of the other constraint grids, for up to eight rounds. Ageing widens the cell's own pulse and moves the bend, so an aged pulse-width table starts from the fresh grid and refines the intervals that hold its own bend in the same way. With the 3 ps bound everywhere and the fresh grid kept at the aged corner, the aged-minus-fresh check of dlclkp_2 missed by 3.1 ps at the bend (a first run on 2026-12-20), because the fresh table cut across the bend where the aged one did not. To resolve 0.3 ps, pulse widths are searched to 0.1 ps.
 
 Grids
 -----
@@ -196,11 +317,32 @@ Grids
 The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loads of 0.5, 2, 8, 30 and 120 fF, and for constraints the same slews on both axes. It is refined where linear interpolation between points misses.
 
 * For delays and slews, the midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where interpolation misses by more than both 2% and 1 ps. A missed cell centre adds a point on the axis along which interpolation alone misses it.
-* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check.
+* For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check. A pulse-width table (one axis) is checked a third and two thirds of the way along each interval instead, and a point is added where interpolation misses by more than 0.3 ps (see Pulse widths).
 
 Refinement runs for up to three rounds. A group that still misses after that is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
-The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round. Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
+The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round, except for the bends of a pulse-width table (see Pulse widths). Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
+
+Liberty groups
+--------------
+
+``rageflop/liberty/assemble.py`` turns a cell's table groups into the writer's cell data, and ``liberty/cell.lib.j2`` writes it. Every delay arc becomes one timing group of its output with the catalogue's ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, and holds the tables of the output edges that it has. Every constraint group of the catalogue becomes one timing group of its pin, with a 2-D table of related and constrained pin transition, or a 1-D table of the pin's own transition for ``min_pulse_width``. A cell is written only when every group of the catalogue exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups written
+   * - dfxtp_1, dfrtp_4, sdfxtp_1, edfxtp_1
+     - ``ff ("IQ", "IQ_N")`` with ``clocked_on``, ``next_state`` and, for dfrtp_4, ``clear : "!RESET_B"``; a ``clear`` timing group from RESET_B with ``cell_fall`` and ``fall_transition`` alone; for sdfxtp_1 a ``test_cell`` whose ``ff`` takes D, with ``signal_type`` ``test_scan_in`` (SCD), ``test_scan_enable`` (SCE) and ``test_scan_out`` (Q)
+   * - dlxtn_2
+     - ``latch ("IQ", "IQ_N")`` with ``enable : "!GATE_N"`` and ``data_in : "D"``; a ``falling_edge`` group from GATE_N and a ``combinational`` one from D
+   * - dlclkp_2
+     - ``clock_gating_integrated_cell : "latch_posedge"``, ``clock_gate_clock_pin`` (CLK), ``clock_gate_enable_pin`` (GATE), ``clock_gate_out_pin`` (GCLK), GCLK's ``state_function``, the internal pin M0 and its ``statetable``
+   * - the path set
+     - no state group; xor2_1 and xnor2_1 have two timing groups for each related pin, one of each sense
+
+Every input has ``clock``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and ``max_transition``, and its own ``internal_power`` where one of its edges leaves the outputs still. Every output has one ``internal_power`` per related pin of its arcs, which holds only ``fall_power`` for the clear arc. A test writes every cell of the catalogue from made-up groups laid out by the real benches, reads it back with liberty-parser and compares it with the catalogue, and reads it beside the kit's library in OpenSTA. The kit's library writes the setup and hold of sdfxtp_1 and edfxtp_1 without ``when``, and ours carry the catalogue's (``!SCE``, ``SCE``, ``DE``), so OpenSTA finds the two cells' arcs apart and warns for each pair. That test stands as a listed miss (``tests/liberty/test_cells.py``). Every other cell reads with no warning.
 
 Checks
 ------
@@ -214,10 +356,10 @@ Checks
    * - Liberty read by OpenSTA and Yosys, delays and slews against ngspice on and off the grid, fresh tables against the kit
      - ``signoff run signoff/rageflop_ci.toml``
      - the command's own; the kit median is at most 10% for extracted netlists
-   * - setup and hold at three cell centres of every written table, fresh and aged
+   * - every constraint table at three cell centres (three interval centres for a pulse width), fresh and aged
      - ``make check-offgrid``: a direct search to 0.02 ps on the corner's netlist with the shifts as numbers, against the interpolated table
      - 5 ps
-   * - the aged-minus-fresh change of setup and hold at the same points
+   * - the aged-minus-fresh change of every constraint table at the same points
      - ``make check-aged``: the change between the two corners' direct searches of ``make check-offgrid``, against the change between the two written tables
      - 1 ps
    * - a small design mapped by Yosys onto every written library, and its register-to-register path timed in OpenSTA
@@ -232,11 +374,16 @@ Checks
    * - gate source of every pMOS of each aged netlist, against the corner's shift set
      - ``make check-gate-sources``: the bare-device sweep on each device cut out of the written netlist with its own source
      - 1 mV
+   * - stress probability of every pMOS, the enumeration against the transient
+     - ``make check-stress``: a 2,000-cycle transient of the fresh extracted cell (see Stress probability)
+     - 0.05
    * - shift model
      - ``tests/ageing/test_shift.py``: hand calculations at the anchor and the mission profile, both n, and their ratio
      - 0.1 mV
 
-The off-grid points are taken from each written table's own grid. They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. Constraint refinement simulates interval midpoints on grid lines only, so no cell centre was ever simulated. The check still refuses a point that lies on a grid line or among the simulated points of the fresh corner's table file. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
+The off-grid points are taken from the grid of the fresh table, which an aged corner keeps (a pulse-width table only adds points to it). They are the centres of its first cell, of its middle cell and of its last cell, so one point lies in the last interval of both axes. For dfxtp_1 setup they are 0.025 by 0.025 ns, 0.28125 by 0.625 ns and 1.25 by 1.375 ns of clock and data slew. A pulse-width table has one axis, and its points are the centres of its first, middle and last intervals. Constraint refinement simulates interval midpoints on grid lines only, and the thirds of each interval of a pulse-width table, so no such centre was ever simulated. The check still refuses a point that lies on a grid line of the written table or among the simulated points of the fresh corner's table file and of its own corner's. The aged tables keep the fresh grid, so both corners are checked at the same points, and ``make check-aged`` refuses results whose points differ.
+
+``measure-offgrid`` reads the tables from the written Liberty file. With ``--tables`` it reads the table step's own file instead, for a cell whose Liberty is not written, and its results file names the source.
 
 A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
 
@@ -253,17 +400,46 @@ The tables below are written by ``make samples`` from the CI sample's build, and
 
 Uniform DC ageing slows every CK-to-Q delay and slew of dfxtp_1. The rising output moves most, because its last stage pulls Q up through an aged pMOS: +6.5% at the median and +110.7 ps at 120 fF. No delay point gets faster.
 
-The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.6 ps at the far corner (1.5 ns clock and data slews, from -363.6 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.0 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
+The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.8 ps at the far corner (1.5 ns clock and data slews, from -363.4 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.1 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
 
-The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 59% and 56%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.2 ps against 79.6 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
+The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 58% and 57%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.6 ps against 79.8 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
+
+The path set at the fresh corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The path set's groups were built at the fresh corner on 2026-12-20 and merged into one library with ``python3 -m rageflop.cli merge``. A configuration of its own, with the fresh corner of ``signoff/rageflop.toml``, that library and the six cells, was judged with ``signoff run CONFIG --only liberty,reference,arcs``. All 22 liberty items, the reference item and all 154 arcs items passed. The kit median over the corner was 6.4% of 9,316 entries. The medians of each cell below are taken from the command's ``models/reference.tt_025C_1v80.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - entries
+     - kit median
+   * - inv_1
+     - 1,152
+     - 9.6%
+   * - buf_1
+     - 252
+     - 10.6%
+   * - nand2_1
+     - 1,680
+     - 8.7%
+   * - nor2_1
+     - 1,800
+     - 10.0%
+   * - xor2_1
+     - 2,496
+     - 9.1%
+   * - xnor2_1
+     - 1,936
+     - 1.8%
+
+The bound of 10% applies to the median over the corner, which signoff judges. buf_1 lies past it on its own and nor2_1 at it. Most of the error is in the rising outputs, which pull up through an hvt pMOS: the cell_rise of inv_1 lies 25.7% above the kit's table at the median, its cell_fall 3.6% below, while signoff's own ngspice runs on the same netlists agree with our tables within 2.2% at every one of its 112 delay and slew items. The refined grids weight the median towards small loads, where inv_1's cell_rise is 36% above the kit at 0.5 fF and 25% at 19 fF. dfrtp_4 and dlclkp_2 were built at the fresh corner too (delay and leakage), but their Liberty waits for their constraint groups, so signoff has not judged them.
 
 Parts not built yet
 -------------------
 
 The following rules come from the second review of the plan and hold for the parts that are still in ``signoff/pending``.
-
-Stress probability
-   A pMOS is stressed only while its gate is low and its source or drain is high. A transmission-gate pMOS that passes a 0 has both channel terminals near 0 V and sees no stress, although its gate is low. The ngspice transient check measures the same condition, not the gate alone.
 
 Counter path
    A reported path is simulated stage by stage from the clock source, with the real fan-out loads and the side inputs held at values that sensitise the reported edges. A stage that does not switch fails the check. Simulating the whole counting sequence would time a different, earlier-switching path for most reported paths.

@@ -3,17 +3,16 @@ import argparse
 import datetime
 import json
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
 from . import cells, files
+from .generated import GeneratedError, commit, rst_table
 from .ageing import corners, shift, stress
 from .measure import tables
 from .spice import netlist
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise", "fall")
 
 
 class ReportError(RuntimeError):
@@ -35,19 +34,28 @@ def load_group(build, corner, cell, group):
 
 
 def changes(fresh, aged, table):
-    """Aged minus fresh at every point of the aged grid, with the fresh table interpolated there."""
+    """Aged minus fresh at every point of the aged grid, with the fresh table interpolated there. A table
+    without index_2 (a pulse width) is compared along index_1 alone."""
     for name, data in (("fresh", fresh), ("aged", aged)):
         if table not in data.get("tables", {}):
             raise ReportError(f"{table}: the {name} group has no such table")
     rows = []
-    for row, first in enumerate(aged["index_1"]):
-        for column, second in enumerate(aged["index_2"]):
-            try:
-                before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], first, second)
-            except tables.TableError as error:
-                raise ReportError(f"{table}: {error}") from None
-            after = aged["tables"][table][row][column]
-            rows.append(dict(point=(first, second), fresh=before, aged=after, change=after - before))
+    line = aged.get("index_2") is None
+    points = [((first,), (row,)) for row, first in enumerate(aged["index_1"])] if line else [
+        ((first, second), (row, column)) for row, first in enumerate(aged["index_1"])
+        for column, second in enumerate(aged["index_2"])]
+    for point, place in points:
+        try:
+            if line:
+                before = tables.interpolate_line(fresh["index_1"], fresh["tables"][table], *point)
+            else:
+                before = tables.interpolate(fresh["index_1"], fresh["index_2"], fresh["tables"][table], *point)
+            after = aged["tables"][table]
+            for index in place:
+                after = after[index]
+        except (tables.TableError, IndexError, TypeError) as error:
+            raise ReportError(f"{table}: {error}") from None
+        rows.append(dict(point=point, fresh=before, aged=after, change=after - before))
     if not rows:
         raise ReportError(f"{table}: no points to compare")
     return rows
@@ -66,20 +74,14 @@ def summary(rows, key):
                 greatest=ordered[-1], count=len(rows))
 
 
-def rst_table(header, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + body:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines)
-
-
 def delay_point(row):
     slew, load = row["point"]
     return f"{slew:g} ns, {load * 1000:g} fF"
 
 
 def constraint_point(row):
+    if len(row["point"]) == 1:
+        return f"{row['point'][0]:g} ns slew"
     clock, data = row["point"]
     return f"{clock:g} ns clock, {data:g} ns data"
 
@@ -95,15 +97,29 @@ def constraint_text(row):
 HEADER = ["table", "corner", "points", "least", "median", "greatest"]
 
 
+def arc_groups(group, count):
+    """Each delay arc's tables with the group's grid, in the form that changes() takes."""
+    arcs = group.get("arcs")
+    if not isinstance(arcs, list) or len(arcs) != count:
+        raise ReportError(f"the delay group holds {len(arcs) if isinstance(arcs, list) else 'no'} arcs, "
+                          f"the catalogue {count}")
+    return [dict(index_1=group["index_1"], index_2=group["index_2"], tables=arc.get("tables", {})) for arc in arcs]
+
+
 def delay_section(cell, fresh_corner, aged_corners, build):
-    fresh = load_group(build, fresh_corner, cell, "delay")
-    aged = {corner: load_group(build, corner, cell, "delay") for corner in aged_corners}
+    count = len(cell.delay_arcs)
+    fresh = arc_groups(load_group(build, fresh_corner, cell, "delay"), count)
+    aged = {corner: arc_groups(load_group(build, corner, cell, "delay"), count) for corner in aged_corners}
     body = []
-    for table in DELAY_TABLES:
-        for corner in aged_corners:
-            result = summary(with_percent(changes(fresh, aged[corner], table)), "percent")
-            body.append([f"``{table}``", corner, str(result["count"]), delay_text(result["least"]),
-                         f"{result['median']:+.2f}%", delay_text(result["greatest"])])
+    for number, arc in enumerate(cell.delay_arcs):
+        prefix = "" if count == 1 else f"{arc.related_pin} to {arc.pin} {arc.timing_sense} "
+        for table in DELAY_TABLES:
+            if ("rise" if "rise" in table else "fall") not in arc.edges:
+                continue
+            for corner in aged_corners:
+                result = summary(with_percent(changes(fresh[number], aged[corner][number], table)), "percent")
+                body.append([f"{prefix}``{table}``", corner, str(result["count"]), delay_text(result["least"]),
+                             f"{result['median']:+.2f}%", delay_text(result["greatest"])])
     return rst_table(HEADER, body)
 
 
@@ -114,7 +130,7 @@ def constraint_section(cell, fresh_corner, aged_corners, build):
             continue
         fresh = load_group(build, fresh_corner, cell, group)
         aged = {corner: load_group(build, corner, cell, group) for corner in aged_corners}
-        for table in CONSTRAINT_TABLES:
+        for table in cell.constraint_arc(group).edges:
             for corner in aged_corners:
                 result = summary(changes(fresh, aged[corner], table), "change")
                 body.append([f"{group} {table}", corner, str(result["count"]), constraint_text(result["least"]),
@@ -144,19 +160,14 @@ def grid_section(cell, corner_names, build):
         for group in cell.arc_groups():
             data = load_group(build, corner, cell, group)
             added_1 = ", ".join(f"{value:g}" for value in data["added_1"]) or "none"
+            if data.get("index_2") is None:
+                body.append([corner, group, str(len(data["index_1"])), added_1, "(one axis)"])
+                continue
             added_2 = ", ".join(f"{value:g}" for value in data["added_2"]) or "none"
-            body.append([corner, group, f"{len(data['index_1'])} x {len(data['index_2'])}", added_1, added_2])
+            size = f"{len(data['index_1'])}" if data.get("index_2") is None else \
+                f"{len(data['index_1'])} x {len(data['index_2'])}"
+            body.append([corner, group, size, added_1, added_2])
     return rst_table(["corner", "group", "grid", "added to index_1", "added to index_2"], body)
-
-
-def commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"git did not give the commit: {error}") from None
-    return result.stdout.strip() + ("+changes" if dirty else "")
 
 
 def write(cell_name, aged_corners, build, output):
@@ -186,12 +197,13 @@ def write(cell_name, aged_corners, build, output):
         "",
         delay_section(cell, fresh_corner, aged_corners, build),
         "",
-        "Change of the constraint tables (aged minus fresh), by the edge of D:",
+        "Change of the constraint tables (aged minus fresh), by the edge of the constrained pin (for a pulse "
+        "width, rise is the high pulse and fall the low one):",
         "",
         constraint_section(cell, fresh_corner, aged_corners, build),
         "",
         "Grids after refinement (index_1 is the input or clock slew in ns, index_2 the load in pF or the data "
-        "slew in ns):",
+        "slew in ns; a pulse width has the pin's own slew alone):",
         "",
         grid_section(cell, [fresh_corner, *aged_corners], build),
         "",
@@ -208,7 +220,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         write(arguments.cell, arguments.corners, arguments.build, arguments.output)
-    except (ReportError, cells.CatalogueError) as error:
+    except (ReportError, GeneratedError, cells.CatalogueError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     return 0

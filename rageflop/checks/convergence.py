@@ -10,7 +10,6 @@ from .. import cells
 from ..liberty.header import kit_thresholds
 from ..measure import bench, constraint, delay
 from ..measure.seeds import FIRST_HALF_WIDTH_S
-from ..spice import decks, ngspice
 
 PS = 1e-12
 
@@ -58,35 +57,42 @@ def step_factor(factor):
 
 # Runs
 def delay_values(job, factor):
-    """Delays and slews of the delay points, keyed (slew, load, metric)."""
-    subcircuit, shifts = bench.load_netlists(job)
-    thresholds = kit_thresholds()
+    """Table delays and slews of every arc at the delay points, keyed (slew, load, metric), with the
+    metric named a0.cell_rise for the first arc."""
+    runs = delay.DelayBench(job, kit_thresholds(), min(load for _, load in DELAY_POINTS))
+    metrics = delay.table_metrics(job.cell)
     with step_factor(factor):
-        points = [delay.flop_delay_point(job, index, slew, load, thresholds)
-                  for index, (slew, load) in enumerate(DELAY_POINTS)]
-    deck = decks.render("delay.sp.j2", **bench.deck_context(job, "delay", subcircuit, shifts, points))
-    expect = [f"p{index}.{metric}" for index in range(len(DELAY_POINTS)) for metric in delay.DELAY_METRICS]
-    values = ngspice.run(deck, f"delay_x{factor:g}", job.run_dir("delay"), job.cache, expect)
-    return {(slew, load, metric): values[f"p{index}.{metric}"]
-            for index, (slew, load) in enumerate(DELAY_POINTS) for metric in delay.DELAY_METRICS}
+        results = runs.measure(DELAY_POINTS, f"delay_x{factor:g}")
+    return {(slew, load, metric): results[(slew, load)][metric] for slew, load in DELAY_POINTS for metric in metrics}
+
+
+def kind(key):
+    """cell_rise of the key (0.01, 0.0005, "a0.cell_rise")."""
+    return key[-1].rpartition(".")[2]
+
+
+def arc_points(arc, points):
+    """(clock slew, data slew) points, or their first slews for a pulse width."""
+    if arc.kind != "width":
+        return list(points)
+    return list(dict.fromkeys((point[0],) for point in points))
 
 
 def constraint_values(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
-    """Every constraint arc at (clock slew, data slew) points, both data edges, keyed
-    (group, clock slew, data slew, edge). Every search starts from its kind's first seed."""
+    """Every constraint arc at (clock slew, data slew) points, or at their first slews for a pulse width,
+    every edge, keyed (group, slews..., edge). Every search starts from its kind's first seed."""
     thresholds = kit_thresholds()
     values = {}
     for arc in job.cell.constraint_arcs:
-        group = f"{arc.timing_type.split('_')[0]}_{arc.pin}"
-        seeds = {(edge, point): (None, FIRST_HALF_WIDTH_S)
-                 for edge in ("rise", "fall") for point in points}
-        name = f"{group}_x{factor:g}_{load_pf * 1e3:g}fF"
+        own = arc_points(arc, points)
+        seeds = {(edge, point): (None, FIRST_HALF_WIDTH_S) for edge in arc.edges for point in own}
+        name = f"{arc.group}_x{factor:g}_{load_pf * 1e3:g}fF"
         with step_factor(factor):
-            results = constraint.search(job, arc, points, seeds, thresholds, name, resolution_s=resolution_s,
+            results = constraint.search(job, arc, own, seeds, thresholds, name, resolution_s=resolution_s,
                                         max_probes=MAX_PROBES, load_pf=load_pf)
-        for point in points:
-            for edge in ("rise", "fall"):
-                values[(group, *point, edge)] = results[point][edge]
+        for point in own:
+            for edge in arc.edges:
+                values[(arc.group, *point, edge)] = results[point][edge]
     return values
 
 
@@ -116,14 +122,14 @@ def past_bounds(delay_changes, constraint_changes, resolution_s):
 
     Each search stops at a passing offset up to one resolution above its true boundary, so a change
     between two searches is known only to within one resolution, and it must clear the bound by that much."""
-    misses = [key for key, change in delay_changes.items() if key[-1] in JUDGED_METRICS and abs(change) > DELAY_LIMIT]
+    misses = [key for key, change in delay_changes.items() if kind(key) in JUDGED_METRICS and abs(change) > DELAY_LIMIT]
     misses += [key for key, change in constraint_changes.items() if abs(change) + resolution_s > CONSTRAINT_LIMIT_S]
     return misses
 
 
 def largest(changes_by_key, metrics=None):
     """Key of the largest change in size, among the given metrics (the key's last field) if named."""
-    keys = [key for key in changes_by_key if metrics is None or key[-1] in metrics]
+    keys = [key for key in changes_by_key if metrics is None or kind(key) in metrics]
     if not keys:
         raise ConvergenceError("no change to rank")
     return max(keys, key=lambda key: abs(changes_by_key[key]))
@@ -139,11 +145,13 @@ def print_delays(first, second, delay_changes, labels):
 
 
 def print_constraints(first, second, constraint_changes, labels):
-    print(f"{'group':<8} {'clock_ns':>8} {'data_ns':>8} {'edge':<5} {labels[0]:>10} {labels[1]:>10} "
+    print(f"{'group':<16} {'clock_ns':>8} {'data_ns':>8} {'edge':<5} {labels[0]:>10} {labels[1]:>10} "
           f"{'change_ps':>10}")
-    for key in sorted(first):
-        group, clock_slew, data_slew, edge = key
-        print(f"{group:<8} {clock_slew:8g} {data_slew:8g} {edge:<5} {first[key] / PS:10.3f} "
+    for key in sorted(first, key=str):
+        group, *slews, edge = key
+        clock_text = f"{slews[0]:8g}"
+        data_text = f"{slews[1]:8g}" if len(slews) == 2 else f"{'-':>8}"
+        print(f"{group:<16} {clock_text} {data_text} {edge:<5} {first[key] / PS:10.3f} "
               f"{second[key] / PS:10.3f} {constraint_changes[key] / PS:+10.3f}")
 
 

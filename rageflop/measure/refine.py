@@ -30,6 +30,8 @@ class Refinement:
     residual: list = field(default_factory=list)
 
     def table(self, metric):
+        if self.axis_2 is None:
+            return [self.results[(x1,)][metric] for x1 in self.axis_1]
         return [[self.results[(x1, x2)][metric] for x2 in self.axis_2] for x1 in self.axis_1]
 
 
@@ -159,4 +161,73 @@ def refine(measure, axis_1, axis_2, metrics, tolerance, rounds, line_count=None,
     for point in grid(refinement.axis_1, refinement.axis_2):
         if point not in results:
             raise RefineError(f"grid point {point} was never measured")
+    return refinement
+
+
+def thirds(low, high):
+    return [round(low + (high - low) * share, 6) for share in (1 / 3, 2 / 3)]
+
+
+def refine_line(measure, axis, metrics, tolerance, rounds, check=True, bend=None, bends_only=False):
+    """refine for a table of one axis, whose points are 1-tuples.
+
+    Each interval is checked a third and two thirds of the way along. Where interpolation misses at
+    either, both join the grid, so that every interval centre stays unseen for the off-grid check.
+    bend is (tolerance, crosses) with crosses(results_low, results_high, metric) true for an interval
+    that needs that tolerance instead, and with bends_only no other interval is checked.
+    neighbours maps each first check point to its interval's ends."""
+    axis = sorted(axis)
+    neighbours = {}
+    if check and not bends_only:
+        neighbours = {(x,): ((low,), (high,)) for low, high in zip(axis, axis[1:]) for x in thirds(low, high)}
+    results = dict(measure([(x,) for x in axis] + list(neighbours), None, neighbours))
+    refinement = Refinement(axis, None, results)
+    checked = set()
+
+    def predictor(axis):
+        snapshot = {metric: [results[(x,)][metric] for x in axis] for metric in metrics}
+
+        def predict(point):
+            return {metric: tables.interpolate_line(axis, snapshot[metric], point[0]) for metric in metrics}
+        return predict
+
+    def crosses(low, high, metric):
+        return bool(bend) and bend[1](results[(low,)], results[(high,)], metric)
+
+    def bound(low, high, metric):
+        return bend[0] if crosses(low, high, metric) else tolerance
+
+    for round_number in range(rounds + 1 if check else 0):
+        intervals = [(low, high) for low, high in zip(axis, axis[1:])
+                     if any((x,) not in checked for x in thirds(low, high))
+                     and (not bends_only or any(crosses(low, high, metric) for metric in metrics))]
+        if not intervals:
+            break
+        missing = [(x,) for low, high in intervals for x in thirds(low, high) if (x,) not in results]
+        if missing:
+            results.update(measure(missing, predictor(axis), None))
+        flagged, misses = set(), []
+        for low, high in intervals:
+            for x in thirds(low, high):
+                checked.add((x,))
+                for metric in metrics:
+                    measured = results[(x,)][metric]
+                    interpolated = tables.interpolate_line(axis, refinement.table(metric), x)
+                    if bound(low, high, metric).exceeded(measured, interpolated):
+                        misses.append(dict(point=(x,), metric=metric, measured=measured, interpolated=interpolated))
+                        flagged.update(thirds(low, high))
+        if not misses:
+            refinement.residual = []
+            break
+        if round_number == rounds:
+            refinement.residual = misses
+            break
+        refinement.misses.extend(misses)
+        refinement.added_1.extend(sorted(flagged))
+        axis = sorted(set(axis) | flagged)
+        refinement.axis_1 = axis
+
+    for x in refinement.axis_1:
+        if (x,) not in results:
+            raise RefineError(f"grid point {x} was never measured")
     return refinement

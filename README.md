@@ -11,7 +11,7 @@ On a fresh machine two commands do all set-up and work:
     make                 # install requirements.txt, extract, characterise and write build/lib/CORNER.lib
     .ci/run              # install what the tests use, then run the test command (make test)
 
-The default `make` builds dfxtp_1 at three corners, `tt_025C_1v80`, `tt_025C_1v80_dc` and `tt_025C_1v80_sp`, and writes `build/lib/CORNER.lib` for each. Before the first rule that runs our Python, it installs `requirements.txt` with `python3 -m pip` (set `PYTHON` for another interpreter). On 2026-12-20, `nice make -j2` at commit fe445cb took 32 minutes on 2 cores of the shared 8-core machine, from an empty virtual environment and with every deck simulated, because no cache entry matched. The fresh and then the aged setup_D job took 29 of those minutes one after the other, so more cores save little. That run had two corners. The per-device SP corner's four table jobs, seeded from the fresh tables, took 18.5 core-minutes under `nice make -j2` at commit 3a3a9f6 (its setup_D job 10.2 minutes), and with `-j2` they run beside those of the DC corner.
+The default `make` builds dfxtp_1 at three corners, `tt_025C_1v80`, `tt_025C_1v80_dc` and `tt_025C_1v80_sp`, and writes `build/lib/CORNER.lib` for each. Before the first rule that runs our Python, it installs `requirements.txt` with `python3 -m pip` (set `PYTHON` for another interpreter). The same cells and corners took 22 minutes on two cores (`make -j2`, with every deck simulated and no cache) in the CI run of commit 9420a31 on 2026-12-20 (see `doc/benchmark.rst`). The fresh corner's tables come first, because they seed the aged searches, and they took the first 11 of those minutes.
 
 The steps of a cell run in this order: extraction, the template and corner netlists, one table job per group and corner (the fresh corner first, because its tables seed the aged searches), one Liberty file per cell and corner, and the merge of a corner's cells. `python3 -m rageflop.cli --help` lists the cells, corners and table groups. One cell at one corner is built by naming its Liberty file:
 
@@ -19,7 +19,7 @@ The steps of a cell run in this order: extraction, the template and corner netli
 
 Each table job prints a line per finished point, with its cell, corner and group in front (`dfxtp_1 tt_025C_1v80 delay: delay_0: 12 of 143 points done, 25 s`), and one line when a deck's results come from the cache in `build/cache/`. The cache is keyed by the content of what a deck reads, so a moved or copied checkout keeps it. A deleted build file is remade by the next `make`, with everything that depends on it. A cache entry that can't be read stops the job with its file name, and deleting that file lets the deck run again. An error of the command line is printed as one line, and `--debug` keeps its traceback.
 
-`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-aged check-paths check-mix`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
+`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-aged check-paths check-mix check-stress`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
 
 ## Tools
 
