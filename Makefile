@@ -140,16 +140,7 @@ $(foreach cell,$(CI_CELLS),$(foreach corner,$(filter-out $(FRESH),$(CI_CORNERS))
 check-gate-sources: $(GATE_SOURCES) | $(PACKAGES)
 	@$(PYTHON) -m rageflop.checks.netlist_sources judge $(GATE_SOURCES)
 
-include designs/shift4/rules.mk
-
-# the kit's tt library and ours read together, each flop linked to ours and timed from it
-.PHONY: check-mix
-
-check-mix: $(foreach corner,$(CI_CORNERS),$(B)/checks/mix.shift4.$(corner).json)
-
-$(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v designs/shift4/shift4.sdc sta/mix.tcl \
-		rageflop/checks/mixing.py signoff/pending | $(PACKAGES)
-	$(PYTHON) -m rageflop.checks.mixing $* --build $(B)
+include designs/counter8/rules.mk
 
 # stress probability: the enumeration against a transient of each fresh extracted cell, at the coarse
 # step (python3 -m rageflop.checks.stress steps CELL compares it with the fine one)

@@ -3,7 +3,7 @@ set_cmd_units -time ns -capacitance pF
 
 # OpenSTA links an instance to the first library read that holds its cell name,
 # but takes the timing from the last one read. The kit is read first and ours
-# last, so every flop is timed from ours, and replace_cell then links it to ours too.
+# last, so every instance is timed from ours, and replace_cell then links it to ours too.
 foreach path $env(LIBERTY_FILES) {
   read_liberty $path
 }
@@ -36,8 +36,8 @@ foreach instance [get_cells -hierarchical *] {
   puts "instance $name $register [get_full_name $cell] [get_property $cell filename]"
 }
 
-# Every arc of every flop, as timed: clock to output, setup and hold
-foreach instance [all_registers -cells] {
+# Every arc of every instance, as timed: delays, setup and hold
+foreach instance [get_cells -hierarchical *] {
   foreach edge [concat {*}[get_timing_edges -of_objects $instance]] {
     if {![regexp {^\S+/(\S+) -> \S+/(\S+) (.+)$} [get_property $edge full_name] -> from to role]} {
       error "timing edge '[get_property $edge full_name]' does not read"
@@ -45,6 +45,10 @@ foreach instance [all_registers -cells] {
     set delays {}
     foreach property {delay_max_rise delay_max_fall delay_min_rise delay_min_fall} {
       lappend delays [get_property $edge $property]
+    }
+    # xor2 and xnor2 have one arc of each sense between the same pins
+    if {$role eq "combinational"} {
+      append role " [get_property $edge sense]"
     }
     puts "arc [get_full_name $instance] $from $to [string map {{ } _} $role] [join $delays { }]"
   }

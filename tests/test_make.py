@@ -6,7 +6,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "sky130_fd_sc_hd__dfxtp_1"
+PREFIX = "sky130_fd_sc_hd__"
+CELL = PREFIX + "dfxtp_1"
+SAMPLE = ["dfrtp_4", "dlclkp_2", "inv_1", "buf_1", "nand2_1", "nor2_1", "xor2_1", "xnor2_1"]
 FRESH = "tt_025C_1v80"
 AGED = "tt_025C_1v80_dc"
 SP = "tt_025C_1v80_sp"
@@ -19,10 +21,11 @@ PARENT_MAKE = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")
 
 
 def make(build, *arguments):
-    """make in the checkout with its build folder elsewhere; -t and -n run no recipe."""
+    """make in the checkout with its build folder elsewhere and dfxtp_1 as the whole library; -t and -n run
+    no recipe."""
     environment = {name: value for name, value in os.environ.items() if name not in PARENT_MAKE}
-    return subprocess.run(["make", "--no-print-directory", f"B={build}", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+    return subprocess.run(["make", "--no-print-directory", f"B={build}", f"CELLS={CELL[len(PREFIX):]}", *arguments],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
 
 
 @pytest.fixture
@@ -32,7 +35,7 @@ def built(tmp_path):
     # touch makes no folder
     folders = ["extracted", "netlists/template", "checks"]
     for corner in (FRESH, AGED, SP):
-        folders += [f"netlists/{corner}", f"tables/{corner}/{CELL}", f"lib/{corner}", f"designs/shift4/{corner}"]
+        folders += [f"netlists/{corner}", f"tables/{corner}/{CELL}", f"lib/{corner}", f"designs/counter8/{corner}"]
     for folder in folders:
         (build / folder).mkdir(parents=True)
     for goal in ("all", "check-paths"):
@@ -121,13 +124,20 @@ def path_steps(build):
 
 
 def test_deleted_mapped_netlist_is_remade(built):
-    (built / "designs" / "shift4" / AGED / "mapped.v").unlink()
-    assert path_steps(built) == [f"--stage map {AGED}", f"--stage sta {AGED}", AGED, f"--stage change {AGED}"]
+    (built / "designs" / "counter8" / SP / "mapped.v").unlink()
+    assert path_steps(built) == [f"--stage map {SP}", f"--stage sta {SP}", SP, f"--stage change {SP}"]
 
 
 def test_deleted_mapped_json_is_remade(built):
-    (built / "designs" / "shift4" / FRESH / "mapped.json").unlink()
-    assert path_steps(built)[0] == f"--stage map {FRESH}"
+    (built / "designs" / "counter8" / FRESH / "mapped.json").unlink()
+    steps = path_steps(built)
+    assert steps[0] == f"--stage map {FRESH}"
+    assert steps[-2:] == [FRESH, f"--stage change {SP}"]
+
+
+def test_deleted_cell_netlist_remakes_the_path_check(built):
+    (built / "netlists" / SP / f"{PREFIX}xor2_1.sp").unlink()
+    assert path_steps(built) == [SP, f"--stage change {SP}"]
 
 
 # the own checks
@@ -135,14 +145,19 @@ def test_deleted_mapped_json_is_remade(built):
 def test_own_checks_take_every_corner_of_the_sample(tmp_path):
     steps = commands(tmp_path / "build", "ci-checks")
     aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
-    for corner in (FRESH, AGED, SP):
-        for group in ("setup_D", "hold_D", "width_CLK"):
-            assert any(step.endswith(f"measure-offgrid dfxtp_1 {corner} {group}") for step in steps)
-            assert (f"dfxtp_1/{corner}/{group}" in aged_loop) == (corner != FRESH)
-        assert any(step.endswith(f"rageflop.paths --design shift4 --build {tmp_path}/build {corner}") for step in steps)
-        assert any(step.endswith(f"rageflop.checks.mixing {corner} --build {tmp_path}/build") for step in steps)
-    for corner in (AGED, SP):
-        assert any(step.endswith(f"--stage change {corner}") for step in steps)
+    build = tmp_path / "build"
+    for corner in (FRESH, SP):
+        for group in ("setup_D", "hold_D", "recovery_RESET_B", "removal_RESET_B", "width_CLK"):
+            assert any(step.endswith(f"measure-offgrid dfrtp_4 {corner} {group}") for step in steps)
+            assert (f"dfrtp_4/{corner}/{group}" in aged_loop) == (corner != FRESH)
+        assert any(step.endswith(f"rageflop.paths --design counter8 --build {build} --stage map {corner}")
+                   for step in steps)
+        assert any(step.endswith(f"rageflop.paths --design counter8 --build {build} {corner}") for step in steps)
+        assert any(step.endswith(f"rageflop.checks.mixing {corner} --design counter8 --build {build}")
+                   for step in steps)
+    assert any(step.endswith(f"--stage change {SP}") for step in steps)
+    assert not any(AGED in step for step in steps)
+    assert not any("dfxtp_1" in step for step in steps)
 
 
 # the cell list

@@ -1,4 +1,4 @@
-"""The kit's tt library and ours read together by OpenSTA, with every flop linked to ours and timed from it."""
+"""The kit's tt library and ours read together by OpenSTA, with every instance linked to ours and timed from it."""
 import argparse
 import os
 import re
@@ -68,7 +68,7 @@ def _number(word, line_number, where):
 
 
 def parse_report(text, where="mix report"):
-    """Libraries, instances and flop arcs as sta/mix.tcl prints them, ending in one end line."""
+    """Libraries, instances and their arcs as sta/mix.tcl prints them, ending in one end line."""
     report = Report()
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -182,29 +182,30 @@ def link_problems(report, kit_file, own_file, own_cells):
 
 
 def timing_problems(mixed, own, kit_alone):
-    """Each flop's arcs in the mixed run must equal ours alone, and ours must differ from the kit's somewhere."""
+    """Each instance's arcs in the mixed run must equal ours alone, and ours must differ from the kit's somewhere."""
     problems = []
-    for instance in mixed.registers():
+    for instance in mixed.instances.values():
+        what = f"{'flop' if instance.register else 'instance'} {instance.name}"
         mixed_arcs = mixed.arcs_of(instance.name)
         own_arcs = own.arcs_of(instance.name)
         kit_arcs = kit_alone.arcs_of(instance.name)
         if not mixed_arcs:
-            problems.append(f"flop {instance.name} has no timing arc in the mixed run")
+            problems.append(f"{what} has no timing arc in the mixed run")
             continue
         if set(mixed_arcs) != set(own_arcs):
             extra = sorted(" ".join(key) for key in set(mixed_arcs) - set(own_arcs))
             lacking = sorted(" ".join(key) for key in set(own_arcs) - set(mixed_arcs))
-            problems.append(f"flop {instance.name} has other arcs than with ours alone "
+            problems.append(f"{what} has other arcs than with ours alone "
                             f"(only mixed: {', '.join(extra) or 'none'}; only ours: {', '.join(lacking) or 'none'})")
             continue
         for key, values in sorted(mixed_arcs.items()):
             if values != own_arcs[key]:
                 from_kit = " (the kit's values)" if kit_arcs.get(key) == values else ""
-                problems.append(f"flop {instance.name} arc {' '.join(key)} is timed at {_ns(values)}{from_kit}, "
+                problems.append(f"{what} arc {' '.join(key)} is timed at {_ns(values)}{from_kit}, "
                                 f"ours alone gives {_ns(own_arcs[key])}")
         common = set(own_arcs) & set(kit_arcs)
         if not any(own_arcs[key] != kit_arcs[key] for key in common):
-            problems.append(f"flop {instance.name}: ours and the kit's library give the same values on every "
+            problems.append(f"{what}: ours and the kit's library give the same values on every "
                             "common arc, so the timing source is undecided")
     return problems
 
@@ -248,6 +249,9 @@ def check_mix(library, mapped, top, sdc, pending_path, folder):
         library=own_library, library_file=own_file, kit_library=kit_library, kit_file=kit_file,
         flops=[dict(instance=instance.name, lib_cell=f"{instance.library}/{instance.cell}", file=instance.file,
                     arcs=len(mixed.arcs_of(instance.name))) for instance in mixed.registers()],
+        instances=[dict(instance=instance.name, lib_cell=f"{instance.library}/{instance.cell}", file=instance.file,
+                        arcs=len(mixed.arcs_of(instance.name))) for instance in mixed.instances.values()
+                   if not instance.register],
         timing=timing, pending_warnings=passed, problems=problems, verdict="fail" if problems else "pass",
     )
 
@@ -278,8 +282,9 @@ def main(argv=None):
     for problem in data["problems"]:
         print(f"mix {name}: {problem}", file=sys.stderr)
     listed = ", ".join(f"{key} ({count} lines)" for key, count in sorted(data["pending_warnings"].items())) or "none"
-    print(f"{data['verdict']} mix {name}: {len(data['flops'])} flops linked to {data['library']} beside "
-          f"{data['kit_library']}, timing {data['timing']}, warnings of pending parts: {listed}")
+    print(f"{data['verdict']} mix {name}: {len(data['flops'])} flops and {len(data['instances'])} other instances "
+          f"linked to {data['library']} beside {data['kit_library']}, timing {data['timing']}, "
+          f"warnings of pending parts: {listed}")
     return 0 if data["verdict"] == "pass" else 1
 
 

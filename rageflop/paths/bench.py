@@ -19,9 +19,9 @@ SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 CONSTANTS = {"1'b0": 0, "1'b1": 1}
 RAILS = {0: "vgnd", 1: "vpwr"}
 LAUNCH_DATA = "launch_data"
-ALL_OUTPUTS = "[all_outputs]"
-PORTS = re.compile(r"\[get_ports\s+\{?\s*([^\s\]\}]+)\s*\}?\]")
-CLOCKS = re.compile(r"\[get_clocks\s+\{?\s*([^\s\]\}]+)\s*\}?\]")
+ALL_OUTPUTS = "all_outputs"
+TARGET = re.compile(r"\[\s*(get_ports|get_clocks|all_outputs)\s*\{?\s*([^\s\]\}]*)\s*\}?\s*\]")
+KINDS = {"get_ports": "port", "get_clocks": "clock", "all_outputs": "outputs"}
 
 
 # constraints
@@ -51,6 +51,17 @@ def _number(word, line_number, path):
         raise PathError(f"{path} line {line_number}: '{word}' is not a number") from None
 
 
+def _command(line, line_number, path):
+    """Words of one SDC command without its object, and the object as (kind, name)."""
+    targets = TARGET.findall(line)
+    if len(targets) != 1 or line.count("[") != 1:
+        raise PathError(f"{path} line {line_number}: the path bench cannot repeat '{line}'")
+    kind, name = targets[0]
+    if (kind == "all_outputs") != (name == ""):
+        raise PathError(f"{path} line {line_number}: the path bench cannot repeat '{line}'")
+    return TARGET.sub(" ", line).split(), (KINDS[kind], name or ALL_OUTPUTS)
+
+
 def read_sdc(path):
     """The few SDC commands the bench repeats (units ns and pF, as path.tcl sets them)."""
     path = Path(path)
@@ -63,23 +74,21 @@ def read_sdc(path):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
-        words = line.split()
-        port = PORTS.search(line)
-        clock_name = CLOCKS.search(line)
-        if words[0] == "create_clock":
-            if "-name" not in words or "-period" not in words or not port:
-                raise PathError(f"{path} line {line_number}: create_clock needs -name, -period and a port")
-            clock = words[words.index("-name") + 1]
-            period = _number(words[words.index("-period") + 1], line_number, path)
-            clock_port = port.group(1)
-        elif words[0] == "set_input_transition" and port and len(words) == 3:
-            slews[port.group(1)] = _number(words[1], line_number, path)
-        elif words[0] == "set_clock_transition" and clock_name and len(words) == 3:
-            clock_slews[clock_name.group(1)] = _number(words[1], line_number, path)
-        elif words[0] == "set_load" and len(words) == 3 and (port or words[2] == ALL_OUTPUTS):
-            loads.append((port.group(1) if port else ALL_OUTPUTS, _number(words[1], line_number, path)))
-        elif words[0] == "set_propagated_clock" and clock_name and len(words) == 2:
-            propagated.add(clock_name.group(1))
+        words, (kind, name) = _command(line, line_number, path)
+        command = (words[0], kind, len(words))
+        if command == ("create_clock", "port", 5) and words[1] == "-name" and words[3] == "-period":
+            if clock is not None:
+                raise PathError(f"{path} line {line_number}: a second create_clock")
+            clock, clock_port = words[2], name
+            period = _number(words[4], line_number, path)
+        elif command == ("set_input_transition", "port", 2):
+            slews[name] = _number(words[1], line_number, path)
+        elif command == ("set_clock_transition", "clock", 2):
+            clock_slews[name] = _number(words[1], line_number, path)
+        elif command[0] == "set_load" and kind in ("port", "outputs") and len(words) == 2:
+            loads.append((name, _number(words[1], line_number, path)))
+        elif command == ("set_propagated_clock", "clock", 1):
+            propagated.add(name)
         else:
             raise PathError(f"{path} line {line_number}: the path bench cannot repeat '{line}'")
     if clock is None:
@@ -121,14 +130,6 @@ class Stage:
     @property
     def name(self):
         return f"{self.instance}/{self.input_pin}->{self.output_pin}"
-
-
-@dataclass(frozen=True)
-class Capture:
-    instance: str
-    cell: str
-    pin: str
-    net: str
 
 
 def _catalogue(cell_name):
@@ -248,7 +249,7 @@ def path_stages(netlist, path, constraints):
     if steps[-1].edge != stages[-1].output_edge:
         raise PathError(f"{path.capture_pin} is reported {steps[-1].edge} after a {stages[-1].output_edge} "
                         f"at {stages[-1].instance}/{stages[-1].output_pin}")
-    return stages, Capture(name, instances[name].cell, pin, net)
+    return stages, net
 
 
 def launch_levels(stage):
@@ -286,10 +287,10 @@ def fan_out(netlist, net, driven_pin=None):
     return sinks
 
 
-def path_loads(netlist, stages, capture):
+def path_loads(netlist, stages, capture_net):
     """Copies of every fan-out cell of every path net, the net on one pin and the other inputs held."""
     loads = []
-    nets = [stage.input_net for stage in stages] + [capture.net]
+    nets = [stage.input_net for stage in stages] + [capture_net]
     driven = [(stage.instance, stage.input_pin) for stage in stages] + [None]
     for net, pin in zip(nets, driven):
         for instance, cell, sink in fan_out(netlist, net, pin):
@@ -299,8 +300,12 @@ def path_loads(netlist, stages, capture):
 
 # deck
 
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name).lower()
+
+
 def node_name(net):
-    return "net_" + re.sub(r"[^A-Za-z0-9_]", "_", net).lower()
+    return "net_" + spice_name(net)
 
 
 def subcircuit_ports(path, cell):
@@ -336,9 +341,13 @@ def _instance(name, cell_name, connections, netlists, build, corner):
 
 
 def bench(netlist, path, constraints, corner, build, thresholds):
-    """Deck context of the worst path: its stages chained from the clock port, each net with its fan-out."""
-    stages, capture = path_stages(netlist, path, constraints)
-    loads = path_loads(netlist, stages, capture)
+    """Stages of the worst path and the deck context that chains them from the clock port, each net with its
+    fan-out."""
+    if not constraints.propagated:
+        raise PathError(f"clock {constraints.clock} is ideal, but the bench starts at the clock port, "
+                        f"so the constraints must propagate it")
+    stages, capture_net = path_stages(netlist, path, constraints)
+    loads = path_loads(netlist, stages, capture_net)
 
     nodes = {}
     for net in [stages[0].input_net] + [stage.output_net for stage in stages]:
@@ -356,10 +365,13 @@ def bench(netlist, path, constraints, corner, build, thresholds):
             connections[pin] = LAUNCH_DATA if level == LAUNCH_DATA else RAILS[level]
         instances.append(_instance(f"xstage{index}", stage.cell, connections, netlists, build, corner))
     load_instances = []
-    for index, load in enumerate(loads):
+    for load in loads:
         connections = {load.pin: nodes[load.net], **{pin: RAILS[level] for pin, level in load.levels.items()}}
-        load_instances.append(_instance(f"xload{index}", load.cell, connections, netlists, build, corner))
+        name = f"xload_{spice_name(load.instance)}_{spice_name(load.pin)}"
+        load_instances.append(_instance(name, load.cell, connections, netlists, build, corner))
 
+    # The first clock edge stores the launching flop's old value, the data input changes in the low
+    # phase, and the path must settle within one period of the launching edge.
     vdd = corners.VDD
     period = constraints.period_ns * NS
     slew = constraints.clock_slew_ns * NS
@@ -367,7 +379,7 @@ def bench(netlist, path, constraints, corner, build, thresholds):
     clock_wave.edge(0.5 * period, 1, slew)
     clock_wave.edge(period, 0, slew)
     start = clock_wave.edge(1.5 * period, 1, slew)[0]
-    stop = 1.95 * period
+    stop = 2.5 * period
     before, after = launch_levels(launch)
     data_wave = Waveform(before, vdd, thresholds)
     data_wave.edge(1.25 * period, after, slew)
@@ -387,7 +399,7 @@ def bench(netlist, path, constraints, corner, build, thresholds):
                              level=f"{thresholds.output(stage.output_edge) * vdd:g}"))
 
     shortest = min(thresholds.ramp(slew, edge) for edge in ("rise", "fall"))
-    return dict(
+    return stages, dict(
         design=netlist.top, corner=corner, launch=path.launch_clock_pin, capture=path.capture_pin,
         models=str(kit.model_library()), netlists=sorted(netlists.values()), temp=corners.TEMP,
         options=OPTIONS, vdd=vdd, instances=instances, loads=load_instances, capacitors=capacitors,
@@ -435,8 +447,7 @@ def spice_stages(chosen, corner, path, build="build"):
     netlist = read_netlist(folder / "mapped.json", chosen.top)
     thresholds = library_thresholds(library_path(build, corner))
     constraints = read_sdc(chosen.sdc)
-    context = bench(netlist, path, constraints, corner, build, thresholds)
-    stages, _ = path_stages(netlist, path, constraints)
+    stages, context = bench(netlist, path, constraints, corner, build, thresholds)
     deck = decks.render("path.sp.j2", **context)
     run_dir = Path(build) / "runs" / corner / "designs" / chosen.name
     expect = ["path.clock.time"] + [f"path.stage{index}.{moment}" for index in range(len(stages))

@@ -46,10 +46,6 @@ class TimedPath:
         return next(index for index, step in enumerate(self.steps) if step.instance == self.startpoint)
 
     @property
-    def clock_steps(self):
-        return self.steps[:self.launch_index]
-
-    @property
     def launch_clock_pin(self):
         return self.steps[self.launch_index].pin
 

@@ -11,14 +11,14 @@ from rageflop.checks import mixing, pending
 from rageflop.checks.mixing import (MixError, link_problems, parse_report, pending_key, run_sta, timing_problems,
                                     warning_problems)
 from rageflop.liberty.writer import library_name
-from rageflop.paths.design import design
+from rageflop.paths import design
 
 TESTS = Path(__file__).resolve().parents[1]
 ROOT = TESTS.parent
 CASES = TESTS / "cases" / "mixing"
 SAMPLES = ROOT / "doc" / "samples"
-SHIFT4 = TESTS / "cases" / "paths" / "shift4_mapped.v"
-SDC = design("shift4").sdc
+SHIFT4 = CASES / "shift4_mapped.v"
+SDC = CASES / "shift4.sdc"
 PENDING = ROOT / "signoff" / "pending"
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"
 DC = "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"
@@ -193,7 +193,7 @@ def test_ours_equal_to_the_kit_is_undecided():
                            "so the timing source is undecided")
 
 
-# whole runs on the committed samples and the mapped shift register of the path check cases
+# whole runs on the committed samples and the mapped shift register of the cases
 
 @pytest.mark.parametrize("corner", sorted(path.stem for path in SAMPLES.glob("*.lib")))
 def test_clean_run_passes(tmp_path, corner):
@@ -272,18 +272,27 @@ def test_stopped_script_fails(tmp_path, monkeypatch):
         check(sample(tmp_path, "tt_025C_1v80_dc"))
 
 
-def test_command_line(tmp_path, capsys):
+class Shift4(design.Design):
+    """The shift register of the cases, with its constraints, as a design of the command line."""
+    @property
+    def sdc(self):
+        return SDC
+
+
+def test_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(design.DESIGNS, "shift4", Shift4("shift4", "shift4"))
     build = tmp_path / "build"
     corner = "tt_025C_1v80_dc"
     sample(build, corner)
-    folder = design("shift4").build(build, corner)
+    folder = design.design("shift4").build(build, corner)
     folder.mkdir(parents=True)
     shutil.copy(SHIFT4, folder / "mapped.v")
-    assert mixing.main([corner, "--build", str(build)]) == 0
-    assert capsys.readouterr().out.startswith(f"pass mix shift4 at {corner}: 4 flops linked to {DC}")
+    assert mixing.main([corner, "--design", "shift4", "--build", str(build)]) == 0
+    assert capsys.readouterr().out.startswith(f"pass mix shift4 at {corner}: 4 flops and 0 other instances "
+                                              f"linked to {DC}")
     data = json.loads((build / "checks" / f"mix.shift4.{corner}.json").read_text())
     assert data["verdict"] == "pass" and data["corner"] == corner
 
     (folder / "mapped.v").write_text((CASES / "kit_flop.v").read_text())
-    assert mixing.main([corner, "--build", str(build)]) == 1
+    assert mixing.main([corner, "--design", "shift4", "--build", str(build)]) == 1
     assert "flop _1_ is linked to" in capsys.readouterr().err

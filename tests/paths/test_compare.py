@@ -28,8 +28,13 @@ def test_compare_rejects_a_zero_ngspice_delay():
 
 # ageing change of the path
 
-def corner_result(sta, spice, edge="fall"):
-    return dict(launch_clock_pin="_0_/CLK", launch_edge=edge, capture_pin="_1_/D",
+ROUTE = ["clk rise in", "clock_gate/CLK rise sky130_fd_sc_hd__dlclkp_2", "clock_gate/GCLK rise sky130_fd_sc_hd__dlclkp_2",
+         "_46_/CLK rise sky130_fd_sc_hd__dfrtp_4", "_46_/Q fall sky130_fd_sc_hd__dfrtp_4",
+         "_20_/A fall sky130_fd_sc_hd__inv_1", "_20_/Y rise sky130_fd_sc_hd__inv_1", "_46_/D rise sky130_fd_sc_hd__dfrtp_4"]
+
+
+def corner_result(sta, spice, edge="fall", route=ROUTE):
+    return dict(launch_clock_pin="_46_/CLK", launch_edge=edge, capture_pin="_46_/D", route=route,
                 sta_arrival_ns=sta, ngspice_arrival_ns=spice)
 
 
@@ -54,10 +59,13 @@ def test_fresh_library_on_the_aged_corner_is_caught():
 
 
 def test_change_of_different_paths_fails():
-    with pytest.raises(PathError, match="different paths"):
+    with pytest.raises(PathError, match="different paths \\(launch_edge"):
         compare_change(corner_result(0.3, 0.3, "fall"), corner_result(0.32, 0.32, "rise"))
+    other = [step.replace("_20_", "_22_") for step in ROUTE]
+    with pytest.raises(PathError, match="different paths \\(route"):
+        compare_change(corner_result(0.3, 0.3), corner_result(0.32, 0.32, route=other))
 
 
 def test_missing_corner_result_fails(tmp_path):
     with pytest.raises(PathError, match="missing"):
-        check_change(design("shift4"), "tt_025C_1v80", "tt_025C_1v80_dc", tmp_path)
+        check_change(design("counter8"), "tt_025C_1v80", "tt_025C_1v80_sp", tmp_path)
