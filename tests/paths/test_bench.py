@@ -1,14 +1,20 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
+from rageflop import cells, kit
+from rageflop.measure.bench import Job, write_netlists
 from rageflop.measure.stimulus import Thresholds
 from rageflop.paths import bench
 from rageflop.paths.bench import LAUNCH_DATA, path_loads, path_stages, read_sdc, stage_times
 from rageflop.paths.design import PathError
-from rageflop.spice import decks
+from rageflop.spice import decks, ngspice
 
 from .counter8 import CELLS, CORNER, SDC, case, edited, mapped, path_to, paths
 
 PREFIX = "sky130_fd_sc_hd__"
+FIXTURES = Path(__file__).resolve().parents[1] / "fixtures"
 
 
 # constraints
@@ -243,4 +249,54 @@ def test_missing_value_fails(key):
     values = clean_values(stages)
     del values[key]
     with pytest.raises(PathError, match="printed no"):
+        stage_times(values, stages)
+
+
+# the bench in ngspice, against a deck of the same path built apart from it
+
+def fixture_netlists(tmp_path):
+    """Fresh corner netlists of the counter's cells, written from the extracted fixtures."""
+    for name in CELLS:
+        job = Job(cells.cell(name), CORNER, tmp_path)
+        job.extracted.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(FIXTURES / f"{PREFIX}{name}.spice", job.extracted)
+        write_netlists(job)
+    return tmp_path
+
+
+def short_path_bench(tmp_path):
+    build = fixture_netlists(tmp_path)
+    return build, bench.bench(mapped(), path_to("_46_/D"), read_sdc(SDC), CORNER, build, Thresholds())
+
+
+@pytest.mark.ngspice
+def test_arrival_matches_a_deck_built_apart(tmp_path):
+    build, (stages, context) = short_path_bench(tmp_path)
+    values = ngspice.run(decks.render("path.sp.j2", **context), "path", tmp_path / "runs" / "bench",
+                         tmp_path / "cache")
+    times = stage_times(values, stages)
+
+    folder = build / "netlists" / CORNER
+    includes = "\n".join(f'.include "{(folder / f"{PREFIX}{name}.sp").resolve()}"'
+                         for name in ("dfrtp_4", "dlclkp_2", "inv_1", "nand2_1", "nor2_1"))
+    deck = case("counter8_short_path.sp").format(models=kit.model_library(), includes=includes)
+    second = ngspice.run(deck, "short", tmp_path / "runs" / "second", tmp_path / "cache")["short.arrival"] / 1e-9
+
+    # both decks time the inverter's rise from the launching clock's 50% point
+    assert 0.3 < second < 1.5
+    assert times[-1] == pytest.approx(second, abs=0.001)
+    assert times[0] < times[1] < times[2]
+
+
+@pytest.mark.ngspice
+def test_stage_that_does_not_switch_in_ngspice_fails(tmp_path):
+    _, (stages, context) = short_path_bench(tmp_path)
+    gate = context["instances"][0]
+    assert gate["nodes"].startswith("net_clk vpwr ")
+    # GATE held low keeps the gated clock low, so no stage switches
+    gate["nodes"] = gate["nodes"].replace("net_clk vpwr ", "net_clk vgnd ", 1)
+    values = ngspice.run(decks.render("path.sp.j2", **context), "path", tmp_path / "runs" / "bench",
+                         tmp_path / "cache")
+    assert "path.stage0.time" not in values
+    with pytest.raises(PathError, match="stage 0 .*dlclkp_2.* does not switch"):
         stage_times(values, stages)

@@ -1,7 +1,9 @@
 import pytest
 
-from rageflop.paths.compare import check_change, compare, compare_change
+from rageflop.paths.compare import check, check_change, compare, compare_change
 from rageflop.paths.design import PathError, design
+
+from .counter8 import CASES
 
 
 # comparison
@@ -69,3 +71,21 @@ def test_change_of_different_paths_fails():
 def test_missing_corner_result_fails(tmp_path):
     with pytest.raises(PathError, match="missing"):
         check_change(design("counter8"), "tt_025C_1v80", "tt_025C_1v80_sp", tmp_path)
+
+
+# whole check
+
+def test_missing_timing_report_fails(tmp_path):
+    with pytest.raises(PathError, match="timing report .*sta.txt is missing"):
+        check(design("counter8"), "tt_025C_1v80", tmp_path)
+
+
+def test_clock_slew_unlike_the_bench_fails(tmp_path):
+    folder = design("counter8").build(tmp_path, "tt_025C_1v80")
+    folder.mkdir(parents=True)
+    report = (CASES / "counter8_sta.txt").read_text()
+    line = "   0.004273    0.100000    0.000000    0.000000 ^ clk (in)"
+    assert line in report
+    (folder / "sta.txt").write_text(report.replace(line, line.replace("0.100000", "0.200000"), 1))
+    with pytest.raises(PathError, match="slew at clk is 0.2 ns, but the bench drives 0.1 ns"):
+        check(design("counter8"), "tt_025C_1v80", tmp_path)
