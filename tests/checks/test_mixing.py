@@ -193,6 +193,41 @@ def test_ours_equal_to_the_kit_is_undecided():
                            "so the timing source is undecided")
 
 
+def with_gate(text, values):
+    """A report with an xor2_1 after the flops, and its two arcs from B, one of each sense."""
+    head, end = text.rsplit("end\n", 1)
+    assert end == ""
+    library, file = ("rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc", OWN_FILE)
+    return (head + f"instance _4_ 0 {library}/sky130_fd_sc_hd__xor2_1 {file}\n"
+            f"arc _4_ B X combinational_positive_unate {values[0]}\n"
+            f"arc _4_ B X combinational_negative_unate {values[1]}\nend\n")
+
+
+def test_logic_is_timed_from_ours_too():
+    own_gate = ("0.110000 0.070000 0.110000 0.070000", "0.140000 0.130000 0.140000 0.130000")
+    kit_gate = ("0.101000 0.061000 0.101000 0.061000", "0.131000 0.121000 0.131000 0.121000")
+    mixed, own, kit_alone = (with_gate(case(name), values) for name, values in
+                             (("mixed.txt", own_gate), ("own.txt", own_gate), ("kit.txt", kit_gate)))
+    report = parse_report(mixed)
+    assert report.arcs_of("_4_")[("B", "X", "combinational_negative_unate")][0] == 0.14
+    assert [instance.name for instance in report.registers()] == ["_0_", "_1_", "_2_", "_3_"]
+    assert timing_problems(parse_report(mixed), parse_report(own), parse_report(kit_alone)) == []
+
+    # the negative-unate arc timed with the kit's values
+    mixed = with_gate(case("mixed.txt"), (own_gate[0], kit_gate[1]))
+    problems = timing_problems(parse_report(mixed), parse_report(own), parse_report(kit_alone))
+    assert problems == ["instance _4_ arc B X combinational_negative_unate is timed at "
+                        "0.131000/0.121000/0.131000/0.121000 ns (the kit's values), ours alone gives "
+                        "0.140000/0.130000/0.140000/0.130000 ns"]
+
+    # ours equal to the kit's on both arcs decides nothing
+    kit_alone = with_gate(case("kit.txt"), own_gate)
+    problems = timing_problems(parse_report(with_gate(case("mixed.txt"), own_gate)), parse_report(own),
+                               parse_report(kit_alone))
+    assert problems == ["instance _4_: ours and the kit's library give the same values on every common arc, "
+                        "so the timing source is undecided"]
+
+
 # whole runs on the committed samples and the mapped shift register of the cases
 
 @pytest.mark.parametrize("corner", sorted(path.stem for path in SAMPLES.glob("*.lib")))
