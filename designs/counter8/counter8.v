@@ -10,7 +10,7 @@ module counter8 (
     wire gated_clk;
     reg  [7:0] value;
 
-    // The clock gate is placed by hand, so Yosys keeps it as a library cell.
+    // The clock gate is instantiated here, so Yosys keeps it as a library cell.
     sky130_fd_sc_hd__dlclkp_2 clock_gate (
         .CLK(clk),
         .GATE(enable),
