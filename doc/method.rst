@@ -272,7 +272,7 @@ Every constraint arc of the catalogue is found by a search on one offset x. For 
    * - edfxtp_1 DE-falling setup and DE-rising hold, with D unequal to Q
      - as the row above, because Q has no edge to time
 
-Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
+Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint_layout.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -111,3 +111,13 @@ def test_a_package_imports_relative_to_itself():
 def test_a_module_outside_the_order_fails():
     with pytest.raises(ValueError, match="rageflop.study.plots stands on 0 levels"):
         level("rageflop.study.plots")
+
+
+# module size
+
+MAX_LINES = 400
+
+
+def test_no_module_is_longer_than_the_bound():
+    lengths = {path.relative_to(PACKAGE.parent): len(path.read_text().splitlines()) for path in PACKAGE.rglob("*.py")}
+    assert lengths and not {path: count for path, count in lengths.items() if count > MAX_LINES}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import cells
 from ..liberty.header import kit_thresholds
-from ..measure import bench, constraint, delay
+from ..measure import bench, constraint, constraint_layout, delay, delay_layout
 from ..measure.seeds import FIRST_HALF_WIDTH_S
 
 PS = 1e-12
@@ -78,7 +78,7 @@ def arc_points(arc, points):
     return list(dict.fromkeys((point[0],) for point in points))
 
 
-def constraint_values(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
+def constraint_values(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF, resolution_s=RESOLUTION_S):
     """Every constraint arc at (clock slew, data slew) points, or at their first slews for a pulse width,
     every edge, keyed (group, slews..., edge). Every search starts from its kind's first seed."""
     thresholds = kit_thresholds()
@@ -160,7 +160,7 @@ def check(job, resolution_s=RESOLUTION_S, factor=1.0):
     """Both benches at a multiple of their largest step against half of it; 1 when a change is past its bound."""
     step_ps = factor * bench.MAX_STEP_S / PS
     print(f"{job.cell.full_name} at {job.corner}: largest step {step_ps:.4g} ps (bench) against {step_ps / 2:.4g} ps "
-          f"(half); delay points at up to {delay.FAST_EDGE_LOAD_PF * 1e3:g} fF run at half of each")
+          f"(half); delay points at up to {delay_layout.FAST_EDGE_LOAD_PF * 1e3:g} fF run at half of each")
     runs = (("bench", factor), ("half", factor / 2))
     delays = {label: delay_values(job, scale) for label, scale in runs}
     constraints = {label: constraint_values(job, CONSTRAINT_POINTS, scale, resolution_s=resolution_s)
@@ -172,7 +172,7 @@ def check(job, resolution_s=RESOLUTION_S, factor=1.0):
     print()
     print_delays(delays["bench"], delays["half"], delay_changes, labels)
     print()
-    print(f"constraints at Q load {constraint.CONSTRAINT_LOAD_PF * 1e3:g} fF, searches to "
+    print(f"constraints at Q load {constraint_layout.CONSTRAINT_LOAD_PF * 1e3:g} fF, searches to "
           f"{resolution_s / PS:g} ps")
     print_constraints(constraints["bench"], constraints["half"], constraint_changes, labels)
     print()
@@ -206,7 +206,7 @@ def survey(job, factors):
         steps = []
         for factor in factors:
             with step_factor(factor):
-                steps.append(delay.delay_max_step(load) / PS)
+                steps.append(delay_layout.delay_max_step(load) / PS)
         print(f"{slew:8g} {load:8g} " + " ".join(f"{step:10.4g}" for step in steps))
     print()
     header = " ".join(f"{'x' + format(f, 'g') + '_ps':>10}" for f in factors)
@@ -223,7 +223,7 @@ def survey(job, factors):
 
 def load_table(job, load_pf, resolution_s=RESOLUTION_S):
     """Setup and hold with Q at the constraint bench's load against Q at load_pf."""
-    base_pf = constraint.CONSTRAINT_LOAD_PF
+    base_pf = constraint_layout.CONSTRAINT_LOAD_PF
     base = constraint_values(job, LOAD_POINTS, load_pf=base_pf, resolution_s=resolution_s)
     loaded = constraint_values(job, LOAD_POINTS, load_pf=load_pf, resolution_s=resolution_s)
     moves = changes(loaded, base, relative=False)

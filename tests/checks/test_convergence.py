@@ -3,7 +3,7 @@ import math
 import pytest
 
 from rageflop.checks import convergence
-from rageflop.measure import bench, constraint, delay
+from rageflop.measure import bench, constraint_layout, delay_layout
 
 PS = 1e-12
 DELAY = (0.01, 0.0005, "cell_rise")
@@ -92,7 +92,7 @@ def test_exit_code_follows_the_bounds(monkeypatch, capsys, hold_half, code):
     def delays(job, factor):
         return {DELAY: 1e-10, SLEW: 2e-11}
 
-    def constraints(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF,
+    def constraints(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF,
                     resolution_s=convergence.RESOLUTION_S):
         return {HOLD: -363.6 * PS if factor == 1.0 else hold_half}
 
@@ -107,15 +107,15 @@ def test_step_factor_is_restored_after_an_error():
     with pytest.raises(RuntimeError):
         with convergence.step_factor(0.5):
             assert bench.MAX_STEP_S == saved / 2
-            assert delay.delay_max_step(0.12) == saved / 2
+            assert delay_layout.delay_max_step(0.12) == saved / 2
             raise RuntimeError("stop")
     assert bench.MAX_STEP_S == saved
 
 
 def test_load_table_prints_the_loaded_value_less_the_base(monkeypatch, capsys):
-    def constraints(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF,
+    def constraints(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF,
                     resolution_s=convergence.RESOLUTION_S):
-        return {HOLD: (-363.644 if load_pf == constraint.CONSTRAINT_LOAD_PF else -365.048) * PS}
+        return {HOLD: (-363.644 if load_pf == constraint_layout.CONSTRAINT_LOAD_PF else -365.048) * PS}
 
     monkeypatch.setattr(convergence, "constraint_values", constraints)
     assert convergence.main(["dfxtp_1", "tt_025C_1v80", "--load", "0.002"]) == 0
@@ -145,7 +145,7 @@ def test_step_factor_checks_that_step_against_half_of_it(monkeypatch, capsys):
         asked.append(("delay", factor))
         return {DELAY: 1e-10, SLEW: 2e-11}
 
-    def constraints(job, points, factor=1.0, load_pf=constraint.CONSTRAINT_LOAD_PF,
+    def constraints(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF,
                     resolution_s=convergence.RESOLUTION_S):
         asked.append(("constraint", factor))
         return {HOLD: -363.6 * PS}

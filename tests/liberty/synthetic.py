@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from rageflop import cells
-from rageflop.measure import delay, leakage
+from rageflop.measure import delay_layout, leakage
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice.netlist import read_subcircuit
 from rageflop.spice.switch import SwitchLevel
@@ -27,10 +27,10 @@ def numbers(start):
 
 def delay_group(cell, switch_model=None):
     switch_model = switch_model or model(cell)
-    plans = delay.plan_benches(cell, switch_model)
+    plans = delay_layout.plan_benches(cell, switch_model)
     benches = []
     for plan in plans:
-        layout = delay.lay_out(cell, plan, SLEWS[0], LOADS[0], Thresholds(), extras=True)
+        layout = delay_layout.lay_out(cell, plan, SLEWS[0], LOADS[0], Thresholds(), extras=True)
         benches.append(dict(name=plan.name, arc=plan.arc, kind=plan.kind,
                             events=[dict(label=event.label, pin=event.pin, edge=event.edge, output=event.output)
                                     for event in layout.events]))

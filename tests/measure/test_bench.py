@@ -1,7 +1,7 @@
 import pytest
 
 from rageflop.ageing import corners
-from rageflop.measure import bench, delay
+from rageflop.measure import bench, delay, delay_layout
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice import decks, ngspice
 
@@ -19,8 +19,8 @@ def test_alter_matches_written_shifts(extracted_job, monkeypatch, tmp_path):
     assert job.netlist.read_text().count(" dc 0.0693\n") == 12
     assert job.template.read_text().count(" dc 0\n") == 12
 
-    plan = delay.plan_benches(job.cell, delay.switch.SwitchLevel(subcircuit))[0]
-    point = delay.deck_point("p0.a0s0", delay.lay_out(job.cell, plan, 0.15, 0.008, Thresholds()), 0.008, Thresholds())
+    plan = delay_layout.plan_benches(job.cell, delay.switch.SwitchLevel(subcircuit))[0]
+    point = delay.deck_point("p0.a0s0", delay_layout.lay_out(job.cell, plan, 0.15, 0.008, Thresholds()), 0.008, Thresholds())
     expect = ["p0.a0s0.cell_rise", "p0.a0s0.cell_fall"]
     delays = {}
     for direct in (False, True):

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from rageflop.measure import constraint, delay
+from rageflop.measure import constraint, constraint_layout, delay, delay_layout
 from rageflop.measure.stimulus import Thresholds
 
 NS = 1e-9
@@ -27,8 +27,8 @@ def rising_starts(pwl):
 
 
 def delay_point(job, thresholds):
-    plan = delay.plan_benches(job.cell, delay.switch.SwitchLevel(delay.load_netlists(job)[0]))[0]
-    layout = delay.lay_out(job.cell, plan, 0.15, 0.008, thresholds)
+    plan = delay_layout.plan_benches(job.cell, delay.switch.SwitchLevel(delay.load_netlists(job)[0]))[0]
+    layout = delay_layout.lay_out(job.cell, plan, 0.15, 0.008, thresholds)
     return delay.deck_point("p0.a0s0", layout, 0.008, thresholds)
 
 
@@ -74,7 +74,7 @@ def test_delay_group_writes_transitions_divided_by_the_derate(job, monkeypatch):
 ])
 def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, direction):
     arc = job.cell.constraint_arc(f"{kind}_D")
-    point = constraint.clocked_point(job, arc, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
+    point = constraint_layout.clocked_point(job, arc, edge, 0, 0.24, 0.15, SPLIT, 0.0, 5e-12)
     variant, = point["variants"]
 
     # Q crosses the output threshold of its own edge
@@ -106,7 +106,7 @@ def test_search_measures_at_the_thresholds_of_each_edge(job, kind, edge, directi
 def test_pulse_width_is_taken_between_the_input_thresholds_of_its_edges(job, edge, first, second):
     # the same 0.15 ns ramps as above: a rise crosses 30% 0.028125 ns after its start, a fall 60%
     # 0.054545 ns after its start
-    point = constraint.width_point(job, job.cell.constraint_arc("width_CLK"), edge, 0, 0.15, SPLIT, 0.0, 5e-12)
+    point = constraint_layout.width_point(job, job.cell.constraint_arc("width_CLK"), edge, 0, 0.15, SPLIT, 0.0, 5e-12)
     first_time = float(point["clock_time"])
     assert float(point["clock_start"]) == pytest.approx(first_time - first[1] * NS, rel=1e-6)
     numbers = [re.fullmatch(r"let t_(\d) = ([\d.e+-]+) \+ x ([+-]) ([\d.e+-]+)", line) for line in point["data_lets"]]

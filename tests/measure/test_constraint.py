@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from rageflop import cells
-from rageflop.measure import bench, constraint, logic
+from rageflop.measure import bench, constraint, constraint_layout, logic
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice import decks, ngspice
 from tests.conftest import FIXTURES
@@ -16,7 +16,7 @@ SIX_CELLS = ["dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "dlclkp_2"
 
 def setup_point(job, change=None):
     """The setup search of D rising at 0.04 ns slews, with a field of the probe layout changed."""
-    point = constraint.clocked_point(job, job.cell.constraint_arc("setup_D"), "rise", 0, 0.04, 0.04, Thresholds(),
+    point = constraint_layout.clocked_point(job, job.cell.constraint_arc("setup_D"), "rise", 0, 0.04, 0.04, Thresholds(),
                                      0.1 * NS, 20e-12)
     point["store"] = "found_rise_0"
     point.update(change or {})
@@ -84,7 +84,7 @@ def test_search_closes_and_passes_at_its_result(job):
 @pytest.mark.ngspice
 def test_pulse_width_search_passes_at_its_result_and_fails_just_short_of_it(job):
     arc = job.cell.constraint_arc("width_CLK")
-    point = constraint.width_point(job, arc, "rise", 0, 0.01, Thresholds(), 0.16 * NS, 5 * PS)
+    point = constraint_layout.width_point(job, arc, "rise", 0, 0.01, Thresholds(), 0.16 * NS, 5 * PS)
     point["store"] = "found_rise_0"
     expect = ["width_rise.p0.value", "width_rise.p0.relaxed_q0", "width_rise.p0.relaxed_q1"]
     values = ngspice.run(constraint.search_deck(job, "width", [point]), "width", job.build / "runs", job.cache,
@@ -108,7 +108,7 @@ def test_pulse_width_search_passes_at_its_result_and_fails_just_short_of_it(job)
 @pytest.mark.parametrize("clock_slew, data_slew", [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)])
 def test_offset_range_holds_every_table_value(job, kind, clock_slew, data_slew):
     # dfxtp_1 tables span -0.57 ns (aged hold, D falling at 1.5 ns) to +0.76 ns (aged setup, D falling)
-    point = constraint.clocked_point(job, job.cell.constraint_arc(f"{kind}_D"), "fall", 0, clock_slew, data_slew,
+    point = constraint_layout.clocked_point(job, job.cell.constraint_arc(f"{kind}_D"), "fall", 0, clock_slew, data_slew,
                                      Thresholds(), 0.0, 5e-12)
     assert float(point["x_min"]) < -0.6 * NS
     assert float(point["x_max"]) > 0.9 * NS
@@ -146,7 +146,7 @@ def data_ramp(point, x):
 @pytest.mark.parametrize("clock_slew, data_slew", [(0.01, 0.01), (0.04, 1.5), (1.5, 0.04), (1.5, 1.5)])
 def test_probe_layout(job, kind, clock_slew, data_slew):
     thresholds = Thresholds()
-    point = constraint.clocked_point(job, job.cell.constraint_arc(f"{kind}_D"), "rise", 0, clock_slew, data_slew,
+    point = constraint_layout.clocked_point(job, job.cell.constraint_arc(f"{kind}_D"), "rise", 0, clock_slew, data_slew,
                                      thresholds, 0.0, 1e-12)
     variant, = point["variants"]
     preset_rise, preset_fall, measured = ramps(variant["fixed_pwl"]["clk"])
@@ -155,41 +155,41 @@ def test_probe_layout(job, kind, clock_slew, data_slew):
 
     # the preset rises at the smallest grid slew and falls at the table's, as the measured edge rises
     assert preset_rise[2] and not preset_fall[2] and measured[2]
-    assert preset_rise[1] - preset_rise[0] == pytest.approx(constraint.PRESET_SLEW_NS * NS / 0.6, rel=1e-6)
+    assert preset_rise[1] - preset_rise[0] == pytest.approx(constraint_layout.PRESET_SLEW_NS * NS / 0.6, rel=1e-6)
     assert preset_fall[1] - preset_fall[0] == pytest.approx(clock_ramp, rel=1e-6)
     assert measured[1] - measured[0] == pytest.approx(clock_ramp, rel=1e-6)
-    assert preset_fall[0] - preset_rise[1] == pytest.approx(constraint.PRESET_HIGH_S, rel=1e-6)
-    assert measured[0] - preset_fall[1] >= constraint.PRESET_REST_S * (1 - 1e-6)
+    assert preset_fall[0] - preset_rise[1] == pytest.approx(constraint_layout.PRESET_HIGH_S, rel=1e-6)
+    assert measured[0] - preset_fall[1] >= constraint_layout.PRESET_REST_S * (1 - 1e-6)
     assert float(point["clock_start"]) == pytest.approx(measured[0], rel=1e-6)
 
     # Q is sampled the window after the clock ramp
-    assert stop == pytest.approx(measured[1] + constraint.WINDOW_S, rel=1e-6)
+    assert stop == pytest.approx(measured[1] + constraint_layout.WINDOW_S, rel=1e-6)
 
     # the data edge moves only once Q has loaded, and at the relaxed setup or the failing hold end it
     # ends at least the settling time before the clock ramp starts, exactly that where the data
     # edges and not the preset's rest set the clock edge
     early = float(point["x_max" if kind == "setup" else "x_min"])
     start, end = data_ramp(point, early)
-    assert start >= preset_rise[1] + constraint.PRESET_HOLD_S
-    assert measured[0] - end >= constraint.SETTLE_S * (1 - 1e-6)
-    if measured[0] - preset_fall[1] > constraint.PRESET_REST_S * (1 + 1e-6):
-        assert measured[0] - end == pytest.approx(constraint.SETTLE_S, rel=1e-6)
+    assert start >= preset_rise[1] + constraint_layout.PRESET_HOLD_S
+    assert measured[0] - end >= constraint_layout.SETTLE_S * (1 - 1e-6)
+    if measured[0] - preset_fall[1] > constraint_layout.PRESET_REST_S * (1 + 1e-6):
+        assert measured[0] - end == pytest.approx(constraint_layout.SETTLE_S, rel=1e-6)
 
     # the hold bench settles D at the table's slew before its data edge may start
     if kind == "hold":
         settle = [float(word) for word in variant["data_pwl"].split()[:6]]
-        assert settle[2] == pytest.approx(preset_rise[1] + constraint.PRESET_HOLD_S, rel=1e-6)
+        assert settle[2] == pytest.approx(preset_rise[1] + constraint_layout.PRESET_HOLD_S, rel=1e-6)
         assert settle[4] - settle[2] == pytest.approx(data_slew * NS / 0.6, rel=1e-6)
         assert start >= settle[4]
 
     # the latest data edge starts before the end, to fail a setup search or relax a hold one
     late = float(point["x_min" if kind == "setup" else "x_max"])
-    assert data_ramp(point, late)[0] == pytest.approx(stop - constraint.DATA_GAP_S, rel=1e-6)
+    assert data_ramp(point, late)[0] == pytest.approx(stop - constraint_layout.DATA_GAP_S, rel=1e-6)
 
 
 def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
     # the layout that this figure came from ran 17 ns; see Benchmarks, Constraint searches
-    point = constraint.clocked_point(job, job.cell.constraint_arc("setup_D"), "fall", 0, 1.5, 1.5, Thresholds(),
+    point = constraint_layout.clocked_point(job, job.cell.constraint_arc("setup_D"), "fall", 0, 1.5, 1.5, Thresholds(),
                                      0.0, 1e-12)
     assert float(point["stop"]) == pytest.approx(9.967 * NS, abs=0.001 * NS)
 
@@ -205,7 +205,7 @@ def arcs_of_every_cell():
 def layout(tmp_path, name, group, edge, slews):
     job = bench.Job(cells.cell(name), "tt_025C_1v80", tmp_path)
     arc = job.cell.constraint_arc(group)
-    point = constraint.constraint_point(job, arc, edge, 0, slews, Thresholds(), 0.0, 1e-12)
+    point = constraint_layout.constraint_point(job, arc, edge, 0, slews, Thresholds(), 0.0, 1e-12)
     return job.cell, arc, point
 
 
@@ -242,7 +242,7 @@ def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, gro
                 continue
             source = fixed[pin.lower()]
             assert level_at(source, window) == side[pin], pin
-            assert all(end <= window - constraint.SETTLE_S * (1 - 1e-6) for _, end, _ in ramps(source)), pin
+            assert all(end <= window - constraint_layout.SETTLE_S * (1 - 1e-6) for _, end, _ in ramps(source)), pin
 
         # the state element stores its value before the window: a flop's preset pulse captures it
         # from the levels that it sees, and a latch holds what it passes while open
@@ -263,7 +263,7 @@ def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, gro
         if criterion == cells.CAPTURE:
             assert variant["direction"] == ("rise" if stored == 0 else "fall")
         else:
-            assert point["window_start"] in (point["clock_start"], f"{constraint.PRESET_START_S:.6e}")
+            assert point["window_start"] in (point["clock_start"], f"{constraint_layout.PRESET_START_S:.6e}")
 
     # the side pins have moved before the measured pin may move, and the pulse's edges keep their order
     side_ends = [end for variant in point["variants"] for pin, source in variant["fixed_pwl"].items()
@@ -327,7 +327,7 @@ def test_latch_setup_is_timed_from_d_and_its_hold_window_opens_with_d(tmp_path):
     assert setup["reference"] == f"({setup['clock_time']} - x)"
     cell, arc, hold = layout(tmp_path, "dlxtn_2", "hold_D", "rise", (0.04, 0.04))
     assert hold["criterion"] == cells.STILL
-    assert hold["window_start"] == f"{constraint.PRESET_START_S:.6e}"
+    assert hold["window_start"] == f"{constraint_layout.PRESET_START_S:.6e}"
 
 
 def test_enable_flop_with_d_unequal_to_q_has_both_stored_values(tmp_path):
@@ -357,7 +357,7 @@ def test_gate_setup_does_not_settle_where_gclk_pulses(gate_job):
     arc = gate_job.cell.constraint_arc("setup_GATE")
     points = []
     for index, center in enumerate((None, 146 * PS, 150 * PS)):
-        point = constraint.clocked_point(gate_job, arc, "fall", index, 0.04, 0.04, Thresholds(),
+        point = constraint_layout.clocked_point(gate_job, arc, "fall", index, 0.04, 0.04, Thresholds(),
                                          constraint.FIRST_SEEDS_S["setup"] if center is None else center,
                                          100 * PS if center is None else 1 * PS, load_pf=0.002)
         point["store"] = f"found_fall_{index}"
@@ -373,7 +373,7 @@ def test_gate_setup_does_not_settle_where_gclk_pulses(gate_job):
     names = [f"setup_fall.p0.o{index}.q0.excursion" for index in range(3)]
     excursions = ngspice.run(probe_deck(gate_job, points[0], offsets), "glitch_probes", gate_job.build / "runs",
                              gate_job.cache, names)
-    limit = constraint.STILL_SHARE * VDD
+    limit = constraint_layout.STILL_SHARE * VDD
     assert excursions[names[0]] > 2 * limit
     assert excursions[names[1]] < limit < excursions[names[2]]
 

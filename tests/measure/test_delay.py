@@ -6,7 +6,7 @@ import pytest
 
 from rageflop import cells
 from rageflop.ageing import corners
-from rageflop.measure import delay
+from rageflop.measure import delay, delay_layout
 from rageflop.measure.bench import CharacterizationError, Job, write_netlists
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice.netlist import read_subcircuit
@@ -24,7 +24,7 @@ def model(name):
 
 
 def plans(name):
-    return {plan.name: plan for plan in delay.plan_benches(cells.cell(name), model(name))}
+    return {plan.name: plan for plan in delay_layout.plan_benches(cells.cell(name), model(name))}
 
 
 def level_at(pwl, time):
@@ -40,7 +40,7 @@ def level_at(pwl, time):
 def lay_out(name, plan_name, slew=0.15, load=0.008, extras=False):
     cell = cells.cell(name)
     plan = plans(name)[plan_name]
-    layout = delay.lay_out(cell, plan, slew, load, THRESHOLDS, extras)
+    layout = delay_layout.lay_out(cell, plan, slew, load, THRESHOLDS, extras)
     return cell, layout, delay.expected_levels(model(name), cell, layout, plan_name)
 
 
@@ -64,7 +64,7 @@ def test_table_keeps_the_slowest_delay_and_the_largest_transition(order):
     cell = cells.cell("dfrtp_4")
     arc = replace(cell.delay_arcs[1], sides=({"CLK": 0, "D": 0}, {"CLK": 1, "D": 0}))
     cell = replace(cell, delay_arcs=[arc])
-    bench_plans = [delay.Plan(f"a0s{index}", 0, index, "clear", ()) for index in range(2)]
+    bench_plans = [delay_layout.Plan(f"a0s{index}", 0, index, "clear", ()) for index in range(2)]
     result = delay.combine(cell, bench_plans, {f"a0s{index}": values for index, values in enumerate(sides)},
                            Thresholds(slew_derate=0.5))
     assert result["a0.cell_fall"] == 5e-10
@@ -144,7 +144,7 @@ def test_still_level_that_moves_the_output_leaves_it_time_to_settle():
     b_edge = [time for time, pin, value in layout.steps if pin == "B"][0]
     still = layout.events[2]
     assert (still.label, before["a_rise"]) == ("a_rise", 0)
-    assert still.start - b_edge >= delay.gate_settle_time(0.12)
+    assert still.start - b_edge >= delay_layout.gate_settle_time(0.12)
 
 
 def test_combinational_layout_without_a_still_state():
@@ -193,22 +193,22 @@ def test_side_state_with_two_toggled_pins_fails():
     cell = cells.cell("edfxtp_1")
     arc = replace(cell.delay_arcs[0], sides=({"D": cells.TOGGLE, "DE": cells.TOGGLE},))
     with pytest.raises(CharacterizationError, match="2 toggled pins"):
-        delay.plan_benches(replace(cell, delay_arcs=[arc]), model("edfxtp_1"))
+        delay_layout.plan_benches(replace(cell, delay_arcs=[arc]), model("edfxtp_1"))
 
 
 def test_side_state_naming_no_input_fails():
     cell = cells.cell("nand2_1")
     arc = replace(cell.delay_arcs[0], sides=({"C": 1},))
     with pytest.raises(CharacterizationError, match="names C, not an input"):
-        delay.plan_benches(replace(cell, delay_arcs=[arc]), model("nand2_1"))
+        delay_layout.plan_benches(replace(cell, delay_arcs=[arc]), model("nand2_1"))
 
 
 def test_arc_whose_sense_the_netlist_contradicts_fails():
     cell = cells.cell("nand2_1")
     arc = replace(cell.delay_arcs[0], timing_sense="positive_unate")
     cell = replace(cell, delay_arcs=[arc])
-    plan = delay.plan_benches(cell, model("nand2_1"))[0]
-    layout = delay.lay_out(cell, plan, 0.15, 0.008, THRESHOLDS)
+    plan = delay_layout.plan_benches(cell, model("nand2_1"))[0]
+    layout = delay_layout.lay_out(cell, plan, 0.15, 0.008, THRESHOLDS)
     with pytest.raises(CharacterizationError, match="Y at 1 and then 0 across y_rise, which the bench says makes a rise"):
         delay.expected_levels(model("nand2_1"), cell, layout, plan.name)
 
@@ -216,9 +216,9 @@ def test_arc_whose_sense_the_netlist_contradicts_fails():
 def test_clear_arc_of_a_cell_with_no_clocked_arc_fails():
     cell = cells.cell("dfrtp_4")
     cell = replace(cell, delay_arcs=[cell.delay_arcs[1]])
-    plan = delay.plan_benches(cell, model("dfrtp_4"))[0]
+    plan = delay_layout.plan_benches(cell, model("dfrtp_4"))[0]
     with pytest.raises(CharacterizationError, match="no clocked arc to load its output"):
-        delay.lay_out(cell, plan, 0.15, 0.008, THRESHOLDS)
+        delay_layout.lay_out(cell, plan, 0.15, 0.008, THRESHOLDS)
 
 
 LEVELS = ({"q_rise": 0, "q_fall": 1}, 0)
@@ -229,7 +229,7 @@ LEVELS = ({"q_rise": 0, "q_fall": 1}, 0)
     {"level_q_rise": 0.0, "level_q_fall": 1.8, "level_end": 0.1799},
 ])
 def test_levels_within_a_tenth_of_the_swing_pass(values):
-    delay.check_levels(cells.cell("dfxtp_1"), delay.Plan("a0s0", 0, 0, "clocked", ()), (0.01, 0.0005), values,
+    delay.check_levels(cells.cell("dfxtp_1"), delay_layout.Plan("a0s0", 0, 0, "clocked", ()), (0.01, 0.0005), values,
                        LEVELS, corners.FRESH)
 
 
@@ -240,7 +240,7 @@ def test_levels_within_a_tenth_of_the_swing_pass(values):
 ])
 def test_level_just_past_a_tenth_of_the_swing_fails(values, where):
     with pytest.raises(CharacterizationError, match=where):
-        delay.check_levels(cells.cell("dfxtp_1"), delay.Plan("a0s0", 0, 0, "clocked", ()), (0.01, 0.0005), values,
+        delay.check_levels(cells.cell("dfxtp_1"), delay_layout.Plan("a0s0", 0, 0, "clocked", ()), (0.01, 0.0005), values,
                            LEVELS, corners.FRESH)
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from rageflop import cells
 from rageflop.checks import offgrid
-from rageflop.measure import constraint, seeds
+from rageflop.measure import constraint, constraint_layout, seeds
 from rageflop.spice import decks, ngspice
 
 PS = 1e-12
@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parents[1] / "cases"
 RESOLUTION = constraint.SEARCH_RESOLUTION_S
 # ngspice prints six significant digits
 PRINTED = 0.001 * PS
-STILL_LIMIT = constraint.STILL_SHARE * VDD
+STILL_LIMIT = constraint_layout.STILL_SHARE * VDD
 
 # the stand-in bench and probe of tests/cases/search take the place of the real ones
 STAND_IN = decks._environment.overlay(loader=jinja2.ChoiceLoader([

@@ -38,7 +38,7 @@ Each table job prints a line per finished point, with its cell, corner and group
 | `rageflop/` | the Python package: `kit.py` (the kit's paths), `cells.py` (the cell catalogue) and `files.py` (whole-file writes) at the bottom, one subpackage per step above them, and `report.py` (result tables) and `cli.py` (the command line that make calls) on top |
 | `rageflop/spice/` | `netlist.py` (cell subcircuits with a gate source on every pMOS), `switch.py` (the switch-level model), `decks.py` (deck rendering), `ngspice.py` (runs and the cache) |
 | `rageflop/ageing/` | `shift.py` (the NBTI shift model), `corners.py` (the corners and their shift sets) |
-| `rageflop/measure/` | `bench.py` (a job's files, its netlists and the deck context), the benches `delay.py`, `constraint.py` (with the search seeds in `seeds.py`) and `leakage.py`, `stimulus.py` (input ramps at the header's thresholds), `refine.py`, `tables.py` |
+| `rageflop/measure/` | `bench.py` (a job's files, its netlists and the deck context), the benches `delay.py` (its bench plans and event layouts in `delay_layout.py`), `constraint.py` (its probe layout in `constraint_layout.py`, the stored state of each probe in `logic.py`, the search seeds in `seeds.py`) and `leakage.py`, `stimulus.py` (input ramps at the header's thresholds), `refine.py`, `tables.py` |
 | `rageflop/liberty/` | `header.py`, `builder.py` and `writer.py` (one file per cell and corner), `assemble.py` (the cell data from the tables), `area.py`, `merge.py`, `reader.py` (tables read back for the checks) |
 | `rageflop/checks/` | `offgrid.py`, `aged.py` (aged minus fresh), `pending.py`, `mixing.py` (the kit's library and ours in OpenSTA), `gate_source.py` (the bare-device threshold sweep), `convergence.py` |
 | `rageflop/paths/` | `design.py`, `tools.py`, `mapping.py` (Yosys), `sta.py` (OpenSTA and its report), `bench.py` (the ngspice path bench), `compare.py`, run as `python3 -m rageflop.paths` |
