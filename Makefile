@@ -13,8 +13,8 @@ CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 
 # CI sample
-CI_CELLS = dfrtp_4 dlclkp_2 $(PATH_SET)
-CI_CORNERS = tt_025C_1v80 tt_025C_1v80_sp
+CI_CELLS = dfxtp_1
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
 NETLIST_SOURCES = rageflop/spice/netlist.py rageflop/spice/switch.py $(wildcard rageflop/ageing/*.py) \

@@ -127,8 +127,8 @@ def path_steps(build):
 
 
 def test_deleted_mapped_netlist_is_remade(built):
-    (built / "designs" / "shift4" / SP / "mapped.v").unlink()
-    assert path_steps(built) == [f"--stage map {SP}", f"--stage sta {SP}", SP, f"--stage change {SP}"]
+    (built / "designs" / "shift4" / AGED / "mapped.v").unlink()
+    assert path_steps(built) == [f"--stage map {AGED}", f"--stage sta {AGED}", AGED, f"--stage change {AGED}"]
 
 
 def test_deleted_mapped_json_is_remade(built):
@@ -141,16 +141,15 @@ def test_deleted_mapped_json_is_remade(built):
 def test_own_checks_take_every_corner_of_the_sample(tmp_path):
     steps = commands(tmp_path / "build", "ci-checks")
     aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
-    for corner in (FRESH, SP):
-        for name in ("dfrtp_4", "dlclkp_2"):
-            for group in cells.cell(name).arc_groups():
-                if group in ("delay", "leakage"):
-                    continue
-                assert any(step.endswith(f"measure-offgrid {name} {corner} {group}") for step in steps)
-                assert (f"{name}/{corner}/{group}" in aged_loop) == (corner != FRESH)
+    for corner in (FRESH, AGED, SP):
+        for group in cells.cell("dfxtp_1").arc_groups():
+            if group in ("delay", "leakage"):
+                continue
+            assert any(step.endswith(f"measure-offgrid dfxtp_1 {corner} {group}") for step in steps)
+            assert (f"dfxtp_1/{corner}/{group}" in aged_loop) == (corner != FRESH)
         assert any(step.endswith(f"rageflop.paths --design shift4 --build {tmp_path}/build {corner}") for step in steps)
         assert any(step.endswith(f"rageflop.checks.mixing {corner} --build {tmp_path}/build") for step in steps)
-    for corner in (SP,):
+    for corner in (AGED, SP):
         assert any(step.endswith(f"--stage change {corner}") for step in steps)
 
 

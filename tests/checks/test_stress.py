@@ -386,11 +386,10 @@ def test_make_measures_each_cell_before_the_check(tmp_path):
     for folder in ("extracted", "checks"):
         (build / folder).mkdir(parents=True)
     assert make(build, "-t", "check-stress").returncode == 0
-    sample = "dfrtp_4 dlclkp_2 inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1"
-    assert stress_steps(build) == [f"check {sample} --step coarse"]
+    assert stress_steps(build) == ["check dfxtp_1 --step coarse"]
 
-    (build / "checks" / "stress.sky130_fd_sc_hd__dlclkp_2.coarse.json").unlink()
-    assert stress_steps(build) == ["measure dlclkp_2 --step coarse", f"check {sample} --step coarse"]
+    (build / "checks" / "stress.sky130_fd_sc_hd__dfxtp_1.coarse.json").unlink()
+    assert stress_steps(build) == ["measure dfxtp_1 --step coarse", "check dfxtp_1 --step coarse"]
 
     assert stress_steps(build, "STRESS_CELLS=inv_1 nor2_1", "STRESS_STEP=fine") == [
         "measure inv_1 --step fine", "measure nor2_1 --step fine", "check inv_1 nor2_1 --step fine"]
