@@ -23,7 +23,7 @@ TABLE_SOURCES = $(wildcard rageflop/spice/*.py rageflop/measure/*.py) rageflop/l
 	$(addprefix decks/,bench.sp.j2 delay.sp.j2 search.sp.j2 probe.sp.j2 leakage.sp.j2)
 LIBERTY_SOURCES = $(wildcard rageflop/liberty/*.py liberty/*.j2)
 
-.PHONY: all libs ci-sample ci-checks check-offgrid check-aged samples signoff signoff-ci test clean
+.PHONY: all libs checks ci-sample ci-checks check-offgrid check-aged samples signoff signoff-ci test clean
 .NOTINTERMEDIATE:
 .DELETE_ON_ERROR:
 
@@ -64,6 +64,9 @@ ci-sample:
 ci-checks:
 	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix check-gate-sources check-stress
 
+# own checks of the whole library that do not need the CI sample's designs
+checks: check-offgrid check-aged check-gate-sources check-stress
+
 # extraction of the kit layout, with capacitance
 $(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
 	signoff extract $(CONFIG) $(PREFIX)$*
@@ -96,7 +99,7 @@ $(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(foreach corner,$(sort $(CORNERS) $
 $(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib) $(B)/make/cells $(LIBERTY_SOURCES) | $(PACKAGES)
 	$(RAGEFLOP) merge $@ $(filter $(B)/lib/$*/%,$^)
 
-# own checks of the CI sample: direct searches at cell centres of each constraint table, judged
+# own checks of the library (the CI sample's under ci-checks): direct searches at cell centres of each constraint table, judged
 # apart from the measurement, so that a miss leaves the results for the aged-minus-fresh check
 CHECK_SOURCES = rageflop/checks/offgrid.py rageflop/checks/aged.py $(TABLE_SOURCES) $(LIBERTY_SOURCES)
 constraint_groups = $(filter-out delay leakage,$(call groups,$(1)))
@@ -109,7 +112,7 @@ $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json: $(B)/lib/$(2)/$(PREFIX)$(1).li
 	$(RAGEFLOP) measure-offgrid $(1) $(2) $(3)
 endef
 
-$(foreach cell,$(CI_CELLS),$(foreach corner,$(CI_CORNERS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call offgrid_measure,$(cell),$(corner),$(group))))))
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call offgrid_measure,$(cell),$(corner),$(group))))))
 
 AGED_JOBS = $(foreach job,$(OFFGRID_JOBS),$(if $(filter $(FRESH),$(word 2,$(subst /, ,$(job)))),,$(job)))
 
@@ -122,7 +125,7 @@ check-offgrid: $(OFFGRID) | $(PACKAGES)
 check-aged: $(OFFGRID) | $(PACKAGES)
 	@$(call judge_all,check-aged,$(AGED_JOBS))
 
-# gate source of every pMOS of each aged netlist of the CI sample, swept on the device cut out of the file
+# gate source of every pMOS of each aged netlist, swept on the device cut out of the file
 .PHONY: check-gate-sources
 GATE_SOURCE_SOURCES = rageflop/checks/netlist_sources.py rageflop/checks/gate_source.py decks/vth_netlist.sp.j2 \
 	rageflop/spice/netlist.py rageflop/spice/ngspice.py rageflop/spice/decks.py $(wildcard rageflop/ageing/*.py) \
@@ -135,7 +138,7 @@ $(B)/checks/gate_source.$(PREFIX)$(1).$(2).json: $(B)/netlists/$(2)/$(PREFIX)$(1
 	$(PYTHON) -m rageflop.checks.netlist_sources measure $(1) $(2) --build $(B)
 endef
 
-$(foreach cell,$(CI_CELLS),$(foreach corner,$(filter-out $(FRESH),$(CI_CORNERS)),$(eval $(call gate_source_measure,$(cell),$(corner)))))
+$(foreach cell,$(CELLS),$(foreach corner,$(filter-out $(FRESH),$(CORNERS)),$(eval $(call gate_source_measure,$(cell),$(corner)))))
 
 check-gate-sources: $(GATE_SOURCES) | $(PACKAGES)
 	@$(PYTHON) -m rageflop.checks.netlist_sources judge $(GATE_SOURCES)
@@ -154,7 +157,7 @@ $(B)/checks/mix.shift4.%.json: $(B)/lib/%.lib $(B)/designs/shift4/%/mapped.v des
 # stress probability: the enumeration against a transient of each fresh extracted cell, at the coarse
 # step (python3 -m rageflop.checks.stress steps CELL compares it with the fine one)
 STRESS = $(PYTHON) -m rageflop.checks.stress --build $(B)
-STRESS_CELLS ?= $(CI_CELLS)
+STRESS_CELLS ?= $(CELLS)
 STRESS_STEP ?= coarse
 STRESS_SOURCES = rageflop/checks/stress.py rageflop/ageing/stress.py rageflop/spice/switch.py rageflop/spice/netlist.py \
 	rageflop/spice/ngspice.py rageflop/spice/decks.py rageflop/cells.py decks/stress.sp.j2
