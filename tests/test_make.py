@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from rageflop import cells, kit
+
 ROOT = Path(__file__).resolve().parent.parent
 PREFIX = "sky130_fd_sc_hd__"
-CELL = PREFIX + "dfxtp_1"
-SAMPLE = ["dfrtp_4", "dlclkp_2", "inv_1", "buf_1", "nand2_1", "nor2_1", "xor2_1", "xnor2_1"]
+CELL = f"{PREFIX}dfxtp_1"
 FRESH = "tt_025C_1v80"
 AGED = "tt_025C_1v80_dc"
 SP = "tt_025C_1v80_sp"
@@ -21,11 +22,12 @@ PARENT_MAKE = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")
 
 
 def make(build, *arguments):
-    """make in the checkout with its build folder elsewhere and dfxtp_1 as the whole library; -t and -n run
-    no recipe."""
+    """make in the checkout with its build folder elsewhere, for the library of dfxtp_1 unless the
+    arguments name the cells; -t and -n run no recipe."""
     environment = {name: value for name, value in os.environ.items() if name not in PARENT_MAKE}
-    return subprocess.run(["make", "--no-print-directory", f"B={build}", f"CELLS={CELL[len(PREFIX):]}", *arguments],
-                          cwd=ROOT, capture_output=True, text=True, env=environment)
+    cells = [] if any(argument.startswith("CELLS=") for argument in arguments) else [f"CELLS={CELL.removeprefix(PREFIX)}"]
+    return subprocess.run(["make", "--no-print-directory", f"B={build}", *cells, *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
 
 
 @pytest.fixture
@@ -35,7 +37,8 @@ def built(tmp_path):
     # touch makes no folder
     folders = ["extracted", "netlists/template", "checks"]
     for corner in (FRESH, AGED, SP):
-        folders += [f"netlists/{corner}", f"tables/{corner}/{CELL}", f"lib/{corner}", f"designs/counter8/{corner}"]
+        folders += [f"netlists/{corner}", f"lib/{corner}", f"designs/counter8/{corner}"]
+        folders += [f"tables/{corner}/{kit.full_name(name)}" for name in cells.CATALOGUE]
     for folder in folders:
         (build / folder).mkdir(parents=True)
     for goal in ("all", "check-paths"):
@@ -147,7 +150,7 @@ def test_own_checks_take_every_corner_of_the_sample(tmp_path):
     aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
     build = tmp_path / "build"
     for corner in (FRESH, SP):
-        for group in ("setup_D", "hold_D", "recovery_RESET_B", "removal_RESET_B", "width_CLK"):
+        for group in [group for group in cells.cell("dfrtp_4").arc_groups() if group != "delay"]:
             assert any(step.endswith(f"measure-offgrid dfrtp_4 {corner} {group}") for step in steps)
             assert (f"dfrtp_4/{corner}/{group}" in aged_loop) == (corner != FRESH)
         assert any(step.endswith(f"rageflop.paths --design counter8 --build {build} --stage map {corner}")

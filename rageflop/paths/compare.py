@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .. import files
 from ..spice import ngspice
-from .bench import read_sdc, spice_stages
+from .bench import spice_stages
+from .constraints import read_sdc
 from .design import PathError
 from .sta import parse_report, worst_path
 from .tools import tool_version

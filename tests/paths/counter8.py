@@ -42,3 +42,9 @@ def path_block(capture_pin):
     found = [block for block in blocks if f"Endpoint: {endpoint} " in block]
     assert len(found) == 1
     return found[0].strip("\n") + "\n"
+
+
+def written_sdc(folder, text):
+    path = folder / "counter8.sdc"
+    path.write_text(text)
+    return path

@@ -7,61 +7,15 @@ from rageflop import cells, kit
 from rageflop.measure.bench import Job, write_netlists
 from rageflop.measure.stimulus import Thresholds
 from rageflop.paths import bench
-from rageflop.paths.bench import LAUNCH_DATA, path_loads, path_stages, read_sdc, stage_times
+from rageflop.paths.bench import LAUNCH_DATA, path_loads, path_stages, stage_times
+from rageflop.paths.constraints import read_sdc
 from rageflop.paths.design import PathError
 from rageflop.spice import decks, ngspice
 
-from .counter8 import CELLS, CORNER, SDC, case, edited, mapped, path_to, paths
+from .counter8 import CELLS, CORNER, SDC, case, edited, mapped, path_to, paths, written_sdc
 
 PREFIX = "sky130_fd_sc_hd__"
 FIXTURES = Path(__file__).resolve().parents[1] / "fixtures"
-
-
-# constraints
-
-def test_design_constraints():
-    constraints = read_sdc(SDC)
-    assert (constraints.clock, constraints.clock_port) == ("clk", "clk")
-    assert constraints.period_ns == 5.0
-    assert constraints.clock_slew_ns == 0.1
-    assert constraints.loads_pf == [("all_outputs", 0.005)]
-    assert constraints.load_pf("count[3]") == 0.005
-    assert constraints.propagated
-
-
-def written(tmp_path, text):
-    path = tmp_path / "counter8.sdc"
-    path.write_text(text)
-    return path
-
-
-def test_unknown_sdc_command_fails(tmp_path):
-    text = SDC.read_text() + "set_clock_uncertainty 0.05 [get_clocks clk]\n"
-    line = len(text.splitlines())
-    with pytest.raises(PathError, match=f"line {line}: the path bench cannot repeat 'set_clock_uncertainty"):
-        read_sdc(written(tmp_path, text))
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("set_input_transition 0.1 [get_ports clk]", "", "no set_input_transition on clock port clk"),
-    ("set_clock_transition 0.1 [get_clocks clk]", "", "no set_clock_transition on clock clk"),
-    ("set_clock_transition 0.1 [get_clocks clk]", "set_clock_transition 0.2 [get_clocks clk]",
-     "set_clock_transition 0.2 differs from the input transition 0.1"),
-    ("create_clock -name clk -period 5 [get_ports clk]", "", "no create_clock"),
-    ("-period 5", "-period 5x", "'5x' is not a number"),
-    ("[get_clocks clk]", "[get_clocks clk] [get_ports clk]", "cannot repeat"),
-    ("set_load 0.005 [all_outputs]", "set_load -0.005 [all_outputs]", "a set_load is negative"),
-])
-def test_garbled_constraints_fail(tmp_path, old, new, message):
-    text = SDC.read_text()
-    assert old in text
-    with pytest.raises(PathError, match=message):
-        read_sdc(written(tmp_path, text.replace(old, new, 1)))
-
-
-def test_missing_constraints_fail(tmp_path):
-    with pytest.raises(PathError, match="constraints .* are missing"):
-        read_sdc(tmp_path / "absent.sdc")
 
 
 # stages of the reported path
@@ -124,7 +78,7 @@ def test_instance_missing_from_the_netlist_fails():
 
 def test_ideal_clock_fails(tmp_path):
     text = SDC.read_text().replace("set_propagated_clock [get_clocks clk]", "")
-    constraints = read_sdc(written(tmp_path, text))
+    constraints = read_sdc(written_sdc(tmp_path, text))
     with pytest.raises(PathError, match="clock clk is ideal"):
         bench.bench(mapped(), paths()[0], constraints, CORNER, netlist_build(tmp_path), Thresholds())
 
