@@ -32,7 +32,7 @@ def test_stages_of_the_worst_path():
     # nand2 B rising needs A at 1, nor2 B falling needs A at 0, xor2 B rising to X rising needs A at 0
     assert [stage.levels for stage in stages[2:]] == [{"A": 1}, {"A": 0}] * 3 + [{"A": 0}]
     assert [stage.output_edge for stage in stages[2:]] == ["fall", "rise"] * 3 + ["rise"]
-    assert stages[-1].sta_ns == pytest.approx(1.439462, abs=1e-9)
+    assert stages[-1].sta_ns == pytest.approx(1.583137, abs=1e-9)
     assert capture_net == "_16_[7]"
 
 

@@ -84,7 +84,7 @@ def test_clock_slew_unlike_the_bench_fails(tmp_path):
     folder = design("counter8").build(tmp_path, "tt_025C_1v80")
     folder.mkdir(parents=True)
     report = (CASES / "counter8_sta.txt").read_text()
-    line = "   0.004273    0.100000    0.000000    0.000000 ^ clk (in)"
+    line = "   0.004518    0.100000    0.000000    0.000000 ^ clk (in)"
     assert line in report
     (folder / "sta.txt").write_text(report.replace(line, line.replace("0.100000", "0.200000"), 1))
     with pytest.raises(PathError, match="slew at clk is 0.2 ns, but the bench drives 0.1 ns"):

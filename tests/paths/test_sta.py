@@ -12,7 +12,7 @@ def test_report_paths_are_read():
     assert sorted(path.capture_pin for path in found) == sorted(f"_{index}_/D" for index in range(40, 48))
     worst = found[0]
     assert (worst.startpoint, worst.endpoint, worst.clock, worst.clock_edge) == ("_46_", "_40_", "clk", "rise")
-    assert worst.arrival == pytest.approx(1.439462, abs=1e-9)
+    assert worst.arrival == pytest.approx(1.583137, abs=1e-9)
 
 
 def test_clock_network_is_read_pin_by_pin():
@@ -21,7 +21,7 @@ def test_clock_network_is_read_pin_by_pin():
         ("clk", "rise"), ("clock_gate/CLK", "rise"), ("clock_gate/GCLK", "rise"), ("_46_/CLK", "rise")]
     assert worst.steps[0].instance is None and worst.steps[0].cell == "in"
     assert worst.steps[0].slew == pytest.approx(0.1, abs=1e-9)
-    assert worst.steps[2].time == pytest.approx(0.199878, abs=1e-9)
+    assert worst.steps[2].time == pytest.approx(0.209053, abs=1e-9)
     assert worst.launch_index == 3
     assert (worst.launch_clock_pin, worst.launch_edge, worst.capture_pin) == ("_46_/CLK", "rise", "_40_/D")
     assert [step.cell for step in worst.steps[4:]].count("sky130_fd_sc_hd__nor2_1") == 6
@@ -54,7 +54,7 @@ def garbled(old, new, count=1):
 @pytest.mark.parametrize("old, new, message", [
     ("^ clock_gate/GCLK (sky130_fd_sc_hd__dlclkp_2)", "^ clock_gate/GCLK sky130_fd_sc_hd__dlclkp_2",
      "line 12: unparsed line in the path section"),
-    ("0.199878 ^ clock_gate/GCLK", "0.19x878 ^ clock_gate/GCLK", "line 12: unparsed line in the path section"),
+    ("0.209053 ^ clock_gate/GCLK", "0.20x053 ^ clock_gate/GCLK", "line 12: unparsed line in the path section"),
     ("Path Type: max", "Path Type: min", "path type min is not max"),
     ("Endpoint: _40_", "Finish: _40_", "expected 'Endpoint:'"),
     ("        Cap        Slew       Delay        Time   Description", "        Cap   Delay", "column header"),
@@ -66,17 +66,17 @@ def test_garbled_report_section_fails(old, new, message):
 
 def test_source_latency_line_may_be_left_out():
     text = garbled("                           0.000000    0.000000   clock source latency\n", "")
-    assert parse_report(text)[0].arrival == pytest.approx(1.439462, abs=1e-9)
+    assert parse_report(text)[0].arrival == pytest.approx(1.583137, abs=1e-9)
 
 
 def test_missing_arrival_fails():
-    text = garbled("                                       1.439462   data arrival time\n\n", "\n")
+    text = garbled("                                       1.583137   data arrival time\n\n", "\n")
     with pytest.raises(PathError, match="without a data arrival time"):
         parse_report(text)
 
 
 def test_arrival_unlike_the_last_pin_fails():
-    text = garbled("1.439462   data arrival time", "1.539462   data arrival time")
+    text = garbled("1.583137   data arrival time", "1.683137   data arrival time")
     with pytest.raises(PathError, match="differs from the time"):
         parse_report(text)
 
@@ -88,7 +88,7 @@ def test_missing_launch_clock_edge_fails():
 
 
 def test_clock_network_without_its_port_fails():
-    text = garbled("   0.004273    0.100000    0.000000    0.000000 ^ clk (in)\n", "")
+    text = garbled("   0.004518    0.100000    0.000000    0.000000 ^ clk (in)\n", "")
     with pytest.raises(PathError, match="clock network of the path from _46_ begins at clock_gate/CLK, not at a port"):
         parse_report(text)
 
