@@ -13,8 +13,8 @@ CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 
 # CI sample
-CI_CELLS = dfrtp_4 dlclkp_2 $(PATH_SET)
-CI_CORNERS = tt_025C_1v80 tt_025C_1v80_sp
+CI_CELLS = dfxtp_1
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
 NETLIST_SOURCES = rageflop/spice/netlist.py rageflop/spice/switch.py $(wildcard rageflop/ageing/*.py) \
@@ -64,8 +64,8 @@ ci-sample:
 ci-checks:
 	$(MAKE) $(SAMPLE) check-offgrid check-aged check-paths check-mix check-gate-sources check-stress
 
-# own checks of the whole library that do not need the CI sample's designs
-checks: check-offgrid check-aged check-gate-sources check-stress
+# own checks of the whole library, with the path check of every design that it can map
+checks: check-offgrid check-aged check-paths check-mix check-gate-sources check-stress
 
 # extraction of the kit layout, with capacitance
 $(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
@@ -143,7 +143,7 @@ $(foreach cell,$(CELLS),$(foreach corner,$(filter-out $(FRESH),$(CORNERS)),$(eva
 check-gate-sources: $(GATE_SOURCES) | $(PACKAGES)
 	@$(PYTHON) -m rageflop.checks.netlist_sources judge $(GATE_SOURCES)
 
-include designs/counter8/rules.mk
+include designs/paths.mk
 
 # stress probability: the enumeration against a transient of each fresh extracted cell, at the coarse
 # step (python3 -m rageflop.checks.stress steps CELL compares it with the fine one)

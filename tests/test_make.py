@@ -30,22 +30,36 @@ def make(build, *arguments):
                           capture_output=True, text=True, env=environment)
 
 
-@pytest.fixture
-def built(tmp_path):
+def touched(build, *arguments):
     """A build folder whose every target make has touched, so that it is up to date."""
-    build = tmp_path / "build"
     # touch makes no folder
     folders = ["extracted", "netlists/template", "checks"]
     for corner in (FRESH, AGED, SP):
-        folders += [f"netlists/{corner}", f"lib/{corner}", f"designs/counter8/{corner}"]
+        folders += [f"netlists/{corner}", f"lib/{corner}"]
+        folders += [f"designs/{design}/{corner}" for design in ("counter8", "shift4")]
         folders += [f"tables/{corner}/{kit.full_name(name)}" for name in cells.CATALOGUE]
     for folder in folders:
         (build / folder).mkdir(parents=True)
     for goal in ("all", "check-paths"):
-        result = make(build, "-t", goal)
+        result = make(build, *arguments, "-t", goal)
         assert result.returncode == 0, result.stderr
-    assert make(build, "-q", "all", "check-paths").returncode == 0
+    assert make(build, *arguments, "-q", "all", "check-paths").returncode == 0
     return build
+
+
+@pytest.fixture
+def built(tmp_path):
+    """dfxtp_1 at three corners, up to date."""
+    return touched(tmp_path / "build")
+
+
+COUNTER = (f"CELLS={' '.join(['dfrtp_4', 'dlclkp_2', *cells.PATH_SET])}", f"CORNERS={FRESH} {SP}")
+
+
+@pytest.fixture
+def built_counter(tmp_path):
+    """The counter's cells at the fresh and per-device SP corners, up to date."""
+    return touched(tmp_path / "build", *COUNTER)
 
 
 def commands(build, *goals):
@@ -122,45 +136,70 @@ def test_template_has_one_rule(built):
     assert len([step for step in steps if step.startswith("table ")]) == 15
 
 
-def path_steps(build):
-    return [step.split(f"--build {build} ")[-1] for step in commands(build, "check-paths") if "rageflop.paths" in step]
+def path_steps(build, *arguments):
+    return [step.split(f"--build {build} ")[-1] for step in commands(build, *arguments, "check-paths")
+            if "rageflop.paths" in step]
 
 
 def test_deleted_mapped_netlist_is_remade(built):
-    (built / "designs" / "counter8" / SP / "mapped.v").unlink()
-    assert path_steps(built) == [f"--stage map {SP}", f"--stage sta {SP}", SP, f"--stage change {SP}"]
+    (built / "designs" / "shift4" / AGED / "mapped.v").unlink()
+    assert path_steps(built) == [f"--design shift4 --stage map {AGED}", f"--design shift4 --stage sta {AGED}",
+                                 f"--design shift4 {AGED}", f"--design shift4 --stage change {AGED}"]
 
 
-def test_deleted_mapped_json_is_remade(built):
-    (built / "designs" / "counter8" / FRESH / "mapped.json").unlink()
-    steps = path_steps(built)
-    assert steps[0] == f"--stage map {FRESH}"
-    assert steps[-2:] == [FRESH, f"--stage change {SP}"]
+def test_deleted_mapped_json_is_remade(built_counter):
+    (built_counter / "designs" / "counter8" / FRESH / "mapped.json").unlink()
+    steps = path_steps(built_counter, *COUNTER)
+    assert steps[0] == f"--design counter8 --stage map {FRESH}"
+    assert steps[-2:] == [f"--design counter8 {FRESH}", f"--design counter8 --stage change {SP}"]
 
 
-def test_deleted_cell_netlist_remakes_the_path_check(built):
-    (built / "netlists" / SP / f"{PREFIX}xor2_1.sp").unlink()
-    assert path_steps(built) == [SP, f"--stage change {SP}"]
+def test_deleted_cell_netlist_remakes_the_path_check(built_counter):
+    (built_counter / "netlists" / SP / f"{PREFIX}xor2_1.sp").unlink()
+    # the netlist remakes the corner's library too, so the counter is mapped and timed again at that corner alone
+    assert path_steps(built_counter, *COUNTER) == [
+        f"--design counter8 --stage map {SP}", f"--design counter8 --stage sta {SP}", f"--design counter8 {SP}",
+        f"--design counter8 --stage change {SP}"]
+
+
+@pytest.mark.parametrize("arguments, designs", [
+    ((), ["counter8", "shift4"]),
+    (("CELLS=dfxtp_1 dfrtp_4",), ["shift4"]),
+    (COUNTER, ["counter8"]),
+])
+def test_path_checks_run_every_design_whose_cells_are_built(tmp_path, arguments, designs):
+    build = tmp_path / "build"
+    for goal in ("check-paths", "check-mix"):
+        steps = commands(build, *(arguments or ("CELLS=dfxtp_1 dfrtp_4 dlclkp_2 " + " ".join(cells.PATH_SET),)), goal)
+        found = sorted({step.split("--design ")[1].split()[0] for step in steps if "--design " in step})
+        assert found == designs
+
+
+def test_path_check_without_a_design_fails(tmp_path):
+    for goal in ("check-paths", "check-mix"):
+        result = make(tmp_path / "build", "CELLS=inv_1", goal)
+        assert result.returncode != 0
+        assert "no design of designs/ maps onto the cells inv_1" in result.stderr
 
 
 # the own checks
 
 def test_own_checks_take_every_corner_of_the_sample(tmp_path):
-    steps = commands(tmp_path / "build", "ci-checks")
-    aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
     build = tmp_path / "build"
-    for corner in (FRESH, SP):
-        for group in [group for group in cells.cell("dfrtp_4").arc_groups() if group != "delay"]:
-            assert any(step.endswith(f"measure-offgrid dfrtp_4 {corner} {group}") for step in steps)
-            assert (f"dfrtp_4/{corner}/{group}" in aged_loop) == (corner != FRESH)
-        assert any(step.endswith(f"rageflop.paths --design counter8 --build {build} --stage map {corner}")
+    steps = commands(build, "ci-checks")
+    aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
+    for corner in (FRESH, AGED, SP):
+        for group in cells.cell("dfxtp_1").arc_groups():
+            if group in ("delay", "leakage"):
+                continue
+            assert any(step.endswith(f"measure-offgrid dfxtp_1 {corner} {group}") for step in steps)
+            assert (f"dfxtp_1/{corner}/{group}" in aged_loop) == (corner != FRESH)
+        assert any(step.endswith(f"rageflop.paths --build {build} --design shift4 {corner}") for step in steps)
+        assert any(step.endswith(f"rageflop.checks.mixing {corner} --design shift4 --build {build}")
                    for step in steps)
-        assert any(step.endswith(f"rageflop.paths --design counter8 --build {build} {corner}") for step in steps)
-        assert any(step.endswith(f"rageflop.checks.mixing {corner} --design counter8 --build {build}")
-                   for step in steps)
-    assert any(step.endswith(f"--stage change {SP}") for step in steps)
-    assert not any(AGED in step for step in steps)
-    assert not any("dfxtp_1" in step for step in steps)
+    for corner in (AGED, SP):
+        assert any(step.endswith(f"--design shift4 --stage change {corner}") for step in steps)
+    assert not any("counter8" in step for step in steps)
 
 
 # the cell list

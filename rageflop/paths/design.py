@@ -34,7 +34,7 @@ class Design:
         return Path(build) / "designs" / self.name / corner
 
 
-DESIGNS = {"counter8": Design("counter8", "counter8")}
+DESIGNS = {name: Design(name, name) for name in ("counter8", "shift4")}
 
 
 def design(name):

@@ -9,7 +9,8 @@ from .tools import run_tool
 TCL = ROOT / "sta" / "path.tcl"
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 CLOCK_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}clock (\S+) \((rise|fall) edge\)$")
-NETWORK_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+){{1,3}}clock (?:network delay \((?:ideal|propagated)\)|source latency)$")
+NETWORK_LINE = re.compile(
+    rf"^\s*(?:{NUMBER}\s+){{1,3}}clock (?:network delay \((?:ideal|propagated)\)|source latency)$")
 PIN_LINE = re.compile(rf"^\s*((?:{NUMBER}\s+){{2,4}})([\^v])\s+(\S+)\s+\(([^)]+)\)$")
 ARRIVAL_LINE = re.compile(rf"^\s*({NUMBER})\s+data arrival time$")
 REQUIRED_LINE = re.compile(rf"^\s*(?:{NUMBER}\s+)+\S.*$|^\s*-+$")

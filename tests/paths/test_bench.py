@@ -9,7 +9,9 @@ from rageflop.measure.stimulus import Thresholds
 from rageflop.paths import bench
 from rageflop.paths.bench import LAUNCH_DATA, path_loads, path_stages, stage_times
 from rageflop.paths.constraints import read_sdc
-from rageflop.paths.design import PathError
+from rageflop.paths.design import PathError, design
+from rageflop.paths.mapping import parse_json
+from rageflop.paths.sta import parse_report, worst_path
 from rageflop.spice import decks, ngspice
 
 from .counter8 import CELLS, CORNER, SDC, case, edited, mapped, path_to, paths, written_sdc
@@ -120,7 +122,8 @@ def test_bench_of_the_worst_path(tmp_path):
     assert float(context["start"]) == pytest.approx(7.5e-9 - ramp / 2, rel=1e-6)
     assert float(context["stop"]) == pytest.approx(12.5e-9, rel=1e-6)
     clock = [float(word) for word in context["sources"][0]["pwl"].split()]
-    assert clock[-4:] == [pytest.approx(7.5e-9 - ramp / 2, rel=1e-6), 0.0, pytest.approx(7.5e-9 + ramp / 2, rel=1e-6), 1.8]
+    assert clock[-4:] == [pytest.approx(7.5e-9 - ramp / 2, rel=1e-6), 0.0,
+                          pytest.approx(7.5e-9 + ramp / 2, rel=1e-6), 1.8]
     # _46_/Q rises, so D is 0 at the first edge and 1 at the launching one
     data = [float(word) for word in context["sources"][1]["pwl"].split()]
     assert data[1] == 0.0 and data[-1] == 1.8 and data[-2] == pytest.approx(6.25e-9 + ramp / 2, rel=1e-6)
@@ -254,3 +257,18 @@ def test_stage_that_does_not_switch_in_ngspice_fails(tmp_path):
     assert "path.stage0.time" not in values
     with pytest.raises(PathError, match="stage 0 .*dlclkp_2.* does not switch"):
         stage_times(values, stages)
+
+
+# a path whose clock network is the port alone
+
+def test_stages_of_the_shift_register():
+    netlist = parse_json(case("shift4_mapped.json"), "shift4")
+    path = worst_path(parse_report(case("shift4_sta.txt")))
+    constraints = read_sdc(design("shift4").sdc)
+    stages, capture_net = path_stages(netlist, path, constraints)
+    assert len(stages) == 1
+    assert (stages[0].instance, stages[0].input_net, stages[0].output_edge) == ("_2_", "clk", "fall")
+    assert stages[0].levels == {"D": LAUNCH_DATA}
+    loads = path_loads(netlist, stages, capture_net)
+    assert sorted((load.instance, load.pin, load.net) for load in loads) == [
+        ("_0_", "CLK", "clk"), ("_1_", "CLK", "clk"), ("_1_", "D", capture_net), ("_3_", "CLK", "clk")]

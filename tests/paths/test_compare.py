@@ -30,9 +30,10 @@ def test_compare_rejects_a_zero_ngspice_delay():
 
 # ageing change of the path
 
-ROUTE = ["clk rise in", "clock_gate/CLK rise sky130_fd_sc_hd__dlclkp_2", "clock_gate/GCLK rise sky130_fd_sc_hd__dlclkp_2",
-         "_46_/CLK rise sky130_fd_sc_hd__dfrtp_4", "_46_/Q fall sky130_fd_sc_hd__dfrtp_4",
-         "_20_/A fall sky130_fd_sc_hd__inv_1", "_20_/Y rise sky130_fd_sc_hd__inv_1", "_46_/D rise sky130_fd_sc_hd__dfrtp_4"]
+ROUTE = ["clk rise in", "clock_gate/CLK rise sky130_fd_sc_hd__dlclkp_2",
+         "clock_gate/GCLK rise sky130_fd_sc_hd__dlclkp_2", "_46_/CLK rise sky130_fd_sc_hd__dfrtp_4",
+         "_46_/Q fall sky130_fd_sc_hd__dfrtp_4", "_20_/A fall sky130_fd_sc_hd__inv_1",
+         "_20_/Y rise sky130_fd_sc_hd__inv_1", "_46_/D rise sky130_fd_sc_hd__dfrtp_4"]
 
 
 def corner_result(sta, spice, edge="fall", route=ROUTE):
