@@ -11,14 +11,14 @@ from rageflop.checks import mixing, pending
 from rageflop.checks.mixing import (MixError, link_problems, parse_report, pending_key, run_sta, timing_problems,
                                     warning_problems)
 from rageflop.liberty.writer import library_name
-from rageflop.paths import design
+from rageflop.paths.design import design
 
 TESTS = Path(__file__).resolve().parents[1]
 ROOT = TESTS.parent
 CASES = TESTS / "cases" / "mixing"
 SAMPLES = ROOT / "doc" / "samples"
 SHIFT4 = CASES / "shift4_mapped.v"
-SDC = CASES / "shift4.sdc"
+SDC = design("shift4").sdc
 PENDING = ROOT / "signoff" / "pending"
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"
 DC = "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"
@@ -307,19 +307,11 @@ def test_stopped_script_fails(tmp_path, monkeypatch):
         check(sample(tmp_path, "tt_025C_1v80_dc"))
 
 
-class Shift4(design.Design):
-    """The shift register of the cases, with its constraints, as a design of the command line."""
-    @property
-    def sdc(self):
-        return SDC
-
-
-def test_command_line(tmp_path, capsys, monkeypatch):
-    monkeypatch.setitem(design.DESIGNS, "shift4", Shift4("shift4", "shift4"))
+def test_command_line(tmp_path, capsys):
     build = tmp_path / "build"
     corner = "tt_025C_1v80_dc"
     sample(build, corner)
-    folder = design.design("shift4").build(build, corner)
+    folder = design("shift4").build(build, corner)
     folder.mkdir(parents=True)
     shutil.copy(SHIFT4, folder / "mapped.v")
     assert mixing.main([corner, "--design", "shift4", "--build", str(build)]) == 0

@@ -2,8 +2,7 @@
 
 | file | what it is |
 |---|---|
-| `shift4_mapped.v` | a 4-bit shift register as Yosys wrote it after mapping onto dfxtp_1 (the design of the path check before the counter) |
-| `shift4.sdc` | its constraints: a 10 ns clock on `clk` with a 0.1 ns input transition, propagated, and 5 fF on `q` |
+| `shift4_mapped.v` | `designs/shift4` as Yosys wrote it after mapping onto dfxtp_1 |
 | `kit_flop.v` | `shift4_mapped.v` with its second flop on the kit's dfxtp_2, which our library does not hold |
 | `mixed.txt` | `sta/mix.tcl` output with the kit's tt library read first and ours second |
 | `own.txt` | the same with ours alone |
