@@ -132,9 +132,10 @@ def _path(lines, start, where):
                         f"not at a port")
     if steps[-1].instance != endpoint:
         raise PathError(f"{where}: the path to {endpoint} ends at {steps[-1].pin}")
-    for first, last in ((1, launch), (launch + 2, len(steps) - 1)):
+    for first, last in ((min(1, launch), launch), (launch + 2, len(steps) - 1)):
         if (last - first) % 2:
-            raise PathError(f"{where}: the path from {startpoint} has a pin without its pair at {steps[last - 1].pin}")
+            raise PathError(f"{where}: the path from {startpoint} has a pin without its pair at "
+                            f"{steps[last - 1].pin}")
         for pair in range(first, last, 2):
             if steps[pair].instance is None or steps[pair].instance != steps[pair + 1].instance:
                 raise PathError(f"{where}: {steps[pair].pin} and {steps[pair + 1].pin} of the path from "

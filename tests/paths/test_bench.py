@@ -14,7 +14,7 @@ from rageflop.paths.mapping import parse_json
 from rageflop.paths.sta import parse_report, worst_path
 from rageflop.spice import decks, ngspice
 
-from .counter8 import CELLS, CORNER, SDC, case, edited, mapped, path_to, paths, written_sdc
+from .counter8 import CELLS, CORNER, SDC, case, edited, mapped, path_block, path_to, paths, written_sdc
 
 PREFIX = "sky130_fd_sc_hd__"
 FIXTURES = Path(__file__).resolve().parents[1] / "fixtures"
@@ -272,3 +272,13 @@ def test_stages_of_the_shift_register():
     loads = path_loads(netlist, stages, capture_net)
     assert sorted((load.instance, load.pin, load.net) for load in loads) == [
         ("_0_", "CLK", "clk"), ("_1_", "CLK", "clk"), ("_1_", "D", capture_net), ("_3_", "CLK", "clk")]
+
+
+def test_report_of_an_ideal_clock_fails():
+    block = path_block("_40_/D")
+    lines = [line for line in block.splitlines() if not line.endswith(("^ clk (in)", "(sky130_fd_sc_hd__dlclkp_2)"))]
+    text = "\n".join(lines).replace("clock source latency", "clock network delay (ideal)") + "\n"
+    path = parse_report(text)[0]
+    assert path.launch_index == 0 and path.steps[0].pin == "_46_/CLK"
+    with pytest.raises(PathError, match="no clock network from the clock port, so OpenSTA timed an ideal clock"):
+        path_stages(mapped(), path, read_sdc(SDC))
