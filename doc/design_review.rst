@@ -49,7 +49,7 @@ First review
      - The counter bench simulated fresh subcircuits against an aged library.
      - medium
      - Path benches include ``build/netlists/CORNER/*.sp``, the netlists that signoff simulates.
-     - the shift-register path check (``designs/shift4``); the counter is not built yet
+     - ``make check-paths`` on the counter (``designs/counter8``) and the shift register (``designs/shift4``); the counter at the fresh and per-device SP corners on 2026-12-20 (method document, Timed paths)
    * - R8
      - The cache key missed the kit's model files, which the top model file only includes.
      - medium
@@ -91,10 +91,10 @@ A second reading of the plan gave five cases, found without simulation. Each was
      - A pMOS counts as stressed only while its gate is low and its source or drain is high, in the enumeration and in the transient check alike.
      - ``make check-stress``: every pMOS of the twelve cells within 0.05 of the enumeration in a 2,000-cycle transient, the dfxtp_1 series pMOS at 0.233 to 0.273 (method document, Stress probability)
    * - 2
-     - A counting sequence cannot exercise most reported counter paths, so the whole-counter bench times another path. Not simulated, because the counter is not built yet.
+     - A counting sequence cannot exercise most reported counter paths, so the whole-counter bench times another path. Not simulated.
      - high
      - Simulate the reported path stage by stage with sensitising side inputs and real fan-out loads, and fail a stage that does not switch.
-     - not built yet: ``plan:design:counter8``; the rule is in the method document. The shift-register path check used meanwhile has one stage and no side inputs.
+     - ``tests/paths/test_sensitise.py`` (the side levels of every gate of the path set, equal to the side states of its delay tables), ``tests/paths/test_bench.py`` (a stage that does not switch fails, in ngspice too, and the bench's arrival against a deck built apart from it); ``make check-paths`` on the counter, whose nine stages all switched at both corners of the plan's CI sample (method document, Timed paths)
    * - 3
      - A fixed-time sample misses a GCLK glitch. Holds: on dlclkp_2 with 0.04 ns slews and 2 fF, GATE falling 144 to 154 ps before CLK gave a GCLK pulse above 10% of the swing (0.93 V at 144 ps) that was below 10% again 300 ps after the clock (``dlclkp_2_gclk_glitch.sp``).
      - high
@@ -139,7 +139,7 @@ The changes made while building the first slice (the shift-register path check, 
      - A counter path timed with an ideal clock leaves out the dlclkp_2 CLK-to-GCLK delay (197 ps into eight clock pins), about 19% of an estimated 0.85 ns path.
      - medium
      - The counter is timed with a propagated clock, and both STA and ngspice start at the clock source.
-     - not built yet: ``plan:design:counter8``; the rule is in the method document
+     - ``designs/counter8/counter8.sdc``; ``tests/paths/test_bench.py`` (an ideal clock in the SDC or in the report fails); ``make check-paths``, whose reported path passes the clock gate (209.1 ps in OpenSTA, 197.1 ps in ngspice, fresh). With an ideal clock the same path arrived at 1.372 ns against 1.583 ns propagated and 1.641 ns in ngspice (method document, Timed paths)
    * - C4
      - Delay against offset is convex, so a secant step keeps landing on its 10% guard. A ±100 ps first bracket needed 21 and 22 probes on replayed dfxtp_1 setup curves (1 in 399 seed offsets), past the limit of 20.
      - low

@@ -362,12 +362,15 @@ Checks
    * - the aged-minus-fresh change of every constraint table at the same points
      - ``make check-aged``: the change between the two corners' direct searches of ``make check-offgrid``, against the change between the two written tables
      - 1 ps
-   * - a small design mapped by Yosys onto every written library, and its register-to-register path timed in OpenSTA
-     - ``make check-paths``: a 4-bit shift register of dfxtp_1 in ngspice, built from the same corner netlists, with a propagated clock of 0.1 ns slew
+   * - the worst register-to-register path of a design mapped by Yosys onto the written library, timed in OpenSTA
+     - ``make check-paths``: the same path in ngspice, stage by stage, from the corner's netlists (see Timed paths)
      - 10% of the path
    * - the path's change from the fresh to the aged corner, STA against ngspice
      - ``make check-paths``
      - 25% of the change or 2 ps, whichever is larger
+   * - the kit's tt library and ours read together
+     - ``make check-mix``: every instance of the mapped design linked to our cells and timed from our tables
+     - no warning but those of parts in ``signoff/pending``
    * - gate source on the bare device
      - ``tests/checks/test_gate_source.py``
      - 1 mV
@@ -390,6 +393,84 @@ A table search keeps the passing end of a 0.5 ps bracket, so each table value is
 On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes with the search schedule of that day, and 7 to 14 with the swapped hold tables of the planted fault. With the schedule of commit 5bbb543 the same checks took 4 to 7 probes a search.
 
 With the per-device SP corner added (commit 3a3a9f6, 2026-12-20), ``make ci-checks`` printed 68 passes and no miss. At the SP corner the worst off-grid error was -1.48 ps (setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.25 ps, and the shift register's path changed by +11.34 ps in OpenSTA against +11.31 ps in ngspice.
+
+Timed paths
+~~~~~~~~~~~
+
+A path check needs a design that Yosys maps wholly onto the written library, so each run checks every design in ``designs/`` whose cells it builds, at each of its corners. A run that builds the cells of no design fails the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - cells
+     - what it times
+   * - ``counter8``
+     - dfrtp_4, dlclkp_2 and the path set
+     - an 8-bit counter whose clock passes one clock gate, a path of nine stages
+   * - ``shift4``
+     - dfxtp_1
+     - a 4-bit shift register, one clock-to-Q arc into the next D pin
+
+The counter has an asynchronous reset and an enable, which gates its clock through one ``sky130_fd_sc_hd__dlclkp_2`` instantiated in the RTL (``designs/counter8/counter8.v``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - clock, 5 ns period, 0.1 ns from 20% to 80%
+   * - ``reset_b``
+     - input
+     - asynchronous reset, active low
+   * - ``enable``
+     - input
+     - GATE of the clock gate
+   * - ``count[7:0]``
+     - output
+     - the count, 5 fF on each bit
+
+``designs/counter8/synth.tcl`` reads the corner's library, maps the registers onto dfrtp_4 with ``dfflibmap`` and the logic onto the path set with ``abc``, and keeps the clock gate as it is placed. On both corners of the plan's CI sample it gives 8 dfrtp_4, 6 inv_1, 3 nand2_1, 11 nor2_1, 2 xor2_1 and 1 xnor2_1 besides the clock gate, and the same netlist at both corners, so the aged-minus-fresh change compares one path.
+
+``sta/path.tcl`` times the mapped counter with the design's SDC and reports the worst path into each flop's D pin, with the clock network pin by pin. The SDC propagates the clock from the port's 0.1 ns input transition, which is the bench's ramp, because an ideal clock reaches the flops with zero delay and leaves out the clock gate. On the fresh library of the plan's CI sample, ``sta/path.tcl`` with the SDC's ``set_propagated_clock`` left out put the worst arrival at 1.371652 ns against 1.583137 ns propagated (2026-12-20). ngspice gave 1.641010 ns, so the ideal clock would have been 16.4% early, past the bound. ``rageflop/paths/sta.py`` reads every path of the report and takes the latest arrival. A line that it cannot read, a missing section or an arrival unlike the last pin's time fails the check.
+
+``rageflop/paths/bench.py`` builds the reported path in ngspice from the corner's netlists (``build/netlists/CORNER/*.sp``, the ones that signoff simulates). Every stage is the reported cell, entered at the reported pin and driven by the stage before it, from a ramp on the clock port to the capturing flop's D pin:
+
+* the clock gate holds GATE at 1;
+* the launching flop holds RESET_B at 1, and its D changes in the clock's low phase, so that Q makes the reported edge at the launching clock edge;
+* a gate of the path set holds its other input at the level that lets the reported input edge make the reported output edge (a nand2 at 1, a nor2 at 0, an xor2 or xnor2 at the level of the reported sense), which is the side state that its delay table was measured in;
+* every other input on a path net is a copy of its cell, with its other inputs held so that the pin reaches its output (a flop on the clock net holds D at 0, and one on a data net holds its clock at 0), and an output port carries its ``set_load``.
+
+A stage switches when its output is within 10% of the swing of its old level at the launching edge, reaches its new level one clock period later and crosses its threshold in between. A stage that does not switch fails the check. The arrival of each stage is its output's crossing less the clock port's, both at the library's thresholds, and the last one is compared with OpenSTA's arrival at the D pin.
+
+A second deck of the short path from ``clk`` through the clock gate, ``_46_`` and its inverter to ``_46_/D``, written apart from the bench with its own stimulus and a trigger-target measurement (``tests/cases/paths/counter8_short_path.sp``), must give the bench's arrival within 1 ps. On the fresh netlists of the test fixtures, both gave 0.80657 ns (``tests/paths/test_bench.py``, run on 2026-12-20).
+
+The counter's figures below come from ``make check-paths check-mix`` with the plan's CI sample as the run's cells (``CELLS="dfrtp_4 dlclkp_2 inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1" CORNERS="tt_025C_1v80 tt_025C_1v80_sp"``), on the libraries of ``make -j3 ci-sample`` at commit 06ac621, run at commit 3fed7ad on 2026-12-20. Both corners time the same path, from ``_46_`` (bit 0) through three nand2_1 and three nor2_1 of the carry chain and the xor2_1 of bit 7 into ``_40_/D``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OpenSTA
+     - ngspice
+     - error
+   * - ``tt_025C_1v80``
+     - 1.583137 ns
+     - 1.641010 ns
+     - -3.53%
+   * - ``tt_025C_1v80_sp``
+     - 1.639925 ns
+     - 1.699560 ns
+     - -3.51%
+   * - change
+     - +56.79 ps
+     - +58.55 ps
+     - -1.76 ps, against a bound of 14.64 ps
+
+OpenSTA is early on every nor2_1 rise of the chain, by 14 to 19 ps a stage at the fresh corner (160.9 against 174.8 ps on ``_23_``), and late on the clock gate by 12 ps (209.1 against 197.1 ps). ``make check-mix`` passed at both corners with all 32 instances linked to our library and no warning.
 
 Results
 -------
@@ -440,9 +521,6 @@ Parts not built yet
 -------------------
 
 The following rules come from the second review of the plan and hold for the parts that are still in ``signoff/pending``.
-
-Counter path
-   A reported path is simulated stage by stage from the clock source, with the real fan-out loads and the side inputs held at values that sensitise the reported edges. A stage that does not switch fails the check. Simulating the whole counting sequence would time a different, earlier-switching path for most reported paths.
 
 Still outputs
    Every criterion where an output must stay still reports the peak excursion from the clock or data edge to the end of the window, not a sample at a fixed time. A dlclkp_2 GATE falling just before CLK can give a full-swing GCLK pulse that is low again by the sample time.
