@@ -390,6 +390,46 @@ Each cell's fresh ``delay`` job was run on 2026-12-20 with ``taskset -c 2-7 nice
 
 The fresh delay jobs of dfrtp_4, dlclkp_2 and the path set took 3,747 s of CPU together, 62 core-minutes, before any constraint job. The gates' grids grow far past the named one, because their delays at small loads are 20 to 100 ps, where the 1 ps floor of the refinement is 1% to 5%. A grid that the catalogue carries from this run would still be checked at every midpoint and cell centre on each fresh build, which is most of these transients, so the start grids alone would save only the extra model loads. An aged corner runs its grid alone: 70 points of dfrtp_4 are 350 transients, about a quarter of the fresh job. The first run of dfrtp_4, whose tables kept the transition of the slowest side state, was stopped in its fourth session after 2,802 s of CPU (see the method, Delay arcs).
 
+The plan's CI sample
+--------------------
+
+The plan's CI sample is dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners. It was built on 2026-12-20 from commit ``06ac621`` with ``/usr/bin/time make -j3 ci-sample`` under ``taskset -c 5-7``, while other runs shared the machine's other cores. It took 74 minutes of wall time and 11,997 s of user CPU time, which is 200 core-minutes against the 50 that the plan allows the sample. CI therefore still builds dfxtp_1 at three corners (``plan:ci:sample`` in ``signoff/pending``), and the new cells are built and judged with the whole library.
+
+The table jobs run one ngspice process at a time, so their wall times, summed below from the progress lines of the same run, are close to their CPU times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh
+     - per-device SP
+   * - dfrtp_4
+     - 86.7 min
+     - 41.9 min
+   * - dlclkp_2
+     - 16.5 min
+     - 10.4 min
+   * - inv_1
+     - 2.0 min
+     - 0.8 min
+   * - buf_1
+     - 0.9 min
+     - 0.5 min
+   * - nand2_1
+     - 7.7 min
+     - 2.4 min
+   * - nor2_1
+     - 9.8 min
+     - 3.0 min
+   * - xor2_1
+     - 12.1 min
+     - 3.8 min
+   * - xnor2_1
+     - 10.8 min
+     - 3.6 min
+
+dfrtp_4 alone takes 129 of the 213 minutes. Its ``delay`` group runs five transients a point (the clock arc, and the clear arc in four side states) at about 1.8 s each, and its fresh job checked 1,235 transients in four sessions for a final grid of 10 by 7. Its six constraint groups refine to 56 to 81 points each. The plan's figure assumed 25 points a constraint table and about 500 delay points a corner.
+
 CI run
 ------
 
