@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, kit
-from ..report import DELAY_TABLES
+from ..measure.delay import DELAY_METRICS
 
 RELATIVE = 0.05
 ABSOLUTE_NS = 0.002
@@ -94,7 +94,7 @@ def group_tables(cell, group, data):
                                 f"{len(cell.delay_arcs)}")
             result = {}
             for arc, stored in zip(cell.delay_arcs, arcs):
-                for table in DELAY_TABLES:
+                for table in DELAY_METRICS:
                     if ("rise" if "rise" in table else "fall") in arc.edges:
                         name = f"{arc.related_pin} to {arc.pin} {arc.timing_type} {table}"
                         result[name] = grid_values(data, stored["tables"][table], name)

@@ -56,7 +56,7 @@ def test_garbled_tables_fail(data, values, message):
 
 
 def test_delay_group_names_every_table():
-    arcs = [dict(tables={name: [[0.1, 0.2], [0.3, 0.4]] for name in fault_move.DELAY_TABLES}),
+    arcs = [dict(tables={name: [[0.1, 0.2], [0.3, 0.4]] for name in fault_move.DELAY_METRICS}),
             dict(tables={name: [[0.1, 0.2], [0.3, 0.4]] for name in ("cell_fall", "fall_transition")})]
     tables = group_tables(DFRTP_4, "delay", dict(GRID, arcs=arcs))
     assert sorted(tables) == ["CLK to Q rising_edge cell_fall", "CLK to Q rising_edge cell_rise",
