@@ -125,7 +125,7 @@ def point_text(point):
 
 
 def move_text(move):
-    percent = f"{100 * move.change / move.reference:+.2f}%" if move.reference else "n/a"
+    percent = f"{100 * move.change / abs(move.reference):+.2f}%" if move.reference else "n/a"
     return (f"{move.table} at ({point_text(move.point)}): reference {move.reference * 1000:.2f} ps, "
             f"moved {move.moved * 1000:.2f} ps, change {move.change * 1000:+.2f} ps ({percent}, "
             f"bound {move.bound * 1000:.2f} ps)")

@@ -28,6 +28,10 @@ def test_largest_is_furthest_past_its_bound_in_either_order(first, second):
     assert largest(items).moved == 0.0225
 
 
+def test_move_text_takes_the_size_of_a_negative_reference():
+    assert "change +1.00 ps (+1.00%, bound 5.00 ps)" in fault_move.move_text(Move("hold", (0.01, 0.01), -0.1, -0.099))
+
+
 def test_largest_of_nothing_fails():
     with pytest.raises(MoveError, match="no points"):
         largest([])
