@@ -151,8 +151,11 @@ def main(argv=None):
             reference, moved = (group_tables(cell, group, read_group(path)) for path in paths)
             group_moves = moves(reference, moved)
             for table in reference:
-                move = largest([item for item in group_moves if item.table == table])
-                print(f"{'past' if move.past else 'within'} {move_text(move)}")
+                table_moves = [item for item in group_moves if item.table == table]
+                move = largest(table_moves)
+                count = sum(item.past for item in table_moves)
+                print(f"{'past' if move.past else 'within'} {move_text(move)}; {count} of {len(table_moves)} "
+                      f"points past")
             found += group_moves
         move = largest(found)
     except (MoveError, cells.CatalogueError, kit.KitError) as error:

@@ -106,7 +106,9 @@ def test_command_status_follows_the_bound(tmp_path, capsys, moved, status, verdi
     arguments = [str(tmp_path / "reference"), str(tmp_path / "moved"), "dfrtp_4", "tt_025C_1v80_sp",
                  "recovery_RESET_B"]
     assert fault_move.main(arguments) == status
-    assert capsys.readouterr().out.startswith(f"{verdict} recovery_RESET_B rise at (0.01, 0.12)")
+    first = capsys.readouterr().out.splitlines()[0]
+    assert first.startswith(f"{verdict} recovery_RESET_B rise at (0.01, 0.12)")
+    assert first.endswith(f"; {1 - status} of 4 points past")
 
 
 def test_command_fails_on_a_missing_build_or_group(tmp_path, capsys):
