@@ -43,8 +43,8 @@ First review
    * - R6
      - No device of the CI sample qualified for the complemented-SP fault.
      - medium
-     - The fault is planted on a device that the functional profile holds at SP 0 or 1, chosen by a run.
-     - not built yet: needs the stress probability step and dfrtp_4 (pending ``plan:fault:sp_complemented``)
+     - The fault is planted on a device that the functional profile holds at SP 0 or 1, chosen by a run. Complementing the SP of ``RESET_B:VPWR:a_1283_21`` of dfrtp_4 (0 to 1, 69.3 mV) moved the clear arc's ``cell_fall`` past 5% or 2 ps at all 70 points of the per-device SP corner, by +26.88 ps (+9.8%) at 0.01 ns and 0.5 fF.
+     - the planted fault ``sp_complemented`` (``tests/faults/complement_stress_probability.patch``), caught by ``make check-stress``; the run that chose the device is in Method, Complemented-SP fault
    * - R7
      - The counter bench simulated fresh subcircuits against an aged library.
      - medium

@@ -205,7 +205,7 @@ The planted fault ``sp_complemented`` gives one pMOS of dfrtp_4 the complement o
 
 The fault's entry in ``signoff/rageflop_ci.toml`` runs that check and no build step. The check computes the enumeration afresh, and the transient deck holds no SP, so its results come from the cache. On 2026-12-20, in a copy of commit 06ac621 with the patch applied and the build of the unpatched check copied in, ``make check-stress`` printed that line and failed after 9 s. Without the patch the same check passed all 45 pMOS of the CI sample, with 0.0000 against 0.0000 on this device.
 
-Only two pMOS of the CI sample lie at SP 0 or 1, and both are RESET_B pull-ups of dfrtp_4. Every device of dlclkp_2 and of the path set lies at 0.25 or 0.5. The device was chosen by a run showing that the fault moves an arc of the written library past 5% or 2 ps, whichever is larger. dfrtp_4 was characterised at ``tt_025C_1v80_sp`` in the patched copy with the commands that make runs (``python3 -m rageflop.cli netlist dfrtp_4 tt_025C_1v80_sp``, then ``python3 -m rageflop.cli table dfrtp_4 tt_025C_1v80_sp GROUP --seed FRESH_GROUP`` for every arc group, seeded by the fresh tables of the unpatched CI sample build). ``python3 -m rageflop.checks.fault_move REFERENCE_BUILD COPY_BUILD dfrtp_4 tt_025C_1v80_sp`` then compared every table with the unpatched build's at the grid points that both hold. Both builds were made on 2026-12-20 from the product code of commit 06ac621, and the comparison ran with ``fault_move`` of commit 248a7bf. The clear arc (RESET_B to Q) moved past the bound at all 70 points of its ``cell_fall`` grid, by 6.3% to 9.8%:
+Only two pMOS of the CI sample lie at SP 0 or 1, and both are RESET_B pull-ups of dfrtp_4. Every device of dlclkp_2 and of the path set lies at 0.25 or 0.5. The device was chosen by a run showing that the fault moves an arc of the written library past 5% or 2 ps, whichever is larger. dfrtp_4 was characterised at ``tt_025C_1v80_sp`` in the patched copy with the commands that make runs (``python3 -m rageflop.cli netlist dfrtp_4 tt_025C_1v80_sp``, then ``python3 -m rageflop.cli table dfrtp_4 tt_025C_1v80_sp GROUP --seed FRESH_GROUP`` for every arc group, seeded by the fresh tables of the unpatched CI sample build). ``python3 -m rageflop.checks.fault_move REFERENCE_BUILD COPY_BUILD dfrtp_4 tt_025C_1v80_sp`` then compared every table with the unpatched build's at the grid points that both hold. Both builds were made on 2026-12-20 from the product code of commit 06ac621, and the comparison ran with ``fault_move`` of commit 96d2dd1. The clear arc (RESET_B to Q) moved past the bound at all 70 points of its ``cell_fall`` grid. Five of those points are listed below, with the furthest point of the clear's ``fall_transition`` and two points of the low pulse width of RESET_B:
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ Only two pMOS of the CI sample lie at SP 0 or 1, and both are RESET_B pull-ups o
    * - table
      - RESET_B slew (ns)
      - Q load (pF)
-     - per-device SP (ps)
+     - without the fault (ps)
      - with the fault (ps)
      - change
    * - clear ``cell_fall``
@@ -265,7 +265,7 @@ Only two pMOS of the CI sample lie at SP 0 or 1, and both are RESET_B pull-ups o
      - 484.04
      - +38.69 ps (+8.7%)
 
-The clear's ``fall_transition`` moved past the bound at 34 of its 70 points. The low pulse width of RESET_B moved with the clear, because the pulse passes only when it clears Q. At 0.5 and 1.5 ns both builds sit at the floor of the shortest full-swing pulse (833.33 and 2,500 ps). The fault copy refined the bend of that table at six more points, which the comparison leaves out. The CK-to-Q tables moved by 0.01 ps at most, because the device is off while RESET_B is high. In the setup, hold, recovery, removal and CLK pulse-width tables, the point that ``fault_move`` reports as furthest moved by 0.37 ps or less, inside the 0.5 ps search step. A separate run of the same delay bench at five of the points above, outside the repository, gave the same values to 0.01 ps. The second RESET_B pull-up (``RESET_B:VPWR:a_651_413``, in the master latch) was not measured, because the first one qualified.
+The clear's ``fall_transition`` moved past the bound at 34 of its 70 points. The low pulse width of RESET_B moved past the bound at 12 of the 15 points that both builds hold, because the pulse passes only when it clears Q. At 0.5 and 1.5 ns both builds sit at the floor of the shortest full-swing pulse (833.33 and 2,500 ps). The fault copy refined the bend of that table at six more points, which the comparison leaves out. The CK-to-Q tables moved by 0.01 ps at their furthest points, because the device is off while RESET_B is high. In the setup, hold, recovery, removal and CLK pulse-width tables, the point that ``fault_move`` reports as furthest moved by 0.37 ps or less, inside the 0.5 ps resolution of the constraint searches. A separate run of the same delay bench at five of the points above, outside the repository, gave the same values to 0.01 ps. The second RESET_B pull-up (``RESET_B:VPWR:a_651_413``, in the master latch) was not measured, because the first one qualified.
 
 Benches
 -------
