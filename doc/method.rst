@@ -203,7 +203,7 @@ The planted fault ``sp_complemented`` gives one pMOS of dfrtp_4 the complement o
 
    miss stress sky130_fd_sc_hd__dfrtp_4 RESET_B:VPWR:a_1283_21: enumeration 1.0000, transient 0.0000, difference -1.0000 (limit 0.05)
 
-The fault's entry in ``signoff/rageflop_ci.toml`` runs that check and no build step. The check computes the enumeration afresh, and the transient deck holds no SP, so its results come from the cache. On 2026-12-20, in a copy of commit 06ac621 with the patch applied and the build of the unpatched check copied in, ``make check-stress`` printed that line and failed after 9 s. Without the patch the same check passed all 45 pMOS of the CI sample, with 0.0000 against 0.0000 on this device.
+The fault's entry in ``signoff/rageflop.toml`` (the whole library, because the CI sample does not hold dfrtp_4 yet) runs that check and no build step. The check computes the enumeration afresh, and the transient deck holds no SP, so its results come from the cache. On 2026-12-20, in a copy of commit 06ac621 with the patch applied and the build of the unpatched check copied in, ``make check-stress`` printed that line and failed after 9 s. Without the patch the same check passed all 45 pMOS of dfrtp_4, dlclkp_2 and the path set, with 0.0000 against 0.0000 on this device.
 
 Only two pMOS of the CI sample lie at SP 0 or 1, and both are RESET_B pull-ups of dfrtp_4. Every device of dlclkp_2 and of the path set lies at 0.25 or 0.5. The device was chosen by a run showing that the fault moves an arc of the written library past 5% or 2 ps, whichever is larger. dfrtp_4 was characterised at ``tt_025C_1v80_sp`` in the patched copy with the commands that make runs (``python3 -m rageflop.cli netlist dfrtp_4 tt_025C_1v80_sp``, then ``python3 -m rageflop.cli table dfrtp_4 tt_025C_1v80_sp GROUP --seed FRESH_GROUP`` for every arc group, seeded by the fresh tables of the unpatched CI sample build). ``python3 -m rageflop.checks.fault_move REFERENCE_BUILD COPY_BUILD dfrtp_4 tt_025C_1v80_sp`` then compared every table with the unpatched build's at the grid points that both hold. Both builds were made on 2026-12-20 from the product code of commit 06ac621, and the comparison ran with ``fault_move`` of commit 96d2dd1. The clear arc (RESET_B to Q) moved past the bound at all 70 points of its ``cell_fall`` grid. Five of those points are listed below, with the furthest point of the clear's ``fall_transition`` and two points of the low pulse width of RESET_B:
 
