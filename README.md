@@ -27,7 +27,7 @@ Each table job prints a line per finished point, with its cell, corner and group
 |---|---|
 | `signoff` | the project's sign-off, installed on the machine; `signoff extract` also writes the extracted cell netlists. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending` |
 | ngspice 45 | every measured number |
-| Yosys, OpenSTA | mapping a 4-bit shift register onto every written library and timing its register-to-register path (`designs/shift4`, `sta/path.tcl`) |
+| Yosys, OpenSTA | mapping the designs of the path checks (`designs/counter8`, an 8-bit counter with a clock gate, and `designs/shift4`, a 4-bit shift register) onto each written library that holds their cells, and timing their worst register-to-register path (`sta/path.tcl`) |
 | Python 3.11 | numpy, scipy, pandas, matplotlib, liberty-parser, jinja2 and pytest, pinned in `requirements.txt`; every one is served by PyPI here |
 | the sky130A kit in `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice`, the cell layouts and the shipped tt Liberty, whose header gives the thresholds, units and slew derate |
 
@@ -43,7 +43,7 @@ Each table job prints a line per finished point, with its cell, corner and group
 | `rageflop/checks/` | `offgrid.py`, `aged.py` (aged minus fresh), `pending.py`, `mixing.py` (the kit's library and ours in OpenSTA), `gate_source.py` (the bare-device threshold sweep), `convergence.py` |
 | `rageflop/paths/` | `design.py`, `tools.py`, `mapping.py` (Yosys), `sta.py` (OpenSTA and its report), `bench.py` (the ngspice path bench), `compare.py`, run as `python3 -m rageflop.paths` |
 | `decks/` | jinja2 SPICE deck templates, one per bench kind |
-| `designs/`, `sta/` | the shift register of the path check, its Yosys script and SDC, and the OpenSTA Tcl |
+| `designs/`, `sta/` | the designs of the path checks, each with its RTL, Yosys script, SDC and a `rules.mk` that names its cells, their make rules in `designs/paths.mk`, and the OpenSTA Tcl |
 | `liberty/` | jinja2 Liberty templates |
 | `signoff/` | `rageflop.toml` (the whole library), `rageflop_ci.toml` (the CI sample) and `pending`, the list of open items |
 | `tests/` | pytest files, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted-fault patches |
@@ -81,4 +81,4 @@ foreach instance [get_cells -hierarchical *] {
 
 On the shift register of the path check with `doc/samples/tt_025C_1v80_dc.lib` renamed (OpenSTA 3.1.0, 2026-12-20), the first flop's clock-to-Q fall delay is 0.305482 ns with the kit's tables and 0.345913 ns with ours. Read in the order above, OpenSTA gave 0.345913 ns but named the kit's cell until `replace_cell` moved the flop. Read with ours first, it named our cell and gave the kit's 0.305482 ns.
 
-`make check-mix` runs `sta/mix.tcl` this way on the shift register at every corner of the CI sample. `rageflop/checks/mixing.py` fails the check when a flop is linked to any library but ours, when a flop's arcs differ in any digit from a run of ours alone, when ours and the kit's library give equal values (so the proof decides nothing), and on every warning except those that `PENDING_WARNINGS` maps to a row that stands in `signoff/pending`. The only such warning so far is the kit's CLK pulse-width arc of dfxtp_1, which ours does not have yet (`plan:arc:dfxtp_1/CLK/min_pulse_width`). The timing proof needs a design mapped wholly onto our library, because ours alone must be able to time it.
+`make check-mix` runs `sta/mix.tcl` this way on every design whose cells the run builds (the shift register in CI), at each of the run's corners. `rageflop/checks/mixing.py` fails the check when an instance is linked to any library but ours, when an instance's arcs differ in any digit from a run of ours alone, when ours and the kit's library give equal values (so the proof decides nothing), and on every warning except those that `PENDING_WARNINGS` maps to a row that stands in `signoff/pending`. The only such warning so far is the kit's CLK pulse-width arc of dfxtp_1, which ours does not have yet (`plan:arc:dfxtp_1/CLK/min_pulse_width`). The timing proof needs a design mapped wholly onto our library, because ours alone must be able to time it. On the counter, with dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners, all 32 instances were linked to ours and timed from our tables, with no warning at either corner (2026-12-20, see the method document, Timed paths).
