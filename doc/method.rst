@@ -521,7 +521,7 @@ A stage switches when its output is within 10% of the swing of its old level at 
 
 A second deck of the short path from ``clk`` through the clock gate, ``_46_`` and its inverter to ``_46_/D``, written apart from the bench with its own stimulus and a trigger-target measurement (``tests/cases/paths/counter8_short_path.sp``), must give the bench's arrival within 1 ps. On the fresh netlists of the test fixtures, both gave 0.80657 ns (``tests/paths/test_bench.py``, run on 2026-12-20).
 
-The counter's figures below come from ``make check-paths check-mix`` with the plan's CI sample as the run's cells (``CELLS="dfrtp_4 dlclkp_2 inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1" CORNERS="tt_025C_1v80 tt_025C_1v80_sp"``), on the libraries of ``make -j3 ci-sample`` at commit 06ac621, run at commit 0b29b3e on 2026-12-20. The path decks came from the cache, keyed by their content, because an earlier run of the same day had simulated them. Both corners time the same path, from ``_46_`` (bit 0) through three nand2_1 and three nor2_1 of the carry chain and the xor2_1 of bit 7 into ``_40_/D``.
+The counter's figures below come from ``make check-paths check-mix`` with the plan's CI sample as the run's cells (``CELLS="dfrtp_4 dlclkp_2 inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1" CORNERS="tt_025C_1v80 tt_025C_1v80_sp"``), on the libraries of ``make -j3 ci-sample`` at commit 06ac621, run at commit 0b29b3e on 2026-12-20. The path decks came from the cache, keyed by their content, because an earlier run of the same day had simulated them, in 58.1 s (fresh) and 56.7 s (per-device SP) under ``make -j2`` on two cores. Both corners time the same path, from ``_46_`` (bit 0) through three nand2_1 and three nor2_1 of the carry chain and the xor2_1 of bit 7 into ``_40_/D``.
 
 .. list-table::
    :header-rows: 1
