@@ -545,6 +545,30 @@ The counter's figures below come from ``make check-paths check-mix`` with the pl
 
 OpenSTA is early on every nor2_1 rise of the chain, by 14 to 19 ps a stage at the fresh corner (160.9 against 174.8 ps on ``_23_``), and late on the clock gate by 12 ps (209.1 against 197.1 ps). ``make check-mix`` passed at both corners with all 32 instances linked to our library and no warning.
 
+The shift register is the path check of CI while the CI sample is dfxtp_1 (``plan:ci:sample`` in ``signoff/pending``). The same bench passed it at the three corners of that sample with ``make check-paths check-mix`` (``CELLS=dfxtp_1``, on the libraries that the integration tree built on 2026-12-20, run at commit a42bd06). Each path is one falling clock-to-Q arc of ``_2_`` into ``_1_/D``, loaded by the other three clock pins and the D pin, and each deck took 19 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OpenSTA
+     - ngspice
+     - error
+   * - ``tt_025C_1v80``
+     - 0.326959 ns
+     - 0.326100 ns
+     - +0.26%
+   * - ``tt_025C_1v80_dc``
+     - 0.345913 ns
+     - 0.345000 ns
+     - +0.26%
+   * - ``tt_025C_1v80_sp``
+     - 0.338301 ns
+     - 0.337400 ns
+     - +0.27%
+
+The change from the fresh corner was +18.95 ps in OpenSTA against +18.90 ps in ngspice at the uniform DC corner (bound 4.72 ps), and +11.34 ps against +11.30 ps at the per-device SP corner (bound 2.82 ps).
+
 Results
 -------
 
