@@ -67,8 +67,9 @@ ci-checks:
 # own checks of the whole library, with the path check of every design that it can map
 checks: check-offgrid check-aged check-paths check-mix check-gate-sources check-stress
 
-# extraction of the kit layout, with capacitance
-$(B)/extracted/$(PREFIX)%.spice: $(CONFIG)
+# extraction of the kit layout, with capacitance. The configuration is order-only, because its cell
+# list and faults change often and do not change an extraction.
+$(B)/extracted/$(PREFIX)%.spice: | $(CONFIG)
 	signoff extract $(CONFIG) $(PREFIX)$*
 
 # one cell: the template that every corner's benches include
