@@ -43,14 +43,6 @@ def sample(tmp_path, corner, library=None):
     return path
 
 
-def pending_without(tmp_path, key):
-    lines = [line for line in PENDING.read_text().splitlines() if not line.startswith(key + " ")]
-    assert len(lines) == len(PENDING.read_text().splitlines()) - 1
-    path = tmp_path / "pending"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def check(library, mapped=SHIFT4, pending_path=PENDING, folder=None):
     return mixing.check_mix(library, mapped, "shift4", SDC, pending_path, folder or library.parent / "run")
 
@@ -120,9 +112,10 @@ def test_other_warning_fails():
     assert problems == [f"mixed run: OpenSTA printed '{warning}'"]
 
 
-def test_every_listed_warning_row_is_in_pending():
-    keys = {row.key for row in pending.read(PENDING)}
-    assert WIDTH_ROW in keys
+def test_row_of_a_width_warning_reads_as_a_pending_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{pending_key(WIDTH_WARNING, KIT, DC)}   not built yet: pulse-width search on CLK\n")
+    assert [row.key for row in pending.read(path)] == [WIDTH_ROW]
 
 
 # links
@@ -239,15 +232,35 @@ def test_clean_run_passes(tmp_path, corner):
     assert [flop["lib_cell"] for flop in data["flops"]] == [f"{data['library']}/sky130_fd_sc_hd__dfxtp_1"] * 4
     assert {flop["file"] for flop in data["flops"]} == {str(library.resolve())}
     assert data["timing"] == "ours"
-    assert data["pending_warnings"] == {WIDTH_ROW: 2}
+    assert data["pending_warnings"] == {}
 
 
-def test_pulse_width_warning_fails_once_its_row_is_gone(tmp_path):
-    # The committed samples hold no pulse-width arc yet, so OpenSTA warns about it.
-    data = check(sample(tmp_path, "tt_025C_1v80_dc"), pending_path=pending_without(tmp_path, WIDTH_ROW))
+def without_pulse_width(path):
+    """The library with the CLK pulse-width group of its flop cut out, as before that arc was built."""
+    text = path.read_text()
+    start = text.index('timing_type : "min_pulse_width"')
+    start = text.rindex("timing () {", 0, start)
+    depth, end = 0, start
+    for end in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0 and text[end] == "}":
+            break
+    path.write_text(text[:start] + text[end + 1:])
+    assert 'timing_type : "min_pulse_width"' not in path.read_text()
+    return path
+
+
+def test_missing_pulse_width_passes_only_while_its_row_is_listed(tmp_path):
+    library = without_pulse_width(sample(tmp_path, "tt_025C_1v80_dc"))
+    data = check(library)
     assert data["verdict"] == "fail"
     assert len(data["problems"]) == 2
     assert data["problems"][0].endswith(f"stands for the pending row {WIDTH_ROW}, which is not listed")
+
+    listed = tmp_path / "pending"
+    listed.write_text(PENDING.read_text() + f"{WIDTH_ROW}   not built yet: pulse-width search on CLK\n")
+    data = check(library, pending_path=listed, folder=tmp_path / "listed")
+    assert data["verdict"] == "pass" and data["pending_warnings"] == {WIDTH_ROW: 2}
 
 
 def test_kit_library_name_on_ours_fails(tmp_path):
@@ -271,7 +284,8 @@ def test_ours_read_before_the_kit_is_timed_from_the_kit(tmp_path):
     own = run_sta([library], DC, *run, tmp_path / "own.log")
     kit_alone = run_sta([kit.tt_liberty()], DC, *run, tmp_path / "kit.log")
     problems = timing_problems(mixed, own, kit_alone)
-    assert len(problems) == 12 and all("(the kit's values)" in problem for problem in problems)
+    # four flops, each with its clock-to-Q, setup, hold and pulse-width arcs
+    assert len(problems) == 16 and all("(the kit's values)" in problem for problem in problems)
 
 
 def test_missing_library_fails(tmp_path):
