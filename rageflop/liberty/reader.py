@@ -11,8 +11,9 @@ def library_cells(path):
     return set(CELL_NAME.findall(Path(path).read_text()))
 
 
-def read_constraint(path, cell, pin, related_pin, timing_type, when=None):
-    """Rise and fall constraint tables of one arc of a written library, in ns."""
+def read_constraint(path, cell, pin, related_pin, timing_type, when=None, edges=("rise", "fall")):
+    """Constraint tables of the given edges of one arc of a written library, in ns. A table with one
+    index (a pulse width) reads with index_2 None and a list of values."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: Liberty file is missing")
@@ -30,20 +31,26 @@ def read_constraint(path, cell, pin, related_pin, timing_type, when=None):
         raise LibertyError(f"{path}: no {timing_type} arc of {cell} pin {pin} against {related_pin}")
     scale = header.time_scale_s() / 1e-9
     result = {}
-    for edge, table_name in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+    for edge in edges:
+        table_name = f"{edge}_constraint"
         groups = timing.get_groups(table_name)
         if len(groups) != 1:
             raise LibertyError(f"{path}: {cell} {pin} {timing_type} holds {len(groups)} {table_name} tables")
         table = groups[0]
         try:
             index_1 = [value * scale for value in table.get_array("index_1")[0]]
-            index_2 = [value * scale for value in table.get_array("index_2")[0]]
+            line = table.get("index_2") is None
+            index_2 = None if line else [value * scale for value in table.get_array("index_2")[0]]
             values = (table.get_array("values") * scale).tolist()
+            if line:
+                if len(values) != 1:
+                    raise ValueError(f"{len(values)} rows of values against one index")
+                values = values[0]
         except Exception as error:
             raise LibertyError(f"{path}: {cell} {pin} {timing_type} {table_name} does not read: {error}") from None
         result.setdefault("index_1", index_1)
         result.setdefault("index_2", index_2)
         if result["index_1"] != index_1 or result["index_2"] != index_2:
-            raise LibertyError(f"{path}: {cell} {pin} {timing_type} rise and fall tables have different indexes")
+            raise LibertyError(f"{path}: {cell} {pin} {timing_type} tables of its edges have different indexes")
         result.setdefault("tables", {})[edge] = values
     return result
