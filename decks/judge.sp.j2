@@ -2,7 +2,8 @@
    pulsed and came back, 3 failed with nothing to steer by; vg is the probe's distance past its limit,
    at most 0 for a pass #}
 {% macro judge(point, index) %}
-{% if point.criterion == "capture" %}
+{% set criterion = point.variants[index].criterion %}
+{% if criterion == "capture" %}
 let vstate = 3
 let vg = 0
 if captured = 1

@@ -1,5 +1,6 @@
 {# One probe of a constraint search at offset x for one stored value: a capture sets captured and, after
-   a capture, delay; a still output sets excursion, and back where it is at its stored level at the end #}
+   a capture, delay; a still output sets excursion, and back where it is at its stored level at the end.
+   A still window starts at the point's window start, or at the variant's window_from, an expression in x #}
 {% macro probe(point, variant) %}
 {% for line in point.data_lets %}
 {{ line }}
@@ -9,7 +10,7 @@ alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
 alter @v{{ point.data_pin }}[pwl] = [ {{ variant.data_pwl }} ]
 tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
-{% if point.criterion == "capture" %}
+{% if variant.criterion == "capture" %}
 meas tran output_end find v({{ point.output }}) at={{ point.end }}
 let captured = 0
 let delay = 0
@@ -20,7 +21,12 @@ if output_end {{ variant.captured_test }}
 end
 {% else %}
 meas tran output_end find v({{ point.output }}) at={{ point.end }}
+{% if variant.window_from is defined %}
+let window_from = {{ variant.window_from }}
+meas tran output_peak {{ variant.peak }} v({{ point.output }}) from=$&window_from to={{ point.end }}
+{% else %}
 meas tran output_peak {{ variant.peak }} v({{ point.output }}) from={{ point.window_start }} to={{ point.end }}
+{% endif %}
 let excursion = {{ variant.excursion }}
 let back = 0
 if output_end {{ variant.back_test }}

@@ -38,14 +38,18 @@ let moved = 0
 let estimate = 0
 let x_next = 0
 {% for point in points %}
+{# A point that mixes a capture and a still output has no common measure of distance from the limit,
+   so it is closed by bisection, without secant steps #}
+{% set steered = point.variants | map(attribute="criterion") | unique | list | length == 1 %}
 
 * {{ point.name }}: {{ point.label }}
 {% for pin, load in point.loads.items() %}
 alter cload_{{ pin }} c = {{ load }}
 {% endfor %}
-{% if point.criterion == "capture" %}
+{% if point.variants | selectattr("criterion", "equalto", "capture") | list %}
 let x = {{ point.relaxed_x }}
 {% for variant in point.variants %}
+{% if variant.criterion == "capture" %}
 {{ probe(point, variant) }}
 if captured = 0
   echo "search error: {{ point.label }}{{ variant.label }}: no capture at the relaxed offset {{ point.relaxed_x }} s"
@@ -53,7 +57,8 @@ if captured = 0
 end
 let relaxed_{{ loop.index0 }} = delay
 let limit_{{ loop.index0 }} = delay * {{ 1 + pushout }}
-echo "{{ point.name }}.relaxed_q{{ variant.stored }} = $&relaxed_{{ loop.index0 }}"
+echo "{{ point.name }}.relaxed_{{ variant.key }} = $&relaxed_{{ loop.index0 }}"
+{% endif %}
 {% endfor %}
 {% endif %}
 
@@ -115,6 +120,7 @@ while done = 0
     end
     let step = step * 2
     let x_next = low + step
+{% if steered %}
     * two late captures in a row: their secant, where it falls short of the doubled step
     if state = 2 & last_state = 2 & g < last_g
       let estimate = x - g * (x - last_x) / (g - last_g)
@@ -125,6 +131,7 @@ while done = 0
         end
       end
     end
+{% endif %}
     if x_next > {{ point.x_max }}
       let x_next = {{ point.x_max }}
     end
@@ -143,6 +150,7 @@ while done = 0
         let step = step * 2
       end
       let x_next = high - 2 * step
+{% if steered %}
       * two passes in a row: their secant, where it falls short of the doubled step
       if state = 1 & last_state = 1 & g > last_g
         let estimate = x - g * (x - last_x) / (g - last_g)
@@ -153,6 +161,7 @@ while done = 0
           end
         end
       end
+{% endif %}
       if x_next < {{ point.x_min }}
         let x_next = {{ point.x_min }}
       end
@@ -160,6 +169,7 @@ while done = 0
       if high - low <= {{ resolution }}
         let done = 1
       else
+{% if steered %}
         * An end kept for a second time running counts at half its g (the Illinois rule), so that
         * secant steps on a convex curve do not creep along one end.
         if moved = passed + 1 & low_ok = 2
@@ -170,10 +180,13 @@ while done = 0
           end
         end
         let moved = passed + 1
+{% endif %}
         let estimate = (low + high) / 2
+{% if steered %}
         if low_ok = 2
           let estimate = high - g_high * (high - low) / (g_high - g_low)
         end
+{% endif %}
         * the next probe sits just beside the estimate, on the side that the last probe did not move
         if passed = 1
           let x_next = estimate - {{ margin }}

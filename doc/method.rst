@@ -267,7 +267,7 @@ Every constraint arc of the catalogue is found by a search on one offset x. For 
      - the output takes the new value, with its delay from the edge that moves it at most 10% above the relaxed delay
    * - latch setup (dlxtn_2 D against GATE_N rising)
      - Q takes the new D, with a D-to-Q delay at most 10% above relaxed
-   * - latch hold, removal, clock-gate GATE disable (GATE falling before CLK, rising after it)
+   * - latch hold, removal, clock-gate GATE disable (GATE falling before CLK, rising after it), the clock gate's low CLK pulse with GATE at 0
      - the output that must stay still moves by less than 10% of the swing, judged by its peak excursion from the first measured edge that can move it to the end of the window
    * - edfxtp_1 DE-falling setup and DE-rising hold, with D unequal to Q
      - as the row above, because Q has no edge to time
@@ -290,11 +290,15 @@ Every probe places the stored state first: the output is at the value that the c
    * - measured clock edge, at the table's clock slew
      - as the row above allows, and at least 0.8 ns after the preset fall
    * - latest edge of the pin: the failing end of a setup search, the relaxed hold probe
-     - starts 0.05 ns before the end, and may run on past it
+     - starts 0.95 ns after the measured clock edge; a setup's may run on past the end
    * - output sampled, end of the transient
-     - 1.0 ns after the measured clock edge (read 1 ps before the end)
+     - 1.0 ns after the measured clock edge, or in a hold or removal search 1.0 ns after the latest edge of the pin (read 1 ps before the end)
 
 A latch or the clock gate has no preset. The earliest edge of the pin starts at 0.1 ns, and the closing edge starts 0.9 ns after that edge would end. The rest is as above.
+
+A pin that moves after the clock can move the output late in its own ramp, so the window of a hold or removal search holds the latest ramp of the pin and 1.0 ns after it. The dfrtp_4 removal at 0.15 ns CLK and 0.75 ns RESET_B slews shows why. With RESET_B 459.1 ps after CLK, Q rose 0.11 ns after the end of the RESET_B ramp, 67 ps after the earlier window had closed, so that failing probe read as still. At 0.01 ns CLK and 1.5 ns RESET_B slews the earlier window put the removal 6.6 ps too low (probes and searches of 2026-12-20 at the fresh corner, with a script that is not committed). The longer window changed no value of the dlclkp_2 GATE hold, whose tables were rebuilt at both corners, nor of the dlxtn_2 latch hold at five slew pairs and both edges. A hold or removal probe is now longer by the pin's ramp plus 0.95 ns. A setup or recovery search fails where the pin comes too late for the clock edge, which the output shows at that edge, so its window is unchanged.
+
+A flop that its clear stores (the dfrtp_4 recovery and removal, with RESET_B low before its edge) is probed in two histories at every offset, and the worse counts. In the first, a preset clock pulse runs under the clear as above. In the second, the clock stays low from the operating point up to the measured edge. The preset pulse charges the stack node between the master's feedback and the clear's pull-down (``a_639_47``) to about 1 V, while a clear held with a stopped clock leaves it at 0 V. From 0 V the node slows the master's clear at the clock edge, so the removal with the clock held low was 60 to 140 ps larger at six grid points, and the recovery after the pulse was up to 40 ps larger (searches at the fresh corner, 2026-12-20, with a script that is not committed). Each history has a stored value of its own in the search, so a recovery point has two relaxed delays.
 
 The preset rises fast because its slew is not measured, but it falls at the table's clock slew, and the hold bench settles the pin at the table's data slew. A first try with a fast preset fall and a fast settling edge moved the D-falling setup and hold of dfxtp_1 by up to 0.49 ps, so the cell remembers the shape of these edges for nanoseconds at that scale. With the fall at the table's slew the D-falling setup came back to within 0.02 ps. This layout stays within 0.13 ps of the earlier one, in which every preset edge had the table's slews and the pre-roll was twice the data ramp plus 0.8 ns (see Benchmarks, Constraint searches). At 1.5 ns clock and data slews a probe now runs 10.0 ns instead of 17.0 ns, and at 0.01 ns slews 2.5 ns instead of 2.6 ns.
 
@@ -308,6 +312,8 @@ Pulse widths
 ~~~~~~~~~~~~
 
 A pulse width is searched like the other constraints, by the criterion of a capture: after the pulse the output has the new value, with its delay from the edge that moves it at most 10% above its value after a wide pulse. That edge is the rise of a flop's clock (the first edge of a high pulse, the second of a low one), the asserting edge of a clear pin, the opening edge of a latch enable, and the rise of the clock gate's CLK after a low pulse. The table is written as the kit writes it: ``timing_type : min_pulse_width`` on the pin against itself, ``rise_constraint`` for the high pulse and ``fall_constraint`` for the low pulse, over the pin's own transition alone.
+
+The clock gate's low CLK pulse opens its latch, and it must serve either level of GATE, so the search probes both at every width and keeps the worse. With GATE at 1 (M0 stored at 0) GCLK must rise at the pulse's second edge, a capture. With GATE at 0 (M0 stored at 1) GCLK falls with CLK at the first edge, and the latch must take the 0 during the pulse so that GCLK stays low after the second edge. A pulse that is too short leaves M0 high, and GCLK rises again or glitches, so that side is judged by the still criterion from the second edge's threshold crossing to the end of the window. A delay in seconds and an excursion in volts give no common measure of how far a probe lies past its limit, so a search that mixes the two closes its bracket by bisection alone, without secant steps. At 0.01 ns slew the GATE = 0 side sets the low pulse at 259.2 ps at the fresh corner and 272.5 ps at the per-device SP corner, where GATE = 1 alone gave 227.9 and 237.8 ps (``python3 -m rageflop.cli table dlclkp_2 CORNER width_CLK``, 2026-12-20).
 
 Both edges of a pulse have the table's slew, and a pulse is always full swing, so the shortest pulse that the bench can make is the width at which the second ramp starts as the first one ends (one full ramp, the slew divided by 0.6 at the kit's 20% and 80% slew thresholds and 50% input thresholds). Where that pulse still passes, it is the table value, as in the kit's own tables, whose widths at 0.5 and 1.5 ns are exactly those ramps. The table therefore bends where the cell's own width meets the ramp. A pulse-width table is checked a third and two thirds of the way along each interval, and where either misses, both join the grid, so that the interval centres stay unseen for the off-grid check. An interval with the shortest full-swing pulse at one end alone holds a bend, and there interpolation must hold to 0.3 ps, elsewhere to the 3 ps of the other constraint grids, for up to eight rounds. Ageing widens the cell's own pulse and moves the bend, so an aged pulse-width table starts from the fresh grid and refines the intervals that hold its own bend in the same way. With the 3 ps bound everywhere and the fresh grid kept at the aged corner, the aged-minus-fresh check of dlclkp_2 missed by 3.1 ps at the bend (a first run on 2026-12-20), because the fresh table cut across the bend where the aged one did not. To resolve 0.3 ps, pulse widths are searched to 0.1 ps.
 

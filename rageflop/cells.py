@@ -202,7 +202,9 @@ CATALOGUE = {
         # GATE enables GCLK when it rises before CLK or falls after it, and must leave GCLK low otherwise
         constraint_arcs=[*setup_hold("GATE", {}, criteria={"rise": CAPTURE, "fall": STILL},
                                      hold_criteria={"rise": STILL, "fall": CAPTURE}),
-                         ConstraintArc("CLK", "CLK", "min_pulse_width", {"fall": CAPTURE}, {"GATE": 1})]),
+                         # CLK's low pulse must serve either enable: GATE = 1 must reach GCLK at the rise
+                         # (a capture), and GATE = 0 must keep GCLK low after it (still)
+                         ConstraintArc("CLK", "CLK", "min_pulse_width", {"fall": CAPTURE}, {"GATE": TOGGLE})]),
     "inv_1": combinational("inv_1", ["A"], "Y", "(!A)", [("A", "negative_unate", {})]),
     "buf_1": combinational("buf_1", ["A"], "X", "(A)", [("A", "positive_unate", {})]),
     "nand2_1": combinational("nand2_1", ["A", "B"], "Y", "(!A) | (!B)",

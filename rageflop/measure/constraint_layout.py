@@ -26,8 +26,16 @@ PRESET_REST_S = 0.8e-9
 DATA_GAP_S = 0.05e-9
 # the relaxed setup edge and the failing end of a hold search end this long before the clock ramp starts
 SETTLE_S = 0.9e-9
-# Q is sampled this long after the clock ramp has ended; a data ramp may run on past the end
+# Q is sampled this long after the clock ramp has ended. A setup's data ramp may run on past the end,
+# but a hold or removal pin ramp ends at least this long before it.
 WINDOW_S = 1.0e-9
+
+# A flop that its clear stores is probed twice: after a preset clock pulse under the clear, and with
+# the clock held low from the operating point. The pulse leaves the stack node between dfrtp_4's
+# master feedback and the clear's pull-down (a_639_47) at about 1 V, and a stopped clock lets it leak to
+# 0 V. From 0 V it slows the master's clear at the clock edge, so removal grew by 60 to 140 ps, while
+# recovery was up to 40 ps later after the pulse (searches at six grid points, fresh corner, 2026-12-20).
+HELD = "_held"
 
 
 def ramp_pwl(initial, moves, vdd):
@@ -41,20 +49,20 @@ def ramp_pwl(initial, moves, vdd):
     return " ".join(points)
 
 
-def output_tests(plan, output, thresholds, vdd):
-    """What a probe of one stored value looks for at the output."""
+def output_tests(plan, output, thresholds, vdd, history=""):
+    """What a probe of one stored value looks for at the output. A still output must keep its final
+    level, which is the stored one except after a clock gate's pulse."""
     direction = "rise" if plan.final == 1 else "fall"
     if plan.final == 1:
         captured_test = f"> {(1 - cells.SETTLED_SHARE) * vdd:g}"
-    else:
-        captured_test = f"< {cells.SETTLED_SHARE * vdd:g}"
-    if plan.stored == 1:
         peak, excursion, back_test = "min", f"{vdd:g} - output_peak", f"> {(1 - cells.SETTLED_SHARE) * vdd:g}"
     else:
+        captured_test = f"< {cells.SETTLED_SHARE * vdd:g}"
         peak, excursion, back_test = "max", "output_peak", f"< {cells.SETTLED_SHARE * vdd:g}"
-    return dict(stored=plan.stored, label=f", {output} stored at {plan.stored}", captured_test=captured_test,
-                mid=f"{thresholds.output(direction) * vdd:g}", direction=direction, peak=peak, excursion=excursion,
-                back_test=back_test)
+    label = f", {output} stored at {plan.stored}" + (", clock held low" if history == HELD else "")
+    return dict(stored=plan.stored, key=f"q{plan.stored}{history}", criterion=plan.criterion, label=label,
+                captured_test=captured_test, mid=f"{thresholds.output(direction) * vdd:g}", direction=direction,
+                peak=peak, excursion=excursion, back_test=back_test)
 
 
 def point_fields(job, name, label, criterion, load_pf, stop, ramps):
@@ -107,6 +115,8 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         clock_start = data_start + rd + SETTLE_S
     clock_time = clock_start + rise_lead
     clock.edge(clock_time, 1, clock_slew)
+    held = Waveform(0, vdd, thresholds)
+    held.edge(clock_time, 1, clock_slew)
     stop = clock_time + rise_trail + WINDOW_S
     last_start = stop - DATA_GAP_S
 
@@ -121,6 +131,10 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         x_min = data_start + lead - clock_time
         x_max = last_start + lead - clock_time
         pin_time = f"({clock_time:.6e} + x)"
+        # A pin that moves after the clock can move the output late in its own ramp (dfrtp_4 removal at
+        # 0.75 ns RESET_B slew: Q rose 0.11 ns after the ramp ended), so the window holds the latest
+        # ramp and the window after it.
+        stop = last_start + rd + WINDOW_S
 
     variants = []
     for plan in plans:
@@ -135,7 +149,11 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
             initial, settle = old, []
             fixed.update({pin.lower(): f"0 {level * vdd:g}" for pin, level in plan.levels.items()})
         data_pwl = ramp_pwl(initial, settle, vdd) + f" $&t_1 {old * vdd:g} $&t_2 {new * vdd:g}"
-        variants.append(dict(output_tests(plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl))
+        histories = [""] + ([HELD] if flop and logic.cleared(cell, plan.load) else [])
+        for history in histories:
+            clocked = dict(fixed, **{cell.clock.lower(): held.pwl()}) if history == HELD else fixed
+            variants.append(dict(output_tests(plan, cell.outputs[0], thresholds, vdd, history),
+                                 fixed_pwl=clocked, data_pwl=data_pwl))
 
     # A latch times its capture from the pin's own edge, since Q follows D while the latch is open.
     # The output of a flop or clock gate can only move at the related edge.
@@ -221,7 +239,11 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
                 continue
             preset_ramp = thresholds.ramp(preset, "rise" if level > plan.load[pin] else "fall")
             fixed[pin.lower()] = ramp_pwl(plan.load[pin], [(after_init, after_init + preset_ramp, level)], vdd)
-        variants.append(dict(output_tests(plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl))
+        variant = dict(output_tests(plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl)
+        # an output that moved at the first edge must keep its new level from the second one on
+        if plan.criterion == cells.STILL:
+            variant["window_from"] = f"({first_time:.6e} + x)"
+        variants.append(variant)
 
     # The output moves after the clock's rise in a flop and a clock gate, and after the first edge of
     # a pulse on a clear pin or a latch enable.

@@ -163,6 +163,12 @@ def edge_levels(edge):
     return (0, 1) if edge == "rise" else (1, 0)
 
 
+def cleared(cell, levels):
+    """Whether the flop's clear pin holds its state at 0 under these input levels."""
+    clear = cell.state.get("clear")
+    return cell.state["kind"] == "ff" and bool(clear) and evaluate(clear, levels) == 1
+
+
 def closes_on_rise(cell):
     if cell.state["kind"] == "ff":
         return evaluate(cell.state["clocked_on"], {cell.clock: 1}) == 1
@@ -176,12 +182,14 @@ class Plan:
     levels holds the other inputs during the measured edges (without a flop's clock), load the levels
     under which the state element takes the stored value (None where a latch stays open with the
     measured levels up to the related edge), and final the output level that a pass leaves. passing
-    is the level of the measured pin that the related edge must see for a pass."""
+    is the level of the measured pin that the related edge must see for a pass, and criterion the
+    pass criterion of this stored value."""
     stored: int
     final: int
     levels: dict
     load: dict
     passing: int = None
+    criterion: str = cells.CAPTURE
 
 
 def side_levels(cell, arc, stored, leave):
@@ -220,7 +228,7 @@ def clocked_plans(cell, arc, edge):
             load = None
         else:
             continue
-        plans.append(Plan(stored, final, levels, load, passing))
+        plans.append(Plan(stored, final, levels, load, passing, criterion))
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value lets {arc.pin} decide the "
                          f"{criterion} outcome with the side {arc.side}")
@@ -257,11 +265,34 @@ def width_plans(cell, arc, edge):
             if arc.pin != cell.clock or base == open_level(cell) or open_level(cell) != 0:
                 raise LogicError(f"{cell.full_name} {arc.group} {edge}: only a low pulse that opens the latch "
                                  f"of {cell.clock} is laid out")
-            after = transparent_output(cell, levels) if kind == "latch" else closing_outcome(cell, levels, stored)
+            after = transparent_output(cell, levels) if kind == "latch" else None
             load = load_levels(cell, levels, stored)
-        if after == 1 - stored:
-            plans.append(Plan(stored, 1 - stored, levels, load))
+        if kind == "clock_gate":
+            plan = clock_gate_width_plan(cell, levels, load, stored)
+        else:
+            plan = Plan(stored, 1 - stored, levels, load) if after == 1 - stored else None
+        if plan:
+            plans.append(plan)
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value that the pulse changes "
                          f"with the side {arc.side}")
     return plans
+
+
+def clock_gate_width_plan(cell, levels, load, stored):
+    """The plan of a clock gate's low clock pulse that changes the stored M0, or None.
+
+    GCLK rises at the pulse's second edge where the open latch takes an enable of 1 (a capture). Where
+    it takes a 0 from a stored 1, GCLK falls with the clock at the first edge, and the pulse must be long
+    enough that GCLK stays low after the second edge (still)."""
+    if levels[gate_enable(cell)] == stored:
+        return None
+    output, internal = cell.outputs[0], cell.state["internal"]
+    before = evaluate(cell.functions[output], {cell.clock: 1, internal: stored})
+    during = transparent_output(cell, levels)
+    after = closing_outcome(cell, levels, stored)
+    if after != during:
+        return Plan(stored, after, levels, load)
+    if after != before:
+        return Plan(stored, after, levels, load, criterion=cells.STILL)
+    return None

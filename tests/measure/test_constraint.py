@@ -162,8 +162,13 @@ def test_probe_layout(job, kind, clock_slew, data_slew):
     assert measured[0] - preset_fall[1] >= constraint_layout.PRESET_REST_S * (1 - 1e-6)
     assert float(point["clock_start"]) == pytest.approx(measured[0], rel=1e-6)
 
-    # Q is sampled the window after the clock ramp
-    assert stop == pytest.approx(measured[1] + constraint_layout.WINDOW_S, rel=1e-6)
+    # Q is sampled the window after the clock ramp, or after the latest hold edge
+    late = float(point["x_min" if kind == "setup" else "x_max"])
+    late_start, late_end = data_ramp(point, late)
+    if kind == "setup":
+        assert stop == pytest.approx(measured[1] + constraint_layout.WINDOW_S, rel=1e-6)
+    else:
+        assert stop == pytest.approx(late_end + constraint_layout.WINDOW_S, rel=1e-6)
 
     # the data edge moves only once Q has loaded, and at the relaxed setup or the failing hold end it
     # ends at least the settling time before the clock ramp starts, exactly that where the data
@@ -182,9 +187,10 @@ def test_probe_layout(job, kind, clock_slew, data_slew):
         assert settle[4] - settle[2] == pytest.approx(data_slew * NS / 0.6, rel=1e-6)
         assert start >= settle[4]
 
-    # the latest data edge starts before the end, to fail a setup search or relax a hold one
-    late = float(point["x_min" if kind == "setup" else "x_max"])
-    assert data_ramp(point, late)[0] == pytest.approx(stop - constraint_layout.DATA_GAP_S, rel=1e-6)
+    # the latest data edge starts the window after the clock ramp, less the gap, to fail a setup
+    # search or relax a hold one
+    assert late_start == pytest.approx(measured[1] + constraint_layout.WINDOW_S - constraint_layout.DATA_GAP_S,
+                                       rel=1e-6)
 
 
 def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
@@ -196,6 +202,9 @@ def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
 
 # Probe layouts of every arc of the six cells: the stored state first, the side levels held through
 # the measured edges, and the edges in their order. Pins are checked against the cell's own function.
+
+CLEAR_STORED = [("dfrtp_4", "recovery_RESET_B"), ("dfrtp_4", "removal_RESET_B")]
+
 
 def arcs_of_every_cell():
     return [(name, arc.group, edge) for name in SIX_CELLS for arc in cells.cell(name).constraint_arcs
@@ -229,7 +238,10 @@ def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, gro
     window = float(point["clock_start"])
     stop = float(point["stop"])
     assert float(point["x_min"]) < float(point["x_max"]) == float(point["relaxed_x"])
-    assert len(point["variants"]) == (2 if cells.TOGGLE in arc.side.values() else 1)
+    held = [variant for variant in point["variants"] if variant["key"].endswith(constraint_layout.HELD)]
+    assert len(point["variants"]) - len(held) == (2 if cells.TOGGLE in arc.side.values() else 1)
+    # a flop that its clear stores is probed once more with the clock held low
+    assert len(held) == (1 if (name, group) in CLEAR_STORED else 0)
 
     for variant in point["variants"]:
         stored = variant["stored"]
@@ -251,19 +263,30 @@ def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, gro
         levels = {pin.upper(): level_at(source, loading[0][1] if loading else 0.0)
                   for pin, source in fixed.items() if pin != cell.clock.lower()}
         levels[arc.pin] = level_at(variant["data_pwl"].split(" $&")[0], loading[0][1] if loading else 0.0)
-        if cell.state["kind"] == "ff":
+        if variant in held:
+            assert not loading, "the clear stores the value with the clock low from the start"
+            assert logic.cleared(cell, levels)
+            assert logic.flop_capture(cell, levels, None) == stored
+        elif cell.state["kind"] == "ff":
             assert loading and loading[0][2], "a flop stores its value with a rising preset edge"
             assert logic.flop_capture(cell, levels, None) == stored
         else:
             assert logic.transparent_output(cell, levels) == (stored if cell.state["kind"] == "latch" else 0)
 
-        # the pass leaves the final level: the other one for a capture, the stored one for a still output
-        criterion = arc.criteria[edge]
-        assert variant["excursion"] == ("output_peak" if stored == 0 else f"{VDD:g} - output_peak")
+        # The pass leaves the final level: the other one for a capture, the stored one for a still
+        # output. After a clock gate's low pulse, GCLK must keep the low level that the first edge gave
+        # it from the second edge on.
+        criterion = variant["criterion"]
         if criterion == cells.CAPTURE:
             assert variant["direction"] == ("rise" if stored == 0 else "fall")
+        elif arc.kind == "width":
+            assert (name, stored) == ("dlclkp_2", 1)
+            assert variant["excursion"] == "output_peak"
+            assert variant["window_from"] == f"({point['clock_time']} + x)"
         else:
+            assert variant["excursion"] == ("output_peak" if stored == 0 else f"{VDD:g} - output_peak")
             assert point["window_start"] in (point["clock_start"], f"{constraint_layout.PRESET_START_S:.6e}")
+        assert criterion == arc.criteria[edge] or arc.kind == "width"
 
     # the side pins have moved before the measured pin may move, and the pulse's edges keep their order
     side_ends = [end for variant in point["variants"] for pin, source in variant["fixed_pwl"].items()
@@ -272,6 +295,9 @@ def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, gro
         start, end = data_ramp(point, x)
         assert start > max(side_ends, default=0.0)
         assert start < stop
+        # a pin that moves after the related edge ends its ramp at least the window before the end
+        if arc.kind in logic.AFTER + ("width",):
+            assert end + constraint_layout.WINDOW_S <= stop * (1 + 1e-6)
         if arc.kind == "width":
             first, second = measured_edges(cell, arc, point, x)
             assert first[0] < second[0] and first[2] != second[2]
@@ -303,13 +329,19 @@ def test_pulse_capture_is_timed_from_the_edge_that_moves_the_output(tmp_path, na
 
 def test_removal_keeps_q_cleared_and_recovery_captures_d(tmp_path):
     cell, arc, removal = layout(tmp_path, "dfrtp_4", "removal_RESET_B", "rise", (0.04, 0.04))
-    variant, = removal["variants"]
-    assert (removal["criterion"], variant["stored"], variant["peak"]) == (cells.STILL, 0, "max")
-    assert variant["data_pwl"].startswith("0 0 $&t_1 0 $&t_2 1.8")
+    pulsed, held = removal["variants"]
+    for variant in (pulsed, held):
+        assert (variant["criterion"], variant["stored"], variant["peak"]) == (cells.STILL, 0, "max")
+        assert variant["data_pwl"].startswith("0 0 $&t_1 0 $&t_2 1.8")
+    # after a preset clock pulse, and with the clock held low up to the measured edge alone
+    assert len(ramps(pulsed["fixed_pwl"]["clk"])) == 3
+    assert ramps(held["fixed_pwl"]["clk"]) == ramps(pulsed["fixed_pwl"]["clk"])[-1:]
+    assert (pulsed["key"], held["key"]) == ("q0", "q0_held")
     cell, arc, recovery = layout(tmp_path, "dfrtp_4", "recovery_RESET_B", "rise", (0.04, 0.04))
-    variant, = recovery["variants"]
-    assert (recovery["criterion"], variant["stored"], variant["direction"]) == (cells.CAPTURE, 0, "rise")
-    assert variant["fixed_pwl"]["d"] == "0 1.8"
+    for variant in recovery["variants"]:
+        assert (variant["criterion"], variant["stored"], variant["direction"]) == (cells.CAPTURE, 0, "rise")
+        assert variant["fixed_pwl"]["d"] == "0 1.8"
+    assert [variant["key"] for variant in recovery["variants"]] == ["q0", "q0_held"]
 
 
 def test_clock_gate_enable_setup_is_still_when_gate_falls(tmp_path):
@@ -383,3 +415,76 @@ def test_floor_bend_is_an_interval_with_the_shortest_pulse_at_one_end_alone():
     above = {"fall": 0.2601e-9, "fall_floor": 0.2535e-9}
     assert constraint.crosses_floor(above, floor, "fall") and constraint.crosses_floor(floor, above, "fall")
     assert not constraint.crosses_floor(above, above, "fall") and not constraint.crosses_floor(floor, floor, "fall")
+
+
+# dfrtp_4 removal at CLK 0.15 ns and RESET_B 0.75 ns slews, where the earlier bench gave 459.1 ps. With
+# the clock held low from the operating point, Q rises up to about 548 ps. After the preset pulse alone
+# it stays still from 459.2 ps, but only a window that holds the whole RESET_B ramp sees it rise below.
+
+@pytest.fixture
+def reset_job(tmp_path):
+    job = bench.Job(cells.cell("dfrtp_4"), "tt_025C_1v80", tmp_path)
+    job.extracted.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(FIXTURES / "sky130_fd_sc_hd__dfrtp_4.spice", job.extracted)
+    bench.write_netlists(job)
+    return job
+
+
+@pytest.mark.ngspice
+def test_removal_holds_with_the_clock_held_low_and_fails_just_short_of_it(reset_job):
+    arc = reset_job.cell.constraint_arc("removal_RESET_B")
+    point = constraint_layout.clocked_point(reset_job, arc, "rise", 0, 0.15, 0.75, Thresholds(), 548 * PS, 2 * PS)
+    point["store"] = "found_rise_0"
+    values = ngspice.run(constraint.search_deck(reset_job, "removal", [point]), "removal", reset_job.build / "runs",
+                         reset_job.cache, ["removal_rise.p0.value"])
+    found = values["removal_rise.p0.value"]
+    assert 540 * PS < found < 560 * PS
+
+    offsets = [found, found - constraint.SEARCH_RESOLUTION_S, 459.1 * PS]
+    names = [f"removal_rise.p0.o{index}.{key}.excursion" for index in range(3) for key in ("q0", "q0_held")]
+    excursions = ngspice.run(probe_deck(reset_job, point, offsets), "removal_probes", reset_job.build / "runs",
+                             reset_job.cache, names)
+    limit = constraint_layout.STILL_SHARE * VDD
+    assert excursions["removal_rise.p0.o0.q0.excursion"] < limit
+    assert excursions["removal_rise.p0.o0.q0_held.excursion"] < limit
+    assert excursions["removal_rise.p0.o1.q0_held.excursion"] > limit
+    # the earlier table value: Q flips with the clock held low, and after the preset pulse it rises
+    # late in the RESET_B ramp, after the earlier window's end
+    assert excursions["removal_rise.p0.o2.q0_held.excursion"] > 0.9 * VDD
+    assert excursions["removal_rise.p0.o2.q0.excursion"] > 0.9 * VDD
+
+
+# dlclkp_2 low CLK pulse at 0.01 ns slew. GATE = 1 must reach GCLK at the rise (capture), and GATE = 0
+# must keep GCLK low after it (still). Each side's search passes at its own result and fails one
+# resolution short of it, and the search of both keeps the later of the two.
+
+@pytest.mark.ngspice
+def test_clock_gate_pulse_takes_the_worse_of_both_enables(gate_job):
+    arc = gate_job.cell.constraint_arc("width_CLK")
+    both = constraint_layout.width_point(gate_job, arc, "fall", 0, 0.01, Thresholds(), 235 * PS, 10 * PS)
+    assert [(variant["key"], variant["criterion"]) for variant in both["variants"]] == [
+        ("q0", cells.CAPTURE), ("q1", cells.STILL)]
+    points = [both]
+    for index, variant in enumerate(both["variants"], start=1):
+        points.append(dict(both, name=f"width_fall.p{index}", variants=[variant]))
+    for index, point in enumerate(points):
+        point["store"] = f"found_fall_{index}"
+    names = [f"width_fall.p{index}.value" for index in range(3)]
+    values = ngspice.run(constraint.search_deck(gate_job, "width", points), "gate_width", gate_job.build / "runs",
+                         gate_job.cache, names + ["width_fall.p0.relaxed_q0", "width_fall.p1.relaxed_q0"])
+    found, capture, still = (values[name] for name in names)
+    assert float(both["x_min"]) < capture < still
+    # both searches close within one resolution above the same boundary
+    assert abs(found - still) < constraint.SEARCH_RESOLUTION_S
+
+    # each side just inside and just outside its own bound
+    limit = values["width_fall.p1.relaxed_q0"] * (1 + cells.PUSHOUT_LIMIT)
+    probes = ngspice.run(probe_deck(gate_job, points[1], [capture, capture - constraint.SEARCH_RESOLUTION_S]),
+                         "gate_width_capture", gate_job.build / "runs", gate_job.cache,
+                         [f"width_fall.p1.o{index}.q0.{item}" for index in range(2) for item in ("captured", "delay")])
+    assert probes["width_fall.p1.o0.q0.captured"] == 1 and probes["width_fall.p1.o0.q0.delay"] <= limit
+    assert probes["width_fall.p1.o1.q0.captured"] == 0 or probes["width_fall.p1.o1.q0.delay"] > limit
+    names = [f"width_fall.p2.o{index}.q1.excursion" for index in range(2)]
+    excursions = ngspice.run(probe_deck(gate_job, points[2], [still, still - constraint.SEARCH_RESOLUTION_S]),
+                             "gate_width_still", gate_job.build / "runs", gate_job.cache, names)
+    assert excursions[names[0]] < constraint_layout.STILL_SHARE * VDD < excursions[names[1]]

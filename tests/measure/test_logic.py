@@ -79,12 +79,33 @@ def test_clocked_plans(name, group, edge):
     ("dfxtp_1", "width_CLK", "rise", [(0, {"D": 1}, {"D": 0}), (1, {"D": 0}, {"D": 1})]),
     ("dfrtp_4", "width_RESET_B", "fall", [(1, {"CLK": 0, "D": 1}, {"D": 1, "RESET_B": 1})]),
     ("dlxtn_2", "width_GATE_N", "fall", [(0, {"D": 1}, {"D": 0}), (1, {"D": 0}, {"D": 1})]),
-    ("dlclkp_2", "width_CLK", "fall", [(0, {"GATE": 1}, {"GATE": 0})]),
+    ("dlclkp_2", "width_CLK", "fall", [(0, {"GATE": 1}, {"GATE": 0}), (1, {"GATE": 0}, {"GATE": 1})]),
 ])
 def test_width_plans(name, group, edge, expected):
     cell = cells.cell(name)
     plans = logic.width_plans(cell, cell.constraint_arc(group), edge)
     assert [(plan.stored, plan.levels, plan.load) for plan in plans] == expected
+
+
+# the clock gate's low pulse: GATE = 1 reaches GCLK at the rise, and GATE = 0 must keep GCLK low
+# after it, where GCLK fell with CLK at the first edge
+@pytest.mark.parametrize("side, expected", [
+    ({"GATE": cells.TOGGLE}, [(0, 1, cells.CAPTURE), (1, 0, cells.STILL)]),
+    ({"GATE": 1}, [(0, 1, cells.CAPTURE)]),
+    ({"GATE": 0}, [(1, 0, cells.STILL)]),
+])
+def test_clock_gate_pulse_is_a_capture_or_still_by_the_enable(side, expected):
+    cell = cells.cell("dlclkp_2")
+    arc = dataclasses.replace(cell.constraint_arc("width_CLK"), side=side)
+    assert [(plan.stored, plan.final, plan.criterion) for plan in logic.width_plans(cell, arc, "fall")] == expected
+
+
+def test_clear_holds_a_flop_at_zero():
+    dfrtp = cells.cell("dfrtp_4")
+    assert logic.cleared(dfrtp, {"D": 1, "RESET_B": 0})
+    assert not logic.cleared(dfrtp, {"D": 1, "RESET_B": 1})
+    assert not logic.cleared(cells.cell("dfxtp_1"), {"D": 0})
+    assert not logic.cleared(cells.cell("dlxtn_2"), {"D": 0, "GATE_N": 0})
 
 
 def test_arc_whose_pin_does_not_decide_the_outcome_fails():

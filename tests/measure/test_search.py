@@ -43,8 +43,8 @@ class Curve:
         return self.cliff + self.scale / (limit - self.relaxed_delay)
 
     def variant(self, stored=0):
-        return dict(stored=stored, label=f", stored {stored}", cliff=f"{self.cliff:.6e}", scale=f"{self.scale:.6e}",
-                    relaxed_delay=f"{self.relaxed_delay:.6e}")
+        return dict(stored=stored, key=f"q{stored}", criterion=self.criterion, label=f", stored {stored}",
+                    cliff=f"{self.cliff:.6e}", scale=f"{self.scale:.6e}", relaxed_delay=f"{self.relaxed_delay:.6e}")
 
     def point(self, index, center, half_width, others=(), floor=False):
         """A search of this curve, and of others at the same offsets, of which the worst counts."""
@@ -69,8 +69,8 @@ class Still(Curve):
         return self.flip + self.decay * math.log(self.peak / STILL_LIMIT)
 
     def variant(self, stored=0):
-        return dict(stored=stored, label=f", stored {stored}", flip=f"{self.flip:.6e}", peak=f"{self.peak:g}",
-                    decay=f"{self.decay:.6e}")
+        return dict(stored=stored, key=f"q{stored}", criterion=self.criterion, label=f", stored {stored}",
+                    flip=f"{self.flip:.6e}", peak=f"{self.peak:g}", decay=f"{self.decay:.6e}")
 
 
 def run_searches(tmp_path, points, max_probes=constraint.MAX_PROBES, resolution_s=RESOLUTION):
@@ -160,6 +160,24 @@ def test_search_of_two_stored_values_keeps_the_later_boundary(tmp_path, first, s
         assert later - PRINTED <= value < later + RESOLUTION + PRINTED
 
 
+# A point with a capture side and a still side keeps the later boundary, whichever side sets it and
+# whichever comes first. It is closed by bisection alone.
+LATE_CAPTURE = Curve(cliff=170 * PS, scale=300 * PS * PS)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("first, second", [(SETUP_LIKE, GLITCHING), (GLITCHING, SETUP_LIKE),
+                                           (LATE_CAPTURE, GLITCHING), (GLITCHING, LATE_CAPTURE)],
+                         ids=["still_later_second", "still_later_first", "capture_later_first", "capture_later_second"])
+def test_search_of_a_capture_and_a_still_side_keeps_the_later_boundary(tmp_path, first, second):
+    later = max(first.root, second.root)
+    points = [first.point(index, center, 2 * PS, others=[second])
+              for index, center in enumerate((first.root, second.root, later + 20 * PS))]
+    for value, probes in run_searches(tmp_path, points):
+        assert later - PRINTED <= value < later + RESOLUTION + PRINTED
+        assert probes <= constraint.MAX_PROBES
+
+
 # A pulse width search stops at the shortest full-swing pulse where that pulse still passes
 @pytest.mark.ngspice
 def test_pulse_that_passes_at_its_shortest_full_swing_is_that_width(tmp_path):
@@ -199,15 +217,16 @@ let delay = 0
 let excursion = 0
 let back = 0
 let limit_0 = 0
+let limit_1 = 0
 let vstate = 0
 let vg = 0
 {% for case in cases %}
-let limit_0 = {{ case.limit }}
+let limit_{{ case.index }} = {{ case.limit }}
 let captured = {{ case.captured }}
 let delay = {{ case.delay }}
 let excursion = {{ case.excursion }}
 let back = {{ case.back }}
-{{ judge(dict(criterion=case.criterion, still_limit=still_limit), 0) }}
+{{ judge(dict(variants=case.variants, still_limit=still_limit), case.index) }}
 echo "c{{ loop.index0 }}.state = $&vstate"
 {% endfor %}
 quit
@@ -217,6 +236,9 @@ quit
 
 
 def judged(tmp_path, cases):
+    """vstate of each case; a case names its point's criteria in variants and its own place in index,
+    or a single criterion."""
+    cases = [dict(dict(index=0, variants=[dict(criterion=case.get("criterion"))]), **case) for case in cases]
     deck = STAND_IN.from_string(JUDGE).render(cases=cases, still_limit=f"{STILL_LIMIT:g}", dict=dict)
     expect = [f"c{index}.state" for index in range(len(cases))]
     values = ngspice.run(deck, "judge", tmp_path / "runs", tmp_path / "cache", expect)
@@ -239,6 +261,24 @@ def test_still_criterion_just_inside_and_outside_a_tenth_of_the_swing(tmp_path):
                                   back=back) for excursion, back in cases]) == [1, 2, 3, 3, 1]
 
 
+# A point with a capture side and a still side, as a clock gate's low pulse has them: each side is judged
+# by its own criterion and limit
+MIXED = [dict(criterion=cells.CAPTURE), dict(criterion=cells.STILL)]
+
+
+@pytest.mark.parametrize("order", ["capture_first", "still_first"])
+def test_each_side_of_a_mixed_point_just_inside_and_outside_its_limit(tmp_path, order):
+    variants = MIXED if order == "capture_first" else MIXED[::-1]
+    capture, still = (0, 1) if order == "capture_first" else (1, 0)
+    relaxed = 281.87 * PS
+    limit = relaxed * (1 + cells.PUSHOUT_LIMIT)
+    cases = [dict(index=capture, variants=variants, limit=f"{limit:.9e}", captured=1, delay=f"{delay:.9e}",
+                  excursion=0, back=0) for delay in (limit * 0.9999, limit * 1.0001)]
+    cases += [dict(index=still, variants=variants, limit=0, captured=0, delay=0, excursion=f"{excursion:.6g}",
+                   back=1) for excursion in (0.1799, 0.1801)]
+    assert judged(tmp_path, cases) == [1, 2, 1, 2]
+
+
 # The real probe macro on a made-up output: the peak counts from the window's start to the end, and
 # a pulse that is low again at the end fails all the same
 
@@ -250,7 +290,7 @@ def glitch(height, start):
 def probed(tmp_path, outputs, stored=0):
     points = []
     for index, pwl in enumerate(outputs):
-        variant = dict(stored=stored, fixed_pwl={"q": pwl}, data_pwl="0 0",
+        variant = dict(stored=stored, key=f"q{stored}", criterion=cells.STILL, fixed_pwl={"q": pwl}, data_pwl="0 0",
                        peak="max" if stored == 0 else "min",
                        excursion="output_peak" if stored == 0 else f"{VDD:g} - output_peak",
                        back_test="< 0.18" if stored == 0 else "> 1.62")

@@ -2,7 +2,7 @@
    1/(x - cliff). A still output: it flips below the flip offset, and above it makes a pulse whose peak
    decays exponentially with x and is back at its stored level at the end #}
 {% macro probe(point, variant) %}
-{% if point.criterion == "capture" %}
+{% if variant.criterion == "capture" %}
 let captured = 0
 let delay = 0
 if x > {{ variant.cliff }}
