@@ -252,3 +252,27 @@ The first slice was then tried as a new user would try it, on a clean clone with
      - low
      - Not built yet. It stands in ``signoff/pending`` as ``plan:session:shift_set_loop``.
      - none yet
+
+Misses found by signoff on the whole library
+--------------------------------------------
+
+The first ``signoff run`` on the libraries of dfrtp_4, dlclkp_2 and the path set (2026-12-20, fresh and per-device SP corners of ``make -j3 ci-sample`` at commit ``06ac621``) passed every liberty, logic and delay item and failed two constraint arcs at every corner where it tried them. Both were faults of our bench, not of the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - dfrtp_4 ``removal_rising``: the table gave 459.1 ps at CLK 0.15 ns and RESET_B 0.75 ns, and the cell still failed at 482 ps. Our probes stored Q = 0 with a clock pulse under reset, which leaves an internal node (``a_639_47``) near 1 V. From a clock held low the node starts at 0 V, the master resets more slowly, and the boundary is near 548 ps. The window also closed before Q answered a slow release.
+     - high
+     - Recovery and removal probes run both histories, the preset pulse and the clock held low, and the worse counts. Every hold and removal window runs until 1.0 ns after the pin's latest ramp has ended.
+     - ``tests/measure/test_constraint.py`` (the held-clock probe passes at the result and fails 0.5 ps short; the old value fails in both histories); signoff's arcs check on the rebuilt tables
+   * - S2
+     - dlclkp_2 CLK low pulse: the catalogue measured it with GATE at 1 only, where the open latch must take a 1. With GATE at 0 the latch must take the 0 so that GCLK stays low after the pulse, and that needs a longer pulse (table 227.9 ps, the cell still failing at 239.3 ps).
+     - high
+     - The pulse is searched with GATE at both levels, 1 judged by capture and 0 by the still criterion on GCLK, and the worse side counts. A search that mixes a delay and an excursion closes by bisection.
+     - ``tests/measure/test_constraint.py``, ``tests/measure/test_search.py`` (each side just inside and outside its bound, the later side kept in all four orders); signoff's arcs check on the rebuilt tables
