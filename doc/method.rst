@@ -623,10 +623,6 @@ The bound of 10% applies to the median over the corner, which signoff judges. bu
 Parts not built yet
 -------------------
 
-The following rules come from the second review of the plan and hold for the parts that are still in ``signoff/pending``.
+The catalogue and the benches cover sdfxtp_1, edfxtp_1 and dlxtn_2, but their libraries are not written yet, and they stand in ``signoff/pending`` by name. The CI sample is still dfxtp_1 at three corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample). Until it fits, CI times the shift register, and the counter, the complemented-SP fault and the new cells are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
 
-Still outputs
-   Every criterion where an output must stay still reports the peak excursion from the clock or data edge to the end of the window, not a sample at a fixed time. A dlclkp_2 GATE falling just before CLK can give a full-swing GCLK pulse that is low again by the sample time.
-
-CI budget
-   Every CI step is budgeted, fault copies included. Fault copies reuse the run's cache and rebuild only what their check reads, and the stress transient runs at a coarser time step whose result is checked against the fine one.
+Every CI step is budgeted, fault copies included. Fault copies reuse the run's cache and rebuild only what their check reads, and the stress transient runs at a coarser time step whose result is checked against the fine one.
