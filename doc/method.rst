@@ -620,6 +620,35 @@ The path set's groups were built at the fresh corner on 2026-12-20 and merged in
 
 The bound of 10% applies to the median over the corner, which signoff judges. buf_1 lies past it on its own and nor2_1 at it. Most of the error is in the rising outputs, which pull up through an hvt pMOS: the cell_rise of inv_1 lies 25.7% above the kit's table at the median, its cell_fall 3.6% below, while signoff's own ngspice runs on the same netlists agree with our tables within 2.2% at every one of its 112 delay and slew items. The refined grids weight the median towards small loads, where inv_1's cell_rise is 36% above the kit at 0.5 fF and 25% at 19 fF. dfrtp_4 and dlclkp_2 were built at the fresh corner too (delay and leakage), but their Liberty waits for their constraint groups, so signoff has not judged them.
 
+The whole library
+~~~~~~~~~~~~~~~~~
+
+The whole library (dfxtp_1, dfrtp_4, dlclkp_2 and the path set at the fresh, uniform DC and per-device SP corners) was written by ``make libs`` at commit ``62ae62d`` on 2026-12-20, with most decks served from the cache of earlier runs of the same day, and judged by ``signoff run signoff/rageflop.toml``. It ended in SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - items
+     - time
+   * - liberty
+     - 93 of 93
+     - 3 s
+   * - reference
+     - 1 of 1, kit median 5.77% at the fresh corner (constraints 13.4%, not judged)
+     - 6 s
+   * - logic
+     - 27 of 27
+     - 21 s
+   * - arcs
+     - 684 of 684
+     - 31 s
+   * - faults
+     - 1 of 1 (``sp_complemented``)
+     - 21 s
+
+The aged corners set ``unlike_kit``, so their medians are not compared with the kit. signoff notes that it did not compare leakage in the dfxtp_1 states that its DC operating point loses.
+
 Parts not built yet
 -------------------
 
