@@ -647,6 +647,8 @@ The whole library (dfxtp_1, dfrtp_4, dlclkp_2 and the path set at the fresh, uni
      - 1 of 1 (``sp_complemented``)
      - 21 s
 
+``make checks`` on the same build passed all 487 of its items with no miss. The worst off-grid error was -4.10 ps against the 5 ps bound (the uniform DC recovery of dfrtp_4 at 1.25 ns clock and data slews), and the worst aged-minus-fresh error 0.66 ps against 1 ps (the uniform DC GATE-falling hold of dlclkp_2 at 0.4125 ns slews). The counter's worst path was 3.53%, 3.47% and 3.51% faster in OpenSTA than in ngspice at the fresh, DC and SP corners, and its change to the DC corner was +113.81 ps against +116.86 ps. Every device's gate source passed within 0.0007 mV, and every pMOS of the nine cells passed the stress check at the coarse step.
+
 The aged corners set ``unlike_kit``, so their medians are not compared with the kit. signoff notes that it did not compare leakage in the dfxtp_1 states that its DC operating point loses.
 
 Parts not built yet
