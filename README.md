@@ -19,7 +19,7 @@ The steps of a cell run in this order: extraction, the template and corner netli
 
 Each table job prints a line per finished point, with its cell, corner and group in front (`dfxtp_1 tt_025C_1v80 delay: delay_0: 12 of 143 points done, 25 s`), and one line when a deck's results come from the cache in `build/cache/`. The cache is keyed by the content of what a deck reads, so a moved or copied checkout keeps it. A deleted build file is remade by the next `make`, with everything that depends on it. A cache entry that can't be read stops the job with its file name, and deleting that file lets the deck run again. An error of the command line is printed as one line, and `--debug` keeps its traceback.
 
-`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks (`make check-offgrid check-aged check-paths check-mix check-stress`) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
+`make test` is the test command. It characterises the CI sample afresh, runs pytest, runs the project's own checks on it (`make ci-checks`: off-grid, aged minus fresh, timed paths, mixing, gate sources and stress) and then `signoff run signoff/rageflop_ci.toml` whole. It fails on SIGNOFF FAIL or ERROR, when an own check misses, and when an accuracy check stands in `signoff/pending`. `.ci/run` calls it as `make -j$(nproc) test`, so the characterisation jobs share the cores.
 
 ## Tools
 
