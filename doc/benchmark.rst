@@ -433,7 +433,7 @@ dfrtp_4 alone takes 129 of the 213 minutes. Its ``delay`` group runs five transi
 CI run
 ------
 
-``.ci/run`` was run on a fresh clone of commit ``9420a31`` on 2026-12-20, with an empty HOME and under ``taskset -c 0,1``, so on two cores. The other runs on the machine at that time were started on cores 2 to 7 with taskset. It ended in SIGNOFF PASS and exit 0 after 29.5 minutes of wall time and 50.7 minutes of user CPU time, against the 50 minutes that the plan allows and the specification's 60. The CI sample was dfxtp_1 at the fresh, uniform DC and per-device SP corners.
+``.ci/run`` was run on a fresh clone of commit ``62ae62d`` on 2026-12-20, with an empty HOME and under ``taskset -c 0,1``, so on two cores. The other runs on the machine at that time were pinned to cores 2 to 7. It ended in SIGNOFF PASS and exit 0 after 42.6 minutes of wall time and 75.4 minutes of user CPU time, against the 50 minutes that the plan allows and the specification's 60. The CI sample was dfxtp_1 at the fresh, uniform DC and per-device SP corners, now with its CLK pulse width, and pytest ran 1,178 tests.
 
 The stages below are read from the times at which ``build/`` files were written, from the end of the installation:
 
@@ -445,13 +445,13 @@ The stages below are read from the times at which ``build/`` files were written,
    * - ``signoff extract`` and the package stamp
      - under 0.1 min
    * - characterisation of the CI sample (``make -j2 ci-sample``, three corners)
-     - 22.1 min
-   * - pytest (745 tests)
-     - 2.4 min
+     - 28.3 min
+   * - pytest (1,178 tests)
+     - 4.9 min
    * - ``make ci-checks`` (off-grid, aged minus fresh, paths, mixing, gate sources, stress transient)
-     - 3.0 min
-   * - ``signoff run signoff/rageflop_ci.toml``, of which the two planted faults took 89 s
-     - 1.9 min
+     - 3.9 min
+   * - ``signoff run signoff/rageflop_ci.toml``, of which the two planted faults took 288 s
+     - 5.1 min
 
 The table jobs ran two at a time, and each corner's jobs finished at these times after the start:
 
@@ -462,18 +462,26 @@ The table jobs ran two at a time, and each corner's jobs finished at these times
      - ``delay``
      - ``setup_D``
      - ``hold_D``
+     - ``width_CLK``
    * - ``tt_025C_1v80``
      - 4.8 min
-     - 6.9 min
-     - 11.1 min
+     - 6.4 min
+     - 11.0 min
+     - 12.2 min
    * - ``tt_025C_1v80_dc``
-     - 9.1 min
-     - 14.7 min
-     - 22.0 min
+     - 12.4 min
+     - 17.0 min
+     - 17.1 min
+     - 21.8 min
    * - ``tt_025C_1v80_sp``
-     - 13.1 min
-     - 18.2 min
-     - 18.4 min
+     - 19.1 min
+     - 24.3 min
+     - 26.7 min
+     - 28.3 min
+
+Characterisation took 6.2 minutes more than in the run of commit ``9420a31`` below. The new work in it is the ``width_CLK`` job of each corner and the longer hold windows (Method, Constraints), but the share of each was not measured. The two planted faults took 288 s against 102 s in the run of commit ``0d36073``, and the cause of that was not examined.
+
+The run of commit ``9420a31`` (the same conditions, before the pulse widths) ended in SIGNOFF PASS after 29.5 minutes of wall time and 50.7 minutes of user CPU time: 22.1 minutes of characterisation, 2.4 of pytest (745 tests), 3.0 of own checks and 1.9 of signoff. A run of commit ``0d36073`` on the same day, with the machine's other six cores busy, took 33.0 minutes and 54.7 minutes of user CPU time.
 
 An earlier run on a fresh clone of commit ``72c97e3`` (the same day, the same conditions, two corners and the probe layout before commit ``5bbb543``) ended in SIGNOFF PASS after 33.0 minutes of wall time and 59.9 minutes of user CPU time. A run of commit ``2025c9b`` before it stopped in pytest after 27.6 minutes, because a test of the Makefile ran make under the test command's own make; ``tests/test_make.py`` now clears the parent make's variables.
 
