@@ -29,13 +29,18 @@ class DelayArc:
 @dataclass(frozen=True)
 class ConstraintArc:
     """One constraint of an input against its related pin. criteria maps the constrained pin's edge (rise,
-    fall) to the pass criterion of its search; side holds the levels of the other inputs."""
+    fall) to the pass criterion of its search; side holds the levels of the other inputs, or a tuple of
+    such side states where the function allows several, of which the worst counts."""
     pin: str
     related_pin: str
     timing_type: str
     criteria: dict
     side: dict = field(default_factory=dict)
     when: str = None
+
+    @property
+    def sides(self):
+        return self.side if isinstance(self.side, tuple) else (self.side,)
 
     @property
     def kind(self):
@@ -168,8 +173,8 @@ CATALOGUE = {
         "sdfxtp_1", ["CLK", "D", "SCD", "SCE"], "(D&!SCE) | (SCD&SCE)",
         [*setup_hold("D", {"SCE": 0, "SCD": 0}, "!SCE"),
          *setup_hold("SCD", {"SCE": 1, "D": 0}, "SCE"),
-         # SCE selects between unequal D and SCD, so the selected input decides Q
-         *setup_hold("SCE", {"D": 0, "SCD": 1})],
+         # SCE selects between unequal D and SCD, so the selected input decides Q, and either may store
+         *setup_hold("SCE", ({"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}))],
         tuple({**select, data: TOGGLE, other: level}
               for select, data, other in (({"SCE": 0}, "D", "SCD"), ({"SCE": 1}, "SCD", "D"))
               for level in (0, 1)),

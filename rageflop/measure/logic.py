@@ -184,8 +184,8 @@ class Plan:
     passing: int = None
 
 
-def side_levels(cell, arc, stored, leave):
-    side = resolved(arc.side, stored)
+def side_levels(cell, arc, side, stored, leave):
+    side = resolved(side, stored)
     levels = {pin: side.get(pin) for pin in cell.inputs if pin not in leave}
     unset = sorted(pin for pin, level in levels.items() if level is None)
     if unset:
@@ -194,8 +194,8 @@ def side_levels(cell, arc, stored, leave):
 
 
 def clocked_plans(cell, arc, edge):
-    """Every stored value under which the arc's pin decides the outcome of its related edge as the
-    criterion needs: a capture changes the output, a still output keeps it."""
+    """Every side state and stored value under which the arc's pin decides the outcome of its related
+    edge as the criterion needs: a capture changes the output, a still output keeps it."""
     if cell.state is None:
         raise LogicError(f"{cell.full_name} has no state group, so no clocked constraint")
     if arc.kind not in BEFORE + AFTER:
@@ -207,8 +207,8 @@ def clocked_plans(cell, arc, edge):
     old, new = edge_levels(edge)
     passing = new if arc.kind in BEFORE else old
     plans = []
-    for stored in (0, 1):
-        levels = side_levels(cell, arc, stored, (cell.clock, arc.pin))
+    for side, stored in itertools.product(arc.sides, (0, 1)):
+        levels = side_levels(cell, arc, side, stored, (cell.clock, arc.pin))
         outcome = {level: closing_outcome(cell, {**levels, arc.pin: level}, stored) for level in (0, 1)}
         final = 1 - stored if criterion == cells.CAPTURE else stored
         if outcome[passing] != final or outcome[1 - passing] != 1 - final:
@@ -224,6 +224,16 @@ def clocked_plans(cell, arc, edge):
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value lets {arc.pin} decide the "
                          f"{criterion} outcome with the side {arc.side}")
+    return unique_stored(cell, arc, edge, plans)
+
+
+def unique_stored(cell, arc, edge, plans):
+    """The search deck keeps each relaxed delay under its stored value, so two side states may not
+    store the same one."""
+    stored = [plan.stored for plan in plans]
+    if len(set(stored)) != len(stored):
+        raise LogicError(f"{cell.full_name} {arc.group} {edge}: two side states of {arc.side} store the same "
+                         f"value, and a probe keeps one relaxed delay per stored value")
     return plans
 
 
@@ -236,8 +246,8 @@ def width_plans(cell, arc, edge):
     base = 0 if edge == "rise" else 1
     kind = cell.state["kind"]
     plans = []
-    for stored in (0, 1):
-        levels = side_levels(cell, arc, stored, (arc.pin,))
+    for side, stored in itertools.product(arc.sides, (0, 1)):
+        levels = side_levels(cell, arc, side, stored, (arc.pin,))
         if kind == "ff" and arc.pin == cell.clock:
             if not closes_on_rise(cell):
                 raise LogicError(f"{cell.full_name}: only flops that capture on the rising clock are laid out")
@@ -264,4 +274,4 @@ def width_plans(cell, arc, edge):
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value that the pulse changes "
                          f"with the side {arc.side}")
-    return plans
+    return unique_stored(cell, arc, edge, plans)

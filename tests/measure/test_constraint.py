@@ -229,20 +229,24 @@ def test_every_arc_stores_its_state_first_and_holds_its_side(tmp_path, name, gro
     window = float(point["clock_start"])
     stop = float(point["stop"])
     assert float(point["x_min"]) < float(point["x_max"]) == float(point["relaxed_x"])
-    assert len(point["variants"]) == (2 if cells.TOGGLE in arc.side.values() else 1)
+    several = len(arc.sides) > 1 or any(cells.TOGGLE in side.values() for side in arc.sides)
+    assert len(point["variants"]) == (2 if several else 1)
 
     for variant in point["variants"]:
         stored = variant["stored"]
         fixed = variant["fixed_pwl"]
-        side = logic.resolved(arc.side, stored)
 
-        # every other input holds its side level from the window's start to the end
-        for pin in cell.inputs:
-            if pin in (arc.pin, cell.clock) or pin not in side:
-                continue
-            source = fixed[pin.lower()]
-            assert level_at(source, window) == side[pin], pin
-            assert all(end <= window - constraint_layout.SETTLE_S * (1 - 1e-6) for _, end, _ in ramps(source)), pin
+        # every other input holds the levels of one side state from the window's start to the end
+        held = []
+        for side in (logic.resolved(side, stored) for side in arc.sides):
+            pins = [pin for pin in cell.inputs if pin not in (arc.pin, cell.clock) and pin in side]
+            if all(level_at(fixed[pin.lower()], window) == side[pin] for pin in pins):
+                held.append(side)
+            for pin in pins:
+                source = fixed[pin.lower()]
+                assert all(end <= window - constraint_layout.SETTLE_S * (1 - 1e-6)
+                           for _, end, _ in ramps(source)), pin
+        assert len(held) == 1
 
         # the state element stores its value before the window: a flop's preset pulse captures it
         # from the levels that it sees, and a latch holds what it passes while open

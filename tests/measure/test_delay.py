@@ -286,3 +286,44 @@ def test_delay_group_keeps_the_slowest_clear_state(reset_job, monkeypatch):
     assert {value for row in clear["slowest"]["fall"] for value in row} == {1}
     assert [bench["name"] for bench in group["benches"]] == ["a0s0", "a1s0", "a1s1", "a1s2", "a1s3"]
     assert group["benches"][0]["events"][-1]["label"] == "reset_b_rise"
+
+
+@pytest.fixture
+def scan_job(tmp_path):
+    job = Job(cells.cell("sdfxtp_1"), corners.FRESH, tmp_path)
+    job.extracted.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(FIXTURES / f"{job.cell.full_name}.spice", job.extracted)
+    write_netlists(job)
+    return job
+
+
+# Of the clock arc's four side states, a rising Q is slowest in one and a falling Q in another, each
+# placed first and last in turn.
+@pytest.mark.parametrize("rise, fall", [(0, 3), (3, 0)])
+def test_scan_flop_keeps_the_slowest_side_state_of_each_output_edge(scan_job, monkeypatch, rise, fall):
+    def run(deck, name, run_dir, cache, expect):
+        values = {}
+        for key in expect:
+            bench, metric = key.split(".")[1:]
+            side = int(bench[-1])
+            if metric in ("cell_rise", "cell_fall"):
+                slowest = rise if metric == "cell_rise" else fall
+                values[key] = (300 + 20 * (side == slowest) + side) * 1e-12
+            elif metric.endswith("_transition"):
+                values[key] = (50 + side) * 1e-12
+            else:
+                values[key] = 1e-15
+        return values
+
+    monkeypatch.setattr(delay.ngspice, "run", run)
+    monkeypatch.setattr(delay, "check_levels", lambda *arguments: None)
+    group = delay.delay_group(scan_job, THRESHOLDS)
+    assert [bench["name"] for bench in group["benches"]] == ["a0s0", "a0s1", "a0s2", "a0s3"]
+    arc = group["arcs"][0]
+    size = len(group["index_1"]) * len(group["index_2"])
+    assert [value for row in arc["tables"]["cell_rise"] for value in row] == pytest.approx([0.32 + rise * 1e-3] * size)
+    assert [value for row in arc["tables"]["cell_fall"] for value in row] == pytest.approx([0.32 + fall * 1e-3] * size)
+    assert {value for row in arc["slowest"]["rise"] for value in row} == {rise}
+    assert {value for row in arc["slowest"]["fall"] for value in row} == {fall}
+    # the largest transition of any side state
+    assert [value for row in arc["tables"]["rise_transition"] for value in row] == pytest.approx([0.053] * size)

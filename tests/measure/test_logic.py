@@ -57,8 +57,9 @@ PLANS = {
     ("dfxtp_1", "hold_D", "rise"): [(1, 0, {"D": 1})],
     ("dfrtp_4", "recovery_RESET_B", "rise"): [(0, 1, {"D": 1, "RESET_B": 0})],
     ("dfrtp_4", "removal_RESET_B", "rise"): [(0, 0, {"D": 1, "RESET_B": 0})],
-    ("sdfxtp_1", "hold_SCE", "rise"): [(1, 0, {"D": 1, "SCD": 1, "SCE": 0})],
-    ("sdfxtp_1", "setup_SCE", "fall"): [(1, 0, {"D": 0, "SCD": 1, "SCE": 1})],
+    # SCE with D and SCD unequal both ways: each side state stores the other value
+    ("sdfxtp_1", "hold_SCE", "rise"): [(1, 0, {"D": 1, "SCD": 1, "SCE": 0}), (0, 1, {"D": 0, "SCD": 0, "SCE": 0})],
+    ("sdfxtp_1", "setup_SCE", "fall"): [(1, 0, {"D": 0, "SCD": 1, "SCE": 1}), (0, 1, {"D": 1, "SCD": 0, "SCE": 1})],
     ("edfxtp_1", "setup_DE", "fall"): [(0, 0, {"D": 0, "DE": 1}), (1, 1, {"D": 1, "DE": 1})],
     ("edfxtp_1", "hold_DE", "rise"): [(0, 0, {"D": 0, "DE": 1}), (1, 1, {"D": 1, "DE": 1})],
     ("dlxtn_2", "setup_D", "fall"): [(1, 0, None)],
@@ -92,6 +93,13 @@ def test_arc_whose_pin_does_not_decide_the_outcome_fails():
     cell = cells.cell("sdfxtp_1")
     arc = dataclasses.replace(cell.constraint_arc("setup_D"), side={"SCE": 1, "SCD": 0})
     with pytest.raises(logic.LogicError, match="no stored value lets D decide"):
+        logic.clocked_plans(cell, arc, "rise")
+
+
+def test_two_side_states_storing_the_same_value_fail():
+    cell = cells.cell("sdfxtp_1")
+    arc = dataclasses.replace(cell.constraint_arc("setup_D"), side=({"SCE": 0, "SCD": 0}, {"SCE": 0, "SCD": 1}))
+    with pytest.raises(logic.LogicError, match="store the same value"):
         logic.clocked_plans(cell, arc, "rise")
 
 

@@ -1,0 +1,104 @@
+import dataclasses
+
+import pytest
+
+from rageflop import cells
+from rageflop.ageing import corners
+from rageflop.liberty import assemble
+from rageflop.liberty.header import LibertyError, plain
+from rageflop.liberty.writer import write_cell_library
+
+from .groups import parse
+from .synthetic import write_groups
+
+CORNER = corners.FRESH
+NEW_CELLS = ["sdfxtp_1", "edfxtp_1", "dlxtn_2"]
+
+
+def written_cell(tmp_path, kit_header, cell):
+    folder = tmp_path / "tables" / cell.full_name
+    write_groups(cell, folder)
+    path = write_cell_library(assemble.cell_data(cell, CORNER, folder), CORNER, kit_header,
+                              tmp_path / "lib" / f"{cell.full_name}.lib")
+    return parse(path).get_group("cell", cell.full_name)
+
+
+def text(group, name):
+    return plain(group[name]) if name in group else None
+
+
+def timing_keys(group):
+    """(pin, related_pin, timing_type, timing_sense, when) of every timing group of the written cell."""
+    keys = []
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            keys.append((pin.args[0], text(timing, "related_pin"), text(timing, "timing_type"),
+                         text(timing, "timing_sense"), text(timing, "when")))
+    return sorted(keys, key=str)
+
+
+def catalogue_keys(cell):
+    keys = [(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when) for arc in cell.delay_arcs]
+    keys += [(arc.pin, arc.related_pin, arc.timing_type, None, arc.when) for arc in cell.constraint_arcs]
+    return sorted(keys, key=str)
+
+
+# the kit's forms of the three cells' state groups, as the catalogue states them
+STATE = {
+    "sdfxtp_1": ("ff", {"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"}),
+    "edfxtp_1": ("ff", {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"}),
+    "dlxtn_2": ("latch", {"enable": "!GATE_N", "data_in": "D"}),
+}
+WHEN = {
+    "sdfxtp_1": {("D", "setup_rising"): "!SCE", ("D", "hold_rising"): "!SCE",
+                 ("SCD", "setup_rising"): "SCE", ("SCD", "hold_rising"): "SCE"},
+    "edfxtp_1": {("D", "setup_rising"): "DE", ("D", "hold_rising"): "DE"},
+    "dlxtn_2": {},
+}
+
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_when_strings_read_back_as_the_catalogue_gives_them(tmp_path, kit_header, name):
+    cell = cells.cell(name)
+    group = written_cell(tmp_path, kit_header, cell)
+    assert timing_keys(group) == catalogue_keys(cell)
+    whens = {(pin, timing_type): when for pin, _, timing_type, _, when in timing_keys(group) if when}
+    assert whens == WHEN[name]
+
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_state_group_and_pin_functions_read_back(tmp_path, kit_header, name):
+    cell = cells.cell(name)
+    group = written_cell(tmp_path, kit_header, cell)
+    kind, attributes = STATE[name]
+    state = group.get_group(kind)
+    assert state.args == cell.state["names"]
+    assert {key: text(state, key) for key in attributes} == attributes
+    assert {key: cell.state[key] for key in attributes} == attributes
+    assert not any(key in state for key in ("clear", "preset"))
+    functions = {pin.args[0]: text(pin, "function") for pin in group.get_groups("pin")}
+    assert functions == {**{pin: None for pin in cell.inputs}, **cell.functions}
+
+
+def test_scan_flop_test_cell_reads_back(tmp_path, kit_header):
+    cell = cells.cell("sdfxtp_1")
+    test_cell = written_cell(tmp_path, kit_header, cell).get_group("test_cell")
+    state = test_cell.get_group("ff")
+    assert state.args == ["IQ", "IQ_N"]
+    assert (text(state, "clocked_on"), text(state, "next_state")) == ("CLK", cell.state["test_cell"]["next_state"])
+    pins = {pin.args[0]: pin for pin in test_cell.get_groups("pin")}
+    assert {name: text(pin, "direction") for name, pin in pins.items()} == \
+        {"CLK": "input", "D": "input", "SCD": "input", "SCE": "input", "Q": "output"}
+    assert {name: text(pin, "signal_type") for name, pin in pins.items() if "signal_type" in pin} == \
+        cell.state["test_cell"]["signal_types"]
+    assert text(pins["Q"], "function") == "IQ"
+    assert not test_cell.get_groups("timing")
+
+
+def test_garbled_when_of_a_constraint_fails(tmp_path, kit_header):
+    cell = cells.cell("sdfxtp_1")
+    garbled = [dataclasses.replace(arc, when='SCE"') if arc.group == "setup_SCD" else arc
+               for arc in cell.constraint_arcs]
+    cell = dataclasses.replace(cell, constraint_arcs=garbled)
+    with pytest.raises(LibertyError, match="when is not a plain non-empty string"):
+        written_cell(tmp_path, kit_header, cell)
