@@ -23,10 +23,10 @@ let x = {{ offset }}
 {% for variant in point.variants %}
 {{ probe(point, variant) }}
 {% if point.criterion == "capture" %}
-echo "{{ point.name }}.o{{ index }}.q{{ variant.stored }}.captured = $&captured"
-echo "{{ point.name }}.o{{ index }}.q{{ variant.stored }}.delay = $&delay"
+echo "{{ point.name }}.o{{ index }}.{{ variant.key }}.captured = $&captured"
+echo "{{ point.name }}.o{{ index }}.{{ variant.key }}.delay = $&delay"
 {% else %}
-echo "{{ point.name }}.o{{ index }}.q{{ variant.stored }}.excursion = $&excursion"
+echo "{{ point.name }}.o{{ index }}.{{ variant.key }}.excursion = $&excursion"
 {% endif %}
 {% endfor %}
 {% endfor %}

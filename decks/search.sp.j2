@@ -53,7 +53,7 @@ if captured = 0
 end
 let relaxed_{{ loop.index0 }} = delay
 let limit_{{ loop.index0 }} = delay * {{ 1 + pushout }}
-echo "{{ point.name }}.relaxed_q{{ variant.stored }} = $&relaxed_{{ loop.index0 }}"
+echo "{{ point.name }}.relaxed_{{ variant.key }} = $&relaxed_{{ loop.index0 }}"
 {% endfor %}
 {% endif %}
 

@@ -172,7 +172,8 @@ CATALOGUE = {
     "sdfxtp_1": flop(
         "sdfxtp_1", ["CLK", "D", "SCD", "SCE"], "(D&!SCE) | (SCD&SCE)",
         [*setup_hold("D", {"SCE": 0, "SCD": 0}, "!SCE"),
-         *setup_hold("SCD", {"SCE": 1, "D": 0}, "SCE"),
+         # D at either level moves the SCD setup and hold by up to 17.6 ps (SCD-falling hold at 0.04 ns)
+         *setup_hold("SCD", ({"SCE": 1, "D": 0}, {"SCE": 1, "D": 1}), "SCE"),
          # SCE selects between unequal D and SCD, so the selected input decides Q, and either may store
          *setup_hold("SCE", ({"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}))],
         tuple({**select, data: TOGGLE, other: level}

@@ -63,7 +63,7 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     for entry in entries.values():
         expect += [f"{entry['name']}.value", f"{entry['name']}.probes"]
         if entry["criterion"] == cells.CAPTURE:
-            expect += [f"{entry['name']}.relaxed_q{variant['stored']}" for variant in entry["variants"]]
+            expect += [f"{entry['name']}.relaxed_{variant['key']}" for variant in entry["variants"]]
     values = ngspice.run(deck, name, job.run_dir(arc.group), job.cache, expect)
     results = {point: {} for point in order}
     for (edge, point), entry in entries.items():
@@ -73,7 +73,7 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
             results[point][f"{edge}_floor"] = float(entry["x_min"])
         if entry["criterion"] == cells.CAPTURE:
             for variant in entry["variants"]:
-                key = f"relaxed_q{variant['stored']}"
+                key = f"relaxed_{variant['key']}"
                 results[point][f"{edge}_{key}"] = values[f"{entry['name']}.{key}"]
     return results
 

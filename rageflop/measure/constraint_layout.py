@@ -41,8 +41,13 @@ def ramp_pwl(initial, moves, vdd):
     return " ".join(points)
 
 
-def output_tests(plan, output, thresholds, vdd):
-    """What a probe of one stored value looks for at the output."""
+def variant_key(arc, plan):
+    """Name of a probe's results: its stored value, and its side state where the arc has several."""
+    return f"q{plan.stored}" + (f"s{plan.side}" if len(arc.sides) > 1 else "")
+
+
+def output_tests(arc, plan, output, thresholds, vdd):
+    """What a probe of one stored value and side state looks for at the output."""
     direction = "rise" if plan.final == 1 else "fall"
     if plan.final == 1:
         captured_test = f"> {(1 - cells.SETTLED_SHARE) * vdd:g}"
@@ -52,7 +57,10 @@ def output_tests(plan, output, thresholds, vdd):
         peak, excursion, back_test = "min", f"{vdd:g} - output_peak", f"> {(1 - cells.SETTLED_SHARE) * vdd:g}"
     else:
         peak, excursion, back_test = "max", "output_peak", f"< {cells.SETTLED_SHARE * vdd:g}"
-    return dict(stored=plan.stored, label=f", {output} stored at {plan.stored}", captured_test=captured_test,
+    label = f", {output} stored at {plan.stored}"
+    if len(arc.sides) > 1:
+        label += ", " + ", ".join(f"{pin} at {level}" for pin, level in plan.levels.items())
+    return dict(stored=plan.stored, key=variant_key(arc, plan), label=label, captured_test=captured_test,
                 mid=f"{thresholds.output(direction) * vdd:g}", direction=direction, peak=peak, excursion=excursion,
                 back_test=back_test)
 
@@ -135,7 +143,7 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
             initial, settle = old, []
             fixed.update({pin.lower(): f"0 {level * vdd:g}" for pin, level in plan.levels.items()})
         data_pwl = ramp_pwl(initial, settle, vdd) + f" $&t_1 {old * vdd:g} $&t_2 {new * vdd:g}"
-        variants.append(dict(output_tests(plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl))
+        variants.append(dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl))
 
     # A latch times its capture from the pin's own edge, since Q follows D while the latch is open.
     # The output of a flop or clock gate can only move at the related edge.
@@ -221,7 +229,7 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
                 continue
             preset_ramp = thresholds.ramp(preset, "rise" if level > plan.load[pin] else "fall")
             fixed[pin.lower()] = ramp_pwl(plan.load[pin], [(after_init, after_init + preset_ramp, level)], vdd)
-        variants.append(dict(output_tests(plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl))
+        variants.append(dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl))
 
     # The output moves after the clock's rise in a flop and a clock gate, and after the first edge of
     # a pulse on a clear pin or a latch enable.

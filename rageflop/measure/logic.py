@@ -176,12 +176,14 @@ class Plan:
     levels holds the other inputs during the measured edges (without a flop's clock), load the levels
     under which the state element takes the stored value (None where a latch stays open with the
     measured levels up to the related edge), and final the output level that a pass leaves. passing
-    is the level of the measured pin that the related edge must see for a pass."""
+    is the level of the measured pin that the related edge must see for a pass, and side the index of
+    the arc's side state."""
     stored: int
     final: int
     levels: dict
     load: dict
     passing: int = None
+    side: int = 0
 
 
 def side_levels(cell, arc, side, stored, leave):
@@ -207,7 +209,7 @@ def clocked_plans(cell, arc, edge):
     old, new = edge_levels(edge)
     passing = new if arc.kind in BEFORE else old
     plans = []
-    for side, stored in itertools.product(arc.sides, (0, 1)):
+    for (index, side), stored in itertools.product(enumerate(arc.sides), (0, 1)):
         levels = side_levels(cell, arc, side, stored, (cell.clock, arc.pin))
         outcome = {level: closing_outcome(cell, {**levels, arc.pin: level}, stored) for level in (0, 1)}
         final = 1 - stored if criterion == cells.CAPTURE else stored
@@ -220,20 +222,10 @@ def clocked_plans(cell, arc, edge):
             load = None
         else:
             continue
-        plans.append(Plan(stored, final, levels, load, passing))
+        plans.append(Plan(stored, final, levels, load, passing, index))
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value lets {arc.pin} decide the "
                          f"{criterion} outcome with the side {arc.side}")
-    return unique_stored(cell, arc, edge, plans)
-
-
-def unique_stored(cell, arc, edge, plans):
-    """The search deck keeps each relaxed delay under its stored value, so two side states may not
-    store the same one."""
-    stored = [plan.stored for plan in plans]
-    if len(set(stored)) != len(stored):
-        raise LogicError(f"{cell.full_name} {arc.group} {edge}: two side states of {arc.side} store the same "
-                         f"value, and a probe keeps one relaxed delay per stored value")
     return plans
 
 
@@ -246,7 +238,7 @@ def width_plans(cell, arc, edge):
     base = 0 if edge == "rise" else 1
     kind = cell.state["kind"]
     plans = []
-    for side, stored in itertools.product(arc.sides, (0, 1)):
+    for (index, side), stored in itertools.product(enumerate(arc.sides), (0, 1)):
         levels = side_levels(cell, arc, side, stored, (arc.pin,))
         if kind == "ff" and arc.pin == cell.clock:
             if not closes_on_rise(cell):
@@ -270,8 +262,8 @@ def width_plans(cell, arc, edge):
             after = transparent_output(cell, levels) if kind == "latch" else closing_outcome(cell, levels, stored)
             load = load_levels(cell, levels, stored)
         if after == 1 - stored:
-            plans.append(Plan(stored, 1 - stored, levels, load))
+            plans.append(Plan(stored, 1 - stored, levels, load, side=index))
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value that the pulse changes "
                          f"with the side {arc.side}")
-    return unique_stored(cell, arc, edge, plans)
+    return plans

@@ -96,11 +96,11 @@ def test_arc_whose_pin_does_not_decide_the_outcome_fails():
         logic.clocked_plans(cell, arc, "rise")
 
 
-def test_two_side_states_storing_the_same_value_fail():
+def test_scan_data_is_probed_with_d_at_either_level():
     cell = cells.cell("sdfxtp_1")
-    arc = dataclasses.replace(cell.constraint_arc("setup_D"), side=({"SCE": 0, "SCD": 0}, {"SCE": 0, "SCD": 1}))
-    with pytest.raises(logic.LogicError, match="store the same value"):
-        logic.clocked_plans(cell, arc, "rise")
+    plans = logic.clocked_plans(cell, cell.constraint_arc("hold_SCD"), "fall")
+    assert [(plan.stored, plan.side, plan.levels) for plan in plans] == [
+        (0, 0, {"D": 0, "SCE": 1}), (0, 1, {"D": 1, "SCE": 1})]
 
 
 def test_side_without_a_level_fails():

@@ -43,7 +43,7 @@ class Curve:
         return self.cliff + self.scale / (limit - self.relaxed_delay)
 
     def variant(self, stored=0):
-        return dict(stored=stored, label=f", stored {stored}", cliff=f"{self.cliff:.6e}", scale=f"{self.scale:.6e}",
+        return dict(stored=stored, key=f"q{stored}", label=f", stored {stored}", cliff=f"{self.cliff:.6e}", scale=f"{self.scale:.6e}",
                     relaxed_delay=f"{self.relaxed_delay:.6e}")
 
     def point(self, index, center, half_width, others=(), floor=False):
@@ -69,7 +69,7 @@ class Still(Curve):
         return self.flip + self.decay * math.log(self.peak / STILL_LIMIT)
 
     def variant(self, stored=0):
-        return dict(stored=stored, label=f", stored {stored}", flip=f"{self.flip:.6e}", peak=f"{self.peak:g}",
+        return dict(stored=stored, key=f"q{stored}", label=f", stored {stored}", flip=f"{self.flip:.6e}", peak=f"{self.peak:g}",
                     decay=f"{self.decay:.6e}")
 
 
