@@ -272,7 +272,7 @@ Every constraint arc of the catalogue is found by a search on one offset x. For 
    * - edfxtp_1 DE-falling setup and DE-rising hold, with D unequal to Q
      - as the row above, because Q has no edge to time
 
-Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint_layout.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
+Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. An arc may also list several side states, each probed at every offset with the worst counting in the same way. SCE of sdfxtp_1 has two, D at 0 with SCD at 1 and the reverse, so that the selected input always decides Q and either value is stored. SCD has D at 0 and at 1, because D moved the SCD hold by up to 17.6 ps while SCE was high (SCD falling at 0.04 ns slews, 2026-12-20). The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint_layout.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +319,7 @@ The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loa
 * For delays and slews, the midpoint of every interval is simulated against every index value of the other axis, and the centre of every cell too. A point is added where interpolation misses by more than both 2% and 1 ps. A missed cell centre adds a point on the axis along which interpolation alone misses it.
 * For constraints, the midpoints are simulated on the first and last lines of the other axis only, because the curvature along one axis barely changes across the other, and a point is added where interpolation misses by more than 3 ps. The cell centres are left to the off-grid check. A pulse-width table (one axis) is checked a third and two thirds of the way along each interval instead, and a point is added where interpolation misses by more than 0.3 ps (see Pulse widths).
 
-Refinement runs for up to three rounds. A group that still misses after that is not written. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
+Refinement runs for up to three rounds on a delay grid and five on a two-axis constraint grid. A group that still misses after that is not written. The constraint grids got the two extra rounds for the DE-rising setup of edfxtp_1, which at a 0.01 ns clock slew drops by 10 ps between DE slews of 0.335 and 0.355 ns and rises again after that (the same at half the time step). Three rounds left that bend 3.4 ps off at 0.346875 ns in the fresh build of 2026-12-20. An added index value halves the interval that holds the bend, so each further round cuts the miss there about in half. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
 The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round, except for the bends of a pulse-width table (see Pulse widths). Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
 

@@ -11,6 +11,10 @@ CONSTRAINT_TOLERANCE = refine.Tolerance(relative=0.0, absolute=3e-12)
 # checked on the first and last lines of the other axis only, and cell centres are left to the
 # off-grid check.
 CONSTRAINT_LINES = 2
+# The DE-rising setup of edfxtp_1 at a 0.01 ns clock slew falls by 10 ps between DE slews of 0.335 and
+# 0.355 ns, at half the time step as well, and three rounds left that bend 3.4 ps off. Every added
+# index value halves the interval that holds a bend, so two more rounds are allowed.
+CONSTRAINT_ROUNDS = REFINE_ROUNDS + 2
 
 # A pulse-width table has one axis, and the floor of the shortest full-swing pulse bends it sharply
 # where the cell's own width meets it. Ageing moves the bend, so every corner refines the intervals
@@ -127,7 +131,7 @@ def constraint_group(job, arc, thresholds, fresh=None):
     else:
         clock_slews_ns, data_slews_ns = start_grid(job, group, fresh, (SLEWS_NS, SLEWS_NS))
         refinement = refine.refine(measure, clock_slews_ns, data_slews_ns, edges, CONSTRAINT_TOLERANCE,
-                                   REFINE_ROUNDS, CONSTRAINT_LINES, centres=False, check=fresh is None)
+                                   CONSTRAINT_ROUNDS, CONSTRAINT_LINES, centres=False, check=fresh is None)
     data = dict(
         cell=job.cell.full_name, corner=job.corner, group=group, pin=arc.pin, related_pin=arc.related_pin,
         timing_type=arc.timing_type, when=arc.when, criteria=dict(arc.criteria), decks=decks_run,
