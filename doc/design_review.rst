@@ -28,7 +28,7 @@ First review
    * - R3
      - dfxtp_1 setup, D rising, 0.01 ns clock slew: linear interpolation between 0.5 and 1.5 ns data slew missed the 1.0 ns value by 9.4 ps.
      - high
-     - Every grid is refined, for up to three rounds (five on a two-axis constraint grid). For delays and slews the midpoint of every interval is simulated against every index value of the other axis, and every cell centre too, and a point is added where interpolation misses by more than 2% and 1 ps. For constraints the midpoints are simulated on the first and last lines of the other axis only, with no cell centres, and a point is added where interpolation misses by more than 3 ps. A group that still misses after its last round is not written. The points added are listed in the method document.
+     - Every grid is refined, for up to three rounds (seven on a two-axis constraint grid). For delays and slews the midpoint of every interval is simulated against every index value of the other axis, and every cell centre too, and a point is added where interpolation misses by more than 2% and 1 ps. For constraints the midpoints are simulated on the first and last lines of the other axis only, with no cell centres, and a point is added where interpolation misses by more than 3 ps. A group that still misses after its last round is not written. The points added are listed in the method document.
      - ``rageflop/measure/refine.py``, ``tests/measure/test_refine.py``; the CI characterisation; ``make check-offgrid`` at unseen points
    * - R4
      - Searches of 15 probes and 0.58 s each put CI at about 90 minutes on 2 cores.

@@ -11,10 +11,11 @@ CONSTRAINT_TOLERANCE = refine.Tolerance(relative=0.0, absolute=3e-12)
 # checked on the first and last lines of the other axis only, and cell centres are left to the
 # off-grid check.
 CONSTRAINT_LINES = 2
-# The DE-rising setup of edfxtp_1 at a 0.01 ns clock slew falls by 10 ps between DE slews of 0.335 and
-# 0.355 ns, at half the time step as well, and three rounds left that bend 3.4 ps off. Every added
-# index value halves the interval that holds a bend, so two more rounds are allowed.
-CONSTRAINT_ROUNDS = REFINE_ROUNDS + 2
+# edfxtp_1 has sharp bends: its DE-rising setup at a 0.01 ns clock slew falls by 10 ps between DE slews
+# of 0.335 and 0.355 ns (the same at half the time step), and its DE-rising hold at a 1.5 ns DE slew by
+# 8.6 ps between clock slews of 0.975 and 0.9825 ns. Each added index value halves the interval that
+# holds a bend, and three rounds left misses of 3.4 ps and 6.1 ps, so four more rounds are allowed.
+CONSTRAINT_ROUNDS = REFINE_ROUNDS + 4
 
 # A pulse-width table has one axis, and the floor of the shortest full-swing pulse bends it sharply
 # where the cell's own width meets it. Ageing moves the bend, so every corner refines the intervals
