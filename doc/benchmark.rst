@@ -390,6 +390,173 @@ Each cell's fresh ``delay`` job was run on 2026-12-20 with ``taskset -c 2-7 nice
 
 The fresh delay jobs of dfrtp_4, dlclkp_2 and the path set took 3,747 s of CPU together, 62 core-minutes, before any constraint job. The gates' grids grow far past the named one, because their delays at small loads are 20 to 100 ps, where the 1 ps floor of the refinement is 1% to 5%. A grid that the catalogue carries from this run would still be checked at every midpoint and cell centre on each fresh build, which is most of these transients, so the start grids alone would save only the extra model loads. An aged corner runs its grid alone: 70 points of dfrtp_4 are 350 transients, about a quarter of the fresh job. The first run of dfrtp_4, whose tables kept the transition of the slowest side state, was stopped in its fourth session after 2,802 s of CPU (see the method, Delay arcs).
 
+Table jobs of sdfxtp_1, edfxtp_1 and dlxtn_2
+--------------------------------------------
+
+Every table job of the three cells at the fresh corner was run on 2026-12-20 by ``make CELLS="sdfxtp_1 edfxtp_1 dlxtn_2" CORNERS=tt_025C_1v80``, with ``RAGEFLOP`` set to the same command under ``/usr/bin/time``, from the named 5 by 5 grids. Two jobs ran at a time on cores 0 and 1 until 15:40 UTC and one on core 7 after that, which another user's ngspice run shared for part of the time, so the wall times are not comparable and only CPU times are given. The CPU time is the user and system time of the job and its ngspice runs. The jobs started at commit ``eb4f376`` (dlxtn_2) and ``6b93c28`` (edfxtp_1 and sdfxtp_1). The extra refinement rounds of the constraint grids (commits ``ca7df7d`` and ``3ce3b79``) came in during the run, and every group was then replayed from the cache at ``3ce3b79``, which added the last rounds of the two DE groups of edfxtp_1. Their CPU time is the sum of both runs, and a replay of cached sessions took about 2 s a job.
+
+A search is one point and one edge of a constraint table, grid and check points together, and the probe count is the sum over the searches without the relaxed probe of each. Where a group has two stored values or two side states, every probe runs one transient for each, and the worse one counts. For ``delay`` the count is the transients (benches times points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - group
+     - grid after refinement
+     - searches
+     - probes
+     - sessions
+     - CPU
+   * - sdfxtp_1
+     - delay
+     - 7 x 6
+     - 143
+     - 572 transients
+     - 2
+     - 1,846 s
+   * - 
+     - setup_D
+     - 10 x 8
+     - 112
+     - 1,050
+     - 5
+     - 605 s
+   * - 
+     - hold_D
+     - 8 x 8
+     - 92
+     - 893
+     - 5
+     - 549 s
+   * - 
+     - setup_SCD
+     - 10 x 8
+     - 112
+     - 1,032 (two side states)
+     - 5
+     - 1,267 s
+   * - 
+     - hold_SCD
+     - 7 x 8
+     - 82
+     - 778 (two side states)
+     - 5
+     - 864 s
+   * - 
+     - setup_SCE
+     - 9 x 8
+     - 102
+     - 1,001 (two side states)
+     - 5
+     - 1,033 s
+   * - 
+     - hold_SCE
+     - 7 x 9
+     - 91
+     - 853 (two side states)
+     - 7
+     - 907 s
+   * - 
+     - width_CLK
+     - 27
+     - 79
+     - 568 (two stored values)
+     - 7
+     - 511 s
+   * - 
+     - leakage
+     - 32 states
+     - 
+     - 
+     - 1
+     - 38 s
+   * - edfxtp_1
+     - delay
+     - 7 x 8
+     - 195
+     - 195 transients
+     - 2
+     - 688 s
+   * - 
+     - setup_D
+     - 8 x 9
+     - 102
+     - 1,047
+     - 5
+     - 732 s
+   * - 
+     - hold_D
+     - 8 x 9
+     - 102
+     - 994
+     - 5
+     - 678 s
+   * - 
+     - setup_DE
+     - 9 x 14
+     - 168
+     - 1,810 (two stored values)
+     - 11
+     - 2,219 s
+   * - 
+     - hold_DE
+     - 13 x 12
+     - 202
+     - 2,240 (two stored values)
+     - 15
+     - 2,829 s
+   * - 
+     - width_CLK
+     - 21
+     - 61
+     - 500 (two stored values)
+     - 6
+     - 618 s
+   * - 
+     - leakage
+     - 16 states
+     - 
+     - 
+     - 1
+     - 23 s
+   * - dlxtn_2
+     - delay
+     - 7 x 8
+     - 195
+     - 390 transients
+     - 2
+     - 631 s
+   * - 
+     - setup_D
+     - 8 x 8
+     - 92
+     - 907
+     - 5
+     - 265 s
+   * - 
+     - hold_D
+     - 8 x 8
+     - 92
+     - 1,170
+     - 5
+     - 287 s
+   * - 
+     - width_GATE_N
+     - 19
+     - 55
+     - 210 (two stored values)
+     - 7
+     - 168 s
+   * - 
+     - leakage
+     - 6 states
+     - 
+     - 
+     - 1
+     - 14 s
+
+The fresh jobs took 7,620 s of CPU for sdfxtp_1, 7,787 s for edfxtp_1 and 1,365 s for dlxtn_2, 280 core-minutes together, against 1,424 s for the four constraint groups of dfxtp_1. The two DE groups of edfxtp_1 cost the most. Both probe two stored values at every offset, and their sharp bends took them to 11 and 15 sessions (see the method, Grids). The scan flop's ``delay`` job runs four benches a point, one for each side state of its clock arc, at about 3.2 s a transient (3.5 s for edfxtp_1, 1.6 s for dlxtn_2).
+
 CI run
 ------
 

@@ -272,7 +272,7 @@ Every constraint arc of the catalogue is found by a search on one offset x. For 
    * - edfxtp_1 DE-falling setup and DE-rising hold, with D unequal to Q
      - as the row above, because Q has no edge to time
 
-Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. An arc may also list several side states, each probed at every offset with the worst counting in the same way. SCE of sdfxtp_1 has two, D at 0 with SCD at 1 and the reverse, so that the selected input always decides Q and either value is stored. SCD has D at 0 and at 1, because D moved the SCD hold by up to 17.6 ps while SCE was high (SCD falling at 0.04 ns slews, 2026-12-20). The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint_layout.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
+Every probe places the stored state first: the output is at the value that the criterion needs, the other value where a capture must change it and the value to keep where it must stay still. ``rageflop/measure/logic.py`` finds that value and the levels that store it from the catalogue's state group. A flop stores it at a preset clock pulse, with its inputs at levels that make ``next_state`` (or the clear) give that value, changed from the measured levels at as few pins as possible. The changed pins move back after the preset: the pin under test at the table's data slew (the hold bench's settling edge), the others at the preset's slew. A latch and the clock gate store it while open, with every input at its measured level from the start, and the probe closes them once, at the measured edge. The other inputs hold the arc's side levels through the measured edges. Where a side holds an input unequal to the stored value (edfxtp_1 D against DE, and D in a flop's clock pulse width), both stored values are probed at every offset, and the worse of the two counts. An arc may also list several side states, each probed at every offset with the worst counting in the same way. SCE of sdfxtp_1 has two, D at 0 with SCD at 1 and the reverse, so that the selected input always decides Q and either value is stored. SCD has D at 0 and at 1, because D moved the SCD hold by up to 17.6 ps while SCE was high (SCD falling at 0.04 ns slews, searches to 0.02 ps on 2026-12-20). The probe layout of a flop is ``clocked_point`` in ``rageflop/measure/constraint_layout.py``. It keeps every edge that the measurement sees at the table's slews and spends as little time as it can elsewhere. Times are taken at the ramps' ends unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +435,40 @@ The path set's groups were built at the fresh corner on 2026-12-20 and merged in
      - 1.8%
 
 The bound of 10% applies to the median over the corner, which signoff judges. buf_1 lies past it on its own and nor2_1 at it. Most of the error is in the rising outputs, which pull up through an hvt pMOS: the cell_rise of inv_1 lies 25.7% above the kit's table at the median, its cell_fall 3.6% below, while signoff's own ngspice runs on the same netlists agree with our tables within 2.2% at every one of its 112 delay and slew items. The refined grids weight the median towards small loads, where inv_1's cell_rise is 36% above the kit at 0.5 fF and 25% at 19 fF. dfrtp_4 and dlclkp_2 were built at the fresh corner too (delay and leakage), but their Liberty waits for their constraint groups, so signoff has not judged them.
+
+The scan, enable and latch cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sdfxtp_1, edfxtp_1 and dlxtn_2 were built at the fresh corner on 2026-12-20 from the named grids (see Benchmarks, Table jobs of sdfxtp_1, edfxtp_1 and dlxtn_2) and merged into one library. A configuration of their own, with the fresh corner of ``signoff/rageflop.toml``, that library and the three cells, was judged at commit ``3ce3b79`` with ``signoff run CONFIG --only liberty,reference,arcs``. All 13 liberty items, the reference item and all 92 arcs items passed. The kit median over the corner was 6.4% of 840 delay and slew entries, and the constraints, which signoff prints but does not judge, were 12.8% from the kit's at the median. The medians of each cell are taken from the command's ``models/reference.tt_025C_1v80.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - delay and slew entries
+     - kit median
+     - arcs items
+   * - sdfxtp_1
+     - 168
+     - 4.5%
+     - 35
+   * - edfxtp_1
+     - 224
+     - 6.9%
+     - 28
+   * - dlxtn_2
+     - 448
+     - 6.7%
+     - 29
+
+sdfxtp_1
+   The clock arc (``rising_edge``, ``non_unate``) has no ``when`` and keeps, point by point, the slowest of four side states: SCE at 0 with D toggled and SCD at 0 or 1, and SCE at 1 with SCD toggled and D at 0 or 1. D has setup and hold with ``when : "!SCE"`` and SCD with ``when : "SCE"``. Each is searched by the flop criterion (a capture with the clock-to-Q delay at most 10% above relaxed) for both edges. SCD is probed with D at 0 and at 1 and the worse counts, because D moved the SCD hold by up to 17.6 ps at 0.04 ns slews. SCD moved the D setup and hold by at most 0.253 ps at 0.04 ns and 1.5 ns slews (searches to 0.02 ps on 2026-12-20), which is within the 0.5 ps search resolution, so D is probed with SCD at 0 alone. SCE has setup and hold for both edges without ``when``. D and SCD are held unequal, once each way, so that the selected input decides Q and either value is stored, and the worse of the two counts. The ``ff`` group has next_state ``(D&!SCE) | (SCD&SCE)``, and the ``test_cell`` holds an ``ff`` on D with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``, as the kit writes its scan flops.
+
+edfxtp_1
+   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold with ``when : "DE"``, searched by the flop criterion. DE has setup and hold for both edges without ``when``, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. These two tables bend sharply, which is why a constraint grid may now take seven rounds (see Grids). The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
+
+dlxtn_2
+   Q has a ``combinational``, ``positive_unate`` arc from D, measured with GATE_N low, and a ``falling_edge`` arc from GATE_N with D toggled, each with delay and slew tables. D has setup and hold against GATE_N rising, where the latch closes. A setup passes when Q takes the new D with its D-to-Q delay at most 10% above relaxed, timed from the D edge. A hold passes when Q keeps the old value, with a peak excursion under 10% of the swing from D's earliest edge to the end of the window. GATE_N has a ``min_pulse_width`` for its low pulse, which opens the latch, searched by capture with both stored values. The ``latch`` group has ``enable : "!GATE_N"`` and ``data_in : "D"``.
 
 Parts not built yet
 -------------------
