@@ -146,6 +146,8 @@ def test_still_search_does_not_settle_where_the_output_pulses(tmp_path):
 # The worst of two stored values counts, whichever comes first
 OTHER_CAPTURE = Curve(cliff=75 * PS, scale=300 * PS * PS)
 OTHER_STILL = Still(flip=150 * PS, peak=0.93, decay=6.2 * PS)
+# a side state with a slower relaxed delay, so that its own limit is the later one
+SLOWER_SIDE = Curve(cliff=62 * PS, scale=300 * PS * PS, relaxed_delay=330 * PS)
 
 
 @pytest.mark.ngspice
@@ -158,6 +160,23 @@ def test_search_of_two_stored_values_keeps_the_later_boundary(tmp_path, first, s
               for index, center in enumerate((first.root, second.root, later + 20 * PS))]
     for value, _ in run_searches(tmp_path, points):
         assert later - PRINTED <= value < later + RESOLUTION + PRINTED
+
+
+# Two side states that store the same value (SCD of sdfxtp_1 with D at 0 and at 1): each keeps its
+# own relaxed delay, and the later boundary counts in either order
+@pytest.mark.ngspice
+@pytest.mark.parametrize("first, second", [(SETUP_LIKE, SLOWER_SIDE), (SLOWER_SIDE, SETUP_LIKE)],
+                         ids=["slower_second", "slower_first"])
+def test_two_side_states_of_one_stored_value_keep_the_later_boundary(tmp_path, first, second):
+    point = first.point(0, first.root, 2 * PS)
+    point["variants"] = [dict(curve.variant(0), key=f"q0s{side}") for side, curve in enumerate((first, second))]
+    deck = STAND_IN.get_template("search.sp.j2").render(points=[point], **constraint.search_settings([point]))
+    names = ["setup_rise.p0.value", "setup_rise.p0.relaxed_q0s0", "setup_rise.p0.relaxed_q0s1"]
+    values = ngspice.run(deck, "sides", tmp_path / "runs", tmp_path / "cache", names)
+    later = max(first.root, second.root)
+    assert later - PRINTED <= values[names[0]] < later + RESOLUTION + PRINTED
+    assert values[names[1]] == pytest.approx(first.delay(first.relaxed_x), rel=1e-5)
+    assert values[names[2]] == pytest.approx(second.delay(second.relaxed_x), rel=1e-5)
 
 
 # A pulse width search stops at the shortest full-swing pulse where that pulse still passes
