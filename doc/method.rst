@@ -465,7 +465,7 @@ sdfxtp_1
    The clock arc (``rising_edge``, ``non_unate``) has no ``when`` and keeps, point by point, the slowest of four side states: SCE at 0 with D toggled and SCD at 0 or 1, and SCE at 1 with SCD toggled and D at 0 or 1. D has setup and hold with ``when : "!SCE"`` and SCD with ``when : "SCE"``. Each is searched by the flop criterion (a capture with the clock-to-Q delay at most 10% above relaxed) for both edges. SCD is probed with D at 0 and at 1 and the worse counts, because D moved the SCD hold by up to 17.6 ps at 0.04 ns slews. SCD moved the D setup and hold by at most 0.253 ps at 0.04 ns and 1.5 ns slews (searches to 0.02 ps on 2026-12-20), which is within the 0.5 ps search resolution, so D is probed with SCD at 0 alone. SCE has setup and hold for both edges without ``when``. D and SCD are held unequal, once each way, so that the selected input decides Q and either value is stored, and the worse of the two counts. The ``ff`` group has next_state ``(D&!SCE) | (SCD&SCE)``, and the ``test_cell`` holds an ``ff`` on D with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``, as the kit writes its scan flops.
 
 edfxtp_1
-   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold with ``when : "DE"``, searched by the flop criterion. DE has setup and hold for both edges without ``when``, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. These two tables bend sharply, which is why a constraint grid may now take seven rounds (see Grids). The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
+   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold with ``when : "DE"``, searched by the flop criterion. DE has setup and hold for both edges without ``when``, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
 
 dlxtn_2
    Q has a ``combinational``, ``positive_unate`` arc from D, measured with GATE_N low, and a ``falling_edge`` arc from GATE_N with D toggled, each with delay and slew tables. D has setup and hold against GATE_N rising, where the latch closes. A setup passes when Q takes the new D with its D-to-Q delay at most 10% above relaxed, timed from the D edge. A hold passes when Q keeps the old value, with a peak excursion under 10% of the swing from D's earliest edge to the end of the window. GATE_N has a ``min_pulse_width`` for its low pulse, which opens the latch, searched by capture with both stored values. The ``latch`` group has ``enable : "!GATE_N"`` and ``data_in : "D"``.
