@@ -49,9 +49,15 @@ def ramp_pwl(initial, moves, vdd):
     return " ".join(points)
 
 
-def output_tests(plan, output, thresholds, vdd, history=""):
-    """What a probe of one stored value looks for at the output. A still output must keep its final
-    level, which is the stored one except after a clock gate's pulse."""
+def variant_key(arc, plan, history=""):
+    """Name of a probe's results: its stored value, its side state where the arc has several, and
+    its history."""
+    return f"q{plan.stored}" + (f"s{plan.side}" if len(arc.sides) > 1 else "") + history
+
+
+def output_tests(arc, plan, output, thresholds, vdd, history=""):
+    """What a probe of one stored value and side state looks for at the output. A still output must
+    keep its final level, which is the stored one except after a clock gate's pulse."""
     direction = "rise" if plan.final == 1 else "fall"
     if plan.final == 1:
         captured_test = f"> {(1 - cells.SETTLED_SHARE) * vdd:g}"
@@ -59,8 +65,12 @@ def output_tests(plan, output, thresholds, vdd, history=""):
     else:
         captured_test = f"< {cells.SETTLED_SHARE * vdd:g}"
         peak, excursion, back_test = "max", "output_peak", f"< {cells.SETTLED_SHARE * vdd:g}"
-    label = f", {output} stored at {plan.stored}" + (", clock held low" if history == HELD else "")
-    return dict(stored=plan.stored, key=f"q{plan.stored}{history}", criterion=plan.criterion, label=label,
+    label = f", {output} stored at {plan.stored}"
+    if len(arc.sides) > 1:
+        label += ", " + ", ".join(f"{pin} at {level}" for pin, level in plan.levels.items())
+    if history == HELD:
+        label += ", clock held low"
+    return dict(stored=plan.stored, key=variant_key(arc, plan, history), criterion=plan.criterion, label=label,
                 captured_test=captured_test, mid=f"{thresholds.output(direction) * vdd:g}", direction=direction,
                 peak=peak, excursion=excursion, back_test=back_test)
 
@@ -152,7 +162,7 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         histories = [""] + ([HELD] if flop and logic.cleared(cell, plan.load) else [])
         for history in histories:
             clocked = dict(fixed, **{cell.clock.lower(): held.pwl()}) if history == HELD else fixed
-            variants.append(dict(output_tests(plan, cell.outputs[0], thresholds, vdd, history),
+            variants.append(dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd, history),
                                  fixed_pwl=clocked, data_pwl=data_pwl))
 
     # A latch times its capture from the pin's own edge, since Q follows D while the latch is open.
@@ -239,7 +249,7 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
                 continue
             preset_ramp = thresholds.ramp(preset, "rise" if level > plan.load[pin] else "fall")
             fixed[pin.lower()] = ramp_pwl(plan.load[pin], [(after_init, after_init + preset_ramp, level)], vdd)
-        variant = dict(output_tests(plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl)
+        variant = dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl)
         # an output that moved at the first edge must keep its new level from the second one on
         if plan.criterion == cells.STILL:
             variant["window_from"] = f"({first_time:.6e} + x)"

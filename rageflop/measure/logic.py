@@ -182,18 +182,19 @@ class Plan:
     levels holds the other inputs during the measured edges (without a flop's clock), load the levels
     under which the state element takes the stored value (None where a latch stays open with the
     measured levels up to the related edge), and final the output level that a pass leaves. passing
-    is the level of the measured pin that the related edge must see for a pass, and criterion the
-    pass criterion of this stored value."""
+    is the level of the measured pin that the related edge must see for a pass, criterion the pass
+    criterion of this stored value, and side the index of the arc's side state."""
     stored: int
     final: int
     levels: dict
     load: dict
     passing: int = None
     criterion: str = cells.CAPTURE
+    side: int = 0
 
 
-def side_levels(cell, arc, stored, leave):
-    side = resolved(arc.side, stored)
+def side_levels(cell, arc, side, stored, leave):
+    side = resolved(side, stored)
     levels = {pin: side.get(pin) for pin in cell.inputs if pin not in leave}
     unset = sorted(pin for pin, level in levels.items() if level is None)
     if unset:
@@ -202,8 +203,8 @@ def side_levels(cell, arc, stored, leave):
 
 
 def clocked_plans(cell, arc, edge):
-    """Every stored value under which the arc's pin decides the outcome of its related edge as the
-    criterion needs: a capture changes the output, a still output keeps it."""
+    """Every side state and stored value under which the arc's pin decides the outcome of its related
+    edge as the criterion needs: a capture changes the output, a still output keeps it."""
     if cell.state is None:
         raise LogicError(f"{cell.full_name} has no state group, so no clocked constraint")
     if arc.kind not in BEFORE + AFTER:
@@ -215,8 +216,8 @@ def clocked_plans(cell, arc, edge):
     old, new = edge_levels(edge)
     passing = new if arc.kind in BEFORE else old
     plans = []
-    for stored in (0, 1):
-        levels = side_levels(cell, arc, stored, (cell.clock, arc.pin))
+    for (index, side), stored in itertools.product(enumerate(arc.sides), (0, 1)):
+        levels = side_levels(cell, arc, side, stored, (cell.clock, arc.pin))
         outcome = {level: closing_outcome(cell, {**levels, arc.pin: level}, stored) for level in (0, 1)}
         final = 1 - stored if criterion == cells.CAPTURE else stored
         if outcome[passing] != final or outcome[1 - passing] != 1 - final:
@@ -228,7 +229,7 @@ def clocked_plans(cell, arc, edge):
             load = None
         else:
             continue
-        plans.append(Plan(stored, final, levels, load, passing, criterion))
+        plans.append(Plan(stored, final, levels, load, passing, criterion, index))
     if not plans:
         raise LogicError(f"{cell.full_name} {arc.group} {edge}: no stored value lets {arc.pin} decide the "
                          f"{criterion} outcome with the side {arc.side}")
@@ -244,8 +245,8 @@ def width_plans(cell, arc, edge):
     base = 0 if edge == "rise" else 1
     kind = cell.state["kind"]
     plans = []
-    for stored in (0, 1):
-        levels = side_levels(cell, arc, stored, (arc.pin,))
+    for (index, side), stored in itertools.product(enumerate(arc.sides), (0, 1)):
+        levels = side_levels(cell, arc, side, stored, (arc.pin,))
         if kind == "ff" and arc.pin == cell.clock:
             if not closes_on_rise(cell):
                 raise LogicError(f"{cell.full_name}: only flops that capture on the rising clock are laid out")
@@ -268,9 +269,9 @@ def width_plans(cell, arc, edge):
             after = transparent_output(cell, levels) if kind == "latch" else None
             load = load_levels(cell, levels, stored)
         if kind == "clock_gate":
-            plan = clock_gate_width_plan(cell, levels, load, stored)
+            plan = clock_gate_width_plan(cell, levels, load, stored, index)
         else:
-            plan = Plan(stored, 1 - stored, levels, load) if after == 1 - stored else None
+            plan = Plan(stored, 1 - stored, levels, load, side=index) if after == 1 - stored else None
         if plan:
             plans.append(plan)
     if not plans:
@@ -279,7 +280,7 @@ def width_plans(cell, arc, edge):
     return plans
 
 
-def clock_gate_width_plan(cell, levels, load, stored):
+def clock_gate_width_plan(cell, levels, load, stored, side):
     """The plan of a clock gate's low clock pulse that changes the stored M0, or None.
 
     GCLK rises at the pulse's second edge where the open latch takes an enable of 1 (a capture). Where
@@ -292,7 +293,7 @@ def clock_gate_width_plan(cell, levels, load, stored):
     during = transparent_output(cell, levels)
     after = closing_outcome(cell, levels, stored)
     if after != during:
-        return Plan(stored, after, levels, load)
+        return Plan(stored, after, levels, load, side=side)
     if after != before:
-        return Plan(stored, after, levels, load, criterion=cells.STILL)
+        return Plan(stored, after, levels, load, criterion=cells.STILL, side=side)
     return None
