@@ -10,6 +10,8 @@ from ..spice.switch import SwitchError, SwitchLevel
 # start-up cycles through every input vector before the chain is explored
 WARMUP_ROUNDS = 3
 MAX_STATES = 4096
+# sums of stationary shares carry float error of a few ulp
+ROUNDING = 1e-12
 
 
 class StressError(RuntimeError):
@@ -177,4 +179,11 @@ def stress_probabilities(subcircuit, profile):
                                       f"with inputs {chain.label(inputs)}")
                 if state:
                     result[keys[device.instance]] += weight * phase.share
-    return result
+    return {key: bounded(key, value) for key, value in result.items()}
+
+
+def bounded(key, probability):
+    """A stress probability whose sum of shares overshoots 0..1 by rounding alone, put back in range."""
+    if not -ROUNDING <= probability <= 1.0 + ROUNDING:
+        raise StressError(f"stress probability {probability!r} of {key} is outside 0..1")
+    return min(max(probability, 0.0), 1.0)

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -150,3 +151,15 @@ def test_state_that_never_recurs_fails():
 def test_two_state_chain_is_solved():
     chain = chain_with([(0, 0, 0.75), (0, 1, 0.25), (1, 0, 0.5), (1, 1, 0.5)], 2)
     assert chain.stationary() == pytest.approx([2 / 3, 1 / 3])
+
+
+# edfxtp_1's SP profile summed a device's shares to 1.0000000000000002
+@pytest.mark.parametrize("probability, expected", [(1.0 + 2.2e-16, 1.0), (-1e-17, 0.0), (0.25, 0.25), (1.0, 1.0)])
+def test_rounding_past_a_bound_is_put_back(probability, expected):
+    assert stress.bounded("A:VPWR:Y", probability) == expected
+
+
+@pytest.mark.parametrize("probability", [1.0 + 1e-9, -1e-9, math.nan])
+def test_a_probability_past_a_bound_by_more_than_rounding_fails(probability):
+    with pytest.raises(stress.StressError, match="outside 0..1"):
+        stress.bounded("A:VPWR:Y", probability)
