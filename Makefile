@@ -8,7 +8,7 @@ FRESH = tt_025C_1v80
 
 # whole library
 PATH_SET = inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1
-CELLS ?= dfxtp_1 dfrtp_4 dlclkp_2 $(PATH_SET)
+CELLS ?= dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtn_2 dlclkp_2 $(PATH_SET)
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 
@@ -23,7 +23,7 @@ TABLE_SOURCES = $(wildcard rageflop/spice/*.py rageflop/measure/*.py) rageflop/l
 	$(addprefix decks/,bench.sp.j2 delay.sp.j2 search.sp.j2 probe.sp.j2 leakage.sp.j2)
 LIBERTY_SOURCES = $(wildcard rageflop/liberty/*.py liberty/*.j2)
 
-.PHONY: all libs checks ci-sample ci-checks check-offgrid check-aged samples signoff signoff-ci test clean
+.PHONY: all libs checks ci-sample ci-checks check-offgrid check-aged samples cell-samples signoff signoff-ci test clean
 .NOTINTERMEDIATE:
 .DELETE_ON_ERROR:
 
@@ -176,6 +176,14 @@ samples: ci-sample | $(PACKAGES)
 	mkdir -p doc/samples doc/results
 	for corner in $(CI_CORNERS); do cp $(B)/lib/$$corner.lib doc/samples/$$corner.lib; done
 	$(PYTHON) -m rageflop.report dfxtp_1 tt_025C_1v80_dc tt_025C_1v80_sp --output doc/results/dfxtp_1_ageing.rst
+
+# committed samples of the scan, enable and latch cells at the SP corner, from the whole library's build
+SP = tt_025C_1v80_sp
+CELL_SAMPLES = sdfxtp_1 edfxtp_1 dlxtn_2
+
+cell-samples: $(foreach cell,$(CELL_SAMPLES),$(B)/lib/$(SP)/$(PREFIX)$(cell).lib)
+	mkdir -p doc/samples/$(SP)
+	cp $^ doc/samples/$(SP)/
 
 signoff: libs
 	signoff run $(CONFIG)
