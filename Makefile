@@ -35,7 +35,7 @@ checked = $(if $(filter 0,$(.SHELLSTATUS)),$(1),$(error $(or $(1),a command of t
 # A value of this run kept in $(B)/make/NAME, rewritten only when it changes, so that rules can
 # depend on it.
 value_file = $(call checked,$(shell mkdir -p $(B)/make && f=$(B)/make/$(1) && \
-	if [ "$$(cat $$f 2>/dev/null)" != '$(2)' ]; then t=$$(mktemp $$f.XXXXXX) && echo '$(2)' > $$t && mv $$t $$f; fi 2>&1))
+	if [ ! -f $$f ] || [ "$$(cat $$f)" != '$(2)' ]; then t=$$(mktemp $$f.XXXXXX) && echo '$(2)' > $$t && mv $$t $$f; fi 2>&1))
 
 $(call value_file,python,$(call checked,$(shell $(PYTHON) -c 'import sys; print(sys.executable)' 2>&1)))
 
@@ -51,6 +51,10 @@ groups = $(GROUPS.$(1))
 
 # written once every cell is known to the catalogue
 $(call value_file,cells,$(sort $(CELLS)))
+
+# arcs that signoff/pending leaves out of a corner's library (rows plan:arc:CELL/PIN/TIMING_TYPE/CORNER),
+# by cell, so that a row remakes only its own cell's files
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(call value_file,withheld.$(cell),$(shell grep -o '^plan:arc:$(cell)/[^/ ]*/[^/ ]*/[^/ ]*' signoff/pending)))
 
 libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
 
@@ -89,7 +93,7 @@ $(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/extracted/$(PREFIX)$(1).spice $(B)/n
 	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json)
 
 $(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
-		$(LIBERTY_SOURCES) | $(PACKAGES)
+		$(LIBERTY_SOURCES) $(B)/make/withheld.$(1) | $(PACKAGES)
 	$(RAGEFLOP) liberty $(1) $(2)
 endef
 
@@ -108,7 +112,7 @@ constraint_groups = $(filter-out delay leakage,$(call groups,$(1)))
 define offgrid_measure
 OFFGRID += $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json
 OFFGRID_JOBS += $(1)/$(2)/$(3)
-$(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json: $(B)/lib/$(2)/$(PREFIX)$(1).lib $(B)/extracted/$(PREFIX)$(1).spice \
+$(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json: $(B)/lib/$(2)/$(PREFIX)$(1).lib $(B)/make/withheld.$(1) $(B)/extracted/$(PREFIX)$(1).spice \
 		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$(3).json $(CHECK_SOURCES) | $(PACKAGES)
 	$(RAGEFLOP) measure-offgrid $(1) $(2) $(3)
 endef

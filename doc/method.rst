@@ -467,6 +467,8 @@ The off-grid points are taken from the grid of the fresh table, which an aged co
 
 ``measure-offgrid`` reads the tables from the written Liberty file. With ``--tables`` it reads the table step's own file instead, for a cell whose Liberty is not written, and its results file names the source.
 
+An arc whose model misses is left out of the corner's written library and stands in ``signoff/pending`` under the key ``plan:arc:CELL/PIN/TIMING_TYPE/CORNER``, with its measured error, until it passes. ``rageflop liberty`` reads these rows and writes the cell without that timing group at that corner. ``measure-offgrid`` then measures the group against the table step's file, and ``check-offgrid`` and ``check-aged`` print each of its rows as ``pending (pass)`` or ``pending (miss)``, followed by the row's key, and do not fail on it. The group stays in the other corners' libraries. A row that names a cell, corner or constraint that the catalogue does not hold stops the step.
+
 A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
 
 On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes with the search schedule of that day, and 7 to 14 with the swapped hold tables of the planted fault. With the schedule of commit 5bbb543 the same checks took 4 to 7 probes a search.

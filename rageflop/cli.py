@@ -10,6 +10,8 @@ from pathlib import Path
 from . import cells, files, kit
 from .ageing import corners
 
+PENDING = "signoff/pending"
+
 
 class CommandError(RuntimeError):
     pass
@@ -56,9 +58,18 @@ def command_table(arguments):
     files.write_json(job.tables / f"{arguments.group}.json", data)
 
 
+def withheld(arguments):
+    """Groups of the cell that signoff/pending leaves out of this corner's written library."""
+    from .checks import pending
+    return pending.withheld(pending.read(arguments.pending), arguments.cell, arguments.corner)
+
+
 def command_liberty(arguments):
     from .liberty import assemble
-    assemble.write(arguments.cell, arguments.corner, arguments.build)
+    groups = withheld(arguments)
+    for group, key in groups.items():
+        print(f"{arguments.cell} {arguments.corner}: {group} is left out of the written library ({key})")
+    assemble.write(arguments.cell, arguments.corner, arguments.build, groups)
 
 
 def command_merge(arguments):
@@ -68,7 +79,7 @@ def command_merge(arguments):
 
 def command_measure_offgrid(arguments):
     from .checks import offgrid
-    source = "tables" if arguments.tables else "liberty"
+    source = "tables" if arguments.tables or arguments.group in withheld(arguments) else "liberty"
     rows = offgrid.offgrid(arguments.cell, arguments.corner, arguments.group, arguments.build, source)
     path = offgrid.results_path(arguments.build, arguments.cell, arguments.corner, arguments.group)
     files.write_json(path, offgrid.results_data(rows, source))
@@ -86,13 +97,24 @@ def stored_rows(arguments, corner):
     return offgrid.read_results(offgrid.results_path(arguments.build, arguments.cell, corner, arguments.group))
 
 
-def print_verdicts(rows, misses, limit_ps, check, values):
-    """One pass or miss line per row; status 1 when any row misses."""
+def withheld_row(arguments):
+    key = withheld(arguments).get(arguments.group)
+    return f"{key} in {arguments.pending}" if key else None
+
+
+def print_verdicts(rows, misses, limit_ps, check, values, withheld_key=None):
+    """One pass or miss line per row; status 1 when any row misses. A group that signoff/pending leaves
+    out of the written library is printed as pending under its row's key, and its misses do not fail."""
     from .checks.offgrid import point_text
     for row in rows:
         verdict = "miss" if row in misses else "pass"
+        if withheld_key:
+            verdict = f"pending ({verdict})"
         print(f"{verdict} {check} {row.edge} at {point_text(row.point)}: "
               f"{values(row)}, error {row.error_ps:+.2f} ps (limit {limit_ps:g} ps)")
+    if withheld_key:
+        print(f"pending {check}: left out of the written library, {withheld_key}")
+        return 0
     return 1 if misses else 0
 
 
@@ -101,7 +123,8 @@ def command_offgrid(arguments):
     rows = stored_rows(arguments, arguments.corner)
     misses = offgrid.judge(rows, offgrid.CONSTRAINT_LIMIT_PS)
     return print_verdicts(rows, misses, offgrid.CONSTRAINT_LIMIT_PS, f"offgrid {check_name(arguments)}",
-                          lambda row: f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps")
+                          lambda row: f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps",
+                          withheld_row(arguments))
 
 
 def command_aged(arguments):
@@ -113,7 +136,8 @@ def command_aged(arguments):
     misses = offgrid.judge(rows, AGED_LIMIT_PS)
     files.write_json(Path(arguments.build) / "checks" / f"aged.{check_name(arguments)}.json", aged_data(rows))
     return print_verdicts(rows, misses, AGED_LIMIT_PS, f"aged {check_name(arguments)}",
-                          lambda row: f"table change {row.table_ps:+.2f} ps, direct change {row.direct_ps:+.2f} ps")
+                          lambda row: f"table change {row.table_ps:+.2f} ps, direct change {row.direct_ps:+.2f} ps",
+                          withheld_row(arguments))
 
 
 def table_groups(cell):
@@ -154,6 +178,9 @@ def parser():
         epilog=catalogue())
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     parser.add_argument("--debug", action="store_true", help="print the traceback of an error")
+    parser.add_argument("--pending", default=PENDING,
+                        help=f"the list of open items, whose plan:arc:CELL/PIN/TIMING_TYPE/CORNER rows leave "
+                             f"arcs out of a corner's library (default: {PENDING})")
     commands = parser.add_subparsers(dest="command", required=True, metavar="command")
 
     template = commands.add_parser("template", help="write a cell's template netlist, with zero gate sources")

@@ -5,7 +5,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import cells, kit
+from ..ageing import corners
+
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+# an arc left out of one corner's written library while its model misses
+WITHHELD = re.compile(r"^plan:arc:([^/]+)/([^/]+)/([^/]+)/([^/]+)$")
 WORD = re.compile(r"[a-z0-9]+")
 
 # Accuracy gates. signoff's are whole checks, named by the CHECK field of NAME:CHECK:ITEM: the kit
@@ -79,6 +84,28 @@ def is_accuracy_gate(key):
 
 def accuracy_rows(rows):
     return [row for row in rows if is_accuracy_gate(row.key)]
+
+
+def withheld(rows, cell_name, corner):
+    """The constraint groups of a cell that rows plan:arc:CELL/PIN/TIMING_TYPE/CORNER leave out of that
+    corner's written library, by group, with the row's key."""
+    groups = {}
+    for row in rows:
+        match = WITHHELD.match(row.key)
+        if not match:
+            continue
+        name, pin, timing_type, row_corner = match.groups()
+        try:
+            cell = cells.cell(name)
+            corners.corner(row_corner)
+        except (cells.CatalogueError, corners.CornerError) as error:
+            raise PendingError(f"line {row.line}: {row.key} names no known cell and corner ({error})") from None
+        arcs = [arc for arc in cell.constraint_arcs if (arc.pin, arc.timing_type) == (pin, timing_type)]
+        if not arcs:
+            raise PendingError(f"line {row.line}: {row.key}: {cell.full_name} has no {pin} {timing_type} constraint")
+        if cell.full_name == kit.full_name(cell_name) and row_corner == corner:
+            groups[arcs[0].group] = row.key
+    return groups
 
 
 def main(argv=None):

@@ -204,8 +204,9 @@ def clock_gate_roles(cell):
     return {cell.clock: "clock", **{pin: "enable" for pin in enable}, **{pin: "out" for pin in cell.outputs}}
 
 
-def cell_data(cell, corner, tables_dir):
-    """The writer's input for one cell: every delay arc, constraint group, input and state."""
+def cell_data(cell, corner, tables_dir, withheld=()):
+    """The writer's input for one cell: every delay arc, constraint group (but the withheld ones), input
+    and state."""
     delay = load_group(tables_dir, "delay")
     check_delay_group(cell, delay)
     leakage = load_group(tables_dir, "leakage")
@@ -227,7 +228,8 @@ def cell_data(cell, corner, tables_dir):
     order = ([cell.clock] if cell.clock else []) + [pin for pin in cell.inputs if pin != cell.clock]
     input_pins = {name: input_pin(name) for name in order}
     for arc in cell.constraint_arcs:
-        input_pins[arc.pin]["timing"].append(constraint_timing(arc, load_group(tables_dir, arc.group)))
+        if arc.group not in withheld:
+            input_pins[arc.pin]["timing"].append(constraint_timing(arc, load_group(tables_dir, arc.group)))
 
     outputs = []
     for pin in cell.outputs:
@@ -268,9 +270,9 @@ def cell_data(cell, corner, tables_dir):
     )
 
 
-def write(cell_name, corner, build="build"):
+def write(cell_name, corner, build="build", withheld=()):
     cell = cells.cell(cell_name)
     tables_dir = Path(build) / "tables" / corner / cell.full_name
     header = read_header(kit.tt_liberty())
     path = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
-    return write_cell_library(cell_data(cell, corner, tables_dir), corner, header, path)
+    return write_cell_library(cell_data(cell, corner, tables_dir, withheld), corner, header, path)

@@ -294,6 +294,30 @@ def test_check_aged_command(tmp_path, capsys, error_ps, status, misses):
     assert sum(line.startswith("pass aged") for line in lines) == 4 - misses
 
 
+@pytest.mark.parametrize("corner, status, verdict", [("tt_025C_1v80_dc", 0, "pending (miss) aged"),
+                                                     ("tt_025C_1v80_sp", 1, "miss aged")])
+def test_check_aged_of_a_withheld_group_is_pending_at_its_corner_alone(tmp_path, capsys, corner, status, verdict):
+    listed = tmp_path / "pending"
+    listed.write_text("plan:arc:dfxtp_1/D/hold_rising/tt_025C_1v80_dc   left out: aged minus fresh misses\n")
+    write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
+    write_results(tmp_path, corner, corner_rows((103.0, 203.0)))
+    assert cli.main(["--build", str(tmp_path), "--pending", str(listed), "check-aged", "dfxtp_1", corner,
+                     "hold_D"]) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith(verdict) for line in lines) == 2
+    assert (lines[-1] == f"pending aged sky130_fd_sc_hd__dfxtp_1.{corner}.hold_D: left out of the written library, "
+            f"plan:arc:dfxtp_1/D/hold_rising/tt_025C_1v80_dc in {listed}") == (status == 0)
+
+
+def test_check_offgrid_with_a_garbled_withheld_row_fails(tmp_path, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text("plan:arc:nokit_1/D/hold_rising/tt_025C_1v80   left out\n")
+    write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
+    assert cli.main(["--build", str(tmp_path), "--pending", str(listed), "check-offgrid", "dfxtp_1", "tt_025C_1v80",
+                     "hold_D"]) == 1
+    assert "no known cell and corner" in capsys.readouterr().err
+
+
 def test_check_aged_command_without_fresh_results_fails(tmp_path, capsys):
     write_results(tmp_path, "tt_025C_1v80_dc", corner_rows((101.0, 203.0)))
     assert cli.main(["--build", str(tmp_path), "check-aged", "dfxtp_1", "tt_025C_1v80_dc", "hold_D"]) == 1

@@ -53,3 +53,31 @@ def test_garbled_list_fails(name, message):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(pending.PendingError, match="missing"):
         pending.read(tmp_path / "pending")
+
+
+# rows that leave an arc out of one corner's written library
+def test_withheld_groups_of_a_cell_at_a_corner():
+    rows = pending.read(CASES / "withheld")
+    assert pending.accuracy_rows(rows) == []
+    assert pending.withheld(rows, "sdfxtp_1", "tt_025C_1v80_dc") == {
+        "setup_SCE": "plan:arc:sdfxtp_1/SCE/setup_rising/tt_025C_1v80_dc",
+        "hold_SCE": "plan:arc:sdfxtp_1/SCE/hold_rising/tt_025C_1v80_dc"}
+    assert pending.withheld(rows, "sky130_fd_sc_hd__sdfxtp_1", "tt_025C_1v80_dc").keys() == {"setup_SCE", "hold_SCE"}
+
+
+@pytest.mark.parametrize("cell, corner", [("sdfxtp_1", "tt_025C_1v80_sp"), ("sdfxtp_1", "tt_025C_1v80"),
+                                          ("dfxtp_1", "tt_025C_1v80_dc")])
+def test_nothing_withheld_elsewhere(cell, corner):
+    assert pending.withheld(pending.read(CASES / "withheld"), cell, corner) == {}
+
+
+@pytest.mark.parametrize("key, message", [
+    ("plan:arc:nokit_1/SCE/setup_rising/tt_025C_1v80_dc", "no known cell and corner"),
+    ("plan:arc:sdfxtp_1/SCE/setup_rising/nokit", "no known cell and corner"),
+    ("plan:arc:sdfxtp_1/Q/setup_rising/tt_025C_1v80_dc", "has no Q setup_rising constraint"),
+    ("plan:arc:sdfxtp_1/SCE/recovery_rising/tt_025C_1v80_dc", "has no SCE recovery_rising constraint"),
+])
+def test_withheld_row_of_no_known_arc_fails(key, message):
+    rows = [pending.Row(1, key, "left out")]
+    with pytest.raises(pending.PendingError, match=message):
+        pending.withheld(rows, "sdfxtp_1", "tt_025C_1v80_dc")

@@ -102,3 +102,15 @@ def test_garbled_when_of_a_constraint_fails(tmp_path, kit_header):
     cell = dataclasses.replace(cell, constraint_arcs=garbled)
     with pytest.raises(LibertyError, match="when is not a plain non-empty string"):
         written_cell(tmp_path, kit_header, cell)
+
+
+def test_withheld_group_is_left_out_of_the_written_cell(tmp_path, kit_header):
+    cell = cells.cell("sdfxtp_1")
+    folder = tmp_path / "tables" / cell.full_name
+    write_groups(cell, folder)
+    data = assemble.cell_data(cell, CORNER, folder, withheld={"setup_SCE": "plan:arc:sdfxtp_1/SCE/setup_rising/CORNER"})
+    path = write_cell_library(data, CORNER, kit_header, tmp_path / "lib" / f"{cell.full_name}.lib")
+    keys = timing_keys(parse(path).get_group("cell", cell.full_name))
+    assert ("SCE", "CLK", "setup_rising", None, None) not in keys
+    assert ("SCE", "CLK", "hold_rising", None, None) in keys
+    assert len(keys) == len(catalogue_keys(cell)) - 1
