@@ -104,7 +104,8 @@ def withheld_row(arguments):
 
 def print_verdicts(rows, misses, limit_ps, check, values, withheld_key=None):
     """One pass or miss line per row; status 1 when any row misses. A group that signoff/pending leaves
-    out of the written library is printed as pending under its row's key, and its misses do not fail."""
+    out of the written library is printed as pending under its row's key, and its misses do not fail,
+    but a row that no longer misses does."""
     from .checks.offgrid import point_text
     for row in rows:
         verdict = "miss" if row in misses else "pass"
@@ -112,6 +113,10 @@ def print_verdicts(rows, misses, limit_ps, check, values, withheld_key=None):
             verdict = f"pending ({verdict})"
         print(f"{verdict} {check} {row.edge} at {point_text(row.point)}: "
               f"{values(row)}, error {row.error_ps:+.2f} ps (limit {limit_ps:g} ps)")
+    if withheld_key and not misses:
+        print(f"miss {check}: every row passes, but the group is still left out of the written library "
+              f"({withheld_key}); remove the row")
+        return 1
     if withheld_key:
         print(f"pending {check}: left out of the written library, {withheld_key}")
         return 0

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import kit
+from .. import cells, kit
 from ..ageing import corners
 from ..files import write_json, write_text
 from ..liberty.header import LibertyError, read_header
@@ -28,6 +28,11 @@ PENDING_WARNINGS = (
     (re.compile(rf"^Warning 1111: cell (?P<first>\S+)/{kit.LIBRARY}__(?P<cell>\w+) (?P<pin>\w+) -> (?P=pin) "
                 rf"timing group width not found in cell (?P<second>\S+)/{kit.LIBRARY}__(?P=cell)\.$"),
      "plan:arc:{cell}/{pin}/min_pulse_width"),
+    # a constraint group that a row of signoff/pending leaves out of this corner's library
+    (re.compile(rf"^Warning 1111: cell (?P<first>\S+)/{kit.LIBRARY}__(?P<cell>\w+) (?P<related>\w+) -> (?P<pin>\w+) "
+                rf"timing group (?P<role>setup|hold|recovery|removal) not found in cell "
+                rf"(?P<second>\S+)/{kit.LIBRARY}__(?P=cell)\.$"),
+     "plan:arc:{cell}/{pin}/{timing_type}/{corner}"),
 )
 
 
@@ -139,19 +144,34 @@ def run_sta(libraries, own_library, mapped, top, sdc, log):
 
 # judgement
 
-def pending_key(warning, kit_library, own_library):
+def timing_type(cell_name, pin, related, role):
+    """The catalogue's timing_type of a constraint that OpenSTA names by its role, or None."""
+    try:
+        arcs = cells.cell(cell_name).constraint_arcs
+    except cells.CatalogueError:
+        return None
+    found = [arc.timing_type for arc in arcs if (arc.pin, arc.related_pin, arc.kind) == (pin, related, role)]
+    return found[0] if len(found) == 1 else None
+
+
+def pending_key(warning, kit_library, own_library, corner):
     """The pending row that a warning stands for, or None."""
     for pattern, key in PENDING_WARNINGS:
         match = pattern.match(warning)
         if match and match["first"] == kit_library and match["second"] == own_library:
-            return key.format(**match.groupdict())
+            fields = match.groupdict()
+            if "role" in fields:
+                fields["timing_type"] = timing_type(fields["cell"], fields["pin"], fields["related"], fields["role"])
+                if fields["timing_type"] is None:
+                    return None
+            return key.format(corner=corner, **fields)
     return None
 
 
-def warning_problems(warnings, kit_library, own_library, pending_keys, run):
+def warning_problems(warnings, kit_library, own_library, pending_keys, run, corner):
     problems, passed = [], {}
     for warning in warnings:
-        key = pending_key(warning, kit_library, own_library)
+        key = pending_key(warning, kit_library, own_library, corner)
         if key is None:
             problems.append(f"{run}: OpenSTA printed '{warning}'")
         elif key not in pending_keys:
@@ -214,7 +234,7 @@ def _ns(values):
     return "/".join(f"{value:.6f}" for value in values) + " ns"
 
 
-def check_mix(library, mapped, top, sdc, pending_path, folder):
+def check_mix(library, mapped, top, sdc, pending_path, folder, corner):
     """The kit's tt library read first and ours after it, then ours alone and the kit's alone for the timing proof."""
     library = Path(library)
     if not library.is_file():
@@ -228,7 +248,7 @@ def check_mix(library, mapped, top, sdc, pending_path, folder):
     own_file, kit_file = str(library.resolve()), str(kit_path.resolve())
 
     mixed = run_sta([kit_path, library], own_library, mapped, top, sdc, folder / "mix.log")
-    problems, passed = warning_problems(mixed.warnings, kit_library, own_library, pending_keys, "mixed run")
+    problems, passed = warning_problems(mixed.warnings, kit_library, own_library, pending_keys, "mixed run", corner)
     expected = [(kit_library, kit_file), (own_library, own_file)]
     if mixed.libraries != expected:
         problems.append(f"mixed run: libraries read are {mixed.libraries}, expected {expected}")
@@ -270,7 +290,7 @@ def main(argv=None):
         chosen = design(arguments.design)
         folder = chosen.build(arguments.build, arguments.corner)
         data = check_mix(library_path(arguments.build, arguments.corner), folder / "mapped.v", chosen.top,
-                         chosen.sdc, arguments.pending, folder)
+                         chosen.sdc, arguments.pending, folder, arguments.corner)
     except (MixError, PathError, LibertyError, kit.KitError, pending.PendingError,
             corners.CornerError, OSError) as error:
         message = error.args[0] if isinstance(error, KeyError) and error.args else error

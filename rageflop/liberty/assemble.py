@@ -164,8 +164,9 @@ def constraint_timing(arc, group):
         if edge not in tables:
             raise AssemblyError(f"constraint group {arc.group} has no {edge} table")
         timing[f"{edge}_constraint"] = tables[edge]
-    if arc.when:
-        timing["when"] = arc.when
+    # The kit's library writes these groups without when, and OpenSTA warns (1111) for every group whose
+    # condition differs between two libraries' cells of one name. The arc's when is therefore the state it
+    # is measured in, and stays out of the file.
     return timing
 
 

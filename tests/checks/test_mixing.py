@@ -22,6 +22,7 @@ SDC = design("shift4").sdc
 PENDING = ROOT / "signoff" / "pending"
 KIT = "sky130_fd_sc_hd__tt_025C_1v80"
 DC = "rageflop_sky130_fd_sc_hd__tt_025C_1v80_dc"
+CORNER = "tt_025C_1v80_dc"
 WIDTH_ROW = "plan:arc:dfxtp_1/CLK/min_pulse_width"
 WIDTH_WARNING = (f"Warning 1111: cell {KIT}/sky130_fd_sc_hd__dfxtp_1 CLK -> CLK timing group width not found "
                  f"in cell {DC}/sky130_fd_sc_hd__dfxtp_1.")
@@ -44,7 +45,7 @@ def sample(tmp_path, corner, library=None):
 
 
 def check(library, mapped=SHIFT4, pending_path=PENDING, folder=None):
-    return mixing.check_mix(library, mapped, "shift4", SDC, pending_path, folder or library.parent / "run")
+    return mixing.check_mix(library, mapped, "shift4", SDC, pending_path, folder or library.parent / "run", CORNER)
 
 
 # report of sta/mix.tcl
@@ -83,38 +84,70 @@ def test_garbled_report_fails(old, new, message):
 # warnings of parts not built yet
 
 def test_width_warning_stands_for_its_pending_row():
-    assert pending_key(WIDTH_WARNING, KIT, DC) == WIDTH_ROW
+    assert pending_key(WIDTH_WARNING, KIT, DC, CORNER) == WIDTH_ROW
     other = WIDTH_WARNING.replace("dfxtp_1", "dfrtp_4")
-    assert pending_key(other, KIT, DC) == "plan:arc:dfrtp_4/CLK/min_pulse_width"
+    assert pending_key(other, KIT, DC, CORNER) == "plan:arc:dfrtp_4/CLK/min_pulse_width"
 
 
 def test_width_warning_with_the_libraries_swapped_is_no_pending_part():
     # Here ours would hold a pulse-width arc that the kit lacks, which no pending row covers.
     swapped = WIDTH_WARNING.replace(KIT, "FIRST").replace(DC, KIT).replace("FIRST", DC)
-    assert pending_key(swapped, KIT, DC) is None
-    assert pending_key(WIDTH_WARNING, DC, KIT) is None
+    assert pending_key(swapped, KIT, DC, CORNER) is None
+    assert pending_key(WIDTH_WARNING, DC, KIT, CORNER) is None
 
 
 def test_width_warning_passes_while_its_row_is_listed():
-    problems, passed = warning_problems([WIDTH_WARNING, WIDTH_WARNING], KIT, DC, {WIDTH_ROW}, "mixed run")
+    problems, passed = warning_problems([WIDTH_WARNING, WIDTH_WARNING], KIT, DC, {WIDTH_ROW}, "mixed run", CORNER)
     assert problems == [] and passed == {WIDTH_ROW: 2}
 
 
 def test_width_warning_fails_without_its_row():
-    problems, passed = warning_problems([WIDTH_WARNING], KIT, DC, {"plan:cell:dfrtp_4"}, "mixed run")
+    problems, passed = warning_problems([WIDTH_WARNING], KIT, DC, {"plan:cell:dfrtp_4"}, "mixed run", CORNER)
     assert passed == {}
     assert problems == [f"mixed run: '{WIDTH_WARNING}' stands for the pending row {WIDTH_ROW}, which is not listed"]
 
 
 def test_other_warning_fails():
     warning = "Warning 1140: build/lib/tt_025C_1v80.lib line 2, library sky130_fd_sc_hd__tt_025C_1v80 already exists."
-    problems, _ = warning_problems([WIDTH_WARNING, warning], KIT, DC, {WIDTH_ROW}, "mixed run")
+    problems, _ = warning_problems([WIDTH_WARNING, warning], KIT, DC, {WIDTH_ROW}, "mixed run", CORNER)
     assert problems == [f"mixed run: OpenSTA printed '{warning}'"]
+
+
+# a constraint group left out of one corner's library
+LEFT_OUT = (f"Warning 1111: cell {KIT}/sky130_fd_sc_hd__sdfxtp_1 CLK -> SCE timing group setup not found in cell "
+            f"{DC}/sky130_fd_sc_hd__sdfxtp_1.")
+LEFT_OUT_ROW = f"plan:arc:sdfxtp_1/SCE/setup_rising/{CORNER}"
+
+
+def test_left_out_constraint_stands_for_its_corner_row():
+    assert pending_key(LEFT_OUT, KIT, DC, CORNER) == LEFT_OUT_ROW
+    assert pending_key(LEFT_OUT.replace(" setup ", " hold "), KIT, DC, "tt_025C_1v80_sp") == \
+        "plan:arc:sdfxtp_1/SCE/hold_rising/tt_025C_1v80_sp"
+    problems, passed = warning_problems([LEFT_OUT], KIT, DC, {LEFT_OUT_ROW}, "mixed run", CORNER)
+    assert problems == [] and passed == {LEFT_OUT_ROW: 1}
+
+
+@pytest.mark.parametrize("warning", [
+    LEFT_OUT.replace("sdfxtp_1", "nokit_1"),
+    LEFT_OUT.replace("CLK -> SCE", "CLK -> Q"),
+    LEFT_OUT.replace(" setup ", " recovery "),
+    LEFT_OUT.replace(KIT, "FIRST").replace(DC, KIT).replace("FIRST", DC),
+])
+def test_left_out_warning_of_no_catalogue_constraint_is_no_pending_part(warning):
+    assert pending_key(warning, KIT, DC, CORNER) is None
+    problems, _ = warning_problems([warning], KIT, DC, {LEFT_OUT_ROW}, "mixed run", CORNER)
+    assert problems == [f"mixed run: OpenSTA printed '{warning}'"]
+
+
+def test_left_out_warning_fails_at_a_corner_without_its_row():
+    problems, passed = warning_problems([LEFT_OUT], KIT, DC, {LEFT_OUT_ROW}, "mixed run", "tt_025C_1v80_sp")
+    assert passed == {}
+    assert "plan:arc:sdfxtp_1/SCE/setup_rising/tt_025C_1v80_sp, which is not listed" in problems[0]
 
 
 def test_row_of_a_width_warning_reads_as_a_pending_row(tmp_path):
     path = tmp_path / "pending"
-    path.write_text(f"{pending_key(WIDTH_WARNING, KIT, DC)}   not built yet: pulse-width search on CLK\n")
+    path.write_text(f"{pending_key(WIDTH_WARNING, KIT, DC, CORNER)}   not built yet: pulse-width search on CLK\n")
     assert [row.key for row in pending.read(path)] == [WIDTH_ROW]
 
 

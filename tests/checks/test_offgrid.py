@@ -294,19 +294,22 @@ def test_check_aged_command(tmp_path, capsys, error_ps, status, misses):
     assert sum(line.startswith("pass aged") for line in lines) == 4 - misses
 
 
-@pytest.mark.parametrize("corner, status, verdict", [("tt_025C_1v80_dc", 0, "pending (miss) aged"),
-                                                     ("tt_025C_1v80_sp", 1, "miss aged")])
-def test_check_aged_of_a_withheld_group_is_pending_at_its_corner_alone(tmp_path, capsys, corner, status, verdict):
+@pytest.mark.parametrize("corner, error_ps, status, verdict", [
+    ("tt_025C_1v80_dc", 1.01, 0, "pending (miss) aged"), ("tt_025C_1v80_sp", 1.01, 1, "miss aged"),
+    ("tt_025C_1v80_dc", 0.99, 1, "pending (pass) aged")])
+def test_check_aged_of_a_withheld_group_is_pending_at_its_corner_while_it_misses(tmp_path, capsys, corner, error_ps,
+                                                                                status, verdict):
     listed = tmp_path / "pending"
     listed.write_text("plan:arc:dfxtp_1/D/hold_rising/tt_025C_1v80_dc   left out: aged minus fresh misses\n")
     write_results(tmp_path, "tt_025C_1v80", corner_rows((101.0, 203.0)))
-    write_results(tmp_path, corner, corner_rows((103.0, 203.0)))
+    write_results(tmp_path, corner, corner_rows((101.0 + error_ps, 203.0)))
     assert cli.main(["--build", str(tmp_path), "--pending", str(listed), "check-aged", "dfxtp_1", corner,
                      "hold_D"]) == status
     lines = capsys.readouterr().out.splitlines()
-    assert sum(line.startswith(verdict) for line in lines) == 2
+    assert sum(line.startswith(verdict) for line in lines) == (4 if error_ps < 1 else 2)
     assert (lines[-1] == f"pending aged sky130_fd_sc_hd__dfxtp_1.{corner}.hold_D: left out of the written library, "
             f"plan:arc:dfxtp_1/D/hold_rising/tt_025C_1v80_dc in {listed}") == (status == 0)
+    assert lines[-1].endswith("remove the row") == (verdict.startswith("pending (pass)"))
 
 
 def test_check_offgrid_with_a_garbled_withheld_row_fails(tmp_path, capsys):

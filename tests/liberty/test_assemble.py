@@ -174,11 +174,12 @@ def test_constraint_group_without_an_edge_of_its_arc_fails():
         constraint_timing(arc, dict(index_1=[0.01, 1.5], index_2=[0.01, 1.5], tables={"rise": [[1, 2], [3, 4]]}))
 
 
-def test_when_of_a_constraint_arc_is_placed():
+def test_when_of_a_constraint_arc_stays_out_of_the_file():
     arc = cells.cell("sdfxtp_1").constraint_arc("setup_SCD")
     tables = {"rise": [[1, 2], [3, 4]], "fall": [[5, 6], [7, 8]]}
     timing = constraint_timing(arc, dict(index_1=[0.01, 1.5], index_2=[0.01, 1.5], tables=tables))
-    assert timing["when"] == "SCE" and timing["index_2"] == [0.01, 1.5]
+    assert arc.when == "SCE"
+    assert "when" not in timing and timing["index_2"] == [0.01, 1.5]
 
 
 def test_missing_group_raises(tmp_path):

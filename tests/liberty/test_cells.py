@@ -72,12 +72,12 @@ def test_written_cell_follows_the_catalogue(tmp_path, kit_header, name):
         related = list(dict.fromkeys(arc.related_pin for arc in arcs))
         assert [power["related_pin"] for power in output.get_groups("internal_power")] == related
 
-    # constraint arcs on their pins, with when and the tables of their edges
+    # constraint arcs on their pins, without when, and the tables of their edges
     for arc in cell.constraint_arcs:
         found = [timing for timing in by_name[arc.pin].get_groups("timing")
                  if timing["related_pin"] == arc.related_pin and timing["timing_type"] == arc.timing_type]
         assert len(found) == 1
-        assert attribute(found[0], "when") == arc.when
+        assert attribute(found[0], "when") is None
         assert sorted(table.group_name for table in found[0].groups) == \
             sorted(f"{edge}_constraint" for edge in arc.edges)
         source = tables[arc.group]
@@ -218,14 +218,14 @@ def merged(tmp_path, kit_header, names):
 
 
 def test_opensta_reads_every_cell_beside_the_kit_with_no_warning(tmp_path, kit_header):
-    names = [name for name in NAMES if name not in WHEN_WARNINGS]
+    names = NAMES
     lines = sta_warnings(tmp_path, merged(tmp_path, kit_header, names))
     assert f"cells {len(names)}" in lines
     assert [line for line in lines if line.lower().startswith(("warning", "error"))] == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the kit's setup and hold arcs of sdfxtp_1 and edfxtp_1 carry "
-                                       "no when, ours carry the catalogue's, and OpenSTA warns for each pair")
+# the kit's setup and hold groups of these cells carry no when, and ours held the catalogue's until
+# OpenSTA's warnings for each pair took it out of the file
 @pytest.mark.parametrize("name", sorted(WHEN_WARNINGS))
 def test_opensta_reads_scan_and_enable_flops_beside_the_kit_with_no_warning(tmp_path, kit_header, name):
     lines = sta_warnings(tmp_path, merged(tmp_path, kit_header, [name]))

@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from rageflop import cells
+from rageflop import cells, kit
 from rageflop.ageing import corners
 from rageflop.liberty import assemble
 from rageflop.liberty.header import LibertyError, plain
@@ -38,9 +38,15 @@ def timing_keys(group):
 
 
 def catalogue_keys(cell):
+    """The catalogue's arcs as the file holds them: a constraint's when is its measuring state alone."""
     keys = [(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when) for arc in cell.delay_arcs]
-    keys += [(arc.pin, arc.related_pin, arc.timing_type, None, arc.when) for arc in cell.constraint_arcs]
+    keys += [(arc.pin, arc.related_pin, arc.timing_type, None, None) for arc in cell.constraint_arcs]
     return sorted(keys, key=str)
+
+
+def kit_keys(name):
+    """(pin, related_pin, timing_type, timing_sense, when) of every timing group of the kit's own cell."""
+    return timing_keys(parse(kit.tt_liberty()).get_group("cell", kit.full_name(name)))
 
 
 # the kit's forms of the three cells' state groups, as the catalogue states them
@@ -49,21 +55,31 @@ STATE = {
     "edfxtp_1": ("ff", {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"}),
     "dlxtn_2": ("latch", {"enable": "!GATE_N", "data_in": "D"}),
 }
+# the states in which the catalogue measures the scan and enable constraints
 WHEN = {
-    "sdfxtp_1": {("D", "setup_rising"): "!SCE", ("D", "hold_rising"): "!SCE",
-                 ("SCD", "setup_rising"): "SCE", ("SCD", "hold_rising"): "SCE"},
-    "edfxtp_1": {("D", "setup_rising"): "DE", ("D", "hold_rising"): "DE"},
+    "sdfxtp_1": {"setup_D": "!SCE", "hold_D": "!SCE", "setup_SCD": "SCE", "hold_SCD": "SCE"},
+    "edfxtp_1": {"setup_D": "DE", "hold_D": "DE"},
     "dlxtn_2": {},
 }
 
 
 @pytest.mark.parametrize("name", NEW_CELLS)
-def test_when_strings_read_back_as_the_catalogue_gives_them(tmp_path, kit_header, name):
+def test_timing_groups_read_back_as_the_catalogue_gives_them_without_when(tmp_path, kit_header, name):
     cell = cells.cell(name)
     group = written_cell(tmp_path, kit_header, cell)
     assert timing_keys(group) == catalogue_keys(cell)
-    whens = {(pin, timing_type): when for pin, _, timing_type, _, when in timing_keys(group) if when}
-    assert whens == WHEN[name]
+    assert not [key for key in timing_keys(group) if key[4]]
+    assert {arc.group: arc.when for arc in cell.constraint_arcs if arc.when} == WHEN[name]
+
+
+# OpenSTA warns (1111) for every timing group whose pins, role or when differ between two libraries'
+# cells of one name, so the written groups must be the kit's own
+@pytest.mark.parametrize("name", ["dfxtp_1", "dfrtp_4", "dlclkp_2", *NEW_CELLS])
+def test_timing_groups_match_the_kit_cell(tmp_path, kit_header, name):
+    cell = cells.cell(name)
+    written = {(pin, related, timing_type, when) for pin, related, timing_type, _, when
+               in timing_keys(written_cell(tmp_path, kit_header, cell))}
+    assert written == {(pin, related, timing_type, when) for pin, related, timing_type, _, when in kit_keys(name)}
 
 
 @pytest.mark.parametrize("name", NEW_CELLS)
@@ -95,11 +111,10 @@ def test_scan_flop_test_cell_reads_back(tmp_path, kit_header):
     assert not test_cell.get_groups("timing")
 
 
-def test_garbled_when_of_a_constraint_fails(tmp_path, kit_header):
+def test_garbled_when_of_a_delay_arc_fails(tmp_path, kit_header):
     cell = cells.cell("sdfxtp_1")
-    garbled = [dataclasses.replace(arc, when='SCE"') if arc.group == "setup_SCD" else arc
-               for arc in cell.constraint_arcs]
-    cell = dataclasses.replace(cell, constraint_arcs=garbled)
+    garbled = [dataclasses.replace(arc, when='SCE"') for arc in cell.delay_arcs]
+    cell = dataclasses.replace(cell, delay_arcs=garbled)
     with pytest.raises(LibertyError, match="when is not a plain non-empty string"):
         written_cell(tmp_path, kit_header, cell)
 
