@@ -276,3 +276,62 @@ The first ``signoff run`` on the libraries of dfrtp_4, dlclkp_2 and the path set
      - high
      - The pulse is searched with GATE at both levels, 1 judged by capture and 0 by the still criterion on GCLK, and the worse side counts. A search that mixes a delay and an excursion closes by bisection.
      - ``tests/measure/test_constraint.py``, ``tests/measure/test_search.py`` (each side just inside and outside its bound, the later side kept in all four orders); signoff's arcs check on the rebuilt tables
+
+Review of the scan and enable arcs and of arcs left out
+-------------------------------------------------------
+
+Two changes to the plan came out of the whole library's first build with sdfxtp_1, edfxtp_1 and dlxtn_2 (2026-12-20, commit ``c1a56f4``). ``make check-mix`` showed that OpenSTA 3.1.0 prints ``Warning 1111`` for each setup and hold group whose ``when`` differs between the kit's cell and ours, in both directions, and the kit's groups of these cells carry no ``when``. ``make check-aged`` missed on four aged constraint groups, whose fresh grid holds a bend that only the aged table has. The changed plan writes the constraint groups without ``when``, keeps each condition as the state in which its constraint is measured, and leaves an arc that misses out of its corner's library by a row ``plan:arc:CELL/PIN/TIMING_TYPE/CORNER`` in ``signoff/pending``. A fresh reviewer was given the specification and the changed parts of the plan only. It read the kit's tt library and the public OpenSTA source of ``TimingArcSet::equiv`` and ``makeCornerMap``, ran OpenSTA 3.1.0 on a hand-written one-cell library of its own with made-up values, and ran no ngspice. Its cases and our answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The kit's library read first and ours after, at an aged corner where sdfxtp_1's SCE setup is left out: OpenSTA prints the warning and times SCE setup from the kit's fresh table, and the mixing check accepts the warning, so the user is not told that this one check is not aged.
+     - high
+     - The pending row says that OpenSTA falls back to the kit's fresh table, and the method's Checks section says it too. The mixing check accepts the warning only for a group whose row stands for that cell, pin, type and corner. The fallback itself is not measured.
+     - ``tests/checks/test_mixing.py`` (the warning passes with its row, fails at a corner without one, and a warning for a constraint that the catalogue lacks fails); ``make check-mix``
+   * - W2
+     - Ours read first and the kit's after: every arc of our cells is timed from the kit's tables, with no warning for them.
+     - high
+     - Already stated in the README (Timing a design with the kit's library and ours), which gives the kit-first order with ``replace_cell``. ``make check-mix`` runs that order and proves that the timing comes from our tables. The other order is not checked.
+     - ``make check-mix``; the README example
+   * - W3
+     - The specification's when conditions on the scan and enable arcs are dropped from the file to meet the no-warning rule. Without them, STA checks D and SCD in both modes, which the reviewer showed with ``set_case_analysis`` to be pessimistic only.
+     - high
+     - The item stands in ``signoff/pending`` as ``plan:liberty:when_conditions`` with this reason. A second library with ``when`` was proposed, but it would warn beside the kit's as well, so it was not built.
+     - ``tests/liberty/test_scan_enable_latch.py`` (the written groups equal the kit's for every sequential cell; the catalogue still holds each condition), ``tests/liberty/test_cells.py`` (OpenSTA reads sdfxtp_1 and edfxtp_1 beside the kit's with no warning)
+   * - W4
+     - D of sdfxtp_1 "measured with SCE at 0" read as if it contradicts "every legal side state, keep the worst", because at SCE = 1 a D search cannot decide.
+     - medium
+     - No change. A side state is legal only where the pin decides the outcome, and ``rageflop/measure/logic.py`` raises when no stored value lets the pin decide.
+     - ``tests/measure/test_logic.py``
+   * - W5
+     - The clock arc of sdfxtp_1 keeps the slowest of four side states, and the same table serves hold (min-delay) analysis, which is then optimistic by the spread between side states.
+     - medium
+     - Not changed. One table per arc is the plan's, and the spread was not measured. Named as a weakness.
+     - none yet
+   * - W6
+     - A garbled row, or a row whose arc passes again, had no defined outcome.
+     - medium
+     - A row that names a cell, corner or constraint that the catalogue lacks stops the Liberty step and the checks. A left-out group whose rows all pass again fails its check with "remove the row".
+     - ``tests/checks/test_pending.py`` (nokit_1, an unknown corner, a pin without the constraint, a timing type the pin lacks), ``tests/checks/test_offgrid.py`` (pending miss, the same group at another corner, and a left-out group that passes)
+   * - W7
+     - A planted fault aimed at a left-out arc would be printed as pending and not caught.
+     - medium
+     - No planted fault targets a left-out arc today (``sp_complemented`` moves dfrtp_4, the two CI faults move dfxtp_1). A fault on a left-out arc was not built.
+     - the ``[[fault]]`` entries of both signoff configurations
+   * - W8
+     - Leaving arcs out could lower the kit median, or let the counter's path run on a left-out arc.
+     - low
+     - The kit median is taken over delays and slews, which are never left out, and only constraint groups of sdfxtp_1 and edfxtp_1 are, which the counter does not use.
+     - ``signoff run signoff/rageflop.toml`` (reference); ``make check-paths``
+   * - W9
+     - Aged constraint grids are never refined, although the specification lets a grid gain points where the bound needs them, so an interpolation miss at an aged corner is left out instead of fixed.
+     - medium
+     - Not built in this change. Refining aged constraint tables, as pulse-width tables already are, is the fix, and it would lengthen every aged table job. The four left-out arcs stand in ``signoff/pending`` with their errors until then.
+     - ``make check-aged``

@@ -102,10 +102,10 @@ def withheld_row(arguments):
     return f"{key} in {arguments.pending}" if key else None
 
 
-def print_verdicts(rows, misses, limit_ps, check, values, withheld_key=None):
+def print_verdicts(rows, misses, limit_ps, check, values, withheld_key=None, stale=None):
     """One pass or miss line per row; status 1 when any row misses. A group that signoff/pending leaves
     out of the written library is printed as pending under its row's key, and its misses do not fail,
-    but a row that no longer misses does."""
+    but a stale row does (one whose group passes every check that judges its corner)."""
     from .checks.offgrid import point_text
     for row in rows:
         verdict = "miss" if row in misses else "pass"
@@ -113,8 +113,8 @@ def print_verdicts(rows, misses, limit_ps, check, values, withheld_key=None):
             verdict = f"pending ({verdict})"
         print(f"{verdict} {check} {row.edge} at {point_text(row.point)}: "
               f"{values(row)}, error {row.error_ps:+.2f} ps (limit {limit_ps:g} ps)")
-    if withheld_key and not misses:
-        print(f"miss {check}: every row passes, but the group is still left out of the written library "
+    if withheld_key and stale:
+        print(f"miss {check}: the group passes, but it is still left out of the written library "
               f"({withheld_key}); remove the row")
         return 1
     if withheld_key:
@@ -127,9 +127,10 @@ def command_offgrid(arguments):
     from .checks import offgrid
     rows = stored_rows(arguments, arguments.corner)
     misses = offgrid.judge(rows, offgrid.CONSTRAINT_LIMIT_PS)
+    # an aged corner's group is also judged by check-aged, which decides whether its row is stale
     return print_verdicts(rows, misses, offgrid.CONSTRAINT_LIMIT_PS, f"offgrid {check_name(arguments)}",
                           lambda row: f"table {row.table_ps:.2f} ps, direct {row.direct_ps:.2f} ps",
-                          withheld_row(arguments))
+                          withheld_row(arguments), stale=not misses and arguments.corner == corners.FRESH)
 
 
 def command_aged(arguments):
@@ -137,12 +138,14 @@ def command_aged(arguments):
     from .checks.aged import AGED_LIMIT_PS, aged_changes, aged_data
     if arguments.corner == corners.FRESH:
         raise offgrid.CheckError(f"{arguments.corner} is the fresh corner; name an aged corner")
-    rows = aged_changes(stored_rows(arguments, corners.FRESH), stored_rows(arguments, arguments.corner))
+    corner_rows = stored_rows(arguments, arguments.corner)
+    rows = aged_changes(stored_rows(arguments, corners.FRESH), corner_rows)
     misses = offgrid.judge(rows, AGED_LIMIT_PS)
+    stale = not misses and not offgrid.judge(corner_rows, offgrid.CONSTRAINT_LIMIT_PS)
     files.write_json(Path(arguments.build) / "checks" / f"aged.{check_name(arguments)}.json", aged_data(rows))
     return print_verdicts(rows, misses, AGED_LIMIT_PS, f"aged {check_name(arguments)}",
                           lambda row: f"table change {row.table_ps:+.2f} ps, direct change {row.direct_ps:+.2f} ps",
-                          withheld_row(arguments))
+                          withheld_row(arguments), stale)
 
 
 def table_groups(cell):

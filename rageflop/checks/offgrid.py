@@ -165,7 +165,8 @@ def written_group(cell, arc, corner, build, source):
     if source != "liberty":
         raise CheckError(f"table source {source!r} is neither liberty nor tables")
     library = Path(build) / "lib" / corner / f"{cell.full_name}.lib"
-    return read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, arc.when, arc.edges)
+    # constraint groups are written without when
+    return read_constraint(library, cell.full_name, arc.pin, arc.related_pin, arc.timing_type, None, arc.edges)
 
 
 def offgrid(cell_name, corner, group, build="build", source="liberty"):

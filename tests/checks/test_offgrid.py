@@ -363,3 +363,53 @@ def test_check_points_of_an_aged_width_table_come_from_the_fresh_grid(tmp_path):
     assert offgrid_points(*fresh_grid(cell, "width_CLK", tmp_path)) == [(0.025,), (0.325,), (1.0,)]
     assert simulated_points(cell, "width_CLK", tmp_path, "tt_025C_1v80_sp")[-1] == (0.2,)
     assert (0.02,) in simulated_points(cell, "width_CLK", tmp_path, "tt_025C_1v80_sp")
+
+
+# sdfxtp_1's D setup is measured with SCE at 0 but written without when, as the kit writes it
+def test_written_group_of_a_measured_condition_reads_from_the_written_library(tmp_path):
+    from rageflop import kit
+    from rageflop.liberty import assemble
+    from rageflop.liberty.header import read_header
+    from rageflop.liberty.writer import write_cell_library
+    from tests.liberty.synthetic import write_groups
+
+    kit_header = read_header(kit.tt_liberty())
+
+    cell = cells.cell("sdfxtp_1")
+    arc = cell.constraint_arc("setup_D")
+    folder = tmp_path / "tables" / "tt_025C_1v80" / cell.full_name
+    groups = write_groups(cell, folder)
+    write_cell_library(assemble.cell_data(cell, "tt_025C_1v80", folder), "tt_025C_1v80", kit_header,
+                       tmp_path / "lib" / "tt_025C_1v80" / f"{cell.full_name}.lib")
+    data = written_group(cell, arc, "tt_025C_1v80", tmp_path, "liberty")
+    assert arc.when == "!SCE"
+    assert data["index_1"] == pytest.approx(groups["setup_D"]["index_1"])
+    for written, source in zip(data["tables"]["fall"], groups["setup_D"]["tables"]["fall"]):
+        assert written == pytest.approx(source)
+
+
+# a left-out group's row is stale once every check that judges its corner passes
+@pytest.mark.parametrize("corner, status", [("tt_025C_1v80_dc", 0), ("tt_025C_1v80", 1)])
+def test_check_offgrid_of_a_passing_left_out_group_is_stale_at_the_fresh_corner_alone(tmp_path, capsys, corner,
+                                                                                      status):
+    listed = tmp_path / "pending"
+    listed.write_text(f"plan:arc:dfxtp_1/D/hold_rising/{corner}   left out: misses\n")
+    write_results(tmp_path, corner, corner_rows((101.0, 203.0)))
+    assert cli.main(["--build", str(tmp_path), "--pending", str(listed), "check-offgrid", "dfxtp_1", corner,
+                     "hold_D"]) == status
+    assert capsys.readouterr().out.splitlines()[-1].endswith("remove the row") == (status == 1)
+
+
+@pytest.mark.parametrize("offgrid_error_ps, status", [(5.01, 0), (4.99, 1)])
+def test_check_aged_of_a_left_out_group_is_stale_only_when_its_corner_passes_off_the_grid(tmp_path, capsys,
+                                                                                          offgrid_error_ps, status):
+    listed = tmp_path / "pending"
+    listed.write_text("plan:arc:dfxtp_1/D/hold_rising/tt_025C_1v80_dc   left out: misses\n")
+    fresh = corner_rows((101.0, 203.0))
+    aged = corner_rows((101.0, 203.0))
+    for row in fresh + aged:
+        row.direct_ps = row.table_ps + offgrid_error_ps
+    write_results(tmp_path, "tt_025C_1v80", fresh)
+    write_results(tmp_path, "tt_025C_1v80_dc", aged)
+    assert cli.main(["--build", str(tmp_path), "--pending", str(listed), "check-aged", "dfxtp_1", "tt_025C_1v80_dc",
+                     "hold_D"]) == status
