@@ -597,6 +597,35 @@ A search is one point and one edge of a constraint table, grid and check points 
 
 The fresh jobs took 7,620 s of CPU for sdfxtp_1, 7,787 s for edfxtp_1 and 1,365 s for dlxtn_2, 280 core-minutes together, against 1,424 s for the four constraint groups of dfxtp_1. The two DE groups of edfxtp_1 cost the most. Both probe two stored values at every offset, and their sharp bends took them to 11 and 15 sessions (see the method, Grids). The scan flop's ``delay`` job runs four benches a point, one for each side state of its clock arc, at about 3.2 s a transient (3.5 s for edfxtp_1, 1.6 s for dlxtn_2).
 
+The whole library
+-----------------
+
+The whole library (six sequential cells and the path set at three corners) was built by ``make -j8 libs`` on 2026-12-20 from 19:03 to 20:58 UTC, with the code of commit ``c1a56f4``. Its build folder started as a copy of the earlier builds of the day, so the decks of dfxtp_1, dfrtp_4, dlclkp_2 and the path set, the fresh delay and setup decks of the three new cells and every dlxtn_2 group but its hold came from the cache. The jobs ran on cores 2 to 7 while a CI run held cores 0 and 1 until 19:58, and on all eight after that, so neither the wall time nor the job times below are clean benchmarks. The user CPU time of the build was not taken. The times are those of the run folders' decks and logs, summed over each job's sessions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh
+     - uniform DC
+     - per-device SP
+   * - sdfxtp_1
+     - 62.8 min (the three hold groups)
+     - 89.5 min
+     - 92.9 min
+   * - edfxtp_1
+     - 85.0 min (hold_D and hold_DE)
+     - 91.3 min
+     - 103.3 min
+   * - dlxtn_2
+     - 7.0 min (hold_D)
+     - 4.5 min (hold_D)
+     - 4.4 min (hold_D)
+
+The longest job was edfxtp_1's DE hold: eight sessions at the fresh corner (68.4 min, from 19:05 to 20:13), then 44 minutes at each aged corner with 156 grid points and both stored values a search. It set the build's end.
+
+``make signoff`` then took 1 min 38 s of wall time and 6 min 50 s of user CPU time on cores 2 to 7 (commit ``d21da9a``), and ended in SIGNOFF PASS with a fresh kit median of 5.90% over 11,032 delay and slew entries. Its items are in the method document (Results, The whole library). ``make checks`` on the same build took 3 min 47 s on eight cores, with most of its decks from the cache.
+
 CI run
 ------
 

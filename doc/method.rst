@@ -405,7 +405,7 @@ The cell catalogue holds the grids that refinement found at the fresh corner, an
 Liberty groups
 --------------
 
-``rageflop/liberty/assemble.py`` turns a cell's table groups into the writer's cell data, and ``liberty/cell.lib.j2`` writes it. Every delay arc becomes one timing group of its output with the catalogue's ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, and holds the tables of the output edges that it has. Every constraint group of the catalogue becomes one timing group of its pin, with a 2-D table of related and constrained pin transition, or a 1-D table of the pin's own transition for ``min_pulse_width``. A cell is written only when every group of the catalogue exists.
+``rageflop/liberty/assemble.py`` turns a cell's table groups into the writer's cell data, and ``liberty/cell.lib.j2`` writes it. Every delay arc becomes one timing group of its output with the catalogue's ``related_pin``, ``timing_type``, ``timing_sense`` and ``when``, and holds the tables of the output edges that it has. Every constraint group of the catalogue becomes one timing group of its pin, with a 2-D table of related and constrained pin transition, or a 1-D table of the pin's own transition for ``min_pulse_width``, and without ``when``, as the kit writes these groups. A cell is written only when every group of the catalogue exists, and a group that ``signoff/pending`` leaves out at the corner is left out of the file.
 
 .. list-table::
    :header-rows: 1
@@ -625,7 +625,7 @@ The bound of 10% applies to the median over the corner, which signoff judges. bu
 The whole library
 ~~~~~~~~~~~~~~~~~
 
-The whole library (dfxtp_1, dfrtp_4, dlclkp_2 and the path set at the fresh, uniform DC and per-device SP corners) was written by ``make libs`` at commit ``62ae62d`` on 2026-12-20, with most decks served from the cache of earlier runs of the same day, and judged by ``signoff run signoff/rageflop.toml``. It ended in SIGNOFF PASS:
+The whole library holds the six sequential cells of the specification and the path set at the fresh, uniform DC and per-device SP corners. Its tables were built by ``make libs`` on 2026-12-20 with the code of commit ``c1a56f4``, with the decks of dfxtp_1, dfrtp_4, dlclkp_2 and the path set and part of the new cells' decks served from the cache of earlier runs of the same day. The libraries were written again at commit ``6485892``, which leaves out the groups that ``signoff/pending`` names, and ``make signoff`` judged them at commit ``d21da9a``. It ended in SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -633,30 +633,33 @@ The whole library (dfxtp_1, dfrtp_4, dlclkp_2 and the path set at the fresh, uni
    * - check
      - items
      - time
+   * - rebuilt
+     - 3 of 3 (the SP samples of sdfxtp_1, edfxtp_1 and dlxtn_2)
+     - 2 s
    * - liberty
-     - 93 of 93
-     - 3 s
+     - 120 of 120
+     - 4 s
    * - reference
-     - 1 of 1, kit median 5.77% at the fresh corner (constraints 13.4%, not judged)
-     - 6 s
+     - 1 of 1, kit median 5.90% over 11,032 delay and slew entries at the fresh corner (constraints 13.0%, not judged)
+     - 8 s
    * - logic
-     - 27 of 27
-     - 21 s
+     - 36 of 36
+     - 40 s
    * - arcs
-     - 684 of 684
-     - 31 s
+     - 951 of 951
+     - 72 s
    * - faults
      - 1 of 1 (``sp_complemented``)
-     - 21 s
+     - 20 s
 
-``make checks`` on the same build passed all 487 of its items with no miss. The worst off-grid error was -4.10 ps against the 5 ps bound (the uniform DC recovery of dfrtp_4 at 1.25 ns clock and data slews), and the worst aged-minus-fresh error 0.66 ps against 1 ps (the uniform DC GATE-falling hold of dlclkp_2 at 0.4125 ns slews). The counter's worst path was 3.53%, 3.47% and 3.51% faster in OpenSTA than in ngspice at the fresh, DC and SP corners, and its change to the DC corner was +113.81 ps against +116.86 ps. Every device's gate source passed within 0.0007 mV, and every pMOS of the nine cells passed the stress check at the coarse step.
+signoff noted the arcs that the library leaves out: SCE setup and hold of sdfxtp_1 at the DC corner and its SCE setup at the SP corner, and DE setup and hold of edfxtp_1 at the DC corner. Each misses the aged-minus-fresh bound of 1 ps and stands in ``signoff/pending`` with its error (see Checks). The aged corners set ``unlike_kit``, so their medians are not compared with the kit. signoff notes that it did not compare leakage in the states of dfxtp_1, edfxtp_1 and dlxtn_2 that its DC operating point loses.
 
-The aged corners set ``unlike_kit``, so their medians are not compared with the kit. signoff notes that it did not compare leakage in the dfxtp_1 states that its DC operating point loses.
+``make checks`` on the same build (3 min 47 s on eight cores, most decks from the cache) passed all 991 of its judged items. The five left-out groups were printed as pending, with their rows. The worst off-grid error was -4.49 ps against the 5 ps bound (the fresh DE-rising setup of edfxtp_1 at 1.25 ns clock and 1.375 ns DE slews), and the worst aged-minus-fresh error of a written group was -0.81 ps against 1 ps (the DC D-falling setup of edfxtp_1 at 0.4125 by 0.625 ns). The counter's worst path was 3.53%, 3.47% and 3.51% faster in OpenSTA than in ngspice at the fresh, DC and SP corners, and its change to the DC corner was +113.81 ps against +116.86 ps. OpenSTA read every corner's library beside the kit's with no warning except those of the left-out groups. Every device's gate source passed within 0.0008 mV, and every pMOS of the twelve cells passed the stress check at the coarse step, the largest difference being 0.036 (edfxtp_1).
 
 The scan, enable and latch cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-sdfxtp_1, edfxtp_1 and dlxtn_2 were built at the fresh corner on 2026-12-20 from the named grids (see Benchmarks, Table jobs of sdfxtp_1, edfxtp_1 and dlxtn_2) and merged into one library. A configuration of their own, with the fresh corner of ``signoff/rageflop.toml``, that library and the three cells, was judged at commit ``3ce3b79`` with ``signoff run CONFIG --only liberty,reference,arcs``. All 13 liberty items, the reference item and all 92 arcs items passed. The kit median over the corner was 6.4% of 840 delay and slew entries, and the constraints, which signoff prints but does not judge, were 12.8% from the kit's at the median. The medians of each cell are taken from the command's ``models/reference.tt_025C_1v80.csv``.
+sdfxtp_1, edfxtp_1 and dlxtn_2 are built at the three corners with the rest of the library. Their fresh kit medians come from the command's ``models/reference.tt_025C_1v80.csv`` of the run above:
 
 .. list-table::
    :header-rows: 1
@@ -664,25 +667,23 @@ sdfxtp_1, edfxtp_1 and dlxtn_2 were built at the fresh corner on 2026-12-20 from
    * - cell
      - delay and slew entries
      - kit median
-     - arcs items
    * - sdfxtp_1
      - 168
      - 4.5%
-     - 35
    * - edfxtp_1
      - 224
      - 6.9%
-     - 28
    * - dlxtn_2
      - 448
      - 6.7%
-     - 29
+
+The kit's own library writes the setup and hold groups of these cells without ``when``, and OpenSTA warns (Warning 1111) for every group whose condition differs between two libraries' cells of one name. Our groups are therefore written without ``when`` too, and the catalogue's condition is the state in which each constraint is measured. Without the condition, STA checks D and SCD in both modes, which is pessimistic. The specification's when conditions stand in ``signoff/pending`` as ``plan:liberty:when_conditions``.
 
 sdfxtp_1
-   The clock arc (``rising_edge``, ``non_unate``) has no ``when`` and keeps, point by point, the slowest of four side states: SCE at 0 with D toggled and SCD at 0 or 1, and SCE at 1 with SCD toggled and D at 0 or 1. D has setup and hold with ``when : "!SCE"`` and SCD with ``when : "SCE"``. Each is searched by the flop criterion (a capture with the clock-to-Q delay at most 10% above relaxed) for both edges. SCD is probed with D at 0 and at 1 and the worse counts, because D moved the SCD hold by up to 17.6 ps at 0.04 ns slews. SCD moved the D setup and hold by at most 0.253 ps at 0.04 ns and 1.5 ns slews (searches to 0.02 ps on 2026-12-20), which is within the 0.5 ps search resolution, so D is probed with SCD at 0 alone. SCE has setup and hold for both edges without ``when``. D and SCD are held unequal, once each way, so that the selected input decides Q and either value is stored, and the worse of the two counts. The ``ff`` group has next_state ``(D&!SCE) | (SCD&SCE)``, and the ``test_cell`` holds an ``ff`` on D with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``, as the kit writes its scan flops.
+   The clock arc (``rising_edge``, ``non_unate``) has no ``when`` and keeps, point by point, the slowest of four side states: SCE at 0 with D toggled and SCD at 0 or 1, and SCE at 1 with SCD toggled and D at 0 or 1. D has setup and hold measured with SCE at 0, and SCD with SCE at 1. Each is searched by the flop criterion (a capture with the clock-to-Q delay at most 10% above relaxed) for both edges. SCD is probed with D at 0 and at 1 and the worse counts, because D moved the SCD hold by up to 17.6 ps at 0.04 ns slews. SCD moved the D setup and hold by at most 0.253 ps at 0.04 ns and 1.5 ns slews (searches to 0.02 ps on 2026-12-20), which is within the 0.5 ps search resolution, so D is probed with SCD at 0 alone. SCE has setup and hold for both edges. D and SCD are held unequal, once each way, so that the selected input decides Q and either value is stored, and the worse of the two counts. The ``ff`` group has next_state ``(D&!SCE) | (SCD&SCE)``, and the ``test_cell`` holds an ``ff`` on D with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``, as the kit writes its scan flops.
 
 edfxtp_1
-   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold with ``when : "DE"``, searched by the flop criterion. DE has setup and hold for both edges without ``when``, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
+   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold measured with DE at 1, searched by the flop criterion. DE has setup and hold for both edges, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
 
 dlxtn_2
    Q has a ``combinational``, ``positive_unate`` arc from D, measured with GATE_N low, and a ``falling_edge`` arc from GATE_N with D toggled, each with delay and slew tables. D has setup and hold against GATE_N rising, where the latch closes. A setup passes when Q takes the new D with its D-to-Q delay at most 10% above relaxed, timed from the D edge. A hold passes when Q keeps the old value, with a peak excursion under 10% of the swing from D's earliest edge to the end of the window. GATE_N has a ``min_pulse_width`` for its low pulse, which opens the latch, searched by capture with both stored values. The ``latch`` group has ``enable : "!GATE_N"`` and ``data_in : "D"``.
@@ -690,6 +691,6 @@ dlxtn_2
 Parts not built yet
 -------------------
 
-The catalogue and the benches cover sdfxtp_1, edfxtp_1 and dlxtn_2, but their libraries are not written yet, and they stand in ``signoff/pending`` by name. The CI sample is still dfxtp_1 at three corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample). Until it fits, CI times the shift register, and the counter, the complemented-SP fault and the new cells are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
+Five constraint groups of sdfxtp_1 and edfxtp_1 are left out of the aged libraries while they miss the aged-minus-fresh bound. Aged corners keep the fresh constraint grid, and a bend that only the aged table has is not refined, so the fix is to refine aged constraint tables as pulse-width tables already are. The when conditions of the scan and enable arcs are not written (The scan, enable and latch cells). The CI sample is still dfxtp_1 at three corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample). Until it fits, CI times the shift register, and the counter, the complemented-SP fault and every cell but dfxtp_1 are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
 
 Every CI step is budgeted, fault copies included. Fault copies reuse the run's cache and rebuild only what their check reads, and the stress transient runs at a coarser time step whose result is checked against the fine one.

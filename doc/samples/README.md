@@ -7,3 +7,11 @@ The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, 
 | `tt_025C_1v80.lib` | fresh |
 | `tt_025C_1v80_dc.lib` | uniform DC ageing, every pMOS at SP = 1 for 10 years at 125 C and 1.8 V |
 | `tt_025C_1v80_sp.lib` | per-device ageing, every pMOS at its own stress probability for 10 years at 125 C and 1.8 V |
+
+`tt_025C_1v80_sp/` holds the per-cell files of sdfxtp_1, edfxtp_1 and dlxtn_2 at the per-device SP corner, copied from `build/lib/tt_025C_1v80_sp/` by `make cell-samples` after `make libs` has built the whole library. The committed files were copied on 2026-12-20 from the build described in `doc/method.rst` (Results, The whole library), written at commit 6485892. Each is a library of one cell with the corner's header. sdfxtp_1 holds no SCE setup group here, because that group is left out of the SP corner while it misses (see `signoff/pending`). `signoff run signoff/rageflop.toml` compares them with the files that its build has just written.
+
+| file | cell |
+|---|---|
+| `tt_025C_1v80_sp/sky130_fd_sc_hd__sdfxtp_1.lib` | scan flop: D setup and hold when `!SCE`, SCD when `SCE`, SCE both edges, `test_cell` |
+| `tt_025C_1v80_sp/sky130_fd_sc_hd__edfxtp_1.lib` | enable flop: D setup and hold when `DE`, DE both edges |
+| `tt_025C_1v80_sp/sky130_fd_sc_hd__dlxtn_2.lib` | latch with an active-low gate: D-to-Q, GATE_N-to-Q, D setup and hold, GATE_N low pulse width |
