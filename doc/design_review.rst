@@ -313,7 +313,7 @@ Two changes to the plan came out of the whole library's first build with sdfxtp_
    * - W5
      - The clock arc of sdfxtp_1 keeps the slowest of four side states, and the same table serves hold (min-delay) analysis, which is then optimistic by the spread between side states.
      - medium
-     - Not changed. One table per arc is the plan's, and the spread was not measured. Named as a weakness.
+     - Not changed. One table per arc is the plan's. The spread was read from the delay groups of the whole library's build (every side state's value is kept in the group file): at most 0.47 ps fresh and 0.50 ps at SP on sdfxtp_1's clock arc, but 50.0 ps fresh and 44.2 ps at SP on dfrtp_4's clear arc (1.5 ns, 0.12 pF, falling Q at about 1,130 ps). A min-delay analysis through the clear arc is optimistic by up to that much. Named as a weakness.
      - none yet
    * - W6
      - A garbled row, or a row whose arc passes again, had no defined outcome.
