@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 
 import pytest
 
@@ -44,9 +45,14 @@ def catalogue_keys(cell):
     return sorted(keys, key=str)
 
 
+@functools.lru_cache(maxsize=1)
+def kit_library():
+    return parse(kit.tt_liberty())
+
+
 def kit_keys(name):
     """(pin, related_pin, timing_type, timing_sense, when) of every timing group of the kit's own cell."""
-    return timing_keys(parse(kit.tt_liberty()).get_group("cell", kit.full_name(name)))
+    return timing_keys(kit_library().get_group("cell", kit.full_name(name)))
 
 
 # the kit's forms of the three cells' state groups, as the catalogue states them
