@@ -631,6 +631,8 @@ CI run
 
 The latest recorded run is that of commit ``d21da9a`` (2026-12-20, 21:32 to 22:21 UTC), on a fresh clone with an empty HOME under ``taskset -c 0,1``, with the machine's other cores idle but for a 1.6-minute signoff run at its start. It ended in SIGNOFF PASS and exit 0 after 48.7 minutes of wall time and 83.9 minutes of user CPU time, within the plan's 50 minutes but with little to spare. Characterisation took about 30 minutes, pytest 7.7 minutes (1,234 tests, of which 93 s went to six parses of the kit's library that now share one), ``make ci-checks`` 4.2 minutes and signoff 6.7 minutes, of which the two planted faults took 378 s. The CI sample is unchanged, so the time grew with the tests and the faults.
 
+The next run, of commit ``bdeb815`` (22:26 to 23:20 UTC the same day, the same conditions, with the kit's library parsed once by the tests), also ended in SIGNOFF PASS, but after 53.1 minutes of wall time and 93.2 minutes of user CPU time. Characterisation took about 35 minutes against 30, pytest 6.8 minutes and ``make ci-checks`` 4.2 minutes, and signoff ended at 23:20. The cause of the five extra minutes of characterisation was not found. Nothing else ran on the machine, and the workload is the same. So CI exceeds the plan's 50 minutes in one run of two, and ``plan:ci:time`` stands in ``signoff/pending``.
+
 The run below is the one whose stages were timed in full.
 
 ``.ci/run`` was run on a fresh clone of commit ``62ae62d`` on 2026-12-20, with an empty HOME and under ``taskset -c 0,1``, so on two cores. The other runs on the machine at that time were pinned to cores 2 to 7. It ended in SIGNOFF PASS and exit 0 after 42.6 minutes of wall time and 75.4 minutes of user CPU time, against the 50 minutes that the plan allows and the specification's 60. The CI sample was dfxtp_1 at the fresh, uniform DC and per-device SP corners, now with its CLK pulse width, and pytest ran 1,178 tests.
