@@ -17,13 +17,17 @@ CI_CELLS = dfxtp_1
 CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
+# time-step convergence, one cell of each bench kind
+CONVERGENCE_CELLS ?= dfxtp_1 dfrtp_4 dlxtn_2 dlclkp_2 inv_1 xor2_1
+CONVERGENCE_CORNERS ?= tt_025C_1v80 tt_025C_1v80_sp
+
 NETLIST_SOURCES = rageflop/spice/netlist.py rageflop/spice/switch.py $(wildcard rageflop/ageing/*.py) \
 	rageflop/measure/bench.py rageflop/kit.py rageflop/cells.py
 TABLE_SOURCES = $(wildcard rageflop/spice/*.py rageflop/measure/*.py) rageflop/liberty/header.py rageflop/cells.py \
 	$(addprefix decks/,bench.sp.j2 delay.sp.j2 search.sp.j2 probe.sp.j2 leakage.sp.j2)
 LIBERTY_SOURCES = $(wildcard rageflop/liberty/*.py liberty/*.j2)
 
-.PHONY: all libs checks ci-sample ci-checks check-offgrid check-aged samples cell-samples signoff signoff-ci test clean
+.PHONY: all libs checks convergence ci-sample ci-checks check-offgrid check-aged samples cell-samples signoff signoff-ci test clean
 .NOTINTERMEDIATE:
 .DELETE_ON_ERROR:
 
@@ -46,7 +50,7 @@ $(PACKAGES): requirements.txt $(B)/make/python
 	touch $@
 
 # table groups of each cell, listed with the standard library alone
-$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(eval GROUPS.$(cell) := $(call checked,$(shell $(RAGEFLOP) groups $(cell) 2>&1))))
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS) $(CONVERGENCE_CELLS)),$(eval GROUPS.$(cell) := $(call checked,$(shell $(RAGEFLOP) groups $(cell) 2>&1))))
 groups = $(GROUPS.$(1))
 
 # written once every cell is known to the catalogue
@@ -97,8 +101,8 @@ $(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables
 	$(RAGEFLOP) liberty $(1) $(2)
 endef
 
-$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(eval $(call cell_template,$(cell))))
-$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(foreach corner,$(sort $(CORNERS) $(CI_CORNERS)),$(eval $(call cell_corner,$(cell),$(corner)))))
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS) $(CONVERGENCE_CELLS)),$(eval $(call cell_template,$(cell))))
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS) $(CONVERGENCE_CELLS)),$(foreach corner,$(sort $(CORNERS) $(CI_CORNERS) $(CONVERGENCE_CORNERS)),$(eval $(call cell_corner,$(cell),$(corner)))))
 
 # one library per corner, remade when the cell list changes
 $(B)/lib/%.lib: $(foreach cell,$(CELLS),$(B)/lib/%/$(PREFIX)$(cell).lib) $(B)/make/cells $(LIBERTY_SOURCES) | $(PACKAGES)
@@ -149,6 +153,22 @@ check-gate-sources: $(GATE_SOURCES) | $(PACKAGES)
 	@$(PYTHON) -m rageflop.checks.netlist_sources judge $(GATE_SOURCES)
 
 include designs/paths.mk
+
+# time-step convergence: each bench kind at its own steps and tolerances against a quarter of the step
+# and tenfold tighter tolerances, one job per cell, corner and table group
+CONVERGENCE_SOURCES = rageflop/checks/convergence.py $(TABLE_SOURCES)
+
+define convergence_measure
+CONVERGENCE += $(B)/checks/convergence.$(PREFIX)$(1).$(2).$(3).json
+$(B)/checks/convergence.$(PREFIX)$(1).$(2).$(3).json: $(B)/extracted/$(PREFIX)$(1).spice \
+		$(B)/netlists/template/$(PREFIX)$(1).sp $(B)/netlists/$(2)/$(PREFIX)$(1).sp $(CONVERGENCE_SOURCES) | $(PACKAGES)
+	$(PYTHON) -m rageflop.checks.convergence measure $(1) $(2) $(3) --build $(B)
+endef
+
+$(foreach cell,$(CONVERGENCE_CELLS),$(foreach corner,$(CONVERGENCE_CORNERS),$(foreach group,$(filter-out leakage,$(call groups,$(cell))),$(eval $(call convergence_measure,$(cell),$(corner),$(group))))))
+
+convergence: $(CONVERGENCE) | $(PACKAGES)
+	$(PYTHON) -m rageflop.checks.convergence judge $(CONVERGENCE)
 
 # stress probability: the enumeration against a transient of each fresh extracted cell, at the coarse
 # step (python3 -m rageflop.checks.stress steps CELL compares it with the fine one)

@@ -15,6 +15,7 @@ v{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
 {% for pin in outputs %}
 cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}
+{% block sources %}{% endblock %}
 
 .control
 set num_threads=1

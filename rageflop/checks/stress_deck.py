@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import kit
 from ..ageing import corners
 from ..ageing.stress import check_profile, input_chain
-from ..measure.bench import OPTIONS
+from ..measure.bench import FIXED_STEP_OPTIONS
 from ..spice import netlist, ngspice
 from ..spice.decks import render as render_deck
 
@@ -212,7 +212,7 @@ def deck_text(subcircuit, netlist_path, profile, sequence, settings):
         models=str(kit.model_library()),
         netlist=str(Path(netlist_path).resolve()),
         temp=corners.TEMP,
-        options=OPTIONS,
+        options=FIXED_STEP_OPTIONS,
         dut_nodes=" ".join(port.lower() for port in subcircuit.ports),
         vdd=vdd,
         fixed=[(pin.lower(), f"{level * vdd:g}") for pin, level in sorted(profile.fixed.items())],

@@ -1,4 +1,5 @@
 """What the benches share: a job's files, its netlists and the deck context."""
+import contextlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,16 +13,65 @@ PF = 1e-12
 SLEWS_NS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS_PF = [0.0005, 0.002, 0.008, 0.03, 0.12]
 
-OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-15"
+# The path bench and the SP transient keep the fixed step and tolerances of the first builds.
+FIXED_STEP_OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 gmin=1e-15"
 # A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point,
-# where 4.87 ps and 10 ps ran through, so the step is kept off-round. The benches read it as
-# bench.MAX_STEP_S when they lay out a point, so that the convergence check can scale it.
+# where 4.87 ps and 10 ps ran through, so the step is kept off-round.
 MAX_STEP_S = 4.87e-12
+
+# Error control of the benches, by bench kind. ngspice's default chgtol of 1e-14 C is more than the
+# charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so the control would ignore them
+# and let slews go wrong; at 1e-17 C it follows them. The default trtol of 7 left a dfxtp_1 slew 0.98%
+# from the convergence check's reference, so delay benches run at 3. A constraint search magnifies
+# a delay error where the delay bends near its limit: at trtol 3 the dfxtp_1 D-falling hold at a
+# 1.5 ns clock slew moved by 0.28 ps, so probes run at 1.
+TOLERANCES = {
+    "delay": dict(reltol=1e-4, chgtol=1e-17, trtol=3, abstol=1e-12, vntol=1e-6),
+    "probe": dict(reltol=1e-4, chgtol=1e-17, trtol=1, abstol=1e-12, vntol=1e-6),
+}
+# trtol scales the truncation error estimate rather than bounding it, so a finer run keeps it
+SCALED = ("reltol", "chgtol", "abstol", "vntol")
+# the largest step only guards a measured window
+WINDOW_STEPS = 50
+
 REFINE_ROUNDS = 3
 
 
 class CharacterizationError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Precision:
+    """Multiples of the benches' largest steps and of their tolerances."""
+    step: float = 1.0
+    tolerance: float = 1.0
+
+    def tolerances(self, kind):
+        return " ".join(f"{name}={value * (self.tolerance if name in SCALED else 1):.3g}"
+                        for name, value in TOLERANCES[kind].items())
+
+    def options(self, kind="delay"):
+        return f"method=gear {self.tolerances(kind)} gmin=1e-15"
+
+    def window_step(self, window):
+        return window / WINDOW_STEPS * self.step
+
+
+# The benches read bench.PRECISION when they lay out a point, so that the convergence check can
+# run them finer.
+PRECISION = Precision()
+
+
+@contextlib.contextmanager
+def precision(step=1.0, tolerance=1.0):
+    global PRECISION
+    saved = PRECISION
+    PRECISION = Precision(step, tolerance)
+    try:
+        yield PRECISION
+    finally:
+        PRECISION = saved
 
 
 @dataclass
@@ -91,8 +141,9 @@ def load_netlists(job):
     return subcircuit, shifts
 
 
-def deck_context(job, bench, subcircuit, shifts, points, direct=False):
-    """direct includes the corner's netlist with its shifts as numbers, in place of the template and alter."""
+def deck_context(job, bench, subcircuit, shifts, points, direct=False, tolerances="delay"):
+    """direct includes the corner's netlist with its shifts as numbers, in place of the template and alter;
+    tolerances names the bench kind's error control."""
     return dict(
         bench=bench,
         cell=job.cell.full_name,
@@ -101,7 +152,7 @@ def deck_context(job, bench, subcircuit, shifts, points, direct=False):
         netlist=str((job.netlist if direct else job.template).resolve()),
         temp=corners.TEMP,
         vdd=corners.VDD,
-        options=OPTIONS,
+        options=PRECISION.options(tolerances),
         dut_nodes=" ".join(port.lower() for port in subcircuit.ports),
         inputs=[pin.lower() for pin in job.cell.inputs],
         outputs=[pin.lower() for pin in job.cell.outputs],

@@ -75,15 +75,16 @@ def output_tests(arc, plan, output, thresholds, vdd, history=""):
                 peak=peak, excursion=excursion, back_test=back_test)
 
 
-def point_fields(job, name, label, criterion, load_pf, stop, ramps):
+def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start):
     output = job.cell.outputs[0].lower()
+    max_step = bench.PRECISION.window_step(stop - window_start)
     return dict(
         name=name, label=label, criterion=criterion, floor=False,
         loads={output: f"{load_pf * PF:.6e}"},
-        step=f"{min([bench.MAX_STEP_S] + [ramp / 10 for ramp in ramps]):.3e}",
+        step=f"{min([max_step] + [ramp / 10 for ramp in ramps]):.3e}",
         stop=f"{stop:.6e}",
         end=f"{stop - 1e-12:.6e}",
-        max_step=f"{bench.MAX_STEP_S:.3e}",
+        max_step=f"{max_step:.3e}",
         output=output,
         still_limit=f"{STILL_SHARE * corners.VDD:g}",
     )
@@ -171,15 +172,16 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
     criterion = arc.criteria[edge]
     label = (f"{cell.full_name} {arc.pin} {arc.kind} {edge} at {arc.related_pin} slew {clock_slew_ns} ns, "
              f"{arc.pin} slew {data_slew_ns} ns, corner {job.corner}")
+    window_start = data_start if latch else clock_start
     point = point_fields(job, f"{arc.kind}_{edge}.p{index}", label, criterion, load_pf, stop,
-                         [rise_ramp, fall_ramp, rd])
+                         [rise_ramp, fall_ramp, rd], window_start)
     point.update(
         variants=variants,
         data_pin=arc.pin.lower(),
         data_lets=lets,
-        delay_from=f"{(data_start if latch else clock_start):.6e}",
+        delay_from=f"{window_start:.6e}",
         reference=pin_time if latch and before else f"{clock_time:.6e}",
-        window_start=f"{(data_start if latch else clock_start):.6e}",
+        window_start=f"{window_start:.6e}",
         clock_start=f"{clock_start:.6e}",
         clock_time=f"{clock_time:.6e}",
         relaxed_x=f"{x_max:.6e}",
@@ -260,7 +262,7 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
     from_second = kind in ("ff", "clock_gate") and on_clock and base == 1
     label = f"{cell.full_name} {arc.pin} {'high' if base == 0 else 'low'} pulse at {slew_ns} ns slew, corner {job.corner}"
     point = point_fields(job, f"width_{edge}.p{index}", label, arc.criteria[edge], load_pf, stop,
-                         [ramp_1, ramp_2])
+                         [ramp_1, ramp_2], first_start)
     point.update(
         floor=True,
         variants=variants,

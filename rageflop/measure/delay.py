@@ -1,11 +1,13 @@
 """Delay bench: every delay arc of a cell in each of its side states, with supply energy and input charge."""
+import re
+
 from .. import cells
 from ..ageing import corners
 from ..spice import decks, ngspice, switch
 from . import bench, refine
 from .bench import (LOADS_PF, NS, PF, REFINE_ROUNDS, SLEWS_NS, CharacterizationError, added_points, deck_context,
                     jsonable, load_netlists, start_grid)
-from .delay_layout import delay_max_step, lay_out, plan_benches
+from .delay_layout import lay_out, plan_benches
 
 DELAY_METRICS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_TOLERANCE = refine.Tolerance(relative=0.02, absolute=1e-12)
@@ -90,15 +92,30 @@ def deck_point(name, layout, load_pf, thresholds):
               f'echo "{name}.level_end = $&level_end"']
 
     shortest = min(event.ramp for event in layout.events)
+    max_step = bench.PRECISION.window_step(max(event.window for event in layout.events))
     return dict(
         name=name,
         pwl=layout.pwl(),
+        marks=integration_marks(lines),
         loads={output: f"{load_pf * PF:.6e}"},
-        step=f"{min(bench.MAX_STEP_S, shortest / 10):.3e}",
+        step=f"{min(max_step, shortest / 10):.3e}",
         stop=f"{layout.stop:.6e}",
-        max_step=f"{delay_max_step(load_pf):.3e}",
+        max_step=f"{max_step:.3e}",
         lines=lines,
     )
+
+
+def integration_marks(lines):
+    """PWL text of a zero source with a corner at every integration bound of the lines.
+
+    meas integ misreads a bound that falls inside a long time step: an input charge at 0.01 ns came
+    out 47% high where the step before its ramp was 26 ps long. ngspice puts a time point at every
+    PWL corner, so each bound gets one."""
+    bounds = sorted({float(value) for line in lines if " integ " in line
+                     for value in re.findall(r"\b(?:from|to)=(\S+)", line)})
+    if bounds and bounds[0] <= 0:
+        raise CharacterizationError(f"an integration bound at {bounds[0]:.4g} s is not after the start")
+    return " ".join(f"{time:.6e} 0" for time in [0.0] + bounds)
 
 
 def event_keys(layout):

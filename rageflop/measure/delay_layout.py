@@ -5,11 +5,9 @@ from dataclasses import dataclass, field, replace
 from .. import cells
 from ..ageing import corners
 from ..spice import switch
-from . import bench
 from .bench import LOADS_PF, NS, SLEWS_NS, CharacterizationError
 from .stimulus import EDGES, Thresholds, Waveform
 
-FAST_EDGE_LOAD_PF = 0.002
 CLOCKED = ("rising_edge", "falling_edge")
 ASYNCHRONOUS = ("clear", "preset")
 
@@ -18,6 +16,10 @@ SET_SLEW_NS = SLEWS_NS[0]
 SET_GAP_S = 0.5e-9
 # A still event's window runs this long past its input ramp.
 STILL_TAIL_S = 0.4e-9
+# A bench ends this long after its last measured window.
+END_TAIL_S = 0.1e-9
+
+
 def settle_time(load_pf):
     """Room for a flop's output to settle after a clock edge at the given load."""
     return 0.8 * NS + 22 * NS * load_pf
@@ -27,11 +29,6 @@ def gate_settle_time(load_pf):
     """Room for a gate's output to settle. The path set's xor2_1 drives 120 fF with a 20% to 80% time
     of about 2.4 ns, so its output takes several times longer to reach the rail than a flop's."""
     return 0.8 * NS + 70 * NS * load_pf
-
-
-def delay_max_step(load_pf):
-    """Output edges at the smallest loads take 20 ps, so they get half the step to hold their slews."""
-    return bench.MAX_STEP_S / 2 if load_pf <= FAST_EDGE_LOAD_PF else bench.MAX_STEP_S
 
 
 def edge_of(value):
@@ -222,6 +219,9 @@ class Layout:
     def window_end(self):
         return max(event.start - 0.02 * NS + event.window for event in self.events)
 
+    def end_after_windows(self):
+        self.stop = self.window_end() + END_TAIL_S
+
     def pwl(self):
         """Every input's waveform; a pin without edges holds its level to the end."""
         result = {}
@@ -265,7 +265,7 @@ def clocked_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras):
     layout.event(clock, pulses[3] + half, 1 - active, slew, half)
     layout.still(toggled, pulses[0] + 1.5 * half, 1, slew)
     layout.still(toggled, pulses[1] + 1.5 * half, 0, slew)
-    layout.stop = pulses[3] + 2 * half + 0.5 * half
+    layout.end_after_windows()
 
     if extras:
         add_extras(layout, plan, pulses[3] + 2 * half, slew)
@@ -281,7 +281,7 @@ def add_extras(layout, plan, time, slew):
         layout.still(pin, time, 1 - level, slew)
         layout.still(pin, time + gap, level, slew)
         time += 2 * gap
-    layout.stop = max(layout.stop, time)
+    layout.end_after_windows()
 
 
 def loading_arc(cell):
@@ -330,7 +330,7 @@ def clear_layout(cell, arc, plan, slew_ns, load_pf, thresholds):
     layout.event(arc.related_pin, time, 1 - inactive, slew, half, output_edge)
     layout.event(arc.related_pin, time + half, inactive, slew, half)
     layout.event(arc.related_pin, time + 2 * half, 1 - inactive, slew, half)
-    layout.stop = layout.window_end() + 0.1 * NS
+    layout.end_after_windows()
     return layout
 
 
@@ -360,7 +360,7 @@ def combinational_layout(cell, arc, plan, slew_ns, load_pf, thresholds, extras):
         time += gate_settle_time(load_pf) + ramp
         layout.event(related, time, 1, slew, half)
         layout.event(related, time + half, 0, slew, half)
-    layout.stop = layout.window_end() + 0.1 * NS
+    layout.end_after_windows()
     if extras:
         add_extras(layout, plan, layout.stop + ramp, slew)
     return layout

@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import cells, kit
 from ..ageing import corners
 from ..liberty.header import library_thresholds
-from ..measure.bench import MAX_STEP_S, OPTIONS
+from ..measure.bench import FIXED_STEP_OPTIONS, MAX_STEP_S
 from ..measure.stimulus import Waveform
 from ..spice import decks, ngspice
 from .constraints import ALL_OUTPUTS, read_sdc
@@ -315,7 +315,7 @@ def bench(netlist, path, constraints, corner, build, thresholds):
     return stages, dict(
         design=netlist.top, corner=corner, launch=path.launch_clock_pin, capture=path.capture_pin,
         models=str(kit.model_library()), netlists=sorted(netlists.values()), temp=corners.TEMP,
-        options=OPTIONS, vdd=vdd, instances=instances, loads=load_instances, capacitors=capacitors,
+        options=FIXED_STEP_OPTIONS, vdd=vdd, instances=instances, loads=load_instances, capacitors=capacitors,
         sources=[dict(name="vclock", node=nodes[stages[0].input_net], pwl=clock_wave.pwl()),
                  dict(name="vlaunch", node=LAUNCH_DATA, pwl=data_wave.pwl())],
         clock=nodes[stages[0].input_net], clock_level=f"{thresholds.input('rise') * vdd:g}",

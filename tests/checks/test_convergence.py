@@ -1,182 +1,195 @@
+import json
 import math
 
 import pytest
 
+from rageflop import cells
 from rageflop.checks import convergence
-from rageflop.measure import bench, constraint_layout, delay_layout
+from rageflop.measure import bench
 
 PS = 1e-12
-DELAY = (0.01, 0.0005, "cell_rise")
-SLEW = (0.01, 0.0005, "rise_transition")
-HOLD = ("hold_D", 1.5, 1.5, "fall")
-
-
-def delay_change(bench, half):
-    return convergence.changes({DELAY: bench}, {DELAY: half}, relative=True)
-
-
-def constraint_change(bench, half):
-    return convergence.changes({HOLD: bench}, {HOLD: half}, relative=False)
-
-
 RESOLUTION = convergence.RESOLUTION_S
 
 
-@pytest.mark.parametrize("bench", [100.2001 * PS, 99.7999 * PS])
-def test_delay_just_past_its_bound_in_either_order(bench):
-    assert convergence.past_bounds(delay_change(bench, 100 * PS), {}, RESOLUTION) == [DELAY]
+def entry(measure, value, reference, key=("a0.cell_rise", 0.01, 0.0005), kind="clock arc"):
+    return dict(key=list(key), bench_kind=kind, measure=measure, bench=value, reference=reference)
 
 
-@pytest.mark.parametrize("bench", [100.1999 * PS, 99.8001 * PS])
-def test_delay_just_inside_its_bound_passes(bench):
-    assert convergence.past_bounds(delay_change(bench, 100 * PS), {}, RESOLUTION) == []
+def results_file(tmp_path, entries, name="delay", **changes):
+    result = dict(cell="sky130_fd_sc_hd__dfxtp_1", corner="tt_025C_1v80", group=name, resolution=RESOLUTION,
+                  cpu={"bench": 1.0, "reference": 3.0}, entries=entries)
+    result.update(changes)
+    path = tmp_path / f"convergence.{name}.json"
+    path.write_text(json.dumps(result))
+    return path
 
 
-def test_slew_past_the_delay_bound_is_shown_not_judged():
-    changes = convergence.changes({SLEW: 26.32 * PS}, {SLEW: 25.73 * PS}, relative=True)
-    assert changes[SLEW] == pytest.approx(0.0229, abs=1e-4)
-    assert convergence.past_bounds(changes, {}, RESOLUTION) == []
+# bounds: a case just past each, in both directions
+
+@pytest.mark.parametrize("measure, value", [("delay", 100.2001), ("delay", 99.7999), ("slew", 101.0001),
+                                            ("slew", 98.9999)])
+def test_delay_and_slew_just_past_their_bounds(measure, value):
+    assert convergence.past_bound(entry(measure, value * PS, 100 * PS), RESOLUTION)
+
+
+@pytest.mark.parametrize("measure, value", [("delay", 100.1999), ("delay", 99.8001), ("slew", 100.9999),
+                                            ("slew", 99.0001)])
+def test_delay_and_slew_just_inside_their_bounds(measure, value):
+    assert not convergence.past_bound(entry(measure, value * PS, 100 * PS), RESOLUTION)
 
 
 # with 0.02 ps searches a change must stay at or below 0.18 ps to prove the 0.2 ps bound
-@pytest.mark.parametrize("bench, half", [(-363.4199 * PS, -363.6 * PS), (-363.6 * PS, -363.4199 * PS)])
-def test_constraint_just_past_its_bound_less_the_resolution_in_either_order(bench, half):
-    assert convergence.past_bounds({}, constraint_change(bench, half), RESOLUTION) == [HOLD]
+@pytest.mark.parametrize("value, reference", [(-363.4199, -363.6), (-363.6, -363.4199)])
+def test_constraint_just_past_its_bound_less_the_resolution_in_either_order(value, reference):
+    assert convergence.past_bound(entry("constraint", value * PS, reference * PS), RESOLUTION)
 
 
-@pytest.mark.parametrize("bench, half", [(-363.4201 * PS, -363.6 * PS), (-363.6 * PS, -363.4201 * PS)])
-def test_constraint_inside_its_bound_by_the_resolution_passes(bench, half):
-    assert convergence.past_bounds({}, constraint_change(bench, half), RESOLUTION) == []
+@pytest.mark.parametrize("value, reference", [(-363.4201, -363.6), (-363.6, -363.4201)])
+def test_constraint_inside_its_bound_by_the_resolution_passes(value, reference):
+    assert not convergence.past_bound(entry("constraint", value * PS, reference * PS), RESOLUTION)
 
 
 def test_constraint_bound_follows_the_resolution():
-    change = constraint_change(-363.4201 * PS, -363.6 * PS)
-    assert convergence.past_bounds({}, change, 0.0202 * PS) == [HOLD]
-    assert convergence.past_bounds({}, change, 0.0200 * PS) == []
+    case = entry("constraint", -363.4201 * PS, -363.6 * PS)
+    assert convergence.past_bound(case, 0.0202 * PS)
+    assert not convergence.past_bound(case, 0.0200 * PS)
 
 
-@pytest.mark.parametrize("first, second", [({DELAY: 1e-10, SLEW: 2e-11}, {DELAY: 1e-10}),
-                                           ({DELAY: 1e-10}, {DELAY: 1e-10, SLEW: 2e-11})])
-def test_missing_value_in_either_run_fails(first, second):
-    with pytest.raises(convergence.ConvergenceError, match="no value for"):
-        convergence.changes(first, second, relative=True)
+def test_changes_are_shares_for_delays_and_seconds_for_constraints():
+    assert convergence.change(entry("slew", 26.32 * PS, 25.73 * PS)) == pytest.approx(0.0229, abs=1e-4)
+    assert convergence.change(entry("constraint", 129.166 * PS, 129.253 * PS)) == pytest.approx(-0.087 * PS)
 
 
-@pytest.mark.parametrize("value", [math.nan, None, "1e-10"])
+@pytest.mark.parametrize("value", [math.nan, None, "1e-10", True])
 def test_garbled_value_fails(value):
     with pytest.raises(convergence.ConvergenceError, match="not two finite numbers"):
-        convergence.changes({DELAY: value}, {DELAY: 1e-10}, relative=True)
+        convergence.change(entry("delay", value, 1e-10))
 
 
-def test_non_positive_delay_fails():
+def test_unknown_measure_fails():
+    with pytest.raises(convergence.ConvergenceError, match="not a delay, slew or constraint"):
+        convergence.change(entry("energy", 1e-10, 1e-10))
+
+
+def test_non_positive_reference_delay_fails():
     with pytest.raises(convergence.ConvergenceError, match="not a positive time"):
-        delay_change(1e-10, 0.0)
+        convergence.change(entry("delay", 1e-10, 0.0))
 
 
 @pytest.mark.parametrize("sizes", [(0.1, -0.3), (-0.3, 0.1)])
 def test_largest_change_in_either_order(sizes):
-    keys = [("setup_D", 0.01, 0.01, "rise"), ("setup_D", 1.5, 1.5, "rise")]
-    changes = dict(zip(keys, (size * PS for size in sizes)))
-    assert convergence.largest(changes) == keys[sizes.index(-0.3)]
+    entries = [entry("constraint", (100 + size) * PS, 100 * PS, key=(f"k{index}",)) for index, size in enumerate(sizes)]
+    assert convergence.largest(entries)["key"] == [f"k{sizes.index(-0.3)}"]
 
 
-def test_largest_change_keeps_to_the_named_metrics():
-    changes = {DELAY: 0.001, SLEW: -0.02}
-    assert convergence.largest(changes, convergence.JUDGED_METRICS) == DELAY
+def test_largest_of_nothing_fails():
     with pytest.raises(convergence.ConvergenceError, match="no change"):
-        convergence.largest({SLEW: 0.02}, ("cell_fall",))
+        convergence.largest([])
 
 
-@pytest.mark.parametrize("hold_half, code", [(-363.6 * PS, 0), (-363.4199 * PS, 1)])
-def test_exit_code_follows_the_bounds(monkeypatch, capsys, hold_half, code):
-    def delays(job, factor):
-        return {DELAY: 1e-10, SLEW: 2e-11}
+# judging results files
 
-    def constraints(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF,
-                    resolution_s=convergence.RESOLUTION_S):
-        return {HOLD: -363.6 * PS if factor == 1.0 else hold_half}
-
-    monkeypatch.setattr(convergence, "delay_values", delays)
-    monkeypatch.setattr(convergence, "constraint_values", constraints)
-    assert convergence.main(["dfxtp_1", "tt_025C_1v80"]) == code
-    assert capsys.readouterr().out.rstrip().endswith("FAIL" if code else "PASS")
-
-
-def test_step_factor_is_restored_after_an_error():
-    saved = bench.MAX_STEP_S
-    with pytest.raises(RuntimeError):
-        with convergence.step_factor(0.5):
-            assert bench.MAX_STEP_S == saved / 2
-            assert delay_layout.delay_max_step(0.12) == saved / 2
-            raise RuntimeError("stop")
-    assert bench.MAX_STEP_S == saved
-
-
-def test_load_table_prints_the_loaded_value_less_the_base(monkeypatch, capsys):
-    def constraints(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF,
-                    resolution_s=convergence.RESOLUTION_S):
-        return {HOLD: (-363.644 if load_pf == constraint_layout.CONSTRAINT_LOAD_PF else -365.048) * PS}
-
-    monkeypatch.setattr(convergence, "constraint_values", constraints)
-    assert convergence.main(["dfxtp_1", "tt_025C_1v80", "--load", "0.002"]) == 0
-    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
-    assert ["hold_D", "1.5", "1.5", "fall", "-363.644", "-365.048", "-1.404"] in rows
-    assert rows[-1][:4] == ["largest", "move", "-1.404", "ps"]
-
-
-def test_survey_compares_each_factor_with_the_finest(monkeypatch, capsys):
-    def delays(job, factor):
-        return {DELAY: (100 + factor) * PS}
-
-    monkeypatch.setattr(convergence, "delay_values", delays)
-    assert convergence.main(["dfxtp_1", "tt_025C_1v80", "--factors", "2", "0.5"]) == 0
+@pytest.mark.parametrize("reference, code", [(-363.6, 0), (-363.4199, 1)])
+def test_judge_exit_code_follows_the_bounds(tmp_path, capsys, reference, code):
+    path = results_file(tmp_path, [entry("delay", 100 * PS, 100.1 * PS),
+                                   entry("constraint", -363.6 * PS, reference * PS, key=("fall", 1.5, 1.5),
+                                         kind="setup and hold")], name="hold_D")
+    assert convergence.main(["judge", str(path)]) == code
     output = capsys.readouterr().out
-    rows = [line.split() for line in output.splitlines()]
-    assert "changes against x0.5" in output
-    # the largest step at 0.5 fF is half the bench's step, so 1.2175 ps at x0.5 and 4.87 ps at x2
-    assert ["0.01", "0.0005", "1.218", "4.87"] in rows
-    assert ["0.01", "0.0005", "cell_rise", "100.500", "102.000", "+1.493"] in rows
+    assert output.rstrip().endswith("FAIL" if code else "PASS")
+    assert ("miss convergence" in output) == bool(code)
 
 
-def test_step_factor_checks_that_step_against_half_of_it(monkeypatch, capsys):
+def test_judge_prints_the_worst_of_each_bench_kind_and_measure(tmp_path, capsys):
+    path = results_file(tmp_path, [entry("delay", 100.1 * PS, 100 * PS), entry("delay", 99.95 * PS, 100 * PS),
+                                   entry("slew", 20.1 * PS, 20 * PS, key=("a0.rise_transition", 0.01, 0.0005))])
+    assert convergence.main(["judge", str(path)]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert any(row[3:7] == ["clock", "arc", "delay", "+0.100%"] for row in rows)
+    assert any(row[3:7] == ["clock", "arc", "slew", "+0.500%"] for row in rows)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "is missing"),
+    ("garbled", "is not JSON"),
+    ("no_entries", "holds no entries"),
+    ("no_resolution", "has no resolution"),
+])
+def test_unreadable_results_fail(tmp_path, capsys, case, message):
+    path = tmp_path / "convergence.json"
+    if case == "garbled":
+        path.write_text('{"cell": ')
+    elif case == "no_entries":
+        path = results_file(tmp_path, [])
+    elif case == "no_resolution":
+        path = results_file(tmp_path, [entry("delay", 1e-10, 1e-10)])
+        data = json.loads(path.read_text())
+        del data["resolution"]
+        path.write_text(json.dumps(data))
+    assert convergence.main(["judge", str(path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_judging_nothing_fails(capsys):
+    assert convergence.main(["judge"]) == 1
+    assert "no results to judge" in capsys.readouterr().err
+
+
+# runs
+
+def test_measure_runs_the_bench_and_then_the_finer_reference(monkeypatch, tmp_path):
     asked = []
 
-    def delays(job, factor):
-        asked.append(("delay", factor))
-        return {DELAY: 1e-10, SLEW: 2e-11}
+    def entries(job, arc, precision):
+        asked.append((arc.group, precision))
+        value = 73.176 * PS if precision == bench.Precision() else 73.303 * PS
+        return {("rise", 0.01, 0.01): ("setup and hold", "constraint", value)}
 
-    def constraints(job, points, factor=1.0, load_pf=constraint_layout.CONSTRAINT_LOAD_PF,
-                    resolution_s=convergence.RESOLUTION_S):
-        asked.append(("constraint", factor))
-        return {HOLD: -363.6 * PS}
-
-    monkeypatch.setattr(convergence, "delay_values", delays)
-    monkeypatch.setattr(convergence, "constraint_values", constraints)
-    assert convergence.main(["dfxtp_1", "tt_025C_1v80", "--step-factor", "0.5"]) == 0
-    assert sorted(asked) == [("constraint", 0.25), ("constraint", 0.5), ("delay", 0.25), ("delay", 0.5)]
-    assert "largest step 2.435 ps (bench) against 1.218 ps (half)" in capsys.readouterr().out
+    monkeypatch.setattr(convergence, "constraint_entries", entries)
+    job = convergence.Job(cells.cell("dfxtp_1"), "tt_025C_1v80", tmp_path)
+    result = convergence.measure(job, "setup_D")
+    assert asked == [("setup_D", bench.Precision()), ("setup_D", bench.Precision(step=0.25, tolerance=0.1))]
+    assert result["entries"] == [dict(key=["rise", 0.01, 0.01], bench_kind="setup and hold", measure="constraint",
+                                      bench=73.176 * PS, reference=73.303 * PS)]
 
 
-def test_every_arc_is_searched_at_its_own_points(monkeypatch):
+def test_unknown_group_fails(tmp_path):
+    job = convergence.Job(cells.cell("dfxtp_1"), "tt_025C_1v80", tmp_path)
+    with pytest.raises(convergence.ConvergenceError, match="no table group recovery_RESET_B"):
+        convergence.measure(job, "recovery_RESET_B")
+
+
+@pytest.mark.parametrize("name, plan_kind, kind", [
+    ("dfxtp_1", "clocked", "clock arc"), ("dfrtp_4", "clear", "clear arc"),
+    ("dlxtn_2", "combinational", "latch D-to-Q"), ("dlxtn_2", "clocked", "latch GATE_N-to-Q"),
+    ("dlclkp_2", "combinational", "clock-gate arc"), ("xor2_1", "combinational", "gate"),
+])
+def test_every_delay_bench_has_its_kind(name, plan_kind, kind):
+    assert convergence.delay_kind(cells.cell(name), plan_kind) == kind
+
+
+def test_every_arc_is_searched_at_its_own_points(monkeypatch, tmp_path):
     # a pulse width takes the first slew of each point, once
     asked = {}
 
     def search(job, arc, order, seeds, thresholds, name, **options):
-        asked[arc.group] = (list(order), sorted({edge for edge, _ in seeds}))
+        asked[arc.group] = (list(order), sorted({edge for edge, _ in seeds}), options["resolution_s"])
         return {point: {edge: 1e-10 for edge in arc.edges} for point in order}
 
     monkeypatch.setattr(convergence.constraint, "search", search)
     monkeypatch.setattr(convergence, "kit_thresholds", lambda: None)
-    job = convergence.Job(convergence.cells.cell("dfrtp_4"), "tt_025C_1v80")
-    values = convergence.constraint_values(job, convergence.LOAD_POINTS)
-    assert asked["setup_D"] == (convergence.LOAD_POINTS, ["fall", "rise"])
-    assert asked["width_CLK"] == ([(0.01,), (1.5,), (0.0185,)], ["fall", "rise"])
+    job = convergence.Job(cells.cell("dfrtp_4"), "tt_025C_1v80", tmp_path)
+    for arc in job.cell.constraint_arcs:
+        values = convergence.constraint_values(job, arc, convergence.CONSTRAINT_POINTS)
+        assert len(values) == len(convergence.arc_points(arc, convergence.CONSTRAINT_POINTS)) * len(arc.edges)
+    assert asked["setup_D"] == (convergence.CONSTRAINT_POINTS, ["fall", "rise"], RESOLUTION)
+    assert asked["width_CLK"] == ([(0.01,), (1.5,), (0.15,)], ["fall", "rise"], RESOLUTION)
     assert asked["recovery_RESET_B"][1] == ["rise"] and asked["width_RESET_B"][1] == ["fall"]
-    assert ("width_RESET_B", 0.0185, "fall") in values and ("removal_RESET_B", 0.0185, 1.43, "rise") in values
 
 
-def test_width_rows_print_one_slew(capsys):
-    key = ("width_CLK", 0.01, "rise")
-    convergence.print_constraints({key: 161.688 * PS}, {key: 161.9 * PS}, {key: -0.212 * PS}, ("bench", "half"))
-    assert capsys.readouterr().out.splitlines()[1].split() == ["width_CLK", "0.01", "-", "rise", "161.688", "161.900",
-                                                               "-0.212"]
+def test_points_are_the_grid_corners_and_its_middle():
+    slews, loads = bench.SLEWS_NS, bench.LOADS_PF
+    corners = {(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])}
+    assert set(convergence.DELAY_POINTS) == corners | {(slews[2], loads[2])}
+    assert set(convergence.CONSTRAINT_POINTS) == {(a, b) for a in (slews[0], slews[-1])
+                                                   for b in (slews[0], slews[-1])} | {(slews[2], slews[2])}

@@ -31,7 +31,7 @@ def probe_deck(job, point, offsets):
     """Single probes of a laid-out point, one at each offset and stored value."""
     point = dict(point, offsets=[f"{offset:.6e}" for offset in offsets])
     subcircuit, shifts = bench.load_netlists(job)
-    context = bench.deck_context(job, "probes", subcircuit, shifts, [point])
+    context = bench.deck_context(job, "probes", subcircuit, shifts, [point], tolerances="probe")
     context.update(time_names=["t_1", "t_2"])
     return decks.render("probes.sp.j2", **context)
 
@@ -198,6 +198,24 @@ def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
     point = constraint_layout.clocked_point(job, job.cell.constraint_arc("setup_D"), "fall", 0, 1.5, 1.5, Thresholds(),
                                      0.0, 1e-12)
     assert float(point["stop"]) == pytest.approx(9.967 * NS, abs=0.001 * NS)
+
+
+@pytest.mark.parametrize("slews", [(0.01, 0.01), (1.5, 1.5)])
+@pytest.mark.parametrize("step", [1.0, 0.25])
+def test_probe_step_guards_its_window(job, slews, step):
+    arc = job.cell.constraint_arc("setup_D")
+    with bench.precision(step, 0.1):
+        point = constraint_layout.clocked_point(job, arc, "rise", 0, *slews, Thresholds(), 0.0, 1e-12)
+    window = float(point["stop"]) - float(point["window_start"])
+    assert float(point["max_step"]) == pytest.approx(window / 50 * step, rel=1e-3)
+
+
+def test_search_deck_runs_the_probe_tolerances(job):
+    arc = job.cell.constraint_arc("setup_D")
+    point = constraint_layout.clocked_point(job, arc, "rise", 0, 0.01, 0.01, Thresholds(), 0.0, 1e-12)
+    point["store"] = "found_0"
+    deck = constraint.search_deck(job, "setup", [point])
+    assert f".option method=gear {bench.Precision().tolerances('probe')} gmin=1e-15" in deck.splitlines()
 
 
 # Probe layouts of every arc of the six cells: the stored state first, the side levels held through

@@ -6,7 +6,7 @@ import pytest
 
 from rageflop import cells
 from rageflop.ageing import corners
-from rageflop.measure import delay, delay_layout
+from rageflop.measure import bench, delay, delay_layout
 from rageflop.measure.bench import CharacterizationError, Job, write_netlists
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice.netlist import read_subcircuit
@@ -185,6 +185,47 @@ def test_deck_point_measures_each_event_and_checks_levels():
     assert set(point["pwl"]) == {"clk", "d", "reset_b"}
     assert float(point["stop"]) == pytest.approx(layout.stop)
     assert point["loads"] == {"q": "3.000000e-14"}
+
+
+# end of each bench and its steps
+
+@pytest.mark.parametrize("name, plan_name, extras", [
+    ("dfxtp_1", "a0s0", False), ("dfxtp_1", "a0s0", True), ("dfrtp_4", "a1s2", False), ("dlxtn_2", "a0s0", False),
+    ("dlxtn_2", "a1s0", True), ("dlclkp_2", "a0s0", True), ("xor2_1", "a0s0", False), ("nor2_1", "a1s0", True),
+], ids=["clock", "clock_extras", "clear", "latch_d", "latch_gate_extras", "clock_gate_extras", "gate", "gate_extras"])
+@pytest.mark.parametrize("slew, load", [(0.01, 0.0005), (1.5, 0.12)])
+def test_bench_ends_just_after_its_last_window(name, plan_name, extras, slew, load):
+    _, layout, _ = lay_out(name, plan_name, slew, load, extras)
+    last = max(event.start - 0.02 * NS + event.window for event in layout.events)
+    assert layout.stop == pytest.approx(last + delay_layout.END_TAIL_S)
+    assert all(end <= last for wave in layout.waves.values() for _, _, end, _ in wave.edges)
+
+
+def test_largest_step_is_a_fiftieth_of_the_longest_window():
+    _, layout, _ = lay_out("dfrtp_4", "a0s0", slew=1.5, load=0.12)
+    longest = max(event.window for event in layout.events)
+    point = delay.deck_point("p0.a0s0", layout, 0.12, THRESHOLDS)
+    assert float(point["max_step"]) == pytest.approx(longest / 50, rel=1e-3)
+    with bench.precision(step=0.25):
+        finer = delay.deck_point("p0.a0s0", layout, 0.12, THRESHOLDS)
+    assert float(finer["max_step"]) == pytest.approx(longest / 200, rel=1e-3)
+
+
+def test_every_integration_bound_is_a_time_point():
+    _, layout, _ = lay_out("dfrtp_4", "a1s1", slew=0.5, load=0.03, extras=False)
+    point = delay.deck_point("p3.a1s1", layout, 0.03, THRESHOLDS)
+    numbers = [float(word) for word in point["marks"].split()]
+    times, volts = numbers[0::2], numbers[1::2]
+    bounds = {float(word.split("=")[1]) for line in point["lines"] if " integ " in line
+              for word in line.split() if word.startswith(("from=", "to="))}
+    windows = [(event.start - 0.02 * NS, event.start - 0.02 * NS + event.window) for event in layout.events]
+    assert bounds == {float(f"{time:.6e}") for window in windows for time in window}
+    assert set(times) == bounds | {0.0} and times == sorted(times) and set(volts) == {0.0}
+
+
+def test_integration_bound_at_the_start_fails():
+    with pytest.raises(CharacterizationError, match="not after the start"):
+        delay.integration_marks(["meas tran supply integ i(vvpwr) from=0.000000e+00 to=1.0e-09"])
 
 
 # failures
