@@ -146,7 +146,7 @@ The 2,000 cycles run as 25 segments of 80, each from t = 0 and each after 5 star
 
 0.05 is 4.5 standard errors at 2,000 cycles. ``make check-stress`` judges the cells of ``STRESS_CELLS`` (the CI sample by default) and fails on a device outside 0.05, on a missing or unreadable results file and on a device that either method leaves out. A device that misses stands in ``signoff/pending`` as ``plan:stress:CELL:DEVICE`` with its two values, and the check passes it while it stands there but fails once it agrees again, so that the row is removed.
 
-The fine step is the benches' largest step, 4.87 ps. A cell took from 2 min 21 s (inv_1) to 24 min 52 s (edfxtp_1) of one core at that step, so CI runs the check at 48.7 ps, where dfxtp_1 took 1 min 42 s. All twelve cells were run at both steps, and the coarse step moved no share by more than 0.0047, against a bound of 0.01 (``python3 -m rageflop.checks.stress steps CELL``). The largest moves were on the transmission-gate pMOS of the master latch, such as ``a_27_47:a_466_413:a_561_413`` of dfxtp_1.
+The fine step is 4.87 ps, the largest step of the benches before they moved to the error control. A cell took from 2 min 21 s (inv_1) to 24 min 52 s (edfxtp_1) of one core at that step, so CI runs the check at 48.7 ps, where dfxtp_1 took 1 min 42 s. All twelve cells were run at both steps, and the coarse step moved no share by more than 0.0047, against a bound of 0.01 (``python3 -m rageflop.checks.stress steps CELL``). The largest moves were on the transmission-gate pMOS of the master latch, such as ``a_27_47:a_466_413:a_561_413`` of dfxtp_1.
 
 The profiles of the twelve cells are stated in the cell catalogue (``cells.activity``):
 
@@ -272,6 +272,40 @@ Benches
 
 Every bench drives the inputs with straight ramps whose 20% to 80% time is the table's slew (the full ramp is the slew divided by 0.6), which is the driver that signoff assumes. The thresholds, the slew derate and the units are read from the header of the shipped ``sky130_fd_sc_hd__tt_025C_1v80.lib`` with liberty-parser. The sky130 header gives 50% for every delay threshold, 20% and 80% for slews and a derate of 1, but the benches take each value per edge and pin, as a header may give them. An input edge is placed by its crossing of the input threshold of its direction, and its time between the slew thresholds of that direction is the table slew times the derate. Outputs are timed at the output threshold of their edge, and a transition measured between the slew thresholds is written divided by the derate. A header without a threshold, or with a delay or slew threshold at a rail or a derate outside 0 to 1, stops the bench. Each ngspice session loads ``libs.tech/combined/sky130.lib.spice`` once, which took 6 to 10 s on an idle core of this machine (see Benchmarks, Model load), and loops over the points of its table group inside ``.control``.
 
+Time steps
+~~~~~~~~~~
+
+ngspice's own truncation-error control sets the time step of every bench, and the largest step only guards the measured window. It is a fiftieth of the longest event window of a delay bench, and of the span from the first edge that can move the output to the end of a constraint probe. The tolerances follow the bench kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - reltol
+     - chgtol
+     - trtol
+     - largest step
+   * - delay: clock, clear, latch, clock-gate and gate arcs
+     - 1e-4
+     - 1e-17 C
+     - 3
+     - window / 50
+   * - constraint probe: setup, hold, recovery, removal, pulse width
+     - 1e-4
+     - 1e-17 C
+     - 1
+     - window / 50
+
+Gear integration, abstol 1e-12 A, vntol 1 uV and gmin 1e-15 S are kept from the first builds. ngspice's default chgtol of 1e-14 C is more than the charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so with the default the control ignores them and lets slews go wrong. At the default trtol of 7 the dfxtp_1 rise transition at 0.01 ns and 0.5 fF came out 0.98% from the convergence reference below, and at 3 no slew of dfxtp_1 or dfrtp_4 was further off than 0.47%, for about 12% more CPU. A constraint search magnifies a delay error where the delay bends near its limit, so probes need more. At a 1.5 ns clock slew and a 0.01 ns data slew the dfxtp_1 D-falling hold came out 0.56 ps from the reference at trtol 7, 0.28 ps at 3 and 0.09 ps at 1. These figures come from runs of 2026-12-21 with scripts that are not committed.
+
+The plan let a probe keep the first builds' fixed 4.87 ps step where that costs fewer points at the same error, which was expected at fast slews. It does cost fewer Newton iterations there (1,580 against 4,455 for a dfxtp_1 setup probe at 0.01 ns slews, with reltol 1e-3 against the table above), but it is not as accurate: the dfrtp_4 RESET_B low pulse at 0.01 ns came out 0.72 ps and the removal at 0.01 ns slews 0.23 ps from the convergence reference, past its 0.2 ps. With the probe tolerances of the table the 4.87 ps step cost more CPU than the error control alone (55.6 s against 29.1 s for the removal at three fast slew pairs), and a 2.435 ps step with the first builds' tolerances still missed the RESET_B pulse by 0.22 ps. So every probe runs under the error control (runs of 2026-12-21 at the fresh corner, with scripts that are not committed).
+
+``meas ... integ`` misreads a bound that falls inside a long time step. With the error control an input charge at 0.01 ns came out 47% high, where the step across the window's start was 26 ps long and ended at the input ramp. A delay deck therefore holds a zero source (``vmarks``) whose PWL corners sit at every integration bound of the point, and ngspice puts a time point at every corner. With it the input charges and supply energies of dfrtp_4 at three points agreed with the reference within 0.1% and 0.3%.
+
+A delay bench ends 0.1 ns after its last measured window. The edges that leave the output still are measured windows too, because internal power needs them: the fourth clock pulse and the toggled input's edges of the clock bench, the return and second edge of the clear pin, the related pin's edges under the still levels of a combinational bench, and the flips of the other inputs at the smallest load. A constraint probe already ends at the end of its window.
+
+``make convergence`` proves each bench kind. It runs dfxtp_1 (clock arc, setup and hold, pulse width), dfrtp_4 (clear arc, recovery and removal), dlxtn_2 (latch D-to-Q and GATE_N-to-Q), dlclkp_2 (clock-gate arc and its GATE constraints), inv_1 and xor2_1 (gates) at the fresh and per-device SP corners. Each table group is run at the corners of the named grid and its centre, once as built and once with a quarter of the largest step and tenfold tighter reltol and chgtol, the tolerances of the error control itself. With abstol and vntol tightened tenfold as well, a dfxtp_1 setup probe of the reference stopped with "timestep too small" at a PWL corner. Every table delay must agree within 0.2%, every slew within 1% and every constraint within 0.2 ps. The searches close to 0.02 ps, because two searches that stop at the ordinary 0.5 ps can differ by 0.35 ps with no time-step error at all, and a constraint must clear its bound by that resolution. One make job runs per cell, corner and group, and the results are in Benchmarks, Convergence.
+
 Delay arcs
 ~~~~~~~~~~
 
@@ -300,8 +334,6 @@ A table keeps, point by point, the largest delay of the arc's side states, which
 Supply energy is integrated over a window that opens 20 ps before each edge's ramp, and the charge drawn from the edge's own source over the same window. An output's internal power for a related pin is the supply energy of the edge that moves it, less the related pin's own energy for the same input edge with the output still, measured in the same transient over a window of the same length, and, for a rising output, less the load's C·VDD². Where no level leaves the output still (inv_1, buf_1, xor2_1, xnor2_1), leakage over the window is subtracted in place of the pin's own energy, and the input has no internal power of its own, as in the kit's library. An input's own internal power is the energy of its edges with every output still, less leakage over the window, at the smallest load. Every such figure is the mean over the side states and benches that hold it, so xor2_1's X against A is the mean of the B = 0 and B = 1 arcs. An input's capacitance is the charge drawn from its source over the swing, the mean over every edge of that direction in the benches at the fastest slew and smallest load.
 
 For dfxtp_1 this is the bench of the first slice, laid out with the same edges, windows and measurements, and only the names of its results and the added level reads changed in the deck. On 2026-12-20 its fresh ``delay`` group, run again with this bench (``python3 -m rageflop.cli table dfxtp_1 tt_025C_1v80 delay``, 259 s of CPU), gave the same grid and the same 2,717 values, to the last digit, as the CI sample's build that this work started from, and its Liberty, written with the same constraint groups, was identical byte for byte.
-
-The largest time step is 4.87 ps, and 2.435 ps at loads up to 2 fF, whose output edges take about 20 ps. Halving it moved no delay by more than 0.2% (``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80``, see ``doc/benchmark.rst``). A round 5 ps step stopped ngspice with "timestep too small" at a PWL corner of one delay point (1.5 ns slew, 1.25 fF), where 4.87 ps and 10 ps ran through, so the step is kept off-round. The convergence check has been run on dfxtp_1 only.
 
 Leakage
 ~~~~~~~

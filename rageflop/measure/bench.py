@@ -29,8 +29,9 @@ TOLERANCES = {
     "delay": dict(reltol=1e-4, chgtol=1e-17, trtol=3, abstol=1e-12, vntol=1e-6),
     "probe": dict(reltol=1e-4, chgtol=1e-17, trtol=1, abstol=1e-12, vntol=1e-6),
 }
-# trtol scales the truncation error estimate rather than bounding it, so a finer run keeps it
-SCALED = ("reltol", "chgtol", "abstol", "vntol")
+# A finer run tightens the error control's own tolerances. At tenfold tighter abstol and vntol as well,
+# a dfxtp_1 setup probe stopped with "timestep too small" at a PWL corner.
+SCALED = ("reltol", "chgtol")
 # the largest step only guards a measured window
 WINDOW_STEPS = 50
 
