@@ -24,10 +24,12 @@ MAX_STEP_S = 4.87e-12
 # and let slews go wrong; at 1e-17 C it follows them. The default trtol of 7 left a dfxtp_1 slew 0.98%
 # from the convergence check's reference, so delay benches run at 3. A constraint search magnifies
 # a delay error where the delay bends near its limit: at trtol 3 the dfxtp_1 D-falling hold at a
-# 1.5 ns clock slew moved by 0.28 ps, so probes run at 1.
+# 1.5 ns clock slew moved by 0.28 ps, so probes run at 1. A short probe that keeps the fixed step
+# needs no more than the default.
 TOLERANCES = {
     "delay": dict(reltol=1e-4, chgtol=1e-17, trtol=3, abstol=1e-12, vntol=1e-6),
     "probe": dict(reltol=1e-4, chgtol=1e-17, trtol=1, abstol=1e-12, vntol=1e-6),
+    "fixed": dict(reltol=1e-4, chgtol=1e-17, trtol=7, abstol=1e-12, vntol=1e-6),
 }
 # A finer run tightens the error control's own tolerances. At tenfold tighter abstol and vntol as well,
 # a dfxtp_1 setup probe stopped with "timestep too small" at a PWL corner.
@@ -57,6 +59,9 @@ class Precision:
 
     def window_step(self, window):
         return window / WINDOW_STEPS * self.step
+
+    def fixed_step(self):
+        return MAX_STEP_S * self.step
 
 
 # The benches read bench.PRECISION when they lay out a point, so that the convergence check can

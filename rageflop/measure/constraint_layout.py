@@ -30,6 +30,10 @@ SETTLE_S = 0.9e-9
 # but a hold or removal pin ramp ends at least this long before it.
 WINDOW_S = 1.0e-9
 
+# The error control takes about 1,000 points a probe whatever its length, so a shorter probe keeps
+# the fixed step.
+FIXED_STEP_POINTS = 1000
+
 # A flop that its clear stores is probed twice: after a preset clock pulse under the clear, and with
 # the clock held low from the operating point. The pulse leaves the stack node between dfrtp_4's
 # master feedback and the clear's pull-down (a_639_47) at about 1 V, and a stopped clock lets it leak to
@@ -75,11 +79,20 @@ def output_tests(arc, plan, output, thresholds, vdd, history=""):
                 peak=peak, excursion=excursion, back_test=back_test)
 
 
+def fixed_step_probe(stop):
+    """A probe keeps the fixed step where its whole transient holds at most FIXED_STEP_POINTS of it.
+    The choice is made at the benches' own step, so that a finer run keeps it."""
+    return stop / bench.MAX_STEP_S <= FIXED_STEP_POINTS
+
+
 def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start):
     output = job.cell.outputs[0].lower()
-    max_step = bench.PRECISION.window_step(stop - window_start)
+    precision = bench.PRECISION
+    fixed = fixed_step_probe(stop)
+    max_step = precision.fixed_step() if fixed else precision.window_step(stop - window_start)
     return dict(
         name=name, label=label, criterion=criterion, floor=False,
+        options=precision.tolerances("fixed" if fixed else "probe"),
         loads={output: f"{load_pf * PF:.6e}"},
         step=f"{min([max_step] + [ramp / 10 for ramp in ramps]):.3e}",
         stop=f"{stop:.6e}",

@@ -39,6 +39,7 @@ def test_finer_precision_scales_the_error_control_tolerances():
     assert fine.tolerances("probe") == "reltol=1e-05 chgtol=1e-18 trtol=1 abstol=1e-12 vntol=1e-06"
     assert bench.Precision().options() == "method=gear reltol=0.0001 chgtol=1e-17 trtol=3 abstol=1e-12 vntol=1e-06 gmin=1e-15"
     assert fine.window_step(2e-9) == pytest.approx(2e-9 / bench.WINDOW_STEPS / 4)
+    assert fine.fixed_step() == pytest.approx(bench.MAX_STEP_S / 4)
 
 
 def test_precision_is_restored_after_an_error():

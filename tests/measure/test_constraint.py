@@ -200,22 +200,42 @@ def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
     assert float(point["stop"]) == pytest.approx(9.967 * NS, abs=0.001 * NS)
 
 
-@pytest.mark.parametrize("slews", [(0.01, 0.01), (1.5, 1.5)])
+# A probe keeps the fixed step up to 1,000 of its steps and runs under the error control past that.
+@pytest.mark.parametrize("points, fixed", [(1000, True), (1000.01, False)])
+def test_step_rule_either_side_of_its_switch(points, fixed):
+    assert constraint_layout.fixed_step_probe(points * bench.MAX_STEP_S) is fixed
+
+
+@pytest.mark.parametrize("slews, fixed", [((0.01, 0.01), True), ((1.5, 1.5), False)])
 @pytest.mark.parametrize("step", [1.0, 0.25])
-def test_probe_step_guards_its_window(job, slews, step):
+def test_short_probe_keeps_the_fixed_step_and_a_long_one_guards_its_window(job, slews, fixed, step):
     arc = job.cell.constraint_arc("setup_D")
-    with bench.precision(step, 0.1):
+    with bench.precision(step, 0.1 if step < 1 else 1.0):
         point = constraint_layout.clocked_point(job, arc, "rise", 0, *slews, Thresholds(), 0.0, 1e-12)
-    window = float(point["stop"]) - float(point["window_start"])
-    assert float(point["max_step"]) == pytest.approx(window / 50 * step, rel=1e-3)
+    stop, start = float(point["stop"]), float(point["window_start"])
+    assert (stop / bench.MAX_STEP_S <= 1000) is fixed
+    reltol = "reltol=0.0001 " if step == 1 else "reltol=1e-05 "
+    assert point["options"].startswith(reltol)
+    if fixed:
+        assert float(point["max_step"]) == pytest.approx(bench.MAX_STEP_S * step, rel=1e-3)
+        assert "trtol=7" in point["options"]
+    else:
+        assert float(point["max_step"]) == pytest.approx((stop - start) / 50 * step, rel=1e-3)
+        assert "trtol=1" in point["options"]
 
 
-def test_search_deck_runs_the_probe_tolerances(job):
+def test_search_deck_sets_each_point_tolerances(job):
     arc = job.cell.constraint_arc("setup_D")
-    point = constraint_layout.clocked_point(job, arc, "rise", 0, 0.01, 0.01, Thresholds(), 0.0, 1e-12)
-    point["store"] = "found_0"
-    deck = constraint.search_deck(job, "setup", [point])
-    assert f".option method=gear {bench.Precision().tolerances('probe')} gmin=1e-15" in deck.splitlines()
+    order = [(0.01, 0.01), (1.5, 1.5)]
+    points = [constraint_layout.constraint_point(job, arc, "rise", index, point, Thresholds(), 0.0, 1e-12)
+              for index, point in enumerate(order)]
+    for index, point in enumerate(points):
+        point["store"] = f"found_{index}"
+    assert points[0]["options"] != points[1]["options"]
+    lines = constraint.search_deck(job, "setup", points).splitlines()
+    for point in points:
+        header = lines.index(f"* {point['name']}: {point['label']}")
+        assert lines[header + 1] == f"option {point['options']}"
 
 
 # Probe layouts of every arc of the six cells: the stored state first, the side levels held through
