@@ -24,7 +24,7 @@ CONVERGENCE_CORNERS ?= tt_025C_1v80 tt_025C_1v80_sp
 NETLIST_SOURCES = rageflop/spice/netlist.py rageflop/spice/switch.py $(wildcard rageflop/ageing/*.py) \
 	rageflop/measure/bench.py rageflop/kit.py rageflop/cells.py
 TABLE_SOURCES = $(wildcard rageflop/spice/*.py rageflop/measure/*.py) rageflop/liberty/header.py rageflop/cells.py \
-	$(addprefix decks/,bench.sp.j2 delay.sp.j2 search.sp.j2 probe.sp.j2 leakage.sp.j2)
+	$(addprefix decks/,bench.sp.j2 delay.sp.j2 search.sp.j2 probe.sp.j2 judge.sp.j2 leakage.sp.j2)
 LIBERTY_SOURCES = $(wildcard rageflop/liberty/*.py liberty/*.j2)
 
 .PHONY: all libs checks convergence ci-sample ci-checks check-offgrid check-aged samples cell-samples signoff signoff-ci test clean

@@ -3,10 +3,127 @@ Benchmarks
 
 These are measurements of run time and numerical settings, made on this project's machine (8 cores, ngspice 45). None of them is a timed test.
 
+Error control
+-------------
+
+The benches run under ngspice's truncation-error control (Method, Time steps). A run on 2026-12-21, with a script that is not committed, laid out the dfrtp_4 delay bench at three grid points with the fixed step of commit ``df49aaa`` (4.87 ps, 2.435 ps at loads up to 2 fF, reltol 1e-3) and with the error control of commit ``f7158ea`` (trtol 3), and compared both with the error control at a quarter of the largest step and tenfold tighter tolerances. A point runs five transients, the clock arc and the clear arc in four side states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slew, load
+     - time points, fixed step
+     - time points, error control
+     - largest delay change, fixed / error control
+     - largest slew change, fixed / error control
+   * - 0.01 ns, 0.5 fF
+     - 15,515
+     - 6,132
+     - -0.083% / +0.018%
+     - +0.087% / +0.203%
+   * - 0.15 ns, 8 fF
+     - 10,717
+     - 5,478
+     - +0.022% / -0.024%
+     - +0.430% / +0.353%
+   * - 1.5 ns, 120 fF
+     - 43,442
+     - 5,638
+     - +0.010% / -0.020%
+     - -0.074% / +0.324%
+
+The error control spends more Newton iterations on each time point than the fixed step, so the CPU time falls less than the time points. A deck of five grid points took 13.6 s of CPU under the error control, and a deck of the three points above 24.2 s at the fixed step, both with a model load of 3 to 4 s.
+
+Table jobs of dfxtp_1 and dfrtp_4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every fresh table job of dfxtp_1 and dfrtp_4 was run with ``/usr/bin/time taskset -c CORE python3 -m rageflop.cli --build build table CELL tt_025C_1v80 GROUP`` from a build folder with no cache, one job at a time on each of cores 4 to 7, with no other run on those cores, on 2026-12-21. Before is commit ``df49aaa``, after is commit ``f7158ea`` (the delay and leakage jobs of commit ``6677238``, whose delay and leakage decks are the same). Both builds searched the same points with the same number of probes, to within 4 probes a group, except the RESET_B low pulse of dfrtp_4, whose bend took 43 points in 6 sessions before and 37 in 5 after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - before, user CPU
+     - after, user CPU
+     - after, wall
+     - before / after
+   * - dfxtp_1 ``delay``
+     - 168.9 s
+     - 98.6 s
+     - 101.2 s
+     - 1.71
+   * - dfxtp_1 ``setup_D``
+     - 325.3 s
+     - 375.3 s
+     - 382.3 s
+     - 0.87
+   * - dfxtp_1 ``hold_D``
+     - 292.9 s
+     - 339.6 s
+     - 346.2 s
+     - 0.86
+   * - dfxtp_1 ``width_CLK``
+     - 234.5 s
+     - 409.0 s
+     - 418.0 s
+     - 0.57
+   * - dfxtp_1 ``leakage``
+     - 6.4 s
+     - 7.0 s
+     - 7.6 s
+     - 0.90
+   * - dfrtp_4 ``delay``
+     - 1,560.5 s
+     - 558.0 s
+     - 569.5 s
+     - 2.80
+   * - dfrtp_4 ``setup_D``
+     - 454.9 s
+     - 559.9 s
+     - 570.1 s
+     - 0.81
+   * - dfrtp_4 ``hold_D``
+     - 532.8 s
+     - 582.8 s
+     - 594.8 s
+     - 0.91
+   * - dfrtp_4 ``recovery_RESET_B``
+     - 473.1 s
+     - 439.8 s
+     - 449.2 s
+     - 1.08
+   * - dfrtp_4 ``removal_RESET_B``
+     - 519.9 s
+     - 355.0 s
+     - 361.9 s
+     - 1.46
+   * - dfrtp_4 ``width_RESET_B``
+     - 131.5 s
+     - 113.7 s
+     - 116.2 s
+     - 1.16
+   * - dfrtp_4 ``width_CLK``
+     - 378.4 s
+     - 514.5 s
+     - 526.1 s
+     - 0.74
+   * - dfrtp_4 ``leakage``
+     - 10.1 s
+     - 10.7 s
+     - 11.5 s
+     - 0.94
+
+dfrtp_4's delay job is 2.8 times cheaper, but the constraint jobs are not. At fast slews a probe now keeps the fixed step with reltol 1e-4 and chgtol 1e-17, which about doubles its Newton iterations against the first builds' reltol of 1e-3, and a longer probe runs under the error control with trtol 1. Both were needed for the 0.2 ps of the convergence check (Method, Time steps). Single probes at seven slew pairs (a script that is not committed, 2026-12-21) show where the cost went. Under the error control a probe took 2,800 to 3,300 Newton iterations for the dfrtp_4 recovery and removal, 4,000 to 4,900 for the dfxtp_1 setup, 4,600 to 5,300 for its hold and 5,300 to 5,600 for its CLK pulse, with little change over the slews. At the first builds' fixed step the same probes took 1,450 to 6,630, 1,580 to 5,480, 2,010 to 6,960 and 2,090 to 6,200 iterations, growing with the slews. The recovery and removal jobs got cheaper and the others dearer. With every probe under the error control (commit ``6677238``, the same conditions) the setup of dfrtp_4 took 613.9 s, its CLK pulse width 560.7 s and its RESET_B pulse width 164.3 s. dfxtp_1's fresh jobs took 1,230 s against 1,028 s, and dfrtp_4's 3,134 s against 4,061 s.
+
+CONVERGENCE_SECTION
+
+
 Time step
 ---------
 
-The benches' largest time step is 4.87 ps, and the delay bench halves it at loads up to 2 fF, whose output edges take about 20 ps. ``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80 --factors 0.5 1 2 4`` runs the delay bench at five grid points with every step scaled by each factor, so the points at 0.5 and 2 fF run at 1.22 to 9.74 ps and the others at 2.435 to 19.5 ps. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.46% from the finest to the coarsest step, but the slews of the fast edges did. At 0.01 ns and 0.5 fF the rising output edge took 26.32 ps at a 4.87 ps step against 25.73 ps at 2.435 ps (2.3%), and the falling one 19.01 ps against 18.41 ps (3.2%), which is why those loads run at half the step.
+This section and the next describe the fixed step of the benches up to commit ``df49aaa``. Error control above gives the settings that replaced it.
+
+The benches' largest time step was 4.87 ps, and the delay bench halves it at loads up to 2 fF, whose output edges take about 20 ps. ``python3 -m rageflop.checks.convergence dfxtp_1 tt_025C_1v80 --factors 0.5 1 2 4`` runs the delay bench at five grid points with every step scaled by each factor, so the points at 0.5 and 2 fF run at 1.22 to 9.74 ps and the others at 2.435 to 19.5 ps. On 2026-12-20 (commit ``b73553c``) no delay moved by more than 0.46% from the finest to the coarsest step, but the slews of the fast edges did. At 0.01 ns and 0.5 fF the rising output edge took 26.32 ps at a 4.87 ps step against 25.73 ps at 2.435 ps (2.3%), and the falling one 19.01 ps against 18.41 ps (3.2%), which is why those loads run at half the step.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +271,7 @@ With ``--resolution 0.005`` the same change was 0.197 ps fresh and 0.196 ps aged
 Load on Q during constraint searches
 ------------------------------------
 
-The searches load Q with the smallest grid load, 0.5 fF. ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER --load 0.002`` searches setup and hold at three points with 0.5 fF and with 2 fF, both to 0.02 ps. The third point lies off the grid, with a fast clock edge and a slow data edge. A change below is the value at 2 fF less the value at 0.5 fF. On 2026-12-20 (commit ``b73553c``) 2 fF moved no value up by more than 0.01 ps and moved the D-falling hold at 0.0185 ns clock and 1.43 ns data slew down by 3.7 ps fresh and 4.5 ps aged:
+The searches load Q with the smallest grid load, 0.5 fF. ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER --load 0.002`` (now ``python3 -m rageflop.checks.convergence load dfxtp_1 CORNER 0.002``) searches setup and hold at three points with 0.5 fF and with 2 fF, both to 0.02 ps. The third point lies off the grid, with a fast clock edge and a slow data edge. A change below is the value at 2 fF less the value at 0.5 fF. On 2026-12-20 (commit ``b73553c``) 2 fF moved no value up by more than 0.01 ps and moved the D-falling hold at 0.0185 ns clock and 1.43 ns data slew down by 3.7 ps fresh and 4.5 ps aged:
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +434,7 @@ Each table group of dfxtp_1 below was run with ``taskset -c 2-7 nice /usr/bin/ti
 
 Every value stayed within the search's 0.5 ps resolution of the earlier table, and the relaxed delays within 0.08 ps. The mean change was +0.05 to +0.17 ps. A table value may lie anywhere in the 0.5 ps above its boundary, and the passing probe of the new schedule sits 0.15 ps above its estimate of the boundary. The four groups took 3011 s of wall time before and 1424 s of CPU time now. A search took 3.9 to 4.6 probes on average and at most 11. At fixed offsets, without a search, the boundaries of 32 points (four arcs at four slew pairs, both corners) moved by at most 0.13 ps from the earlier layout. A first try with a fast preset fall and a fast settling edge in the hold bench moved the D-falling setup and hold by up to 0.49 ps at the same points, which is why both keep the table's slews.
 
-The time-step check of Constraint time step above still fails with this layout. On 2026-12-20 (commit ``5bbb543``) ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER`` moved the D-falling hold at 1.5 ns clock and data slews by -0.235 ps fresh and -0.229 ps aged when the step was halved (-0.194 ps and -0.206 ps with the earlier layout), and the fresh D-rising hold at 0.15 ns slews by -0.184 ps, which is within the 0.02 ps search resolution of the bound (-0.178 ps before). No other constraint moved by more than 0.173 ps, and no delay by more than 0.05%. The check took 212 s at the fresh corner.
+The time-step check of Constraint time step above still failed with this layout. On 2026-12-20 (commit ``5bbb543``) ``python3 -m rageflop.checks.convergence dfxtp_1 CORNER`` moved the D-falling hold at 1.5 ns clock and data slews by -0.235 ps fresh and -0.229 ps aged when the step was halved (-0.194 ps and -0.206 ps with the earlier layout), and the fresh D-rising hold at 0.15 ns slews by -0.184 ps, which is within the 0.02 ps search resolution of the bound (-0.178 ps before). No other constraint moved by more than 0.173 ps, and no delay by more than 0.05%. The check took 212 s at the fresh corner.
 
 Delay jobs of every cell
 ------------------------

@@ -275,7 +275,7 @@ Every bench drives the inputs with straight ramps whose 20% to 80% time is the t
 Time steps
 ~~~~~~~~~~
 
-ngspice's own truncation-error control sets the time step of every bench, and the largest step only guards the measured window. It is a fiftieth of the longest event window of a delay bench, and of the span from the first edge that can move the output to the end of a constraint probe. The tolerances follow the bench kind.
+ngspice's own truncation-error control sets the time step of every characterisation bench, and the largest step only guards the measured window. It is a fiftieth of the longest event window of a delay bench, and of a constraint probe's window, which runs from the measured clock edge (the pin's first edge in a latch, the pulse's first edge in a pulse width) to the end of the probe. The tolerances follow the bench kind. The path bench of the timed paths and the SP transient keep their own fixed steps.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ ngspice's own truncation-error control sets the time step of every bench, and th
      - 7
      - 4.87 ps
 
-Gear integration, abstol 1e-12 A, vntol 1 uV and gmin 1e-15 S are kept from the first builds. ngspice's default chgtol of 1e-14 C is more than the charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so with the default the control ignores them and lets slews go wrong. At the default trtol of 7 the dfxtp_1 rise transition at 0.01 ns and 0.5 fF came out 0.98% from the convergence reference below, and at 3 no slew of dfxtp_1 or dfrtp_4 was further off than 0.47%, for about 12% more CPU. A constraint search magnifies a delay error where the delay bends near its limit, so probes need more. At a 1.5 ns clock slew and a 0.01 ns data slew the dfxtp_1 D-falling hold came out 0.56 ps from the reference at trtol 7, 0.28 ps at 3 and 0.09 ps at 1. These figures come from runs of 2026-12-21 with scripts that are not committed.
+Gear integration, abstol 1e-12 A, vntol 1 uV and gmin 1e-15 S are kept from the first builds. ngspice's default chgtol of 1e-14 C is more than the charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so with the default the control ignores them and lets slews go wrong. At the default trtol of 7 the dfxtp_1 rise transition at 0.01 ns and 0.5 fF came out 0.98% from the convergence reference below, within 0.02% of its 1% bound, and at 3 no slew of dfxtp_1 or dfrtp_4 was further off than 0.47%, for about 12% more CPU. A constraint search magnifies a delay error where the delay bends near its limit, so probes need more. At a 1.5 ns clock slew and a 0.01 ns data slew the dfxtp_1 D-falling hold came out 0.56 ps from the reference at trtol 7, 0.28 ps at 3 and 0.09 ps at 1. These figures come from runs of 2026-12-21 with scripts that are not committed.
 
 Under the error control a probe takes about 1,000 time points whatever its length, while at a fixed step its cost grows with the transient, so a probe that holds at most 1,000 steps of 4.87 ps keeps that step (the third row). With the first builds' reltol of 1e-3 this fixed step is not accurate enough: the dfrtp_4 RESET_B low pulse at 0.01 ns came out 0.72 ps and the removal at 0.01 ns slews 0.23 ps from the convergence reference, past its 0.2 ps. With the tolerances of the third row the same probes came within 0.15 ps of the reference, and the dfxtp_1 setup and hold at three fast slew pairs within 0.11 ps, at 25.6 and 30.4 s of CPU against 35.2 and 38.3 s under the error control. The rule is not the cheaper choice for every cell: the dfrtp_4 removal at the same three pairs took 35.9 s at the fixed step against 29.1 s. These runs were made on 2026-12-21 at the fresh corner with scripts that are not committed, and the convergence check below runs both sides of the rule.
 
@@ -309,7 +309,7 @@ Under the error control a probe takes about 1,000 time points whatever its lengt
 
 A delay bench ends 0.1 ns after its last measured window. The edges that leave the output still are measured windows too, because internal power needs them: the fourth clock pulse and the toggled input's edges of the clock bench, the return and second edge of the clear pin, the related pin's edges under the still levels of a combinational bench, and the flips of the other inputs at the smallest load. A constraint probe already ends at the end of its window.
 
-``make convergence`` proves each bench kind. It runs dfxtp_1 (clock arc, setup and hold, pulse width), dfrtp_4 (clear arc, recovery and removal), dlxtn_2 (latch D-to-Q and GATE_N-to-Q), dlclkp_2 (clock-gate arc and its GATE constraints), inv_1 and xor2_1 (gates) at the fresh and per-device SP corners. Each table group is run at the corners of the named grid and its centre, once as built and once with a quarter of the largest step and tenfold tighter reltol and chgtol, the tolerances of the error control itself. With abstol and vntol tightened tenfold as well, a dfxtp_1 setup probe of the reference stopped with "timestep too small" at a PWL corner. Every table delay must agree within 0.2%, every slew within 1% and every constraint within 0.2 ps. The searches close to 0.02 ps, because two searches that stop at the ordinary 0.5 ps can differ by 0.35 ps with no time-step error at all, and a constraint must clear its bound by that resolution. One make job runs per cell, corner and group, and the results are in Benchmarks, Convergence.
+``make convergence`` proves each bench kind. It runs dfxtp_1 (clock arc, setup and hold, pulse width), dfrtp_4 (clear arc, recovery and removal), dlxtn_2 (latch D-to-Q and GATE_N-to-Q), dlclkp_2 (clock-gate arc and its GATE constraints), inv_1 and xor2_1 (gates) at the fresh and per-device SP corners. Each table group is run at the corners of the named grid and its centre, once as built and once with a quarter of the largest step and tenfold tighter reltol and chgtol, the tolerances of the error control itself. With abstol and vntol tightened tenfold as well, a dfxtp_1 setup probe of the reference stopped with "timestep too small" at a PWL corner. Every table delay must agree within 0.2%, every slew within 1% and every constraint within 0.2 ps. Every supply energy and input charge of the delay benches must agree within 2%, or 0.01 fJ and 0.01 fC where that is larger, which is the check on the time points at the integration bounds. The searches close to 0.02 ps, because two searches that stop at the ordinary 0.5 ps can differ by 0.35 ps with no time-step error at all, and a constraint must clear its bound by that resolution. One make job runs per cell, corner and group, and the results are in Benchmarks, Convergence. ``tests/measure/test_delay.py`` also compares the charges and energies of dfxtp_1 at 0.01 ns with a run at a fiftieth of the step, within 2%, and without the ``vmarks`` source that test fails.
 
 Delay arcs
 ~~~~~~~~~~

@@ -23,7 +23,10 @@ CONSTRAINT_POINTS = [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5), (0.15, 
 LOAD_POINTS = [(0.01, 0.01), (1.5, 1.5), (0.0185, 1.43)]
 
 REFERENCE = bench.Precision(step=0.25, tolerance=0.1)
-LIMITS = {"delay": 0.002, "slew": 0.01, "constraint": 0.2e-12}
+# Internal power and pin capacitance come from supply energies and input charges, which a misread
+# integration bound put 47% off, so they are held to 2% here, or 0.01 fJ and 0.01 fC where smaller.
+LIMITS = {"delay": 0.002, "slew": 0.01, "energy": 0.02, "charge": 0.02, "constraint": 0.2e-12}
+FLOORS = {"energy": 1e-17, "charge": 1e-17}
 # A 0.5 ps search cannot resolve the 0.2 ps bound, so these searches close to 0.02 ps.
 RESOLUTION_S = 0.02e-12
 MAX_PROBES = 60
@@ -36,7 +39,7 @@ class ConvergenceError(RuntimeError):
 
 @dataclass
 class Job(bench.Job):
-    """A characterisation job whose decks all go to one folder of its own."""
+    """A characterisation job whose decks go to a folder of its own, one a group."""
     folder: str = "convergence"
 
     def run_dir(self, group):
@@ -67,17 +70,25 @@ CONSTRAINT_KINDS = {"setup": "setup and hold", "hold": "setup and hold", "recove
 
 # Runs
 def delay_entries(job, precision):
-    """Table delays and slews of every arc at the delay points, with the bench kind of the arc."""
+    """Table delays and slews of every arc at the delay points, and every supply energy and input charge of
+    every bench, with the bench kind of the arc."""
     runs = delay.DelayBench(job, kit_thresholds(), min(load for _, load in DELAY_POINTS))
     kinds = {plan.arc: delay_kind(job.cell, plan.kind) for plan in runs.plans}
+    plans = {plan.name: plan for plan in runs.plans}
     with bench.precision(precision.step, precision.tolerance):
         results = runs.measure(DELAY_POINTS, f"delay_x{precision.step:g}")
     entries = {}
     for slew, load in DELAY_POINTS:
+        values = results[(slew, load)]
         for metric in delay.table_metrics(job.cell):
             arc = int(metric.split(".")[0][1:])
             measure = "delay" if ".cell_" in metric else "slew"
-            entries[(metric, slew, load)] = (kinds[arc], measure, results[(slew, load)][metric])
+            entries[(metric, slew, load)] = (kinds[arc], measure, values[metric])
+        for key, value in values.items():
+            name, _, item = key.partition(".")
+            measure = item.partition("_")[0]
+            if name in plans and measure in ("energy", "charge"):
+                entries[(key, slew, load)] = (kinds[plans[name].arc], measure, value)
     return entries
 
 
@@ -137,10 +148,13 @@ def change(entry):
     for value in (first, second):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ConvergenceError(f"{entry.get('key')} is {first!r} against {second!r}, not two finite numbers")
-    if entry.get("measure") == "constraint":
+    measure = entry.get("measure")
+    if measure == "constraint":
         return first - second
-    if entry.get("measure") not in ("delay", "slew"):
-        raise ConvergenceError(f"{entry.get('key')} measures {entry.get('measure')!r}, not a delay, slew or constraint")
+    if measure not in LIMITS:
+        raise ConvergenceError(f"{entry.get('key')} measures {measure!r}, not one of {', '.join(LIMITS)}")
+    if measure in FLOORS:
+        return (first - second) / max(abs(second), FLOORS[measure] / LIMITS[measure])
     if second <= 0:
         raise ConvergenceError(f"{entry.get('key')} is {second!r} s, not a positive time")
     return (first - second) / second
@@ -177,11 +191,20 @@ def read(path):
         raise ConvergenceError(f"{path} has no {missing[0]}")
     if not result["entries"]:
         raise ConvergenceError(f"{path} holds no entries")
+    if result["resolution"] != RESOLUTION_S:
+        raise ConvergenceError(f"{path} was searched to {result['resolution']!r} s, not {RESOLUTION_S:g} s")
+    wanted = dict(step=REFERENCE.step, tolerance=REFERENCE.tolerance)
+    if result.get("reference") != wanted:
+        raise ConvergenceError(f"{path} has the reference {result.get('reference')!r}, not {wanted}")
     return result
 
 
 def show(value, measure):
     return f"{100 * value:+.3f}%" if measure != "constraint" else f"{value / PS:+.3f} ps"
+
+
+def quantity(value, measure):
+    return {"energy": f"{value * 1e15:.4f} fJ", "charge": f"{value * 1e15:.4f} fC"}.get(measure, f"{value / PS:.3f} ps")
 
 
 def judge(paths):
@@ -203,8 +226,8 @@ def judge(paths):
                   f"{show(change(worst), measure):>11}  {worst['key']}")
     for result, entry in misses:
         print(f"miss convergence {result['cell']} {result['corner']} {result['group']} {entry['key']}: bench "
-              f"{entry['bench'] / PS:.3f} ps, reference {entry['reference'] / PS:.3f} ps, change "
-              f"{show(change(entry), entry['measure'])}")
+              f"{quantity(entry['bench'], entry['measure'])}, reference {quantity(entry['reference'], entry['measure'])}, "
+              f"change {show(change(entry), entry['measure'])}")
     print("FAIL" if misses else "PASS")
     return 1 if misses else 0
 

@@ -147,9 +147,9 @@ def load_netlists(job):
     return subcircuit, shifts
 
 
-def deck_context(job, bench, subcircuit, shifts, points, direct=False, tolerances="delay"):
+def deck_context(job, bench, subcircuit, shifts, points, direct=False, tolerance_set="delay"):
     """direct includes the corner's netlist with its shifts as numbers, in place of the template and alter;
-    tolerances names the bench kind's error control."""
+    tolerance_set names the error control of the bench kind."""
     return dict(
         bench=bench,
         cell=job.cell.full_name,
@@ -158,7 +158,7 @@ def deck_context(job, bench, subcircuit, shifts, points, direct=False, tolerance
         netlist=str((job.netlist if direct else job.template).resolve()),
         temp=corners.TEMP,
         vdd=corners.VDD,
-        options=PRECISION.options(tolerances),
+        options=PRECISION.options(tolerance_set),
         dut_nodes=" ".join(port.lower() for port in subcircuit.ports),
         inputs=[pin.lower() for pin in job.cell.inputs],
         outputs=[pin.lower() for pin in job.cell.outputs],

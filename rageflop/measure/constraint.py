@@ -42,7 +42,7 @@ def search_settings(points, resolution_s=SEARCH_RESOLUTION_S, max_probes=MAX_PRO
 def search_deck(job, bench_name, points, direct=False, resolution_s=SEARCH_RESOLUTION_S, max_probes=MAX_PROBES):
     """The search deck of laid-out points, each with the name of the vector that keeps its result."""
     subcircuit, shifts = load_netlists(job)
-    context = deck_context(job, bench_name, subcircuit, shifts, points, direct, tolerances="probe")
+    context = deck_context(job, bench_name, subcircuit, shifts, points, direct, tolerance_set="probe")
     context.update(search_settings(points, resolution_s, max_probes))
     return decks.render("search.sp.j2", **context)
 

@@ -17,7 +17,7 @@ def entry(measure, value, reference, key=("a0.cell_rise", 0.01, 0.0005), kind="c
 
 def results_file(tmp_path, entries, name="delay", **changes):
     result = dict(cell="sky130_fd_sc_hd__dfxtp_1", corner="tt_025C_1v80", group=name, resolution=RESOLUTION,
-                  cpu={"bench": 1.0, "reference": 3.0}, entries=entries)
+                  reference=dict(step=0.25, tolerance=0.1), cpu={"bench": 1.0, "reference": 3.0}, entries=entries)
     result.update(changes)
     path = tmp_path / f"convergence.{name}.json"
     path.write_text(json.dumps(result))
@@ -36,6 +36,21 @@ def test_delay_and_slew_just_past_their_bounds(measure, value):
                                             ("slew", 99.0001)])
 def test_delay_and_slew_just_inside_their_bounds(measure, value):
     assert not convergence.past_bound(entry(measure, value * PS, 100 * PS), RESOLUTION)
+
+
+@pytest.mark.parametrize("measure", ["energy", "charge"])
+@pytest.mark.parametrize("value, past", [(6.8851e-15, True), (6.6149e-15, True), (6.8849e-15, False),
+                                         (6.6151e-15, False)])
+def test_energy_and_charge_against_two_percent(measure, value, past):
+    assert convergence.past_bound(entry(measure, value, 6.75e-15), RESOLUTION) is past
+
+
+# a negative energy is judged by its size, and one near zero against 0.01 fJ
+@pytest.mark.parametrize("value, reference, past", [(-7.39e-15, -4.96e-15, True), (-5.0e-15, -4.96e-15, False),
+                                                    (1.01e-17, 0.0, True), (0.99e-17, 0.0, False),
+                                                    (-1.01e-17, 1e-19, True)])
+def test_energy_sign_and_floor(value, reference, past):
+    assert convergence.past_bound(entry("energy", value, reference), RESOLUTION) is past
 
 
 # with 0.02 ps searches a change must stay at or below 0.18 ps to prove the 0.2 ps bound
@@ -67,8 +82,8 @@ def test_garbled_value_fails(value):
 
 
 def test_unknown_measure_fails():
-    with pytest.raises(convergence.ConvergenceError, match="not a delay, slew or constraint"):
-        convergence.change(entry("energy", 1e-10, 1e-10))
+    with pytest.raises(convergence.ConvergenceError, match="not one of"):
+        convergence.change(entry("power", 1e-10, 1e-10))
 
 
 def test_non_positive_reference_delay_fails():
@@ -114,6 +129,8 @@ def test_judge_prints_the_worst_of_each_bench_kind_and_measure(tmp_path, capsys)
     ("garbled", "is not JSON"),
     ("no_entries", "holds no entries"),
     ("no_resolution", "has no resolution"),
+    ("coarse_search", "was searched to"),
+    ("other_reference", "has the reference"),
 ])
 def test_unreadable_results_fail(tmp_path, capsys, case, message):
     path = tmp_path / "convergence.json"
@@ -126,6 +143,10 @@ def test_unreadable_results_fail(tmp_path, capsys, case, message):
         data = json.loads(path.read_text())
         del data["resolution"]
         path.write_text(json.dumps(data))
+    elif case == "coarse_search":
+        path = results_file(tmp_path, [entry("delay", 1e-10, 1e-10)], resolution=-1e-12)
+    elif case == "other_reference":
+        path = results_file(tmp_path, [entry("delay", 1e-10, 1e-10)], reference=dict(step=0.5, tolerance=0.1))
     assert convergence.main(["judge", str(path)]) == 1
     assert message in capsys.readouterr().err
 

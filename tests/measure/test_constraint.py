@@ -31,7 +31,7 @@ def probe_deck(job, point, offsets):
     """Single probes of a laid-out point, one at each offset and stored value."""
     point = dict(point, offsets=[f"{offset:.6e}" for offset in offsets])
     subcircuit, shifts = bench.load_netlists(job)
-    context = bench.deck_context(job, "probes", subcircuit, shifts, [point], tolerances="probe")
+    context = bench.deck_context(job, "probes", subcircuit, shifts, [point], tolerance_set="probe")
     context.update(time_names=["t_1", "t_2"])
     return decks.render("probes.sp.j2", **context)
 

@@ -190,11 +190,12 @@ def test_deck_point_measures_each_event_and_checks_levels():
 # end of each bench and its steps
 
 @pytest.mark.parametrize("name, plan_name, extras", [
-    ("dfxtp_1", "a0s0", False), ("dfxtp_1", "a0s0", True), ("dfrtp_4", "a1s2", False), ("dlxtn_2", "a0s0", False),
-    ("dlxtn_2", "a1s0", True), ("dlclkp_2", "a0s0", True), ("xor2_1", "a0s0", False), ("nor2_1", "a1s0", True),
-], ids=["clock", "clock_extras", "clear", "latch_d", "latch_gate_extras", "clock_gate_extras", "gate", "gate_extras"])
+    ("dfxtp_1", "a0s0", False), ("dfrtp_4", "a0s0", True), ("dfrtp_4", "a1s2", False), ("dlxtn_2", "a1s0", False),
+    ("dlxtn_2", "a0s0", True), ("dlclkp_2", "a0s0", True), ("xor2_1", "a0s0", False), ("nand2_1", "a0s0", True),
+], ids=["clock", "clock_extras", "clear", "latch_gate", "latch_d_extras", "clock_gate_extras", "gate", "gate_extras"])
 @pytest.mark.parametrize("slew, load", [(0.01, 0.0005), (1.5, 0.12)])
 def test_bench_ends_just_after_its_last_window(name, plan_name, extras, slew, load):
+    assert bool(plans(name)[plan_name].extras) is extras
     _, layout, _ = lay_out(name, plan_name, slew, load, extras)
     last = max(event.start - 0.02 * NS + event.window for event in layout.events)
     assert layout.stop == pytest.approx(last + delay_layout.END_TAIL_S)
@@ -221,6 +222,19 @@ def test_every_integration_bound_is_a_time_point():
     windows = [(event.start - 0.02 * NS, event.start - 0.02 * NS + event.window) for event in layout.events]
     assert bounds == {float(f"{time:.6e}") for window in windows for time in window}
     assert set(times) == bounds | {0.0} and times == sorted(times) and set(volts) == {0.0}
+
+
+# Without a time point at each bound, the input charges at 0.01 ns came out 47% high.
+@pytest.mark.ngspice
+def test_charges_and_energies_match_a_fine_step(job):
+    runs = delay.DelayBench(job, THRESHOLDS, 0.0005)
+    values = runs.measure([(0.01, 0.0005)], "marks")[(0.01, 0.0005)]
+    with bench.precision(step=0.02):
+        fine = runs.measure([(0.01, 0.0005)], "fine")[(0.01, 0.0005)]
+    keys = [key for key in values if ".charge_" in key or ".energy_" in key]
+    assert len(keys) == 12
+    for key in keys:
+        assert values[key] == pytest.approx(fine[key], rel=0.02, abs=1e-17), key
 
 
 def test_integration_bound_at_the_start_fails():
