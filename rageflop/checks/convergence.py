@@ -155,9 +155,9 @@ def change(entry):
         raise ConvergenceError(f"{entry.get('key')} measures {measure!r}, not one of {', '.join(LIMITS)}")
     if measure in FLOORS:
         return (first - second) / max(abs(second), FLOORS[measure] / LIMITS[measure])
-    if second <= 0:
-        raise ConvergenceError(f"{entry.get('key')} is {second!r} s, not a positive time")
-    return (first - second) / second
+    if second == 0:
+        raise ConvergenceError(f"{entry.get('key')} is 0 s in the reference, so it has no relative change")
+    return (first - second) / abs(second)
 
 
 def past_bound(entry, resolution_s):

@@ -86,9 +86,15 @@ def test_unknown_measure_fails():
         convergence.change(entry("power", 1e-10, 1e-10))
 
 
-def test_non_positive_reference_delay_fails():
-    with pytest.raises(convergence.ConvergenceError, match="not a positive time"):
+def test_zero_reference_delay_fails():
+    with pytest.raises(convergence.ConvergenceError, match="no relative change"):
         convergence.change(entry("delay", 1e-10, 0.0))
+
+
+# inv_1 at 1.5 ns and 0.5 fF crosses its output threshold before its input does
+@pytest.mark.parametrize("value, past", [(-22.4172e-12, False), (-22.4174e-12, True), (-22.3277e-12, True)])
+def test_negative_delay_is_judged_by_its_size(value, past):
+    assert convergence.past_bound(entry("delay", value, -22.3725e-12), RESOLUTION) is past
 
 
 @pytest.mark.parametrize("sizes", [(0.1, -0.3), (-0.3, 0.1)])

@@ -200,8 +200,8 @@ def test_probe_at_the_largest_slews_runs_ten_nanoseconds(job):
     assert float(point["stop"]) == pytest.approx(9.967 * NS, abs=0.001 * NS)
 
 
-# A probe keeps the fixed step up to 1,000 of its steps and runs under the error control past that.
-@pytest.mark.parametrize("points, fixed", [(1000, True), (1000.01, False)])
+# A probe keeps the fixed step up to 900 of its steps and runs under the error control past that.
+@pytest.mark.parametrize("points, fixed", [(900, True), (900.01, False)])
 def test_step_rule_either_side_of_its_switch(points, fixed):
     assert constraint_layout.fixed_step_probe(points * bench.MAX_STEP_S) is fixed
 
@@ -213,7 +213,7 @@ def test_short_probe_keeps_the_fixed_step_and_a_long_one_guards_its_window(job, 
     with bench.precision(step, 0.1 if step < 1 else 1.0):
         point = constraint_layout.clocked_point(job, arc, "rise", 0, *slews, Thresholds(), 0.0, 1e-12)
     stop, start = float(point["stop"]), float(point["window_start"])
-    assert (stop / bench.MAX_STEP_S <= 1000) is fixed
+    assert (stop / bench.MAX_STEP_S <= 900) is fixed
     reltol = "reltol=0.0001 " if step == 1 else "reltol=1e-05 "
     assert point["options"].startswith(reltol)
     if fixed:
