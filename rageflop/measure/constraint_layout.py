@@ -32,7 +32,7 @@ WINDOW_S = 1.0e-9
 
 # The error control takes about 1,000 points a probe whatever its length, so a shorter probe keeps
 # the fixed step. The dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew holds 928 fixed
-# steps, and at the fixed step it missed the convergence bound by 0.04 ps, so the switch sits below it.
+# steps and came out 0.236 ps from the convergence reference at the fixed step, so the switch sits below it.
 FIXED_STEP_POINTS = 900
 
 # A flop that its clear stores is probed twice: after a preset clock pulse under the clear, and with
