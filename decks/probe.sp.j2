@@ -9,6 +9,7 @@
 alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
 alter @v{{ point.data_pin }}[pwl] = [ {{ variant.data_pwl }} ]
+option {{ point.options }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
 {% if variant.criterion == "capture" %}
 meas tran output_end find v({{ point.output }}) at={{ point.end }}

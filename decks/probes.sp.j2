@@ -14,7 +14,6 @@ let back = 0
 {% for point in points %}
 
 * {{ point.name }}: {{ point.label }}
-option {{ point.options }}
 {% for pin, load in point.loads.items() %}
 alter cload_{{ pin }} c = {{ load }}
 {% endfor %}

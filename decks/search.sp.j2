@@ -43,7 +43,6 @@ let x_next = 0
 {% set steered = point.variants | map(attribute="criterion") | unique | list | length == 1 %}
 
 * {{ point.name }}: {{ point.label }}
-option {{ point.options }}
 {% for pin, load in point.loads.items() %}
 alter cload_{{ pin }} c = {{ load }}
 {% endfor %}

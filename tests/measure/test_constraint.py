@@ -232,10 +232,13 @@ def test_search_deck_sets_each_point_tolerances(job):
     for index, point in enumerate(points):
         point["store"] = f"found_{index}"
     assert points[0]["options"] != points[1]["options"]
-    lines = constraint.search_deck(job, "setup", points).splitlines()
+    lines = [line.strip() for line in constraint.search_deck(job, "setup", points).splitlines()]
     for point in points:
         header = lines.index(f"* {point['name']}: {point['label']}")
-        assert lines[header + 1] == f"option {point['options']}"
+        own = lines[header:]
+        trans = [index for index, line in enumerate(own) if line.startswith("tran ")]
+        assert own[trans[0]] == f"tran {point['step']} {point['stop']} 0 {point['max_step']}"
+        assert all(own[index - 1] == f"option {point['options']}" for index in trans[:2])
 
 
 # Probe layouts of every arc of the six cells: the stored state first, the side levels held through

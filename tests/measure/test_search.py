@@ -7,7 +7,7 @@ import pytest
 
 from rageflop import cells
 from rageflop.checks import offgrid
-from rageflop.measure import constraint, constraint_layout, seeds
+from rageflop.measure import bench, constraint, constraint_layout, seeds
 from rageflop.spice import decks, ngspice
 
 PS = 1e-12
@@ -315,6 +315,7 @@ def probed(tmp_path, outputs, stored=0):
                        back_test="< 0.18" if stored == 0 else "> 1.62")
         points.append(dict(name=f"p{index}", criterion=cells.STILL, still_limit=f"{STILL_LIMIT:g}", data_lets=[],
                            data_pin="d", step="1e-12", stop="3e-9", end="2.999e-9", max_step="1e-12", output="q",
+                           options=bench.Precision().tolerances("fixed"),
                            window_start="1e-9", variants=[variant]))
     deck = GLITCH.from_string("""{% extends "bench.sp.j2" %}
 {% from "probe.sp.j2" import probe %}
