@@ -21,14 +21,14 @@ MAX_STEP_S = 4.87e-12
 
 # Error control of the benches, by bench kind. ngspice's default chgtol of 1e-14 C is more than the
 # charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so the control would ignore them
-# and let slews go wrong; at 1e-17 C it follows them. The default trtol of 7 left a dfxtp_1 slew 0.98%
-# from the convergence check's reference, so delay benches run at 3. A constraint search magnifies
-# a delay error where the delay bends near its limit: at trtol 3 the dfxtp_1 D-falling hold at a
-# 1.5 ns clock slew moved by 0.28 ps, so probes run at 1. A short probe that keeps the fixed step
-# needs no more than the default.
+# and let slews go wrong; at 1e-17 C it follows them. The looser settings tried missed the
+# convergence check or came close: at trtol 7 a dfxtp_1 slew moved by 0.98% against 1%, at reltol 1e-4
+# the xor2_1 delay at 1.5 ns and 0.5 fF by 0.27% against 0.2%, and at reltol 5e-5 the dlclkp_2 GATE
+# setup at a 1.5 ns clock slew by 0.24 ps against 0.2 ps. A short probe keeps the fixed step.
 TOLERANCES = {
     "delay": dict(reltol=1e-4, chgtol=1e-17, trtol=3, abstol=1e-12, vntol=1e-6),
-    "probe": dict(reltol=1e-4, chgtol=1e-17, trtol=1, abstol=1e-12, vntol=1e-6),
+    "gate": dict(reltol=3e-5, chgtol=1e-17, trtol=3, abstol=1e-12, vntol=1e-6),
+    "probe": dict(reltol=2e-5, chgtol=1e-17, trtol=1, abstol=1e-12, vntol=1e-6),
     "fixed": dict(reltol=1e-4, chgtol=1e-17, trtol=7, abstol=1e-12, vntol=1e-6),
 }
 # A finer run tightens the error control's own tolerances. At tenfold tighter abstol and vntol as well,

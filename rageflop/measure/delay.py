@@ -203,7 +203,9 @@ class DelayBench:
                 points.append(deck_point(point_name, layout, load, self.thresholds))
                 keys += [f"{point_name}.{key}" for key in event_keys(layout)]
                 expected[point_name] = levels
-        deck = decks.render("delay.sp.j2", **deck_context(self.job, "delay", self.subcircuit, self.shifts, points))
+        tolerance_set = "delay" if cell.state else "gate"
+        deck = decks.render("delay.sp.j2", **deck_context(self.job, "delay", self.subcircuit, self.shifts, points,
+                                                         tolerance_set=tolerance_set))
         name = name or f"delay_{len(self.decks)}"
         self.decks.append(name)
         values = ngspice.run(deck, name, self.job.run_dir("delay"), self.job.cache, keys)

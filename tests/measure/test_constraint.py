@@ -214,13 +214,13 @@ def test_short_probe_keeps_the_fixed_step_and_a_long_one_guards_its_window(job, 
         point = constraint_layout.clocked_point(job, arc, "rise", 0, *slews, Thresholds(), 0.0, 1e-12)
     stop, start = float(point["stop"]), float(point["window_start"])
     assert (stop / bench.MAX_STEP_S <= 900) is fixed
-    reltol = "reltol=0.0001 " if step == 1 else "reltol=1e-05 "
-    assert point["options"].startswith(reltol)
     if fixed:
+        assert point["options"].startswith("reltol=0.0001 " if step == 1 else "reltol=1e-05 ")
         assert float(point["max_step"]) == pytest.approx(bench.MAX_STEP_S * step, rel=1e-3)
         assert "trtol=7" in point["options"]
     else:
         assert float(point["max_step"]) == pytest.approx((stop - start) / 50 * step, rel=1e-3)
+        assert point["options"].startswith("reltol=2e-05 " if step == 1 else "reltol=2e-06 ")
         assert "trtol=1" in point["options"]
 
 

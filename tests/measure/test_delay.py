@@ -237,6 +237,26 @@ def test_charges_and_energies_match_a_fine_step(job):
         assert values[key] == pytest.approx(fine[key], rel=0.02, abs=1e-17), key
 
 
+class DeckRendered(Exception):
+    pass
+
+
+@pytest.mark.parametrize("name, kind", [("xor2_1", "gate"), ("dlclkp_2", "delay"), ("dfxtp_1", "delay")])
+def test_gates_run_their_own_tolerances(monkeypatch, tmp_path, name, kind):
+    job = Job(cells.cell(name), corners.FRESH, tmp_path)
+    job.extracted.parent.mkdir(parents=True)
+    shutil.copy(FIXTURES / f"{job.cell.full_name}.spice", job.extracted)
+    write_netlists(job)
+
+    def run(deck, *arguments):
+        raise DeckRendered(deck)
+
+    monkeypatch.setattr(delay.ngspice, "run", run)
+    with pytest.raises(DeckRendered) as rendered:
+        delay.DelayBench(job, THRESHOLDS, 0.0005).measure([(0.01, 0.0005)])
+    assert f".option method=gear {bench.Precision().tolerances(kind)} gmin=1e-15" in str(rendered.value).splitlines()
+
+
 def test_integration_bound_at_the_start_fails():
     with pytest.raises(CharacterizationError, match="not after the start"):
         delay.integration_marks(["meas tran supply integ i(vvpwr) from=0.000000e+00 to=1.0e-09"])
