@@ -285,13 +285,18 @@ ngspice's own truncation-error control sets the time step of every characterisat
      - chgtol
      - trtol
      - largest step
-   * - delay: clock, clear, latch, clock-gate and gate arcs
+   * - delay of a sequential cell: clock, clear, latch and clock-gate arcs
      - 1e-4
      - 1e-17 C
      - 3
      - window / 50
+   * - delay of a gate of the path set
+     - 3e-5
+     - 1e-17 C
+     - 3
+     - window / 50
    * - constraint probe: setup, hold, recovery, removal, pulse width
-     - 1e-4
+     - 2e-5
      - 1e-17 C
      - 1
      - window / 50
@@ -301,9 +306,13 @@ ngspice's own truncation-error control sets the time step of every characterisat
      - 7
      - 4.87 ps
 
-Gear integration, abstol 1e-12 A, vntol 1 uV and gmin 1e-15 S are kept from the first builds. ngspice's default chgtol of 1e-14 C is more than the charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so with the default the control ignores them and lets slews go wrong. At the default trtol of 7 the dfxtp_1 rise transition at 0.01 ns and 0.5 fF came out 0.98% from the convergence reference below, within 0.02% of its 1% bound, and at 3 no slew of dfxtp_1 or dfrtp_4 was further off than 0.47%, for about 12% more CPU. A constraint search magnifies a delay error where the delay bends near its limit, so probes need more. At a 1.5 ns clock slew and a 0.01 ns data slew the dfxtp_1 D-falling hold came out 0.56 ps from the reference at trtol 7, 0.28 ps at 3 and 0.09 ps at 1. These figures come from runs of 2026-12-21 with scripts that are not committed.
+Gear integration, abstol 1e-12 A, vntol 1 uV and gmin 1e-15 S are kept from the first builds. ngspice's default chgtol of 1e-14 C is more than the charge on most nodes of a cell (1 fF at 1.8 V holds 1.8e-15 C), so with the default the control ignores them and lets slews go wrong. The other settings were tightened where the convergence check below missed or came close, on runs of 2026-12-21 with scripts that are not committed.
 
-Under the error control a probe takes about 1,000 time points whatever its length, while at a fixed step its cost grows with the transient, so a probe that holds at most 900 steps of 4.87 ps keeps that step (the third row). The switch sits below 1,000 because the dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew, 928 steps long, came out 0.236 ps from the reference at the fixed step. With the first builds' reltol of 1e-3 this fixed step is not accurate enough: the dfrtp_4 RESET_B low pulse at 0.01 ns came out 0.72 ps and the removal at 0.01 ns slews 0.23 ps from the convergence reference, past its 0.2 ps. With the tolerances of the third row the same probes came within 0.15 ps of the reference, and the dfxtp_1 setup and hold at three fast slew pairs within 0.11 ps, at 25.6 and 30.4 s of CPU against 35.2 and 38.3 s under the error control. The rule is not the cheaper choice for every cell: the dfrtp_4 removal at the same three pairs took 35.9 s at the fixed step against 29.1 s. These runs were made on 2026-12-21 at the fresh corner with scripts that are not committed, and the convergence check below runs both sides of the rule.
+* At the default trtol of 7 the dfxtp_1 rise transition at 0.01 ns and 0.5 fF came out 0.98% from the reference, against the 1% bound, and at 3 no slew of dfxtp_1 or dfrtp_4 was further off than 0.47%.
+* A gate's delay at a slow input is short (xor2_1 A to X falling with B at 1, 119.6 ps at 1.5 ns and 0.5 fF), so the same time error is a larger share of it. At reltol 1e-4 that delay came out 0.27% from the reference, and at 3e-5 no delay of inv_1 or xor2_1 was further off than 0.12%. The sequential cells passed at 1e-4 with no delay further off than 0.09%, and at 3e-5 the dfrtp_4 delay bench took about a quarter more CPU.
+* A constraint search magnifies a delay error where the delay bends near its limit. At a 1.5 ns clock slew and a 0.01 ns data slew the dfxtp_1 D-falling hold came out 0.56 ps from the reference at reltol 1e-4 and trtol 7, 0.28 ps at trtol 3 and 0.09 ps at trtol 1. At trtol 1 the dlclkp_2 GATE-rising setup at the same slews still came out 0.42 ps off at reltol 1e-4, 0.24 ps at 5e-5 and 0.09 ps at 2e-5.
+
+Under the error control a probe takes about 1,000 time points whatever its length, while at a fixed step its cost grows with the transient, so a probe that holds at most 900 steps of 4.87 ps keeps that step (the last row). With the first builds' reltol of 1e-3 this fixed step is not accurate enough: the dfrtp_4 RESET_B low pulse at 0.01 ns came out 0.72 ps and the removal at 0.01 ns slews 0.23 ps from the reference, past its 0.2 ps. With the tolerances of the last row the same probes came within 0.15 ps of the reference, and the dfxtp_1 setup and hold at three fast slew pairs within 0.11 ps, at 25.6 and 30.4 s of CPU against 35.2 and 38.3 s under the error control at reltol 1e-4. The rule is not the cheaper choice for every cell: the dfrtp_4 removal at the same three pairs took 35.9 s at the fixed step against 29.1 s. The switch sits below 1,000 steps because the dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew, 928 steps long, came out 0.236 ps from the reference at the fixed step. The convergence check runs both sides of the rule.
 
 ``meas ... integ`` misreads a bound that falls inside a long time step. With the error control an input charge at 0.01 ns came out 47% high, where the step across the window's start was 26 ps long and ended at the input ramp. A delay deck therefore holds a zero source (``vmarks``) whose PWL corners sit at every integration bound of the point, and ngspice puts a time point at every corner. With it the input charges and supply energies of dfrtp_4 at three points agreed with the reference within 0.1% and 0.3%.
 
