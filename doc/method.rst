@@ -318,7 +318,7 @@ Under the error control a probe takes about 1,000 time points whatever its lengt
 
 A delay bench ends 0.1 ns after its last measured window. The edges that leave the output still are measured windows too, because internal power needs them: the fourth clock pulse and the toggled input's edges of the clock bench, the return and second edge of the clear pin, the related pin's edges under the still levels of a combinational bench, and the flips of the other inputs at the smallest load. A constraint probe already ends at the end of its window.
 
-``make convergence`` proves each bench kind. It runs dfxtp_1 (clock arc, setup and hold, pulse width), dfrtp_4 (clear arc, recovery and removal), dlxtn_2 (latch D-to-Q and GATE_N-to-Q), dlclkp_2 (clock-gate arc and its GATE constraints), inv_1 and xor2_1 (gates) at the fresh and per-device SP corners. Each table group is run at the corners of the named grid and its centre, once as built and once with a quarter of the largest step and tenfold tighter reltol and chgtol, the tolerances of the error control itself. With abstol and vntol tightened tenfold as well, a dfxtp_1 setup probe of the reference stopped with "timestep too small" at a PWL corner. Every table delay must agree within 0.2%, every slew within 1% and every constraint within 0.2 ps. Every supply energy and input charge of the delay benches must agree within 2%, or 0.01 fJ and 0.01 fC where that is larger, which is the check on the time points at the integration bounds. The searches close to 0.02 ps, because two searches that stop at the ordinary 0.5 ps can differ by 0.35 ps with no time-step error at all, and a constraint must clear its bound by that resolution. One make job runs per cell, corner and group, and the results are in Benchmarks, Convergence. ``tests/measure/test_delay.py`` also compares the charges and energies of dfxtp_1 at 0.01 ns with a run at a fiftieth of the step, within 2%, and without the ``vmarks`` source that test fails.
+``make convergence`` proves each bench kind. It runs dfxtp_1 (clock arc, setup and hold, pulse width), dfrtp_4 (clear arc, recovery and removal), dlxtn_2 (latch D-to-Q and GATE_N-to-Q), dlclkp_2 (clock-gate arc and its GATE constraints), inv_1 and xor2_1 (gates) at the fresh and per-device SP corners. Each table group is run at the corners of the named grid and its centre, once as built and once with a quarter of the largest step (the fixed step too) and a tenfold tighter truncation error, trtol divided by ten. reltol also sets when Newton's iterations have converged, and with it tightened tenfold instead, the dfrtp_4 probes of the reference stopped with "timestep too small" at PWL corners of the RESET_B source. Every table delay must agree within 0.2%, every slew within 1% and every constraint within 0.2 ps. Every supply energy and input charge of the delay benches must agree within 2%, or 0.01 fJ and 0.01 fC where that is larger, which is the check on the time points at the integration bounds. The searches close to 0.02 ps, because two searches that stop at the ordinary 0.5 ps can differ by 0.35 ps with no time-step error at all, and a constraint must clear its bound by that resolution. One make job runs per cell, corner and group, and the results are in Benchmarks, Convergence. ``tests/measure/test_delay.py`` also compares the charges and energies of dfxtp_1 at 0.01 ns with a run at a fiftieth of the step, within 2%, and without the ``vmarks`` source that test fails.
 
 Delay arcs
 ~~~~~~~~~~

@@ -31,9 +31,9 @@ TOLERANCES = {
     "probe": dict(reltol=2e-5, chgtol=1e-17, trtol=1, abstol=1e-12, vntol=1e-6),
     "fixed": dict(reltol=1e-4, chgtol=1e-17, trtol=7, abstol=1e-12, vntol=1e-6),
 }
-# A finer run tightens the error control's own tolerances. At tenfold tighter abstol and vntol as well,
-# a dfxtp_1 setup probe stopped with "timestep too small" at a PWL corner.
-SCALED = ("reltol", "chgtol")
+# A finer run tightens the truncation error alone, by trtol. With reltol tightened tenfold instead, the
+# Newton iterations of dfrtp_4 probes failed at PWL corners ("timestep too small" on the RESET_B source).
+SCALED = ("trtol",)
 # the largest step only guards a measured window
 WINDOW_STEPS = 50
 

@@ -34,9 +34,9 @@ def test_alter_matches_written_shifts(extracted_job, monkeypatch, tmp_path):
 
 # error control
 
-def test_finer_precision_scales_the_error_control_tolerances():
+def test_finer_precision_scales_the_truncation_error_alone():
     fine = bench.Precision(step=0.25, tolerance=0.1)
-    assert fine.tolerances("probe") == "reltol=2e-06 chgtol=1e-18 trtol=1 abstol=1e-12 vntol=1e-06"
+    assert fine.tolerances("probe") == "reltol=2e-05 chgtol=1e-17 trtol=0.1 abstol=1e-12 vntol=1e-06"
     assert bench.Precision().options() == "method=gear reltol=0.0001 chgtol=1e-17 trtol=3 abstol=1e-12 vntol=1e-06 gmin=1e-15"
     assert fine.window_step(2e-9) == pytest.approx(2e-9 / bench.WINDOW_STEPS / 4)
     assert fine.fixed_step() == pytest.approx(bench.MAX_STEP_S / 4)

@@ -215,13 +215,13 @@ def test_short_probe_keeps_the_fixed_step_and_a_long_one_guards_its_window(job, 
     stop, start = float(point["stop"]), float(point["window_start"])
     assert (stop / bench.MAX_STEP_S <= 900) is fixed
     if fixed:
-        assert point["options"].startswith("reltol=0.0001 " if step == 1 else "reltol=1e-05 ")
+        assert point["options"].startswith("reltol=0.0001 ")
         assert float(point["max_step"]) == pytest.approx(bench.MAX_STEP_S * step, rel=1e-3)
-        assert "trtol=7" in point["options"]
+        assert ("trtol=7 " if step == 1 else "trtol=0.7 ") in point["options"]
     else:
+        assert point["options"].startswith("reltol=2e-05 ")
         assert float(point["max_step"]) == pytest.approx((stop - start) / 50 * step, rel=1e-3)
-        assert point["options"].startswith("reltol=2e-05 " if step == 1 else "reltol=2e-06 ")
-        assert "trtol=1" in point["options"]
+        assert ("trtol=1 " if step == 1 else "trtol=0.1 ") in point["options"]
 
 
 def test_search_deck_sets_each_point_tolerances(job):
