@@ -37,7 +37,7 @@ The error control spends more Newton iterations on each time point than the fixe
 Table jobs of dfxtp_1 and dfrtp_4
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every fresh table job of dfxtp_1 and dfrtp_4 was run with ``/usr/bin/time taskset -c CORE python3 -m rageflop.cli --build build table CELL tt_025C_1v80 GROUP`` from a build folder with no cache, one job at a time on each of cores 4 to 7, with no other run on those cores, on 2026-12-21. Before is commit ``df49aaa``, after is commit ``f7158ea`` (the delay and leakage jobs of commit ``6677238``, whose delay and leakage decks are the same). Both builds searched the same points with the same number of probes, to within 4 probes a group, except the RESET_B low pulse of dfrtp_4, whose bend took 43 points in 6 sessions before and 37 in 5 after.
+Every fresh table job of dfxtp_1 and dfrtp_4 was run with ``/usr/bin/time taskset -c CORE python3 -m rageflop.cli --build build table CELL tt_025C_1v80 GROUP`` from a build folder with no cache, one job at a time on each of cores 4 to 7, with no other run on those cores, on 2026-12-21. Before is commit ``df49aaa``, after is commit ``0f2cb09``, whose benches are those of the commits that follow. Both builds searched the same points with the same number of probes, to within 4 probes a group, except two tables of dfrtp_4. Its D setup table took 113 points and 1,053 probes after, against 102 and 969 before, because refinement added a point, and the bend of its RESET_B low pulse took 37 points in 5 sessions after, against 43 in 6.
 
 .. list-table::
    :header-rows: 1
@@ -49,71 +49,71 @@ Every fresh table job of dfxtp_1 and dfrtp_4 was run with ``/usr/bin/time taskse
      - before / after
    * - dfxtp_1 ``delay``
      - 168.9 s
-     - 98.6 s
-     - 101.2 s
-     - 1.71
+     - 100.4 s
+     - 102.9 s
+     - 1.68
    * - dfxtp_1 ``setup_D``
      - 325.3 s
-     - 375.3 s
-     - 382.3 s
-     - 0.87
+     - 533.0 s
+     - 542.5 s
+     - 0.61
    * - dfxtp_1 ``hold_D``
      - 292.9 s
-     - 339.6 s
-     - 346.2 s
-     - 0.86
+     - 514.8 s
+     - 523.7 s
+     - 0.57
    * - dfxtp_1 ``width_CLK``
      - 234.5 s
-     - 409.0 s
-     - 418.0 s
-     - 0.57
+     - 436.4 s
+     - 445.0 s
+     - 0.54
    * - dfxtp_1 ``leakage``
      - 6.4 s
-     - 7.0 s
-     - 7.6 s
-     - 0.90
+     - 6.9 s
+     - 7.4 s
+     - 0.92
    * - dfrtp_4 ``delay``
      - 1,560.5 s
-     - 558.0 s
-     - 569.5 s
-     - 2.80
+     - 532.7 s
+     - 544.0 s
+     - 2.93
    * - dfrtp_4 ``setup_D``
      - 454.9 s
-     - 559.9 s
-     - 570.1 s
-     - 0.81
+     - 789.3 s
+     - 801.3 s
+     - 0.58
    * - dfrtp_4 ``hold_D``
      - 532.8 s
-     - 582.8 s
-     - 594.8 s
-     - 0.91
+     - 800.4 s
+     - 811.7 s
+     - 0.67
    * - dfrtp_4 ``recovery_RESET_B``
      - 473.1 s
-     - 439.8 s
-     - 449.2 s
-     - 1.08
+     - 567.2 s
+     - 575.9 s
+     - 0.83
    * - dfrtp_4 ``removal_RESET_B``
      - 519.9 s
-     - 355.0 s
-     - 361.9 s
-     - 1.46
+     - 542.7 s
+     - 550.2 s
+     - 0.96
    * - dfrtp_4 ``width_RESET_B``
      - 131.5 s
-     - 113.7 s
-     - 116.2 s
-     - 1.16
+     - 171.6 s
+     - 175.0 s
+     - 0.77
    * - dfrtp_4 ``width_CLK``
      - 378.4 s
-     - 514.5 s
-     - 526.1 s
-     - 0.74
+     - 487.1 s
+     - 495.2 s
+     - 0.78
    * - dfrtp_4 ``leakage``
      - 10.1 s
-     - 10.7 s
-     - 11.5 s
-     - 0.94
+     - 9.5 s
+     - 10.2 s
+     - 1.06
 
-dfrtp_4's delay job is 2.8 times cheaper, but the constraint jobs are not. At fast slews a probe now keeps the fixed step with reltol 1e-4 and chgtol 1e-17, which about doubles its Newton iterations against the first builds' reltol of 1e-3, and a longer probe runs under the error control with trtol 1. Both were needed for the 0.2 ps of the convergence check (Method, Time steps). Single probes at seven slew pairs (a script that is not committed, 2026-12-21) show where the cost went. Under the error control a probe took 2,800 to 3,300 Newton iterations for the dfrtp_4 recovery and removal, 4,000 to 4,900 for the dfxtp_1 setup, 4,600 to 5,300 for its hold and 5,300 to 5,600 for its CLK pulse, with little change over the slews. At the first builds' fixed step the same probes took 1,450 to 6,630, 1,580 to 5,480, 2,010 to 6,960 and 2,090 to 6,200 iterations, growing with the slews. The recovery and removal jobs got cheaper and the others dearer. With every probe under the error control (commit ``6677238``, the same conditions) the setup of dfrtp_4 took 613.9 s, its CLK pulse width 560.7 s and its RESET_B pulse width 164.3 s. dfxtp_1's fresh jobs took 1,230 s against 1,028 s, and dfrtp_4's 3,134 s against 4,061 s.
+The delay jobs got cheaper, by 2.9 times for dfrtp_4, and the constraint jobs dearer. At fast slews a probe keeps the fixed step with reltol 1e-4 and chgtol 1e-17, which about doubles its Newton iterations against the first builds' reltol of 1e-3, and a longer probe runs under the error control at reltol 2e-5 and trtol 1. Both were needed for the 0.2 ps of the convergence check (Method, Time steps). dfxtp_1's fresh jobs took 1,592 s against 1,028 s, and dfrtp_4's 3,901 s against 4,061 s. Earlier settings of the same day, with every probe under the error control at reltol 1e-4 and trtol 1 (commit ``6677238``), took 613.9 s for the D setup of dfrtp_4, 560.7 s for its CLK pulse width and 164.3 s for its RESET_B pulse width, but they missed the convergence check at slow clock slews.
 
 CONVERGENCE_SECTION
 

@@ -335,3 +335,40 @@ Two changes to the plan came out of the whole library's first build with sdfxtp_
      - medium
      - Not built in this change. Refining aged constraint tables, as pulse-width tables already are, is the fix, and it would lengthen every aged table job. The four left-out arcs stand in ``signoff/pending`` with their errors until then.
      - ``make check-aged``
+
+Review of the time steps
+------------------------
+
+The benches moved from a fixed largest step to ngspice's truncation-error control (Method, Time steps). The changed section of the plan, with the tolerances of each bench kind, the switch between the fixed step and the error control, the source that puts a time point at every integration bound and the convergence check, was given with the specification to a fresh reviewer. It ran its own short decks on the kit's netlists of dfxtp_1, inv_1 and xor2_1 with uniform 50 mV shifts, at tt, 25 C and 1.8 V, on 2026-12-21, and did not read the project's code. Its cases and our answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The superposition error of a delay is numerical noise under the error control. For the dfxtp_1 clock arc at 0.15 ns and 8 fF, with 50 mV on each of its 12 pMOS, the rise-slew superposition error came out -0.322 ps as built, +0.111 ps at reltol 1e-5 and a quarter of the step, and +0.021 ps at reltol 1e-6 and a sixteenth. The convergence check passes the same run, because the absolute values differ by 0.025% in delay and 0.38% in slew.
+     - high
+     - The superposition study is not built. Its decks must run the fresh, single-device and joint shift sets of a point on one time grid: a fixed 2 ps step with the truncation control off (trtol 1000) gave errors within 0.03 ps of the finest run, for 1.4 times the CPU. The study's own convergence run must bound each single-device change. The row ``plan:study:superposition`` in ``signoff/pending`` names this case.
+     - none yet, the study stands in ``signoff/pending``
+   * - E2
+     - dfxtp_1 setup with D rising at 0.15 ns slews and 2 fF: closed to 0.5 ps, the superposition error of the setup is -0.635 ps, and closed to 0.02 ps it is +0.080 ps.
+     - medium
+     - No change. The plan already closes the study's constraint searches to 0.02 ps (Methods and corners, the superposition paragraph).
+     - none yet, the study stands in ``signoff/pending``
+   * - E3
+     - A 2% bound on a rising output's supply energy does not hold its internal power. For dfxtp_1 at 0.01 ns and 120 fF the supply gives 402.1 fJ, of which 388.8 fJ is the load's C·V², so 2% of the energy is 60% of the internal part.
+     - low
+     - The convergence check judges a rising output's supply energy less the load's C·V². The benches already met that bound here (0.02 fJ in the reviewer's run).
+     - ``tests/checks/test_convergence.py`` (the load is taken off a rising output's energy at 120 fF and 0.5 fF, and nothing else); ``make convergence``
+   * - E4
+     - The convergence check has no budget and no stated place. At about 36 s a search pair it costs about 150 core-minutes for dfxtp_1 alone, more than the CI sample's budget.
+     - low
+     - It is a make target of its own, outside CI, as the plan says. Its CPU time is given in Benchmarks, Convergence.
+     - the benchmark run of ``make convergence``
+
+The reviewer found no fault in these: dfxtp_1 setup and hold searches at the grid's corners, closed to 0.02 ps, agreed with its fine runs within 0.02 ps; the two sides of the step switch gave the same setup at the same point; the zero PWL source put exact time points at its corners; inv_1 and xor2_1 at 1.5 ns and 0.5 fF agreed within 0.06 ps. None of its fine runs at reltol 2e-6 stopped. Ours did on dfrtp_4, which it did not run, so the convergence check of the project tightens trtol instead (Method, Time steps). It did not run dfrtp_4, sdfxtp_1, edfxtp_1, dlxtn_2 or dlclkp_2, recovery, removal or pulse-width probes, the project's own probe layout, other temperatures or supplies, or the path bench and the SP transient.
+

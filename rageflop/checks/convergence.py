@@ -9,11 +9,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, files
+from ..ageing import corners
 from ..liberty.header import kit_thresholds
 from ..measure import bench, constraint, constraint_layout, delay
 from ..measure.seeds import FIRST_HALF_WIDTH_S
 
 PS = 1e-12
+PF = 1e-12
 
 # corners of the named grids and one point in their middle
 DELAY_POINTS = [(0.01, 0.0005), (0.01, 0.12), (1.5, 0.0005), (1.5, 0.12), (0.15, 0.008)]
@@ -75,6 +77,9 @@ def delay_entries(job, precision):
     runs = delay.DelayBench(job, kit_thresholds(), min(load for _, load in DELAY_POINTS))
     kinds = {plan.arc: delay_kind(job.cell, plan.kind) for plan in runs.plans}
     plans = {plan.name: plan for plan in runs.plans}
+    # A rising output's supply energy holds the load's C*V^2, up to 97% of it at 120 fF, so its internal
+    # part alone is judged.
+    rising_outputs = {f"energy_{output.lower()}_rise" for output in job.cell.outputs}
     with bench.precision(precision.step, precision.tolerance):
         results = runs.measure(DELAY_POINTS, f"delay_x{precision.step:g}")
     entries = {}
@@ -88,6 +93,8 @@ def delay_entries(job, precision):
             name, _, item = key.partition(".")
             measure = item.partition("_")[0]
             if name in plans and measure in ("energy", "charge"):
+                if item in rising_outputs:
+                    value -= load * PF * corners.VDD ** 2
                 entries[(key, slew, load)] = (kinds[plans[name].arc], measure, value)
     return entries
 

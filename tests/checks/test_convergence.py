@@ -220,3 +220,31 @@ def test_points_are_the_grid_corners_and_its_middle():
     assert set(convergence.DELAY_POINTS) == corners | {(slews[2], loads[2])}
     assert set(convergence.CONSTRAINT_POINTS) == {(a, b) for a in (slews[0], slews[-1])
                                                    for b in (slews[0], slews[-1])} | {(slews[2], slews[2])}
+
+
+# dfxtp_1 at 0.01 ns and 120 fF: 402.1 fJ from the supply, of which 0.12 pF * (1.8 V)^2 = 388.8 fJ is the load's
+def test_rising_output_energy_is_judged_without_the_load(monkeypatch, tmp_path):
+    class Plan:
+        name, arc, kind = "a0s0", 0, "clocked"
+
+    class Bench:
+        plans = [Plan()]
+
+        def __init__(self, *arguments):
+            pass
+
+        def measure(self, points, name):
+            return {point: {"a0.cell_rise": 3e-10, "a0.cell_fall": 3e-10, "a0.rise_transition": 5e-11,
+                            "a0.fall_transition": 5e-11, "a0s0.energy_q_rise": 402.1e-15,
+                            "a0s0.energy_q_fall": 5.0e-15, "a0s0.charge_clk_rise": -3.7e-15, "a0.slowest_rise": 0}
+                    for point in points}
+
+    monkeypatch.setattr(convergence.delay, "DelayBench", Bench)
+    monkeypatch.setattr(convergence, "kit_thresholds", lambda: None)
+    job = convergence.Job(cells.cell("dfxtp_1"), "tt_025C_1v80", tmp_path)
+    entries = convergence.delay_entries(job, bench.Precision())
+    assert entries[("a0s0.energy_q_rise", 0.01, 0.12)][1:] == ("energy", pytest.approx(13.3e-15, abs=1e-17))
+    assert entries[("a0s0.energy_q_rise", 0.01, 0.0005)][2] == pytest.approx(402.1e-15 - 1.62e-15)
+    assert entries[("a0s0.energy_q_fall", 0.01, 0.12)][2] == 5.0e-15
+    assert entries[("a0s0.charge_clk_rise", 0.01, 0.12)][1:] == ("charge", -3.7e-15)
+    assert "a0.slowest_rise" not in {key[0] for key in entries}
