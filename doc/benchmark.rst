@@ -115,7 +115,184 @@ Every fresh table job of dfxtp_1 and dfrtp_4 was run with ``/usr/bin/time taskse
 
 The delay jobs got cheaper, by 2.9 times for dfrtp_4, and the constraint jobs dearer. At fast slews a probe keeps the fixed step with reltol 1e-4 and chgtol 1e-17, which about doubles its Newton iterations against the first builds' reltol of 1e-3, and a longer probe runs under the error control at reltol 2e-5 and trtol 1. Both were needed for the 0.2 ps of the convergence check (Method, Time steps). dfxtp_1's fresh jobs took 1,592 s against 1,028 s, and dfrtp_4's 3,901 s against 4,061 s. Earlier settings of the same day, with every probe under the error control at reltol 1e-4 and trtol 1 (commit ``6677238``), took 613.9 s for the D setup of dfrtp_4, 560.7 s for its CLK pulse width and 164.3 s for its RESET_B pulse width, but they missed the convergence check at slow clock slews.
 
-CONVERGENCE_SECTION
+Convergence
+~~~~~~~~~~~
+
+``make convergence`` (Method, Time steps) passed every bench kind at commit ``5a2f471`` on 2026-12-21. Its decks were first simulated from an empty cache at commit ``8918dc3`` by ``make -k -j5 convergence`` on cores 2 and 4 to 7, from 05:22 to 05:40 UTC, while a CI run held cores 0 and 1. Commit ``5a2f471`` changed only how the check judges a rising output's energy, and its run took every deck from that cache. The table gives the largest change of each measure at either corner, the bench as built against the reference, and the user CPU of the first run's decks at both corners together. The check took 80 core-minutes in all, 26 for the benches as built and 54 for the references.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, group
+     - bench kind
+     - delay
+     - slew
+     - energy, charge
+     - constraint
+     - CPU, bench / reference
+   * - dfxtp_1 ``delay``
+     - clock arc
+     - +0.030%
+     - +0.505%
+     - -0.733%
+     - -
+     - 16 s / 25 s
+   * - dfxtp_1 ``hold_D``
+     - setup and hold
+     - -
+     - -
+     - -
+     - +0.116 ps
+     - 128 s / 278 s
+   * - dfxtp_1 ``setup_D``
+     - setup and hold
+     - -
+     - -
+     - -
+     - -0.086 ps
+     - 100 s / 229 s
+   * - dfxtp_1 ``width_CLK``
+     - pulse width
+     - -
+     - -
+     - -
+     - +0.057 ps
+     - 61 s / 150 s
+   * - dfrtp_4 ``delay``
+     - clear arc
+     - -0.023%
+     - +0.220%
+     - -0.166%
+     - -
+     - 35 s / 64 s
+   * - dfrtp_4 ``delay``
+     - clock arc
+     - +0.028%
+     - +0.419%
+     - -0.177%
+     - -
+     - 35 s / 64 s
+   * - dfrtp_4 ``hold_D``
+     - setup and hold
+     - -
+     - -
+     - -
+     - +0.059 ps
+     - 219 s / 427 s
+   * - dfrtp_4 ``recovery_RESET_B``
+     - recovery and removal
+     - -
+     - -
+     - -
+     - +0.043 ps
+     - 115 s / 235 s
+   * - dfrtp_4 ``removal_RESET_B``
+     - recovery and removal
+     - -
+     - -
+     - -
+     - +0.024 ps
+     - 192 s / 362 s
+   * - dfrtp_4 ``setup_D``
+     - setup and hold
+     - -
+     - -
+     - -
+     - +0.122 ps
+     - 166 s / 330 s
+   * - dfrtp_4 ``width_CLK``
+     - pulse width
+     - -
+     - -
+     - -
+     - +0.059 ps
+     - 86 s / 224 s
+   * - dfrtp_4 ``width_RESET_B``
+     - pulse width
+     - -
+     - -
+     - -
+     - -0.105 ps
+     - 44 s / 93 s
+   * - dlxtn_2 ``delay``
+     - latch D-to-Q
+     - +0.025%
+     - +0.857%
+     - -0.927%
+     - -
+     - 22 s / 32 s
+   * - dlxtn_2 ``delay``
+     - latch GATE_N-to-Q
+     - +0.021%
+     - +0.541%
+     - -0.621%
+     - -
+     - 22 s / 32 s
+   * - dlxtn_2 ``hold_D``
+     - setup and hold
+     - -
+     - -
+     - -
+     - -0.069 ps
+     - 70 s / 140 s
+   * - dlxtn_2 ``setup_D``
+     - setup and hold
+     - -
+     - -
+     - -
+     - -0.102 ps
+     - 48 s / 108 s
+   * - dlxtn_2 ``width_GATE_N``
+     - pulse width
+     - -
+     - -
+     - -
+     - +0.077 ps
+     - 39 s / 86 s
+   * - dlclkp_2 ``delay``
+     - clock-gate arc
+     - +0.097%
+     - +0.478%
+     - -0.385%
+     - -
+     - 18 s / 23 s
+   * - dlclkp_2 ``hold_GATE``
+     - setup and hold
+     - -
+     - -
+     - -
+     - -0.104 ps
+     - 82 s / 162 s
+   * - dlclkp_2 ``setup_GATE``
+     - setup and hold
+     - -
+     - -
+     - -
+     - +0.124 ps
+     - 60 s / 125 s
+   * - dlclkp_2 ``width_CLK``
+     - pulse width
+     - -
+     - -
+     - -
+     - -0.151 ps
+     - 51 s / 110 s
+   * - inv_1 ``delay``
+     - gate
+     - +0.188%
+     - +0.306%
+     - +0.946%
+     - -
+     - 13 s / 14 s
+   * - xor2_1 ``delay``
+     - gate
+     - -0.121%
+     - +0.215%
+     - -1.932%
+     - -
+     - 17 s / 18 s
+
+The closest to their bounds were the inv_1 falling delay at 1.5 ns and 0.5 fF (-22.4 ps, 0.19% against 0.2%), the xor2_1 rising internal energy at 0.01 ns and 120 fF (1.93% against 2%), the dlxtn_2 D-to-Q rise transition at 1.5 ns and 0.5 fF at the SP corner (0.86% against 1%) and the dlclkp_2 low CLK pulse at 0.15 ns at the SP corner (0.151 ps, which with the 0.02 ps resolution is 0.171 ps against 0.2 ps).
 
 
 Time step

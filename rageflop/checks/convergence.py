@@ -26,7 +26,7 @@ LOAD_POINTS = [(0.01, 0.01), (1.5, 1.5), (0.0185, 1.43)]
 
 REFERENCE = bench.Precision(step=0.25, tolerance=0.1)
 # Internal power and pin capacitance come from supply energies and input charges, which a misread
-# integration bound put 47% off, so they are held to 2% here, or 0.01 fJ and 0.01 fC where smaller.
+# integration bound put 47% off, so they are held to 2%, or to 0.01 fJ and 0.01 fC where 2% is less.
 LIMITS = {"delay": 0.002, "slew": 0.01, "energy": 0.02, "charge": 0.02, "constraint": 0.2e-12}
 FLOORS = {"energy": 1e-17, "charge": 1e-17}
 # A 0.5 ps search cannot resolve the 0.2 ps bound, so these searches close to 0.02 ps.
@@ -149,8 +149,8 @@ def measure(job, group):
 
 # Judging
 def change(entry):
-    """Change of the bench value from the reference, as a share for delays and slews, in seconds for
-    constraints."""
+    """Change of the bench value from the reference, in seconds for constraints and as a share of the
+    reference's size for the others."""
     first, second = entry.get("bench"), entry.get("reference")
     for value in (first, second):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):

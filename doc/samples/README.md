@@ -1,6 +1,6 @@
 # Liberty samples
 
-The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, copied from `build/lib/` by `make samples`, which also writes `doc/results/dfxtp_1_ageing.rst`. The fresh and uniform DC files were built at commit 4a8e94e on 2026-12-20, and differ from those of the first slice (commit cc1fa0b) only in the library name. `make samples` at commit ca34161 on 2026-12-20 added the per-device SP file and left the other two unchanged. signoff's rebuilt check compares each file with the one that CI has just built.
+The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, copied from `build/lib/` by `make samples`, which also writes `doc/results/dfxtp_1_ageing.rst`. The committed files were copied on 2026-12-21 from the build of the CI run of commit 5a2f471, the first with the benches under ngspice's error control (see `doc/method.rst`, Time steps), and `doc/results/dfxtp_1_ageing.rst` was written from the same build. signoff's rebuilt check compares each file with the one that CI has just built.
 
 | file | corner |
 |---|---|
@@ -8,7 +8,7 @@ The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, 
 | `tt_025C_1v80_dc.lib` | uniform DC ageing, every pMOS at SP = 1 for 10 years at 125 C and 1.8 V |
 | `tt_025C_1v80_sp.lib` | per-device ageing, every pMOS at its own stress probability for 10 years at 125 C and 1.8 V |
 
-`tt_025C_1v80_sp/` holds the per-cell files of sdfxtp_1, edfxtp_1 and dlxtn_2 at the per-device SP corner, copied from `build/lib/tt_025C_1v80_sp/` by `make cell-samples` after `make libs` has built the whole library. The committed files were copied on 2026-12-20 from the build described in `doc/method.rst` (Results, The whole library), written at commit 6485892. Each is a library of one cell with the corner's header. sdfxtp_1 holds no SCE setup group here, because that group is left out of the SP corner while it misses (see `signoff/pending`). `signoff run signoff/rageflop.toml` compares them with the files that its build has just written.
+`tt_025C_1v80_sp/` holds the per-cell files of sdfxtp_1, edfxtp_1 and dlxtn_2 at the per-device SP corner, copied from `build/lib/tt_025C_1v80_sp/` by `make cell-samples` after `make libs` has built the whole library. The committed files were copied on 2026-12-20 from the build described in `doc/method.rst` (Results, The whole library), written at commit 6485892 with the fixed time step of the benches of that day. The whole library has not been built with the error control yet, so these three files stand in `signoff/pending` until `make cell-samples` copies them from such a build. Each is a library of one cell with the corner's header. sdfxtp_1 holds no SCE setup group here, because that group is left out of the SP corner while it misses (see `signoff/pending`). `signoff run signoff/rageflop.toml` compares them with the files that its build has just written.
 
 | file | cell |
 |---|---|
