@@ -155,7 +155,7 @@ check-gate-sources: $(GATE_SOURCES) | $(PACKAGES)
 include designs/paths.mk
 
 # time-step convergence: each bench kind at its own steps and tolerances against a quarter of the step
-# and tenfold tighter tolerances, one job per cell, corner and table group
+# and a tenfold tighter truncation error, one job per cell, corner and table group
 CONVERGENCE_SOURCES = rageflop/checks/convergence.py $(TABLE_SOURCES)
 
 define convergence_measure

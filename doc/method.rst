@@ -312,7 +312,7 @@ Gear integration, abstol 1e-12 A, vntol 1 uV and gmin 1e-15 S are kept from the 
 * A gate's delay at a slow input is short (xor2_1 A to X falling with B at 1, 119.6 ps at 1.5 ns and 0.5 fF), so the same time error is a larger share of it. At reltol 1e-4 that delay came out 0.27% from the reference, and at 3e-5 no delay of inv_1 or xor2_1 was further off than 0.12%. The sequential cells passed at 1e-4 with no delay further off than 0.09%, and at 3e-5 the dfrtp_4 delay bench took about a quarter more CPU.
 * A constraint search magnifies a delay error where the delay bends near its limit. At a 1.5 ns clock slew and a 0.01 ns data slew the dfxtp_1 D-falling hold came out 0.56 ps from the reference at reltol 1e-4 and trtol 7, 0.28 ps at trtol 3 and 0.09 ps at trtol 1. At trtol 1 the dlclkp_2 GATE-rising setup at the same slews still came out 0.42 ps off at reltol 1e-4, 0.24 ps at 5e-5 and 0.09 ps at 2e-5.
 
-Under the error control a probe takes about 1,000 time points whatever its length, while at a fixed step its cost grows with the transient, so a probe that holds at most 900 steps of 4.87 ps keeps that step (the last row). With the first builds' reltol of 1e-3 this fixed step is not accurate enough: the dfrtp_4 RESET_B low pulse at 0.01 ns came out 0.72 ps and the removal at 0.01 ns slews 0.23 ps from the reference, past its 0.2 ps. With the tolerances of the last row the same probes came within 0.15 ps of the reference, and the dfxtp_1 setup and hold at three fast slew pairs within 0.11 ps, at 25.6 and 30.4 s of CPU against 35.2 and 38.3 s under the error control at reltol 1e-4. The rule is not the cheaper choice for every cell: the dfrtp_4 removal at the same three pairs took 35.9 s at the fixed step against 29.1 s. The switch sits below 1,000 steps because the dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew, 928 steps long, came out 0.236 ps from the reference at the fixed step. The convergence check runs both sides of the rule.
+Under the error control a probe's cost hardly grows with its length (a dfxtp_1 setup probe took 1,060 to 1,330 time points at seven slew pairs, measured at reltol 1e-4 and trtol 1 and not again at the final 2e-5), while at a fixed step its cost grows with the transient, so a probe that holds at most 900 steps of 4.87 ps keeps that step (the last row). With the first builds' reltol of 1e-3 this fixed step is not accurate enough: the dfrtp_4 RESET_B low pulse at 0.01 ns came out 0.72 ps and the removal at 0.01 ns slews 0.23 ps from the reference, past its 0.2 ps. With the tolerances of the last row the same probes came within 0.15 ps of the reference, and the dfxtp_1 setup and hold at three fast slew pairs within 0.11 ps, at 25.6 and 30.4 s of CPU against 35.2 and 38.3 s under the error control at reltol 1e-4. The rule is not the cheaper choice for every cell: the dfrtp_4 removal at the same three pairs took 35.9 s at the fixed step against 29.1 s. The switch sits below 1,000 steps because the dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew, 928 steps long, came out 0.236 ps from the reference at the fixed step. The convergence check runs both sides of the rule.
 
 ``meas ... integ`` misreads a bound that falls inside a long time step. With the error control an input charge at 0.01 ns came out 47% high, where the step across the window's start was 26 ps long and ended at the input ramp. A delay deck therefore holds a zero source (``vmarks``) whose PWL corners sit at every integration bound of the point, and ngspice puts a time point at every corner. With it the input charges and supply energies of dfrtp_4 at three points agreed with the reference within 0.1% and 0.3%.
 

@@ -46,7 +46,7 @@ class CharacterizationError(RuntimeError):
 
 @dataclass(frozen=True)
 class Precision:
-    """Multiples of the benches' largest steps and of their tolerances."""
+    """Multiples of the benches' largest steps and of their truncation-error tolerance (trtol)."""
     step: float = 1.0
     tolerance: float = 1.0
 

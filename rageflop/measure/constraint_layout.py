@@ -30,8 +30,8 @@ SETTLE_S = 0.9e-9
 # but a hold or removal pin ramp ends at least this long before it.
 WINDOW_S = 1.0e-9
 
-# The error control takes about 1,000 points a probe whatever its length, so a shorter probe keeps
-# the fixed step. The dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew holds 928 fixed
+# Under the error control a dfxtp_1 setup probe took 1,060 to 1,330 points whatever its length (reltol
+# 1e-4, trtol 1), so a shorter probe keeps the fixed step. The dlxtn_2 setup at a 1.5 ns GATE_N slew and a 0.01 ns D slew holds 928 fixed
 # steps and came out 0.236 ps from the convergence reference at the fixed step, so the switch sits below it.
 FIXED_STEP_POINTS = 900
 
