@@ -11,10 +11,13 @@ PATH_SET = inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1
 CELLS ?= dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtn_2 dlclkp_2 $(PATH_SET)
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
+# ngspice sessions of one constraint job, one a data edge; each takes a core beside make's -j
+EDGE_WORKERS ?= 1
 
-# CI sample
+# CI sample; the committed samples add the uniform DC corner
 CI_CELLS = dfxtp_1
-CI_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
+CI_CORNERS = tt_025C_1v80 tt_025C_1v80_sp
+SAMPLE_CORNERS = tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CI_CONFIG = signoff/rageflop_ci.toml
 
 # time-step convergence, one cell of each bench kind
@@ -94,7 +97,8 @@ $(B)/netlists/$(2)/$(PREFIX)$(1).sp: $(B)/extracted/$(PREFIX)$(1).spice $(NETLIS
 $(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/extracted/$(PREFIX)$(1).spice $(B)/netlists/template/$(PREFIX)$(1).sp \
 		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(TABLE_SOURCES) \
 		$(if $(filter-out $(FRESH),$(2)),$(B)/tables/$(FRESH)/$(PREFIX)$(1)/%.json) | $(PACKAGES)
-	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json)
+	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json) \
+		$(if $(filter-out 1,$(EDGE_WORKERS)),--workers $(EDGE_WORKERS))
 
 $(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
 		$(LIBERTY_SOURCES) $(B)/make/withheld.$(1) | $(PACKAGES)
@@ -196,9 +200,10 @@ test:
 	signoff run $(CI_CONFIG)
 
 # committed samples and result tables, from the CI sample's build
-samples: ci-sample | $(PACKAGES)
+samples: | $(PACKAGES)
+	$(MAKE) $(SAMPLE) CORNERS="$(SAMPLE_CORNERS)" libs
 	mkdir -p doc/samples doc/results
-	for corner in $(CI_CORNERS); do cp $(B)/lib/$$corner.lib doc/samples/$$corner.lib; done
+	for corner in $(SAMPLE_CORNERS); do cp $(B)/lib/$$corner.lib doc/samples/$$corner.lib; done
 	$(PYTHON) -m rageflop.report dfxtp_1 tt_025C_1v80_dc tt_025C_1v80_sp --output doc/results/dfxtp_1_ageing.rst
 
 # committed samples of the scan, enable and latch cells at the SP corner, from the whole library's build

@@ -8,6 +8,9 @@
 {% for pin, pwl in variant.fixed_pwl.items() %}
 alter @v{{ pin }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
+{% for source, node, rail in point.history_sources | default([]) %}
+alter @v{{ source }}[pwl] = [ {{ (variant.history | default({})).get(source, "0 0 1 0") }} ]
+{% endfor %}
 alter @v{{ point.data_pin }}[pwl] = [ {{ variant.data_pwl }} ]
 option {{ point.options }}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
@@ -35,4 +38,16 @@ if output_end {{ variant.back_test }}
 end
 {% endif %}
 destroy all
+{% endmacro %}
+
+{# The switches that start floating nodes at a rail, every one open unless a probe's history closes
+   it. Each point lists every switch of its deck. Off, a switch leaks at most 2 fA. #}
+{% macro history_switches(points) %}
+{% if points and points[0].history_sources %}
+{% for source, node, rail in points[0].history_sources %}
+v{{ source }} {{ source }} 0 pwl(0 0 1 0)
+s{{ source }} xdut.{{ node }} {{ rail }} {{ source }} 0 history_switch
+{% endfor %}
+.model history_switch sw vt=0.9 vh=-0.2 ron=100 roff=1e15
+{% endif %}
 {% endmacro %}

@@ -1,5 +1,8 @@
 {% extends "bench.sp.j2" %}
-{% from "probe.sp.j2" import probe %}
+{% from "probe.sp.j2" import probe, history_switches %}
+{% block sources %}
+{{ history_switches(points) }}
+{% endblock %}
 {% block control %}
 
 * probe state, made before the first analysis so that destroy all keeps it

@@ -1,6 +1,9 @@
 {% extends "bench.sp.j2" %}
-{% from "probe.sp.j2" import probe %}
+{% from "probe.sp.j2" import probe, history_switches %}
 {% from "judge.sp.j2" import judge %}
+{% block sources %}
+{{ history_switches(points) }}
+{% endblock %}
 {% block control %}
 
 * search state; every vector is made here, before the first analysis, so that destroy all keeps it
@@ -15,7 +18,16 @@ let back = 0
 {% for index in range(variant_count) %}
 let relaxed_{{ index }} = 0
 let limit_{{ index }} = 0
+let run_{{ index }} = 0
 {% endfor %}
+let verify = 0
+let leg = 0
+let active = -1
+let lead_rise = -1
+let lead_fall = -1
+let worst = -1
+let worst_g = 0
+let ranked = 0
 let vstate = 0
 let vg = 0
 let center = 0
@@ -49,7 +61,7 @@ alter cload_{{ pin }} c = {{ load }}
 {% if point.variants | selectattr("criterion", "equalto", "capture") | list %}
 let x = {{ point.relaxed_x }}
 {% for variant in point.variants %}
-{% if variant.criterion == "capture" %}
+{% if variant.criterion == "capture" and "relaxed_from" not in variant %}
 {{ probe(point, variant) }}
 if captured = 0
   echo "search error: {{ point.label }}{{ variant.label }}: no capture at the relaxed offset {{ point.relaxed_x }} s"
@@ -60,8 +72,38 @@ let limit_{{ loop.index0 }} = delay * {{ 1 + pushout }}
 echo "{{ point.name }}.relaxed_{{ variant.key }} = $&relaxed_{{ loop.index0 }}"
 {% endif %}
 {% endfor %}
+{% if not (point.variants | selectattr("forced", "defined") | selectattr("forced")
+           | rejectattr("relaxed_from", "defined") | list) %}
+* a history of the floating nodes keeps the relaxed delay of the probe that it starts from
+{% endif %}
+{% for variant in point.variants %}
+{% if variant.criterion == "capture" and "relaxed_from" in variant %}
+let limit_{{ loop.index0 }} = limit_{{ variant.relaxed_from }}
+{% endif %}
+{% endfor %}
 {% endif %}
 
+{% set forced = point.variants | selectattr("forced", "defined") | selectattr("forced") | list %}
+{% if forced %}
+* A point with histories is searched with the probe that decided the last point of its edge (at
+* first, with the probes from the layout's own history), and its closed bracket is probed again at
+* the passing end with every probe. Where one fails there, the search goes on upwards with the
+* probe that failed worst.
+let active = lead_{{ point.edge }}
+{% endif %}
+{% for variant in point.variants %}
+let run_{{ loop.index0 }} = {{ 0 if variant.get("forced") else 1 }}
+{% if forced %}
+if active > -1
+  let run_{{ loop.index0 }} = 0
+end
+if active = {{ loop.index0 }}
+  let run_{{ loop.index0 }} = 1
+end
+{% endif %}
+{% endfor %}
+let verify = 0
+let leg = 0
 let center = {{ point.center }}
 let step = {{ point.half_width }}
 let high_ok = 0
@@ -81,18 +123,37 @@ while done = 0
   * every stored value is probed, and the worst of them counts
   let state = 0
   let g = -1e30
+  let worst = -1
+  let worst_g = -1e30
 {% for variant in point.variants %}
-  {{ probe(point, variant) | indent(2) }}
-  {{ judge(point, loop.index0) | indent(2) }}
-  if vstate > state
-    let state = vstate
-  end
-  if vstate < 3 & vg > g
-    let g = vg
+  * a check probes what has not passed at this offset already
+  if (run_{{ loop.index0 }} = 1 & verify = 0) | (run_{{ loop.index0 }} = 0 & verify = 1)
+    {{ probe(point, variant) | indent(4) }}
+    {{ judge(point, loop.index0) | indent(4) }}
+    if vstate > state
+      let state = vstate
+    end
+    if vstate < 3 & vg > g
+      let g = vg
+    end
+{% if forced %}
+    * the probe that fails worst; one that does not capture ranks first
+    let ranked = vg
+    if vstate = 3
+      let ranked = 1e30
+    end
+    if vstate > 1 & ranked > worst_g
+      let worst = {{ loop.index0 }}
+      let worst_g = ranked
+    end
+{% endif %}
   end
 {% endfor %}
   let probes = probes + 1
-  if probes > {{ max_probes }}
+  let leg = leg + 1
+  * A search that a check sends on upwards starts a leg of its own. Each probe can send it on once
+  * at most, because its boundary lies below the offset where its own leg closed.
+  if leg > {{ max_probes }} | probes > {{ max_probes * (point.variants | length + 1) }}
     echo "search error: {{ point.label }}: no result in {{ max_probes }} probes"
     quit
   end
@@ -112,6 +173,31 @@ while done = 0
       let low_ok = 2
     end
   end
+{% if forced %}
+  if verify = 1
+    let verify = 0
+    let leg = leg - 1
+    if passed = 1
+      let done = 1
+      let lead_{{ point.edge }} = active
+    else
+      let active = worst
+      let leg = 0
+      let high_ok = 0
+      let step = {{ point.half_width }} / 2
+      let last_state = 0
+      let moved = 0
+{% for variant in point.variants %}
+      let run_{{ loop.index0 }} = 0
+{% endfor %}
+{% for variant in point.variants %}
+      if worst = {{ loop.index0 }}
+        let run_{{ loop.index0 }} = 1
+      end
+{% endfor %}
+    end
+  end
+{% endif %}
 
   if high_ok = 0
     if low >= {{ point.x_max }}
@@ -167,7 +253,14 @@ while done = 0
       end
     else
       if high - low <= {{ resolution }}
+{% if forced %}
+        if done = 0
+          let verify = 1
+          let x_next = high
+        end
+{% else %}
         let done = 1
+{% endif %}
       else
 {% if steered %}
         * An end kept for a second time running counts at half its g (the Illinois rule), so that

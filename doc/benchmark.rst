@@ -295,6 +295,37 @@ Convergence
 The closest to their bounds were the inv_1 falling delay at 1.5 ns and 0.5 fF (-22.4 ps, 0.19% against 0.2%), the xor2_1 rising internal energy at 0.01 ns and 120 fF (1.93% against 2%), the dlxtn_2 D-to-Q rise transition at 1.5 ns and 0.5 fF at the SP corner (0.86% against 1%) and the dlclkp_2 low CLK pulse at 0.15 ns at the SP corner (0.151 ps, which with the 0.02 ps resolution is 0.171 ps against 0.2 ps).
 
 
+Histories of floating nodes
+---------------------------
+
+With the histories of floating nodes (Method, Histories of floating nodes) a search runs with one probe and checks every other probe at its passing end. The fresh D setup and hold jobs of dfxtp_1 were run with ``/usr/bin/time taskset -c CORE python3 -m rageflop.cli --build build table dfxtp_1 tt_025C_1v80 GROUP``, one job on each of cores 0 and 1, from a build folder with no cache for these decks, on 2026-12-21, while other builds ran on cores 2 to 7. Before is commit ``0f2cb09`` (Error control, Table jobs of dfxtp_1 and dfrtp_4). Both groups searched the catalogue's grid and its first check points in one session, and no check point missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - before, user CPU
+     - after, user CPU
+     - after, wall
+     - after / before
+     - probes after, checks included
+   * - dfxtp_1 ``setup_D``
+     - 533.0 s
+     - 902.0 s
+     - 919.8 s
+     - 1.69
+     - 1,271 over 124 points and both edges
+   * - dfxtp_1 ``hold_D``
+     - 514.8 s
+     - 815.5 s
+     - 830.9 s
+     - 1.58
+     - 977 over 92 points and both edges
+
+The setup decks are those of the final code, which ``make samples`` later found in the cache. The hold job ran before a hold history measured a relaxed delay of its own (review H3), so the final hold job runs one relaxed probe more a history and point.
+
+A stored value of dfxtp_1 has one floating island, so a check runs at most two probes. edfxtp_1's DE arcs have three islands and two stored values, so a check there runs up to seventeen. Six points of its DE-rising setup along the 0.04 ns clock row at the per-device SP corner, searched in one session from seeds near the answer, took 150.0 s with the histories and 44.0 s without them (2026-12-21, with a script that is not committed, on one core each beside other runs). The histories raised those six setups by 7.8 to 23.3 ps.
+
 Time step
 ---------
 

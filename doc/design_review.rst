@@ -372,3 +372,39 @@ The benches moved from a fixed largest step to ngspice's truncation-error contro
 
 The reviewer found no fault in these: dfxtp_1 setup and hold searches at the grid's corners, closed to 0.02 ps, agreed with its fine runs within 0.02 ps; the two sides of the step switch gave the same setup at the same point; the zero PWL source put exact time points at its corners; inv_1 and xor2_1 at 1.5 ns and 0.5 fF agreed within 0.06 ps. None of its fine runs at reltol 2e-6 stopped. Ours did on dfrtp_4, which it did not run, so the convergence check of the project tightens trtol instead (Method, Time steps). It did not run dfrtp_4, sdfxtp_1, edfxtp_1, dlxtn_2 or dlclkp_2, recovery, removal or pulse-width probes, the project's own probe layout, other temperatures or supplies, or the path bench and the SP transient.
 
+
+Review of the histories of floating nodes
+-----------------------------------------
+
+Constraint points now take the worst over rail starts of the nodes that float before their measured edges (Method, Histories of floating nodes). The changed part of the plan, as built, was given with the specification to a fresh reviewer. It read the project's layout, search and switch-level code, ran the switch-level model on every clocked arc, and ran its own ngspice decks on the extracted netlists of dfxtp_1, dfrtp_4 and edfxtp_1 at the fresh and per-device SP corners on 2026-12-21. Its cases and our answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H0
+     - The layout's one input history left the edfxtp_1 DE-rising setup at the SP corner 15.5 ps optimistic against an ordinary history (454.8 against 439.3 ps at 0.02 by 0.54 ns).
+     - high
+     - The worst over rail starts of the floating nodes counts at every point.
+     - ``tests/measure/test_history.py``
+   * - H1
+     - A rail start is a level that no input sequence reaches. Every floating net of the six cells touches channels of one device type only, so a node between pMOS devices can't be pulled to 0 V. At the H0 point the 0 V start of ``a_1077_413`` and ``a_1500_413`` gave 462.48 ps, 0.70 V (where 20 ns of clock high left them) 458.50 ps, and 0.50 V 459.77 ps. For dfxtp_1 at 0.04 ns slews the 1.8 V start of ``a_592_47`` gave 72.54 ps and 0.80 V 71.53 ps, against 71.52 ps for the layout's own history.
+     - medium
+     - No change here. The plan starts each node at each rail, which errs on the safe side, by up to 4.0 ps of the 5 ps bound at the H0 point. Reachable extremes need a level for each kind of node and a stated hold time, and are a change of the plan.
+     - the reviewer's runs; no project test
+   * - H2
+     - Floating nets joined by a conducting device were started apart. In the dfrtp_4 recovery and removal, ``a_639_47`` and ``a_805_47`` are joined by X0, whose gate is high. Started at opposite rails they sat at 0.018 V and 1.782 V while the switches were closed, and went to about 0.57 V or 0.81 V after they opened, so half of the sixteen history probes a point were not rail starts.
+     - low
+     - Floating nets that a conducting device joins form an island, and every net of an island starts at the same rail. dfrtp_4 now probes 4 combinations a history instead of 8.
+     - ``tests/measure/test_history.py`` (the islands of each cell's states, one rail an island, both nets of the dfrtp_4 island within 10 mV of the rail after opening)
+   * - H3
+     - A hold history does not keep the relaxed delay of the layout's own probe. For the edfxtp_1 D-rising hold at the SP corner, 0.02 by 0.54 ns, the own relaxed clock-to-Q is 341.02 ps and the history with ``a_1514_47`` at 1.8 V gives 316.20 ps (7.3% lower), so the copied limit let that probe push out by 18.6%. The result did not change at the points run (-245.03 against -245.00 ps).
+     - low
+     - A hold or removal history measures its own relaxed delay. A setup or recovery history keeps its base probe's, because the relaxed pin edge comes long before the clock (within 0.03 ps for edfxtp_1's DE setup, within 0.01% for dfrtp_4's recovery).
+     - ``tests/measure/test_history.py`` and ``tests/measure/test_search.py`` (a history with its own relaxed delay keeps its own limit)
+
+The reviewer found no fault in these: the floating nodes that the switch-level model names for every arc and stored value; every rail start within 10 mV of its rail after the switch opens; the search that checks every history at its passing end (an 18-probe edfxtp_1 setup from the first seed closed in 16 probes at 462.34 ps in 65.6 s, and a hold with nine probes took 17 probes and 28.5 s against 143 s with every probe at every offset, with the same result). Pulse widths are searched without histories. Floating nets exist before every CLK pulse, but starting them at the rails changed nothing at the two points run (dfxtp_1 164.16 ps at 0.04 ns, fresh; edfxtp_1 312.87 ps at 0.04 ns, SP corner). It did not check the latch and clock-gate histories from the operating point, any value of sdfxtp_1, dlxtn_2 or dlclkp_2, the probe limit over several check rounds, a leading probe carried to a point where the worst history changes, the off-grid and aged-minus-fresh checks, two sessions a job, or CI time.

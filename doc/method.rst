@@ -62,7 +62,7 @@ The source is proved on the bare device by ``python3 -m rageflop.checks.gate_sou
 
 The same sweep runs on every pMOS of every aged netlist that the netlist step writes. ``python3 -m rageflop.checks.netlist_sources measure CELL CORNER`` reads ``build/netlists/CORNER/CELL.sp`` itself, not the writer's data, and cuts each pMOS out of it together with its own gate source line as written, so a wrong sign or value in the file reaches the bench. The device keeps its model, W, L and other parameters, its body is tied to its source, and its target current follows its own W/L. One deck per netlist holds all the devices, each with its own drain and gate source, and two sweeps inside ``.control`` find every threshold, first with the sources as written and then with every source altered to 0. The increase must equal the shift that the corner's shift set gives the device, recomputed from the extracted netlist, within 1 mV. A device missing on either side, a line that does not parse and a sweep that finds no threshold all fail the check. ``make check-gate-sources`` runs it on the aged corners of ``CI_CORNERS`` and prints one pass or miss line per device.
 
-On 2026-12-20 at commit 24a26fb, ``make CI_CORNERS="tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp" check-gate-sources`` passed all 12 pMOS of dfxtp_1 at both aged corners. tt_025C_1v80_sp is not in the CI sample yet, which is why the command names the corners.
+On 2026-12-20 at commit 24a26fb, ``make CI_CORNERS="tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp" check-gate-sources`` passed all 12 pMOS of dfxtp_1 at both aged corners. The command names the corners because the CI sample holds the fresh and per-device SP corners alone.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +404,10 @@ Every probe places the stored state first: the output is at the value that the c
      - 0.4 ns after the preset rise
    * - preset fall, at the table's clock slew
      - starts 0.5 ns after the preset rise
+   * - history switch of a floating node, history probes only (see Histories of floating nodes)
+     - closes 0.3 ns after the settling ramp and the preset fall have ended, opens 0.12 ns later
    * - earliest edge of the pin: the relaxed setup or recovery probe, the failing end of a hold or removal search
-     - starts 0.05 ns after the settling ramp would end, and ends 0.9 ns before the measured clock edge starts
+     - starts 0.05 ns after the settling ramp would end, or after the history switch opens where the arc has floating nodes, and ends 0.9 ns before the measured clock edge starts
    * - measured clock edge, at the table's clock slew
      - as the row above allows, and at least 0.8 ns after the preset fall
    * - latest edge of the pin: the failing end of a setup search, the relaxed hold probe
@@ -426,6 +428,44 @@ A still output is judged by its peak, not by a sample, because a dlclkp_2 GATE f
 The relaxed delay of a capture is measured at the relaxed probe of each point and stored value. The search first makes sure that one end of its bracket passes and the other fails. It starts one half width above its seed and then one half width below, and it widens a side by doubling where that side does not yet hold. Where two probes on the same side both captured late, or both left a still output pulsing and back at its level by the end, their secant may take a shorter step than the doubling, and the same goes for two passes. Once bracketed, each probe is placed 0.3 of the resolution (0.15 ps) beside the secant estimate between the two ends, on the side that the last probe did not move, so that an estimate good to 0.15 ps closes the bracket to 0.5 ps with the next probe. Delay against offset is convex, so an end that stays put for a second probe in a row counts at half its distance from the limit (the Illinois rule), to keep the estimates from creeping along the other end. Without a late capture or a pulse at the failing end (the output never moved, or a still output flipped) the estimate is the bracket's midpoint.
 
 The first grid of a table is searched in snake order. The first row extrapolates along the data slew, the first point of every later row along the clock slew, and the other points follow the row above, offset by the difference that the previous point of the row showed. Those points and the check points, which start from their grid neighbours interpolated to them, take a half width of 1 ps, the extrapolations 5 ps and the first point 100 ps. A pulse-width table is seeded like a grid's first row. An aged point starts from its fresh value plus the ageing shift that the same rules predict from the aged points searched before it, with a half width of at most 5 ps. An unverified bracket, no result in 20 probes or no capture at the relaxed offset stops the run with an error that names the cell, pin, edge, slews and corner.
+
+Histories of floating nodes
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Some nodes of a cell float before the measured edges: the middle node of a stack whose two devices are off, or a mux leg that its select turns off. Their charge depends on how the inputs reached their levels, and it moves the constraint. At the per-device SP corner, 0.02 ns clock and 0.54 ns DE slews, the edfxtp_1 DE-rising setup is 439.2 ps after the layout's own history, 454.8 ps when D and DE move while the clock is low (D after DE), and 462.6 ps with the nodes ``a_1500_413`` and ``a_1077_413`` started at 0 V (searches of 2026-12-21, with a script that is not committed). A table that assumes one history can be optimistic, so every constraint point takes the worst over the histories of its floating nodes.
+
+``rageflop/measure/history.py`` replays the input steps of each stored value in the switch-level model: for a flop the preset pulse with the load levels, the pins moved back while the clock is high, and the clock low, or the clock low throughout for the held-clock history of dfrtp_4; for a latch and the clock gate the open state with the measured levels. A net that then conducts to no rail and no input floats. Floating nets that a conducting device joins form one island, started as one: in the dfrtp_4 recovery and removal, ``a_639_47`` and ``a_805_47`` are joined by X0, whose gate is high, and started at opposite rails they ended between the rails once the switches opened (review H2). The search probes the layout's own history and every combination of rails of the islands, and the worst counts, as for stored values and side states. Up to three islands are laid out (eight history probes a stored value), and a state with more stops the run. A rail is a level that no input sequence reaches, because every floating net touches channels of one device type only, so the rail starts err on the safe side (review H1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arcs
+     - floating islands of a stored value
+   * - dfxtp_1
+     - D setup and hold
+     - 1
+   * - dfrtp_4
+     - D setup and hold; recovery and removal, in either history
+     - 1; 2 (three nets)
+   * - sdfxtp_1
+     - D, SCD and SCE setup and hold
+     - 2
+   * - edfxtp_1
+     - D and DE setup and hold
+     - 3
+   * - dlxtn_2
+     - D setup and hold
+     - 1
+   * - dlclkp_2
+     - GATE rising; GATE falling
+     - 2; 1
+
+A node is started at a rail by a voltage-controlled switch (ngspice ``sw``, 100 ohm on, 1e15 ohm off, smooth) from the node to VPWR or VGND. The bench holds both switches of every floating node of its session, each open unless a history probe closes it. A flop's switch closes 0.3 ns after its pins and the preset fall have settled and opens 0.12 ns later, and the earliest measured pin edge starts at least 0.05 ns after that. With 0.05 ns in place of 0.3 ns, the inner clock of dfxtp_1 (``a_27_47``) was still at 1.27 V while the switch closed after a 0.04 ns CLK fall, and the switch fought the master's pass device. A latch's switch is closed from the operating point to 0.03 ns, before its first edge at 0.1 ns. ``tests/measure/test_history.py`` runs the dfxtp_1 node ``a_592_47`` at four slew pairs and requires it within 1 mV of the rail while closed and within 10 mV 5 ps after opening. Off, a switch leaks at most 2 fA.
+
+A setup or recovery history keeps the relaxed delay of the layout's own probe of the same stored value, because its relaxed pin edge comes long before the clock. At the edfxtp_1 point above, the relaxed clock-to-Q of all sixteen history probes came within 0.03 ps of the own probes' (probes of 2026-12-21, with a script that is not committed). A hold or removal pin moves after the clock, so each of its histories measures a relaxed delay of its own: for the edfxtp_1 D-rising hold at 0.02 by 0.54 ns the history with ``a_1514_47`` at 1.8 V gave 316.20 ps against the own probe's 341.02 ps (review H3). Pulse widths are not yet searched over histories (``signoff/pending``).
+
+The histories multiply the probes of a point, so a search runs with one probe and checks the rest at its result. It starts with the probe that decided the previous point of the same data edge, and at the first point of an edge with the layout's own probes. Once its bracket has closed, every probe that has not passed at the passing end runs there. Where all pass, that end is the result. Where one fails, the search goes on upwards from that end with the worst failing probe alone (one that does not capture first, then the largest distance past its limit), and its next close is checked in the same way. Each such leg of the search has the 20 probes of a search, checks not counted. A probe can send the search on once at most, because its own boundary lies below the offset where its leg closed, so a point takes at most 20 probes for each of its probes and one more. The off-grid and aged-minus-fresh checks use the same search, so they run every combination at their points.
 
 Pulse widths
 ~~~~~~~~~~~~
@@ -515,7 +555,7 @@ The off-grid points are taken from the grid of the fresh table, which an aged co
 
 An arc whose model misses is left out of the corner's written library and stands in ``signoff/pending`` under the key ``plan:arc:CELL/PIN/TIMING_TYPE/CORNER``, with its measured error, until it passes. ``rageflop liberty`` reads these rows and writes the cell without that timing group at that corner. ``measure-offgrid`` then measures the group against the table step's file, and ``check-offgrid`` and ``check-aged`` print each of its rows as ``pending (pass)`` or ``pending (miss)``, followed by the row's key, and do not fail on it. The group stays in the other corners' libraries. A row that names a cell, corner or constraint that the catalogue does not hold stops the step.
 
-A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
+A table search keeps the passing end of a 0.5 ps bracket, so each table value is up to 0.5 ps high and the change between two tables is good to 0.5 ps. The direct searches of both checks therefore close to 0.02 ps, with at most 25 probes a leg. Every constraint search, for the tables and for the checks, loads Q with the smallest grid load (0.5 fF, ``constraint.CONSTRAINT_LOAD_PF`` in ``rageflop/measure/constraint.py``).
 
 On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed every row. The worst off-grid error was -1.55 ps (aged setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.42 ps (setup with D falling at 0.28125 by 0.625 ns). The searches took 9 to 11 probes with the search schedule of that day, and 7 to 14 with the swapped hold tables of the planted fault. With the schedule of commit 5bbb543 the same checks took 4 to 7 probes a search.
 
@@ -729,7 +769,7 @@ sdfxtp_1
    The clock arc (``rising_edge``, ``non_unate``) has no ``when`` and keeps, point by point, the slowest of four side states: SCE at 0 with D toggled and SCD at 0 or 1, and SCE at 1 with SCD toggled and D at 0 or 1. D has setup and hold measured with SCE at 0, and SCD with SCE at 1. Each is searched by the flop criterion (a capture with the clock-to-Q delay at most 10% above relaxed) for both edges. SCD is probed with D at 0 and at 1 and the worse counts, because D moved the SCD hold by up to 17.6 ps at 0.04 ns slews. SCD moved the D setup and hold by at most 0.253 ps at 0.04 ns and 1.5 ns slews (searches to 0.02 ps on 2026-12-20), which is within the 0.5 ps search resolution, so D is probed with SCD at 0 alone. SCE has setup and hold for both edges. D and SCD are held unequal, once each way, so that the selected input decides Q and either value is stored, and the worse of the two counts. The ``ff`` group has next_state ``(D&!SCE) | (SCD&SCE)``, and the ``test_cell`` holds an ``ff`` on D with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``, as the kit writes its scan flops.
 
 edfxtp_1
-   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold measured with DE at 1, searched by the flop criterion. DE has setup and hold for both edges, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
+   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold measured with DE at 1, searched by the flop criterion. DE has setup and hold for both edges, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). A stored value of the D and DE arcs has three floating islands before the measured edges, so a check of a DE point runs up to seventeen probes, and along the 0.04 ns clock row at the per-device SP corner the histories raised the DE-rising setup by 7.8 to 23.3 ps (Benchmarks, Histories of floating nodes). The committed SP sample and the library's tables of edfxtp_1 were written before the histories, and stand in ``signoff/pending`` until they are rebuilt. The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
 
 dlxtn_2
    Q has a ``combinational``, ``positive_unate`` arc from D, measured with GATE_N low, and a ``falling_edge`` arc from GATE_N with D toggled, each with delay and slew tables. D has setup and hold against GATE_N rising, where the latch closes. A setup passes when Q takes the new D with its D-to-Q delay at most 10% above relaxed, timed from the D edge. A hold passes when Q keeps the old value, with a peak excursion under 10% of the swing from D's earliest edge to the end of the window. GATE_N has a ``min_pulse_width`` for its low pulse, which opens the latch, searched by capture with both stored values. The ``latch`` group has ``enable : "!GATE_N"`` and ``data_in : "D"``.
@@ -737,6 +777,6 @@ dlxtn_2
 Parts not built yet
 -------------------
 
-Five constraint groups of sdfxtp_1 and edfxtp_1 are left out of the aged libraries while they miss the aged-minus-fresh bound. Aged corners keep the fresh constraint grid, and a bend that only the aged table has is not refined, so the fix is to refine aged constraint tables as pulse-width tables already are. The when conditions of the scan and enable arcs are not written (The scan, enable and latch cells). The CI sample is still dfxtp_1 at three corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample). Until it fits, CI times the shift register, and the counter, the complemented-SP fault and every cell but dfxtp_1 are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
+Five constraint groups of sdfxtp_1 and edfxtp_1 are left out of the aged libraries while they miss the aged-minus-fresh bound. Aged corners keep the fresh constraint grid, and a bend that only the aged table has is not refined, so the fix is to refine aged constraint tables as pulse-width tables already are. The when conditions of the scan and enable arcs are not written (The scan, enable and latch cells). The CI sample is dfxtp_1 at the fresh and per-device SP corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the same corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample), before the histories of floating nodes. The uniform DC corner of dfxtp_1 left the CI sample with the histories, which made the D setup and hold jobs 1.6 to 1.7 times dearer, and ``make samples`` still builds it for the committed sample. Until it fits, CI times the shift register, and the counter, the complemented-SP fault and every cell but dfxtp_1 are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
 
 Every CI step is budgeted, fault copies included. Fault copies reuse the run's cache and rebuild only what their check reads, and the stress transient runs at a coarser time step whose result is checked against the fine one.

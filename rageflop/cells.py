@@ -187,7 +187,21 @@ CATALOGUE = {
         [*setup_hold("D", {"DE": 1}, "DE"),
          *setup_hold("DE", {"D": TOGGLE}, criteria={"rise": CAPTURE, "fall": STILL},
                      hold_criteria={"rise": STILL, "fall": CAPTURE})],
-        ({"D": TOGGLE, "DE": 1},)),
+        ({"D": TOGGLE, "DE": 1},),
+        # Start grids: the constraint grids of the fresh build of 2026-12-20 (commit c1a56f4), as the
+        # committed SP sample holds them; the check round still runs on every fresh build.
+        grids={
+            "setup_D": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5],
+                        [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.25, 1.5]),
+            "hold_D": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.5],
+                       [0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 1.0, 1.25, 1.5]),
+            "setup_DE": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.625, 0.75, 1.0, 1.5],
+                         [0.01, 0.04, 0.15, 0.325, 0.335938, 0.346875, 0.36875, 0.4125, 0.5, 0.75, 1.0, 1.125,
+                          1.25, 1.5]),
+            "hold_DE": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 0.875, 0.9375, 0.96875, 0.976562, 0.984375, 1.0,
+                         1.5],
+                        [0.01, 0.04, 0.15, 0.325, 0.4125, 0.5, 0.75, 1.0, 1.125, 1.1875, 1.25, 1.5]),
+        }),
     "dlxtn_2": Cell(
         name="dlxtn_2", inputs=["D", "GATE_N"], outputs=["Q"], clock="GATE_N",
         state={"kind": "latch", "names": ["IQ", "IQ_N"], "enable": "!GATE_N", "data_in": "D",

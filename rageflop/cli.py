@@ -54,7 +54,8 @@ def command_table(arguments):
     elif arguments.group == "leakage":
         data = leakage.leakage_group(job, limits)
     else:
-        data = constraint.constraint_group(job, cell.constraint_arc(arguments.group), limits, fresh)
+        data = constraint.constraint_group(job, cell.constraint_arc(arguments.group), limits, fresh,
+                                           arguments.workers)
     files.write_json(job.tables / f"{arguments.group}.json", data)
 
 
@@ -205,6 +206,8 @@ def parser():
     table.add_argument("corner")
     table.add_argument("group")
     table.add_argument("--seed", help="the fresh corner's group, to seed aged searches")
+    table.add_argument("--workers", type=int, default=1,
+                       help="constraint searches in one ngspice session a data edge, this many at a time")
     table.set_defaults(run=command_table)
 
     lib = commands.add_parser("liberty", help="write one cell's Liberty at a corner")

@@ -188,7 +188,7 @@ def test_own_checks_take_every_corner_of_the_sample(tmp_path):
     build = tmp_path / "build"
     steps = commands(build, "ci-checks")
     aged_loop = next(step for step in steps if "for job in" in step and " check-aged " in step)
-    for corner in (FRESH, AGED, SP):
+    for corner in (FRESH, SP):
         for group in cells.cell("dfxtp_1").arc_groups():
             if group in ("delay", "leakage"):
                 continue
@@ -197,8 +197,8 @@ def test_own_checks_take_every_corner_of_the_sample(tmp_path):
         assert any(step.endswith(f"rageflop.paths --build {build} --design shift4 {corner}") for step in steps)
         assert any(step.endswith(f"rageflop.checks.mixing {corner} --design shift4 --build {build}")
                    for step in steps)
-    for corner in (AGED, SP):
-        assert any(step.endswith(f"--design shift4 --stage change {corner}") for step in steps)
+    assert any(step.endswith(f"--design shift4 --stage change {SP}") for step in steps)
+    assert not any(AGED in step for step in steps)
     assert not any("counter8" in step for step in steps)
 
 

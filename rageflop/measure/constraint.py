@@ -1,8 +1,10 @@
 """Constraint bench: setup, hold, recovery, removal and pulse-width searches."""
+from concurrent.futures import ThreadPoolExecutor
+
 from .. import cells
 from ..spice import decks, ngspice
-from . import refine
-from .bench import NS, REFINE_ROUNDS, SLEWS_NS, added_points, deck_context, jsonable, load_netlists, start_grid
+from . import history, refine
+from .bench import NS, REFINE_ROUNDS, CharacterizationError, SLEWS_NS, added_points, deck_context, jsonable, load_netlists, start_grid
 from .constraint_layout import CONSTRAINT_LOAD_PF, constraint_point
 from .seeds import FIRST_SEEDS_S, PREDICTED_HALF_WIDTH_S, aged_seeds, first_seeds, search_order, store_name
 
@@ -48,28 +50,52 @@ def search_deck(job, bench_name, points, direct=False, resolution_s=SEARCH_RESOL
 
 
 def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=SEARCH_RESOLUTION_S,
-           max_probes=MAX_PROBES, load_pf=CONSTRAINT_LOAD_PF):
-    """Searches of every edge of an arc at its table points, in one session.
+           max_probes=MAX_PROBES, load_pf=CONSTRAINT_LOAD_PF, workers=1):
+    """Searches of every edge of an arc at its table points, in one session, or with workers above 1
+    in one session an edge, that many at a time.
 
     seeds maps (edge, point) to (center, half width): a center in seconds, a nutmeg expression over
-    earlier results of the same deck, or None for the kind's first seed."""
-    points, entries = [], {}
+    earlier results of the same edge, or None for the kind's first seed."""
+    if workers < 1:
+        raise CharacterizationError(f"{job.cell.full_name} {arc.group}: {workers} workers")
+    subcircuit, _ = load_netlists(job)
+    floating = history.Floating(job.cell, subcircuit)
+    entries = {}
     for edge in arc.edges:
         for index, point in enumerate(order):
             center, half_width = seeds[(edge, point)]
             if center is None:
                 center = FIRST_SEEDS_S[arc.kind]
-            entry = constraint_point(job, arc, edge, len(points), point, thresholds, center, half_width, load_pf)
+            entry = constraint_point(job, arc, edge, len(entries), point, thresholds, center, half_width, load_pf,
+                                     floating)
             entry["store"] = store_name(edge, index)
-            points.append(entry)
             entries[(edge, point)] = entry
-    deck = search_deck(job, arc.kind, points, direct, resolution_s, max_probes)
-    expect = []
-    for entry in entries.values():
-        expect += [f"{entry['name']}.value", f"{entry['name']}.probes"]
-        expect += [f"{entry['name']}.relaxed_{variant['key']}" for variant in entry["variants"]
-                   if variant["criterion"] == cells.CAPTURE]
-    values = ngspice.run(deck, name, job.run_dir(arc.group), job.cache, expect)
+
+    if workers > 1:
+        sessions = [(f"{name}_{edge}", job.run_dir(arc.group) / edge,
+                     [entry for (other, _), entry in entries.items() if other == edge]) for edge in arc.edges]
+    else:
+        sessions = [(name, job.run_dir(arc.group), list(entries.values()))]
+
+    def session(part):
+        session_name, run_dir, points = part
+        # every probe opens every history switch of the deck that its own history leaves open
+        switches = sorted({switch for entry in points for switch in entry["history_sources"]})
+        for entry in points:
+            entry["history_sources"] = switches
+        deck = search_deck(job, arc.kind, points, direct, resolution_s, max_probes)
+        expect = []
+        for entry in points:
+            expect += [f"{entry['name']}.value", f"{entry['name']}.probes"]
+            expect += [f"{entry['name']}.relaxed_{variant['key']}" for variant in entry["variants"]
+                       if variant["criterion"] == cells.CAPTURE and "relaxed_from" not in variant]
+        return ngspice.run(deck, session_name, run_dir, job.cache, expect)
+
+    values = {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for found in pool.map(session, sessions):
+            values.update(found)
+
     results = {point: {} for point in order}
     for (edge, point), entry in entries.items():
         results[point][edge] = values[f"{entry['name']}.value"]
@@ -77,13 +103,13 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
         if entry["floor"]:
             results[point][f"{edge}_floor"] = float(entry["x_min"])
         for variant in entry["variants"]:
-            if variant["criterion"] == cells.CAPTURE:
+            if variant["criterion"] == cells.CAPTURE and "relaxed_from" not in variant:
                 key = f"relaxed_{variant['key']}"
                 results[point][f"{edge}_{key}"] = values[f"{entry['name']}.{key}"]
     return results
 
 
-def constraint_group(job, arc, thresholds, fresh=None):
+def constraint_group(job, arc, thresholds, fresh=None, workers=1):
     """The tables of one constraint arc, every edge, refined to the constraint bound.
 
     fresh is the same group at the fresh corner: its grid is the aged grid and its tables seed the
@@ -123,7 +149,7 @@ def constraint_group(job, arc, thresholds, fresh=None):
         name = f"{group}_{len(decks_run)}"
         decks_run.append(name)
         return search(job, arc, order, seeds, thresholds, name,
-                      resolution_s=WIDTH_RESOLUTION_S if line else SEARCH_RESOLUTION_S)
+                      resolution_s=WIDTH_RESOLUTION_S if line else SEARCH_RESOLUTION_S, workers=workers)
 
     if line:
         slews_ns = fresh["index_1"] if fresh is not None else job.cell.grids.get(group, SLEWS_NS)

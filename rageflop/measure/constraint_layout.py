@@ -1,7 +1,7 @@
 """Probe layout of the constraint bench: the preset, the data and clock ramps, and the output tests."""
 from .. import cells
 from ..ageing import corners
-from . import bench, logic
+from . import bench, history, logic
 from .bench import LOADS_PF, NS, PF, SLEWS_NS
 from .stimulus import Waveform
 
@@ -42,6 +42,16 @@ FIXED_STEP_POINTS = 900
 # recovery was up to 40 ps later after the pulse (searches at six grid points, fresh corner, 2026-12-20).
 HELD = "_held"
 
+# A node that floats before the measured edges is started at each rail by a switch to that rail,
+# closed while the node floats and opened before the first measured edge. A latch's is closed from
+# the operating point on. A flop's closes this long after its pins and preset clock have settled,
+# because dfxtp_1's inner clock (a_27_47) was still at 1.27 V 0.11 ns after a 0.04 ns CLK fall had
+# ended, and a switch closed then fought the master stage's pass device.
+HISTORY_GAP_S = 0.3e-9
+HISTORY_RAMP_S = 0.01e-9
+HISTORY_ON_S = 0.1e-9
+LATCH_HISTORY_ON_S = 0.03e-9
+
 
 def ramp_pwl(initial, moves, vdd):
     """PWL text of a pin that starts at a level and makes the given (start, end, level) moves."""
@@ -80,6 +90,41 @@ def output_tests(arc, plan, output, thresholds, vdd, history=""):
                 peak=peak, excursion=excursion, back_test=back_test)
 
 
+def history_pwl(start, vdd):
+    """Control of a history switch: closed from start (from the operating point where start is None)."""
+    if start is None:
+        return f"0 {vdd:g} {LATCH_HISTORY_ON_S:.6e} {vdd:g} {LATCH_HISTORY_ON_S + HISTORY_RAMP_S:.6e} 0"
+    on = start + HISTORY_RAMP_S
+    off = on + HISTORY_ON_S
+    return f"0 0 {start:.6e} 0 {on:.6e} {vdd:g} {off:.6e} {vdd:g} {off + HISTORY_RAMP_S:.6e} 0"
+
+
+def history_end(start):
+    if start is None:
+        return LATCH_HISTORY_ON_S + HISTORY_RAMP_S
+    return start + 2 * HISTORY_RAMP_S + HISTORY_ON_S
+
+
+def forced_variants(variant, islands, start, vdd):
+    """The variant again with its floating islands started at every combination of rails, every net of
+    an island at the same rail."""
+    forced = []
+    for combination in history.histories(islands) if islands else []:
+        suffix = "f" + "".join(str(level) for _, level in combination)
+        label = variant["label"] + ", " + ", ".join(f"{' and '.join(island)} from {level}"
+                                                    for island, level in combination)
+        controls = {history.source_name(node, level): history_pwl(start, vdd)
+                    for island, level in combination for node in island}
+        forced.append(dict(variant, key=variant["key"] + suffix, label=label, forced=True, history=controls,
+                           base_key=variant["key"]))
+    return forced
+
+
+def history_sources(nodes):
+    """(control source, node, rail) of every switch that the nodes need."""
+    return [(history.source_name(node, level), node, "vpwr" if level else "vgnd") for node in nodes for level in (0, 1)]
+
+
 def fixed_step_probe(stop):
     """A probe keeps the fixed step where its whole transient holds at most FIXED_STEP_POINTS of it.
     The choice is made at the benches' own step, so that a finer run keeps it."""
@@ -101,15 +146,17 @@ def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start
         max_step=f"{max_step:.3e}",
         output=output,
         still_limit=f"{STILL_SHARE * corners.VDD:g}",
+        history_sources=[],
     )
 
 
 def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width,
-                  load_pf=CONSTRAINT_LOAD_PF):
+                  load_pf=CONSTRAINT_LOAD_PF, floating=None):
     """Probe layout for one search of a pin against the rising edge of the cell's clock or enable.
 
     x is the time from the pin edge's input-threshold crossing to the related edge's, positive for
-    the pin first in a setup or recovery search and for the pin last in a hold or removal search."""
+    the pin first in a setup or recovery search and for the pin last in a hold or removal search.
+    floating (a history.Floating) adds the rail histories of the islands that float before the edges."""
     cell = job.cell
     vdd = corners.VDD
     plans = logic.clocked_plans(cell, arc, edge)
@@ -127,16 +174,30 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
     # A flop stores its value at a preset clock pulse, and the pins move after it: the pin under test
     # at the table's data slew, the other inputs at the preset slew. A latch stores it while open, with
     # every input at its measured level from the start.
+    # floating islands of each stored value, after the preset pulse or with the clock held low
+    islands_of = {}
+    for number, plan in enumerate(plans):
+        for held_low in (False, True) if flop and logic.cleared(cell, plan.load) else (False,):
+            islands_of[(number, held_low)] = floating.clocked(arc, plan, edge, held_low) if floating else ()
+    forcing = any(islands_of.values())
+
     clock = Waveform(0, vdd, thresholds)
+    history_start = None
     if flop:
         fall_start = PRESET_START_S + preset_rise + PRESET_HIGH_S
         after_init = PRESET_START_S + preset_rise + PRESET_HOLD_S
         data_start = after_init + rd + DATA_GAP_S
+        if forcing:
+            moves = [thresholds.ramp(preset, "rise"), thresholds.ramp(preset, "fall"), rd]
+            history_start = max(after_init + max(moves), fall_start + fall_ramp) + HISTORY_GAP_S
+            data_start = max(data_start, history_end(history_start) + DATA_GAP_S)
         clock_start = max(data_start + rd + SETTLE_S, fall_start + fall_ramp + PRESET_REST_S)
         clock.edge(PRESET_START_S + preset_lead, 1, preset)
         clock.edge(fall_start + fall_lead, 0, clock_slew)
     else:
         data_start = PRESET_START_S
+        if forcing and history_end(None) + DATA_GAP_S > data_start:
+            raise history.HistoryError(f"{cell.full_name}: a latch's history switch opens after its first edge")
         clock_start = data_start + rd + SETTLE_S
     clock_time = clock_start + rise_lead
     clock.edge(clock_time, 1, clock_slew)
@@ -161,8 +222,8 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         # ramp and the window after it.
         stop = last_start + rd + WINDOW_S
 
-    variants = []
-    for plan in plans:
+    variants, forced_variants_of = [], []
+    for number, plan in enumerate(plans):
         fixed = {cell.clock.lower(): clock.pwl()}
         if flop:
             initial = plan.load[arc.pin]
@@ -174,11 +235,23 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
             initial, settle = old, []
             fixed.update({pin.lower(): f"0 {level * vdd:g}" for pin, level in plan.levels.items()})
         data_pwl = ramp_pwl(initial, settle, vdd) + f" $&t_1 {old * vdd:g} $&t_2 {new * vdd:g}"
-        histories = [""] + ([HELD] if flop and logic.cleared(cell, plan.load) else [])
-        for history in histories:
-            clocked = dict(fixed, **{cell.clock.lower(): held.pwl()}) if history == HELD else fixed
-            variants.append(dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd, history),
-                                 fixed_pwl=clocked, data_pwl=data_pwl))
+        kept = [""] + ([HELD] if flop and logic.cleared(cell, plan.load) else [])
+        for kind in kept:
+            clocked = dict(fixed, **{cell.clock.lower(): held.pwl()}) if kind == HELD else fixed
+            variant = dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd, kind),
+                           fixed_pwl=clocked, data_pwl=data_pwl, forced=False, history={})
+            variants.append(variant)
+            forced_variants_of.append((variant, islands_of[(number, kind == HELD)]))
+    for variant, islands in forced_variants_of:
+        variants += forced_variants(variant, islands, history_start, vdd)
+    # A setup or recovery probe's relaxed pin edge comes long before the clock and clears the history
+    # (all sixteen edfxtp_1 DE-setup histories came within 0.03 ps of the own relaxed delay), so a
+    # history probe keeps its base probe's relaxed delay. A hold or removal pin moves after the clock,
+    # and a history moved the edfxtp_1 D-hold relaxed delay by 7.3%, so there each measures its own.
+    position = {variant["key"]: number for number, variant in enumerate(variants)}
+    for variant in variants:
+        if variant["forced"] and before:
+            variant["relaxed_from"] = position[variant["base_key"]]
 
     # A latch times its capture from the pin's own edge, since Q follows D while the latch is open.
     # The output of a flop or clock gate can only move at the related edge.
@@ -203,6 +276,9 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         x_max=f"{x_max:.6e}",
         center=center if isinstance(center, str) else f"{center:.6e}",
         half_width=f"{half_width:.6e}",
+        history_sources=history_sources(sorted({node for islands in islands_of.values()
+                                                for island in islands for node in island})),
+        edge=edge,
     )
     return point
 
@@ -265,7 +341,8 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
                 continue
             preset_ramp = thresholds.ramp(preset, "rise" if level > plan.load[pin] else "fall")
             fixed[pin.lower()] = ramp_pwl(plan.load[pin], [(after_init, after_init + preset_ramp, level)], vdd)
-        variant = dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl)
+        variant = dict(output_tests(arc, plan, cell.outputs[0], thresholds, vdd), fixed_pwl=fixed, data_pwl=data_pwl,
+                       forced=False, history={})
         # an output that moved at the first edge must keep its new level from the second one on
         if plan.criterion == cells.STILL:
             variant["window_from"] = f"({first_time:.6e} + x)"
@@ -296,8 +373,10 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
     return point
 
 
-def constraint_point(job, arc, edge, index, point, thresholds, center, half_width, load_pf=CONSTRAINT_LOAD_PF):
+def constraint_point(job, arc, edge, index, point, thresholds, center, half_width, load_pf=CONSTRAINT_LOAD_PF,
+                     floating=None):
     """The layout of a search at a table point: (related slew, pin slew), or (slew,) for a pulse width."""
     if arc.kind == "width":
         return width_point(job, arc, edge, index, point[0], thresholds, center, half_width, load_pf)
-    return clocked_point(job, arc, edge, index, point[0], point[1], thresholds, center, half_width, load_pf)
+    return clocked_point(job, arc, edge, index, point[0], point[1], thresholds, center, half_width, load_pf,
+                         floating)

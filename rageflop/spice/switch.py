@@ -91,6 +91,13 @@ class SwitchLevel:
                     frontier.append(other)
         return levels
 
+    def floating(self, values, inputs):
+        """Nets that conduct to no rail and no input under these node values."""
+        drivers = dict(inputs)
+        drivers[POWER], drivers[GROUND] = 1, 0
+        edges = self._conducting(values)
+        return [net for net in self.nets if net not in drivers and not self._drivers(edges, net, drivers)]
+
     def sequence(self, steps, label=""):
         """Apply input steps in turn, each a dict of port levels, from unknown node values."""
         values = {}

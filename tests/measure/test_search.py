@@ -354,3 +354,86 @@ def test_still_probe_judges_a_pulse_by_its_peak_in_the_window(tmp_path):
 def test_still_probe_of_a_stored_one_measures_the_dip_below_the_rail(tmp_path):
     dips = [f"0 1.8 2e-9 1.8 2.05e-9 {VDD - depth:g} 2.1e-9 1.8" for depth in (0.1799, 0.1801)]
     assert [state for state, _ in probed(tmp_path, dips, stored=1)] == [1, 2]
+
+
+# Histories of floating nodes: a forced probe keeps its base probe's relaxed delay, and is run only
+# once the search has closed, or after it has failed there
+def forced(curve, base, stored=0, suffix="f0"):
+    """A history of a base curve: the curve's own cliff and scale against the base's limit."""
+    return dict(curve.variant(stored), key=f"q{stored}{suffix}", forced=True, relaxed_from=base)
+
+
+def forced_root(curve, base_curve):
+    limit = (1 + cells.PUSHOUT_LIMIT) * base_curve.delay(base_curve.relaxed_x)
+    return curve.cliff + curve.scale / (limit - curve.relaxed_delay)
+
+
+def history_point(index, center, histories, base=SETUP_LIKE):
+    point = base.point(index, center, 2 * PS)
+    point["variants"] = [dict(base.variant(0), forced=False)] + [
+        forced(curve, 0, suffix=f"f{number}") for number, curve in enumerate(histories)]
+    point["edge"] = "rise"
+    return point
+
+
+LATER_HISTORY = Curve(cliff=70 * PS, scale=300 * PS * PS)
+EARLIER_HISTORY = Curve(cliff=50 * PS, scale=300 * PS * PS)
+# no capture at the base's boundary
+FAR_HISTORY = Curve(cliff=85 * PS, scale=300 * PS * PS)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("histories", [(LATER_HISTORY, EARLIER_HISTORY), (EARLIER_HISTORY, LATER_HISTORY),
+                                       (EARLIER_HISTORY,), (FAR_HISTORY, LATER_HISTORY)],
+                         ids=["later_first", "later_second", "base_latest", "no_capture_first"])
+def test_search_with_histories_keeps_the_latest_boundary(tmp_path, histories):
+    later = max([SETUP_LIKE.root] + [forced_root(curve, SETUP_LIKE) for curve in histories])
+    points = [history_point(index, center, histories) for index, center in enumerate(
+        (SETUP_LIKE.root, later, later + 20 * PS, SETUP_LIKE.root - 20 * PS))]
+    for value, probes in run_searches(tmp_path, points):
+        assert later - PRINTED <= value < later + RESOLUTION + PRINTED
+        assert probes <= constraint.MAX_PROBES
+
+
+# The probe that decided a point leads the next one of its edge, so that a good seed closes it with
+# one probe of every history at the end.
+@pytest.mark.ngspice
+def test_the_history_that_decided_leads_the_next_point(tmp_path):
+    later = forced_root(LATER_HISTORY, SETUP_LIKE)
+    points = [history_point(index, later, (LATER_HISTORY, EARLIER_HISTORY)) for index in range(3)]
+    results = run_searches(tmp_path, points)
+    for value, _ in results:
+        assert later - PRINTED <= value < later + RESOLUTION + PRINTED
+    first_probes = results[0][1]
+    assert all(probes < first_probes for _, probes in results[1:]), results
+
+
+# A hold history measures its own relaxed delay, and its boundary follows its own limit
+@pytest.mark.ngspice
+def test_a_history_with_its_own_relaxed_delay_keeps_its_own_limit(tmp_path):
+    own = Curve(cliff=66 * PS, scale=300 * PS * PS, relaxed_delay=280 * PS)
+    point = history_point(0, SETUP_LIKE.root, ())
+    point["variants"].append(dict(own.variant(0), key="q0f0", forced=True))
+    deck = STAND_IN.get_template("search.sp.j2").render(points=[point], **constraint.search_settings([point]))
+    names = ["setup_rise.p0.value", "setup_rise.p0.relaxed_q0", "setup_rise.p0.relaxed_q0f0"]
+    values = ngspice.run(deck, "own", tmp_path / "runs", tmp_path / "cache", names)
+    later = max(SETUP_LIKE.root, own.root)
+    assert own.root > SETUP_LIKE.root
+    # with the base probe's limit it would have passed 4.6 ps early
+    assert forced_root(own, SETUP_LIKE) < own.root - 4 * PS
+    assert later - PRINTED <= values[names[0]] < later + RESOLUTION + PRINTED
+    assert values[names[2]] == pytest.approx(own.delay(own.relaxed_x), rel=1e-5)
+
+
+# A check that fails starts a leg of its own with the full probe limit, so a far history may take
+# more probes in all than one search is allowed
+@pytest.mark.ngspice
+def test_each_leg_of_a_search_has_the_probe_limit(tmp_path):
+    point = history_point(0, SETUP_LIKE.root, (FAR_HISTORY,))
+    point["half_width"] = f"{0.1 * PS:.6e}"
+    (value, probes), = run_searches(tmp_path, [point], max_probes=13)
+    root = forced_root(FAR_HISTORY, SETUP_LIKE)
+    assert root - PRINTED <= value < root + RESOLUTION + PRINTED
+    assert probes > 13
+    with pytest.raises(ngspice.NgspiceError, match="no result in 6 probes"):
+        run_searches(tmp_path / "short", [point], max_probes=6)

@@ -39,3 +39,29 @@ def test_oscillating_ring_fails():
 def test_unknown_input_fails():
     with pytest.raises(SwitchError, match="nokit is not a port"):
         SwitchLevel(FLOP).settle({"nokit": 1})
+
+
+STACK = read_subcircuit(HERE / "cases" / "netlists" / "stack.sp", "nokit_stack")
+
+
+@pytest.mark.parametrize("inputs, floating", [
+    ({"A": 0, "B": 0}, ["mid"]), ({"A": 1, "B": 0}, []), ({"A": 0, "B": 1}, []), ({"A": 1, "B": 1}, []),
+])
+def test_stack_node_floats_only_with_both_devices_off(inputs, floating):
+    model = SwitchLevel(STACK)
+    values = model.settle(inputs)
+    assert model.floating(values, inputs) == floating
+
+
+def test_floating_node_keeps_the_level_that_its_last_driver_left():
+    model = SwitchLevel(STACK)
+    values = model.sequence([{"A": 1, "B": 0}, {"A": 0, "B": 0}])
+    assert values["mid"] == 1
+    assert model.floating(values, {"A": 0, "B": 0}) == ["mid"]
+
+
+def test_flop_master_stack_floats_with_the_clock_low():
+    model = SwitchLevel(FLOP)
+    steps = [{"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 0, "D": 0}]
+    values = model.sequence(steps)
+    assert model.floating(values, steps[-1]) == ["a_592_47"]

@@ -18,3 +18,7 @@ if x >= {{ variant.flip }}
 end
 {% endif %}
 {% endmacro %}
+
+{# no floating-node switches in a stand-in bench #}
+{% macro history_switches(points) %}
+{% endmacro %}

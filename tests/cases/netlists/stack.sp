@@ -1,0 +1,7 @@
+* a two-input NAND whose pull-down stack node floats when A is low
+.subckt nokit_stack A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X2 Y A mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
