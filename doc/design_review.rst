@@ -293,7 +293,7 @@ Two changes to the plan came out of the whole library's first build with sdfxtp_
    * - W1
      - The kit's library read first and ours after, at an aged corner where sdfxtp_1's SCE setup is left out: OpenSTA prints the warning and times SCE setup from the kit's fresh table, and the mixing check accepts the warning, so the user is not told that this one check is not aged.
      - high
-     - The pending row says that OpenSTA falls back to the kit's fresh table, and the method's Checks section says it too. The mixing check accepts the warning only for a group whose row stands for that cell, pin, type and corner. The fallback itself is not measured.
+     - The pending row says that after the README's ``replace_cell`` STA does not check that group, and that OpenSTA times it from the kit's fresh table only while the kit's cell stays linked. The README says so beside its recipe. The mixing check accepts the warning only for a group whose row stands for that cell, pin, type and corner. The fallback itself is not measured.
      - ``tests/checks/test_mixing.py`` (the warning passes with its row, fails at a corner without one, and a warning for a constraint that the catalogue lacks fails); ``make check-mix``
    * - W2
      - Ours read first and the kit's after: every arc of our cells is timed from the kit's tables, with no warning for them.

@@ -79,6 +79,6 @@ foreach instance [get_cells -hierarchical *] {
 }
 ```
 
-On the shift register of the path check with `doc/samples/tt_025C_1v80_dc.lib` renamed (OpenSTA 3.1.0, 2026-12-20), the first flop's clock-to-Q fall delay is 0.305482 ns with the kit's tables and 0.345913 ns with ours. Read in the order above, OpenSTA gave 0.345913 ns but named the kit's cell until `replace_cell` moved the flop. Read with ours first, it named our cell and gave the kit's 0.305482 ns.
+On the shift register of the path check with `doc/samples/tt_025C_1v80_dc.lib` renamed (OpenSTA 3.1.0, 2026-12-20), the first flop's clock-to-Q fall delay is 0.305482 ns with the kit's tables and 0.345913 ns with ours. Read in the order above, OpenSTA gave 0.345913 ns but named the kit's cell until `replace_cell` moved the flop. Read with ours first, it named our cell and gave the kit's 0.305482 ns. A constraint group that `signoff/pending` leaves out of a corner's library is then not checked at all: after `replace_cell` the instance has no such check, and STA reports no path for it.
 
 `make check-mix` runs `sta/mix.tcl` this way on every design whose cells the run builds (the shift register in CI), at each of the run's corners. `rageflop/checks/mixing.py` fails the check when an instance is linked to any library but ours, when an instance's arcs differ in any digit from a run of ours alone, when ours and the kit's library give equal values (so the proof decides nothing), and on every warning except those that `PENDING_WARNINGS` maps to a row that stands in `signoff/pending`. The one warning that it maps is OpenSTA's for a pulse-width group that the kit's cell has and ours lacks (key `plan:arc:CELL/PIN/min_pulse_width`); since every flop and the clock gate have their pulse widths, no row stands under it. The timing proof needs a design mapped wholly onto our library, because ours alone must be able to time it. On the counter, with dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners, all 32 instances were linked to ours and timed from our tables, with no warning at either corner (2026-12-20, see the method document, Timed paths).

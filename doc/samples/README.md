@@ -12,6 +12,6 @@ The whole libraries of the CI sample (sky130_fd_sc_hd__dfxtp_1) at each corner, 
 
 | file | cell |
 |---|---|
-| `tt_025C_1v80_sp/sky130_fd_sc_hd__sdfxtp_1.lib` | scan flop: D setup and hold when `!SCE`, SCD when `SCE`, SCE both edges, `test_cell` |
-| `tt_025C_1v80_sp/sky130_fd_sc_hd__edfxtp_1.lib` | enable flop: D setup and hold when `DE`, DE both edges |
+| `tt_025C_1v80_sp/sky130_fd_sc_hd__sdfxtp_1.lib` | scan flop: D setup and hold measured with SCE low, SCD measured with SCE high, SCE both edges, `test_cell` |
+| `tt_025C_1v80_sp/sky130_fd_sc_hd__edfxtp_1.lib` | enable flop: D setup and hold measured with DE high, DE both edges |
 | `tt_025C_1v80_sp/sky130_fd_sc_hd__dlxtn_2.lib` | latch with an active-low gate: D-to-Q, GATE_N-to-Q, D setup and hold, GATE_N low pulse width |
