@@ -432,7 +432,7 @@ The first grid of a table is searched in snake order. The first row extrapolates
 Histories of floating nodes
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Some nodes of a cell float before the measured edges: the middle node of a stack whose two devices are off, or a mux leg that its select turns off. Their charge depends on how the inputs reached their levels, and it moves the constraint. At the per-device SP corner, 0.02 ns clock and 0.54 ns DE slews, the edfxtp_1 DE-rising setup is 439.2 ps after the layout's own history, 454.8 ps when D and DE move while the clock is low (D after DE), and 462.6 ps with the nodes ``a_1500_413`` and ``a_1077_413`` started at 0 V (searches of 2026-12-21, with a script that is not committed). A table that assumes one history can be optimistic, so every constraint point takes the worst over the histories of its floating nodes.
+Some nodes of a cell float before the measured edges: the middle node of a stack whose two devices are off, or a mux leg that its select turns off. Their charge depends on how the inputs reached their levels, and it moves the constraint. At the per-device SP corner, 0.02 ns clock and 0.54 ns DE slews, the edfxtp_1 DE-rising setup is 439.2 ps after the layout's own history, 454.8 ps when D and DE move while the clock is low (D after DE), and 462.6 ps with the nodes ``a_1500_413`` and ``a_1077_413`` started at 0 V (searches of 2026-12-21, with a script that is not committed). A table that assumes one history can be optimistic, so every constraint point takes the worst over the histories of its floating nodes. For dfxtp_1 the histories raised every D-falling setup by 1.7 to 3.1 ps and the D-rising setup by 0.3 to 1.2 ps, and moved no hold by more than 0.4 ps or pulse width at all, at the three corners (``make samples`` on 2026-12-21 with the code of commit b152211, against the samples of commit 9025770).
 
 ``rageflop/measure/history.py`` replays the input steps of each stored value in the switch-level model: for a flop the preset pulse with the load levels, the pins moved back while the clock is high, and the clock low, or the clock low throughout for the held-clock history of dfrtp_4; for a latch and the clock gate the open state with the measured levels. A net that then conducts to no rail and no input floats. Floating nets that a conducting device joins form one island, started as one: in the dfrtp_4 recovery and removal, ``a_639_47`` and ``a_805_47`` are joined by X0, whose gate is high, and started at opposite rails they ended between the rails once the switches opened (review H2). The search probes the layout's own history and every combination of rails of the islands, and the worst counts, as for stored values and side states. Up to three islands are laid out (eight history probes a stored value), and a state with more stops the run. A rail is a level that no input sequence reaches, because every floating net touches channels of one device type only, so the rail starts err on the safe side (review H1).
 
@@ -561,6 +561,8 @@ On the CI sample's build of 2026-12-20, ``make check-offgrid check-aged`` passed
 
 With the per-device SP corner added (commit 3a3a9f6, 2026-12-20), ``make ci-checks`` printed 68 passes and no miss. At the SP corner the worst off-grid error was -1.48 ps (setup with D falling at 1.25 by 1.375 ns) and the worst aged-minus-fresh error -0.25 ps, and the shift register's path changed by +11.34 ps in OpenSTA against +11.31 ps in ngspice.
 
+With the histories of floating nodes, and the CI sample at the fresh and per-device SP corners, ``make ci-checks`` on the build of ``make samples`` (code of commit b152211, 2026-12-21) printed 36 off-grid, 18 aged-minus-fresh, 12 gate-source, 12 stress, 2 mixing and 3 timed-path passes and no miss. The worst off-grid error was -1.63 ps (SP setup with D falling at 1.25 by 1.375 ns), the worst aged-minus-fresh error -0.18 ps (setup with D falling at 0.28125 by 0.625 ns), and the shift register's path changed by +11.35 ps in OpenSTA against +11.30 ps in ngspice.
+
 Timed paths
 ~~~~~~~~~~~
 
@@ -672,9 +674,9 @@ The tables below are written by ``make samples`` from the CI sample's build, and
 
 Uniform DC ageing slows every CK-to-Q delay and slew of dfxtp_1. The rising output moves most, because its last stage pulls Q up through an aged pMOS: +6.5% at the median and +110.7 ps at 120 fF. No delay point gets faster.
 
-The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.8 ps at the far corner (1.5 ns clock and data slews, from -363.4 ps fresh to -443.2 ps aged), and the D-rising hold drops by up to 10.1 ps (1.5 ns clock slew, 0.04 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+93.8 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
+The constraints are where ageing helps. The hold time for D falling drops at every point of the grid, by 79.8 ps at the far corner (1.5 ns clock and data slews, from -363.2 ps fresh to -443.0 ps aged), and the D-rising hold drops by up to 9.8 ps (1.5 ns clock slew, 0.15 ns data slew). A falling D reaches the master latch through the input inverter's pMOS, which pulls ``a_381_47`` up. Ageing slows that pull-up, so a late D edge needs longer to corrupt the captured value, and the flop tolerates an earlier change after the clock. The same slow path is why the D-falling setup time grows the most (+94.0 ps at that corner). A hold table that relaxes with ageing is still the aged cell's own table, and using it is safe only at this corner. A design that must work fresh and aged needs the fresh hold time, which is the larger one.
 
-The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 58% and 57%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.8 ps against 93.8 ps, and the D-falling hold drops by 47.6 ps against 79.8 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
+The per-device SP corner moves every table in the same direction as the uniform DC corner, but by less. At the median, its delay and slew changes are 51% to 60% of the DC ones, and its D-falling setup and hold changes 58% and 57%. Most devices carry 43.3 mV against 69.3 mV, which is 62%, and the changes grow a little faster than linearly with the shift. ``cell_rise`` keeps the smallest share, 51% at the median and 39% at 1.5 ns and 0.5 fF (+6.6 ps against +16.8 ps). A rising Q follows ``a_891_413``, which the slave transmission gate pulls up through its pMOS, and that device is stressed only a quarter of the time (32.6 mV, 47% of the DC shift). At 120 fF the output pMOS takes over, and the share rises to 58% (+64.2 ps against +110.7 ps). A falling Q is pulled down by an nMOS after ``a_1059_315`` rises through a pMOS at SP = 0.5, so ``cell_fall`` keeps 60%. The constraints move with the data path: at 1.5 ns clock and data slews the D-falling setup grows by 56.9 ps against 94.0 ps, and the D-falling hold drops by 47.6 ps against 79.8 ps. These reasons follow from the netlist and the shift table alone. The superposition study, which is not built yet, will split each change by device. For dfxtp_1 under its default profile, the uniform DC corner therefore gives 1.7 to 2 times the per-device change at the median of every delay and slew table and of the D-falling constraints.
 
 The path set at the fresh corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,6 +12,7 @@ from rageflop.measure import bench, constraint, constraint_layout, history, logi
 from rageflop.measure.seeds import PREDICTED_HALF_WIDTH_S
 from rageflop.measure.stimulus import Thresholds
 from rageflop.spice import decks, netlist, ngspice
+from rageflop.spice.switch import SwitchLevel
 from tests.conftest import FIXTURES
 
 NS = 1e-9
@@ -275,3 +276,16 @@ def test_an_island_stays_at_its_rail_after_the_switches_open(tmp_path):
             names.append(variant["key"])
             assert values[f"{variant['key']}.opened"] == pytest.approx(1.8 * level, abs=0.01), (node, variant["key"])
     assert len(names) == 2 * 8
+
+
+def test_a_latch_switch_that_opens_after_the_first_edge_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(constraint_layout, "LATCH_HISTORY_ON_S", 0.06e-9)
+    with pytest.raises(history.HistoryError, match="opens after its first edge"):
+        laid_out(tmp_path, "dlxtn_2", "setup_D", "fall", (0.04, 0.04))
+
+
+def test_a_state_that_fights_fails_naming_the_cell_and_arc():
+    model = floating("dfxtp_1")
+    model.model = SwitchLevel(netlist.read_subcircuit(CASES / "netlists" / "contention.sp", "nokit_contention"))
+    with pytest.raises(history.HistoryError, match="sky130_fd_sc_hd__dfxtp_1 probe: .*driven to both rails"):
+        model.islands([{"A": 0, "B": 1}], "probe")
