@@ -13,6 +13,9 @@ CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
 # ngspice sessions of one constraint job, one a data edge; each takes a core beside make's -j
 EDGE_WORKERS ?= 1
+# no: a fresh two-axis constraint table keeps the catalogue's grid, with no check round, as the CI
+# sample does. Tables already built are kept when this changes, so clean the build folder first.
+TABLE_CHECK ?= yes
 
 # CI sample; the committed samples add the uniform DC corner
 CI_CELLS = dfxtp_1
@@ -67,7 +70,7 @@ libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
 
 # The CI sample's targets run with its own cell and corner lists, because the merged libraries
 # depend on the cell list.
-SAMPLE = CELLS="$(CI_CELLS)" CORNERS="$(CI_CORNERS)"
+SAMPLE = CELLS="$(CI_CELLS)" CORNERS="$(CI_CORNERS)" TABLE_CHECK=no
 
 ci-sample:
 	$(MAKE) $(SAMPLE) libs
@@ -98,7 +101,7 @@ $(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/extracted/$(PREFIX)$(1).spice $(B)/n
 		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(TABLE_SOURCES) \
 		$(if $(filter-out $(FRESH),$(2)),$(B)/tables/$(FRESH)/$(PREFIX)$(1)/%.json) | $(PACKAGES)
 	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json) \
-		$(if $(filter-out 1,$(EDGE_WORKERS)),--workers $(EDGE_WORKERS))
+		$(if $(filter-out 1,$(EDGE_WORKERS)),--workers $(EDGE_WORKERS)) $(if $(filter no,$(TABLE_CHECK)),--no-check)
 
 $(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
 		$(LIBERTY_SOURCES) $(B)/make/withheld.$(1) | $(PACKAGES)

@@ -486,7 +486,7 @@ The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loa
 
 Refinement runs for up to three rounds on a delay grid and seven on a two-axis constraint grid. A group that still misses after that is not written. The constraint grids got the extra rounds for two sharp bends of edfxtp_1. Its DE-rising setup at a 0.01 ns clock slew drops by 10 ps between DE slews of 0.335 and 0.355 ns and rises again after that (the same at half the time step), and its DE-rising hold at a 1.5 ns DE slew drops by 8.6 ps between clock slews of 0.975 and 0.9825 ns and stays flat on either side. Three rounds left these bends 3.4 ps and 6.1 ps off in the fresh build of 2026-12-20. An added index value halves the interval that holds a bend, so each further round cuts the miss there about in half. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
-The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. Aged corners take the fresh corner's grid as it is, without a check round, except for the bends of a pulse-width table (see Pulse widths). Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
+The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. The CI sample runs no check round (make's ``TABLE_CHECK=no``, which ``ci-sample``, ``ci-checks`` and ``samples`` set), so its two-axis constraint tables keep the catalogue's grid, and a grid that no longer holds fails the off-grid check or signoff instead of growing. Where the grid holds, the table is the same, because the grid points come first in the session. A build folder keeps its tables when ``TABLE_CHECK`` changes. Aged corners take the fresh corner's grid as it is, without a check round, except for the bends of a pulse-width table (see Pulse widths). Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
 
 Liberty groups
 --------------

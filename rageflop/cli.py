@@ -55,7 +55,7 @@ def command_table(arguments):
         data = leakage.leakage_group(job, limits)
     else:
         data = constraint.constraint_group(job, cell.constraint_arc(arguments.group), limits, fresh,
-                                           arguments.workers)
+                                           arguments.workers, not arguments.no_check)
     files.write_json(job.tables / f"{arguments.group}.json", data)
 
 
@@ -208,6 +208,8 @@ def parser():
     table.add_argument("--seed", help="the fresh corner's group, to seed aged searches")
     table.add_argument("--workers", type=int, default=1,
                        help="constraint searches in one ngspice session a data edge, this many at a time")
+    table.add_argument("--no-check", action="store_true",
+                       help="a two-axis constraint table keeps its start grid, with no check round")
     table.set_defaults(run=command_table)
 
     lib = commands.add_parser("liberty", help="write one cell's Liberty at a corner")

@@ -233,3 +233,15 @@ def test_another_interpreter_installs_again(built):
     steps = planned(built)
     assert any("pip install" in step for step in steps)
     assert python.read_text() != "/nokit/bin/python3\n"
+
+
+# The CI sample keeps the catalogue's constraint grids, with no check round; the whole library checks them
+def test_ci_sample_runs_no_check_round(tmp_path):
+    steps = commands(tmp_path / "build", "ci-sample")
+    tables = [step for step in steps if " table dfxtp_1 " in step]
+    assert any(f"table dfxtp_1 {FRESH} setup_D" in step and step.endswith("--no-check") for step in tables)
+    assert all(AGED not in step for step in tables)
+    whole = tmp_path / "whole"
+    library = commands(whole, f"{whole}/lib/{FRESH}/{CELL}.lib")
+    assert any(f"table dfxtp_1 {FRESH} setup_D" in step for step in library)
+    assert not any("--no-check" in step for step in library)

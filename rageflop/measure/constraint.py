@@ -109,11 +109,12 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     return results
 
 
-def constraint_group(job, arc, thresholds, fresh=None, workers=1):
+def constraint_group(job, arc, thresholds, fresh=None, workers=1, check=True):
     """The tables of one constraint arc, every edge, refined to the constraint bound.
 
     fresh is the same group at the fresh corner: its grid is the aged grid and its tables seed the
-    aged searches, and the refinement check runs at the fresh corner only."""
+    aged searches, and the refinement check runs at the fresh corner only, unless check is False, when a
+    two-axis table keeps its start grid (a pulse width still refines its bends)."""
     group = arc.group
     line = arc.kind == "width"
     edges = arc.edges
@@ -158,7 +159,7 @@ def constraint_group(job, arc, thresholds, fresh=None, workers=1):
     else:
         clock_slews_ns, data_slews_ns = start_grid(job, group, fresh, (SLEWS_NS, SLEWS_NS))
         refinement = refine.refine(measure, clock_slews_ns, data_slews_ns, edges, CONSTRAINT_TOLERANCE,
-                                   CONSTRAINT_ROUNDS, CONSTRAINT_LINES, centres=False, check=fresh is None)
+                                   CONSTRAINT_ROUNDS, CONSTRAINT_LINES, centres=False, check=check and fresh is None)
     data = dict(
         cell=job.cell.full_name, corner=job.corner, group=group, pin=arc.pin, related_pin=arc.related_pin,
         timing_type=arc.timing_type, when=arc.when, criteria=dict(arc.criteria), decks=decks_run,
