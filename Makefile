@@ -11,8 +11,8 @@ PATH_SET = inv_1 buf_1 nand2_1 nor2_1 xor2_1 xnor2_1
 CELLS ?= dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtn_2 dlclkp_2 $(PATH_SET)
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_dc tt_025C_1v80_sp
 CONFIG ?= signoff/rageflop.toml
-# ngspice sessions of one constraint job, one a data edge; each takes a core beside make's -j
-EDGE_WORKERS ?= 1
+# ngspice sessions of one constraint job at a time; each takes a core beside make's -j
+TABLE_WORKERS ?= 1
 # no: a fresh two-axis constraint table keeps the catalogue's grid, with no check round, as the CI
 # sample does. Tables already built are kept when this changes, so clean the build folder first.
 TABLE_CHECK ?= yes
@@ -101,7 +101,7 @@ $(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/extracted/$(PREFIX)$(1).spice $(B)/n
 		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(TABLE_SOURCES) \
 		$(if $(filter-out $(FRESH),$(2)),$(B)/tables/$(FRESH)/$(PREFIX)$(1)/%.json) | $(PACKAGES)
 	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json) \
-		$(if $(filter-out 1,$(EDGE_WORKERS)),--workers $(EDGE_WORKERS)) $(if $(filter no,$(TABLE_CHECK)),--no-check)
+		$(if $(filter-out 1,$(TABLE_WORKERS)),--workers $(TABLE_WORKERS)) $(if $(filter no,$(TABLE_CHECK)),--no-check)
 
 $(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
 		$(LIBERTY_SOURCES) $(B)/make/withheld.$(1) | $(PACKAGES)

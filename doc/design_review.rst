@@ -408,3 +408,39 @@ Constraint points now take the worst over rail starts of the nodes that float be
      - ``tests/measure/test_history.py`` and ``tests/measure/test_search.py`` (a history with its own relaxed delay keeps its own limit)
 
 The reviewer found no fault in these: the floating nodes that the switch-level model names for every arc and stored value; every rail start within 10 mV of its rail after the switch opens; the search that checks every history at its passing end (an 18-probe edfxtp_1 setup from the first seed closed in 16 probes at 462.34 ps in 65.6 s, and a hold with nine probes took 17 probes and 28.5 s against 143 s with every probe at every offset, with the same result). Pulse widths are searched without histories. Floating nets exist before every CLK pulse, but starting them at the rails changed nothing at the two points run (dfxtp_1 164.16 ps at 0.04 ns, fresh; edfxtp_1 312.87 ps at 0.04 ns, SP corner). It did not check the latch and clock-gate histories from the operating point, any value of sdfxtp_1, dlxtn_2 or dlclkp_2, the probe limit over several check rounds, a leading probe carried to a point where the worst history changes, the off-grid and aged-minus-fresh checks, two sessions a job, or CI time.
+
+Review of the constraint sessions in blocks
+-------------------------------------------
+
+A constraint table may be searched in sessions of one data edge and two clock-slew rows each, with its check points after the grid (Method, Grids). The change was given as a plan, with the specification, to a fresh reviewer, before it was built. The reviewer worked the cases by hand, with a model of the search's probe count and the measured cost of edfxtp_1's fresh DE setup (105 minutes for 3,244 probes in one session a data edge). It read no code and ran no simulation. The plan then had every two-axis constraint table in blocks, and its check points in blocks of rows. Its cases and our answers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - A block's first point starts from the kind's first seed (half width 100 ps) and its first row is extrapolated (5 ps) instead of following the row above (1 ps). The reviewer's count gave 16% to 23% more probes a table, so at one worker the DE setup of edfxtp_1 would take 172 to 192 minutes against 154 in one session.
+     - low
+     - Blocks only where the catalogue names them (``block_rows``), which are the four D and DE groups of edfxtp_1. Every other table keeps one session, or one a data edge.
+     - ``tests/measure/test_blocks.py``; the edfxtp_1 build of the method's Grids
+   * - B2
+     - The sessions of a job run outside make's job count, so ``make -j8`` with eight workers a job can start 64 ngspice runs on 8 cores.
+     - medium
+     - No change. ``TABLE_WORKERS`` is 1 unless it is set, so a default build runs one ngspice session a job, and the README says that each worker takes a core beside make's ``-j``. Blocks as make targets of their own would need the check rounds as targets too, whose points come from the round before inside the job.
+     - no test
+   * - B3
+     - Check points in blocks of rows are unbalanced. For the DE setup the five blocks of an edge would hold 15, 4, 4, 4 and 15 points, and the 15-point blocks set the length of the check phase.
+     - low
+     - Check points, and the points of later rounds, which are seeded as numbers, run in blocks of at most eight points of equal size in index order.
+     - ``tests/measure/test_blocks.py``
+   * - B4
+     - The plan did not say how later refinement rounds are split, nor count their model loads.
+     - low
+     - As B3. The method's Grids states it.
+     - none needed
+
+The reviewer found no table that the change makes wrong or optimistic and no run that it stops. Every value is a bracketed boundary, and the worst block head it worked (a hold of -450 ps from a seed of -100 ps) closes in 14 probes against the limit of 20. It did not check the memory of many sessions, the run folders, the testbench window at probes far from the answer, or a history other than the lead that fails at a block's first point.

@@ -465,7 +465,7 @@ A node is started at a rail by a voltage-controlled switch (ngspice ``sw``, 100 
 
 A setup or recovery history keeps the relaxed delay of the layout's own probe of the same stored value, because its relaxed pin edge comes long before the clock. At the edfxtp_1 point above, the relaxed clock-to-Q of all sixteen history probes came within 0.03 ps of the own probes' (probes of 2026-12-21, with a script that is not committed). A hold or removal pin moves after the clock, so each of its histories measures a relaxed delay of its own: for the edfxtp_1 D-rising hold at 0.02 by 0.54 ns the history with ``a_1514_47`` at 1.8 V gave 316.20 ps against the own probe's 341.02 ps (review H3). Pulse widths are not yet searched over histories (``signoff/pending``).
 
-The histories multiply the probes of a point, so a search runs with one probe and checks the rest at its result. It starts with the probe that decided the previous point of the same data edge, and at the first point of an edge with the layout's own probes. Once its bracket has closed, every probe that has not passed at the passing end runs there. Where all pass, that end is the result. Where one fails, the search goes on upwards from that end with the worst failing probe alone (one that does not capture first, then the largest distance past its limit), and its next close is checked in the same way. Each such leg of the search has the 20 probes of a search, checks not counted. A probe can send the search on once at most, because its own boundary lies below the offset where its leg closed, so a point takes at most 20 probes for each of its probes and one more. The off-grid and aged-minus-fresh checks use the same search, so they run every combination at their points.
+The histories multiply the probes of a point, so a search runs with one probe and checks the rest at its result. It starts with the probe that decided the previous point of the same data edge in its session, and at the first point of a session with the layout's own probes. Once its bracket has closed, every probe that has not passed at the passing end runs there. Where all pass, that end is the result. Where one fails, the search goes on upwards from that end with the worst failing probe alone (one that does not capture first, then the largest distance past its limit), and its next close is checked in the same way. Each such leg of the search has the 20 probes of a search, checks not counted. A probe can send the search on once at most, because its own boundary lies below the offset where its leg closed, so a point takes at most 20 probes for each of its probes and one more. The off-grid and aged-minus-fresh checks use the same search, so they run every combination at their points.
 
 Pulse widths
 ~~~~~~~~~~~~
@@ -487,6 +487,8 @@ The named grid is 5 by 5: input slews of 0.01, 0.04, 0.15, 0.5 and 1.5 ns by loa
 Refinement runs for up to three rounds on a delay grid and seven on a two-axis constraint grid. A group that still misses after that is not written. The constraint grids got the extra rounds for two sharp bends of edfxtp_1. Its DE-rising setup at a 0.01 ns clock slew drops by 10 ps between DE slews of 0.335 and 0.355 ns and rises again after that (the same at half the time step), and its DE-rising hold at a 1.5 ns DE slew drops by 8.6 ps between clock slews of 0.975 and 0.9825 ns and stays flat on either side. Three rounds left these bends 3.4 ps and 6.1 ps off in the fresh build of 2026-12-20. An added index value halves the interval that holds a bend, so each further round cuts the miss there about in half. The bounds that signoff and the own checks apply are 5% or 2 ps for delays and slews and 5 ps for constraints, so the refinement keeps a margin for the search resolution (0.5 ps) and for the difference between our runs and theirs.
 
 The cell catalogue holds the grids that refinement found at the fresh corner, and a fresh build starts from them. Its first session simulates the grid and the first check points together, so a grid that still holds costs one model load. The CI sample runs no check round (make's ``TABLE_CHECK=no``, which ``ci-sample``, ``ci-checks`` and ``samples`` set), so its two-axis constraint tables keep the catalogue's grid, and a grid that no longer holds fails the off-grid check or signoff instead of growing. Where the grid holds, the table is the same, because the grid points come first in the session. A build folder keeps its tables when ``TABLE_CHECK`` changes. Aged corners take the fresh corner's grid as it is, without a check round, except for the bends of a pulse-width table (see Pulse widths). Their tables are judged by the off-grid check (constraints) and by signoff, which also runs delays and slews between grid points.
+
+A constraint group whose grid is searched in one session costs one model load, but its points run one after another. The four D and DE groups of edfxtp_1 are the longest jobs of the library, so the catalogue splits them into blocks (``block_rows`` in ``rageflop/cells.py``). Each data edge and each two consecutive clock-slew rows of the grid are a session of their own, searched in snake order and seeded from the block's own points by the rules above. The first point of a block takes the kind's first seed at the fresh corner and its fresh value at an aged corner. The first check points run after the whole grid, and the points of a later round after the round before, in blocks of at most eight points in index order, each seeded with its two measured neighbours interpolated or with its predicted value. The partition depends only on the grid, so a table is the same for any worker count. Make's ``TABLE_WORKERS`` sets how many sessions of one job run at a time, each on a core beside make's ``-j``. The DE hold grid of 13 by 12 points is 14 sessions at each corner, and its fresh check round adds the sessions of its check points. A block's first row is extrapolated along the data slew instead of following the row above, so a block costs more probes than the same rows in one session.
 
 Liberty groups
 --------------

@@ -80,6 +80,8 @@ class Cell:
     delay_arcs: list
     constraint_arcs: list
     grids: dict = field(default_factory=dict)
+    # clock-slew rows of a constraint session, by group; a group not named runs its grid in one session
+    block_rows: dict = field(default_factory=dict)
 
     @property
     def full_name(self):
@@ -118,7 +120,7 @@ CLOCK_GATE_STATE = "L L : - : L, L H : - : H, H - : - : N"
 
 
 def flop(name, inputs, next_state, data_arcs, clock_side, clear=None, extra_arcs=(), extra_delays=(),
-         test_cell=None, grids=None):
+         test_cell=None, grids=None, block_rows=None):
     state = {"kind": "ff", "names": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": next_state,
              "clear": clear, "preset": None}
     if test_cell:
@@ -128,7 +130,7 @@ def flop(name, inputs, next_state, data_arcs, clock_side, clear=None, extra_arcs
         delay_arcs=[DelayArc("Q", "CLK", "rising_edge", "non_unate", clock_side), *extra_delays],
         constraint_arcs=[*data_arcs, *extra_arcs,
                          ConstraintArc("CLK", "CLK", "min_pulse_width", BOTH_CAPTURE, clock_side[0])],
-        grids=grids or {})
+        grids=grids or {}, block_rows=block_rows or {})
 
 
 def setup_hold(pin, side, when=None, related="CLK", criteria=BOTH_CAPTURE, hold_criteria=None):
@@ -201,7 +203,9 @@ CATALOGUE = {
             "hold_DE": ([0.01, 0.04, 0.15, 0.325, 0.5, 0.75, 0.875, 0.9375, 0.96875, 0.976562, 0.984375, 1.0,
                          1.5],
                         [0.01, 0.04, 0.15, 0.325, 0.4125, 0.5, 0.75, 1.0, 1.125, 1.1875, 1.25, 1.5]),
-        }),
+        },
+        # three floating islands and two stored values a point make these the library's longest jobs
+        block_rows={group: 2 for group in ("setup_D", "hold_D", "setup_DE", "hold_DE")}),
     "dlxtn_2": Cell(
         name="dlxtn_2", inputs=["D", "GATE_N"], outputs=["Q"], clock="GATE_N",
         state={"kind": "latch", "names": ["IQ", "IQ_N"], "enable": "!GATE_N", "data_in": "D",

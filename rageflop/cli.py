@@ -207,7 +207,7 @@ def parser():
     table.add_argument("group")
     table.add_argument("--seed", help="the fresh corner's group, to seed aged searches")
     table.add_argument("--workers", type=int, default=1,
-                       help="constraint searches in one ngspice session a data edge, this many at a time")
+                       help="ngspice sessions of a constraint job at a time")
     table.add_argument("--no-check", action="store_true",
                        help="a two-axis constraint table keeps its start grid, with no check round")
     table.set_defaults(run=command_table)

@@ -28,6 +28,10 @@ BEND_TOLERANCE = refine.Tolerance(relative=0.0, absolute=0.3e-12)
 WIDTH_RESOLUTION_S = 0.1e-12
 WIDTH_ROUNDS = 8
 
+# A table with block rows in the catalogue runs each data edge in sessions of that many clock-slew
+# rows, and its check points, seeded as numbers, in sessions of at most this many points
+BLOCK_POINTS = 8
+
 SEARCH_RESOLUTION_S = 0.5e-12
 MAX_PROBES = 20
 # Once bracketed, a probe lies this share of the resolution beside the secant estimate, so that an
@@ -50,28 +54,40 @@ def search_deck(job, bench_name, points, direct=False, resolution_s=SEARCH_RESOL
 
 
 def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=SEARCH_RESOLUTION_S,
-           max_probes=MAX_PROBES, load_pf=CONSTRAINT_LOAD_PF, workers=1):
+           max_probes=MAX_PROBES, load_pf=CONSTRAINT_LOAD_PF, workers=1, blocks=None):
     """Searches of every edge of an arc at its table points, in one session, or with workers above 1
-    in one session an edge, that many at a time.
+    in one session an edge, that many at a time. With blocks, a partition of order, each block and
+    edge is a session of its own, whatever the number of workers.
 
     seeds maps (edge, point) to (center, half width): a center in seconds, a nutmeg expression over
-    earlier results of the same edge, or None for the kind's first seed."""
+    earlier results of the same edge and block, or None for the kind's first seed."""
     if workers < 1:
         raise CharacterizationError(f"{job.cell.full_name} {arc.group}: {workers} workers")
     subcircuit, _ = load_netlists(job)
     floating = history.Floating(job.cell, subcircuit)
+    parts = [order] if blocks is None else blocks
     entries = {}
-    for edge in arc.edges:
-        for index, point in enumerate(order):
-            center, half_width = seeds[(edge, point)]
-            if center is None:
-                center = FIRST_SEEDS_S[arc.kind]
-            entry = constraint_point(job, arc, edge, len(entries), point, thresholds, center, half_width, load_pf,
-                                     floating)
-            entry["store"] = store_name(edge, index)
-            entries[(edge, point)] = entry
+    part_entries = []
+    for part in parts:
+        part_entries.append({})
+        for edge in arc.edges:
+            for index, point in enumerate(part):
+                center, half_width = seeds[(edge, point)]
+                if center is None:
+                    center = FIRST_SEEDS_S[arc.kind]
+                entry = constraint_point(job, arc, edge, len(entries), point, thresholds, center, half_width, load_pf,
+                                         floating)
+                entry["store"] = store_name(edge, index)
+                entries[(edge, point)] = entry
+                part_entries[-1][(edge, point)] = entry
+    if sorted(point for part in parts for point in part) != sorted(order):
+        raise CharacterizationError(f"{job.cell.full_name} {arc.group}: blocks that do not partition the points")
 
-    if workers > 1:
+    if blocks is not None:
+        sessions = [(f"{name}_{number}_{edge}", job.run_dir(arc.group) / f"{name}_{number}_{edge}",
+                     [entry for (other, _), entry in part.items() if other == edge])
+                    for number, part in enumerate(part_entries) for edge in arc.edges]
+    elif workers > 1:
         sessions = [(f"{name}_{edge}", job.run_dir(arc.group) / edge,
                      [entry for (other, _), entry in entries.items() if other == edge]) for edge in arc.edges]
     else:
@@ -96,7 +112,7 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
         for found in pool.map(session, sessions):
             values.update(found)
 
-    results = {point: {} for point in order}
+    results = {point: {} for part in parts for point in part}
     for (edge, point), entry in entries.items():
         results[point][edge] = values[f"{entry['name']}.value"]
         results[point][f"{edge}_probes"] = values[f"{entry['name']}.probes"]
@@ -118,9 +134,16 @@ def constraint_group(job, arc, thresholds, fresh=None, workers=1, check=True):
     group = arc.group
     line = arc.kind == "width"
     edges = arc.edges
+    rows = None if line else job.cell.block_rows.get(group)
     decks_run = []
 
     def measure(grid_points, predict, neighbours):
+        name = f"{group}_{len(decks_run)}"
+        decks_run.append(name)
+        resolution_s = WIDTH_RESOLUTION_S if line else SEARCH_RESOLUTION_S
+        if rows is not None:
+            return measure_blocks(grid_points, predict, neighbours, name)
+
         if fresh is not None:
             order = search_order(grid_points)
             seeds = aged_seeds(order, fresh, edges)
@@ -139,18 +162,34 @@ def constraint_group(job, arc, thresholds, fresh=None, workers=1, check=True):
             order = order + checks
         elif predict is not None:
             order = list(grid_points)
-            seeds = {}
-            for point in order:
-                predicted = predict(point)
-                for edge in edges:
-                    seeds[(edge, point)] = (predicted[edge], PREDICTED_HALF_WIDTH_S)
+            seeds = predicted_seeds(order, predict, edges)
         else:
             order = search_order(grid_points)
             seeds = first_seeds(order, edges)
-        name = f"{group}_{len(decks_run)}"
-        decks_run.append(name)
-        return search(job, arc, order, seeds, thresholds, name,
-                      resolution_s=WIDTH_RESOLUTION_S if line else SEARCH_RESOLUTION_S, workers=workers)
+        return search(job, arc, order, seeds, thresholds, name, resolution_s=resolution_s, workers=workers)
+
+    def measure_blocks(grid_points, predict, neighbours, name):
+        if predict is not None:
+            blocks = count_blocks(grid_points)
+            seeds = predicted_seeds(grid_points, predict, edges)
+        else:
+            blocks = row_blocks([point for point in grid_points if point not in (neighbours or {})], rows)
+            seeds = {}
+            for block in blocks:
+                seeds.update(aged_seeds(block, fresh, edges) if fresh is not None else first_seeds(block, edges))
+        results = search(job, arc, [point for block in blocks for point in block], seeds, thresholds, name,
+                         workers=workers, blocks=blocks)
+
+        # first check points after the whole grid, from their measured neighbours
+        checks = [point for point in grid_points if neighbours and point in neighbours]
+        if checks:
+            name = f"{group}_{len(decks_run)}"
+            decks_run.append(name)
+            blocks = count_blocks(checks)
+            seeds = interpolated_seeds(checks, neighbours, results, edges)
+            results.update(search(job, arc, [point for block in blocks for point in block], seeds, thresholds, name,
+                                  workers=workers, blocks=blocks))
+        return results
 
     if line:
         slews_ns = fresh["index_1"] if fresh is not None else job.cell.grids.get(group, SLEWS_NS)
@@ -174,6 +213,42 @@ def constraint_group(job, arc, thresholds, fresh=None, workers=1, check=True):
         data["points"] = [dict(index_1=x1, index_2=x2, values=values)
                           for (x1, x2), values in sorted(refinement.results.items())]
     return data
+
+
+def row_blocks(points, rows):
+    """Points of a two-axis table in blocks of consecutive clock-slew rows, each in snake order."""
+    values = sorted({point[0] for point in points})
+    return [search_order([point for point in points if point[0] in values[start:start + rows]])
+            for start in range(0, len(values), rows)]
+
+
+def count_blocks(points, size=BLOCK_POINTS):
+    """Points in blocks of at most size, as equal as they can be, in index order."""
+    ordered = sorted(points)
+    count = -(-len(ordered) // size)
+    return [ordered[number * len(ordered) // count:(number + 1) * len(ordered) // count] for number in range(count)]
+
+
+def predicted_seeds(order, predict, edges):
+    seeds = {}
+    for point in order:
+        predicted = predict(point)
+        for edge in edges:
+            seeds[(edge, point)] = (predicted[edge], PREDICTED_HALF_WIDTH_S)
+    return seeds
+
+
+def interpolated_seeds(order, neighbours, results, edges):
+    """Check points seeded between their two measured neighbours."""
+    seeds = {}
+    for point in order:
+        first, second = neighbours[point]
+        axis = 0 if first[0] != second[0] else 1
+        share = (point[axis] - first[axis]) / (second[axis] - first[axis])
+        for edge in edges:
+            low, high = results[first][edge], results[second][edge]
+            seeds[(edge, point)] = (low + (high - low) * share, PREDICTED_HALF_WIDTH_S)
+    return seeds
 
 
 def floored(values, edge):

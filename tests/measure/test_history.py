@@ -250,6 +250,25 @@ def test_a_session_for_each_edge_finds_the_same_values(tmp_path):
     assert sorted(path.name for path in job.run_dir(arc.group).iterdir() if path.is_dir()) == ["fall", "rise"]
 
 
+# A block of points and an edge make a session and a run folder of their own
+@pytest.mark.ngspice
+def test_a_session_for_each_block_and_edge_finds_the_same_values(tmp_path):
+    job = written_job(tmp_path, "dfxtp_1", "tt_025C_1v80")
+    arc = job.cell.constraint_arc("hold_D")
+    points = [(0.04, 0.04), (0.15, 0.04)]
+    seeds = {(edge, point): (-30 * PS, 2 * PS) for edge in arc.edges for point in points}
+    together = constraint.search(job, arc, points, seeds, kit_thresholds(), "together", workers=2)
+    blocks = constraint.search(job, arc, points, seeds, kit_thresholds(), "blocks", workers=3,
+                               blocks=[[points[1]], [points[0]]])
+    for point in points:
+        for edge in arc.edges:
+            assert blocks[point][edge] == pytest.approx(together[point][edge], abs=constraint.SEARCH_RESOLUTION_S)
+    folders = sorted(path.name for path in job.run_dir(arc.group).iterdir() if path.name.startswith("blocks"))
+    assert folders == ["blocks_0_fall", "blocks_0_rise", "blocks_1_fall", "blocks_1_rise"]
+    with pytest.raises(bench.CharacterizationError, match="do not partition"):
+        constraint.search(job, arc, points, seeds, kit_thresholds(), "short", blocks=[[points[0]]])
+
+
 # Both nets of dfrtp_4's joined island sit at the island's rail once its switches open
 @pytest.mark.ngspice
 def test_an_island_stays_at_its_rail_after_the_switches_open(tmp_path):
