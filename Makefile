@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 B = build
-RAGEFLOP = $(PYTHON) -m rageflop.cli --build $(B)
+PENDING = signoff/pending
+RAGEFLOP = $(PYTHON) -m rageflop.cli --build $(B) --pending $(PENDING)
 PREFIX = sky130_fd_sc_hd__
 FRESH = tt_025C_1v80
 
@@ -64,7 +65,13 @@ $(call value_file,cells,$(sort $(CELLS)))
 
 # arcs that signoff/pending leaves out of a corner's library (rows plan:arc:CELL/PIN/TIMING_TYPE/CORNER),
 # by cell, so that a row remakes only its own cell's files
-$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(call value_file,withheld.$(cell),$(shell grep -o '^plan:arc:$(cell)/[^/ ]*/[^/ ]*/[^/ ]*' signoff/pending)))
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(eval WITHHELD.$(cell) := $(shell grep -o '^plan:arc:$(cell)/[^/ ]*/[^/ ]*/[^/ ]*' $(PENDING))))
+$(foreach cell,$(sort $(CELLS) $(CI_CELLS)),$(call value_file,withheld.$(cell),$(WITHHELD.$(cell))))
+
+# the group of a row's PIN TIMING_TYPE, and the groups that a cell's rows leave out at a corner, whose
+# tables the library does not wait for
+withheld_group = $(if $(filter min_pulse_width,$(word 2,$(1))),width,$(firstword $(subst _, ,$(word 2,$(1)))))_$(word 1,$(1))
+withheld_groups = $(foreach key,$(WITHHELD.$(1)),$(if $(filter $(2),$(word 4,$(subst /, ,$(key)))),$(call withheld_group,$(wordlist 2,3,$(subst /, ,$(key))))))
 
 libs: $(foreach corner,$(CORNERS),$(B)/lib/$(corner).lib)
 
@@ -103,7 +110,7 @@ $(B)/tables/$(2)/$(PREFIX)$(1)/%.json: $(B)/extracted/$(PREFIX)$(1).spice $(B)/n
 	$(RAGEFLOP) table $(1) $(2) $$* $(if $(filter-out $(FRESH),$(2)),--seed $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$$*.json) \
 		$(if $(filter-out 1,$(TABLE_WORKERS)),--workers $(TABLE_WORKERS)) $(if $(filter no,$(TABLE_CHECK)),--no-check)
 
-$(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(call groups,$(1)),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
+$(B)/lib/$(2)/$(PREFIX)$(1).lib: $(foreach group,$(filter-out $(call withheld_groups,$(1),$(2)),$(call groups,$(1))),$(B)/tables/$(2)/$(PREFIX)$(1)/$(group).json) \
 		$(LIBERTY_SOURCES) $(B)/make/withheld.$(1) | $(PACKAGES)
 	$(RAGEFLOP) liberty $(1) $(2)
 endef
@@ -124,7 +131,8 @@ define offgrid_measure
 OFFGRID += $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json
 OFFGRID_JOBS += $(1)/$(2)/$(3)
 $(B)/checks/offgrid.$(PREFIX)$(1).$(2).$(3).json: $(B)/lib/$(2)/$(PREFIX)$(1).lib $(B)/make/withheld.$(1) $(B)/extracted/$(PREFIX)$(1).spice \
-		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$(3).json $(CHECK_SOURCES) | $(PACKAGES)
+		$(B)/netlists/$(2)/$(PREFIX)$(1).sp $(B)/tables/$(FRESH)/$(PREFIX)$(1)/$(3).json $(B)/tables/$(2)/$(PREFIX)$(1)/$(3).json \
+		$(CHECK_SOURCES) | $(PACKAGES)
 	$(RAGEFLOP) measure-offgrid $(1) $(2) $(3)
 endef
 
@@ -187,7 +195,7 @@ STRESS_SOURCES = rageflop/checks/stress.py rageflop/ageing/stress.py rageflop/sp
 
 .PHONY: check-stress
 
-check-stress: $(foreach cell,$(STRESS_CELLS),$(B)/checks/stress.$(PREFIX)$(cell).$(STRESS_STEP).json) signoff/pending \
+check-stress: $(foreach cell,$(STRESS_CELLS),$(B)/checks/stress.$(PREFIX)$(cell).$(STRESS_STEP).json) $(PENDING) \
 		| $(PACKAGES)
 	$(STRESS) check $(STRESS_CELLS) --step $(STRESS_STEP)
 
@@ -196,7 +204,7 @@ $(B)/checks/stress.$(PREFIX)%.$(STRESS_STEP).json: $(B)/extracted/$(PREFIX)%.spi
 
 test:
 	rm -rf $(B)
-	$(PYTHON) -m rageflop.checks.pending signoff/pending
+	$(PYTHON) -m rageflop.checks.pending $(PENDING)
 	$(MAKE) ci-sample
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) ci-checks

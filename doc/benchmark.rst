@@ -326,6 +326,67 @@ The setup decks are those of the final code, which ``make samples`` later found 
 
 A stored value of dfxtp_1 has one floating island, so a check runs at most two probes. edfxtp_1's DE arcs have three islands and two stored values, so a check there runs up to seventeen. Six points of its DE-rising setup along the 0.04 ns clock row at the per-device SP corner, searched in one session from seeds near the answer, took 150.0 s with the histories and 44.0 s without them (2026-12-21, with a script that is not committed, on one core each beside other runs). The histories raised those six setups by 7.8 to 23.3 ps.
 
+edfxtp_1 with the histories
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every table job of edfxtp_1 at the fresh and per-device SP corners was run on 2026-12-21 by ``make -j4 CELLS=edfxtp_1 CORNERS="tt_025C_1v80 tt_025C_1v80_sp" TABLE_WORKERS=8``, with ``RAGEFLOP`` set to the same command under ``/usr/bin/time``, with the code of commit ``1343149`` and from 19:44 UTC. The four fresh constraint jobs started together, so up to 32 ngspice sessions shared the eight cores, and the wall times are not clean benchmarks. The DE hold at the SP corner stopped in ngspice in two of its fourteen sessions, and was run again twice from the cache of its finished sessions, with the switch ramps of the method (Histories of floating nodes). One session stopped at every ramp, so that table is not built and stands in ``signoff/pending``. The first make run, which stopped there, took 46,264 s of user CPU and 1 hour 45 minutes of wall time. Before is the fresh build of 2026-12-20 (The scan, enable and latch cells, below), which had no histories.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - points
+     - probes, both edges
+     - user CPU
+     - wall
+     - before, user CPU
+   * - fresh ``setup_D``
+     - 102
+     - 1,349
+     - 2,712.8 s
+     - 1,713.7 s
+     - 732 s
+   * - fresh ``hold_D``
+     - 102
+     - 1,201
+     - 4,682.0 s
+     - 2,284.0 s
+     - 678 s
+   * - fresh ``setup_DE``
+     - 168
+     - 2,927
+     - 9,449.1 s
+     - 4,490.1 s
+     - 2,219 s
+   * - fresh ``hold_DE``
+     - 202
+     - 3,678
+     - 14,112.2 s
+     - 5,364.4 s
+     - 2,829 s
+   * - SP ``setup_D``
+     - 72
+     - 873
+     - 1,824.7 s
+     - 1,045.5 s
+     -
+   * - SP ``hold_D``
+     - 72
+     - 882
+     - 3,055.8 s
+     - 1,300.0 s
+     -
+   * - SP ``setup_DE``
+     - 126
+     - 1,799
+     - 4,307.7 s
+     - 1,121.4 s
+     -
+
+Every fresh grid held at its first check round. The fresh ``delay``, ``width_CLK`` and ``leakage`` jobs took 206.8 s, 550.7 s and 14.9 s of user CPU, and those of the SP corner 45.2 s, 303.3 s and 13.7 s. The constraint jobs cost 3.7 to 6.9 times as much as before. A hold history measures a relaxed delay of its own (review H3), so the holds grew the most.
+
+The same fresh DE setup in one session a data edge (code of commit ``b152211``, ``EDGE_WORKERS=2`` on cores 4 and 5 beside other runs, 2026-12-21) took 10,196 s of user CPU, 105 minutes of wall time and 3,244 probes (1,024 rising, 2,220 falling). In blocks it took 2,927 probes (1,044 and 1,883) and 9,449.1 s, and every one of its 252 table values came within 0.40 ps of the one-session table. The grid points took 2,023 probes in blocks against 1,693, about the 20% that review B1 expected, but the check points took 904 against 1,551, and the cause of that drop was not looked into.
+
 Time step
 ---------
 

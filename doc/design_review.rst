@@ -444,3 +444,57 @@ A constraint table may be searched in sessions of one data edge and two clock-sl
      - none needed
 
 The reviewer found no table that the change makes wrong or optimistic and no run that it stops. Every value is a bracketed boundary, and the worst block head it worked (a hold of -450 ps from a seed of -100 ps) closes in 14 probes against the limit of 20. It did not check the memory of many sessions, the run folders, the testbench window at probes far from the answer, or a history other than the lead that fails at a block's first point.
+
+Review of refinement inside the cells (not built)
+-------------------------------------------------
+
+A plan to check two points inside every cell of a constraint table, at a third and two thirds of both axes, and to refine the aged corners from the fresh grid in the same way, was given with the specification to a fresh reviewer. The reviewer read nothing else, worked made-up error surfaces fitted to the edfxtp_1 DE-falling hold figures at the SP corner (5.24 ps at 0.4125 by 0.2 ns), and ran no simulation. The plan was not built. Its cases stand as the requirements of the next plan:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix for the next plan
+     - test or run
+   * - R1
+     - Two points on a cell's diagonal at 3 ps miss a bump near the other two corners. An 8 ps bump at a fifth and four fifths of the cell reads 2.78 ps at both points and is never split.
+     - high
+     - Four points at the thirds with a 2.2 ps threshold (5 ps times 4/9).
+     - none yet
+   * - R2
+     - A split at a check point makes a child cell whose centre is the parent's other check point, which was simulated, so the off-grid check refuses the centre of that cell, and the last cell may have no point.
+     - high
+     - Off-grid points chosen after every corner has refined, with a named fallback inside the same cell.
+     - none yet
+   * - R3
+     - An aged corner's midpoint check adds a fresh cell centre as an index value, so the off-grid point lies on an aged grid line.
+     - high
+     - One grid shared by every corner of a table.
+     - none yet
+   * - R4
+     - Refining the aged table alone moves the aged-minus-fresh error at the off-grid point from 0.21 ps to 1.53 ps on the fitted surface, although the aged table improves.
+     - high
+     - Every value added at any corner is simulated at every corner.
+     - none yet
+   * - R5
+     - The CI sample keeps its start grid at every corner, so CI never runs the new rounds.
+     - high
+     - The refined grids of the last full build kept in the catalogue, as the fresh ones are today.
+     - none yet
+   * - R6
+     - A bend along one axis adds values to both, 1,132 points against 562 for a 6 ps crease over six rows.
+     - medium
+     - One axis first, the second only where the first leaves the point past the threshold.
+     - none yet
+   * - R7
+     - The plan gives no cost. Round 1 of a 13 by 12 table grows from 202 to 466 points a corner.
+     - low
+     - A point budget for each table and corner.
+     - none yet
+   * - R8
+     - A table still missing after seven rounds is not written but not listed.
+     - low
+     - The arc stands in ``signoff/pending`` with its worst miss, as every missing model does.
+     - none yet

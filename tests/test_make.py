@@ -69,8 +69,9 @@ def commands(build, *goals):
 
 
 def planned(build, *goals):
-    """The planned commands, each without the interpreter and build folder of a Python step."""
-    return [line.split(f"--build {build} ", 1)[-1].strip() for line in commands(build, *goals)]
+    """The planned commands, each without the interpreter, build folder and open-items file of a Python step."""
+    steps = [line.split(f"--build {build} ", 1)[-1].strip() for line in commands(build, *goals)]
+    return [step.split(" ", 2)[2] if step.startswith("--pending ") else step for step in steps]
 
 
 # parse-time failures
@@ -245,3 +246,19 @@ def test_ci_sample_runs_no_check_round(tmp_path):
     library = commands(whole, f"{whole}/lib/{FRESH}/{CELL}.lib")
     assert any(f"table dfxtp_1 {FRESH} setup_D" in step for step in library)
     assert not any("--no-check" in step for step in library)
+
+
+# A library does not wait for a group that signoff/pending leaves out at its corner, and the off-grid
+# check of that group still needs the corner's table
+def test_a_withheld_group_is_not_a_table_of_its_library(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"plan:arc:dfxtp_1/D/hold_rising/{SP}  unmet, a row of this test\n"
+                       f"plan:arc:dfxtp_1/CLK/min_pulse_width/{SP}  unmet, a row of this test\n")
+    build = tmp_path / "build"
+    aged = planned(build, f"PENDING={pending}", f"{build}/lib/{SP}/{CELL}.lib")
+    fresh = planned(build, f"PENDING={pending}", f"{build}/lib/{FRESH}/{CELL}.lib")
+    assert not any(f"table dfxtp_1 {SP} hold_D" in step or f"table dfxtp_1 {SP} width_CLK" in step for step in aged)
+    assert any(f"table dfxtp_1 {SP} setup_D" in step for step in aged)
+    assert any(f"table dfxtp_1 {FRESH} hold_D" in step for step in fresh)
+    check = planned(build, f"PENDING={pending}", f"{build}/checks/offgrid.{CELL}.{SP}.hold_D.json")
+    assert any(f"table dfxtp_1 {SP} hold_D" in step for step in check)

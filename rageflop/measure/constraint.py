@@ -1,12 +1,15 @@
 """Constraint bench: setup, hold, recovery, removal and pulse-width searches."""
+import logging
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import cells
 from ..spice import decks, ngspice
 from . import history, refine
 from .bench import NS, REFINE_ROUNDS, CharacterizationError, SLEWS_NS, added_points, deck_context, jsonable, load_netlists, start_grid
-from .constraint_layout import CONSTRAINT_LOAD_PF, constraint_point
+from .constraint_layout import CONSTRAINT_LOAD_PF, HISTORY_RAMP_S, constraint_point
 from .seeds import FIRST_SEEDS_S, PREDICTED_HALF_WIDTH_S, aged_seeds, first_seeds, search_order, store_name
+
+log = logging.getLogger(__name__)
 
 CONSTRAINT_TOLERANCE = refine.Tolerance(relative=0.0, absolute=3e-12)
 # Constraint curvature along one axis barely changes across the other, so constraint midpoints are
@@ -33,6 +36,8 @@ WIDTH_ROUNDS = 8
 BLOCK_POINTS = 8
 
 SEARCH_RESOLUTION_S = 0.5e-12
+RETRY_FAILURE = "Timestep too small"
+RETRY_RAMPS_S = (20e-12, 50e-12, 100e-12)
 MAX_PROBES = 20
 # Once bracketed, a probe lies this share of the resolution beside the secant estimate, so that an
 # estimate within it closes the bracket with the next probe.
@@ -66,18 +71,25 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     subcircuit, _ = load_netlists(job)
     floating = history.Floating(job.cell, subcircuit)
     parts = [order] if blocks is None else blocks
+
+    def lay_out(edge, point, index, number, ramp=HISTORY_RAMP_S):
+        center, half_width = seeds[(edge, point)]
+        if center is None:
+            center = FIRST_SEEDS_S[arc.kind]
+        entry = constraint_point(job, arc, edge, number, point, thresholds, center, half_width, load_pf, floating,
+                                 ramp)
+        entry["store"] = store_name(edge, index)
+        return entry
+
     entries = {}
+    placed = {}
     part_entries = []
     for part in parts:
         part_entries.append({})
         for edge in arc.edges:
             for index, point in enumerate(part):
-                center, half_width = seeds[(edge, point)]
-                if center is None:
-                    center = FIRST_SEEDS_S[arc.kind]
-                entry = constraint_point(job, arc, edge, len(entries), point, thresholds, center, half_width, load_pf,
-                                         floating)
-                entry["store"] = store_name(edge, index)
+                entry = lay_out(edge, point, index, len(entries))
+                placed[entry["name"]] = (edge, point, index, len(entries))
                 entries[(edge, point)] = entry
                 part_entries[-1][(edge, point)] = entry
     if sorted(point for part in parts for point in part) != sorted(order):
@@ -93,19 +105,54 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     else:
         sessions = [(name, job.run_dir(arc.group), list(entries.values()))]
 
-    def session(part):
-        session_name, run_dir, points = part
+    def session_deck(points):
         # every probe opens every history switch of the deck that its own history leaves open
         switches = sorted({switch for entry in points for switch in entry["history_sources"]})
         for entry in points:
             entry["history_sources"] = switches
-        deck = search_deck(job, arc.kind, points, direct, resolution_s, max_probes)
         expect = []
         for entry in points:
             expect += [f"{entry['name']}.value", f"{entry['name']}.probes"]
             expect += [f"{entry['name']}.relaxed_{variant['key']}" for variant in entry["variants"]
                        if variant["criterion"] == cells.CAPTURE and "relaxed_from" not in variant]
-        return ngspice.run(deck, session_name, run_dir, job.cache, expect)
+        return search_deck(job, arc.kind, points, direct, resolution_s, max_probes), expect
+
+    retried = {}
+
+    def session(part):
+        session_name, run_dir, points = part
+        deck, expect = session_deck(points)
+        try:
+            return ngspice.run(deck, session_name, run_dir, job.cache, expect)
+        except ngspice.NgspiceError as error:
+            if RETRY_FAILURE not in str(error):
+                raise
+            failure = error
+
+        # A history switch that closes in 10 ps stopped edfxtp_1 sessions at the SP corner, and which
+        # ramp runs through is not monotonic, so a session that ngspice stops this way runs again
+        # with each slower ramp in turn until one runs.
+        for ramp in RETRY_RAMPS_S:
+            slower = [lay_out(*placed[entry["name"]], ramp=ramp) for entry in points]
+            retry_deck, expect = session_deck(slower)
+            if retry_deck == deck:
+                raise failure
+            label = f"ramp{ramp * 1e12:.0f}"
+            log.warning(f"{session_name}: {RETRY_FAILURE.lower()}, run again with {ramp * 1e12:.0f} ps switch ramps")
+            try:
+                values = ngspice.run(retry_deck, f"{session_name}_{label}", run_dir.with_name(f"{run_dir.name}_{label}"),
+                                     job.cache, expect)
+            except ngspice.NgspiceError as error:
+                if RETRY_FAILURE not in str(error):
+                    raise
+                failure = error
+                continue
+            for entry in slower:
+                edge, point, _, _ = placed[entry["name"]]
+                entries[(edge, point)] = entry
+                retried[(edge, point)] = ramp
+            return values
+        raise failure
 
     values = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -116,6 +163,8 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     for (edge, point), entry in entries.items():
         results[point][edge] = values[f"{entry['name']}.value"]
         results[point][f"{edge}_probes"] = values[f"{entry['name']}.probes"]
+        if (edge, point) in retried:
+            results[point][f"{edge}_switch_ramp"] = retried[(edge, point)]
         if entry["floor"]:
             results[point][f"{edge}_floor"] = float(entry["x_min"])
         for variant in entry["variants"]:

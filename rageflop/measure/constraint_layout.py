@@ -90,22 +90,22 @@ def output_tests(arc, plan, output, thresholds, vdd, history=""):
                 peak=peak, excursion=excursion, back_test=back_test)
 
 
-def history_pwl(start, vdd):
+def history_pwl(start, vdd, ramp=HISTORY_RAMP_S):
     """Control of a history switch: closed from start (from the operating point where start is None)."""
     if start is None:
-        return f"0 {vdd:g} {LATCH_HISTORY_ON_S:.6e} {vdd:g} {LATCH_HISTORY_ON_S + HISTORY_RAMP_S:.6e} 0"
-    on = start + HISTORY_RAMP_S
+        return f"0 {vdd:g} {LATCH_HISTORY_ON_S:.6e} {vdd:g} {LATCH_HISTORY_ON_S + ramp:.6e} 0"
+    on = start + ramp
     off = on + HISTORY_ON_S
-    return f"0 0 {start:.6e} 0 {on:.6e} {vdd:g} {off:.6e} {vdd:g} {off + HISTORY_RAMP_S:.6e} 0"
+    return f"0 0 {start:.6e} 0 {on:.6e} {vdd:g} {off:.6e} {vdd:g} {off + ramp:.6e} 0"
 
 
-def history_end(start):
+def history_end(start, ramp=HISTORY_RAMP_S):
     if start is None:
-        return LATCH_HISTORY_ON_S + HISTORY_RAMP_S
-    return start + 2 * HISTORY_RAMP_S + HISTORY_ON_S
+        return LATCH_HISTORY_ON_S + ramp
+    return start + 2 * ramp + HISTORY_ON_S
 
 
-def forced_variants(variant, islands, start, vdd):
+def forced_variants(variant, islands, start, vdd, ramp=HISTORY_RAMP_S):
     """The variant again with its floating islands started at every combination of rails, every net of
     an island at the same rail."""
     forced = []
@@ -113,7 +113,7 @@ def forced_variants(variant, islands, start, vdd):
         suffix = "f" + "".join(str(level) for _, level in combination)
         label = variant["label"] + ", " + ", ".join(f"{' and '.join(island)} from {level}"
                                                     for island, level in combination)
-        controls = {history.source_name(node, level): history_pwl(start, vdd)
+        controls = {history.source_name(node, level): history_pwl(start, vdd, ramp)
                     for island, level in combination for node in island}
         forced.append(dict(variant, key=variant["key"] + suffix, label=label, forced=True, history=controls,
                            base_key=variant["key"]))
@@ -151,7 +151,7 @@ def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start
 
 
 def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width,
-                  load_pf=CONSTRAINT_LOAD_PF, floating=None):
+                  load_pf=CONSTRAINT_LOAD_PF, floating=None, ramp=HISTORY_RAMP_S):
     """Probe layout for one search of a pin against the rising edge of the cell's clock or enable.
 
     x is the time from the pin edge's input-threshold crossing to the related edge's, positive for
@@ -190,13 +190,13 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         if forcing:
             moves = [thresholds.ramp(preset, "rise"), thresholds.ramp(preset, "fall"), rd]
             history_start = max(after_init + max(moves), fall_start + fall_ramp) + HISTORY_GAP_S
-            data_start = max(data_start, history_end(history_start) + DATA_GAP_S)
+            data_start = max(data_start, history_end(history_start, ramp) + DATA_GAP_S)
         clock_start = max(data_start + rd + SETTLE_S, fall_start + fall_ramp + PRESET_REST_S)
         clock.edge(PRESET_START_S + preset_lead, 1, preset)
         clock.edge(fall_start + fall_lead, 0, clock_slew)
     else:
         data_start = PRESET_START_S
-        if forcing and history_end(None) + DATA_GAP_S > data_start:
+        if forcing and history_end(None, ramp) + DATA_GAP_S > data_start:
             raise history.HistoryError(f"{cell.full_name}: a latch's history switch opens after its first edge")
         clock_start = data_start + rd + SETTLE_S
     clock_time = clock_start + rise_lead
@@ -243,7 +243,7 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
             variants.append(variant)
             forced_variants_of.append((variant, islands_of[(number, kind == HELD)]))
     for variant, islands in forced_variants_of:
-        variants += forced_variants(variant, islands, history_start, vdd)
+        variants += forced_variants(variant, islands, history_start, vdd, ramp)
     # A setup or recovery probe's relaxed pin edge comes long before the clock and clears the history
     # (all sixteen edfxtp_1 DE-setup histories came within 0.03 ps of the own relaxed delay), so a
     # history probe keeps its base probe's relaxed delay. A hold or removal pin moves after the clock,
@@ -374,9 +374,9 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
 
 
 def constraint_point(job, arc, edge, index, point, thresholds, center, half_width, load_pf=CONSTRAINT_LOAD_PF,
-                     floating=None):
+                     floating=None, ramp=HISTORY_RAMP_S):
     """The layout of a search at a table point: (related slew, pin slew), or (slew,) for a pulse width."""
     if arc.kind == "width":
         return width_point(job, arc, edge, index, point[0], thresholds, center, half_width, load_pf)
     return clocked_point(job, arc, edge, index, point[0], point[1], thresholds, center, half_width, load_pf,
-                         floating)
+                         floating, ramp)

@@ -58,8 +58,8 @@ def moved_late(pin, delay_s):
 # slew, and D moves to the other value 0.1 ns after DE has settled; both settle about 2 ns before
 # DE rises for the measured edge. No switch starts a floating node: this is one ordinary history.
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss plan:arc:edfxtp_1/DE/setup_rising/tt_025C_1v80_sp in signoff/pending: the "
-                          "committed SP sample was written before the histories of floating nodes", strict=False)
+@pytest.mark.xfail(reason="listed miss plan:arc:edfxtp_1/DE/setup_rising/tt_025C_1v80_sp in signoff/pending: the SP "
+                          "sample leaves the group out while it misses the aged-minus-fresh bound", strict=False)
 def test_enable_setup_after_an_ordinary_history_is_within_bound_of_the_sp_sample(tmp_path, monkeypatch):
     corner = "tt_025C_1v80_sp"
     job = written_job(tmp_path, "edfxtp_1", corner)

@@ -11,7 +11,7 @@ On a fresh machine two commands do all set-up and work:
     make                 # install requirements.txt, extract, characterise and write build/lib/CORNER.lib
     .ci/run              # install what the tests use, then run the test command (make test)
 
-The default `make` builds the whole library at three corners, `tt_025C_1v80`, `tt_025C_1v80_dc` and `tt_025C_1v80_sp`, and writes `build/lib/CORNER.lib` for each. The whole library is dfxtp_1, dfrtp_4, sdfxtp_1, edfxtp_1, dlxtn_2, dlclkp_2 and the path set (inv_1, buf_1, nand2_1, nor2_1, xor2_1 and xnor2_1). An arc whose model misses is left out of its corner's library while it stands in `signoff/pending` (rows `plan:arc:CELL/PIN/TIMING_TYPE/CORNER`). Before the first rule that runs our Python, it installs `requirements.txt` with `python3 -m pip` (set `PYTHON` for another interpreter). The fresh corner's tables come first, because they seed the aged searches. dfxtp_1 alone at the fresh and per-device SP corners, the CI sample, took about 31 minutes on two cores (`make -j2`, with every deck simulated and no cache) in the CI run of commit ef8a73c on 2026-12-21, the first with the histories of floating nodes in every constraint search, and `make samples` adds the uniform DC corner for the committed samples. dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners took 200 core-minutes (74 minutes of `make -j3` on shared cores, 2026-12-20), and dfrtp_4 is most of it (see `doc/benchmark.rst`). The scan and enable flops cost about 90 job-minutes a corner each before the histories of floating nodes (2026-12-20), and the histories multiply their constraint probes (see the method, Histories of floating nodes). `make TABLE_WORKERS=2` runs two ngspice sessions of each constraint job at once, each on a core of its own beside make's `-j`. A constraint job is one session, or one a data edge when `TABLE_WORKERS` is above 1, and edfxtp_1's D and DE groups are a session for each data edge and two clock-slew rows (see the method, Grids). The CI sample's fresh constraint tables keep the catalogue's grids without a check round (`TABLE_CHECK=no`, see the method, Grids). `make signoff` builds the whole library and runs `signoff run signoff/rageflop.toml`, and `make checks` runs the own checks on it. `make convergence` runs every bench kind at the corners and centre of its grid against a quarter of the time step and tenfold tighter tolerances (see the method, Time steps). `make cell-samples` copies the per-device SP files of sdfxtp_1, edfxtp_1 and dlxtn_2 into `doc/samples/`.
+The default `make` builds the whole library at three corners, `tt_025C_1v80`, `tt_025C_1v80_dc` and `tt_025C_1v80_sp`, and writes `build/lib/CORNER.lib` for each. The whole library is dfxtp_1, dfrtp_4, sdfxtp_1, edfxtp_1, dlxtn_2, dlclkp_2 and the path set (inv_1, buf_1, nand2_1, nor2_1, xor2_1 and xnor2_1). An arc whose model misses is left out of its corner's library while it stands in `signoff/pending` (rows `plan:arc:CELL/PIN/TIMING_TYPE/CORNER`). Before the first rule that runs our Python, it installs `requirements.txt` with `python3 -m pip` (set `PYTHON` for another interpreter). The fresh corner's tables come first, because they seed the aged searches. dfxtp_1 alone at the fresh and per-device SP corners, the CI sample, took about 31 minutes on two cores (`make -j2`, with every deck simulated and no cache) in the CI run of commit ef8a73c on 2026-12-21, the first with the histories of floating nodes in every constraint search, and `make samples` adds the uniform DC corner for the committed samples. dfrtp_4, dlclkp_2 and the path set at the fresh and per-device SP corners took 200 core-minutes (74 minutes of `make -j3` on shared cores, 2026-12-20), and dfrtp_4 is most of it (see `doc/benchmark.rst`). The scan and enable flops cost about 90 job-minutes a corner each before the histories of floating nodes (2026-12-20). With them, edfxtp_1's four fresh constraint jobs took 30,956 s of user CPU (2026-12-21, see `doc/benchmark.rst`, edfxtp_1 with the histories). `make TABLE_WORKERS=2` runs two ngspice sessions of each constraint job at once, each on a core of its own beside make's `-j`. A constraint job is one session, or one a data edge when `TABLE_WORKERS` is above 1, and edfxtp_1's D and DE groups are a session for each data edge and two clock-slew rows (see the method, Grids). The CI sample's fresh constraint tables keep the catalogue's grids without a check round (`TABLE_CHECK=no`, see the method, Grids). `make signoff` builds the whole library and runs `signoff run signoff/rageflop.toml`, and `make checks` runs the own checks on it. `make convergence` runs every bench kind at the corners and centre of its grid against a quarter of the time step and tenfold tighter tolerances (see the method, Time steps). `make cell-samples` copies the per-device SP files of sdfxtp_1, edfxtp_1 and dlxtn_2 into `doc/samples/`.
 
 The steps of a cell run in this order: extraction, the template and corner netlists, one table job per group and corner (the fresh corner first, because its tables seed the aged searches), one Liberty file per cell and corner, and the merge of a corner's cells. `python3 -m rageflop.cli --help` lists the cells, corners and table groups. One cell at one corner is built by naming its Liberty file:
 
