@@ -329,7 +329,7 @@ A stored value of dfxtp_1 has one floating island, so a check runs at most two p
 edfxtp_1 with the histories
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Every table job of edfxtp_1 at the fresh and per-device SP corners was run on 2026-12-21 by ``make -j4 CELLS=edfxtp_1 CORNERS="tt_025C_1v80 tt_025C_1v80_sp" TABLE_WORKERS=8``, with ``RAGEFLOP`` set to the same command under ``/usr/bin/time``, with the code of commit ``1343149`` and from 19:44 UTC. The four fresh constraint jobs started together, so up to 32 ngspice sessions shared the eight cores, and the wall times are not clean benchmarks. The DE hold at the SP corner stopped in ngspice in two of its fourteen sessions, and was run again twice from the cache of its finished sessions, with the switch ramps of the method (Histories of floating nodes). One session stopped at every ramp, so that table is not built and stands in ``signoff/pending``. The first make run, which stopped there, took 46,264 s of user CPU and 1 hour 45 minutes of wall time. Before is the fresh build of 2026-12-20 (The scan, enable and latch cells, below), which had no histories.
+Every table job of edfxtp_1 at the fresh and per-device SP corners was run on 2026-12-21 by ``make -j4 CELLS=edfxtp_1 CORNERS="tt_025C_1v80 tt_025C_1v80_sp" TABLE_WORKERS=8``, with ``RAGEFLOP`` set to the same command under ``/usr/bin/time``, with the code of commit ``1343149`` and from 19:44 UTC. The four fresh constraint jobs started together, so up to 32 ngspice sessions shared the eight cores, and the wall times are not clean benchmarks. The DE hold at the SP corner stopped in ngspice in two of its fourteen sessions. The first make run, which ended there, took 46,264 s of user CPU and 1 hour 45 minutes of wall time. The DE hold was then run again from the cache of its finished sessions, with slower switch ramps first and at last with the fixed-step rule of the method (Histories of floating nodes), whose run took 1,113.2 s of user CPU for the two stopped sessions, their first attempts included. The SP DE hold's CPU time is therefore not given as one job. Before is the fresh build of 2026-12-20 (The scan, enable and latch cells, below), which had no histories.
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +381,12 @@ Every table job of edfxtp_1 at the fresh and per-device SP corners was run on 20
      - 1,799
      - 4,307.7 s
      - 1,121.4 s
+     -
+   * - SP ``hold_DE``
+     - 156
+     - 2,483
+     - (see above)
+     - (see above)
      -
 
 Every fresh grid held at its first check round. The fresh ``delay``, ``width_CLK`` and ``leakage`` jobs took 206.8 s, 550.7 s and 14.9 s of user CPU, and those of the SP corner 45.2 s, 303.3 s and 13.7 s. The constraint jobs cost 3.7 to 6.9 times as much as before. A hold history measures a relaxed delay of its own (review H3), so the holds grew the most.

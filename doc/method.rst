@@ -461,7 +461,7 @@ Some nodes of a cell float before the measured edges: the middle node of a stack
      - GATE rising; GATE falling
      - 2; 1
 
-A node is started at a rail by a voltage-controlled switch (ngspice ``sw``, 100 ohm on, 1e15 ohm off, smooth) from the node to VPWR or VGND. The bench holds both switches of every floating node of its session, each open unless a history probe closes it. A flop's switch closes 0.3 ns after its pins and the preset fall have settled and opens 0.12 ns later, and the earliest measured pin edge starts at least 0.05 ns after that. With 0.05 ns in place of 0.3 ns, the inner clock of dfxtp_1 (``a_27_47``) was still at 1.27 V while the switch closed after a 0.04 ns CLK fall, and the switch fought the master's pass device. A latch's switch is closed from the operating point to 0.03 ns, before its first edge at 0.1 ns. ``tests/measure/test_history.py`` runs the dfxtp_1 node ``a_592_47`` at four slew pairs and requires it within 1 mV of the rail while closed and within 10 mV 5 ps after opening. Off, a switch leaks at most 2 fA. The switch control ramps over 10 ps. At the per-device SP corner, two sessions of the edfxtp_1 DE hold stopped in ngspice with "Timestep too small" while a switch closed (rising DE at 0.01 by 0.4125 ns and at 0.75 by 1.1875 ns of clock and DE slew), (2026-12-21). A 20 ps session stopped in the same way at 0.01 by 1.0 ns, and single searches at those three points ran with 50 ps ramps and stopped once with 100 ps, so the stop does not follow the ramp in order. A session that ngspice stops that way therefore runs again with ramps of 20, 50 and 100 ps in turn until one runs, and its points carry the ramp as ``switch_ramp`` in the table file. A stop at every ramp, or any other error, stops the job. ``tests/measure/test_retry.py`` covers the rule with a stand-in for ngspice.
+A node is started at a rail by a voltage-controlled switch (ngspice ``sw``, 100 ohm on, 1e15 ohm off, smooth) from the node to VPWR or VGND. The bench holds both switches of every floating node of its session, each open unless a history probe closes it. A flop's switch closes 0.3 ns after its pins and the preset fall have settled and opens 0.12 ns later, and the earliest measured pin edge starts at least 0.05 ns after that. With 0.05 ns in place of 0.3 ns, the inner clock of dfxtp_1 (``a_27_47``) was still at 1.27 V while the switch closed after a 0.04 ns CLK fall, and the switch fought the master's pass device. A latch's switch is closed from the operating point to 0.03 ns, before its first edge at 0.1 ns. ``tests/measure/test_history.py`` runs the dfxtp_1 node ``a_592_47`` at four slew pairs and requires it within 1 mV of the rail while closed and within 10 mV 5 ps after opening. Off, a switch leaks at most 2 fA. The switch control ramps over 10 ps. Under the error control, ngspice stopped with "Timestep too small" while a switch closed in two sessions of the edfxtp_1 rising-DE hold at the per-device SP corner, first at 0.01 by 0.4125 ns and at 0.75 by 1.1875 ns of clock and DE slew (2026-12-21). Slower ramps were no cure. With 20, 50 and 100 ps one of the sessions stopped again each time, at other points, and a single search at 0.01 by 1.0 ns ran with 50 ps and stopped with 100 ps. The same searches with the 10 ps ramp ran at the fixed step of the short probes (the last row of the table in Time steps), and gave the values of the 50 ps runs to 0.001 ps (-219.126 ps at 0.01 by 0.4125 ns and -306.629 ps at 0.01 by 1.0 ns). A session that ngspice stops this way therefore runs once more with every probe at that fixed step, its points carry ``fixed_step`` in the table file, and a second stop, or any other error, stops the job (``tests/measure/test_retry.py``, with a stand-in for ngspice). Both SP sessions then ran, and the 24 points of the one that had also run with 50 ps came within 0.44 ps of those values. The cause of the stops was not found.
 
 A setup or recovery history keeps the relaxed delay of the layout's own probe of the same stored value, because its relaxed pin edge comes long before the clock. At the edfxtp_1 point above, the relaxed clock-to-Q of all sixteen history probes came within 0.03 ps of the own probes' (probes of 2026-12-21, with a script that is not committed). A hold or removal pin moves after the clock, so each of its histories measures a relaxed delay of its own: for the edfxtp_1 D-rising hold at 0.02 by 0.54 ns the history with ``a_1514_47`` at 1.8 V gave 316.20 ps against the own probe's 341.02 ps (review H3). Pulse widths are not yet searched over histories (``signoff/pending``).
 
@@ -565,7 +565,7 @@ With the per-device SP corner added (commit 3a3a9f6, 2026-12-20), ``make ci-chec
 
 With the histories of floating nodes, and the CI sample at the fresh and per-device SP corners, ``make ci-checks`` on the build of ``make samples`` (code of commit b152211, 2026-12-21) printed 36 off-grid, 18 aged-minus-fresh, 12 gate-source, 12 stress, 2 mixing and 3 timed-path passes and no miss. The worst off-grid error was -1.63 ps (SP setup with D falling at 1.25 by 1.375 ns), the worst aged-minus-fresh error -0.18 ps (setup with D falling at 0.28125 by 0.625 ns), and the shift register's path changed by +11.35 ps in OpenSTA against +11.30 ps in ngspice.
 
-edfxtp_1 was checked at the fresh and per-device SP corners on its rebuild of 2026-12-21 (``make check-offgrid`` with ``CELLS=edfxtp_1``, and the SP groups' off-grid and aged-minus-fresh checks but the DE hold's, whose SP table is not built). At the fresh corner 24 rows passed, the worst by -2.06 ps (DE-rising hold at 0.90625 by 0.625 ns). The DE setup, left out of the fresh library, passed five of its six rows and missed at the last cell's centre for DE rising (1.25 by 1.375 ns), where the table gives 287.25 ps and a direct search 281.44 ps, 5.81 ps apart (4.49 ps before the histories). The table is pessimistic there. Refinement checks no point inside a cell, and a plan to do so was reviewed and not built (Design review, Review of refinement inside the cells). At the SP corner the off-grid check passed all 24 rows of the D setup and hold, the DE setup and the CLK pulse width, the worst by -2.28 ps (DE-rising setup at 1.25 by 1.375 ns), and the aged-minus-fresh check passed 22 of the same 24 rows. The DE setup missed it by +3.53 ps at that point, where the fresh table is 5.81 ps off, and by +1.01 ps for DE falling at 0.5625 by 0.390625 ns, so the DE setup is left out of the SP library too.
+edfxtp_1 was checked at the fresh and per-device SP corners on its rebuild of 2026-12-21 (``make check-offgrid`` with ``CELLS=edfxtp_1`` at the fresh corner, and the off-grid targets of the SP corner with their ``check-offgrid`` and ``check-aged`` judges). At the fresh corner 24 rows passed, the worst by -2.06 ps (DE-rising hold at 0.90625 by 0.625 ns). The DE setup, left out of the fresh library, passed five of its six rows and missed at the last cell's centre for DE rising (1.25 by 1.375 ns), where the table gives 287.25 ps and a direct search 281.44 ps, 5.81 ps apart (4.49 ps before the histories). The table is pessimistic there. Refinement checks no point inside a cell, and a plan to do so was reviewed and not built (Design review, Review of refinement inside the cells). At the SP corner the off-grid check passed all 24 rows of the D setup and hold, the DE hold and the CLK pulse width, the worst by -1.57 ps (D-falling setup at 1.25 by 1.375 ns), and the aged-minus-fresh check passed the same 24 rows, the worst by -0.59 ps (D-falling setup at 0.4125 by 0.625 ns). The DE setup passed its six off-grid rows (the worst by -2.28 ps at 1.25 by 1.375 ns), but missed the aged-minus-fresh bound by +3.53 ps at that point, where the fresh table is 5.81 ps off, and by +1.01 ps for DE falling at 0.5625 by 0.390625 ns, so it is left out of the SP library too. Between grid points of the SP DE-falling hold, at 0.4125 by 0.2 ns, the table gives -202.47 ps and a direct search -207.01 ps, 4.54 ps apart (``tests/measure/test_bends.py``).
 
 Timed paths
 ~~~~~~~~~~~
@@ -775,7 +775,7 @@ sdfxtp_1
    The clock arc (``rising_edge``, ``non_unate``) has no ``when`` and keeps, point by point, the slowest of four side states: SCE at 0 with D toggled and SCD at 0 or 1, and SCE at 1 with SCD toggled and D at 0 or 1. D has setup and hold measured with SCE at 0, and SCD with SCE at 1. Each is searched by the flop criterion (a capture with the clock-to-Q delay at most 10% above relaxed) for both edges. SCD is probed with D at 0 and at 1 and the worse counts, because D moved the SCD hold by up to 17.6 ps at 0.04 ns slews. SCD moved the D setup and hold by at most 0.253 ps at 0.04 ns and 1.5 ns slews (searches to 0.02 ps on 2026-12-20), which is within the 0.5 ps search resolution, so D is probed with SCD at 0 alone. SCE has setup and hold for both edges. D and SCD are held unequal, once each way, so that the selected input decides Q and either value is stored, and the worse of the two counts. The ``ff`` group has next_state ``(D&!SCE) | (SCD&SCE)``, and the ``test_cell`` holds an ``ff`` on D with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``, as the kit writes its scan flops.
 
 edfxtp_1
-   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold measured with DE at 1, searched by the flop criterion. DE has setup and hold for both edges, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). A stored value of the D and DE arcs has three floating islands before the measured edges, so a check of a DE point runs up to seventeen probes, and the four D and DE groups are searched in blocks (see Grids). The fresh and per-device SP tables were rebuilt with the histories on 2026-12-21 (Benchmarks, edfxtp_1 with the histories), and the committed SP sample is written from them. At 0.02 ns clock and 0.54 ns DE slews the SP table's DE-rising setup is 461.9 ps, against 439.3 ps in the sample written before the histories and 454.8 ps for a direct search after the ordinary history of ``tests/measure/test_history.py``, so it now lies on the safe side there. Three groups are left out and stand in ``signoff/pending``. The DE setup misses the off-grid bound in its last cell at the fresh corner and the aged-minus-fresh bound at the SP corner (see Checks), so the SP sample has no DE setup either, and the SP DE hold does not build, because ngspice stops in several of its history probes while a switch closes (see Histories of floating nodes). The DC tables of edfxtp_1 were not rebuilt. The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
+   The clock arc holds DE at 1 with D toggled, because DE at 0 leaves Q still. D has setup and hold measured with DE at 1, searched by the flop criterion. DE has setup and hold for both edges, with D unequal to Q and both stored values probed. A DE-rising setup and a DE-falling hold must capture D, so they use the flop criterion. A DE-falling setup and a DE-rising hold must leave Q at its value, and Q then has no edge to time, so they pass when Q moves by less than 10% of the swing, judged by its peak excursion from the clock edge to the end of the window. The DE-rising setup and hold bend sharply, which is why a constraint grid may now take seven rounds (see Grids). A stored value of the D and DE arcs has three floating islands before the measured edges, so a check of a DE point runs up to seventeen probes, and the four D and DE groups are searched in blocks (see Grids). The fresh and per-device SP tables were rebuilt with the histories on 2026-12-21 (Benchmarks, edfxtp_1 with the histories), and the committed SP sample is written from them. At 0.02 ns clock and 0.54 ns DE slews the SP table's DE-rising setup is 461.9 ps, against 439.3 ps in the sample written before the histories and 454.8 ps for a direct search after the ordinary history of ``tests/measure/test_history.py``, so it now lies on the safe side there. The DE setup misses the off-grid bound in its last cell at the fresh corner and the aged-minus-fresh bound at the SP corner (see Checks), so it is left out of both libraries and of the SP sample and stands in ``signoff/pending``. Two sessions of the SP DE hold ran at the fixed step (see Histories of floating nodes). The DC tables of edfxtp_1 were not rebuilt. The ``ff`` group has next_state ``(D&DE) | (IQ&!DE)``.
 
 dlxtn_2
    Q has a ``combinational``, ``positive_unate`` arc from D, measured with GATE_N low, and a ``falling_edge`` arc from GATE_N with D toggled, each with delay and slew tables. D has setup and hold against GATE_N rising, where the latch closes. A setup passes when Q takes the new D with its D-to-Q delay at most 10% above relaxed, timed from the D edge. A hold passes when Q keeps the old value, with a peak excursion under 10% of the swing from D's earliest edge to the end of the window. GATE_N has a ``min_pulse_width`` for its low pulse, which opens the latch, searched by capture with both stored values. The ``latch`` group has ``enable : "!GATE_N"`` and ``data_in : "D"``.
@@ -783,6 +783,6 @@ dlxtn_2
 Parts not built yet
 -------------------
 
-Five constraint groups of sdfxtp_1 and edfxtp_1 are left out of the aged libraries while they miss the aged-minus-fresh bound. Aged corners keep the fresh constraint grid, and a bend that only the aged table has is not refined, so the fix is to refine aged constraint tables as pulse-width tables already are. The when conditions of the scan and enable arcs are not written (The scan, enable and latch cells). The CI sample is dfxtp_1 at the fresh and per-device SP corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the same corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample), before the histories of floating nodes. The uniform DC corner of dfxtp_1 left the CI sample with the histories, which made the D setup and hold jobs 1.6 to 1.7 times dearer, and ``make samples`` still builds it for the committed sample. Until it fits, CI times the shift register, and the counter, the complemented-SP fault and every cell but dfxtp_1 are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
+Seven constraint groups of sdfxtp_1 and edfxtp_1 are left out of a corner's library and stand in ``signoff/pending``. Six miss the aged-minus-fresh bound, and the fresh DE setup of edfxtp_1 misses the off-grid bound, because refinement checks no point inside a cell and aged corners keep the fresh grid. A plan to refine inside the cells at every corner was reviewed and not built (Design review, Review of refinement inside the cells). The when conditions of the scan and enable arcs are not written (The scan, enable and latch cells). The CI sample is dfxtp_1 at the fresh and per-device SP corners, because the plan's sample (dfrtp_4, dlclkp_2 and the path set at the same corners) took 200 core-minutes against the 50 that the plan allows it (Benchmarks, The plan's CI sample), before the histories of floating nodes. The uniform DC corner of dfxtp_1 left the CI sample with the histories, which made the D setup and hold jobs 1.6 to 1.7 times dearer, and ``make samples`` still builds it for the committed sample. Until it fits, CI times the shift register, and the counter, the complemented-SP fault and every cell but dfxtp_1 are judged with the whole library (``make checks`` and ``make signoff``), outside CI.
 
 Every CI step is budgeted, fault copies included. Fault copies reuse the run's cache and rebuild only what their check reads, and the stress transient runs at a coarser time step whose result is checked against the fine one.

@@ -6,7 +6,7 @@ from .. import cells
 from ..spice import decks, ngspice
 from . import history, refine
 from .bench import NS, REFINE_ROUNDS, CharacterizationError, SLEWS_NS, added_points, deck_context, jsonable, load_netlists, start_grid
-from .constraint_layout import CONSTRAINT_LOAD_PF, HISTORY_RAMP_S, constraint_point
+from .constraint_layout import CONSTRAINT_LOAD_PF, constraint_point
 from .seeds import FIRST_SEEDS_S, PREDICTED_HALF_WIDTH_S, aged_seeds, first_seeds, search_order, store_name
 
 log = logging.getLogger(__name__)
@@ -37,7 +37,6 @@ BLOCK_POINTS = 8
 
 SEARCH_RESOLUTION_S = 0.5e-12
 RETRY_FAILURE = "Timestep too small"
-RETRY_RAMPS_S = (20e-12, 50e-12, 100e-12)
 MAX_PROBES = 20
 # Once bracketed, a probe lies this share of the resolution beside the secant estimate, so that an
 # estimate within it closes the bracket with the next probe.
@@ -72,12 +71,12 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
     floating = history.Floating(job.cell, subcircuit)
     parts = [order] if blocks is None else blocks
 
-    def lay_out(edge, point, index, number, ramp=HISTORY_RAMP_S):
+    def lay_out(edge, point, index, number, fixed_step=False):
         center, half_width = seeds[(edge, point)]
         if center is None:
             center = FIRST_SEEDS_S[arc.kind]
         entry = constraint_point(job, arc, edge, number, point, thresholds, center, half_width, load_pf, floating,
-                                 ramp)
+                                 fixed_step)
         entry["store"] = store_name(edge, index)
         return entry
 
@@ -117,7 +116,7 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
                        if variant["criterion"] == cells.CAPTURE and "relaxed_from" not in variant]
         return search_deck(job, arc.kind, points, direct, resolution_s, max_probes), expect
 
-    retried = {}
+    retried = set()
 
     def session(part):
         session_name, run_dir, points = part
@@ -129,30 +128,20 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
                 raise
             failure = error
 
-        # A history switch that closes in 10 ps stopped edfxtp_1 sessions at the SP corner, and which
-        # ramp runs through is not monotonic, so a session that ngspice stops this way runs again
-        # with each slower ramp in turn until one runs.
-        for ramp in RETRY_RAMPS_S:
-            slower = [lay_out(*placed[entry["name"]], ramp=ramp) for entry in points]
-            retry_deck, expect = session_deck(slower)
-            if retry_deck == deck:
-                raise failure
-            label = f"ramp{ramp * 1e12:.0f}"
-            log.warning(f"{session_name}: {RETRY_FAILURE.lower()}, run again with {ramp * 1e12:.0f} ps switch ramps")
-            try:
-                values = ngspice.run(retry_deck, f"{session_name}_{label}", run_dir.with_name(f"{run_dir.name}_{label}"),
-                                     job.cache, expect)
-            except ngspice.NgspiceError as error:
-                if RETRY_FAILURE not in str(error):
-                    raise
-                failure = error
-                continue
-            for entry in slower:
-                edge, point, _, _ = placed[entry["name"]]
-                entries[(edge, point)] = entry
-                retried[(edge, point)] = ramp
-            return values
-        raise failure
+        # History switches closing under the error control stopped edfxtp_1 sessions at the SP corner,
+        # and the same probes ran at the fixed step, so such a session runs again at the fixed step.
+        fixed = [lay_out(*placed[entry["name"]], fixed_step=True) for entry in points]
+        retry_deck, expect = session_deck(fixed)
+        if retry_deck == deck:
+            raise failure
+        log.warning(f"{session_name}: {RETRY_FAILURE.lower()}, run again at the fixed step")
+        values = ngspice.run(retry_deck, f"{session_name}_fixed", run_dir.with_name(f"{run_dir.name}_fixed"), job.cache,
+                             expect)
+        for entry in fixed:
+            edge, point, _, _ = placed[entry["name"]]
+            entries[(edge, point)] = entry
+            retried.add((edge, point))
+        return values
 
     values = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -164,7 +153,7 @@ def search(job, arc, order, seeds, thresholds, name, direct=False, resolution_s=
         results[point][edge] = values[f"{entry['name']}.value"]
         results[point][f"{edge}_probes"] = values[f"{entry['name']}.probes"]
         if (edge, point) in retried:
-            results[point][f"{edge}_switch_ramp"] = retried[(edge, point)]
+            results[point][f"{edge}_fixed_step"] = True
         if entry["floor"]:
             results[point][f"{edge}_floor"] = float(entry["x_min"])
         for variant in entry["variants"]:

@@ -90,22 +90,22 @@ def output_tests(arc, plan, output, thresholds, vdd, history=""):
                 peak=peak, excursion=excursion, back_test=back_test)
 
 
-def history_pwl(start, vdd, ramp=HISTORY_RAMP_S):
+def history_pwl(start, vdd):
     """Control of a history switch: closed from start (from the operating point where start is None)."""
     if start is None:
-        return f"0 {vdd:g} {LATCH_HISTORY_ON_S:.6e} {vdd:g} {LATCH_HISTORY_ON_S + ramp:.6e} 0"
-    on = start + ramp
+        return f"0 {vdd:g} {LATCH_HISTORY_ON_S:.6e} {vdd:g} {LATCH_HISTORY_ON_S + HISTORY_RAMP_S:.6e} 0"
+    on = start + HISTORY_RAMP_S
     off = on + HISTORY_ON_S
-    return f"0 0 {start:.6e} 0 {on:.6e} {vdd:g} {off:.6e} {vdd:g} {off + ramp:.6e} 0"
+    return f"0 0 {start:.6e} 0 {on:.6e} {vdd:g} {off:.6e} {vdd:g} {off + HISTORY_RAMP_S:.6e} 0"
 
 
-def history_end(start, ramp=HISTORY_RAMP_S):
+def history_end(start):
     if start is None:
-        return LATCH_HISTORY_ON_S + ramp
-    return start + 2 * ramp + HISTORY_ON_S
+        return LATCH_HISTORY_ON_S + HISTORY_RAMP_S
+    return start + 2 * HISTORY_RAMP_S + HISTORY_ON_S
 
 
-def forced_variants(variant, islands, start, vdd, ramp=HISTORY_RAMP_S):
+def forced_variants(variant, islands, start, vdd):
     """The variant again with its floating islands started at every combination of rails, every net of
     an island at the same rail."""
     forced = []
@@ -113,7 +113,7 @@ def forced_variants(variant, islands, start, vdd, ramp=HISTORY_RAMP_S):
         suffix = "f" + "".join(str(level) for _, level in combination)
         label = variant["label"] + ", " + ", ".join(f"{' and '.join(island)} from {level}"
                                                     for island, level in combination)
-        controls = {history.source_name(node, level): history_pwl(start, vdd, ramp)
+        controls = {history.source_name(node, level): history_pwl(start, vdd)
                     for island, level in combination for node in island}
         forced.append(dict(variant, key=variant["key"] + suffix, label=label, forced=True, history=controls,
                            base_key=variant["key"]))
@@ -131,10 +131,10 @@ def fixed_step_probe(stop):
     return stop / bench.MAX_STEP_S <= FIXED_STEP_POINTS
 
 
-def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start):
+def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start, fixed_step=False):
     output = job.cell.outputs[0].lower()
     precision = bench.PRECISION
-    fixed = fixed_step_probe(stop)
+    fixed = fixed_step or fixed_step_probe(stop)
     max_step = precision.fixed_step() if fixed else precision.window_step(stop - window_start)
     return dict(
         name=name, label=label, criterion=criterion, floor=False,
@@ -151,7 +151,7 @@ def point_fields(job, name, label, criterion, load_pf, stop, ramps, window_start
 
 
 def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds, center, half_width,
-                  load_pf=CONSTRAINT_LOAD_PF, floating=None, ramp=HISTORY_RAMP_S):
+                  load_pf=CONSTRAINT_LOAD_PF, floating=None, fixed_step=False):
     """Probe layout for one search of a pin against the rising edge of the cell's clock or enable.
 
     x is the time from the pin edge's input-threshold crossing to the related edge's, positive for
@@ -190,13 +190,13 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
         if forcing:
             moves = [thresholds.ramp(preset, "rise"), thresholds.ramp(preset, "fall"), rd]
             history_start = max(after_init + max(moves), fall_start + fall_ramp) + HISTORY_GAP_S
-            data_start = max(data_start, history_end(history_start, ramp) + DATA_GAP_S)
+            data_start = max(data_start, history_end(history_start) + DATA_GAP_S)
         clock_start = max(data_start + rd + SETTLE_S, fall_start + fall_ramp + PRESET_REST_S)
         clock.edge(PRESET_START_S + preset_lead, 1, preset)
         clock.edge(fall_start + fall_lead, 0, clock_slew)
     else:
         data_start = PRESET_START_S
-        if forcing and history_end(None, ramp) + DATA_GAP_S > data_start:
+        if forcing and history_end(None) + DATA_GAP_S > data_start:
             raise history.HistoryError(f"{cell.full_name}: a latch's history switch opens after its first edge")
         clock_start = data_start + rd + SETTLE_S
     clock_time = clock_start + rise_lead
@@ -243,7 +243,7 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
             variants.append(variant)
             forced_variants_of.append((variant, islands_of[(number, kind == HELD)]))
     for variant, islands in forced_variants_of:
-        variants += forced_variants(variant, islands, history_start, vdd, ramp)
+        variants += forced_variants(variant, islands, history_start, vdd)
     # A setup or recovery probe's relaxed pin edge comes long before the clock and clears the history
     # (all sixteen edfxtp_1 DE-setup histories came within 0.03 ps of the own relaxed delay), so a
     # history probe keeps its base probe's relaxed delay. A hold or removal pin moves after the clock,
@@ -261,7 +261,7 @@ def clocked_point(job, arc, edge, index, clock_slew_ns, data_slew_ns, thresholds
              f"{arc.pin} slew {data_slew_ns} ns, corner {job.corner}")
     window_start = data_start if latch else clock_start
     point = point_fields(job, f"{arc.kind}_{edge}.p{index}", label, criterion, load_pf, stop,
-                         [rise_ramp, fall_ramp, rd], window_start)
+                         [rise_ramp, fall_ramp, rd], window_start, fixed_step)
     point.update(
         variants=variants,
         data_pin=arc.pin.lower(),
@@ -374,9 +374,9 @@ def width_point(job, arc, edge, index, slew_ns, thresholds, center, half_width, 
 
 
 def constraint_point(job, arc, edge, index, point, thresholds, center, half_width, load_pf=CONSTRAINT_LOAD_PF,
-                     floating=None, ramp=HISTORY_RAMP_S):
+                     floating=None, fixed_step=False):
     """The layout of a search at a table point: (related slew, pin slew), or (slew,) for a pulse width."""
     if arc.kind == "width":
         return width_point(job, arc, edge, index, point[0], thresholds, center, half_width, load_pf)
     return clocked_point(job, arc, edge, index, point[0], point[1], thresholds, center, half_width, load_pf,
-                         floating, ramp)
+                         floating, fixed_step)

@@ -12,8 +12,6 @@ from tests.measure.test_history import CONSTRAINT_LIMIT_PS, PS, sample_value, wr
 # edfxtp_1's DE-falling hold at the SP corner bends along the DE slew inside the cell of clock slews
 # 0.325 to 0.5 ns and DE slews 0.15 to 0.325 ns, where the table's four corners agree with direct searches
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss plan:arc:edfxtp_1/DE/hold_rising/tt_025C_1v80_sp in signoff/pending: the SP "
-                          "table does not build, so the committed SP sample has no DE hold", strict=False)
 def test_enable_hold_inside_a_cell_is_within_bound_of_the_sp_sample(tmp_path):
     corner = "tt_025C_1v80_sp"
     job = written_job(tmp_path, "edfxtp_1", corner)

@@ -1,11 +1,13 @@
 import pytest
 
 from rageflop.liberty.header import kit_thresholds
-from rageflop.measure import constraint
+from rageflop.measure import bench, constraint
 from rageflop.spice import ngspice
 from tests.measure.test_history import PS, written_job
 
 STOPPED = 'ngspice reported \'doAnalyses: TRAN:  Timestep too small; time = 1.50806e-09\''
+# long enough that its probes run under the error control
+SLOW = (1.5, 1.5)
 
 
 class Recorder:
@@ -22,18 +24,12 @@ class Recorder:
         return {key: -30 * PS for key in expect}
 
 
-def switch_ramps(deck):
-    """Rise times of the history switch controls that a deck closes."""
-    ramps = set()
-    for line in deck.splitlines():
-        if "@vhist_" in line and "[pwl]" in line:
-            times = [float(value) for value in line.split("[")[2].split("]")[0].split()[0::2]]
-            if len(times) == 5:
-                ramps.add(round(times[2] - times[1], 15))
-    return ramps
+def largest_steps(deck):
+    """The largest time step of every transient of a deck, in seconds."""
+    return {float(line.split()[4]) for line in deck.splitlines() if line.strip().startswith("tran ")}
 
 
-def search(tmp_path, monkeypatch, recorder, group="hold_D", points=((0.04, 0.04),)):
+def search(tmp_path, monkeypatch, recorder, group="hold_D", points=(SLOW,)):
     job = written_job(tmp_path, "dfxtp_1", "tt_025C_1v80")
     arc = job.cell.constraint_arc(group)
     monkeypatch.setattr(ngspice, "run", recorder)
@@ -41,22 +37,22 @@ def search(tmp_path, monkeypatch, recorder, group="hold_D", points=((0.04, 0.04)
     return job, constraint.search(job, arc, list(points), seeds, kit_thresholds(), "retry")
 
 
-def test_a_session_stopped_by_the_time_step_runs_again_with_slower_switch_ramps(tmp_path, monkeypatch):
+def test_a_session_stopped_by_the_time_step_runs_again_at_the_fixed_step(tmp_path, monkeypatch):
     recorder = Recorder(STOPPED)
-    job, results = search(tmp_path, monkeypatch, recorder)
+    _, results = search(tmp_path, monkeypatch, recorder)
     (first, _, first_dir), (second, name, second_dir) = recorder.calls
-    assert name == "retry_ramp20" and second_dir.name == first_dir.name + "_ramp20"
-    assert switch_ramps(first) == {10 * PS}
-    assert switch_ramps(second) == {20 * PS}
-    assert results[(0.04, 0.04)]["rise_switch_ramp"] == 20 * PS
-    assert results[(0.04, 0.04)]["rise"] == -30 * PS
+    assert name == "retry_fixed" and second_dir.name == first_dir.name + "_fixed"
+    assert min(largest_steps(first)) > bench.PRECISION.fixed_step()
+    assert [pytest.approx(bench.PRECISION.fixed_step(), rel=1e-3)] == sorted(largest_steps(second))
+    assert results[SLOW]["rise_fixed_step"] is True and results[SLOW]["fall_fixed_step"] is True
+    assert results[SLOW]["rise"] == -30 * PS
 
 
-def test_a_session_that_runs_keeps_its_ramps(tmp_path, monkeypatch):
+def test_a_session_that_runs_keeps_the_error_control(tmp_path, monkeypatch):
     recorder = Recorder()
     _, results = search(tmp_path, monkeypatch, recorder)
     assert len(recorder.calls) == 1
-    assert "rise_switch_ramp" not in results[(0.04, 0.04)]
+    assert "rise_fixed_step" not in results[SLOW]
 
 
 def test_another_ngspice_error_is_not_run_again(tmp_path, monkeypatch):
@@ -66,29 +62,16 @@ def test_another_ngspice_error_is_not_run_again(tmp_path, monkeypatch):
     assert len(recorder.calls) == 1
 
 
-def test_each_slower_ramp_runs_in_turn(tmp_path, monkeypatch):
+def test_a_second_stop_fails(tmp_path, monkeypatch):
     recorder = Recorder(STOPPED, STOPPED)
-    _, results = search(tmp_path, monkeypatch, recorder)
-    assert [switch_ramps(deck) for deck, _, _ in recorder.calls] == [{10 * PS}, {20 * PS}, {50 * PS}]
-    assert results[(0.04, 0.04)]["fall_switch_ramp"] == 50 * PS
-
-
-def test_a_stop_at_every_ramp_fails(tmp_path, monkeypatch):
-    recorder = Recorder(STOPPED, STOPPED, STOPPED, STOPPED)
     with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
-        search(tmp_path, monkeypatch, recorder)
-    assert len(recorder.calls) == 4
-
-
-def test_another_error_in_a_slower_run_is_not_run_again(tmp_path, monkeypatch):
-    recorder = Recorder(STOPPED, "ngspice reported 'singular matrix'")
-    with pytest.raises(ngspice.NgspiceError, match="singular matrix"):
         search(tmp_path, monkeypatch, recorder)
     assert len(recorder.calls) == 2
 
 
-def test_a_deck_without_history_switches_is_not_run_again(tmp_path, monkeypatch):
+def test_a_session_already_at_the_fixed_step_is_not_run_again(tmp_path, monkeypatch):
     recorder = Recorder(STOPPED)
     with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
-        search(tmp_path, monkeypatch, recorder, group="width_CLK", points=((0.04,),))
+        search(tmp_path, monkeypatch, recorder, points=((0.01, 0.01),))
     assert len(recorder.calls) == 1
+    assert [pytest.approx(bench.PRECISION.fixed_step(), rel=1e-3)] == sorted(largest_steps(recorder.calls[0][0]))
