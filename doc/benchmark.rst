@@ -1021,6 +1021,8 @@ The longest job was edfxtp_1's DE hold: eight sessions at the fresh corner (68.4
 CI run
 ------
 
+The run of commit ``af51735`` (2026-12-21, 22:53 to 23:24 UTC) was made on a fresh clone with an empty HOME under ``taskset -c 0,1``, with the machine's other cores idle. It ended in SIGNOFF PASS and exit 0 after 31.5 minutes of wall time and 54.8 minutes of user CPU time. pytest took 5.5 minutes (1,354 tests passed and 1 listed miss), and signoff's two planted faults 171 s. The run of commit ``169188a`` just before it took 31.5 minutes and 55.1 minutes of user CPU time, with edfxtp_1 jobs on cores 2 to 7 for part of it. The four runs of the day between commits ``ef8a73c`` and ``7f3ac21``, the same work with other builds of this project on cores 2 to 7, took 48.9 to 57.7 minutes and 85.6 to 102.2 minutes of user CPU time, so the load on the other cores slows a CI run by more than half, in CPU time as well. ``plan:ci:time`` stood in ``signoff/pending`` from commit ``7f3ac21`` until the run of ``af51735``.
+
 The run of commit ``ef8a73c`` (2026-12-21, 16:11 to 17:00 UTC), the first with the histories of floating nodes and the CI sample at the fresh and per-device SP corners alone, was made on a fresh clone with an empty HOME under ``taskset -c 0,1``. Cores 2 to 7 ran other builds of this project meanwhile (the own checks of the same sample for 2 minutes, and an edfxtp_1 table job on two cores throughout). It ended in SIGNOFF PASS and exit 0 after 48.9 minutes of wall time and 85.6 minutes of user CPU time. Characterisation took about 31 minutes, pytest 8.0 minutes (1,335 tests passed and 1 listed miss), ``make ci-checks`` about 4 minutes and signoff 5.6 minutes, of which the two planted faults took 320 s. The stages are read from the times at which ``build/`` files were written. Without the uniform DC corner the sample is a third smaller, and the histories make its D setup and hold jobs 1.6 to 1.7 times dearer (Histories of floating nodes), so the characterisation took about as long as the three corners before.
 
 The run of commit ``9025770`` (2026-12-21, 06:25 to 07:14 UTC), the first with the benches under the error control, was made on a fresh clone with an empty HOME under ``taskset -c 0,1``, with nothing else running on the machine. It ended in SIGNOFF PASS and exit 0 after 48.6 minutes of wall time and 82.8 minutes of user CPU time, against 52.9 minutes and 91.3 minutes (5,477 s) for commit ``df49aaa`` with the fixed step. Characterisation took 33.8 minutes, pytest 5.9 minutes (1,299 tests), ``make ci-checks`` about 4 minutes and signoff about 5 minutes, of which the two planted faults took 291 s. The stages are read from the times at which ``build/`` files were written. The own checks passed 54 off-grid, 36 aged-minus-fresh, 24 gate-source, 3 mixing and 5 timed-path items. The worst off-grid error was -1.64 ps (the DC D-falling setup at 1.25 ns clock and 1.375 ns data slews), the worst aged-minus-fresh error -0.33 ps, and the shift register's path error +0.26% to +0.27% at the three corners. A run of commit ``5a2f471`` an hour earlier, with the same benches, took 51.6 minutes and 89.0 minutes of user CPU time, and failed only signoff's rebuilt check, because the committed samples still held the fixed-step tables.
