@@ -426,7 +426,7 @@ A constraint table may be searched in sessions of one data edge and two clock-sl
      - A block's first point starts from the kind's first seed (half width 100 ps) and its first row is extrapolated (5 ps) instead of following the row above (1 ps). The reviewer's count gave 16% to 23% more probes a table, so at one worker the DE setup of edfxtp_1 would take 172 to 192 minutes against 154 in one session.
      - low
      - Blocks only where the catalogue names them (``block_rows``), which are the four D and DE groups of edfxtp_1. Every other table keeps one session, or one a data edge.
-     - ``tests/measure/test_blocks.py``; the edfxtp_1 build of the method's Grids
+     - ``tests/measure/test_blocks.py``; the edfxtp_1 build of Benchmarks, edfxtp_1 with the histories
    * - B2
      - The sessions of a job run outside make's job count, so ``make -j8`` with eight workers a job can start 64 ngspice runs on 8 cores.
      - medium
