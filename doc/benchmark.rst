@@ -1021,9 +1021,9 @@ The longest job was edfxtp_1's DE hold: eight sessions at the fresh corner (68.4
 CI run
 ------
 
-The run of commit ``35b6b76`` (2026-12-22, 03:23 to 04:18 UTC) was made on a fresh clone with an empty HOME under ``taskset -c 0,1``, with the machine's other cores idle. It ended in SIGNOFF PASS and exit 0 after 55.1 minutes of wall time and 96.5 minutes of user CPU time, past the plan's 50 minutes, so ``plan:ci:time`` stands in ``signoff/pending`` again. Characterisation took about 36 minutes, pytest 9.4 minutes (1,354 tests passed and 1 listed miss), ``make ci-checks`` about 3 minutes and signoff 6 minutes, of which the two planted faults took 336 s. The stages are read from the times at which ``build/`` files were written. Its work is that of the run of ``af51735`` below, which differs only in documents and in one row of ``signoff/pending``, yet the user CPU time is 1.76 times as large and pytest and the planted faults took 1.7 and 2.0 times as long. The cause was not found: the kernel counted 7 s of stolen time on the two cores, and nothing else of this project ran on the machine.
+The run of commit ``35b6b76`` (2026-12-22, 03:23 to 04:18 UTC) was made on a fresh clone with an empty HOME under ``taskset -c 0,1``, with the machine's other cores idle. It ended in SIGNOFF PASS and exit 0 after 55.1 minutes of wall time and 96.5 minutes of user CPU time, past the plan's 50 minutes, so ``plan:ci:time`` stands in ``signoff/pending`` again. Characterisation took about 36 minutes, pytest 9.4 minutes (1,354 tests passed and 1 listed miss), ``make ci-checks`` about 3 minutes and signoff 6 minutes, of which the two planted faults took 336 s. The stages are read from the times at which ``build/`` files were written. Its work is that of the run of ``af51735`` below, which differs only in documents and in one row of ``signoff/pending``, yet the user CPU time is 1.76 times as large and pytest and the planted faults took 1.7 and 2.0 times as long. The cause was not found: the kernel counted 7 s of stolen time on the two cores, and nothing else of this project ran on the machine. The next run, of commit ``e97b106`` (04:22 to 05:11 UTC, the same conditions, with one more pending row and these words), ended in SIGNOFF PASS and exit 0 after 49.3 minutes of wall time and 86.0 minutes of user CPU time, with pytest at 8.8 minutes and the planted faults at 275 s.
 
-The run of commit ``af51735`` (2026-12-21, 22:53 to 23:24 UTC) was made on a fresh clone with an empty HOME under ``taskset -c 0,1``, with the machine's other cores idle. It ended in SIGNOFF PASS and exit 0 after 31.5 minutes of wall time and 54.8 minutes of user CPU time. pytest took 5.5 minutes (1,354 tests passed and 1 listed miss), and signoff's two planted faults 171 s. The run of commit ``169188a`` just before it took 31.5 minutes and 55.1 minutes of user CPU time, with edfxtp_1 jobs on cores 2 to 7 for part of it. The four runs of the day between commits ``ef8a73c`` and ``7f3ac21``, the same work with other builds of this project on cores 2 to 7, took 48.9 to 57.7 minutes and 85.6 to 102.2 minutes of user CPU time. The run of ``35b6b76`` above was as slow with the other cores idle, so the load on them does not explain these runs. ``plan:ci:time`` stood in ``signoff/pending`` from commit ``7f3ac21`` until the run of ``af51735``.
+The run of commit ``af51735`` (2026-12-21, 22:53 to 23:24 UTC) was made on a fresh clone with an empty HOME under ``taskset -c 0,1``, with the machine's other cores idle. It ended in SIGNOFF PASS and exit 0 after 31.5 minutes of wall time and 54.8 minutes of user CPU time. pytest took 5.5 minutes (1,354 tests passed and 1 listed miss), and signoff's two planted faults 171 s. The run of commit ``169188a`` just before it took 31.5 minutes and 55.1 minutes of user CPU time, with edfxtp_1 jobs on cores 2 to 7 for part of it. The four runs of the day between commits ``ef8a73c`` and ``7f3ac21``, the same work with other builds of this project on cores 2 to 7, took 48.9 to 57.7 minutes and 85.6 to 102.2 minutes of user CPU time. The runs of ``35b6b76`` and ``e97b106`` above were about as slow with the other cores idle, so these runs do not show how much the load on the other cores slows CI. ``plan:ci:time`` stood in ``signoff/pending`` from commit ``7f3ac21`` until the run of ``af51735``.
 
 The run of commit ``ef8a73c`` (2026-12-21, 16:11 to 17:00 UTC), the first with the histories of floating nodes and the CI sample at the fresh and per-device SP corners alone, was made on a fresh clone with an empty HOME under ``taskset -c 0,1``. Cores 2 to 7 ran other builds of this project meanwhile (the own checks of the same sample for 2 minutes, and an edfxtp_1 table job on two cores throughout). It ended in SIGNOFF PASS and exit 0 after 48.9 minutes of wall time and 85.6 minutes of user CPU time. Characterisation took about 31 minutes, pytest 8.0 minutes (1,335 tests passed and 1 listed miss), ``make ci-checks`` about 4 minutes and signoff 5.6 minutes, of which the two planted faults took 320 s. The stages are read from the times at which ``build/`` files were written. Without the uniform DC corner the sample is a third smaller, and the histories make its D setup and hold jobs 1.6 to 1.7 times dearer (Histories of floating nodes), so the characterisation took about as long as the three corners before.
 
